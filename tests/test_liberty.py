@@ -1,0 +1,223 @@
+import copy
+import dataclasses
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from rudas import kit, liberty
+from rudas.liberty import LibertyError
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header(kit.liberty_path("tt"))
+
+
+def load(name):
+    return json.loads((CASES / f"{name}.json").read_text())
+
+
+def write(tmp_path, header, cell, name):
+    path = tmp_path / f"{name}.lib"
+    path.write_text(liberty.write_cell(header, cell, "rudas_tt"))
+    return path
+
+
+def wider_grid(cell):
+    """The QN arc on a 9x8 grid and the first pulse width on 9 points, as a grid study gives."""
+    slews = [5, 7.5, 10, 20, 40, 80, 160, 240, 320]
+    loads = [1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 69.12, 92.16]
+    for table in cell["timing"][0]["tables"].values():
+        table["index_1"], table["index_2"] = slews, loads
+        table["values"] = [[10 + 0.2 * s + 1.7 * c + 0.01 * i for i, c in enumerate(loads)]
+                           for s in slews]
+    for table in cell["timing"][3]["tables"].values():
+        table["index_1"] = slews
+        table["values"] = [15 + 0.5 * s for s in slews]
+    return cell
+
+
+def run_tool(command):
+    if shutil.which(command[0]) is None:
+        raise AssertionError(f"{command[0]} is not installed")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def check_opensta(tmp_path, path, cells):
+    script = tmp_path / f"read_{path.stem}.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      "foreach c [get_lib_cells */*] { puts \"cell [get_full_name $c]\" }\n")
+    code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)])
+    assert code == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    assert sorted(line.split("/")[-1] for line in output.splitlines() if line.startswith("cell ")) == cells
+
+
+def check_yosys(path):
+    code, output = run_tool(["yosys", "-p", f"read_liberty -lib {path}"])
+    assert code == 0, output
+    assert not [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()], output
+
+
+# Writing
+
+def test_numbers():
+    assert liberty.number(0.1 + 0.2) == "0.3"
+    assert liberty.number(1234.56789) == "1234.5679"
+    assert liberty.number(5) == "5"
+    assert liberty.number(-0.0) == "0"
+
+
+def test_write_parses_back(header):
+    cell = load("dff")
+    text = liberty.write_cell(header, cell, "rudas_tt")
+    assert text.splitlines()[0] == liberty.GENERATED
+    assert "normalized_driver_waveform" not in text and "waveform_template_name" not in text
+    assert "power_lut_template" not in text
+
+    library = parse_liberty(text)
+    assert library.args[0] == "rudas_tt"
+    templates = {str(group.args[0]) for group in library.get_groups("lu_table_template")}
+    parsed = library.get_groups("cell")[0]
+    assert [str(pin.args[0]) for pin in parsed.get_groups("pin")] == ["QN", "CLK", "D"]
+    assert math.isclose(parsed["area"], cell["area"])
+
+    for pin in parsed.get_groups("pin"):
+        expected = [timing for timing in cell["timing"] if timing["pin"] == pin.args[0]]
+        written = pin.get_groups("timing")
+        assert len(written) == len(expected)
+        for want, got in zip(expected, written):
+            assert got["timing_type"] == want["timing_type"]
+            assert got.get("timing_sense") == want.get("timing_sense")
+            for name, table in want["tables"].items():
+                group = got.get_groups(name)[0]
+                assert str(group.args[0]) in templates
+                assert np.array_equal(group.get_array("index_1")[0], table["index_1"])
+                if "index_2" in table:
+                    assert np.array_equal(group.get_array("index_2")[0], table["index_2"])
+                values = np.atleast_2d(table["values"])
+                assert np.allclose(group.get_array("values"), values, rtol=1e-7, atol=0)
+
+
+def test_other_grid_gets_template(header):
+    text = liberty.write_cell(header, wider_grid(load("dff")), "rudas_tt")
+    library = parse_liberty(text)
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert templates["delay_template_9x8"]["variable_2"] == "total_output_net_capacitance"
+    assert len(templates["delay_template_9x8"].get_array("index_2")[0]) == 8
+    assert templates["mpw_constraint_template_9x1"]["variable_1"] == "constrained_pin_transition"
+
+    parsed = library.get_groups("cell")[0]
+    arc = parsed.get_group("pin", "QN").get_groups("timing")[0]
+    assert arc.get_groups("cell_rise")[0].args[0] == "delay_template_9x8"
+    pulses = parsed.get_group("pin", "CLK").get_groups("timing")
+    assert pulses[0].get_groups("rise_constraint")[0].args[0] == "mpw_constraint_template_9x1"
+    assert pulses[1].get_groups("rise_constraint")[0].args[0] == "mpw_constraint_template_7x7"
+
+
+def test_tools_read_written_and_merged(tmp_path, header):
+    cells = sorted(["DFFHQNx2_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"])
+    dff = write(tmp_path, header, wider_grid(load("dff")), "dff")
+    icg = write(tmp_path, header, load("icg"), "icg")
+    merged = tmp_path / "merged.lib"
+    merged.write_text(liberty.merge([dff, icg], "rudas_tt"))
+    for path, names in ((dff, cells[:1]), (icg, cells[1:]), (merged, cells)):
+        check_opensta(tmp_path, path, names)
+        check_yosys(path)
+
+
+# Validation
+
+def _table(cell):
+    return cell["timing"][0]["tables"]["cell_rise"]
+
+
+GARBLED = {
+    "ragged row": lambda cell: _table(cell)["values"][3].pop(),
+    "missing row": lambda cell: _table(cell)["values"].pop(),
+    "nan": lambda cell: _table(cell)["values"][2].__setitem__(4, math.nan),
+    "infinite": lambda cell: _table(cell)["values"][6].__setitem__(6, math.inf),
+    "equal index points": lambda cell: _table(cell)["index_2"].__setitem__(3, _table(cell)["index_2"][2]),
+    "decreasing index": lambda cell: _table(cell)["index_1"].reverse(),
+    "unknown timing_type": lambda cell: cell["timing"][2].__setitem__("timing_type", "setup_wobbly"),
+    "sense on constraint": lambda cell: cell["timing"][2].__setitem__("timing_sense", "non_unate"),
+    "missing pin": lambda cell: cell["timing"][0].__setitem__("pin", "Q"),
+    "missing related pin": lambda cell: cell["timing"][1].__setitem__("related_pin", "CK"),
+    "missing area": lambda cell: cell.pop("area"),
+    "missing capacitance": lambda cell: cell["pins"][1].pop("fall_capacitance"),
+    "missing index_2": lambda cell: _table(cell).pop("index_2"),
+    "missing related_pin": lambda cell: cell["timing"][0].pop("related_pin"),
+    "string value": lambda cell: _table(cell)["values"][0].__setitem__(0, "12.5"),
+    "supply as pin": lambda cell: cell["pins"].append({"name": "VDD", "direction": "inout"}),
+}
+
+
+@pytest.mark.parametrize("fault", GARBLED)
+def test_garbled_cell_raises(header, fault):
+    cell = copy.deepcopy(load("dff"))
+    GARBLED[fault](cell)
+    with pytest.raises(LibertyError):
+        liberty.write_cell(header, cell, "rudas_tt")
+
+
+# Merging
+
+def test_merge_two_cells(tmp_path, header):
+    dff = write(tmp_path, header, load("dff"), "dff")
+    dff3 = write(tmp_path, header, wider_grid(load("dff")) | {"cell": "DFFHQNx3_ASAP7_75t_R"}, "dff3")
+    text = liberty.merge([dff, dff3], "rudas_tt_all")
+    assert text.splitlines()[0] == liberty.GENERATED
+    library = parse_liberty(text)
+    assert library.args[0] == "rudas_tt_all"
+    assert [str(cell.args[0]) for cell in library.get_groups("cell")] == [
+        "DFFHQNx2_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R"]
+    assert len(library.get_groups("operating_conditions")) == 1
+    assert text.count("nom_voltage") == 1
+    names = [str(group.args[0]) for group in library.get_groups("lu_table_template")]
+    assert sorted(names) == sorted(set(names))
+    assert "delay_template_9x8" in names
+
+
+def test_merge_header_mismatch_names_file(tmp_path, header):
+    other = dataclasses.replace(header, attributes=header.attributes | {"nom_voltage": "0.63"})
+    dff = write(tmp_path, header, load("dff"), "dff")
+    icg = write(tmp_path, other, load("icg"), "icg")
+    with pytest.raises(LibertyError, match="icg.lib"):
+        liberty.merge([dff, icg], "rudas_tt")
+    with pytest.raises(LibertyError, match="dff.lib"):
+        liberty.merge([icg, dff], "rudas_tt")
+
+
+def test_merge_template_conflict_and_foreign_file(tmp_path, header):
+    first = write(tmp_path, header, wider_grid(load("dff")), "first")
+    shifted = wider_grid(load("dff")) | {"cell": "DFFHQNx3_ASAP7_75t_R"}
+    for table in shifted["timing"][0]["tables"].values():
+        table["index_2"] = [value * 2 for value in table["index_2"]]
+    second = write(tmp_path, header, shifted, "second")
+    with pytest.raises(LibertyError, match="delay_template_9x8"):
+        liberty.merge([first, second], "rudas_tt")
+
+    foreign = tmp_path / "foreign.lib"
+    foreign.write_text(first.read_text().split("\n", 1)[1])
+    with pytest.raises(LibertyError, match="not written by rudas"):
+        liberty.merge([first, foreign], "rudas_tt")
+
+
+# Command entries
+
+def test_main_write_and_merge(tmp_path):
+    out = liberty.main_write(CASES / "dff.json", "tt", tmp_path / "out" / "dff.lib")
+    assert parse_liberty(out.read_text()).args[0] == "rudas_tt"
+    merged = liberty.main_merge(tmp_path / "all.lib", [out], "rudas_tt")
+    assert "cell (DFFHQNx2_ASAP7_75t_R)" in merged.read_text()
+    with pytest.raises(LibertyError, match="corner tt"):
+        liberty.main_write(CASES / "dff.json", "ss", tmp_path / "ss.lib")
