@@ -1,0 +1,226 @@
+"""Deck templates, one ngspice batch run per deck, and the result cache."""
+
+import functools
+import hashlib
+import json
+import math
+import numbers
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from rudas import kit
+
+PLACEHOLDER = re.compile(r"<<([A-Z][A-Z0-9_]*)>>")
+ANY_PLACEHOLDER = re.compile(r"<<[^<>\n]*>>")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.#\[\]()]*)\s*=\s*(.*)$")
+NUMBER = re.compile(r"[-+]?(?:nan|inf|(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|,|$)", re.IGNORECASE)
+ERROR_LINE = re.compile(r"\berror\b|\bfailed\b", re.IGNORECASE)
+TIMESTEP_LINE = re.compile(r"timestep too small", re.IGNORECASE)
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
+
+# Safety net only; runs are bounded by their step counts.
+TIMEOUT = 3600
+
+
+class SpiceError(Exception):
+    pass
+
+
+class TimestepError(SpiceError):
+    pass
+
+
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, os.PathLike):
+        return os.fspath(value)
+    if isinstance(value, numbers.Integral) and not isinstance(value, bool):
+        return str(int(value))
+    if isinstance(value, numbers.Real) and not isinstance(value, bool):
+        number = float(value)
+        if not math.isfinite(number):
+            raise SpiceError(f"cannot put {number} in a deck")
+        return repr(number)
+    raise SpiceError(f"cannot put {value!r} of type {type(value).__name__} in a deck")
+
+
+def render(text, values):
+    """Fill every <<NAME>> of a deck template."""
+    names = set(PLACEHOLDER.findall(text))
+    malformed = [item for item in ANY_PLACEHOLDER.findall(text) if not PLACEHOLDER.fullmatch(item)]
+    if malformed:
+        raise SpiceError(f"malformed placeholders {', '.join(sorted(set(malformed)))}")
+    missing = names - set(values)
+    if missing:
+        raise SpiceError(f"no value for placeholders {', '.join(sorted(missing))}")
+    unused = set(values) - names
+    if unused:
+        raise SpiceError(f"values given for no placeholder: {', '.join(sorted(unused))}")
+    return PLACEHOLDER.sub(lambda match: format_value(values[match.group(1)]), text)
+
+
+def _scan(text):
+    values = {}
+    garbled = set()
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        number = NUMBER.match(match.group(2))
+        if not number:
+            garbled.add(name)
+            continue
+        value = float(number.group(0))
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} printed as {number.group(0)}")
+        if name in values and values[name] != value:
+            raise SpiceError(f"{name} printed twice, as {values[name]} and {value}")
+        values[name] = value
+    return values, garbled
+
+
+def check_expected(values, expect, garbled=()):
+    for name in expect:
+        name = name.lower()
+        if name in garbled and name not in values:
+            raise SpiceError(f"{name} printed without a number")
+        if name not in values:
+            raise SpiceError(f"{name} was not printed")
+
+
+def parse_values(text, expect=()):
+    """Every `name = number` line of ngspice output, keyed by lower-case name."""
+    values, garbled = _scan(text)
+    check_expected(values, expect, garbled)
+    return values
+
+
+def _include_paths(text, folder, seen):
+    paths = []
+    for line in text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            continue
+        words = match.group(2).split()
+        # Inside a library file a one-word .lib opens a section
+        if match.group(1).lower() == "lib" and len(words) < 2:
+            continue
+        path = Path(words[0].strip("'\""))
+        if not path.is_absolute():
+            path = folder / path
+        path = path.resolve()
+        if not path.is_file():
+            raise SpiceError(f"included file {path} does not exist")
+        if path in seen:
+            continue
+        seen.add(path)
+        paths.append(path)
+        paths.extend(_include_paths(path.read_text(errors="replace"), path.parent, seen))
+    return paths
+
+
+@functools.cache
+def ngspice_version(executable="ngspice"):
+    try:
+        result = subprocess.run([executable, "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"cannot run {executable} -v: {error}") from error
+    version = result.stdout.strip()
+    if result.returncode != 0 or "ngspice" not in version:
+        raise SpiceError(f"{executable} -v gave no ngspice version: {version or result.stderr}")
+    return version
+
+
+class Ngspice:
+    def __init__(self, cache=None, osdi=None, executable="ngspice"):
+        self.cache = Path(cache) if cache else kit.ROOT / "build" / "cache"
+        self.osdi = Path(osdi) if osdi else None
+        self.executable = executable
+        self.runs = 0
+
+    def spiceinit(self):
+        osdi = self.osdi or kit.osdi_path()
+        if not osdi.is_file():
+            raise SpiceError(f"OSDI model {osdi} does not exist")
+        return f"set num_threads=1\nset rndseed=1\nosdi {osdi}\n", osdi
+
+    def key(self, deck, folder):
+        spiceinit, osdi = self.spiceinit()
+        digest = hashlib.sha256()
+        for part in (deck.encode(), spiceinit.encode(), osdi.read_bytes(),
+                     ngspice_version(self.executable).encode()):
+            digest.update(len(part).to_bytes(8, "little"))
+            digest.update(part)
+        for path in _include_paths(deck, Path(folder).resolve(), set()):
+            content = path.read_bytes()
+            digest.update(len(content).to_bytes(8, "little"))
+            digest.update(content)
+        return digest.hexdigest(), spiceinit
+
+    def run(self, deck, folder, expect=(), name="deck"):
+        """Values printed by one deck, from the cache or from one ngspice process."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        key, spiceinit = self.key(deck, folder)
+        stored = self.cache / f"{key}.json"
+        if stored.is_file():
+            try:
+                values = json.loads(stored.read_text())
+            except ValueError as error:
+                raise SpiceError(f"cache entry {stored} is unreadable: {error}") from error
+            check_expected(values, expect)
+            return values
+
+        deck_path = folder / f"{name}.sp"
+        log_path = folder / f"{name}.log"
+        (folder / ".spiceinit").write_text(spiceinit)
+        deck_path.write_text(deck)
+        self.runs += 1
+        try:
+            result = subprocess.run([self.executable, "-b", deck_path.name], cwd=folder,
+                                    capture_output=True, text=True, errors="replace",
+                                    timeout=TIMEOUT)
+        except subprocess.TimeoutExpired as error:
+            log_path.write_text(f"timed out after {TIMEOUT} s\n")
+            raise SpiceError(f"ngspice ran past {TIMEOUT} s; deck {deck_path}") from error
+        except OSError as error:
+            raise SpiceError(f"cannot run {self.executable}: {error}") from error
+        log_path.write_text(f"$ {self.executable} -b {deck_path.name}\nexit {result.returncode}\n"
+                            f"--- stdout\n{result.stdout}\n--- stderr\n{result.stderr}")
+
+        def fail(problem, kind=SpiceError):
+            return kind(f"{problem}; deck {deck_path}, log {log_path}")
+
+        output = result.stdout + "\n" + result.stderr
+        if TIMESTEP_LINE.search(output):
+            raise fail("timestep too small", TimestepError)
+        if result.returncode != 0:
+            raise fail(f"ngspice exited with {result.returncode}")
+        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+        if errors:
+            raise fail("ngspice reported " + " | ".join(errors))
+        try:
+            values = parse_values(result.stdout, expect)
+        except SpiceError as error:
+            raise fail(str(error)) from error
+
+        self.cache.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=self.cache, suffix=".tmp")
+        with os.fdopen(handle, "w") as file:
+            json.dump(values, file)
+        os.replace(temporary, stored)
+        return values
+
+
+def run_with_retry(render_step, step, folder, expect=(), spice=None, name="deck"):
+    """Run at the given maximum step, and once more at half of it if the timestep collapses."""
+    spice = spice or Ngspice()
+    try:
+        return spice.run(render_step(step), folder, expect, name)
+    except TimestepError:
+        return spice.run(render_step(step / 2), folder, expect, f"{name}_half_step")

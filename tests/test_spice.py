@@ -1,0 +1,164 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rudas import spice
+from rudas.spice import Ngspice, SpiceError, TimestepError
+
+CASES = Path(__file__).parent / "cases" / "spice"
+
+
+def rc_deck(load=CASES / "load.inc", level=0.5, step=0.5e-12):
+    return spice.render((CASES / "rc.sp").read_text(),
+                        {"LOAD": load, "STOP": 100e-12, "STEP": step, "LEVEL": level})
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    return Ngspice(cache=tmp_path / "cache")
+
+
+def cached(tmp_path):
+    return list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else []
+
+
+# Render
+
+def test_render_fills_and_keeps_precision():
+    text = spice.render("R1 a b <<R>>\nC1 b 0 <<C>> $ <<N>>", {"R": 1000, "C": 1.2345678901234e-15,
+                                                                "N": "x"})
+    assert text == "R1 a b 1000\nC1 b 0 1.2345678901234e-15 $ x"
+    assert float(spice.render("<<T>>", {"T": 0.1 + 0.2})) == 0.1 + 0.2
+
+
+@pytest.mark.parametrize("text, values", [
+    ("<<A>> <<B>>", {"A": 1}),
+    ("<<A>>", {"A": 1, "B": 2}),
+    ("<<a>>", {}),
+    ("<<A>>", {"A": math.nan}),
+    ("<<A>>", {"A": None}),
+])
+def test_render_errors(text, values):
+    with pytest.raises(SpiceError):
+        spice.render(text, values)
+
+
+# Printed values
+
+NGSPICE_OUTPUT = """
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 2014
+tq                  =  6.935673e-12 targ=  1.743567e-11 trig=  1.050000e-11
+td                  =  -1.5e-12
+x = 3.500000e+00
+Note: Simulation executed from .control section
+"""
+
+
+def test_parse_values():
+    values = spice.parse_values(NGSPICE_OUTPUT, expect=["TQ", "td", "x"])
+    assert values == {"tq": 6.935673e-12, "td": -1.5e-12, "x": 3.5}
+
+
+@pytest.mark.parametrize("text", [
+    NGSPICE_OUTPUT + "slew = 1.2e-1x2\n",
+    NGSPICE_OUTPUT + "slew = failed\n",
+    NGSPICE_OUTPUT,
+])
+def test_parse_garbled_or_missing_expected(text):
+    with pytest.raises(SpiceError):
+        spice.parse_values(text, expect=["slew"])
+    assert spice.parse_values(text)["tq"] == 6.935673e-12
+
+
+@pytest.mark.parametrize("line", ["tq = nan", "tq = -inf", "tq = 1e-12\ntq = 2e-12"])
+def test_parse_nan_and_conflict(line):
+    with pytest.raises(SpiceError):
+        spice.parse_values(line)
+
+
+# Runs
+
+@pytest.mark.spice
+def test_rc_delay(ngspice, tmp_path):
+    values = ngspice.run(rc_deck(), tmp_path / "run", expect=["tq"])
+    assert values["tq"] == pytest.approx(1e3 * 10e-15 * math.log(2), rel=0.01)
+    assert (tmp_path / "run" / "deck.log").is_file()
+    spiceinit = (tmp_path / "run" / ".spiceinit").read_text()
+    assert "set num_threads=1" in spiceinit and "bsimcmg.osdi" in spiceinit
+
+
+@pytest.mark.spice
+def test_cache_hit_and_misses(ngspice, tmp_path):
+    first = ngspice.run(rc_deck(), tmp_path / "a", expect=["tq"])
+    again = ngspice.run(rc_deck(), tmp_path / "b", expect=["tq"])
+    assert again == first and ngspice.runs == 1
+    assert not (tmp_path / "b" / "deck.log").exists()
+
+    other_level = ngspice.run(rc_deck(level=0.4), tmp_path / "c", expect=["tq"])
+    assert ngspice.runs == 2 and other_level["tq"] != first["tq"]
+
+    load = tmp_path / "d" / "load.inc"
+    load.parent.mkdir()
+    shutil.copy(CASES / "load.inc", load)
+    assert ngspice.run(rc_deck(load="load.inc"), tmp_path / "d")["tq"] == first["tq"]
+    assert ngspice.runs == 3
+    load.write_text("C1 out 0 20f\n")
+    doubled = ngspice.run(rc_deck(load="load.inc"), tmp_path / "d")
+    assert ngspice.runs == 4
+    assert doubled["tq"] == pytest.approx(2 * first["tq"], rel=0.01)
+    assert len(cached(tmp_path)) == 4
+
+
+@pytest.mark.spice
+def test_failed_measure_is_not_cached(ngspice, tmp_path):
+    for attempt in (1, 2):
+        with pytest.raises(SpiceError, match="deck.log"):
+            ngspice.run(rc_deck(level=5), tmp_path / "run", expect=["tq"])
+        assert ngspice.runs == attempt
+    assert cached(tmp_path) == []
+
+
+@pytest.mark.spice
+def test_expected_name_not_printed(ngspice, tmp_path):
+    with pytest.raises(SpiceError, match="slew"):
+        ngspice.run(rc_deck(), tmp_path / "run", expect=["tq", "slew"])
+    assert cached(tmp_path) == []
+
+
+def test_missing_include(ngspice, tmp_path):
+    with pytest.raises(SpiceError, match="nothere.inc"):
+        ngspice.run(rc_deck(load=tmp_path / "nothere.inc"), tmp_path / "run")
+    assert ngspice.runs == 0
+
+
+def test_missing_tool_and_osdi(tmp_path):
+    with pytest.raises(SpiceError):
+        Ngspice(cache=tmp_path, executable=str(tmp_path / "ngspice")).run(rc_deck(), tmp_path / "run")
+    with pytest.raises(SpiceError, match="none.osdi"):
+        Ngspice(cache=tmp_path, osdi=tmp_path / "none.osdi").run(rc_deck(), tmp_path / "run")
+
+
+def stiff(step):
+    return spice.render((CASES / "stiff.sp").read_text(), {"STEP": step})
+
+
+@pytest.mark.spice
+def test_timestep_retry(ngspice, tmp_path):
+    steps = []
+
+    def render_step(step):
+        steps.append(step)
+        return stiff(step) if step > 0.6e-12 else rc_deck(step=step)
+
+    values = spice.run_with_retry(render_step, 1e-12, tmp_path / "run", ["tq"], ngspice)
+    assert steps == [1e-12, 0.5e-12] and values["tq"] > 0
+
+    steps.clear()
+    with pytest.raises(TimestepError):
+        spice.run_with_retry(lambda step: steps.append(step) or stiff(step), 1e-12,
+                             tmp_path / "stiff", ["tq"], ngspice)
+    assert steps == [1e-12, 0.5e-12]
+    assert len(cached(tmp_path)) == 1
