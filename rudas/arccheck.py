@@ -1,0 +1,115 @@
+"""Every arc of the shipped Liberty against the discovered ones, by truth table."""
+
+from . import boolean, kit
+
+
+class ArcCheckError(Exception):
+    pass
+
+
+def _text(value):
+    return None if value is None else str(value).strip('"')
+
+
+def kit_arcs(cell_group):
+    """(pin, related_pin, timing_type, timing_sense, when, tables) for every kit timing group."""
+    arcs = []
+    for pin in cell_group.get_groups("pin"):
+        name = _text(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            related = _text(timing.get("related_pin"))
+            if related is None:
+                raise ArcCheckError(f"timing group of {name} has no related_pin")
+            arcs.append({
+                "pin": name,
+                "related_pin": related,
+                "timing_type": _text(timing.get("timing_type")) or "combinational",
+                "timing_sense": _text(timing.get("timing_sense")),
+                "when": _text(timing.get("when")),
+                "tables": [group.group_name for group in timing.groups],
+            })
+    return arcs
+
+
+def key(arc):
+    return (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("timing_sense"))
+
+
+def _minterm_set(side, variables):
+    fixed = [(variables.index(pin), value) for pin, value in side.items()]
+    full = boolean.truth_set("1", variables) if variables else {()}
+    return {bits for bits in full if all(bits[i] == v for i, v in fixed)}
+
+
+def compare(discovered, shipped, inputs):
+    """Pair defaults, match each kit when to an OR of our minterms, and list the rest."""
+    variables = list(inputs)
+    ours = {}
+    for arc in discovered:
+        ours.setdefault(key(arc), []).append(arc)
+    theirs = {}
+    for arc in shipped:
+        theirs.setdefault(key(arc), []).append(arc)
+
+    missing, mismatched, matched, extra = [], [], [], []
+    for arc_key, kit_list in theirs.items():
+        if arc_key not in ours:
+            missing.append({"key": arc_key, "when": [a["when"] for a in kit_list]})
+            continue
+        minterms = [m for arc in ours[arc_key] for m in arc["minterms"]]
+        sets = [(_minterm_set(m["side"], variables), m) for m in minterms]
+        union_ours = set().union(*(s for s, _ in sets)) if sets else set()
+        conditional = [a for a in kit_list if a["when"]]
+        union_kit = set()
+        for arc in conditional:
+            wanted = boolean.truth_set(arc["when"], variables)
+            union_kit |= wanted
+            inside = set().union(*(s for s, _ in sets if s <= wanted)) if sets else set()
+            partial = [m["when"] for s, m in sets if s & wanted and not s <= wanted]
+            if inside != wanted or partial:
+                mismatched.append({"key": arc_key, "when": arc["when"],
+                                   "ours": [m["when"] for m in minterms]})
+            else:
+                matched.append({"key": arc_key, "when": arc["when"]})
+        if conditional and union_kit != union_ours:
+            mismatched.append({"key": arc_key, "when": "OR of all conditions",
+                               "ours": [m["when"] for m in minterms]})
+        if any(not a["when"] for a in kit_list):
+            matched.append({"key": arc_key, "when": None})
+        if not conditional:
+            for minterm in minterms:
+                if minterm["when"] != "1":
+                    extra.append({"key": arc_key, "when": minterm["when"],
+                                  "reason": "the kit has no conditional arc for this key"})
+    for arc_key, arcs in ours.items():
+        if arc_key not in theirs:
+            for arc in arcs:
+                for minterm in arc["minterms"]:
+                    extra.append({"key": arc_key, "when": minterm["when"],
+                                  "reason": "the kit has no such arc"})
+    return {"missing": missing, "mismatched": mismatched, "matched": matched, "extra": extra,
+            "passed": not missing and not mismatched}
+
+
+def compare_cell(description, corner="tt"):
+    library = kit.read_library(kit.liberty_path(corner))
+    group = kit.find_cell(library, description["cell"])
+    inputs = [p["name"] for p in description["pins"] if p["direction"] == "input"]
+    return compare(description["arcs"], kit_arcs(group), inputs)
+
+
+def format_report(cell, result):
+    def show(arc_key):
+        pin, related, kind, sense = arc_key
+        return f"{related} -> {pin} {kind}" + (f" {sense}" if sense else "")
+
+    lines = [f"{cell}: {'PASS' if result['passed'] else 'FAIL'}"
+             f" ({len(result['matched'])} kit arcs matched, {len(result['missing'])} missing,"
+             f" {len(result['mismatched'])} mismatched, {len(result['extra'])} extra)"]
+    for item in result["missing"]:
+        lines.append(f"  missing   {show(item['key'])} when {item['when']}")
+    for item in result["mismatched"]:
+        lines.append(f"  mismatch  {show(item['key'])} kit when {item['when']} against ours {item['ours']}")
+    for item in result["extra"]:
+        lines.append(f"  extra     {show(item['key'])} when {item['when']}: {item['reason']}")
+    return "\n".join(lines)

@@ -1,0 +1,277 @@
+"""Kit paths, the cell list, and the facts read from the shipped Liberty header."""
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "config"
+
+
+class KitError(Exception):
+    pass
+
+
+def expand(path):
+    """Expand $PDK_ROOT and $FLOW_HOME, failing on an unset variable."""
+    for name in re.findall(r"\$(\w+)", path):
+        if not os.environ.get(name):
+            raise KitError(f"{name} is not set, so {path} cannot be found")
+    return Path(os.path.expandvars(path))
+
+
+def load_cells_config(path=None):
+    with open(path or CONFIG / "cells.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def load_corners(path=None):
+    with open(path or CONFIG / "corners.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corner(name, path=None):
+    corners = load_corners(path)
+    if name not in corners:
+        raise KitError(f"unknown corner {name!r}; config has {', '.join(sorted(corners))}")
+    entry = dict(corners[name])
+    entry["name"] = name
+    entry["model"] = expand(entry["model"])
+    return entry
+
+
+def netlist_path(config=None):
+    return expand((config or load_cells_config())["netlist"])
+
+
+def schematic_path(config=None):
+    return expand((config or load_cells_config())["schematic"])
+
+
+def liberty_path(corner_name, config=None):
+    template = (config or load_cells_config())["liberty"]
+    return expand(template.replace("{CORNER}", corner_name.upper()))
+
+
+def lef_path(config=None):
+    return expand((config or load_cells_config())["lef"])
+
+
+def osdi_path():
+    return expand("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi")
+
+
+def subckt_names(path):
+    names = set()
+    pattern = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+    with open(path) as handle:
+        for line in handle:
+            match = pattern.match(line)
+            if match:
+                names.add(match.group(1))
+    return names
+
+
+def check_cells(cells, netlist=None):
+    """Stop with one message naming every cell the kit netlist lacks."""
+    netlist = Path(netlist or netlist_path())
+    if not netlist.is_file():
+        raise KitError(f"kit netlist {netlist} does not exist")
+    present = subckt_names(netlist)
+    missing = [cell for cell in cells if cell not in present]
+    if missing:
+        raise KitError(f"cells missing from {netlist}: {', '.join(missing)}")
+    return list(cells)
+
+
+def cell_area(cell, lef=None):
+    """Area in um2 from the SIZE of the cell's LEF macro."""
+    lef = Path(lef or lef_path())
+    inside = False
+    with open(lef) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:1] == ["SIZE"]:
+                return round(float(words[1]) * float(words[3]), 6)
+            elif inside and words[:2] == ["END", cell]:
+                break
+    raise KitError(f"no SIZE for {cell} in {lef}")
+
+
+# Shipped Liberty header
+
+HEADER_ATTRIBUTES = [
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit", "default_cell_leakage_power", "default_fanout_load",
+    "default_max_transition", "default_output_pin_cap", "in_place_swap_mode",
+    "input_threshold_pct_fall", "input_threshold_pct_rise", "nom_process", "nom_temperature",
+    "nom_voltage", "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_derate_from_library", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "default_operating_conditions",
+]
+
+REQUIRED = [
+    "time_unit", "voltage_unit", "nom_voltage", "nom_temperature",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_operating_conditions",
+]
+
+
+@dataclass
+class Template:
+    kind: str
+    name: str
+    variables: list
+    indices: list
+
+
+@dataclass
+class Header:
+    library: str
+    attributes: dict
+    capacitive_load_unit: tuple
+    voltage_map: list
+    operating_conditions: dict
+    templates: list = field(default_factory=list)
+    input_voltage: dict = field(default_factory=dict)
+    output_voltage: dict = field(default_factory=dict)
+
+    @property
+    def vdd(self):
+        return float(self.attributes["nom_voltage"])
+
+    @property
+    def temperature(self):
+        return float(self.attributes["nom_temperature"])
+
+    def slew_fraction(self):
+        """Share of the swing between the slew thresholds, after the derate."""
+        lower = float(self.attributes["slew_lower_threshold_pct_rise"])
+        upper = float(self.attributes["slew_upper_threshold_pct_rise"])
+        derate = float(self.attributes["slew_derate_from_library"])
+        return (upper - lower) / 100.0 / derate
+
+    def template(self, name):
+        for entry in self.templates:
+            if entry.name == name:
+                return entry
+        raise KitError(f"no template {name} in the header of {self.library}")
+
+
+def _value(attribute):
+    value = attribute.value
+    text = str(value)
+    return text.strip('"')
+
+
+def _floats(text):
+    return [float(item) for item in str(text).strip('"').replace(",", " ").split()]
+
+
+def _parse(text, source):
+    from liberty.parser import parse_liberty
+
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise KitError(f"cannot parse Liberty {source}: {error}") from error
+
+
+def _header_text(path):
+    """The library text up to its first cell, closed, so the parse stays quick."""
+    text = Path(path).read_text()
+    cut = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    if cut:
+        text = text[: cut.start()] + "\n}\n"
+    return text
+
+
+def read_header(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"Liberty {path} does not exist")
+    library = _parse(_header_text(path), path)
+    if library.group_name != "library":
+        raise KitError(f"{path} is not a Liberty library")
+
+    attributes = {}
+    voltage_map = []
+    load_unit = None
+    for attribute in library.attributes:
+        if attribute.name == "voltage_map":
+            voltage_map.append(tuple(str(item).strip('"') for item in attribute.value))
+        elif attribute.name == "capacitive_load_unit":
+            number, unit = attribute.value
+            load_unit = (float(number), str(unit).strip('"'))
+        elif attribute.name in HEADER_ATTRIBUTES:
+            attributes[attribute.name] = _value(attribute)
+    missing = [name for name in REQUIRED if name not in attributes]
+    if load_unit is None:
+        missing.append("capacitive_load_unit")
+    if missing:
+        raise KitError(f"{path} header lacks {', '.join(missing)}")
+
+    conditions = {}
+    templates = []
+    input_voltage = {}
+    output_voltage = {}
+    for group in library.groups:
+        name = str(group.args[0]).strip('"') if group.args else ""
+        if group.group_name == "operating_conditions":
+            conditions[name] = {a.name: float(_value(a)) for a in group.attributes}
+        elif group.group_name in ("lu_table_template", "power_lut_template"):
+            variables = []
+            indices = []
+            for number in (1, 2, 3):
+                variable = group.get(f"variable_{number}")
+                if variable is None:
+                    break
+                variables.append(str(variable))
+                index = group.get(f"index_{number}")
+                indices.append(_floats(index[0] if isinstance(index, list) else index))
+            templates.append(Template(group.group_name, name, variables, indices))
+        elif group.group_name == "input_voltage":
+            input_voltage[name] = {a.name: _value(a) for a in group.attributes}
+        elif group.group_name == "output_voltage":
+            output_voltage[name] = {a.name: _value(a) for a in group.attributes}
+
+    default = attributes["default_operating_conditions"]
+    if default not in conditions:
+        raise KitError(f"{path}: default operating conditions {default} are not defined")
+    return Header(str(library.args[0]).strip('"'), attributes, load_unit, voltage_map,
+                  conditions, templates, input_voltage, output_voltage)
+
+
+def check_corner_header(header, corner_entry):
+    """The corner's supply and temperature must be the ones the Liberty header states."""
+    problems = []
+    if abs(header.vdd - corner_entry["vdd"]) > 1e-6:
+        problems.append(f"nom_voltage {header.vdd} against {corner_entry['vdd']}")
+    if abs(header.temperature - corner_entry["temp"]) > 1e-6:
+        problems.append(f"nom_temperature {header.temperature} against {corner_entry['temp']}")
+    if problems:
+        raise KitError(f"corner {corner_entry['name']} disagrees with {header.library}: "
+                       + "; ".join(problems))
+
+
+def read_library(path):
+    """The whole shipped library, for its arcs and grids; never for its values."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"Liberty {path} does not exist")
+    return _parse(path.read_text(), path)
+
+
+def find_cell(library, cell):
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') == cell:
+            return group
+    raise KitError(f"{cell} is not in library {library.args[0]}")

@@ -1,0 +1,719 @@
+"""Switch-level analysis: stable states, storage, functions and sensitised arcs of a cell."""
+
+import itertools
+from collections import defaultdict, deque
+from dataclasses import dataclass, field
+
+import networkx
+
+from . import boolean
+
+X = "X"
+SUPPLY_VALUES = {"VDD": 1, "VSS": 0}
+
+
+class SwitchLevelError(Exception):
+    pass
+
+
+def _on(device, gate):
+    if gate == X:
+        return X
+    return gate == 1 if device.kind == "nmos" else gate == 0
+
+
+def _lub(first, second):
+    return first if first == second else X
+
+
+@dataclass
+class Machine:
+    """The cell as switches, with the nets it stores charge on."""
+    cell: object
+    inputs: list
+    outputs: list
+    nets: list = field(init=False)
+    gate_nets: set = field(init=False)
+    neighbours: dict = field(init=False)
+
+    def __post_init__(self):
+        fixed = set(self.inputs) | set(SUPPLY_VALUES)
+        self.nets = sorted({n for d in self.cell.devices for n in (d.drain, d.gate, d.source)} - fixed)
+        self.gate_nets = {d.gate for d in self.cell.devices} - fixed
+        self.neighbours = defaultdict(list)
+        for device in self.cell.devices:
+            self.neighbours[device.drain].append((device, device.source))
+            self.neighbours[device.source].append((device, device.drain))
+
+    def _source_value(self, net, values):
+        if net in SUPPLY_VALUES:
+            return SUPPLY_VALUES[net]
+        if net in self.inputs:
+            return values[net]
+        return None
+
+    def resolve(self, net, values):
+        """Value of one net from the switches around it, with charge where nothing drives it."""
+        strong, weak = set(), set()
+        large, small = set(), set()
+        seen = {net: True}
+        queue = deque([(net, True)])
+        while queue:
+            node, definite = queue.popleft()
+            source = self._source_value(node, values)
+            if source is not None:
+                (strong if definite else weak).add(source)
+                if definite:
+                    weak.add(source)
+                continue
+            charge = values[node]
+            (large if node in self.gate_nets or node in self.outputs else small).add(charge)
+            for device, other in self.neighbours[node]:
+                state = _on(device, values[device.gate])
+                if state is False:
+                    continue
+                path_definite = definite and state is True
+                if other in seen and (seen[other] or not path_definite):
+                    continue
+                seen[other] = path_definite
+                queue.append((other, path_definite))
+
+        if strong:
+            if len(weak) == 1:
+                return next(iter(weak))
+            return X
+        possible = set(weak)
+        possible |= large if large else small
+        if len(possible) == 1:
+            return next(iter(possible))
+        return X
+
+    def step(self, values, hold=()):
+        new = dict(values)
+        for net in self.nets:
+            if net not in hold:
+                new[net] = self.resolve(net, values)
+        return new
+
+    def settle(self, values, hold=(), limit=None):
+        limit = limit or 4 * len(self.nets) + 8
+        for _ in range(limit):
+            new = self.step(values, hold)
+            if new == values:
+                return values
+            values = new
+        raise SwitchLevelError(f"{self.cell.name}: no fixed point after {limit} steps")
+
+    def stable_states(self, vector):
+        """Every stable state (net values) for one input vector."""
+        start = {net: X for net in self.nets}
+        start.update(vector)
+        found = []
+        seen = set()
+
+        def search(values, guessed):
+            values = self.settle(values, hold=guessed)
+            open_nets = [n for n in sorted(self.gate_nets) if values[n] == X and n not in guessed]
+            if open_nets:
+                net = open_nets[0]
+                for bit in (0, 1):
+                    trial = dict(values)
+                    trial[net] = bit
+                    search(trial, guessed | {net})
+                return
+            if any(values[n] == X for n in self.gate_nets):
+                return
+            check = self.step(values)
+            if any(check[n] != values[n] for n in self.gate_nets):
+                return
+            final = self.settle(values)
+            key = tuple(final[n] for n in self.nets)
+            if key not in seen and all(final[n] != X for n in self.gate_nets):
+                seen.add(key)
+                found.append(final)
+
+        search(start, frozenset())
+        return found
+
+    def transition(self, values, pin, new_value, direct=None):
+        """One input change, settled in unit-delay steps with the stored values as charge.
+
+        Nets that are functions of the inputs alone (clock inverters) take their new value
+        at once. Stepping them would open a transmission gate one step before its feedback
+        closes, a fight that the clock tree is drawn to avoid and a switch model cannot size.
+        """
+        current = dict(values)
+        current[pin] = new_value
+        for net, table in (direct or {}).items():
+            key = tuple(current[p] for p in self.inputs)
+            current[net] = table[key]
+        return self.settle(current, hold=frozenset(direct or ()))
+
+
+def pin_directions(cell):
+    """Input where a port reaches only gates, output where it reaches a channel."""
+    directions = {}
+    for port in cell.inputs_and_outputs():
+        gates = any(d.gate == port for d in cell.devices)
+        channels = any(port in (d.drain, d.source) for d in cell.devices)
+        if channels and gates:
+            directions[port] = "inout"
+        elif channels:
+            directions[port] = "output"
+        elif gates:
+            directions[port] = "input"
+        else:
+            raise SwitchLevelError(f"{cell.name}: port {port} touches no device")
+    return directions
+
+
+def storage_loops(cell, inputs):
+    """Feedback loops as strongly connected sets of the gate-to-net drive graph."""
+    fixed = set(inputs) | set(SUPPLY_VALUES)
+    signal = {d.gate for d in cell.devices} | {p for p in cell.ports if p not in fixed}
+    signal -= fixed
+    neighbours = defaultdict(list)
+    for device in cell.devices:
+        neighbours[device.drain].append(device.source)
+        neighbours[device.source].append(device.drain)
+
+    def driven(device):
+        reached, queue = set(), deque([device.drain, device.source])
+        seen = set(queue)
+        while queue:
+            node = queue.popleft()
+            if node in fixed:
+                continue
+            if node in signal:
+                reached.add(node)
+                continue
+            for other in neighbours[node]:
+                if other not in seen:
+                    seen.add(other)
+                    queue.append(other)
+        return reached
+
+    graph = networkx.DiGraph()
+    graph.add_nodes_from(signal)
+    for device in cell.devices:
+        if device.gate in fixed:
+            continue
+        for net in driven(device):
+            if net != device.gate:
+                graph.add_edge(device.gate, net)
+    loops = [sorted(c) for c in networkx.strongly_connected_components(graph) if len(c) > 1]
+    return sorted(loops), graph
+
+
+@dataclass
+class State:
+    vector: dict          # input pin values
+    values: dict          # every net's value
+
+    def key(self, nets):
+        return tuple(self.values[n] for n in nets)
+
+
+def _merge_minterms(items, pins):
+    return boolean.sum_of_products({tuple(m[p] for p in pins) for m in items}, pins)
+
+
+class Analysis:
+    """Discovery of one cell from its switch-level machine."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.directions = pin_directions(cell)
+        self.inputs = [p for p in cell.ports if self.directions.get(p) == "input"]
+        self.outputs = [p for p in cell.ports if self.directions.get(p) == "output"]
+        if not self.outputs:
+            raise SwitchLevelError(f"{cell.name} has no output")
+        self.machine = Machine(cell, self.inputs, self.outputs)
+        self.loops, self.drive_graph = storage_loops(cell, self.inputs)
+        self.states = []
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            vector = dict(zip(self.inputs, bits))
+            for values in self.machine.stable_states(vector):
+                self.states.append(State(vector, values))
+        for state in self.states:
+            for output in self.outputs:
+                if state.values[output] == X:
+                    raise SwitchLevelError(f"{cell.name}: {output} is X in a stable state {state.vector}")
+        self.direct = self._input_functions()
+        self._transitions = {}
+
+    def _input_functions(self):
+        """Gate nets outside every loop whose value the inputs alone decide."""
+        in_loops = {net for loop in self.loops for net in loop}
+        downstream = set()
+        for net in in_loops:
+            downstream |= networkx.descendants(self.drive_graph, net)
+        tables = {}
+        for net in sorted(self.machine.gate_nets - in_loops - downstream):
+            table = {}
+            for state in self.states:
+                key = tuple(state.vector[p] for p in self.inputs)
+                table.setdefault(key, set()).add(state.values[net])
+            if all(len(values) == 1 and X not in values for values in table.values()):
+                tables[net] = {key: next(iter(values)) for key, values in table.items()}
+        return tables
+
+    # state machine
+
+    def transition(self, state, pin, value):
+        key = (id(state), pin, value)
+        if key not in self._transitions:
+            self._transitions[key] = self.machine.transition(state.values, pin, value, self.direct)
+        return self._transitions[key]
+
+    def find_state(self, values):
+        for state in self.states:
+            if all(state.values[n] == values[n] for n in self.machine.nets) and \
+                    all(state.vector[p] == values[p] for p in self.inputs):
+                return state
+        return None
+
+    def loop_of(self, net):
+        for loop in self.loops:
+            if net in loop:
+                return loop
+        return None
+
+    def output_loops(self):
+        """Loops the outputs depend on: the last loop on the drive path to each output."""
+        found = []
+        for output in self.outputs:
+            ancestors = networkx.ancestors(self.drive_graph, output)
+            candidates = [loop for loop in self.loops if set(loop) & ancestors]
+            best = None
+            for loop in candidates:
+                # the loop closest to the output: no other candidate lies between it and the output
+                later = [other for other in candidates if other is not loop
+                         and any(networkx.has_path(self.drive_graph, loop[0], n) for n in other)]
+                if not later:
+                    best = loop
+            if best and best not in found:
+                found.append(best)
+        return found
+
+    def variable_net(self, loop, output):
+        """The loop net equal to the output in every stable state, else its complement."""
+        for net in loop:
+            if all(s.values[net] == s.values[output] for s in self.states):
+                return net, False
+        for net in loop:
+            if all(s.values[net] != s.values[output] for s in self.states):
+                return net, True
+        return loop[0], None
+
+    # storage
+
+    def _var(self, state, net=None):
+        value = state.values[net or self.state_net]
+        return 1 - value if self.polarity_inverted else value
+
+    def _determined_levels(self, net):
+        """Pin levels under which the stored net is a function of the inputs alone."""
+        found = {}
+        for pin in self.inputs:
+            for level in (0, 1):
+                table = {}
+                for state in self.states:
+                    if state.vector[pin] == level:
+                        table.setdefault(tuple(sorted(state.vector.items())), set()).add(state.values[net])
+                if table and all(len(values) == 1 for values in table.values()):
+                    found[pin] = ({key: next(iter(values)) for key, values in table.items()}, level)
+        return found
+
+    def storage(self):
+        loops = self.output_loops()
+        if len(loops) != 1:
+            raise SwitchLevelError(f"{self.cell.name}: {len(loops)} output loops, expected 1")
+        loop = loops[0]
+        output = self.outputs[0]
+        net = loop[0]
+        self.state_net = net
+        self.polarity_inverted = False
+
+        # forcing pins: at one level the loop is a function of the inputs
+        determined = self._determined_levels(net)
+        candidates = {pin: level for pin, (table, level) in determined.items()}
+        asynchronous, enables = {}, {}
+        for pin, (table, level) in determined.items():
+            others = [o for o in candidates if o != pin]
+            values = {value for key, value in table.items()
+                      if all(dict(key)[o] != candidates[o] for o in others)}
+            if len(values) == 1:
+                asynchronous[pin] = level
+            else:
+                enables[pin] = level
+        if len(enables) > 1:
+            raise SwitchLevelError(f"{self.cell.name}: more than one enable pin: {sorted(enables)}")
+        self.async_level = asynchronous
+        self.asynchronous = list(asynchronous)
+
+        # polarity: the output function takes the variable positively
+        self.polarity_inverted = False
+        names = self.inputs + ["_V"]
+        if self._output_negative(output):
+            self.polarity_inverted = True
+
+        if enables:
+            clock, level = next(iter(enables.items()))
+            kind = "latch"
+            edge = level
+        else:
+            clock, edge = self._edge_clock(net)
+            kind = "ff"
+        self.clock, self.kind, self.clock_active = clock, kind, edge
+        self.data_pins = [p for p in self.inputs if p != clock and p not in asynchronous]
+
+        gated = output if kind == "latch" and self._gated_output(output, clock) else None
+        self._gated = gated
+        if gated:
+            variable = "IQ"
+        else:
+            variable = f"I{output}"
+        self.variable = variable
+        result = {"loop": loop, "net": net, "inverted": self.polarity_inverted, "clock": clock,
+                  "kind": kind, "output": output, "gated": gated,
+                  "asynchronous": dict(asynchronous)}
+        if kind == "ff":
+            result["group"] = "ff"
+            result["variables"] = [variable, variable + "N"]
+            result["attributes"] = self._ff_attributes(clock, edge)
+        else:
+            result["group"] = "latch"
+            result["variables"] = [variable, variable + "N"]
+            result["attributes"] = self._latch_attributes(clock, level)
+        return result
+
+    def _output_negative(self, output):
+        ones = zeros = 0
+        for state in self.states:
+            if state.values[output] == state.values[self.state_net]:
+                ones += 1
+            else:
+                zeros += 1
+        return zeros > ones
+
+    def _gated_output(self, output, clock):
+        """The output follows the stored value only at one clock level (a clock gate)."""
+        return any(self._var(s) != s.values[output] for s in self.states)
+
+    def _edge_clock(self, net):
+        """The pin whose single edge moves the stored value, with async pins inactive."""
+        moves = defaultdict(set)
+        for state in self.states:
+            if any(state.vector[p] == level for p, level in self.async_level.items()):
+                continue
+            for pin in self.inputs:
+                if pin in self.async_level:
+                    continue
+                new = 1 - state.vector[pin]
+                after = self.transition(state, pin, new)[net]
+                if after != X and after != state.values[net]:
+                    moves[pin].add(new)
+        if len(moves) != 1 or len(next(iter(moves.values()))) != 1:
+            raise SwitchLevelError(f"{self.cell.name}: stored value moves on {dict(moves)}, not one clock edge")
+        pin, edges = next(iter(moves.items()))
+        return pin, next(iter(edges))
+
+    def _ff_attributes(self, clock, edge):
+        data = self.data_pins
+        table = {}
+        for state in self.states:
+            if state.vector[clock] == edge:
+                continue
+            if any(state.vector[p] == level for p, level in self.async_level.items()):
+                continue
+            after = self.transition(state, clock, edge)
+            if after[self.state_net] == X:
+                raise SwitchLevelError(f"{self.cell.name}: clock edge leaves the state X from {state.vector}")
+            value = (1 - after[self.state_net]) if self.polarity_inverted else after[self.state_net]
+            key = tuple(state.vector[p] for p in data)
+            if table.get(key, value) != value:
+                raise SwitchLevelError(f"{self.cell.name}: next state depends on more than {data}")
+            table[key] = value
+        ones = {key for key, value in table.items() if value == 1}
+        attributes = {"clocked_on": clock if edge == 1 else f"!{clock}",
+                      "next_state": boolean.sum_of_products(ones, data)}
+        attributes.update(self._async_attributes())
+        return attributes
+
+    def _latch_attributes(self, clock, level):
+        data = self.data_pins
+        table = {}
+        for state in self.states:
+            if state.vector[clock] != level:
+                continue
+            if any(state.vector[p] == lvl for p, lvl in self.async_level.items()):
+                continue
+            table.setdefault(tuple(state.vector[p] for p in data), set()).add(self._var(state))
+        ones = {key for key, values in table.items() if values == {1}}
+        attributes = {"enable": clock if level == 1 else f"!{clock}",
+                      "data_in": boolean.sum_of_products(ones, data)}
+        attributes.update(self._async_attributes())
+        return attributes
+
+    def _async_attributes(self):
+        clear, preset = [], []
+        pins = self.async_level
+        for pin, level in pins.items():
+            values = {self._var(s) for s in self.states if s.vector[pin] == level
+                      and all(s.vector[o] != pins[o] for o in pins if o != pin)}
+            literal = pin if level == 1 else f"!{pin}"
+            if values == {0}:
+                clear.append(literal)
+            elif values == {1}:
+                preset.append(literal)
+        attributes = {}
+        if clear:
+            attributes["clear"] = " + ".join(clear)
+        if preset:
+            attributes["preset"] = " + ".join(preset)
+        if clear and preset:
+            both = [s for s in self.states if all(s.vector[p] == level for p, level in pins.items())]
+            loop = self.loop_of(self.state_net)
+            other = [n for n in loop if n != self.state_net]
+            letters = {0: "L", 1: "H"}
+            first = {self._var(s) for s in both}
+            second = {(1 - s.values[other[0]]) if not self.polarity_inverted else s.values[other[0]]
+                      for s in both} if other else set()
+            if len(first) == 1:
+                attributes["clear_preset_var1"] = letters[first.pop()]
+            if len(second) == 1:
+                attributes["clear_preset_var2"] = letters[second.pop()]
+        return attributes
+
+    # functions
+
+    def functions(self):
+        """Each output over the inputs and the stored variable, unseen combinations free."""
+        functions = {}
+        names = list(self.inputs) + [self.variable]
+        for output in self.outputs:
+            table = {}
+            for state in self.states:
+                key = tuple(state.vector[p] for p in self.inputs) + (self._var(state),)
+                table.setdefault(key, set()).add(state.values[output])
+            if any(len(values) != 1 for values in table.values()):
+                raise SwitchLevelError(f"{self.cell.name}: {output} is not a function of the inputs and {self.variable}")
+            table = {key: next(iter(values)) for key, values in table.items()}
+
+            # drop inputs the output does not need, keeping the stored variable last
+            support = list(names)
+            for name in list(names[:-1]) + [names[-1]]:
+                trial = [n for n in support if n != name]
+                projected = {}
+                consistent = True
+                for key, value in table.items():
+                    short = tuple(key[names.index(n)] for n in trial)
+                    if projected.setdefault(short, value) != value:
+                        consistent = False
+                        break
+                if consistent:
+                    support = trial
+            projected = {tuple(key[names.index(n)] for n in support): value for key, value in table.items()}
+            ones = {key for key, value in projected.items() if value == 1}
+            every = set(itertools.product((0, 1), repeat=len(support)))
+            free = every - set(projected)
+            functions[output] = boolean.sum_of_products(ones, support, free) if support else (
+                "1" if ones else "0")
+        return functions
+
+    # sensitisation
+
+    def _edge(self, before, after):
+        return "rise" if after > before else "fall"
+
+    def _minterm(self, vector, drop):
+        return {p: vector[p] for p in self.inputs if p not in drop}
+
+    def delay_records(self):
+        """Every single input change that moves an output, with its side inputs and state."""
+        records = []
+        for index, state in enumerate(self.states):
+            for pin in self.inputs:
+                new = 1 - state.vector[pin]
+                after = self.transition(state, pin, new)
+                for output in self.outputs:
+                    before_value, after_value = state.values[output], after[output]
+                    if after_value == X:
+                        raise SwitchLevelError(
+                            f"{self.cell.name}: {output} goes to X when {pin} changes from {state.vector}")
+                    if after_value != before_value:
+                        records.append({"state": index, "output": output, "pin": pin,
+                                        "edge": "rise" if new else "fall",
+                                        "output_edge": self._edge(before_value, after_value)})
+        return records
+
+    def _delay_type(self, record):
+        pin = record["pin"]
+        if pin == self.clock and not (self.kind == "latch" and record["output"] == self.gated_output):
+            active = self.clock_active
+            if (record["edge"] == "rise") != bool(active):
+                raise SwitchLevelError(f"{self.cell.name}: {record['output']} moves on the inactive {pin} edge")
+            return "rising_edge" if active else "falling_edge"
+        if pin in self.async_level:
+            return "preset" if record["output_edge"] == "rise" else "clear"
+        return "combinational"
+
+    def delay_arcs(self):
+        groups = {}
+        for record in self.delay_records():
+            kind = self._delay_type(record)
+            state = self.states[record["state"]]
+            drop = {record["pin"]}
+            if kind in ("rising_edge", "falling_edge"):
+                drop |= set(self.data_pins)
+            side = self._minterm(state.vector, drop)
+            key = (record["output"], record["pin"], kind)
+            group = groups.setdefault(key, {"records": [], "minterms": {}})
+            group["records"].append(record)
+            entry = group["minterms"].setdefault(tuple(sorted(side.items())), {"side": side, "cases": []})
+            entry["cases"].append(record)
+
+        arcs = []
+        for (output, pin, kind), group in groups.items():
+            same = {r["edge"] == r["output_edge"] for r in group["records"]}
+            sense = "positive_unate" if same == {True} else "negative_unate" if same == {False} else "non_unate"
+            minterms = []
+            for entry in group["minterms"].values():
+                edges = sorted({c["output_edge"] for c in entry["cases"]})
+                minterms.append({"side": entry["side"], "when": boolean.minterm_text(entry["side"]),
+                                 "output_edges": edges, "cases": entry["cases"]})
+            if kind == "combinational":
+                # an output edge passed under only some side states gets its own arc type
+                for edge in ("rise", "fall"):
+                    one_edge = [m for m in minterms if m["output_edges"] == [edge]]
+                    if one_edge:
+                        arcs.append(self._arc(output, pin, f"combinational_{edge}", sense, minterms, edge))
+                        break
+            arcs.append(self._arc(output, pin, kind, sense, minterms))
+        return arcs
+
+    def _arc(self, output, pin, kind, sense, minterms, only_edge=None):
+        chosen = []
+        for minterm in minterms:
+            if only_edge and only_edge not in minterm["output_edges"]:
+                continue
+            cases = [c for c in minterm["cases"] if not only_edge or c["output_edge"] == only_edge]
+            chosen.append(dict(minterm, cases=cases,
+                               output_edges=sorted({c["output_edge"] for c in cases})))
+        tables = []
+        edges = {edge for m in chosen for edge in m["output_edges"]}
+        for edge in ("rise", "fall"):
+            if edge in edges:
+                tables += [f"cell_{edge}", f"{edge}_transition"]
+        return {"pin": output, "related_pin": pin, "timing_type": kind, "timing_sense": sense,
+                "tables": tables, "minterms": chosen}
+
+    @property
+    def gated_output(self):
+        return getattr(self, "_gated", None)
+
+    def _moves(self, state, pin, values):
+        """Apply a sequence of values to one pin; report whether the state or an output moved."""
+        current = state.values
+        moved = False
+        for value in values:
+            current = self.machine.transition(current, pin, value, self.direct)
+            if any(current[o] != state.values[o] for o in self.outputs):
+                moved = True
+        if current[self.state_net] == X or any(current[n] == X for n in self.machine.gate_nets):
+            raise SwitchLevelError(f"{self.cell.name}: a pulse on {pin} leaves X from {state.vector}")
+        return moved or current[self.state_net] != state.values[self.state_net]
+
+    def constraint_arcs(self):
+        arcs = []
+        inactive = {p: 1 - level for p, level in self.async_level.items()}
+
+        def active_async(vector):
+            return any(vector[p] == level for p, level in self.async_level.items())
+
+        # setup and hold against the capturing or closing edge
+        if self.kind == "ff":
+            edge = self.clock_active
+        else:
+            edge = 1 - self.clock_active
+        suffix = "rising" if edge else "falling"
+        capture = self.next_state_table()
+        for pin in self.data_pins:
+            minterms = {}
+            for key, value in capture.items():
+                vector = dict(key)
+                flipped = dict(vector, **{pin: 1 - vector[pin]})
+                if capture[tuple(sorted(flipped.items()))] == value:
+                    continue
+                side = {p: vector[p] for p in self.inputs if p not in (pin, self.clock)}
+                minterms.setdefault(tuple(sorted(side.items())), side)
+            if minterms:
+                entries = [{"side": side, "when": boolean.minterm_text(side)} for side in minterms.values()]
+                for kind in ("setup", "hold"):
+                    arcs.append({"pin": pin, "related_pin": self.clock, "timing_type": f"{kind}_{suffix}",
+                                 "tables": ["rise_constraint", "fall_constraint"], "minterms": entries})
+
+        # recovery and removal on the release of an asynchronous pin
+        for pin, level in self.async_level.items():
+            forced = {self._var(s) for s in self.states if s.vector[pin] == level
+                      and not any(s.vector[o] == lv for o, lv in self.async_level.items() if o != pin)}
+            minterms = {}
+            for key, value in capture.items():
+                vector = dict(key)
+                if value in forced:
+                    continue
+                side = {p: vector[p] for p in self.inputs if p not in (pin, self.clock)}
+                minterms.setdefault(tuple(sorted(side.items())), side)
+            if minterms:
+                table = "rise_constraint" if level == 0 else "fall_constraint"
+                entries = [{"side": side, "when": boolean.minterm_text(side)} for side in minterms.values()]
+                for kind in ("recovery", "removal"):
+                    arcs.append({"pin": pin, "related_pin": self.clock, "timing_type": f"{kind}_{suffix}",
+                                 "tables": [table], "minterms": entries})
+
+        # minimum pulse width on the clock and the asynchronous pins
+        for pin in [self.clock] + list(self.async_level):
+            pulses = {}
+            for index, state in enumerate(self.states):
+                others = [p for p in self.async_level if p != pin]
+                if any(state.vector[p] == self.async_level[p] for p in others):
+                    continue
+                start = state.vector[pin]
+                if pin in self.async_level and start == self.async_level[pin]:
+                    continue
+                if self._moves(state, pin, [1 - start, start]):
+                    table = "rise_constraint" if start == 0 else "fall_constraint"
+                    side = {p: state.vector[p] for p in self.inputs if p != pin}
+                    entry = pulses.setdefault(tuple(sorted(side.items())), {"side": side, "tables": set(), "cases": []})
+                    entry["tables"].add(table)
+                    entry["cases"].append({"state": index, "table": table})
+            if pulses:
+                entries = [{"side": e["side"], "when": boolean.minterm_text(e["side"]),
+                            "tables": sorted(e["tables"], reverse=True), "cases": e["cases"]}
+                           for e in pulses.values()]
+                tables = sorted({t for e in entries for t in e["tables"]}, reverse=True)
+                arcs.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
+                             "tables": tables, "minterms": entries})
+        return arcs
+
+    def next_state_table(self):
+        """Stored value after the capturing edge (flop) or at closing (latch), by input vector."""
+        table = {}
+        for state in self.states:
+            if any(state.vector[p] == level for p, level in self.async_level.items()):
+                continue
+            if self.kind == "ff":
+                if state.vector[self.clock] == self.clock_active:
+                    continue
+                after = self.transition(state, self.clock, self.clock_active)
+            else:
+                if state.vector[self.clock] != self.clock_active:
+                    continue
+                after = self.transition(state, self.clock, 1 - self.clock_active)
+            value = (1 - after[self.state_net]) if self.polarity_inverted else after[self.state_net]
+            key = tuple(sorted((p, v) for p, v in state.vector.items() if p != self.clock))
+            if table.get(key, value) != value:
+                raise SwitchLevelError(f"{self.cell.name}: captured value depends on the stored one at {key}")
+            table[key] = value
+        return table
