@@ -1,0 +1,182 @@
+"""The rudas command: one subcommand per stage."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+
+def _cells(names):
+    from . import kit
+    config = kit.load_cells_config()
+    if not names or names == ["first_set"]:
+        return config["first_set"]
+    if names == ["sample"]:
+        return config["sample"]
+    return names
+
+
+def command_kit(args):
+    from . import kit
+    cells = _cells(args.cells)
+    kit.check_cells(cells)
+    corner = kit.corner(args.corner)
+    header = kit.read_header(kit.liberty_path(args.corner))
+    kit.check_corner_header(header, corner)
+    print(f"{len(cells)} cells found in {kit.netlist_path().name}")
+    print(f"{header.library}: {header.vdd} V, {header.temperature} C, "
+          f"slew {header.attributes['slew_lower_threshold_pct_rise']} to "
+          f"{header.attributes['slew_upper_threshold_pct_rise']} %")
+    return 0
+
+
+def command_netlist(args):
+    from . import kit, netlist
+    kit.check_cells([args.cell])
+    text = netlist.simulation_netlist(args.cell, kit.netlist_path())
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+def command_isomorphism(args):
+    from . import kit, netlist
+    cells = kit.check_cells(_cells(args.cells))
+    failed = 0
+    for name in cells:
+        layout = netlist.read_cell(name, kit.netlist_path())
+        schematic = netlist.read_schematic_cell(name, kit.schematic_path())
+        same = netlist.isomorphic(layout, schematic)
+        failed += not same
+        print(f"{name}: {len(layout.devices)} devices in the .sp, {len(schematic.devices)} in the .cdl, "
+              f"{'isomorphic' if same else 'NOT isomorphic'}")
+    return 1 if failed else 0
+
+
+def command_discover(args):
+    from . import discover, kit
+    kit.check_cells([args.cell])
+    description = discover.describe(args.cell)
+    if args.out:
+        discover.write(description, args.out)
+    if args.json:
+        summary = {key: description[key] for key in ("cell", "pins", "storage")}
+        summary["states"] = [{"vector": s["vector"],
+                              "stored": s["values"][description["storage"]["net"]]}
+                             for s in description["states"]]
+        summary["arcs"] = [
+            {"pin": a["pin"], "related_pin": a["related_pin"], "timing_type": a["timing_type"],
+             "timing_sense": a.get("timing_sense"), "when": [m["when"] for m in a["minterms"]]}
+            for a in description["arcs"]]
+        json.dump(summary, sys.stdout, indent=1)
+        print()
+    return 0
+
+
+def command_arcs(args):
+    from . import arccheck, discover, kit
+    cells = kit.check_cells(_cells(args.cells))
+    lines = []
+    failed = 0
+    for name in cells:
+        description = discover.describe(name)
+        result = arccheck.compare_cell(description, args.corner)
+        failed += not result["passed"]
+        lines.append(arccheck.format_report(name, result))
+    text = "\n".join(lines)
+    print(text)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text + "\n")
+    return 1 if failed else 0
+
+
+def command_characterise(args):
+    from . import characterise
+    characterise.main(args.cell, args.corner, args.out, jobs=args.jobs)
+    return 0
+
+
+def command_liberty(args):
+    from . import liberty
+    liberty.main_write(args.tables, args.corner, args.out)
+    return 0
+
+
+def command_merge(args):
+    from . import liberty
+    liberty.main_merge(args.out, args.files, args.library)
+    return 0
+
+
+def command_grids(args):
+    from . import grids
+    grids.main(args.cell, args.corner, args.out)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rudas")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("kit", help="check the cell list and read the shipped Liberty header")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--corner", default="tt")
+    p.set_defaults(func=command_kit)
+
+    p = sub.add_parser("netlist", help="write the simulation copy of a cell")
+    p.add_argument("cell")
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_netlist)
+
+    p = sub.add_parser("isomorphism", help="compare the .sp topology with the .cdl")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(func=command_isomorphism)
+
+    p = sub.add_parser("discover", help="switch-level discovery of one cell")
+    p.add_argument("cell")
+    p.add_argument("--json", action="store_true", help="print pins, storage, states and arcs")
+    p.add_argument("--out", help="write the full description here")
+    p.set_defaults(func=command_discover)
+
+    p = sub.add_parser("arcs", help="compare discovered arcs with the shipped Liberty")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--report")
+    p.set_defaults(func=command_arcs)
+
+    p = sub.add_parser("characterise", help="measure one cell's tables at one corner")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--out", required=True)
+    p.add_argument("--jobs", type=int, default=1)
+    p.set_defaults(func=command_characterise)
+
+    p = sub.add_parser("liberty", help="write one cell's Liberty from its tables")
+    p.add_argument("tables")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_liberty)
+
+    p = sub.add_parser("merge", help="merge single-cell Liberty files of one corner")
+    p.add_argument("files", nargs="+")
+    p.add_argument("--library", required=True)
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_merge)
+
+    p = sub.add_parser("grids", help="grid study of one cell's delay and slew tables")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_grids)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args)
+    except Exception as error:
+        name = type(error).__name__
+        if name.endswith("Error"):
+            print(f"rudas {args.command}: {error}", file=sys.stderr)
+            return 2
+        raise
