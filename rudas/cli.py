@@ -94,7 +94,13 @@ def command_arcs(args):
 
 def command_characterise(args):
     from . import characterise
-    characterise.main(args.cell, args.corner, args.out, jobs=args.jobs)
+    characterise.main(args.cell, args.corner, args.out, jobs=args.jobs, task=args.task)
+    return 0
+
+
+def command_assemble(args):
+    from . import characterise
+    characterise.main_assemble(args.cell, args.corner, args.parts, args.out)
     return 0
 
 
@@ -150,8 +156,16 @@ def main(argv=None):
     p.add_argument("cell")
     p.add_argument("--corner", default="tt")
     p.add_argument("--out", required=True)
+    p.add_argument("--task", required=True, choices=["delay", "setup", "hold", "pulse", "capacitance"])
     p.add_argument("--jobs", type=int, default=1)
     p.set_defaults(func=command_characterise)
+
+    p = sub.add_parser("assemble", help="gather one cell's task results into its tables")
+    p.add_argument("cell")
+    p.add_argument("parts", nargs="+")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_assemble)
 
     p = sub.add_parser("liberty", help="write one cell's Liberty from its tables")
     p.add_argument("tables")

@@ -172,8 +172,11 @@ def _value(attribute):
     return text.strip('"')
 
 
-def _floats(text):
-    return [float(item) for item in str(text).strip('"').replace(",", " ").split()]
+def _floats(text, where="index"):
+    try:
+        return [float(item) for item in str(text).strip('"').replace(",", " ").split()]
+    except ValueError as error:
+        raise KitError(f"{where}: {text} is not a list of numbers") from error
 
 
 def _parse(text, source):
@@ -236,7 +239,8 @@ def read_header(path):
                     break
                 variables.append(str(variable))
                 index = group.get(f"index_{number}")
-                indices.append(_floats(index[0] if isinstance(index, list) else index))
+                indices.append(_floats(index[0] if isinstance(index, list) else index,
+                                       f"{path}: template {name} index_{number}"))
             templates.append(Template(group.group_name, name, variables, indices))
         elif group.group_name == "input_voltage":
             input_voltage[name] = {a.name: _value(a) for a in group.attributes}

@@ -19,6 +19,7 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.#\[\]()]*)\s*=\s*(.*)$")
 NUMBER = re.compile(r"[-+]?(?:nan|inf|(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|,|$)", re.IGNORECASE)
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b", re.IGNORECASE)
 TIMESTEP_LINE = re.compile(r"timestep too small", re.IGNORECASE)
+FAILED_MEASURE = re.compile(r"^\s*(?:error:\s*measure\s+(\S+)\s|meas\s+\S+\s+(\S+)\s.*\bfailed!)", re.IGNORECASE)
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
 
 # Safety net only; runs are bounded by their step counts.
@@ -162,8 +163,13 @@ class Ngspice:
             digest.update(content)
         return digest.hexdigest(), spiceinit
 
-    def run(self, deck, folder, expect=(), name="deck"):
-        """Values printed by one deck, from the cache or from one ngspice process."""
+    def run(self, deck, folder, expect=(), name="deck", optional=()):
+        """Values printed by one deck, from the cache or from one ngspice process.
+
+        A measure named in optional may fail (an output that never crosses); it is then
+        absent from the values. Every other error line raises.
+        """
+        optional = {item.lower() for item in optional}
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         key, spiceinit = self.key(deck, folder)
@@ -201,7 +207,8 @@ class Ngspice:
             raise fail("timestep too small", TimestepError)
         if result.returncode != 0:
             raise fail(f"ngspice exited with {result.returncode}")
-        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+        errors = [line.strip() for line in output.splitlines()
+                  if ERROR_LINE.search(line) and not _optional_failure(line, optional)]
         if errors:
             raise fail("ngspice reported " + " | ".join(errors))
         try:
@@ -217,10 +224,17 @@ class Ngspice:
         return values
 
 
-def run_with_retry(render_step, step, folder, expect=(), spice=None, name="deck"):
+def _optional_failure(line, optional):
+    match = FAILED_MEASURE.match(line)
+    if not match:
+        return False
+    return (match.group(1) or match.group(2)).lower() in optional
+
+
+def run_with_retry(render_step, step, folder, expect=(), spice=None, name="deck", optional=()):
     """Run at the given maximum step, and once more at half of it if the timestep collapses."""
     spice = spice or Ngspice()
     try:
-        return spice.run(render_step(step), folder, expect, name)
+        return spice.run(render_step(step), folder, expect, name, optional)
     except TimestepError:
-        return spice.run(render_step(step / 2), folder, expect, f"{name}_half_step")
+        return spice.run(render_step(step / 2), folder, expect, f"{name}_half_step", optional)

@@ -36,9 +36,7 @@ def test_good_header():
 
 @pytest.mark.parametrize("name", [
     "unclosed",
-    pytest.param("bad_index", marks=pytest.mark.xfail(
-        strict=True, reason="a non-numeric template index escapes read_header as a bare "
-                            "ValueError that does not name the file")),
+    "bad_index",
     "no_voltage",
 ])
 def test_garbled_header(name):

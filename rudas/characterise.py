@@ -1,0 +1,864 @@
+"""Delay, slew, constraint, pulse-width and capacitance tables of one cell from ngspice."""
+
+import json
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from rudas import bisect, boolean, kit, netlist, spice, switchlevel
+
+TASKS = ("delay", "setup", "hold", "pulse", "capacitance")
+
+PS = 1e-12
+FF = 1e-15
+
+# transient timing, ps
+FIRST_EDGE = 50.0
+SETTLE = 150.0
+SETTLE_PER_FF = 8.0
+MAX_STEP = 5.0
+STEPS = (5.0, 2.0)
+FINE_STEP = 1.0
+STEP_TOLERANCE = 0.2
+
+# pass rule of a constraint probe
+PUSH_OUT = 1.10
+RAIL = 0.10
+RESOLUTION = 0.2
+TRANSIENTS_PER_DECK = 60
+
+# capacitance measurement
+CAPACITANCE_SLEW = 20.0
+CAPACITANCE_WINDOW = 20.0
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+class NotBuiltError(CharacteriseError):
+    pass
+
+
+# Input waves
+
+@dataclass
+class Wave:
+    """Six-point PWL of one input: v0 until t1, v1 from t2 to t3, v2 from t4 on (ps, V)."""
+    t1: float
+    t2: float
+    t3: float
+    t4: float
+    v0: float
+    v1: float
+    v2: float
+
+    def __post_init__(self):
+        if not (0 < self.t1 < self.t2 < self.t3 < self.t4):
+            raise CharacteriseError(f"wave times are not increasing: {self}")
+
+    @property
+    def start(self):
+        """First moment the level leaves v0, or None for a constant."""
+        if self.v0 == self.v1 == self.v2:
+            return None
+        return self.t1 if self.v1 != self.v0 else self.t3
+
+
+def constant(level):
+    return Wave(1.0, 2.0, 3.0, 4.0, level, level, level)
+
+
+def edge(low_to_high, t50, ramp, vdd):
+    """One straight ramp over the full swing, its 50 % point at t50."""
+    first, last = (0.0, vdd) if low_to_high else (vdd, 0.0)
+    t1 = t50 - ramp / 2
+    t2 = t50 + ramp / 2
+    return Wave(t1, t2, t2 + 1.0, t2 + 2.0, first, last, last)
+
+
+def pulse(start_level, t50_first, t50_second, ramp, vdd):
+    """A pulse away from start_level and back; a pulse narrower than its ramp is a triangle."""
+    width = t50_second - t50_first
+    if width <= 0:
+        raise CharacteriseError(f"pulse width {width} ps is not positive")
+    first = vdd * start_level
+    far = vdd * (1 - start_level)
+    if width >= ramp:
+        t2 = t50_first + ramp / 2
+        t3 = max(t50_second - ramp / 2, t2 + 1e-3)
+        return Wave(t50_first - ramp / 2, t2, t3, t50_second + ramp / 2, first, far, first)
+    middle = (t50_first + t50_second) / 2
+    peak = first + (far - first) * (0.5 + width / (2 * ramp))
+    return Wave(t50_first - ramp / 2, middle, middle + 1e-3, t50_second + ramp / 2, first, peak, first)
+
+
+@dataclass
+class Transient:
+    waves: dict                  # input pin -> Wave
+    load: float                  # fF on every output
+    stop: float                  # ps
+    charge: tuple = None         # (pin, from ps, to ps): integral of the pin's source current
+    label: str = ""
+
+
+@dataclass
+class Result:
+    final: dict                  # output -> V at stop
+    crossing: dict               # output -> (t50, t_low, t_high) in ps, None where it never crossed
+    charge: float = None         # C
+
+
+# Cell under test
+
+def settle(load):
+    return SETTLE + SETTLE_PER_FF * load
+
+
+class Bench:
+    """One cell at one corner: its switch-level model, simulation netlist and run folders."""
+
+    def __init__(self, cell_name, corner_name, build=None, spice_runner=None):
+        self.cell_name = cell_name
+        self.corner_name = corner_name
+        self.build = Path(build) if build else kit.ROOT / "build"
+        self.corner = kit.corner(corner_name)
+        self.header = kit.read_header(kit.liberty_path(corner_name))
+        kit.check_corner_header(self.header, self.corner)
+        self.vdd = float(self.corner["vdd"])
+        self.slew_fraction = self.header.slew_fraction()
+        kit.check_cells([cell_name])
+        self.cell = netlist.read_cell(cell_name, kit.netlist_path())
+        self.analysis = switchlevel.Analysis(self.cell)
+        self.storage = self.analysis.storage()
+        self.inputs = self.analysis.inputs
+        self.outputs = self.analysis.outputs
+        self.netlist_file = self.build / "netlist" / corner_name / f"{cell_name}.sp"
+        text = netlist.simulation_netlist(cell_name, kit.netlist_path())
+        if not self.netlist_file.is_file() or self.netlist_file.read_text() != text:
+            self.netlist_file.parent.mkdir(parents=True, exist_ok=True)
+            self.netlist_file.write_text(text)
+        self.runs = self.build / "runs" / corner_name / cell_name
+        self.spice = spice_runner or spice.Ngspice(cache=self.build / "cache")
+        self.template = resources.files("rudas").joinpath("decks/transient.sp").read_text()
+        self.transients = 0
+
+    # nets and nodes
+
+    def node(self, net):
+        """An ngspice name of one node of a net: the port itself, or an alias inside the cell."""
+        if net in self.cell.ports:
+            return net
+        aliases = self.cell.aliases.get(net)
+        if not aliases:
+            raise CharacteriseError(f"{self.cell_name}: net {net} has no node")
+        return f"xdut.{aliases[0]}"
+
+    def initial_lines(self, state):
+        lines = []
+        for net, value in sorted(state.values.items()):
+            if value not in (0, 1) or net in self.inputs or net in ("VDD", "VSS"):
+                continue
+            volts = spice.format_value(self.vdd * value)
+            nodes = []
+            for alias in self.cell.aliases.get(net, [net]):
+                if alias in self.cell.ports:
+                    if alias not in self.inputs and alias not in ("VDD", "VSS"):
+                        nodes.append(alias)
+                else:
+                    nodes.append(f"xdut.{alias}")
+            nodes += [f"xdut.{instance}.{inner}" for instance, inner in self.cell.inner.get(net, [])]
+            for node in nodes:
+                lines.append(f".ic v({node})={volts}")
+        return lines
+
+    def storage_nets(self, state):
+        """Loop and clock-inverter nets with a definite value in the state (R4)."""
+        nets = {net for loop in self.analysis.loops for net in loop} | set(self.analysis.direct)
+        return sorted(net for net in nets if state.values.get(net) in (0, 1))
+
+    # decks
+
+    def deck(self, state, transients, step, title):
+        first = transients[0]
+        params = []
+        sources = []
+        for pin in self.inputs:
+            key = f"p_{pin.lower()}"
+            wave = first.waves[pin]
+            params.append(".param " + " ".join(
+                f"{key}_{name}={spice.format_value(value)}"
+                for name, value in self._wave_values(wave).items()))
+            sources.append(f"vin_{pin.lower()} {pin} 0 pwl(0 {{{key}_v0}} {{{key}_t1}} {{{key}_v0}} "
+                           f"{{{key}_t2}} {{{key}_v1}} {{{key}_t3}} {{{key}_v1}} "
+                           f"{{{key}_t4}} {{{key}_v2}} 1 {{{key}_v2}})")
+        params.append(f".param cl={spice.format_value(first.load * FF)}")
+        loads = [f"cload_{out.lower()} {out} 0 {{cl}}" for out in self.outputs]
+
+        checks = self.storage_nets(state)
+        runs = []
+        for index, transient in enumerate(transients):
+            check_time = self._check_time(transient)
+            for pin in self.inputs:
+                key = f"p_{pin.lower()}"
+                for name, value in self._wave_values(transient.waves[pin]).items():
+                    runs.append(f"alterparam {key}_{name}={spice.format_value(value)}")
+            runs.append(f"alterparam cl={spice.format_value(transient.load * FF)}")
+            runs.append("reset")
+            runs.append(f"tran {spice.format_value(FINE_STEP * PS)} {spice.format_value(transient.stop * PS)} 0 "
+                        f"{spice.format_value(step * PS)} uic")
+            for number, net in enumerate(checks):
+                runs.append(f"meas tran k{number}_{index} find v({self.node(net)}) "
+                            f"at={spice.format_value(check_time * PS)}")
+            for out in self.outputs:
+                name = out.lower()
+                runs.append(f"meas tran f_{name}_{index} find v({out}) "
+                            f"at={spice.format_value((transient.stop - 1.0) * PS)}")
+                for prefix, fraction in (("m", 0.5), ("l", self._lower()), ("h", self._upper())):
+                    runs.append(f"meas tran {prefix}_{name}_{index} when v({out})="
+                                f"{spice.format_value(fraction * self.vdd)} cross=LAST")
+            if transient.charge:
+                pin, start, stop = transient.charge
+                runs.append(f"meas tran q_{index} integ i(vin_{pin.lower()}) "
+                            f"from={spice.format_value(start * PS)} to={spice.format_value(stop * PS)}")
+            runs.append("destroy all")
+
+        values = {
+            "TITLE": f"{self.cell_name} {self.corner_name} {title}",
+            "MODEL": self.corner["model"],
+            "NETLIST": self.netlist_file.resolve(),
+            "TEMP": self.corner["temp"],
+            "VDD": self.vdd,
+            "PARAMS": "\n".join(params),
+            "SOURCES": "\n".join(sources),
+            "PORTS": " ".join(self.cell.ports),
+            "CELL": self.cell_name,
+            "LOADS": "\n".join(loads),
+            "INITIAL": "\n".join(self.initial_lines(state)),
+            "RUNS": "\n".join(runs),
+        }
+        return spice.render(self.template, values)
+
+    def _lower(self):
+        return float(self.header.attributes["slew_lower_threshold_pct_rise"]) / 100
+
+    def _upper(self):
+        return float(self.header.attributes["slew_upper_threshold_pct_rise"]) / 100
+
+    @staticmethod
+    def _wave_values(wave):
+        return {"t1": wave.t1 * PS, "t2": wave.t2 * PS, "t3": wave.t3 * PS, "t4": wave.t4 * PS,
+                "v0": wave.v0, "v1": wave.v1, "v2": wave.v2}
+
+    @staticmethod
+    def _check_time(transient):
+        starts = [wave.start for wave in transient.waves.values() if wave.start is not None]
+        return (min(starts) if starts else transient.stop) - 2.0
+
+    def simulate(self, state, transients, folder, title, step=MAX_STEP):
+        """Run the transients from one stored state and return one Result each."""
+        if not transients:
+            return []
+        for transient in transients:
+            if set(transient.waves) != set(self.inputs):
+                raise CharacteriseError(f"{title}: waves for {sorted(transient.waves)}, "
+                                        f"inputs are {self.inputs}")
+            if self._check_time(transient) <= 0:
+                raise CharacteriseError(f"{title}: an input moves before the state is checked")
+        optional = [f"{prefix}_{out.lower()}_{index}" for index in range(len(transients))
+                    for out in self.outputs for prefix in "mlh"]
+        values = spice.run_with_retry(lambda size: self.deck(state, transients, size, title), step,
+                                      folder, spice=self.spice, name="deck", optional=optional)
+        self.transients += len(transients)
+        checks = self.storage_nets(state)
+        results = []
+        for index, transient in enumerate(transients):
+            for number, net in enumerate(checks):
+                seen = _value(values, f"k{number}_{index}", title)
+                wanted = self.vdd * state.values[net]
+                if abs(seen - wanted) > RAIL * self.vdd:
+                    raise CharacteriseError(
+                        f"{title}, transient {index}: storage net {net} is at {seen:.3f} V before the "
+                        f"first edge, not {wanted:.3f} V (deck in {folder})")
+            final = {}
+            crossing = {}
+            for out in self.outputs:
+                name = out.lower()
+                final[out] = _value(values, f"f_{name}_{index}", title)
+                times = [values.get(f"{prefix}_{name}_{index}") for prefix in "mlh"]
+                crossing[out] = None if times[0] is None else tuple(
+                    None if t is None else t / PS for t in times)
+            charge = _value(values, f"q_{index}", title) if transient.charge else None
+            results.append(Result(final, crossing, charge))
+        return results
+
+    def simulate_many(self, jobs, groups):
+        """groups: (state, transients, folder, title); decks run on `jobs` threads."""
+        if jobs <= 1:
+            return [self.simulate(*group) for group in groups]
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return list(pool.map(lambda group: self.simulate(*group), groups))
+
+    # switch-level expectations
+
+    def after(self, state, moves):
+        """Net values after a sequence of (pin, value) moves from a stable state."""
+        values = state.values
+        for pin, value in moves:
+            values = self.analysis.machine.transition(values, pin, value, self.analysis.direct)
+        for out in self.outputs:
+            if values[out] not in (0, 1):
+                raise CharacteriseError(f"{self.cell_name}: {out} is X after {moves} from {state.vector}")
+        return values
+
+    def ramp(self, slew):
+        return slew / self.slew_fraction
+
+
+def _value(values, name, title):
+    if name not in values:
+        raise CharacteriseError(f"{title}: {name} was not measured")
+    return values[name]
+
+
+def _chunks(items, size):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+# Grids
+
+def grid(bench, kind):
+    """Table indices: config/grids/CELL.toml where it names them, else the kit's."""
+    path = kit.ROOT / "config" / "grids" / f"{bench.cell_name}.toml"
+    if path.is_file():
+        with path.open("rb") as file:
+            chosen = tomllib.load(file).get(bench.corner_name, {}).get(kind)
+        if chosen is not None:
+            indices = [list(map(float, chosen[key])) for key in ("index_1", "index_2") if key in chosen]
+            for axis in indices:
+                if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+                    raise CharacteriseError(f"{path}: {kind} index {axis} is not increasing")
+            return indices
+    names = {"delay": "delay_template_7x7", "constraint": "constraint_template_7x7",
+             "pulse": "mpw_constraint_template_7x7"}
+    return [list(axis) for axis in bench.header.template(names[kind]).indices]
+
+
+def constraint_load(bench):
+    """The lightest load of the delay grid: a fast output stage makes the narrowest pulses fail."""
+    return grid(bench, "delay")[1][0]
+
+
+def pulse_loads(bench):
+    loads = grid(bench, "delay")[1]
+    return [loads[0], loads[len(loads) // 2]]
+
+
+# Delay and slew
+
+def delay_cases(bench):
+    """(arc, output edge, minterm, case) for every delay arc record."""
+    for arc in bench.analysis.delay_arcs():
+        for minterm in arc["minterms"]:
+            for case in minterm["cases"]:
+                yield arc, case["output_edge"], minterm, case
+
+
+def delay_transient(bench, state, pin, slew, load, label):
+    ramp = bench.ramp(slew)
+    t50 = FIRST_EDGE + ramp / 2
+    waves = {p: constant(bench.vdd * state.vector[p]) for p in bench.inputs}
+    waves[pin] = edge(state.vector[pin] == 0, t50, ramp, bench.vdd)
+    return Transient(waves, load, FIRST_EDGE + ramp + settle(load), label=label), t50
+
+
+def measure_delay(bench, case, slews, loads, folder, jobs=1, step=MAX_STEP):
+    """Delay and transition of one case over the grid: ([[delay]], [[transition]]) in ps."""
+    points = [(slew, load) for slew in slews for load in loads]
+    figures = measure_points(bench, case, points, folder, jobs, step)
+    delays = [[figures[i * len(loads) + j][0] for j in range(len(loads))] for i in range(len(slews))]
+    transitions = [[figures[i * len(loads) + j][1] for j in range(len(loads))] for i in range(len(slews))]
+    return delays, transitions
+
+
+def measure_points(bench, case, points, folder, jobs=1, step=MAX_STEP):
+    """(delay, transition) in ps of one case at each (slew, load) point."""
+    state = bench.analysis.states[case["state"]]
+    pin = case["pin"]
+    out = case_output(bench, case)
+    expected = bench.after(state, [(pin, 1 - state.vector[pin])])[out]
+    made = [delay_transient(bench, state, pin, slew, load, f"{slew},{load}") for slew, load in points]
+    groups = []
+    for number, chunk in enumerate(_chunks(list(range(len(points))), TRANSIENTS_PER_DECK)):
+        groups.append((state, [made[k][0] for k in chunk], folder / f"part{number}",
+                       f"delay {pin} to {out} {case['output_edge']} part {number}", step))
+    results = [r for part in bench.simulate_many(jobs, groups) for r in part]
+    return [edge_figures(bench, result, out, expected, t50,
+                         f"{bench.cell_name} {pin}->{out} at {slew} ps, {load} fF")
+            for (slew, load), (_, t50), result in zip(points, made, results)]
+
+
+def case_output(bench, case):
+    return case.get("output") or bench.outputs[0]
+
+
+def edge_figures(bench, result, out, expected, t50, where):
+    final = result.final[out]
+    if abs(final - bench.vdd * expected) > RAIL * bench.vdd:
+        raise CharacteriseError(f"{where}: {out} ends at {final:.3f} V, not at its {expected} rail")
+    crossing = result.crossing[out]
+    if crossing is None or None in crossing:
+        raise CharacteriseError(f"{where}: {out} never crossed its thresholds")
+    middle, low, high = crossing
+    transition = (high - low) if expected == 1 else (low - high)
+    if transition <= 0:
+        raise CharacteriseError(f"{where}: {out} transition {transition:.3f} ps is not positive")
+    return middle - t50, transition
+
+
+def worst(tables):
+    """Greatest value at every point over equally shaped tables."""
+    if not tables:
+        raise CharacteriseError("no tables to take the worst of")
+    shape = [len(row) for row in tables[0]]
+    for table in tables:
+        if [len(row) for row in table] != shape:
+            raise CharacteriseError("tables of different shapes")
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][i]))]
+            for i in range(len(tables[0]))]
+
+
+def step_check(bench, case, slew, load, folder):
+    """R10: the step an arc's decks use, from one point run at 5, 2 and 1 ps."""
+    fine = measure_points(bench, case, [(slew, load)], folder / "step1", step=FINE_STEP)[0]
+    record = {"slew": slew, "load": load, "delay_1ps": fine[0], "transition_1ps": fine[1]}
+    for step in STEPS:
+        figures = measure_points(bench, case, [(slew, load)], folder / f"step{step:g}", step=step)[0]
+        difference = max(abs(a - b) for a, b in zip(figures, fine))
+        record[f"delay_{step:g}ps"] = figures[0]
+        record[f"transition_{step:g}ps"] = figures[1]
+        if difference <= STEP_TOLERANCE:
+            record["step"] = step
+            return record
+    raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the 1 ps run "
+                            f"at {slew} ps, {load} fF: {record}")
+
+
+def task_delay(bench, jobs=1):
+    slews, loads = grid(bench, "delay")
+    folder = bench.runs / "delay"
+    timing = []
+    checks = []
+    for arc in bench.analysis.delay_arcs():
+        first_case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
+        check = step_check(bench, first_case, slews[len(slews) // 2], loads[len(loads) // 2],
+                           folder / f"step_{arc['related_pin']}_{arc['pin']}")
+        checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"))
+        every = {}
+        groups = []
+        for minterm in arc["minterms"]:
+            tables = {}
+            for case in minterm["cases"]:
+                name = f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
+                delays, transitions = measure_delay(bench, dict(case, output=arc["pin"]), slews, loads,
+                                                    folder / name, jobs, check["step"])
+                for table, values in ((f"cell_{case['output_edge']}", delays),
+                                      (f"{case['output_edge']}_transition", transitions)):
+                    tables.setdefault(table, []).append(values)
+                    every.setdefault(table, []).append(values)
+            groups.append((minterm["when"], tables))
+
+        # one arc per sensitising minterm, and the default arc holding the worst of them
+        if len(groups) > 1 or groups[0][0] != "1":
+            for when, tables in groups:
+                timing.append(delay_group(arc, when, tables, slews, loads))
+        timing.append(delay_group(arc, None, every, slews, loads))
+    return {"timing": timing, "step_checks": checks, "max_capacitance": loads[-1]}
+
+
+def delay_group(arc, when, tables, slews, loads):
+    written = {}
+    for name in arc["tables"]:
+        if name in tables:
+            written[name] = {"index_1": slews, "index_2": loads, "values": worst(tables[name])}
+    return {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+            "timing_sense": arc["timing_sense"], "when": when, "tables": written}
+
+
+# Setup and hold
+
+@dataclass
+class ConstraintCase:
+    kind: str                    # setup or hold
+    pin: str
+    clock: str
+    state: object
+    data_rises: bool
+    expected: int
+    initial: int
+    output: str
+    active: int
+
+
+def constraint_case(bench, kind, pin, side, data_rises):
+    """A stored state from which the capture decides the output, for one data edge."""
+    analysis = bench.analysis
+    clock = analysis.clock
+    active = analysis.clock_active
+    if analysis.kind != "ff":
+        raise NotBuiltError(f"{bench.cell_name}: {kind} against a latch's closing edge is not built yet")
+    before = 0 if data_rises else 1
+    out = bench.outputs[0]
+    for state in analysis.states:
+        vector = state.vector
+        if vector[clock] == active or vector[pin] != before:
+            continue
+        if any(vector[p] != v for p, v in side.items()):
+            continue
+        if kind == "setup":
+            moves = [(pin, 1 - before), (clock, active)]
+        else:
+            moves = [(clock, active), (pin, 1 - before)]
+        expected = bench.after(state, moves)[out]
+        if expected != state.values[out]:
+            return ConstraintCase(kind, pin, clock, state, data_rises, expected, state.values[out], out, active)
+    raise NotBuiltError(f"{bench.cell_name}: no state in which {kind} of {pin} moves {out}; "
+                        "a constraint whose result is no output edge is not built yet")
+
+
+def constraint_transient(bench, case, data_slew, clock_slew, offset, load):
+    data_ramp = bench.ramp(data_slew)
+    clock_ramp = bench.ramp(clock_slew)
+    if case.kind == "setup":
+        data_at, clock_at = 0.0, offset
+    else:
+        data_at, clock_at = offset, 0.0
+    shift = FIRST_EDGE + max(data_ramp / 2 - data_at, clock_ramp / 2 - clock_at)
+    data_at += shift
+    clock_at += shift
+    waves = {p: constant(bench.vdd * case.state.vector[p]) for p in bench.inputs}
+    waves[case.pin] = edge(case.data_rises, data_at, data_ramp, bench.vdd)
+    waves[case.clock] = edge(case.active == 1, clock_at, clock_ramp, bench.vdd)
+    stop = max(data_at + data_ramp / 2, clock_at + clock_ramp / 2) + settle(load)
+    return Transient(waves, load, stop), clock_at
+
+
+def relaxed_offset(bench, data_slew, clock_slew):
+    return (bench.ramp(data_slew) + bench.ramp(clock_slew)) / 2 + 200.0
+
+
+def probe_passes(bench, result, out, expected, reference_at, reference):
+    """Settled at the captured value, no later than PUSH_OUT times the relaxed delay."""
+    if abs(result.final[out] - bench.vdd * expected) > RAIL * bench.vdd:
+        return False
+    crossing = result.crossing[out]
+    if crossing is None:
+        return False
+    return crossing[0] - reference_at <= PUSH_OUT * reference
+
+
+def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION):
+    """Constraint value at every (data slew, clock slew) by bisection on the offset."""
+    load = constraint_load(bench)
+    points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
+    where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'}"
+
+    # relaxed delays
+    made = [constraint_transient(bench, case, data_slews[i], clock_slews[j],
+                                 relaxed_offset(bench, data_slews[i], clock_slews[j]), load)
+            for i, j in points]
+    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs)
+    references = []
+    for (transient, clock_at), result in zip(made, results):
+        delay, _ = edge_figures(bench, result, case.output, case.expected, clock_at, f"{where} relaxed")
+        references.append(delay)
+
+    rounds = [0]
+
+    def probe(asked):
+        rounds[0] += 1
+        built = [constraint_transient(bench, case, data_slews[points[k][0]], clock_slews[points[k][1]],
+                                      value, load) for k, value in asked]
+        found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
+                           f"{where} round {rounds[0]}", jobs)
+        return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
+                for (k, _), b, r in zip(asked, built, found)]
+
+    brackets = []
+    for i, j in points:
+        high = relaxed_offset(bench, data_slews[i], clock_slews[j])
+        brackets.append((-high + 150.0, high))
+    values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
+                                        names=[f"{where} at {data_slews[i]},{clock_slews[j]}" for i, j in points])
+    table = [[None] * len(clock_slews) for _ in data_slews]
+    for (i, j), value in zip(points, values):
+        table[i][j] = value
+    return table, {"rounds": rounds[0], "probes": sum(probes) if isinstance(probes, list) else probes,
+                   "relaxed_delay": references}
+
+
+def run_chunks(bench, state, transients, folder, title, jobs):
+    groups = [(state, chunk, folder / f"part{number}", f"{title} part {number}")
+              for number, chunk in enumerate(_chunks(transients, TRANSIENTS_PER_DECK))]
+    return [r for part in bench.simulate_many(jobs, groups) for r in part]
+
+
+def task_constraint(bench, kind, jobs=1):
+    data_slews, clock_slews = grid(bench, "constraint")
+    timing = []
+    spent = {}
+    for arc in bench.analysis.constraint_arcs():
+        if not arc["timing_type"].startswith(kind + "_"):
+            continue
+        for minterm in arc["minterms"]:
+            tables = {}
+            for name, rises in (("rise_constraint", True), ("fall_constraint", False)):
+                case = constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
+                folder = bench.runs / kind / f"{arc['pin']}_{name}_{minterm['when']}"
+                values, record = measure_constraint(bench, case, data_slews, clock_slews, folder, 1)
+                tables[name] = {"index_1": data_slews, "index_2": clock_slews, "values": values}
+                spent[f"{arc['pin']} {name} {minterm['when']}"] = record
+            timing.append({"pin": arc["pin"], "related_pin": arc["related_pin"],
+                           "timing_type": arc["timing_type"],
+                           "when": None if minterm["when"] == "1" else minterm["when"], "tables": tables})
+    return {"timing": timing, "spent": spent}
+
+
+# Minimum pulse width
+
+@dataclass
+class PulseCase:
+    pin: str
+    state: object
+    start: int
+    expected: int
+    output: str
+    edge_index: int              # 0: the output moves on the first edge of the pulse, 1: on the second
+
+
+def pulse_case(bench, pin, state_index):
+    state = bench.analysis.states[state_index]
+    out = bench.outputs[0]
+    start = state.vector[pin]
+    first = bench.after(state, [(pin, 1 - start)])[out]
+    expected = bench.after(state, [(pin, 1 - start), (pin, start)])[out]
+    if expected == state.values[out]:
+        raise NotBuiltError(f"{bench.cell_name}: a {pin} pulse from {state.vector} leaves {out}; "
+                            "a pulse check with no output edge is not built yet")
+    return PulseCase(pin, state, start, expected, out, 0 if first != state.values[out] else 1)
+
+
+def pulse_transient(bench, case, slew, width, load):
+    ramp = bench.ramp(slew)
+    first_at = FIRST_EDGE + ramp / 2
+    waves = {p: constant(bench.vdd * case.state.vector[p]) for p in bench.inputs}
+    waves[case.pin] = pulse(case.start, first_at, first_at + width, ramp, bench.vdd)
+    stop = first_at + width + ramp / 2 + settle(load)
+    return Transient(waves, load, stop), (first_at, first_at + width)[case.edge_index]
+
+
+def relaxed_width(bench, slew):
+    return bench.ramp(slew) + 200.0
+
+
+def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, load=None):
+    load = constraint_load(bench) if load is None else load
+    where = f"{bench.cell_name} pulse {case.pin} from {case.start} at {load} fF"
+    made = [pulse_transient(bench, case, slew, relaxed_width(bench, slew), load) for slew in slews]
+    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs)
+    references = [edge_figures(bench, r, case.output, case.expected, at, f"{where} relaxed")[0]
+                  for (_, at), r in zip(made, results)]
+    rounds = [0]
+
+    def probe(asked):
+        rounds[0] += 1
+        built = [pulse_transient(bench, case, slews[k], value, load) for k, value in asked]
+        found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
+                           f"{where} round {rounds[0]}", jobs)
+        return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
+                for (k, _), b, r in zip(asked, built, found)]
+
+    brackets = [(1.0, relaxed_width(bench, slew)) for slew in slews]
+    values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
+                                        names=[f"{where} at {slew}" for slew in slews])
+    return values, {"rounds": rounds[0], "relaxed_delay": references}
+
+
+def task_pulse(bench, jobs=1):
+    (slews,) = grid(bench, "pulse")[:1]
+    timing = []
+    spent = {}
+    for arc in bench.analysis.constraint_arcs():
+        if arc["timing_type"] != "min_pulse_width":
+            continue
+        for minterm in arc["minterms"]:
+            tables = {}
+            for name in minterm["tables"]:
+                found = []
+                for case_entry in minterm["cases"]:
+                    if case_entry["table"] != name:
+                        continue
+                    case = pulse_case(bench, arc["pin"], case_entry["state"])
+                    for load in pulse_loads(bench):
+                        folder = bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}_{load:g}fF"
+                        values, record = measure_pulse(bench, case, slews, folder, jobs, load=load)
+                        found.append([values])
+                        spent[f"{arc['pin']} {name} state {case_entry['state']} {load:g} fF"] = record
+                tables[name] = {"index_1": slews, "values": worst(found)[0]}
+            timing.append({"pin": arc["pin"], "related_pin": arc["related_pin"],
+                           "timing_type": "min_pulse_width",
+                           "when": None if minterm["when"] == "1" else minterm["when"], "tables": tables})
+    return {"timing": timing, "spent": spent}
+
+
+# Pin capacitance
+
+def capacitance_transient(bench, state, pin, slew):
+    ramp = bench.ramp(slew)
+    t50 = FIRST_EDGE + ramp / 2
+    waves = {p: constant(bench.vdd * state.vector[p]) for p in bench.inputs}
+    waves[pin] = edge(state.vector[pin] == 0, t50, ramp, bench.vdd)
+    start = t50 - ramp / 2 - 1.0
+    stop = t50 + ramp / 2 + CAPACITANCE_WINDOW
+    load = constraint_load(bench)
+    return Transient(waves, load, stop + settle(load), charge=(pin, start, stop))
+
+
+def measure_capacitance(bench, pin, folder, jobs=1, slew=CAPACITANCE_SLEW):
+    """Greatest charge per volt drawn through the pin over every stable state, rise and fall (fF)."""
+    found = {"rise": [], "fall": []}
+    groups = []
+    for index, state in enumerate(bench.analysis.states):
+        direction = "rise" if state.vector[pin] == 0 else "fall"
+        groups.append((state, [capacitance_transient(bench, state, pin, slew)],
+                       folder / f"{pin}_s{index}", f"capacitance {pin} state {index}"))
+        found[direction].append(None)
+    results = bench.simulate_many(jobs, groups)
+    values = {"rise": [], "fall": []}
+    for (state, *_), (result,) in zip(groups, results):
+        direction = "rise" if state.vector[pin] == 0 else "fall"
+        values[direction].append(abs(result.charge) / bench.vdd / FF)
+    for direction, items in values.items():
+        if not items:
+            raise CharacteriseError(f"{bench.cell_name}: no state to measure {pin} {direction} capacitance")
+    return {"rise": max(values["rise"]), "fall": max(values["fall"]), "states": values}
+
+
+def task_capacitance(bench, jobs=1):
+    pins = {}
+    for pin in bench.inputs:
+        measured = measure_capacitance(bench, pin, bench.runs / "capacitance", jobs)
+        pins[pin] = {"capacitance": max(measured["rise"], measured["fall"]),
+                     "rise_capacitance": measured["rise"], "fall_capacitance": measured["fall"],
+                     "states": measured["states"]}
+    return {"pins": pins}
+
+
+# Tasks and the cell's tables
+
+def run_task(cell_name, corner_name, task, jobs=1, build=None):
+    bench = Bench(cell_name, corner_name, build)
+    if task == "delay":
+        body = task_delay(bench, jobs)
+    elif task in ("setup", "hold"):
+        body = task_constraint(bench, task, jobs)
+    elif task == "pulse":
+        body = task_pulse(bench, jobs)
+    elif task == "capacitance":
+        body = task_capacitance(bench, jobs)
+    else:
+        raise CharacteriseError(f"unknown task {task}; the tasks are {', '.join(TASKS)}")
+    body.update({"cell": cell_name, "corner": corner_name, "task": task, "transients": bench.transients,
+                 "ngspice_runs": bench.spice.runs})
+    return body
+
+
+def assemble(cell_name, corner_name, parts):
+    """The cell JSON that rudas liberty writes, from the discovery and the task results."""
+    by_task = {}
+    for part in parts:
+        if part.get("cell") != cell_name or part.get("corner") != corner_name:
+            raise CharacteriseError(f"a {part.get('task')} part is for {part.get('cell')} at "
+                                    f"{part.get('corner')}, not {cell_name} at {corner_name}")
+        if part["task"] in by_task:
+            raise CharacteriseError(f"two {part['task']} parts for {cell_name}")
+        by_task[part["task"]] = part
+    missing = [task for task in TASKS if task not in by_task]
+    if missing:
+        raise CharacteriseError(f"{cell_name}: no {', '.join(missing)} results")
+
+    cell = netlist.read_cell(cell_name, kit.netlist_path())
+    analysis = switchlevel.Analysis(cell)
+    storage = analysis.storage()
+    functions = analysis.functions()
+    pins = []
+    capacitance = by_task["capacitance"]["pins"]
+    for port in cell.inputs_and_outputs():
+        direction = analysis.directions[port]
+        entry = {"name": port, "direction": direction}
+        if port == analysis.clock:
+            entry["clock"] = True
+        if direction == "input":
+            measured = capacitance[port]
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                entry[key] = round(measured[key], 6)
+        else:
+            entry["function"] = functions[port]
+            entry["max_capacitance"] = by_task["delay"]["max_capacitance"]
+        pins.append(entry)
+
+    timing = []
+    for task in ("delay", "setup", "hold", "pulse"):
+        for item in by_task[task]["timing"]:
+            entry = {key: item[key] for key in ("pin", "related_pin", "timing_type", "when")}
+            if item.get("timing_sense"):
+                entry["timing_sense"] = item["timing_sense"]
+            entry["tables"] = {name: dict(table, values=_rounded(table["values"]))
+                               for name, table in item["tables"].items()}
+            timing.append(entry)
+    return {
+        "cell": cell_name,
+        "corner": corner_name,
+        "area": kit.cell_area(cell_name),
+        "pins": pins,
+        "storage": [{"group": storage["group"], "variables": storage["variables"],
+                     "attributes": storage["attributes"]}],
+        "cell_attributes": {},
+        "pin_attributes": {},
+        "timing": timing,
+    }
+
+
+def _rounded(values):
+    if isinstance(values, list):
+        return [_rounded(v) for v in values]
+    return round(float(values), 4)
+
+
+def main(cell_name, corner_name, out, jobs=1, task=None):
+    out = Path(out)
+    if task:
+        body = run_task(cell_name, corner_name, task, jobs)
+    else:
+        raise CharacteriseError("name a task with --task")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out.with_suffix(".partial")
+    temporary.write_text(json.dumps(body, indent=1) + "\n")
+    temporary.replace(out)
+    print(f"{cell_name} {corner_name} {task}: {bench_summary(body)} -> {out}")
+
+
+def bench_summary(body):
+    return f"{body['transients']} transients in {body['ngspice_runs']} ngspice runs"
+
+
+def main_assemble(cell_name, corner_name, part_paths, out):
+    parts = [json.loads(Path(path).read_text()) for path in part_paths]
+    cell = assemble(cell_name, corner_name, parts)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(cell, indent=1) + "\n")
+    print(f"{cell_name} {corner_name}: {len(cell['timing'])} timing groups -> {out}")
