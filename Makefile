@@ -45,7 +45,7 @@ signoff: sample
 	signoff run signoff/sample.toml
 
 grids:
-	$(RUDAS) grids $(SAMPLE) --corner $(CORNER) --out config/grids/$(SAMPLE).toml
+	$(RUDAS) grids $(SAMPLE) --corner $(CORNER) --jobs $(JOBS) --out config/grids/$(SAMPLE).toml
 
 clean:
 	rm -rf $(BUILD)

@@ -118,7 +118,7 @@ def command_merge(args):
 
 def command_grids(args):
     from . import grids
-    grids.main(args.cell, args.corner, args.out)
+    grids.main(args.cell, args.corner, args.out, args.jobs)
     return 0
 
 
@@ -183,6 +183,7 @@ def main(argv=None):
     p.add_argument("cell")
     p.add_argument("--corner", default="tt")
     p.add_argument("--out", required=True)
+    p.add_argument("--jobs", type=int, default=1)
     p.set_defaults(func=command_grids)
 
     args = parser.parse_args(argv)

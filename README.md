@@ -1,0 +1,80 @@
+# Rudas
+
+Rudas characterises the sequential cells of the ASAP7 kit from their transistor netlists. It reads a
+cell's `.sp` netlist, finds its pins, functions, storage and timing arcs at switch level, measures every
+arc with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Today it builds the fresh
+library of DFFHQNx2_ASAP7_75t_R at the tt corner; the other cells, corners, the ageing model and the
+derate files are on the pending list (`signoff/pending`).
+
+On a fresh machine:
+
+    make            # characterise the sample and write build/lib/tt/rudas_tt.lib
+    make test       # the unit and deck tests
+
+`make` creates nothing outside `build/`. Set up the Python environment first with
+`python3 -m venv .venv && .venv/bin/pip install -e .`, as `.ci/run` does.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy, scipy, scikit-learn, liberty-parser, networkx, matplotlib, pytest | the `rudas` package and its tests |
+| ngspice 45 with the kit's BSIM-CMG OSDI model | every measurement |
+| `signoff` | the project's sign-off of the written Liberty |
+| OpenSTA (`sta`) and Yosys | read the Liberty inside `signoff` |
+
+`signoff` is a tool the project needs: `signoff run signoff/sample.toml` re-simulates the written
+library against the kit's netlist and compares it with the kit's tables. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. All the Python packages named in the specification are served by
+PyPI here, liberty-parser included.
+
+The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shipped Liberty and LEF).
+`config/cells.toml` names the cells and `config/corners.toml` the corners.
+
+## Flow
+
+| stage | command | output |
+|---|---|---|
+| kit and cell list | `rudas kit CELL...` | one error naming every missing cell |
+| netlist | `rudas netlist CELL --out F` | simulation copy (M to N, W dropped, parasitics kept) |
+| discovery | `rudas discover CELL --json` | pins, functions, storage, stable states, arcs |
+| arc comparison | `rudas arcs CELL...` | discovered arcs against the shipped tt Liberty |
+| measurement | `rudas characterise CELL --task T` | `build/tables/CORNER/parts/CELL.T.json` |
+| tables | `rudas assemble CELL PARTS...` | `build/tables/CORNER/CELL.json` |
+| Liberty | `rudas liberty`, `rudas merge` | `build/lib/fresh/CORNER/CELL.lib`, `build/lib/CORNER/rudas_CORNER.lib` |
+| grid study | `make grids` | `config/grids/CELL.toml` |
+
+The tasks are `delay` (delay and slew tables), `setup`, `hold`, `pulse` (minimum pulse width) and
+`capacitance`. Each ngspice run gets its own folder under `build/runs/` and its results are cached
+under `build/cache/` by a hash of the deck, its includes, the models and the ngspice version.
+`make -jN` runs the tasks in parallel, one ngspice process per task.
+
+## Measurement
+
+Decks come from `rudas/decks/transient.sp`. Every input is a six-point PWL whose times and levels are
+parameters, so one ngspice process runs many transients with `alterparam`, `reset` and
+`tran ... uic`. The stored state is set with `.ic` on every alias and inner parasitic node of every
+net whose switch-level value is known, and every storage-loop and clock net is checked against its
+rail 2 ps before the first input moves. Input ramps are straight, 0 to 100 % over the slew index
+divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50 %, slews at 10 and
+90 %, both at the last crossing.
+
+| figure | method |
+|---|---|
+| delay, slew | one transient per grid point and side state; the table holds the slowest state |
+| setup, hold | bisection on the data-to-clock offset, 0.2 ps, at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay |
+| minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load |
+| pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
+
+Gear integration with a 5 ps maximum step is used; one point per delay arc runs at 5, 2 and 1 ps and
+the arc takes the first step within 0.2 ps of the 1 ps run. A run that aborts on the time step is
+tried once at half the step and then raises. Every bisection probes both ends first, widens at most six
+times and raises if they never straddle.
+
+## Sign-off and CI
+
+`.ci/run` builds the environment, runs `make test`, `make sample` and `signoff run
+signoff/sample.toml`, and prints `signoff/pending`. The committed sample
+`samples/tt/DFFHQNx2_ASAP7_75t_R.lib` is made by `make sample` and is compared with the fresh build by
+signoff's `rebuilt` check. The review of the plan and what covers each finding is in
+`doc/design_review.rst`, and the run costs are in `reports/budget.md`.
