@@ -162,3 +162,27 @@ def test_timestep_retry(ngspice, tmp_path):
                              tmp_path / "stiff", ["tq"], ngspice)
     assert steps == [1e-12, 0.5e-12]
     assert len(cached(tmp_path)) == 1
+
+
+def never(step):
+    return spice.render((CASES / "never.sp").read_text(), {"STEP": step})
+
+
+@pytest.mark.spice
+def test_failed_measure_optional(ngspice, tmp_path):
+    for optional in ([], ["l_out_0"]):
+        with pytest.raises(SpiceError, match="m_out_0"):
+            spice.run_with_retry(never, 0.5e-12, tmp_path / "run", ["f_out_0"], ngspice, optional=optional)
+    assert cached(tmp_path) == []
+    values = spice.run_with_retry(never, 0.5e-12, tmp_path / "run", ["f_out_0"], ngspice,
+                                  optional=["M_OUT_0"])
+    assert "m_out_0" not in values and values["f_out_0"] > 0.99
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="the cache key leaves out `optional`: a deck stored after a tolerated "
+                                       "failed measure comes back without error to a run that tolerates none")
+def test_failed_measure_optional_then_not(ngspice, tmp_path):
+    spice.run_with_retry(never, 0.5e-12, tmp_path / "a", ["f_out_0"], ngspice, optional=["m_out_0"])
+    with pytest.raises(SpiceError, match="m_out_0"):
+        spice.run_with_retry(never, 0.5e-12, tmp_path / "b", ["f_out_0"], ngspice)
