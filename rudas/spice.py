@@ -24,6 +24,7 @@ INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
 
 # Safety net only; runs are bounded by their step counts.
 TIMEOUT = 3600
+CACHE_FORMAT = "values and tolerated failures"
 
 
 class SpiceError(Exception):
@@ -153,7 +154,7 @@ class Ngspice:
     def key(self, deck, folder):
         spiceinit, osdi = self.spiceinit()
         digest = hashlib.sha256()
-        for part in (deck.encode(), spiceinit.encode(), osdi.read_bytes(),
+        for part in (CACHE_FORMAT.encode(), deck.encode(), spiceinit.encode(), osdi.read_bytes(),
                      ngspice_version(self.executable).encode()):
             digest.update(len(part).to_bytes(8, "little"))
             digest.update(part)
@@ -167,7 +168,7 @@ class Ngspice:
         """Values printed by one deck, from the cache or from one ngspice process.
 
         A measure named in optional may fail (an output that never crosses); it is then
-        absent from the values. Every other error line raises.
+        absent from the values. Every other error line raises, from a cached run too.
         """
         optional = {item.lower() for item in optional}
         folder = Path(folder)
@@ -176,9 +177,13 @@ class Ngspice:
         stored = self.cache / f"{key}.json"
         if stored.is_file():
             try:
-                values = json.loads(stored.read_text())
-            except ValueError as error:
+                entry = json.loads(stored.read_text())
+                values, failed = entry["values"], entry["failed"]
+            except (ValueError, KeyError, TypeError) as error:
                 raise SpiceError(f"cache entry {stored} is unreadable: {error}") from error
+            untolerated = [measure for measure in failed if measure not in optional]
+            if untolerated:
+                raise SpiceError(f"measure {', '.join(untolerated)} failed in the cached run {stored}")
             check_expected(values, expect)
             return values
 
@@ -207,8 +212,16 @@ class Ngspice:
             raise fail("timestep too small", TimestepError)
         if result.returncode != 0:
             raise fail(f"ngspice exited with {result.returncode}")
-        errors = [line.strip() for line in output.splitlines()
-                  if ERROR_LINE.search(line) and not _optional_failure(line, optional)]
+        errors = []
+        failed = []
+        for line in output.splitlines():
+            if not ERROR_LINE.search(line):
+                continue
+            measure = _failed_measure(line)
+            if measure in optional:
+                failed.append(measure)
+            else:
+                errors.append(line.strip())
         if errors:
             raise fail("ngspice reported " + " | ".join(errors))
         try:
@@ -219,16 +232,16 @@ class Ngspice:
         self.cache.mkdir(parents=True, exist_ok=True)
         handle, temporary = tempfile.mkstemp(dir=self.cache, suffix=".tmp")
         with os.fdopen(handle, "w") as file:
-            json.dump(values, file)
+            json.dump({"values": values, "failed": sorted(set(failed))}, file)
         os.replace(temporary, stored)
         return values
 
 
-def _optional_failure(line, optional):
+def _failed_measure(line):
     match = FAILED_MEASURE.match(line)
     if not match:
-        return False
-    return (match.group(1) or match.group(2)).lower() in optional
+        return None
+    return (match.group(1) or match.group(2)).lower()
 
 
 def run_with_retry(render_step, step, folder, expect=(), spice=None, name="deck", optional=()):

@@ -122,6 +122,16 @@ def test_failed_measure_is_not_cached(ngspice, tmp_path):
 
 
 @pytest.mark.spice
+@pytest.mark.parametrize("garbled", ["{", "[1, 2]", '{"values": {"tq": 1.0}}'])
+def test_garbled_cache_entry(ngspice, tmp_path, garbled):
+    ngspice.run(rc_deck(), tmp_path / "a", expect=["tq"])
+    (entry,) = cached(tmp_path)
+    entry.write_text(garbled)
+    with pytest.raises(SpiceError, match="unreadable"):
+        ngspice.run(rc_deck(), tmp_path / "b", expect=["tq"])
+
+
+@pytest.mark.spice
 def test_expected_name_not_printed(ngspice, tmp_path):
     with pytest.raises(SpiceError, match="slew"):
         ngspice.run(rc_deck(), tmp_path / "run", expect=["tq", "slew"])
@@ -180,8 +190,6 @@ def test_failed_measure_optional(ngspice, tmp_path):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="the cache key leaves out `optional`: a deck stored after a tolerated "
-                                       "failed measure comes back without error to a run that tolerates none")
 def test_failed_measure_optional_then_not(ngspice, tmp_path):
     spice.run_with_retry(never, 0.5e-12, tmp_path / "a", ["f_out_0"], ngspice, optional=["m_out_0"])
     with pytest.raises(SpiceError, match="m_out_0"):
