@@ -491,19 +491,21 @@ class Analysis:
     def functions(self):
         """Each output over the inputs and the stored variable, unseen combinations free."""
         functions = {}
-        names = list(self.inputs) + [self.variable]
+        stored = [self.variable] if self.loops else []
+        names = list(self.inputs) + stored
         for output in self.outputs:
             table = {}
             for state in self.states:
-                key = tuple(state.vector[p] for p in self.inputs) + (self._var(state),)
+                key = tuple(state.vector[p] for p in self.inputs) + tuple(self._var(state) for _ in stored)
                 table.setdefault(key, set()).add(state.values[output])
             if any(len(values) != 1 for values in table.values()):
-                raise SwitchLevelError(f"{self.cell.name}: {output} is not a function of the inputs and {self.variable}")
+                raise SwitchLevelError(f"{self.cell.name}: {output} is not a function of the inputs "
+                                       f"and {' '.join(stored) or 'no stored variable'}")
             table = {key: next(iter(values)) for key, values in table.items()}
 
             # drop inputs the output does not need, keeping the stored variable last
             support = list(names)
-            for name in list(names[:-1]) + [names[-1]]:
+            for name in names:
                 trial = [n for n in support if n != name]
                 projected = {}
                 consistent = True

@@ -63,7 +63,5 @@ def test_inverter_has_no_loop(inverter):
     assert [(state.vector["A"], state.values["Y"]) for state in inverter.states] == [(0, 1), (1, 0)]
 
 
-@pytest.mark.xfail(strict=True, reason="functions() needs the stored variable that storage() sets, "
-                                       "and storage() raises on a cell with no loop")
 def test_inverter_function(inverter):
     assert inverter.functions() == {"Y": "!A"}
