@@ -23,6 +23,7 @@ MAX_STEP = 5.0
 STEPS = (5.0, 2.0)
 FINE_STEP = 1.0
 STEP_TOLERANCE = 0.2
+CHECK_RESOLUTION = 0.05
 
 # pass rule of a constraint probe
 PUSH_OUT = 1.10
@@ -560,7 +561,8 @@ def probe_passes(bench, result, out, expected, reference_at, reference):
     return crossing[0] - reference_at <= PUSH_OUT * reference
 
 
-def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION):
+def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
+                       step=MAX_STEP):
     """Constraint value at every (data slew, clock slew) by bisection on the offset."""
     load = constraint_load(bench)
     points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
@@ -570,7 +572,8 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
     made = [constraint_transient(bench, case, data_slews[i], clock_slews[j],
                                  relaxed_offset(bench, data_slews[i], clock_slews[j]), load)
             for i, j in points]
-    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs)
+    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
+                         step)
     references = []
     for (transient, clock_at), result in zip(made, results):
         delay, _ = edge_figures(bench, result, case.output, case.expected, clock_at, f"{where} relaxed")
@@ -583,7 +586,7 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
         built = [constraint_transient(bench, case, data_slews[points[k][0]], clock_slews[points[k][1]],
                                       value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
-                           f"{where} round {rounds[0]}", jobs)
+                           f"{where} round {rounds[0]}", jobs, step)
         return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
@@ -600,16 +603,40 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
                    "relaxed_delay": references}
 
 
-def run_chunks(bench, state, transients, folder, title, jobs):
-    groups = [(state, chunk, folder / f"part{number}", f"{title} part {number}")
+def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):
+    groups = [(state, chunk, folder / f"part{number}", f"{title} part {number}", step)
               for number, chunk in enumerate(_chunks(transients, TRANSIENTS_PER_DECK))]
     return [r for part in bench.simulate_many(jobs, groups) for r in part]
+
+
+def bisected_step_check(measure, where):
+    """R10 for a bisected figure: its value at 5 and 2 ps against a 1 ps run, all at 0.05 ps."""
+    fine = measure(FINE_STEP)
+    record = {"value_1ps": fine}
+    for step in STEPS:
+        value = measure(step)
+        record[f"value_{step:g}ps"] = value
+        if abs(value - fine) <= STEP_TOLERANCE:
+            record["step"] = step
+            return record
+    raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the 1 ps run: {record}")
+
+
+def constraint_step_check(bench, case, data_slew, clock_slew, folder):
+    def measure(step):
+        table, _ = measure_constraint(bench, case, [data_slew], [clock_slew], folder / f"step{step:g}",
+                                      resolution=CHECK_RESOLUTION, step=step)
+        return table[0][0]
+
+    record = bisected_step_check(measure, f"{bench.cell_name} {case.kind} {case.pin} at {data_slew}, {clock_slew}")
+    return dict(record, data_slew=data_slew, clock_slew=clock_slew)
 
 
 def task_constraint(bench, kind, jobs=1):
     data_slews, clock_slews = grid(bench, "constraint")
     timing = []
     spent = {}
+    checks = []
     for arc in bench.analysis.constraint_arcs():
         if not arc["timing_type"].startswith(kind + "_"):
             continue
@@ -618,13 +645,17 @@ def task_constraint(bench, kind, jobs=1):
             for name, rises in (("rise_constraint", True), ("fall_constraint", False)):
                 case = constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
                 folder = bench.runs / kind / f"{arc['pin']}_{name}_{minterm['when']}"
-                values, record = measure_constraint(bench, case, data_slews, clock_slews, folder, 1)
+                check = constraint_step_check(bench, case, data_slews[len(data_slews) // 2],
+                                              clock_slews[len(clock_slews) // 2], folder)
+                values, record = measure_constraint(bench, case, data_slews, clock_slews, folder, 1,
+                                                    step=check["step"])
                 tables[name] = {"index_1": data_slews, "index_2": clock_slews, "values": values}
                 spent[f"{arc['pin']} {name} {minterm['when']}"] = record
+                checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {name}"))
             timing.append({"pin": arc["pin"], "related_pin": arc["related_pin"],
                            "timing_type": arc["timing_type"],
                            "when": None if minterm["when"] == "1" else minterm["when"], "tables": tables})
-    return {"timing": timing, "spent": spent}
+    return {"timing": timing, "spent": spent, "step_checks": checks}
 
 
 # Minimum pulse width
@@ -664,11 +695,12 @@ def relaxed_width(bench, slew):
     return bench.ramp(slew) + 200.0
 
 
-def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, load=None):
+def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, load=None, step=MAX_STEP):
     load = constraint_load(bench) if load is None else load
     where = f"{bench.cell_name} pulse {case.pin} from {case.start} at {load} fF"
     made = [pulse_transient(bench, case, slew, relaxed_width(bench, slew), load) for slew in slews]
-    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs)
+    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
+                         step)
     references = [edge_figures(bench, r, case.output, case.expected, at, f"{where} relaxed")[0]
                   for (_, at), r in zip(made, results)]
     rounds = [0]
@@ -677,7 +709,7 @@ def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, loa
         rounds[0] += 1
         built = [pulse_transient(bench, case, slews[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
-                           f"{where} round {rounds[0]}", jobs)
+                           f"{where} round {rounds[0]}", jobs, step)
         return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
@@ -687,10 +719,21 @@ def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, loa
     return values, {"rounds": rounds[0], "relaxed_delay": references}
 
 
+def pulse_step_check(bench, case, slew, load, folder):
+    def measure(step):
+        values, _ = measure_pulse(bench, case, [slew], folder / f"step{step:g}", resolution=CHECK_RESOLUTION,
+                                  load=load, step=step)
+        return values[0]
+
+    record = bisected_step_check(measure, f"{bench.cell_name} pulse {case.pin} at {slew} ps, {load} fF")
+    return dict(record, slew=slew, load=load)
+
+
 def task_pulse(bench, jobs=1):
     (slews,) = grid(bench, "pulse")[:1]
     timing = []
     spent = {}
+    checks = []
     for arc in bench.analysis.constraint_arcs():
         if arc["timing_type"] != "min_pulse_width":
             continue
@@ -702,16 +745,20 @@ def task_pulse(bench, jobs=1):
                     if case_entry["table"] != name:
                         continue
                     case = pulse_case(bench, arc["pin"], case_entry["state"])
+                    check = pulse_step_check(bench, case, slews[len(slews) // 2], pulse_loads(bench)[0],
+                                             bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}")
+                    checks.append(dict(check, arc=f"{arc['pin']} min_pulse_width {name} state {case_entry['state']}"))
                     for load in pulse_loads(bench):
                         folder = bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}_{load:g}fF"
-                        values, record = measure_pulse(bench, case, slews, folder, jobs, load=load)
+                        values, record = measure_pulse(bench, case, slews, folder, jobs, load=load,
+                                                       step=check["step"])
                         found.append([values])
                         spent[f"{arc['pin']} {name} state {case_entry['state']} {load:g} fF"] = record
                 tables[name] = {"index_1": slews, "values": worst(found)[0]}
             timing.append({"pin": arc["pin"], "related_pin": arc["related_pin"],
                            "timing_type": "min_pulse_width",
                            "when": None if minterm["when"] == "1" else minterm["when"], "tables": tables})
-    return {"timing": timing, "spent": spent}
+    return {"timing": timing, "spent": spent, "step_checks": checks}
 
 
 # Pin capacitance

@@ -66,8 +66,11 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
 
-Gear integration with a 5 ps maximum step is used; one point per delay arc runs at 5, 2 and 1 ps and
-the arc takes the first step within 0.2 ps of the 1 ps run. A run that aborts on the time step is
+Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
+and pulse-width table (the middle slews, at the lightest load) runs at 5, 2 and 1 ps, and the table
+takes the first step within 0.2 ps of the 1 ps run. For a bisected figure the three runs bisect to
+0.05 ps. In `make sample` of DFFHQNx2 the setup and hold tables keep 5 ps and three of the four pulse
+tables need 2 ps. A run that aborts on the time step is
 tried once at half the step and then raises. Every bisection probes both ends first, widens at most six
 times and raises if they never straddle.
 
