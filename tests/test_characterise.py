@@ -194,3 +194,24 @@ def test_check_time():
 def test_check_time_all_constant():
     waves = {"D": characterise.constant(VDD), "CLK": characterise.constant(0.0)}
     assert Bench._check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(398.0)
+
+
+# Step check of a bisected figure
+
+def step_values(values):
+    return lambda step: values[step]
+
+
+def test_bisected_step_check_keeps_5ps_inside_tolerance():
+    record = characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.2, 2.0: 99.0}), "case")
+    assert record["step"] == 5.0 and "value_2ps" not in record
+
+
+def test_bisected_step_check_falls_back_to_2ps():
+    record = characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 9.79, 2.0: 10.19}), "case")
+    assert record["step"] == 2.0 and record["value_5ps"] == 9.79
+
+
+def test_bisected_step_check_raises_when_no_step_agrees():
+    with pytest.raises(CharacteriseError, match="no step"):
+        characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21}), "case")
