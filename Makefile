@@ -15,12 +15,12 @@ LIBRARY = $(BUILD)/lib/$(CORNER)/rudas_$(CORNER).lib
 SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
           $(wildcard config/grids/*.toml)
 
-.PHONY: all sample test signoff arcs grids clean
+.PHONY: all sample test signoff arcs written-arcs grids clean
 .SECONDARY:
 
 all: sample
 
-sample: $(LIBRARY) arcs
+sample: $(LIBRARY) arcs written-arcs
 
 $(TABLES)/parts/%.json: $(SOURCES)
 	$(RUDAS) characterise $(word 1,$(subst ., ,$*)) --corner $(CORNER) \
@@ -37,6 +37,9 @@ $(LIBRARY): $(foreach cell,$(CELLS),$(FRESH)/$(cell).lib)
 
 arcs:
 	$(RUDAS) arcs $(CELLS) --corner $(CORNER) --report $(BUILD)/reports/arcs_$(CORNER).txt
+
+written-arcs: $(LIBRARY)
+	$(RUDAS) arcs --liberty $(LIBRARY) --corner $(CORNER) --report $(BUILD)/reports/written_arcs_$(CORNER).txt
 
 test:
 	$(PYTHON) -m pytest -q

@@ -91,6 +91,70 @@ def compare(discovered, shipped, inputs):
             "passed": not missing and not mismatched}
 
 
+def compare_written(written, shipped, inputs):
+    """The same rule on a written Liberty cell: every kit default and every kit `when` must be met
+    by written groups of the same key, each written `when` lying wholly inside one kit `when`."""
+    variables = list(inputs)
+    ours = {}
+    for arc in written:
+        ours.setdefault(key(arc), []).append(arc)
+    theirs = {}
+    for arc in shipped:
+        theirs.setdefault(key(arc), []).append(arc)
+
+    missing, mismatched, matched, extra = [], [], [], []
+    for arc_key, kit_list in theirs.items():
+        mine = ours.get(arc_key, [])
+        if any(not a["when"] for a in kit_list):
+            if any(not a["when"] for a in mine):
+                matched.append({"key": arc_key, "when": None})
+            else:
+                missing.append({"key": arc_key, "when": [None]})
+        conditional = [a for a in mine if a["when"]]
+        sets = [(boolean.truth_set(a["when"], variables), a["when"]) for a in conditional]
+        if not any(a["when"] for a in kit_list):
+            extra += [{"key": arc_key, "when": when, "reason": "the kit has no conditional arc for this key"}
+                      for _, when in sets]
+        for arc in kit_list:
+            if not arc["when"]:
+                continue
+            wanted = boolean.truth_set(arc["when"], variables)
+            inside = set().union(*(s for s, _ in sets if s <= wanted)) if sets else set()
+            partial = [when for s, when in sets if s & wanted and not s <= wanted]
+            if not inside and not partial:
+                missing.append({"key": arc_key, "when": [arc["when"]]})
+            elif inside != wanted or partial:
+                mismatched.append({"key": arc_key, "when": arc["when"], "ours": [w for _, w in sets]})
+            else:
+                matched.append({"key": arc_key, "when": arc["when"]})
+    for arc_key, arcs in ours.items():
+        if arc_key not in theirs:
+            for arc in arcs:
+                extra.append({"key": arc_key, "when": arc["when"], "reason": "the kit has no such arc"})
+    return {"missing": missing, "mismatched": mismatched, "matched": matched, "extra": extra,
+            "passed": not missing and not mismatched}
+
+
+def written_cells(path):
+    """(cell name, input pins, timing groups) of every cell of a written Liberty file."""
+    library = kit.read_library(path)
+    cells = []
+    for group in library.get_groups("cell"):
+        inputs = [_text(pin.args[0]) for pin in group.get_groups("pin")
+                  if _text(pin.get("direction")) == "input"]
+        cells.append((_text(group.args[0]), inputs, kit_arcs(group)))
+    if not cells:
+        raise ArcCheckError(f"{path} holds no cell")
+    return cells
+
+
+def compare_liberty(path, corner="tt"):
+    """Each cell of a written Liberty file against the kit's arcs of that cell."""
+    library = kit.read_library(kit.liberty_path(corner))
+    return [(name, compare_written(arcs, kit_arcs(kit.find_cell(library, name)), inputs))
+            for name, inputs, arcs in written_cells(path)]
+
+
 def compare_cell(description, corner="tt"):
     library = kit.read_library(kit.liberty_path(corner))
     group = kit.find_cell(library, description["cell"])

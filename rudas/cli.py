@@ -76,14 +76,19 @@ def command_discover(args):
 
 def command_arcs(args):
     from . import arccheck, discover, kit
-    cells = kit.check_cells(_cells(args.cells))
     lines = []
     failed = 0
-    for name in cells:
-        description = discover.describe(name)
-        result = arccheck.compare_cell(description, args.corner)
-        failed += not result["passed"]
-        lines.append(arccheck.format_report(name, result))
+    if args.liberty:
+        for path in args.liberty:
+            for name, result in arccheck.compare_liberty(path, args.corner):
+                failed += not result["passed"]
+                lines.append(f"{path}: " + arccheck.format_report(name, result))
+    if args.cells or not args.liberty:
+        for name in kit.check_cells(_cells(args.cells)):
+            description = discover.describe(name)
+            result = arccheck.compare_cell(description, args.corner)
+            failed += not result["passed"]
+            lines.append(arccheck.format_report(name, result))
     text = "\n".join(lines)
     print(text)
     if args.report:
@@ -150,6 +155,7 @@ def main(argv=None):
     p.add_argument("cells", nargs="*")
     p.add_argument("--corner", default="tt")
     p.add_argument("--report")
+    p.add_argument("--liberty", nargs="+", help="also compare every cell of these written Liberty files")
     p.set_defaults(func=command_arcs)
 
     p = sub.add_parser("characterise", help="measure one cell's tables at one corner")

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from rudas import arccheck, discover
@@ -5,6 +8,7 @@ from rudas.boolean import minterm_text
 
 INPUTS = ["CLK", "D", "SE", "SI"]
 DFF = "DFFHQNx2_ASAP7_75t_R"
+SAMPLES = Path(__file__).parent.parent / "samples"
 
 
 def ours(pin, related, kind, sense, *sides):
@@ -68,3 +72,75 @@ def test_flop_against_kit():
     result = arccheck.compare_cell(discover.describe(DFF))
     assert result["passed"], arccheck.format_report(DFF, result)
     assert not result["extra"]
+
+
+# Written Liberty against the kit
+
+WRITTEN = [
+    theirs("QN", "CLK", "rising_edge", "non_unate"),
+    theirs("D", "CLK", "setup_rising", None, "!SE * SI"),
+    theirs("D", "CLK", "setup_rising", None, "!SE * !SI"),
+    theirs("D", "CLK", "setup_rising", None),
+]
+
+
+def test_written_groups_meet_kit_groups():
+    result = arccheck.compare_written(WRITTEN, SHIPPED, INPUTS)
+    assert result["passed"] and len(result["matched"]) == 4
+
+
+def test_written_minterms_may_split_a_kit_when():
+    split = WRITTEN[:1] + [theirs("D", "CLK", "setup_rising", None, "!SE * SI * CLK"),
+                           theirs("D", "CLK", "setup_rising", None, "!SE * SI * !CLK")] + WRITTEN[2:]
+    assert arccheck.compare_written(split, SHIPPED, INPUTS)["passed"]
+
+
+def test_merged_written_arc_drops_kit_groups():
+    merged = WRITTEN[:1] + [theirs("D", "CLK", "setup_rising", None, "!SE"), WRITTEN[3]]
+    result = arccheck.compare_written(merged, SHIPPED, INPUTS)
+    assert not result["passed"]
+    assert {item["when"] for item in result["mismatched"]} == {"(!SE * SI)", "(!SE * !SI)"}
+
+
+def test_written_default_missing():
+    result = arccheck.compare_written(WRITTEN[1:], SHIPPED, INPUTS)
+    assert not result["passed"]
+    assert result["missing"] == [{"key": ("QN", "CLK", "rising_edge", "non_unate"), "when": [None]}]
+
+
+def test_written_conditional_missing():
+    result = arccheck.compare_written([WRITTEN[0], WRITTEN[3]], SHIPPED, INPUTS)
+    assert [item["when"] for item in result["missing"]] == [["(!SE * SI)"], ["(!SE * !SI)"]]
+
+
+def test_written_extra_conditional_is_listed_not_failed():
+    more = WRITTEN + [theirs("QN", "CLK", "rising_edge", "non_unate", "D")]
+    result = arccheck.compare_written(more, SHIPPED, INPUTS)
+    assert result["passed"] and [item["when"] for item in result["extra"]] == ["D"]
+
+
+def test_committed_sample_meets_the_kit():
+    for path in sorted(SAMPLES.glob("*/*.lib")):
+        for name, result in arccheck.compare_liberty(path):
+            assert result["passed"], arccheck.format_report(name, result)
+
+
+def test_sample_with_a_kit_group_dropped_fails(tmp_path):
+    text = (SAMPLES / "tt" / f"{DFF}.lib").read_text()
+    dropped = re.sub(r'when : "D";', 'when : "!D";', text, count=0)
+    path = tmp_path / "dropped.lib"
+    path.write_text(dropped)
+    ((name, result),) = arccheck.compare_liberty(path)
+    assert not result["passed"]
+    assert [item["when"] for item in result["missing"]] == [["D"]]
+
+
+def test_garbled_written_liberty_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (x) { cell (y) { pin (A) { direction : input; }\n")
+    with pytest.raises(Exception):
+        arccheck.compare_liberty(path)
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (x) { }\n")
+    with pytest.raises(arccheck.ArcCheckError, match="no cell"):
+        arccheck.written_cells(empty)
