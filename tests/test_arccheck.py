@@ -120,7 +120,9 @@ def test_written_extra_conditional_is_listed_not_failed():
 
 
 def test_committed_sample_meets_the_kit():
-    for path in sorted(SAMPLES.glob("*/*.lib")):
+    paths = sorted(SAMPLES.glob("*/*.lib"))
+    assert paths, f"no Liberty sample under {SAMPLES}"
+    for path in paths:
         for name, result in arccheck.compare_liberty(path):
             assert result["passed"], arccheck.format_report(name, result)
 
