@@ -1,0 +1,224 @@
+Design review table
+===================
+
+This table follows the findings of the design review of the plan: R1 to R12 from the first
+review, R13 to R18 from the second (also issue 6, cases 1 to 6) and R19 to R22 from the review of
+the amended plan. Each row gives the failing case, the severity as the review gave it, the fix as
+the project has it now, and what covers it now: a test, a run, or the row of ``signoff/pending``
+that keeps it open. Where a part is not built, the row states the rule the finding fixes for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix now
+     - Covered by
+   * - R1. Split conditional arcs
+     - Merged into one SDFHx2 D setup arc under ``!SE``, our arcs leave the kit's
+       ``(!SE * SI)``, ``(!SE * !SI)`` and default arcs unmatched.
+     - high
+     - One arc per sensitised minterm plus a default; a ``combinational_rise`` or ``_fall`` arc
+       where only one output edge passes (``switchlevel.Analysis.delay_arcs``). The comparison
+       pairs defaults and matches each kit ``when`` to an OR of our minterms by truth table
+       (``arccheck.compare``).
+     - ``tests/test_arccheck.py::test_equal_sets_pass``, ``::test_when_dropping_a_pin_fails``,
+       ``::test_flop_against_kit``; ``make sample`` runs ``rudas arcs`` on DFFHQNx2 only;
+       ``rudas arcs first_set`` covers all six and fails on DFFASRHQNx1's four ``non_seq`` arcs
+       (``cell/DFFASRHQNx1_ASAP7_75t_R``). Planted SE patch: ``fault/sdfh-when-se``.
+   * - R2. Latch setup and hold
+     - DHLx1 setup against the closing edge: Q follows D early, so bisection returns its bracket
+       end.
+     - high
+     - Not built yet: latch constraints raise ``NotBuiltError``. Rule: setup passes when the
+       D-to-Q delay is within 10 % of its relaxed value and Q holds after the latch closes; hold
+       passes when Q keeps the captured value with a glitch below 10 % of VDD.
+     - ``cell/DLLx1_ASAP7_75t_R``, ``cell/DHLx1_ASAP7_75t_R``
+   * - R3. Ratio derates on checks
+     - DFFHQNx2 setup entries of 0.0 and 0.055 ps give a ratio of 19 or infinity for a 1 ps
+       shift; a hold tightening gives an early factor below 1.
+     - high
+     - Not built yet. Rule: the SDC carries ``-cell_delay`` derates only; constraint ageing is an
+       additive shift per arc in the report and the aged library.
+     - ``derate/sdc``, ``ageing/regression``, ``aged/tt_aged``
+   * - R4. ``.ic`` on one alias
+     - DFFHQNx2 slave net set on one alias falls from 0.7 to 0.15 V and QN moves before any
+       clock edge.
+     - high
+     - The reader keeps every alias; ``.ic`` goes on every alias and parasitic node of each net
+       with a settled value (``Bench.initial_lines``); every deck checks each storage-loop net
+       and input-decided gate net (the clock inverters) within 10 % of VDD of its value 2 ps
+       before the first input moves (``Bench.simulate``).
+     - ``tests/test_storage.py::test_stored_value_holds`` (both values),
+       ``::test_output_moves_only_after_the_edge``, ``::test_one_alias_per_net_is_caught``;
+       ``tests/test_netlist.py::test_parasitic_net_collapses`` (aliases kept).
+   * - R5. ``.sp`` and ``.cdl`` differ
+     - DFFHQNx2 has 26 devices in the ``.sp`` and 24 in the ``.cdl``; the ``.cdl`` spells
+       RESETn and SETn.
+     - medium
+     - Parallel fingers of one type, gate and channel merged with nfin summed, for the
+       comparison only; pin names compared without case (``netlist.isomorphic``).
+     - ``tests/test_netlist.py::test_layout_matches_schematic``,
+       ``::test_schematic_with_device_removed``, ``::test_schematic_with_gate_moved`` on DFFHQNx2;
+       ``rudas isomorphism first_set`` on all six (not in ``make sample``).
+   * - R6. Bisection clipped by its bracket
+     - An aged DFFHQNx2 setup moves 13 ps while the bracket spans 6.4 ps, so the answer sits at
+       the bracket edge.
+     - high
+     - Every bisection probes both ends, widens by doubling at most 6 times and raises if they
+       never straddle (``bisect.bisect_many``); a probe with no output edge fails, and a relaxed
+       probe that does not switch raises. Aged brackets and direct check runs: not built yet.
+     - ``tests/test_bisect.py::test_inside_outside_and_both_sides``, ``::test_no_answer_raises``,
+       ``::test_widen_limit``; ``tests/test_characterise.py::test_probe_never_crossed``; aged
+       part ``aged/tt_aged``, ``ageing/regression``
+   * - R7. CI sample and signoff differ
+     - CI built fewer cells and corners than the configurations named, so ``signoff`` failed on
+       missing files.
+     - high
+     - ``.ci/run`` runs ``make test``, ``make sample`` and ``signoff run signoff/sample.toml``,
+       which names exactly what ``make sample`` builds (DFFHQNx2 at tt). The arc comparison in
+       CI covers DFFHQNx2 only; ``sample_aged.toml`` and the ``[[fault]]`` entries are not built
+       yet.
+     - ``.ci/run``; ``aged/tt_aged``, ``fault/sdfh-when-se``, ``fault/dffasr-reset-sense``,
+       ``fault/master-alpha-swap``
+   * - R8. Cache key
+     - Changing a ``meas`` level or an included netlist left the key unchanged, so old numbers
+       came back.
+     - medium
+     - The key hashes the deck with its ``.control`` commands, ``.spiceinit``, the OSDI binary,
+       the ngspice version and every included file, followed recursively (``Ngspice.key``).
+     - ``tests/test_spice.py::test_cache_hit_and_misses`` (a ``meas`` level and an included
+       file changed, each a miss)
+   * - R9. One target per cell and corner
+     - ICGx1 at tt alone came to about 51 minutes on one core, which two jobs cannot split.
+     - high
+     - Make targets per cell, corner and task (``parts/CELL.TASK.json``). Chunks of 10 samples:
+       not built yet, with the ageing stages.
+     - Measured figures in ``reports/budget.md``; ``stress/alpha``, ``ageing/regression``
+   * - R10. Time step left to ngspice
+     - ICGx1 aborts on "timestep too small" at a 5 ps trapezoidal step, and a 20 ps step moves a
+       delay by 2.8 ps.
+     - high
+     - Gear with a 5 ps maximum step (``decks/transient.sp``); one point of each delay arc,
+       constraint table and pulse-width table at 5, then 2 ps against a 1 ps run within 0.2 ps,
+       else raises (``characterise.step_check``, ``bisected_step_check``); a step abort is
+       retried once at half the step, then raises (``spice.run_with_retry``).
+     - ``tests/test_characterise.py::test_bisected_step_check_keeps_5ps_inside_tolerance``,
+       ``::test_bisected_step_check_falls_back_to_2ps``,
+       ``::test_bisected_step_check_raises_when_no_step_agrees``;
+       ``tests/test_spice.py::test_timestep_retry``; every step check runs in ``make sample``.
+       The ICGx1 abort deck waits on ``cell/ICGx1_ASAP7_75t_R``.
+   * - R11. Interpolation plus regression error
+     - Cell centres can miss by 5 % and the regression adds 5 %, so an aged off-grid point could
+       be 10 % off.
+     - medium
+     - The grid study tests axis midpoints and cell centres at 2 % or 0.8 ps and commits the
+       indices (``rudas/grids.py``). Model target of 3 % or 1.2 ps and the off-grid gate: not
+       built yet.
+     - ``tests/test_grids.py::test_study_points``, ``::test_miss_just_past_floor``,
+       ``::test_no_miss_just_inside_floor``; ``make grids``, committed as
+       ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``ageing/regression``
+   * - R12. Per-arc bounds and the path
+     - Counter stage floors and slew errors use 9.7 % of the 10 % path bound before any pin
+       capacitance error.
+     - medium
+     - Not built yet. Rule: the counter's cells are held to 2 % or 0.5 ps at its slews and
+       loads, pin capacitance to 5 % against a second measurement, and the report gives the path
+       budget by stage.
+     - ``counter/stage``, ``report/errors``
+   * - R13. Constraint with no output edge
+     - ICGx1 ENA falling setup: GCLK correctly stays low, so there is no delay and a runt pulse
+       would pass.
+     - high
+     - Not built yet: such a constraint raises ``NotBuiltError``. Rule: a capture whose correct
+       result holds the output passes only when the output stays within 10 % of VDD of its held
+       rail through the whole observation window, and the tight end of the bracket must fail
+       under that rule.
+     - ``constraint/no-output-edge``, ``cell/ICGx1_ASAP7_75t_R``
+   * - R14. Cross-check repeats the measurement
+     - A template with the wrong data edge gives the same wrong value at both resolutions.
+     - high
+     - Not built yet. Rule: one value per constraint kind and edge, read back from the written
+       Liberty, is replayed in a separate deck: pass at value plus 1 ps, fail at minus 1 ps.
+     - No test and no pending row. signoff's ``arcs`` check in ``.ci/run`` re-simulates each
+       setup and hold at one grid point (works at it, disturbed 30 % short), a weaker check.
+   * - R15. Pulse width, non-sequential and leakage not aged
+     - DFFHQNx2 at ss_aged with its fresh minimum width may fail to capture, yet the aged library
+       carries the fresh width.
+     - high
+     - Not built yet. Rule: these figures are measured on the mission-aged netlist of each aged
+       corner and written as measured, one point of each kind checked by a second simulation.
+     - ``aged/direct-figures``
+   * - R16. Log interpolation of shifts
+     - An ICGx1 ENA setup shift proportional to slew reads 29 ps at 160 ps against 20.5 ps.
+     - high
+     - Not built yet. Rule: shifts are interpolated linearly in slew and load over the four
+       corners and the 160 ps point, bilinear plus a correction that vanishes on the edges.
+     - ``ageing/constraint-interpolation``
+   * - R17. Derates near zero delay
+     - A NOR2xp33 delay from -2 to +1 ps gives an early derate of -0.5; 0.5 to 3 ps gives a late
+       derate of 6.
+     - medium
+     - Not built yet. Rule: ratios only where the fresh delay is at least 5 ps, other points
+       listed with their additive shifts, ``-late`` at least 1.0, ``-early`` at most 1.0, and a
+       non-positive derate stops the writer.
+     - ``derate/sdc``
+   * - R18. Arcs merged by value
+     - ICGx1 CLK to GCLK arcs that agree within 0.5 ps at tt were merged, dropping a kit arc at
+       other corners.
+     - medium
+     - Every sensitised minterm is written as its own arc with a default holding the worst,
+       never merged by value (``characterise.task_delay``, ``delay_group``); the comparison also
+       runs on written Liberty files (``arccheck.compare_liberty``, ``rudas arcs --liberty``).
+     - ``tests/test_arccheck.py::test_merged_written_arc_drops_kit_groups``,
+       ``::test_committed_sample_meets_the_kit``, ``::test_sample_with_a_kit_group_dropped_fails``;
+       ``make sample`` (target ``written-arcs`` on the built library).
+   * - R19. Comparison failed on a correct discovery
+     - ICGx1 CLK to GCLK ``combinational_fall`` and DFFHQNx2 CLK to QN under ``D`` and ``!D``
+       compared false with true.
+     - high
+     - Keyed by pin, related pin, timing type and sense, with discovery splitting out the
+       one-edge ``combinational_rise`` or ``_fall`` arc; the OR-equality applies only where the
+       kit has conditional arcs, and our other conditional arcs are listed as extras.
+     - ``tests/test_arccheck.py::test_flop_against_kit`` (DFFHQNx2 CLK to QN);
+       ``rudas arcs first_set`` (ICGx1 passes, its conditional CLK to GCLK arcs listed as
+       extras). The kit's other SEQ cells are not run.
+   * - R20. CI budget over 60 minutes
+     - Off-subgrid checks, pulse widths, alpha and ICGx1 at 2 ps add 53 to 57 minutes on two
+       cores.
+     - high
+     - The CI sample is sized from a timed ``make sample`` on two cores; the aged part is cut by
+       cells or constraint groups, never by samples or checks, until CI ends within 50 minutes.
+     - Measured CI time in ``reports/budget.md``; aged part ``aged/tt_aged``
+   * - R21. No input probabilities for the counter's gates
+     - INVx1, NAND2xp5, NOR2xp33 and XOR2xp5 have pins the profile does not name, so stress
+       stops.
+     - high
+     - Not built yet. Rule: their input probabilities are each net's share of time above VDD/2 in
+       the fresh ngspice run of the mapped counter, written to
+       ``build/stress/counter_activity.toml``.
+     - ``stress/alpha``, ``counter/stage``
+   * - R22. Subgrid named by index
+     - A point added below 160 ps moves 320 ps out of "indices 0, 2, 4, 6", so its shift is
+       extrapolated.
+     - medium
+     - Not built yet. Rule: the subgrid is named by value: slews 5, 20, 80 and 320 ps, and the
+       template's loads at positions 0, 2, 4 and 6.
+     - ``ageing/regression``
+
+Second review (issue 6)
+-----------------------
+
+1. Constraints with no output edge (R13): not built yet, ``constraint/no-output-edge``; the rule
+   is in the table.
+2. Cross-check repeating the measurement (R14): still open; the replay deck is not built and no
+   pending row names it.
+3. Pulse width, non-sequential constraints and leakage not aged (R15): not built yet,
+   ``aged/direct-figures``.
+4. Log interpolation of constraint shifts (R16): not built yet,
+   ``ageing/constraint-interpolation``.
+5. Derates near zero delay (R17): not built yet, ``derate/sdc``; the rule is in the table.
+6. Arcs merged by value (R18): fixed; the writer never merges by value, and the shipped-arc
+   comparison runs on written Liberty files in ``make sample``.
