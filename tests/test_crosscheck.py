@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from rudas import characterise, kit
+from rudas.characterise import Bench
+
+CELL = "DFFHQNx2_ASAP7_75t_R"
+SAMPLE = Path(__file__).parent.parent / "samples" / "tt" / f"{CELL}.lib"
+pytestmark = pytest.mark.spice
+
+
+def written_table(timing_type, table):
+    """(index_1, index_2, values) of one table of the committed sample."""
+    cell = kit.find_cell(kit.read_library(SAMPLE), CELL)
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if str(timing.get("timing_type")) != timing_type:
+                continue
+            for group in timing.get_groups(table):
+                return (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]),
+                        group.get_array("values"))
+    raise AssertionError(f"{SAMPLE} has no {timing_type} {table}")
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return Bench(CELL, "tt", build=tmp_path_factory.mktemp("build"))
+
+
+# Setup and hold at one point against a second bisection at 0.05 ps
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("table, rises", [("rise_constraint", True), ("fall_constraint", False)])
+def test_constraint_against_finer_bisection(bench, tmp_path, kind, table, rises):
+    data_slews, clock_slews, values = written_table(f"{kind}_rising", table)
+    i, j = 2, 4
+    assert data_slews[i] != clock_slews[j]
+    case = characterise.constraint_case(bench, kind, "D", {}, rises)
+    found, _ = characterise.measure_constraint(bench, case, [data_slews[i]], [clock_slews[j]], tmp_path,
+                                               resolution=0.05)
+    assert abs(found[0][0] - values[i][j]) <= 1.0, (
+        f"{kind} {table} at D {data_slews[i]} ps, CLK {clock_slews[j]} ps: written {values[i][j]}, "
+        f"bisected at 0.05 ps {found[0][0]:.3f}")
