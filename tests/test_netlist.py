@@ -50,6 +50,13 @@ def test_layout_matches_schematic(flop):
     assert netlist.isomorphic(*flop)
 
 
+@pytest.mark.parametrize("cell", kit.load_cells_config()["first_set"])
+def test_first_set_layout_matches_schematic(cell):
+    layout = netlist.read_cell(cell, kit.netlist_path())
+    schematic = netlist.read_schematic_cell(cell, kit.schematic_path())
+    assert netlist.isomorphic(layout, schematic)
+
+
 def test_schematic_with_device_removed(flop):
     layout, schematic = flop
     assert not netlist.isomorphic(layout, dataclasses.replace(schematic, devices=schematic.devices[1:]))
