@@ -2,6 +2,7 @@
 
 import json
 import math
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -30,6 +31,12 @@ PUSH_OUT = 1.10
 RAIL = 0.10
 RESOLUTION = 0.2
 TRANSIENTS_PER_DECK = 60
+
+# state snapshot: a write cycle before the measured decks start
+CYCLE_SPACING = 200.0
+CYCLE_SLEW = 20.0
+CYCLE_SETTLE = 400.0
+CYCLE_MOVES = 8
 
 # capacitance measurement
 CAPACITANCE_SLEW = 20.0
@@ -146,6 +153,8 @@ class Bench:
         self.spice = spice_runner or spice.Ngspice(cache=self.build / "cache")
         self.template = resources.files("rudas").joinpath("decks/transient.sp").read_text()
         self.transients = 0
+        self.snapshots = {}
+        self.snapshot_lock = threading.Lock()
 
     # nets and nodes
 
@@ -158,23 +167,110 @@ class Bench:
             raise CharacteriseError(f"{self.cell_name}: net {net} has no node")
         return f"xdut.{aliases[0]}"
 
-    def initial_lines(self, state):
+    def net_nodes(self, net):
+        """Every ngspice node of a net: its port, aliases and the inner nodes of its parasitics."""
+        nodes = []
+        for alias in self.cell.aliases.get(net, [net]):
+            if alias in self.cell.ports:
+                if alias not in self.inputs and alias not in ("VDD", "VSS"):
+                    nodes.append(alias)
+            else:
+                nodes.append(f"xdut.{alias}")
+        nodes += [f"xdut.{instance}.{inner}" for instance, inner in self.cell.inner.get(net, [])]
+        return nodes
+
+    def switch_level_lines(self, state):
+        """.ic at the rail on every node of every net whose switch-level value is known (R4)."""
         lines = []
         for net, value in sorted(state.values.items()):
             if value not in (0, 1) or net in self.inputs or net in ("VDD", "VSS"):
                 continue
             volts = spice.format_value(self.vdd * value)
-            nodes = []
-            for alias in self.cell.aliases.get(net, [net]):
-                if alias in self.cell.ports:
-                    if alias not in self.inputs and alias not in ("VDD", "VSS"):
-                        nodes.append(alias)
-                else:
-                    nodes.append(f"xdut.{alias}")
-            nodes += [f"xdut.{instance}.{inner}" for instance, inner in self.cell.inner.get(net, [])]
-            for node in nodes:
-                lines.append(f".ic v({node})={volts}")
+            lines += [f".ic v({node})={volts}" for node in self.net_nodes(net)]
         return lines
+
+    def initial_lines(self, state):
+        """.ic on every node at the voltage it settles to after a write cycle into the state."""
+        return [f".ic v({node})={spice.format_value(volts)}" for node, volts in self.snapshot(state).items()]
+
+    def write_cycle(self, state):
+        """The shortest input sequence from the state back to it in which every storage net
+        takes both values, so that the nets the switch-level model leaves floating are charged
+        as a real capture leaves them."""
+        storage = self.storage_nets(state)
+        known = [(net, value) for net, value in state.values.items() if value in (0, 1)]
+        start = (tuple(sorted(state.values.items())), frozenset())
+        queue = [(state.values, [], frozenset())]
+        seen = {start}
+        for _ in range(CYCLE_MOVES):
+            following = []
+            for values, moves, toggled in queue:
+                for pin in self.inputs:
+                    after = self.analysis.machine.transition(values, pin, 1 - values[pin], self.analysis.direct)
+                    flipped = toggled | {net for net in storage if after.get(net) != state.values[net]}
+                    path = moves + [(pin, 1 - values[pin])]
+                    if flipped == set(storage) and all(after[net] == value for net, value in known):
+                        return path
+                    key = (tuple(sorted(after.items())), flipped)
+                    if key not in seen:
+                        seen.add(key)
+                        following.append((after, path, flipped))
+            queue = following
+        raise CharacteriseError(f"{self.cell_name}: no write cycle of up to {CYCLE_MOVES} moves "
+                                f"returns to {state.vector} with every storage net toggled")
+
+    def snapshot(self, state):
+        with self.snapshot_lock:
+            key = id(state)
+            if key not in self.snapshots:
+                self.snapshots[key] = self._snapshot(state)
+            return self.snapshots[key]
+
+    def _snapshot(self, state):
+        moves = self.write_cycle(state)
+        ramp = self.ramp(CYCLE_SLEW)
+        points = {pin: [(0.0, self.vdd * state.vector[pin])] for pin in self.inputs}
+        for number, (pin, value) in enumerate(moves):
+            t50 = FIRST_EDGE + number * CYCLE_SPACING
+            points[pin] += [(t50 - ramp / 2, self.vdd * (1 - value)), (t50 + ramp / 2, self.vdd * value)]
+        stop = FIRST_EDGE + len(moves) * CYCLE_SPACING + CYCLE_SETTLE
+        sources = [f"vin_{pin.lower()} {pin} 0 pwl(" +
+                   " ".join(f"{spice.format_value(t * PS)} {spice.format_value(v)}" for t, v in points[pin]) + ")"
+                   for pin in self.inputs]
+        nodes = [node for net in sorted(self.cell.nets) if net not in self.inputs and net not in ("VDD", "VSS")
+                 for node in self.net_nodes(net)]
+        runs = [f"tran {spice.format_value(FINE_STEP * PS)} {spice.format_value(stop * PS)} 0 "
+                f"{spice.format_value(FINE_STEP * PS)} uic"]
+        runs += [f"meas tran s{number} find v({node}) at={spice.format_value((stop - 1.0) * PS)}"
+                 for number, node in enumerate(nodes)]
+        values = {
+            "TITLE": f"{self.cell_name} {self.corner_name} write cycle into {state.vector}",
+            "MODEL": self.corner["model"],
+            "NETLIST": self.netlist_file.resolve(),
+            "TEMP": self.corner["temp"],
+            "VDD": self.vdd,
+            "PARAMS": f".param cl={spice.format_value(constraint_load(self) * FF)}",
+            "SOURCES": "\n".join(sources),
+            "PORTS": " ".join(self.cell.ports),
+            "CELL": self.cell_name,
+            "LOADS": "\n".join(f"cload_{out.lower()} {out} 0 {{cl}}" for out in self.outputs),
+            "INITIAL": "\n".join(self.switch_level_lines(state)),
+            "RUNS": "\n".join(runs),
+        }
+        index = self.analysis.states.index(state)
+        folder = self.runs / "snapshot" / f"s{index}"
+        found = spice.run_with_retry(lambda step: spice.render(self.template, values), FINE_STEP, folder,
+                                     expect=[f"s{number}" for number in range(len(nodes))], spice=self.spice,
+                                     name="cycle")
+        self.transients += 1
+        volts = {node: found[f"s{number}"] for number, node in enumerate(nodes)}
+        for net in self.storage_nets(state) + list(self.outputs):
+            for node in self.net_nodes(net):
+                wanted = self.vdd * state.values[net]
+                if abs(volts[node] - wanted) > RAIL * self.vdd:
+                    raise CharacteriseError(f"{self.cell_name}: after the write cycle {moves} node {node} of "
+                                            f"{net} is at {volts[node]:.3f} V, not {wanted:.3f} V (deck in {folder})")
+        return volts
 
     def storage_nets(self, state):
         """Loop and clock-inverter nets with a definite value in the state (R4)."""

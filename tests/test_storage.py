@@ -74,3 +74,35 @@ def test_one_alias_per_net_is_caught(bench, tmp_path, monkeypatch):
 def test_storage_check_time_precedes_every_input():
     waves = {"CLK": edge(True, 60.0, 10.0, 0.7), "D": constant(0.0)}
     assert characterise.Bench._check_time(Transient(waves, 1.0, 300.0)) == pytest.approx(53.0)
+
+
+# Write cycle and the snapshot it leaves
+
+@pytest.mark.parametrize("index", range(8))
+def test_write_cycle_returns_with_every_storage_net_toggled(bench, index):
+    state = bench.analysis.states[index]
+    moves = bench.write_cycle(state)
+    values = state.values
+    toggled = set()
+    for pin, value in moves:
+        values = bench.analysis.machine.transition(values, pin, value, bench.analysis.direct)
+        toggled |= {net for net in bench.storage_nets(state) if values[net] != state.values[net]}
+    assert toggled == set(bench.storage_nets(state))
+    assert all(values[net] == value for net, value in state.values.items() if value in (0, 1))
+    assert len(moves) == 6
+
+
+def test_write_cycle_too_long_raises(bench, monkeypatch):
+    monkeypatch.setattr(characterise, "CYCLE_MOVES", 5)
+    with pytest.raises(CharacteriseError, match="no write cycle"):
+        bench.write_cycle(stored(bench, 0, 0))
+
+
+def test_snapshot_holds_the_state_and_charges_floating_nodes(bench):
+    state = stored(bench, 0, 0)
+    volts = bench.snapshot(state)
+    for net in bench.storage_nets(state) + ["QN"]:
+        for node in bench.net_nodes(net):
+            assert abs(volts[node] - bench.vdd * state.values[net]) < 0.1 * bench.vdd, node
+    # stack-internal nodes settle away from both rails, which the switch-level .ic cannot give
+    assert any(0.1 * bench.vdd < value < 0.9 * bench.vdd or value < -0.05 for value in volts.values())

@@ -53,8 +53,14 @@ under `build/cache/` by a hash of the deck, its includes, the models and the ngs
 
 Decks come from `rudas/decks/transient.sp`. Every input is a six-point PWL whose times and levels are
 parameters, so one ngspice process runs many transients with `alterparam`, `reset` and
-`tran ... uic`. The stored state is set with `.ic` on every alias and inner parasitic node of every
-net whose switch-level value is known, and every storage-loop and clock net is checked against its
+`tran ... uic`. Each stable state is first written by a real input sequence: starting from `.ic` at
+the switch-level values on every alias and inner parasitic node, one 1 ps transient runs the shortest
+cycle of input moves that toggles every storage net and returns to the state (six moves for
+DFFHQNx2), and every node's voltage at its end becomes the `.ic` of the measuring decks. This gives
+floating stack nodes the charge a real capture leaves on them. Without it, the CLK to QN fall delay at
+20 ps and 0.72 fF read 59.6 ps in the sample built at bd8c4da, against 61.2 ps from the separately
+written deck of `tests/test_second_simulation.py`, which clocks the state in; with it the deck reads
+60.5 ps. Every storage-loop and clock net is checked against its
 rail 2 ps before the first input moves. Input ramps are straight, 0 to 100 % over the slew index
 divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50 %, slews at 10 and
 90 %, both at the last crossing.
