@@ -25,9 +25,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        pairs defaults and matches each kit ``when`` to an OR of our minterms by truth table
        (``arccheck.compare``).
      - ``tests/test_arccheck.py::test_equal_sets_pass``, ``::test_when_dropping_a_pin_fails``,
-       ``::test_flop_against_kit``; ``make sample`` runs ``rudas arcs`` on DFFHQNx2 only;
-       ``rudas arcs first_set`` covers all six and fails on DFFASRHQNx1's four ``non_seq`` arcs
-       (``cell/DFFASRHQNx1_ASAP7_75t_R``). Planted SE patch: ``fault/sdfh-when-se``.
+       ``::test_flop_against_kit``, ``::test_first_set_arcs_meet_the_kit`` (all six cells in
+       ``make test``; DFFASRHQNx1 is a strict xfail on its four missing ``non_seq`` arcs,
+       ``cell/DFFASRHQNx1_ASAP7_75t_R``). Planted SE patch: ``fault/sdfh-when-se``.
    * - R2. Latch setup and hold
      - DHLx1 setup against the closing edge: Q follows D early, so bisection returns its bracket
        end.
@@ -53,16 +53,18 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        before the first input moves (``Bench.simulate``).
      - ``tests/test_storage.py::test_stored_value_holds`` (both values),
        ``::test_output_moves_only_after_the_edge``, ``::test_one_alias_per_net_is_caught``;
-       ``tests/test_netlist.py::test_parasitic_net_collapses`` (aliases kept).
+       ``tests/test_netlist.py::test_parasitic_net_collapses`` (aliases kept); planted fault
+       ``ic_one_alias`` in ``signoff/sample.toml``. Since then each state is also written by a
+       real input cycle whose node voltages start the decks (``Bench.snapshot``), after the
+       replay of R14 found a floating stack node left at 0 V.
    * - R5. ``.sp`` and ``.cdl`` differ
      - DFFHQNx2 has 26 devices in the ``.sp`` and 24 in the ``.cdl``; the ``.cdl`` spells
        RESETn and SETn.
      - medium
      - Parallel fingers of one type, gate and channel merged with nfin summed, for the
        comparison only; pin names compared without case (``netlist.isomorphic``).
-     - ``tests/test_netlist.py::test_layout_matches_schematic``,
-       ``::test_schematic_with_device_removed``, ``::test_schematic_with_gate_moved`` on DFFHQNx2;
-       ``rudas isomorphism first_set`` on all six (not in ``make sample``).
+     - ``tests/test_netlist.py::test_first_set_layout_matches_schematic`` (all six cells),
+       ``::test_schematic_with_device_removed``, ``::test_schematic_with_gate_moved`` on DFFHQNx2.
    * - R6. Bisection clipped by its bracket
      - An aged DFFHQNx2 setup moves 13 ps while the bracket spans 6.4 ps, so the answer sits at
        the bracket edge.
@@ -78,9 +80,10 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        missing files.
      - high
      - ``.ci/run`` runs ``make test``, ``make sample`` and ``signoff run signoff/sample.toml``,
-       which names exactly what ``make sample`` builds (DFFHQNx2 at tt). The arc comparison in
-       CI covers DFFHQNx2 only; ``sample_aged.toml`` and the ``[[fault]]`` entries are not built
-       yet.
+       which names exactly what ``make sample`` builds (DFFHQNx2 at tt), and the project's own
+       faults (``ic_one_alias``, ``written_when_skipped``, ``constraint_edge_swap``). The arc
+       comparison runs on all six cells in ``make test``. ``sample_aged.toml`` and the three
+       faults of the specification are not built yet.
      - ``.ci/run``; ``aged/tt_aged``, ``fault/sdfh-when-se``, ``fault/dffasr-reset-sense``,
        ``fault/master-alpha-swap``
    * - R8. Cache key
@@ -140,10 +143,14 @@ that keeps it open. Where a part is not built, the row states the rule the findi
    * - R14. Cross-check repeats the measurement
      - A template with the wrong data edge gives the same wrong value at both resolutions.
      - high
-     - Not built yet. Rule: one value per constraint kind and edge, read back from the written
-       Liberty, is replayed in a separate deck: pass at value plus 1 ps, fail at minus 1 ps.
-     - No test and no pending row. signoff's ``arcs`` check in ``.ci/run`` re-simulates each
-       setup and hold at one grid point (works at it, disturbed 30 % short), a weaker check.
+     - One value per constraint kind and edge (setup and hold, rise and fall, at D 20 ps and
+       CLK 80 ps, so a swapped axis shows) is read back from the committed sample and replayed in
+       ``tests/cases/second/replay.sp``, which clocks the state in from an operating point with
+       explicit waveforms: it must pass at the value plus 1 ps and fail at minus 1 ps.
+     - ``tests/test_second_simulation.py::test_constraint_replay``; planted fault
+       ``constraint_edge_swap`` (data edge swapped in the decks, sample rebuilt in the copy).
+       The replay found hold fall 1.5 ps short and cell_fall 2.7 % fast at the lightest load,
+       both from the ``.ic`` start; fixed by the state snapshot (R4).
    * - R15. Pulse width, non-sequential and leakage not aged
      - DFFHQNx2 at ss_aged with its fresh minimum width may fail to capture, yet the aged library
        carries the fresh width.
@@ -213,8 +220,9 @@ Second review (issue 6)
 
 1. Constraints with no output edge (R13): not built yet, ``constraint/no-output-edge``; the rule
    is in the table.
-2. Cross-check repeating the measurement (R14): still open; the replay deck is not built and no
-   pending row names it.
+2. Cross-check repeating the measurement (R14): fixed; the replay deck of
+   ``tests/test_second_simulation.py`` reads the written Liberty and must pass at the value plus
+   1 ps and fail at minus 1 ps, and the planted ``constraint_edge_swap`` fault is caught by it.
 3. Pulse width, non-sequential constraints and leakage not aged (R15): not built yet,
    ``aged/direct-figures``.
 4. Log interpolation of constraint shifts (R16): not built yet,

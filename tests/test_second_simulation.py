@@ -479,17 +479,10 @@ def test_constraint_point_shows_a_swapped_axis(written, kind, timing_type, name,
         f"{4 * PROBE_MARGIN} ps of {swapped} ps with the axes swapped")
 
 
-HOLD_FALL_MISS = ("hold_rising fall_constraint at D 20 ps, CLK 80 ps is 25.01 ps, but the replay fails "
-                  "at 26.01 ps (QN delay 85.5 ps against 1.10 x 76.0 ps) and passes from 26.5 ps; the "
-                  "characteriser's .ic start leaves net 13, X in the switch-level state, at 0 V where a "
-                  "stored value leaves it at 0.81 V, and its constraint decks run at a 5 ps step")
-
 
 @pytest.mark.spice
 @pytest.mark.parametrize("kind, timing_type, name, data_rises, side", [
-    pytest.param(*case, side, id=f"{case[1]}-{case[2]}-{'past' if side > 0 else 'short'}",
-                 marks=[pytest.mark.xfail(strict=True, reason=HOLD_FALL_MISS)]
-                 if case[2] == "fall_constraint" and case[0] == "hold" and side > 0 else [])
+    pytest.param(*case, side, id=f"{case[1]}-{case[2]}-{'past' if side > 0 else 'short'}")
     for case in CONSTRAINTS for side in (1, -1)])
 def test_constraint_replay(second, written, kind, timing_type, name, data_rises, side):
     value, data_slew, clock_slew, _ = constraint_point(written, timing_type, name)
@@ -578,13 +571,8 @@ def test_delay_at_the_grid_centre(second, written, name, data_rises):
         f"CLK rise -> QN {name} at {slew} ps, {load} fF: {measured:.3f} ps, written {expected} ps")
 
 
-LIGHT_LOAD_MISS = ("cell_fall at 20 ps, 0.72 fF is 59.62 ps; after a stored value QN falls at 61.20 ps, "
-                   "2.7 % later: the characteriser's .ic start leaves net 13 at 0 V, where a storing pulse "
-                   "leaves it at 0.81 V")
-
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason=LIGHT_LOAD_MISS)
 def test_delay_fall_at_the_lightest_load(second, written):
     measured, expected, slew, load = delay_point(second, written, "cell_fall", True, 2, 0)
     assert delay_agrees(measured, expected), (
