@@ -18,17 +18,18 @@ the edge) and it runs at 2 ps.
 
 ## Transients per table
 
-From the task results of `make sample` at commit 646a991 (`build/tables/tt/parts/*.json`).
+From the task results of `make sample` at commit 1b41c35 (`build/tables/tt/parts/*.json`). Each task
+also runs one write cycle per stable state it uses (the state snapshot), counted here as one transient.
 
 | task | tables | transients | ngspice runs | per table |
 |---|---|---|---|---|
-| delay | cell_rise, rise_transition, cell_fall, fall_transition (two cases of 49 points) | 101 | 5 | 49 a case, and 3 for the step check |
-| setup | rise_constraint, fall_constraint | 1492 | 92 | 49 relaxed and 665 probes in 14 rounds, and 32 for the step check |
-| hold | rise_constraint, fall_constraint | 1492 | 92 | as setup |
-| pulse | min_pulse_width rise and fall under D and !D | 968 | 277 | 7 relaxed and 91 probes in 13 rounds at each of two loads, and 46 for the step check |
-| capacitance | CLK and D, rise and fall | 16 | 16 | one transient per stable state and pin |
+| delay | cell_rise, rise_transition, cell_fall, fall_transition (two cases of 49 points) | 103 | 7 | 49 a case, 3 for the step check |
+| setup | rise_constraint, fall_constraint | 1510 | 109 | 49 relaxed and 665 probes in 14 rounds, and the step check; rise_constraint runs at 2 ps |
+| hold | rise_constraint, fall_constraint | 1494 | 92 | as setup, both at 5 ps |
+| pulse | min_pulse_width rise and fall under D and !D | 972 | 278 | 7 relaxed and 91 probes in 13 rounds at each of two loads, and 46 for the step check |
+| capacitance | CLK and D, rise and fall | 24 | 19 | one transient per stable state and pin |
 
-In all, 4069 transients. The step checks bisect to 0.05 ps at 1, 5 and, where 5 ps misses, 2 ps.
+In all, 4103 transients. The step checks bisect to 0.05 ps at 1, 5 and, where 5 ps misses, 2 ps.
 
 ## Wall time of `make sample`
 
@@ -36,7 +37,9 @@ In all, 4069 transients. The step checks bisect to 0.05 ps at 1, 5 and, where 5 
 |---|---|---|---|
 | `taskset -c 0,1 make -j2 sample` | bd8c4da | 8 min 10 s | 740 s |
 | `make -j8 sample` (all 8 cores) | 646a991 | 4 min 28 s | 723 s |
+| `taskset -c 0,1 make -j2 sample` | 1b41c35 | 8 min 48 s | 856 s |
 
-The two commits build the same Liberty file (compared byte for byte). With all cores the wall time is
+Commits bd8c4da and 646a991 build the same Liberty file (compared byte for byte); 1b41c35 adds the
+state snapshot, which moves the tables and sends the setup rise_constraint to a 2 ps step. With all cores the wall time is
 that of the longest task (setup, hold or pulse), since `make` splits the sample by task only. The
 `signoff run signoff/sample.toml` that follows took under a minute on the same machine.
