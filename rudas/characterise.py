@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -243,10 +244,12 @@ class Bench:
                 f"{spice.format_value(FINE_STEP * PS)} uic"]
         runs += [f"meas tran s{number} find v({node}) at={spice.format_value((stop - 1.0) * PS)}"
                  for number, node in enumerate(nodes)]
+        index = self.analysis.states.index(state)
+        folder = self.runs / "snapshot" / f"s{index}"
         values = {
             "TITLE": f"{self.cell_name} {self.corner_name} write cycle into {state.vector}",
             "MODEL": self.corner["model"],
-            "NETLIST": self.netlist_file.resolve(),
+            "NETLIST": self.netlist_from(folder),
             "TEMP": self.corner["temp"],
             "VDD": self.vdd,
             "PARAMS": f".param cl={spice.format_value(constraint_load(self) * FF)}",
@@ -257,8 +260,6 @@ class Bench:
             "INITIAL": "\n".join(self.switch_level_lines(state)),
             "RUNS": "\n".join(runs),
         }
-        index = self.analysis.states.index(state)
-        folder = self.runs / "snapshot" / f"s{index}"
         found = spice.run_with_retry(lambda step: spice.render(self.template, values), FINE_STEP, folder,
                                      expect=[f"s{number}" for number in range(len(nodes))], spice=self.spice,
                                      name="cycle")
@@ -279,7 +280,11 @@ class Bench:
 
     # decks
 
-    def deck(self, state, transients, step, title):
+    def netlist_from(self, folder):
+        """The netlist as a path from the run folder, so that a copy of the project hits the cache."""
+        return os.path.relpath(self.netlist_file.resolve(), Path(folder).resolve())
+
+    def deck(self, state, transients, step, title, folder):
         first = transients[0]
         params = []
         sources = []
@@ -326,7 +331,7 @@ class Bench:
         values = {
             "TITLE": f"{self.cell_name} {self.corner_name} {title}",
             "MODEL": self.corner["model"],
-            "NETLIST": self.netlist_file.resolve(),
+            "NETLIST": self.netlist_from(folder),
             "TEMP": self.corner["temp"],
             "VDD": self.vdd,
             "PARAMS": "\n".join(params),
@@ -367,7 +372,7 @@ class Bench:
                 raise CharacteriseError(f"{title}: an input moves before the state is checked")
         optional = [f"{prefix}_{out.lower()}_{index}" for index in range(len(transients))
                     for out in self.outputs for prefix in "mlh"]
-        values = spice.run_with_retry(lambda size: self.deck(state, transients, size, title), step,
+        values = spice.run_with_retry(lambda size: self.deck(state, transients, size, title, folder), step,
                                       folder, spice=self.spice, name="deck", optional=optional)
         self.transients += len(transients)
         checks = self.storage_nets(state)

@@ -106,3 +106,17 @@ def test_snapshot_holds_the_state_and_charges_floating_nodes(bench):
             assert abs(volts[node] - bench.vdd * state.values[net]) < 0.1 * bench.vdd, node
     # stack-internal nodes settle away from both rails, which the switch-level .ic cannot give
     assert any(0.1 * bench.vdd < value < 0.9 * bench.vdd or value < -0.05 for value in volts.values())
+
+
+# A copy of the project hits the cache of the original
+
+def test_copied_build_hits_the_cache(tmp_path):
+    runner = characterise.spice.Ngspice(cache=tmp_path / "cache")
+    first = Bench(CELL, "tt", build=tmp_path / "a" / "build", spice_runner=runner)
+    state = stored(first, 0, 0)
+    (result,) = first.simulate(state, [held(first, state, 200.0)], first.runs / "held", "held")
+    runs = runner.runs
+    copy = Bench(CELL, "tt", build=tmp_path / "b" / "build", spice_runner=runner)
+    (again,) = copy.simulate(state, [held(copy, state, 200.0)], copy.runs / "held", "held")
+    assert runner.runs == runs
+    assert again.final == result.final
