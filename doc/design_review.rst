@@ -93,7 +93,8 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - The key hashes the deck with its ``.control`` commands, ``.spiceinit``, the OSDI binary,
        the ngspice version and every included file, followed recursively (``Ngspice.key``).
      - ``tests/test_spice.py::test_cache_hit_and_misses`` (a ``meas`` level and an included
-       file changed, each a miss)
+       file changed, each a miss); decks name the netlist from their run folder, so a copy of
+       the project still hits (``tests/test_storage.py::test_copied_build_hits_the_cache``)
    * - R9. One target per cell and corner
      - ICGx1 at tt alone came to about 51 minutes on one core, which two jobs cannot split.
      - high
