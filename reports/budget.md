@@ -43,3 +43,11 @@ Commits bd8c4da and 646a991 build the same Liberty file (compared byte for byte)
 state snapshot, which moves the tables and sends the setup rise_constraint to a 2 ps step. With all cores the wall time is
 that of the longest task (setup, hold or pulse), since `make` splits the sample by task only. The
 `signoff run signoff/sample.toml` that follows took under a minute on the same machine.
+
+## CI
+
+`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 25c67ea
+took 12 min 0 s on two cores: the venv and `make test` (271 tests in 85 s), `make -j2 sample`, and
+`signoff run signoff/sample.toml`, whose three planted faults took 76 s (the data-edge swap rebuilds
+the sample in signoff's copy, almost wholly from the ngspice cache). Before the decks named the netlist
+by a relative path the copy missed the cache, and the same run at commit 0afb04c took 27 min 22 s.
