@@ -35,6 +35,13 @@ def key(arc):
     return (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("timing_sense"))
 
 
+def by_key(arcs):
+    grouped = {}
+    for arc in arcs:
+        grouped.setdefault(key(arc), []).append(arc)
+    return grouped
+
+
 def _minterm_set(side, variables):
     fixed = [(variables.index(pin), value) for pin, value in side.items()]
     full = boolean.truth_set("1", variables) if variables else {()}
@@ -44,12 +51,7 @@ def _minterm_set(side, variables):
 def compare(discovered, shipped, inputs):
     """Pair defaults, match each kit when to an OR of our minterms, and list the rest."""
     variables = list(inputs)
-    ours = {}
-    for arc in discovered:
-        ours.setdefault(key(arc), []).append(arc)
-    theirs = {}
-    for arc in shipped:
-        theirs.setdefault(key(arc), []).append(arc)
+    ours, theirs = by_key(discovered), by_key(shipped)
 
     missing, mismatched, matched, extra = [], [], [], []
     for arc_key, kit_list in theirs.items():
@@ -95,12 +97,7 @@ def compare_written(written, shipped, inputs):
     """The same rule on a written Liberty cell: every kit default and every kit `when` must be met
     by written groups of the same key, each written `when` lying wholly inside one kit `when`."""
     variables = list(inputs)
-    ours = {}
-    for arc in written:
-        ours.setdefault(key(arc), []).append(arc)
-    theirs = {}
-    for arc in shipped:
-        theirs.setdefault(key(arc), []).append(arc)
+    ours, theirs = by_key(written), by_key(shipped)
 
     missing, mismatched, matched, extra = [], [], [], []
     for arc_key, kit_list in theirs.items():

@@ -246,21 +246,11 @@ class Bench:
                  for number, node in enumerate(nodes)]
         index = self.analysis.states.index(state)
         folder = self.runs / "snapshot" / f"s{index}"
-        values = {
-            "TITLE": f"{self.cell_name} {self.corner_name} write cycle into {state.vector}",
-            "MODEL": self.corner["model"],
-            "NETLIST": self.netlist_from(folder),
-            "TEMP": self.corner["temp"],
-            "VDD": self.vdd,
-            "PARAMS": f".param cl={spice.format_value(constraint_load(self) * FF)}",
-            "SOURCES": "\n".join(sources),
-            "PORTS": " ".join(self.cell.ports),
-            "CELL": self.cell_name,
-            "LOADS": "\n".join(f"cload_{out.lower()} {out} 0 {{cl}}" for out in self.outputs),
-            "INITIAL": "\n".join(self.switch_level_lines(state)),
-            "RUNS": "\n".join(runs),
-        }
-        found = spice.run_with_retry(lambda step: spice.render(self.template, values), FINE_STEP, folder,
+        deck = self.render(f"write cycle into {state.vector}", folder,
+                           [f".param cl={spice.format_value(constraint_load(self) * FF)}"], sources,
+                           [f"cload_{out.lower()} {out} 0 {{cl}}" for out in self.outputs],
+                           self.switch_level_lines(state), runs)
+        found = spice.run_with_retry(lambda step: deck, FINE_STEP, folder,
                                      expect=[f"s{number}" for number in range(len(nodes))], spice=self.spice,
                                      name="cycle")
         self.transients += 1
@@ -328,6 +318,9 @@ class Bench:
                             f"from={spice.format_value(start * PS)} to={spice.format_value(stop * PS)}")
             runs.append("destroy all")
 
+        return self.render(title, folder, params, sources, loads, self.initial_lines(state), runs)
+
+    def render(self, title, folder, params, sources, loads, initial, runs):
         values = {
             "TITLE": f"{self.cell_name} {self.corner_name} {title}",
             "MODEL": self.corner["model"],
@@ -339,7 +332,7 @@ class Bench:
             "PORTS": " ".join(self.cell.ports),
             "CELL": self.cell_name,
             "LOADS": "\n".join(loads),
-            "INITIAL": "\n".join(self.initial_lines(state)),
+            "INITIAL": "\n".join(initial),
             "RUNS": "\n".join(runs),
         }
         return spice.render(self.template, values)
