@@ -2,7 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 RUDAS = $(PYTHON) -m rudas
-JOBS ?= 1
+JOBS ?= $(shell nproc)
 CORNER ?= tt
 SAMPLE = DFFHQNx2_ASAP7_75t_R
 CELLS ?= $(SAMPLE)

@@ -31,7 +31,7 @@ CHECK_RESOLUTION = 0.05
 PUSH_OUT = 1.10
 RAIL = 0.10
 RESOLUTION = 0.2
-TRANSIENTS_PER_DECK = 60
+TRANSIENTS_PER_DECK = 10    # fixed, so that the decks and their results do not depend on --jobs
 
 # state snapshot: a write cycle before the measured decks start
 CYCLE_SPACING = 200.0
@@ -130,7 +130,7 @@ def settle(load):
 class Bench:
     """One cell at one corner: its switch-level model, simulation netlist and run folders."""
 
-    def __init__(self, cell_name, corner_name, build=None, spice_runner=None):
+    def __init__(self, cell_name, corner_name, build=None, spice_runner=None, jobs=1):
         self.cell_name = cell_name
         self.corner_name = corner_name
         self.build = Path(build) if build else kit.ROOT / "build"
@@ -151,11 +151,15 @@ class Bench:
             self.netlist_file.parent.mkdir(parents=True, exist_ok=True)
             self.netlist_file.write_text(text)
         self.runs = self.build / "runs" / corner_name / cell_name
-        self.spice = spice_runner or spice.Ngspice(cache=self.build / "cache")
+        self.jobs = jobs
+        self.spice = spice_runner or spice.Ngspice(cache=self.build / "cache",
+                                                   slots=spice.Slots(jobs, self.build / "slots"))
         self.template = resources.files("rudas").joinpath("decks/transient.sp").read_text()
         self.transients = 0
+        self.counter = threading.Lock()
         self.snapshots = {}
         self.snapshot_lock = threading.Lock()
+        self.snapshot_locks = {}
 
     # nets and nodes
 
@@ -221,11 +225,13 @@ class Bench:
                                 f"returns to {state.vector} with every storage net toggled")
 
     def snapshot(self, state):
+        """The write cycle into a state runs once; threads that ask for it meanwhile wait for it."""
         with self.snapshot_lock:
-            key = id(state)
-            if key not in self.snapshots:
-                self.snapshots[key] = self._snapshot(state)
-            return self.snapshots[key]
+            lock = self.snapshot_locks.setdefault(id(state), threading.Lock())
+        with lock:
+            if id(state) not in self.snapshots:
+                self.snapshots[id(state)] = self._snapshot(state)
+            return self.snapshots[id(state)]
 
     def _snapshot(self, state):
         moves = self.write_cycle(state)
@@ -253,7 +259,8 @@ class Bench:
         found = spice.run_with_retry(lambda step: deck, FINE_STEP, folder,
                                      expect=[f"s{number}" for number in range(len(nodes))], spice=self.spice,
                                      name="cycle")
-        self.transients += 1
+        with self.counter:
+            self.transients += 1
         volts = {node: found[f"s{number}"] for number, node in enumerate(nodes)}
         for net in self.storage_nets(state) + list(self.outputs):
             for node in self.net_nodes(net):
@@ -367,7 +374,8 @@ class Bench:
                     for out in self.outputs for prefix in "mlh"]
         values = spice.run_with_retry(lambda size: self.deck(state, transients, size, title, folder), step,
                                       folder, spice=self.spice, name="deck", optional=optional)
-        self.transients += len(transients)
+        with self.counter:
+            self.transients += len(transients)
         checks = self.storage_nets(state)
         results = []
         for index, transient in enumerate(transients):
@@ -391,11 +399,8 @@ class Bench:
         return results
 
     def simulate_many(self, jobs, groups):
-        """groups: (state, transients, folder, title); decks run on `jobs` threads."""
-        if jobs <= 1:
-            return [self.simulate(*group) for group in groups]
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            return list(pool.map(lambda group: self.simulate(*group), groups))
+        """groups: (state, transients, folder, title[, step]); the decks run side by side."""
+        return side_by_side(jobs, [lambda group=group: self.simulate(*group) for group in groups])
 
     # switch-level expectations
 
@@ -411,6 +416,16 @@ class Bench:
 
     def ramp(self, slew):
         return slew / self.slew_fraction
+
+
+def side_by_side(jobs, calls):
+    """The results of independent calls, in their order. With more than one job every call
+    runs on its own thread; the spice slots bound how many ngspice processes run at once."""
+    if jobs <= 1 or len(calls) <= 1:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def _value(values, name, title):
@@ -526,12 +541,24 @@ def worst(tables):
             for i in range(len(tables[0]))]
 
 
-def step_check(bench, case, slew, load, folder):
+def stepped(jobs, measure):
+    """measure(step) for the step checks. With one job each step runs when it is asked for;
+    with more, the 1 ps run and every candidate step run at once, side by side."""
+    if jobs <= 1:
+        return measure
+    steps = (FINE_STEP,) + STEPS
+    found = dict(zip(steps, side_by_side(jobs, [lambda step=step: measure(step) for step in steps])))
+    return lambda step: found[step]
+
+
+def step_check(bench, case, slew, load, folder, jobs=1):
     """R10: the step an arc's decks use, from one point run at 5, 2 and 1 ps."""
-    fine = measure_points(bench, case, [(slew, load)], folder / "step1", step=FINE_STEP)[0]
+    measure = stepped(jobs, lambda step: measure_points(bench, case, [(slew, load)], folder / f"step{step:g}",
+                                                        step=step)[0])
+    fine = measure(FINE_STEP)
     record = {"slew": slew, "load": load, "delay_1ps": fine[0], "transition_1ps": fine[1]}
     for step in STEPS:
-        figures = measure_points(bench, case, [(slew, load)], folder / f"step{step:g}", step=step)[0]
+        figures = measure(step)
         difference = max(abs(a - b) for a, b in zip(figures, fine))
         record[f"delay_{step:g}ps"] = figures[0]
         record[f"transition_{step:g}ps"] = figures[1]
@@ -545,21 +572,33 @@ def step_check(bench, case, slew, load, folder):
 def task_delay(bench, jobs=1):
     slews, loads = grid(bench, "delay")
     folder = bench.runs / "delay"
-    timing = []
-    checks = []
-    for arc in bench.analysis.delay_arcs():
+
+    def measure_arc(arc):
         first_case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
         check = step_check(bench, first_case, slews[len(slews) // 2], loads[len(loads) // 2],
-                           folder / f"step_{arc['related_pin']}_{arc['pin']}")
+                           folder / f"step_{arc['related_pin']}_{arc['pin']}", jobs)
+        cases = [(minterm["when"], case) for minterm in arc["minterms"] for case in minterm["cases"]]
+
+        def measure_case(case):
+            name = f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
+            return measure_delay(bench, dict(case, output=arc["pin"]), slews, loads, folder / name, jobs,
+                                 check["step"])
+
+        found = side_by_side(jobs, [lambda case=case: measure_case(case) for _, case in cases])
+        return check, list(zip(cases, found))
+
+    timing = []
+    checks = []
+    arcs = bench.analysis.delay_arcs()
+    for arc, (check, measured) in zip(arcs, side_by_side(jobs, [lambda arc=arc: measure_arc(arc) for arc in arcs])):
         checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"))
         every = {}
         groups = []
         for minterm in arc["minterms"]:
             tables = {}
-            for case in minterm["cases"]:
-                name = f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
-                delays, transitions = measure_delay(bench, dict(case, output=arc["pin"]), slews, loads,
-                                                    folder / name, jobs, check["step"])
+            for (when, case), (delays, transitions) in measured:
+                if when != minterm["when"]:
+                    continue
                 for table, values in ((f"cell_{case['output_edge']}", delays),
                                       (f"{case['output_edge']}_transition", transitions)):
                     tables.setdefault(table, []).append(values)
@@ -703,8 +742,9 @@ def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):
     return [r for part in bench.simulate_many(jobs, groups) for r in part]
 
 
-def bisected_step_check(measure, where):
+def bisected_step_check(measure, where, jobs=1):
     """R10 for a bisected figure: its value at 5 and 2 ps against a 1 ps run, all at 0.05 ps."""
+    measure = stepped(jobs, measure)
     fine = measure(FINE_STEP)
     record = {"value_1ps": fine}
     for step in STEPS:
@@ -716,33 +756,41 @@ def bisected_step_check(measure, where):
     raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the 1 ps run: {record}")
 
 
-def constraint_step_check(bench, case, data_slew, clock_slew, folder):
+def constraint_step_check(bench, case, data_slew, clock_slew, folder, jobs=1):
     def measure(step):
         table, _ = measure_constraint(bench, case, [data_slew], [clock_slew], folder / f"step{step:g}",
                                       resolution=CHECK_RESOLUTION, step=step)
         return table[0][0]
 
-    record = bisected_step_check(measure, f"{bench.cell_name} {case.kind} {case.pin} at {data_slew}, {clock_slew}")
+    record = bisected_step_check(measure, f"{bench.cell_name} {case.kind} {case.pin} at {data_slew}, {clock_slew}",
+                                 jobs)
     return dict(record, data_slew=data_slew, clock_slew=clock_slew)
 
 
 def task_constraint(bench, kind, jobs=1):
     data_slews, clock_slews = grid(bench, "constraint")
+    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"].startswith(kind + "_")]
+    tables_of = [(arc, minterm, name, rises) for arc in arcs for minterm in arc["minterms"]
+                 for name, rises in (("rise_constraint", True), ("fall_constraint", False))]
+
+    def measure_table(arc, minterm, name, rises):
+        case = constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
+        folder = bench.runs / kind / f"{arc['pin']}_{name}_{minterm['when']}"
+        check = constraint_step_check(bench, case, data_slews[len(data_slews) // 2],
+                                      clock_slews[len(clock_slews) // 2], folder, jobs)
+        values, record = measure_constraint(bench, case, data_slews, clock_slews, folder, jobs, step=check["step"])
+        return check, values, record
+
+    measured = dict(zip([(id(arc), id(minterm), name) for arc, minterm, name, _ in tables_of],
+                        side_by_side(jobs, [lambda item=item: measure_table(*item) for item in tables_of])))
     timing = []
     spent = {}
     checks = []
-    for arc in bench.analysis.constraint_arcs():
-        if not arc["timing_type"].startswith(kind + "_"):
-            continue
+    for arc in arcs:
         for minterm in arc["minterms"]:
             tables = {}
-            for name, rises in (("rise_constraint", True), ("fall_constraint", False)):
-                case = constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
-                folder = bench.runs / kind / f"{arc['pin']}_{name}_{minterm['when']}"
-                check = constraint_step_check(bench, case, data_slews[len(data_slews) // 2],
-                                              clock_slews[len(clock_slews) // 2], folder)
-                values, record = measure_constraint(bench, case, data_slews, clock_slews, folder, 1,
-                                                    step=check["step"])
+            for name in ("rise_constraint", "fall_constraint"):
+                check, values, record = measured[(id(arc), id(minterm), name)]
                 tables[name] = {"index_1": data_slews, "index_2": clock_slews, "values": values}
                 spent[f"{arc['pin']} {name} {minterm['when']}"] = record
                 checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {name}"))
@@ -813,24 +861,40 @@ def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, loa
     return values, {"rounds": rounds[0], "relaxed_delay": references}
 
 
-def pulse_step_check(bench, case, slew, load, folder):
+def pulse_step_check(bench, case, slew, load, folder, jobs=1):
     def measure(step):
         values, _ = measure_pulse(bench, case, [slew], folder / f"step{step:g}", resolution=CHECK_RESOLUTION,
                                   load=load, step=step)
         return values[0]
 
-    record = bisected_step_check(measure, f"{bench.cell_name} pulse {case.pin} at {slew} ps, {load} fF")
+    record = bisected_step_check(measure, f"{bench.cell_name} pulse {case.pin} at {slew} ps, {load} fF", jobs)
     return dict(record, slew=slew, load=load)
 
 
 def task_pulse(bench, jobs=1):
     (slews,) = grid(bench, "pulse")[:1]
+    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
+    items = [(arc, name, case_entry) for arc in arcs for minterm in arc["minterms"] for name in minterm["tables"]
+             for case_entry in minterm["cases"] if case_entry["table"] == name]
+
+    def measure_case(arc, name, case_entry):
+        case = pulse_case(bench, arc["pin"], case_entry["state"])
+        check = pulse_step_check(bench, case, slews[len(slews) // 2], pulse_loads(bench)[0],
+                                 bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}", jobs)
+
+        def measure_load(load):
+            folder = bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}_{load:g}fF"
+            return measure_pulse(bench, case, slews, folder, jobs, load=load, step=check["step"])
+
+        loads = pulse_loads(bench)
+        return check, list(zip(loads, side_by_side(jobs, [lambda load=load: measure_load(load) for load in loads])))
+
+    measured = dict(zip([id(case_entry) for _, _, case_entry in items],
+                        side_by_side(jobs, [lambda item=item: measure_case(*item) for item in items])))
     timing = []
     spent = {}
     checks = []
-    for arc in bench.analysis.constraint_arcs():
-        if arc["timing_type"] != "min_pulse_width":
-            continue
+    for arc in arcs:
         for minterm in arc["minterms"]:
             tables = {}
             for name in minterm["tables"]:
@@ -838,14 +902,9 @@ def task_pulse(bench, jobs=1):
                 for case_entry in minterm["cases"]:
                     if case_entry["table"] != name:
                         continue
-                    case = pulse_case(bench, arc["pin"], case_entry["state"])
-                    check = pulse_step_check(bench, case, slews[len(slews) // 2], pulse_loads(bench)[0],
-                                             bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}")
+                    check, by_load = measured[id(case_entry)]
                     checks.append(dict(check, arc=f"{arc['pin']} min_pulse_width {name} state {case_entry['state']}"))
-                    for load in pulse_loads(bench):
-                        folder = bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}_{load:g}fF"
-                        values, record = measure_pulse(bench, case, slews, folder, jobs, load=load,
-                                                       step=check["step"])
+                    for load, (values, record) in by_load:
                         found.append([values])
                         spent[f"{arc['pin']} {name} state {case_entry['state']} {load:g} fF"] = record
                 tables[name] = {"index_1": slews, "values": worst(found)[0]}
@@ -890,8 +949,9 @@ def measure_capacitance(bench, pin, folder, jobs=1, slew=CAPACITANCE_SLEW):
 
 def task_capacitance(bench, jobs=1):
     pins = {}
-    for pin in bench.inputs:
-        measured = measure_capacitance(bench, pin, bench.runs / "capacitance", jobs)
+    found = side_by_side(jobs, [lambda pin=pin: measure_capacitance(bench, pin, bench.runs / "capacitance", jobs)
+                                for pin in bench.inputs])
+    for pin, measured in zip(bench.inputs, found):
         pins[pin] = {"capacitance": max(measured["rise"], measured["fall"]),
                      "rise_capacitance": measured["rise"], "fall_capacitance": measured["fall"],
                      "states": measured["states"]}
@@ -901,7 +961,7 @@ def task_capacitance(bench, jobs=1):
 # Tasks and the cell's tables
 
 def run_task(cell_name, corner_name, task, jobs=1, build=None):
-    bench = Bench(cell_name, corner_name, build)
+    bench = Bench(cell_name, corner_name, build, jobs=jobs)
     if task == "delay":
         body = task_delay(bench, jobs)
     elif task in ("setup", "hold"):

@@ -1,5 +1,7 @@
 """Deck templates, one ngspice batch run per deck, and the result cache."""
 
+import contextlib
+import fcntl
 import functools
 import hashlib
 import json
@@ -9,6 +11,8 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
+import time
 from pathlib import Path
 
 from rudas import kit
@@ -138,12 +142,46 @@ def ngspice_version(executable="ngspice"):
     return version
 
 
+class Slots:
+    """At most `count` ngspice processes at once, over every thread and every rudas process
+    that shares the folder: a process runs while it holds the lock of one slot file."""
+
+    WAIT = 0.02                  # s between two looks for a free slot
+
+    def __init__(self, count, folder):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise SpiceError(f"the number of jobs must be a whole number of at least 1, not {count!r}")
+        self.count = count
+        self.folder = Path(folder)
+
+    @contextlib.contextmanager
+    def hold(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for number in range(self.count):
+                file = open(self.folder / f"slot{number}", "w")
+                try:
+                    fcntl.flock(file, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    file.close()
+                    continue
+                try:
+                    yield number
+                    return
+                finally:
+                    fcntl.flock(file, fcntl.LOCK_UN)
+                    file.close()
+            time.sleep(self.WAIT)
+
+
 class Ngspice:
-    def __init__(self, cache=None, osdi=None, executable="ngspice"):
+    def __init__(self, cache=None, osdi=None, executable="ngspice", slots=None):
         self.cache = Path(cache) if cache else kit.ROOT / "build" / "cache"
         self.osdi = Path(osdi) if osdi else None
         self.executable = executable
+        self.slots = slots
         self.runs = 0
+        self.counter = threading.Lock()
 
     def spiceinit(self):
         osdi = self.osdi or kit.osdi_path()
@@ -191,11 +229,13 @@ class Ngspice:
         log_path = folder / f"{name}.log"
         (folder / ".spiceinit").write_text(spiceinit)
         deck_path.write_text(deck)
-        self.runs += 1
+        with self.counter:
+            self.runs += 1
         try:
-            result = subprocess.run([self.executable, "-b", deck_path.name], cwd=folder,
-                                    capture_output=True, text=True, errors="replace",
-                                    timeout=TIMEOUT)
+            with self.slots.hold() if self.slots else contextlib.nullcontext():
+                result = subprocess.run([self.executable, "-b", deck_path.name], cwd=folder,
+                                        capture_output=True, text=True, errors="replace",
+                                        timeout=TIMEOUT)
         except subprocess.TimeoutExpired as error:
             log_path.write_text(f"timed out after {TIMEOUT} s\n")
             raise SpiceError(f"ngspice ran past {TIMEOUT} s; deck {deck_path}") from error

@@ -1,0 +1,112 @@
+"""Jobs: the spice slots, calls side by side, and tables that do not depend on the number of jobs."""
+
+import subprocess
+import sys
+import threading
+import time
+
+import pytest
+
+from rudas import characterise, spice
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True, "2", None])
+def test_slots_refuse_a_count_that_is_not_a_whole_number_of_at_least_one(tmp_path, count):
+    with pytest.raises(spice.SpiceError, match="number of jobs"):
+        spice.Slots(count, tmp_path)
+
+
+def test_two_holders_take_different_slots(tmp_path):
+    slots = spice.Slots(2, tmp_path)
+    with slots.hold() as first:
+        with slots.hold() as second:
+            assert {first, second} == {0, 1}
+
+
+def test_a_third_holder_waits_for_a_free_slot(tmp_path):
+    slots = spice.Slots(2, tmp_path)
+    order = []
+    released = threading.Event()
+
+    def third():
+        with slots.hold() as number:
+            order.append(("third", number))
+
+    with slots.hold():
+        with slots.hold() as second:
+            worker = threading.Thread(target=third)
+            worker.start()
+            time.sleep(10 * spice.Slots.WAIT)
+            assert order == []
+            order.append(("released", second))
+            released.set()
+        worker.join(timeout=60)
+    assert not worker.is_alive()
+    assert order == [("released", 1), ("third", 1)]
+
+
+def test_a_slot_held_by_another_process_is_not_taken(tmp_path):
+    holder = subprocess.Popen(
+        [sys.executable, "-c",
+         "import sys, time\n"
+         "from rudas import spice\n"
+         f"with spice.Slots(1, {str(tmp_path)!r}).hold():\n"
+         "    print('held', flush=True)\n"
+         "    sys.stdin.readline()\n"],
+        stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        got = []
+        worker = threading.Thread(target=lambda: got.append(spice.Slots(1, tmp_path).hold().__enter__()))
+        worker.daemon = True
+        worker.start()
+        time.sleep(10 * spice.Slots.WAIT)
+        assert got == []
+        holder.stdin.write("\n")
+        holder.stdin.flush()
+        worker.join(timeout=60)
+        assert got == [0]
+    finally:
+        holder.kill()
+        holder.wait()
+
+
+def test_side_by_side_keeps_the_order_of_the_calls():
+    def slow(value, wait):
+        time.sleep(wait)
+        return value
+
+    calls = [lambda: slow("a", 0.05), lambda: slow("b", 0.0), lambda: slow("c", 0.02)]
+    assert characterise.side_by_side(3, calls) == ["a", "b", "c"]
+    assert characterise.side_by_side(1, calls) == ["a", "b", "c"]
+
+
+def test_side_by_side_raises_the_error_of_a_failed_call():
+    def broken():
+        raise characteriseerror("deck 2 failed")
+
+    characteriseerror = characterise.CharacteriseError
+    with pytest.raises(characterise.CharacteriseError, match="deck 2 failed"):
+        characterise.side_by_side(2, [lambda: 1, broken])
+
+
+def test_decks_hold_a_fixed_number_of_transients():
+    """The split of a round into decks is the same for every number of jobs."""
+    assert characterise.TRANSIENTS_PER_DECK == 10
+    assert [len(chunk) for chunk in characterise._chunks(list(range(23)), 10)] == [10, 10, 3]
+
+
+@pytest.mark.spice
+def test_one_constraint_table_is_the_same_with_one_and_three_jobs(tmp_path):
+    """Setup rise of DFFHQNx2 on 3 x 4 slews (two decks a round), each from an empty cache."""
+    data_slews, clock_slews = [5.0, 10.0, 20.0], [5.0, 10.0, 20.0, 40.0]
+    tables = {}
+    for jobs in (1, 3):
+        bench = characterise.Bench("DFFHQNx2_ASAP7_75t_R", "tt", build=tmp_path / f"jobs{jobs}", jobs=jobs)
+        arc = next(a for a in bench.analysis.constraint_arcs() if a["timing_type"] == "setup_rising")
+        case = characterise.constraint_case(bench, "setup", arc["pin"], arc["minterms"][0]["side"], True)
+        values, record = characterise.measure_constraint(bench, case, data_slews, clock_slews,
+                                                         bench.runs / "setup", jobs, resolution=2.0, step=5.0)
+        assert bench.spice.runs > 2 * record["rounds"]
+        tables[jobs] = values
+    assert tables[1] == tables[3]
