@@ -47,7 +47,11 @@ The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shippe
 The tasks are `delay` (delay and slew tables), `setup`, `hold`, `pulse` (minimum pulse width) and
 `capacitance`. Each ngspice run gets its own folder under `build/runs/` and its results are cached
 under `build/cache/` by a hash of the deck, its includes, the models and the ngspice version.
-`make -jN` runs the tasks in parallel, one ngspice process per task.
+`JOBS` (by default every core that `nproc` reports) bounds the ngspice processes that run at once,
+over all tasks together: each holds the lock of one of `JOBS` files under `build/slots/`. Within a
+task the tables, the step-check runs and the decks of each bisection round run side by side, and a
+deck holds at most 10 transients whatever `JOBS` is, so the written tables do not depend on it.
+`make -jN` also runs the tasks side by side. reports/budget.md has the wall times.
 
 ## Measurement
 

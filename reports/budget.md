@@ -18,31 +18,54 @@ the edge) and it runs at 2 ps.
 
 ## Transients per table
 
-From the task results of `make sample` at commit 1b41c35 (`build/tables/tt/parts/*.json`). Each task
-also runs one write cycle per stable state it uses (the state snapshot), counted here as one transient.
+From the task results of `make sample` at commit ef9a373 (`build/tables/tt/parts/*.json`, the build
+with one job). Each task also runs one write cycle per stable state it uses (the state snapshot),
+counted here as one transient. Every deck holds at most 10 transients, whatever the number of jobs.
 
 | task | tables | transients | ngspice runs | per table |
 |---|---|---|---|---|
-| delay | cell_rise, rise_transition, cell_fall, fall_transition (two cases of 49 points) | 103 | 7 | 49 a case, 3 for the step check |
-| setup | rise_constraint, fall_constraint | 1510 | 109 | 49 relaxed and 665 probes in 14 rounds, and the step check; rise_constraint runs at 2 ps |
-| hold | rise_constraint, fall_constraint | 1494 | 92 | as setup, both at 5 ps |
-| pulse | min_pulse_width rise and fall under D and !D | 972 | 278 | 7 relaxed and 91 probes in 13 rounds at each of two loads, and 46 for the step check |
-| capacitance | CLK and D, rise and fall | 24 | 19 | one transient per stable state and pin |
+| delay | cell_rise, rise_transition, cell_fall, fall_transition (two cases of 49 points) | 103 | 15 | 49 a case, 3 for the step check |
+| setup | rise_constraint, fall_constraint | 1510 | 225 | 49 relaxed and 665 probes in 14 rounds, and the step check; rise_constraint runs at 2 ps |
+| hold | rise_constraint, fall_constraint | 1494 | 208 | as setup, both at 5 ps |
+| pulse | min_pulse_width rise and fall under D and !D | 972 | 287 | 7 relaxed and 91 probes in 13 rounds at each of two loads, and 46 for the step check |
+| capacitance | CLK and D, rise and fall | 24 | 18 | one transient per stable state and pin |
 
-In all, 4103 transients. The step checks bisect to 0.05 ps at 1, 5 and, where 5 ps misses, 2 ps.
+In all, 4103 transients. The step checks bisect to 0.05 ps at 1, 5 and, where 5 ps misses, 2 ps. With
+more than one job the three step-check runs of a table start together, so the 2 ps run is made even
+where 5 ps passes (4147 transients with 2 or 8 jobs); the values written are the same.
+
+A constraint point costs one relaxed run and 13.6 probes on average. The bisection floor for the
+same brackets is also 13.6: both end probes (R6) and then ceil(log2(width / 0.2 ps)) steps, where the
+bracket width is 250 ps plus both ramps, which gives 13 to 15 probes a point over the 7 x 7 grid.
 
 ## Wall time of `make sample`
+
+Each from a fresh clone with an empty cache, at commit ef9a373. `make` runs one `rudas characterise`
+per task; within a task the tables, the step-check runs and the decks of each bisection round run side
+by side, and the lock files under `build/slots/` hold the number of ngspice processes over all tasks
+to `JOBS` (by default the number of cores `nproc` reports, which `taskset` narrows).
+
+| command | wall | CPU (user + sys) | speed-up |
+|---|---|---|---|
+| `taskset -c 0 make JOBS=1 sample` | 14 min 52 s (892 s) | 891 s | 1 |
+| `taskset -c 1,2 make -j2 sample` | 8 min 10 s (490 s) | 967 s | 1.82 |
+| `make -j8 sample` (all 8 cores, nothing else running) | 2 min 31 s (151 s) | 1037 s | 5.92 |
+
+The three builds wrote the same Liberty file, byte for byte, as samples/tt/DFFHQNx2_ASAP7_75t_R.lib.
+The one-job and two-job builds ran at the same time on separate cores. What keeps the speed-up
+below the number of cores is mostly the CPU time itself, which grows as more cores are busy: by 8.5 %
+with two and 16 % with eight. Dividing the CPU time by the cores gives 484 s for two and 130 s for
+eight, so the cores stood idle for about 6 s and 21 s. That idle time is the serial tail, the last
+bisection rounds of the widest tables, where one round is one deck.
+
+Earlier figures, from before the decks were split across the workers (the same Liberty file as at
+ef9a373 up to the state snapshot):
 
 | command | commit | wall | CPU (user + sys) |
 |---|---|---|---|
 | `taskset -c 0,1 make -j2 sample` | bd8c4da | 8 min 10 s | 740 s |
 | `make -j8 sample` (all 8 cores) | 646a991 | 4 min 28 s | 723 s |
 | `taskset -c 0,1 make -j2 sample` | 1b41c35 | 8 min 48 s | 856 s |
-
-Commits bd8c4da and 646a991 build the same Liberty file (compared byte for byte); 1b41c35 adds the
-state snapshot, which moves the tables and sends the setup rise_constraint to a 2 ps step. With all cores the wall time is
-that of the longest task (setup, hold or pulse), since `make` splits the sample by task only. The
-`signoff run signoff/sample.toml` that follows took under a minute on the same machine.
 
 ## CI
 
