@@ -25,7 +25,7 @@ PROBE_MARGIN = 1.0
 # agreement with the written figures
 DELAY_SHARE = 0.02
 DELAY_FLOOR = 0.8
-CAPACITANCE_SHARE = 0.10
+CAPACITANCE_SHARE = 0.05
 
 # replay timing, ps
 STORE_AT = 50.0
@@ -393,7 +393,7 @@ def test_delay_agreement_limits(measured, written_value, agrees):
     assert delay_agrees(measured, written_value) is agrees
 
 
-@pytest.mark.parametrize("measured, agrees", [(0.5499, True), (0.5501, False), (0.4501, True), (0.4499, False)])
+@pytest.mark.parametrize("measured, agrees", [(0.5249, True), (0.5251, False), (0.4751, True), (0.4749, False)])
 def test_capacitance_agreement_limits(measured, agrees):
     assert capacitance_agrees(measured, 0.5) is agrees
 
