@@ -5,22 +5,29 @@ RUDAS = $(PYTHON) -m rudas
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 SAMPLE = DFFHQNx2_ASAP7_75t_R
+FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R \
+            SDFHx2_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 CELLS ?= $(SAMPLE)
 TASKS = delay setup hold pulse capacitance
 
 BUILD = build
 TABLES = $(BUILD)/tables/$(CORNER)
 FRESH = $(BUILD)/lib/fresh/$(CORNER)
+SAMPLE_LIBRARY = $(BUILD)/lib/sample/$(CORNER)/rudas_$(CORNER).lib
 LIBRARY = $(BUILD)/lib/$(CORNER)/rudas_$(CORNER).lib
 SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
           $(wildcard config/grids/*.toml)
 
-.PHONY: all sample test signoff arcs written-arcs grids clean
+.PHONY: all sample library test signoff signoff-sample arcs written-arcs grids clean
 .SECONDARY:
 
-all: sample
+all: library
 
-sample: $(LIBRARY) arcs written-arcs
+sample:
+	$(MAKE) CELLS="$(SAMPLE)" LIBRARY=$(SAMPLE_LIBRARY) $(SAMPLE_LIBRARY) arcs written-arcs
+
+library:
+	$(MAKE) CELLS="$(FIRST_SET)" $(LIBRARY) arcs written-arcs
 
 $(TABLES)/parts/%.json: $(SOURCES)
 	$(RUDAS) characterise $(word 1,$(subst ., ,$*)) --corner $(CORNER) \
@@ -44,7 +51,10 @@ written-arcs: $(LIBRARY)
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: sample
+signoff: library
+	signoff run signoff/rudas_$(CORNER).toml
+
+signoff-sample: sample
 	signoff run signoff/sample.toml
 
 grids:

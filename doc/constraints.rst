@@ -1,0 +1,142 @@
+Setup, hold, minimum pulse width and pin capacitance
+====================================================
+
+Every constraint we write is found by bisection on a time offset in ngspice, against a pass rule
+that the switch-level machine sets up: it says which stored state to start from, which edges to
+apply and what the output must end at. This note gives the definitions as the code in
+``rudas/characterise.py`` applies them, and where our DFFHQNx2 values stand against the kit's tables.
+
+Definitions
+-----------
+
+All offsets and widths are taken between the 50 % points of straight input ramps, whose 10 to 90 %
+time is the table index. The output carries the lightest load of the delay grid (0.72 fF for
+DFFHQNx2), because a light load gives the fastest output and so the narrowest window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Figure
+     - Stimulus
+     - Pass rule
+     - Search
+   * - setup
+     - From a stored state with the clock inactive, D moves to the new value, then the clock's
+       active edge follows after the offset.
+     - The output settles within 10 % of VDD of the newly captured value, and its 50 % crossing
+       comes no later than 1.10 times the clock-to-output delay at a relaxed offset.
+     - Bisection on the offset, passing above it, to 0.2 ps.
+   * - hold
+     - The clock's active edge first, then D moves away from the value being captured after the
+       offset.
+     - The output settles at the value that was on D at the edge (the old value), with the same
+       10 % rail and 1.10 push-out bounds.
+     - As setup.
+   * - min_pulse_width
+     - A pulse on the clock from its resting level and back; a pulse narrower than its ramp is a
+       triangle that does not reach the far rail.
+     - The output settles at the value that a wide pulse leaves, within the same bounds, timed from
+       the pulse edge that moves the output.
+     - Bisection on the width to 0.2 ps, at the lightest and the middle load of the delay grid; the
+       table holds the larger.
+   * - pin capacitance
+     - A 20 ps ramp on the pin in every stable state.
+     - Charge drawn through the pin's source from 1 ps before the ramp to 20 ps after it, over VDD.
+     - The greatest over the states, per edge; ``capacitance`` is the larger of the two edges.
+
+The relaxed offset is 200 ps plus half of both ramps, and the search starts from the bracket
+between 150 ps less than its negative and the relaxed offset. Both ends are probed first (R6). The
+rise_constraint table is the data pin rising, and fall_constraint the data pin falling. For a
+minimum pulse width, rise_constraint is the high pulse and fall_constraint the low pulse. Each table
+runs at the time step its own step check picked (R10): the figure at the grid centre bisected to
+0.05 ps at 1 ps against 5 ps and then 2 ps, within 0.2 ps.
+
+The push-out bound makes setup and hold a property of the clock-to-output delay. A capture that
+succeeds only after a long metastable hang fails the rule. Latch constraints, recovery, removal and the non-sequential checks follow
+the same scheme with the rules of the architecture (Decks and measurement).
+
+Against the kit
+---------------
+
+``signoff run signoff/sample.toml`` at commit 00c9a43 (on the Liberty file that ``make sample`` builds
+from commits ef9a373 onward, byte for byte the committed sample) reports the DFFHQNx2 constraints
+19.8 % from the kit's at the median over 224 entries, as a note that it does not judge. The figure
+is the median of \|ours - kit\| / \|kit\| over every constraint entry. Split by kind and edge from the
+same run's ``models/reference.tt.csv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind and table
+     - Entries
+     - Median error
+     - Median of ours - kit
+     - Median \|kit\|
+     - Range of ours - kit
+   * - setup rise_constraint
+     - 49
+     - 15.6 %
+     - -1.46 ps
+     - 10.86 ps
+     - -9.9 to 5.3 ps
+   * - setup fall_constraint
+     - 49
+     - 17.5 %
+     - -0.66 ps
+     - 12.59 ps
+     - -8.7 to 5.5 ps
+   * - hold rise_constraint
+     - 49
+     - 60.3 %
+     - -1.76 ps
+     - 5.56 ps
+     - -7.2 to 6.7 ps
+   * - hold fall_constraint
+     - 49
+     - 12.6 %
+     - -0.54 ps
+     - 17.52 ps
+     - -4.3 to 6.4 ps
+   * - min_pulse_width rise_constraint
+     - 14
+     - 16.0 %
+     - 1.05 ps
+     - 50.35 ps
+     - -228.6 to 8.3 ps
+   * - min_pulse_width fall_constraint
+     - 14
+     - 12.6 %
+     - -5.06 ps
+     - 40.28 ps
+     - -234.8 to 0.7 ps
+
+Two rows stand apart, and neither comes from a large difference in picoseconds.
+
+* Hold rise is 60 % off in relative terms but only 1.8 ps at the median, which is about what setup
+  and the other hold edge differ by. The kit's hold rise values are small (5.6 ps at the median,
+  several below 1 ps), so a picosecond is a large share of them.
+* The minimum pulse width agrees within a few picoseconds up to 40 ps of slew, and is far below the
+  kit's at 80, 160 and 320 ps. There the kit's values are 80.57, 161.13 and 321.05 ps in all four
+  tables, the slew itself, so the kit floors the width at the input slew. We measure where the cell
+  stops capturing (for example 49.6, 67.8 and 92.4 ps under ``D`` for the high pulse), which is
+  narrower than the ramp, so the pulse there is a triangle. We do not floor our values, because the
+  floor is a choice of the kit and not a property of the cell.
+
+Nothing in the definitions was tuned towards the kit's values.
+
+Pin capacitance of D
+--------------------
+
+The written D capacitance of DFFHQNx2 is 0.542 fF. Per state, from the capacitance task of
+``make sample``, D draws 0.540 to 0.542 fF in the four states with CLK low and 0.447 to 0.486 fF in
+the four with CLK high. With CLK low the master's transmission gate is open, so the D ramp also
+charges the master storage node and the gates behind it. We keep the greatest state as the pin's
+capacitance, since a driver must be timed for the load it can see. CLK draws 0.460 to 0.466 fF in
+every state. The charge-over-swing runs of ``signoff`` (0.468 to 0.513 fF for D) only compare within
+a factor of 1.35. Our own second measurement drives the pin through 50 kohm in a separately written
+deck (tests/test_second_simulation.py, ``test_pin_capacitance_from_area``), takes the capacitance from
+the area under the RC charging curve, and agrees within 5 % on CLK and D. The same curves read at the
+50 % time (t50 / (R ln 2)) give 15.6 % less on D and 27 % less on CLK. That test stays as a strict
+expected failure, because a pin's charge is not linear in voltage and the 50 % time only sees the
+lower half of the swing.

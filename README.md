@@ -8,8 +8,12 @@ derate files are on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
-    make            # characterise the sample and write build/lib/tt/rudas_tt.lib
+    make            # characterise the first set of six cells and write build/lib/tt/rudas_tt.lib
     make test       # the unit and deck tests
+
+`make sample` builds what CI builds, DFFHQNx2 alone, into build/lib/sample/tt/rudas_tt.lib, and
+`make signoff-sample` judges it with `signoff/sample.toml`. `make signoff` builds the first set and
+runs `signoff run signoff/rudas_tt.toml` on it.
 
 `make` creates nothing outside `build/`. Set up the Python environment first with
 `python3 -m venv .venv && .venv/bin/pip install -e .`, as `.ci/run` does.
