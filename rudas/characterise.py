@@ -112,6 +112,7 @@ class Transient:
     stop: float                  # ps
     charge: tuple = None         # (pin, from ps, to ps): integral of the pin's source current
     label: str = ""
+    window: tuple = None         # (from ps, to ps): each output's extremes and first 50 % crossing
 
 
 @dataclass
@@ -119,6 +120,8 @@ class Result:
     final: dict                  # output -> V at stop
     crossing: dict               # output -> (t50, t_low, t_high) in ps, None where it never crossed
     charge: float = None         # C
+    extremes: dict = None        # output -> (least, greatest) V over the window
+    first: dict = None           # output -> first 50 % crossing in ps, None where it never crossed
 
 
 # Cell under test
@@ -323,9 +326,21 @@ class Bench:
                 pin, start, stop = transient.charge
                 runs.append(f"meas tran q_{index} integ i(vin_{pin.lower()}) "
                             f"from={spice.format_value(start * PS)} to={spice.format_value(stop * PS)}")
+            if transient.window:
+                runs += self.window_lines(transient.window, index)
             runs.append("destroy all")
 
         return self.render(title, folder, params, sources, loads, self.initial_lines(state), runs)
+
+    def window_lines(self, window, index):
+        start, stop = (spice.format_value(t * PS) for t in window)
+        lines = []
+        for out in self.outputs:
+            name = out.lower()
+            lines += [f"meas tran xl_{name}_{index} min v({out}) from={start} to={stop}",
+                      f"meas tran xh_{name}_{index} max v({out}) from={start} to={stop}",
+                      f"meas tran c_{name}_{index} when v({out})={spice.format_value(0.5 * self.vdd)} cross=1"]
+        return lines
 
     def render(self, title, folder, params, sources, loads, initial, runs):
         values = {
@@ -371,7 +386,7 @@ class Bench:
             if self._check_time(transient) <= 0:
                 raise CharacteriseError(f"{title}: an input moves before the state is checked")
         optional = [f"{prefix}_{out.lower()}_{index}" for index in range(len(transients))
-                    for out in self.outputs for prefix in "mlh"]
+                    for out in self.outputs for prefix in "mlhc"]
         values = spice.run_with_retry(lambda size: self.deck(state, transients, size, title, folder), step,
                                       folder, spice=self.spice, name="deck", optional=optional)
         with self.counter:
@@ -395,7 +410,13 @@ class Bench:
                 crossing[out] = None if times[0] is None else tuple(
                     None if t is None else t / PS for t in times)
             charge = _value(values, f"q_{index}", title) if transient.charge else None
-            results.append(Result(final, crossing, charge))
+            result = Result(final, crossing, charge)
+            if transient.window:
+                result.extremes = {out: (_value(values, f"xl_{out.lower()}_{index}", title),
+                                         _value(values, f"xh_{out.lower()}_{index}", title)) for out in self.outputs}
+                result.first = {out: None if values.get(f"c_{out.lower()}_{index}") is None
+                                else values[f"c_{out.lower()}_{index}"] / PS for out in self.outputs}
+            results.append(result)
         return results
 
     def simulate_many(self, jobs, groups):
@@ -589,10 +610,11 @@ def task_delay(bench, jobs=1):
 
     timing = []
     checks = []
-    arcs = bench.analysis.delay_arcs()
+    every_of = {}
+    arcs = [arc for arc in bench.analysis.delay_arcs() if "default_of" not in arc]
     for arc, (check, measured) in zip(arcs, side_by_side(jobs, [lambda arc=arc: measure_arc(arc) for arc in arcs])):
         checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"))
-        every = {}
+        every = every_of.setdefault((arc["pin"], arc["related_pin"], arc["timing_type"]), {})
         groups = []
         for minterm in arc["minterms"]:
             tables = {}
@@ -609,8 +631,27 @@ def task_delay(bench, jobs=1):
         if len(groups) > 1 or groups[0][0] != "1":
             for when, tables in groups:
                 timing.append(delay_group(arc, when, tables, slews, loads))
-        timing.append(delay_group(arc, None, every, slews, loads))
+        if arc.get("default", True):
+            timing.append(delay_group(arc, None, every, slews, loads))
+    timing += [composed_default(arc, every_of, slews, loads)
+               for arc in bench.analysis.delay_arcs() if "default_of" in arc]
     return {"timing": timing, "step_checks": checks, "max_capacitance": loads[-1]}
+
+
+def composed_default(arc, every_of, slews, loads):
+    """A default arc whose edges were measured as one-edge arcs: the worst of their groups."""
+    every = {}
+    for timing_type in arc["default_of"]:
+        found = every_of.get((arc["pin"], arc["related_pin"], timing_type))
+        if not found:
+            raise CharacteriseError(f"{arc['related_pin']} -> {arc['pin']}: no measured {timing_type} arc "
+                                    "for the default arc")
+        for table, values in found.items():
+            every.setdefault(table, []).extend(values)
+    missing = [name for name in arc["tables"] if name not in every]
+    if missing:
+        raise CharacteriseError(f"{arc['related_pin']} -> {arc['pin']} default arc: no {', '.join(missing)} measured")
+    return delay_group(arc, None, every, slews, loads)
 
 
 def delay_group(arc, when, tables, slews, loads):
@@ -635,6 +676,7 @@ class ConstraintCase:
     initial: int
     output: str
     active: int
+    holds: bool = False          # the correct capture leaves the output where it is (R13)
 
 
 def constraint_case(bench, kind, pin, side, data_rises):
@@ -659,8 +701,32 @@ def constraint_case(bench, kind, pin, side, data_rises):
         expected = bench.after(state, moves)[out]
         if expected != state.values[out]:
             return ConstraintCase(kind, pin, clock, state, data_rises, expected, state.values[out], out, active)
-    raise NotBuiltError(f"{bench.cell_name}: no state in which {kind} of {pin} moves {out}; "
-                        "a constraint whose result is no output edge is not built yet")
+    return held_case(bench, kind, pin, side, data_rises)
+
+
+def held_case(bench, kind, pin, side, data_rises):
+    """A stored state in which the correct capture holds the output while the other order of
+    the data and the capturing or closing clock edge moves it (ICGx1's ENA falling before CLK
+    rises: GCLK stays low)."""
+    analysis = bench.analysis
+    clock = analysis.clock
+    active = analysis.clock_active if analysis.kind == "ff" else 1 - analysis.clock_active
+    before = 0 if data_rises else 1
+    out = bench.outputs[0]
+    data, edge = (pin, 1 - before), (clock, active)
+    correct, other = ([data, edge], [edge, data]) if kind == "setup" else ([edge, data], [data, edge])
+    for state in analysis.states:
+        vector = state.vector
+        if vector[clock] == active or vector[pin] != before:
+            continue
+        if any(vector[p] != v for p, v in side.items()):
+            continue
+        held = state.values[out]
+        if all(bench.after(state, correct[:k])[out] == held for k in (1, 2)) and \
+                any(bench.after(state, other[:k])[out] != held for k in (1, 2)):
+            return ConstraintCase(kind, pin, clock, state, data_rises, held, held, out, active, holds=True)
+    raise NotBuiltError(f"{bench.cell_name}: no state in which {kind} of {pin} "
+                        f"{'rising' if data_rises else 'falling'} decides {out}")
 
 
 def constraint_transient(bench, case, data_slew, clock_slew, offset, load):
@@ -677,11 +743,21 @@ def constraint_transient(bench, case, data_slew, clock_slew, offset, load):
     waves[case.pin] = edge(case.data_rises, data_at, data_ramp, bench.vdd)
     waves[case.clock] = edge(case.active == 1, clock_at, clock_ramp, bench.vdd)
     stop = max(data_at + data_ramp / 2, clock_at + clock_ramp / 2) + settle(load)
-    return Transient(waves, load, stop), clock_at
+    window = (min(data_at - data_ramp / 2, clock_at - clock_ramp / 2), stop) if case.holds else None
+    return Transient(waves, load, stop, window=window), clock_at
 
 
 def relaxed_offset(bench, data_slew, clock_slew):
     return (bench.ramp(data_slew) + bench.ramp(clock_slew)) / 2 + 200.0
+
+
+def output_holds(bench, result, out, held):
+    """R13: a held output passes only when it stays within RAIL of VDD of its rail through the
+    whole window, so a runt pulse fails."""
+    if result.extremes is None:
+        raise CharacteriseError(f"{bench.cell_name}: {out} was not watched over a window")
+    rail = bench.vdd * held
+    return all(abs(value - rail) <= RAIL * bench.vdd for value in result.extremes[out])
 
 
 def probe_passes(bench, result, out, expected, reference_at, reference):
@@ -709,6 +785,13 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
                          step)
     references = []
     for (transient, clock_at), result in zip(made, results):
+        if case.holds:
+            if not output_holds(bench, result, case.output, case.expected):
+                raise CharacteriseError(f"{where} relaxed: {case.output} leaves its {case.expected} rail "
+                                        f"(between {result.extremes[case.output][0]:.3f} and "
+                                        f"{result.extremes[case.output][1]:.3f} V)")
+            references.append(None)
+            continue
         delay, _ = edge_figures(bench, result, case.output, case.expected, clock_at, f"{where} relaxed")
         references.append(delay)
 
@@ -720,6 +803,8 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
                                       value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
+        if case.holds:
+            return [output_holds(bench, r, case.output, case.expected) for r in found]
         return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
@@ -810,17 +895,22 @@ class PulseCase:
     expected: int
     output: str
     edge_index: int              # 0: the output moves on the first edge of the pulse, 1: on the second
+    through: bool = False        # the output follows the pulse and returns (ICGx1 GCLK while IQ is 1)
 
 
 def pulse_case(bench, pin, state_index):
+    """What the pulse must do to the output, from the switch-level machine: move it for good
+    (a capture, judged by the capture rule) or pulse it and return (judged by pulse_through)."""
     state = bench.analysis.states[state_index]
     out = bench.outputs[0]
     start = state.vector[pin]
     first = bench.after(state, [(pin, 1 - start)])[out]
     expected = bench.after(state, [(pin, 1 - start), (pin, start)])[out]
     if expected == state.values[out]:
-        raise NotBuiltError(f"{bench.cell_name}: a {pin} pulse from {state.vector} leaves {out}; "
-                            "a pulse check with no output edge is not built yet")
+        if first == expected:
+            raise NotBuiltError(f"{bench.cell_name}: a {pin} pulse from {state.vector} moves the stored value "
+                                f"but never {out}, so no output shows whether it was wide enough")
+        return PulseCase(pin, state, start, expected, out, 0, through=True)
     return PulseCase(pin, state, start, expected, out, 0 if first != state.values[out] else 1)
 
 
@@ -830,7 +920,35 @@ def pulse_transient(bench, case, slew, width, load):
     waves = {p: constant(bench.vdd * case.state.vector[p]) for p in bench.inputs}
     waves[case.pin] = pulse(case.start, first_at, first_at + width, ramp, bench.vdd)
     stop = first_at + width + ramp / 2 + settle(load)
-    return Transient(waves, load, stop), (first_at, first_at + width)[case.edge_index]
+    window = (first_at - ramp / 2, stop) if case.through else None
+    return Transient(waves, load, stop, window=window), (first_at, first_at + width)[case.edge_index]
+
+
+def through_delay(bench, result, case, at, where):
+    """Delay of the first output edge of a relaxed pulse that the output follows; the output
+    must reach the far rail and come back."""
+    if not pulse_through(bench, result, case, at, None):
+        out = case.output
+        raise CharacteriseError(f"{where}: {out} does not follow the pulse (first crossing {result.first[out]}, "
+                                f"between {result.extremes[out][0]:.3f} and {result.extremes[out][1]:.3f} V, "
+                                f"ends at {result.final[out]:.3f} V)")
+    return result.first[case.output] - at
+
+
+def pulse_through(bench, result, case, at, reference):
+    """The capture rule on an output that must pulse: its first edge crosses 50 % no later
+    than PUSH_OUT times the relaxed delay, it comes within RAIL of VDD of the far rail, and it
+    ends back at its starting rail. A pulse that never crosses fails."""
+    out = case.output
+    rail = bench.vdd * case.expected
+    if abs(result.final[out] - rail) > RAIL * bench.vdd:
+        return False
+    first = result.first[out]
+    if first is None or (reference is not None and first - at > PUSH_OUT * reference):
+        return False
+    least, greatest = result.extremes[out]
+    far = least if case.expected else greatest
+    return abs(far - (bench.vdd - rail)) <= RAIL * bench.vdd
 
 
 def relaxed_width(bench, slew):
@@ -843,8 +961,11 @@ def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, loa
     made = [pulse_transient(bench, case, slew, relaxed_width(bench, slew), load) for slew in slews]
     results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
                          step)
-    references = [edge_figures(bench, r, case.output, case.expected, at, f"{where} relaxed")[0]
-                  for (_, at), r in zip(made, results)]
+    if case.through:
+        references = [through_delay(bench, r, case, at, f"{where} relaxed") for (_, at), r in zip(made, results)]
+    else:
+        references = [edge_figures(bench, r, case.output, case.expected, at, f"{where} relaxed")[0]
+                      for (_, at), r in zip(made, results)]
     rounds = [0]
 
     def probe(asked):
@@ -852,6 +973,8 @@ def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, loa
         built = [pulse_transient(bench, case, slews[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
+        if case.through:
+            return [pulse_through(bench, r, case, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
         return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
@@ -1010,6 +1133,17 @@ def assemble(cell_name, corner_name, parts):
             entry["function"] = functions[port]
             entry["max_capacitance"] = by_task["delay"]["max_capacitance"]
         pins.append(entry)
+    groups = [{"group": storage["group"], "variables": storage["variables"], "attributes": storage["attributes"]}]
+    cell_attributes, pin_attributes = {}, {}
+    if storage["gated"]:
+        gate = analysis.clock_gate()
+        for entry in pins:
+            if entry["name"] == storage["gated"]:
+                entry["state_function"] = gate["state_function"]
+                del entry["function"]
+        pins.append({"name": gate["internal_pin"], "direction": "internal", "internal_node": gate["internal_pin"]})
+        groups = [gate["statetable"]]
+        cell_attributes, pin_attributes = gate["cell_attributes"], gate["pin_attributes"]
 
     timing = []
     for task in ("delay", "setup", "hold", "pulse"):
@@ -1025,10 +1159,9 @@ def assemble(cell_name, corner_name, parts):
         "corner": corner_name,
         "area": kit.cell_area(cell_name),
         "pins": pins,
-        "storage": [{"group": storage["group"], "variables": storage["variables"],
-                     "attributes": storage["attributes"]}],
-        "cell_attributes": {},
-        "pin_attributes": {},
+        "storage": groups,
+        "cell_attributes": cell_attributes,
+        "pin_attributes": pin_attributes,
         "timing": timing,
     }
 

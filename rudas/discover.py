@@ -23,7 +23,7 @@ def describe(cell_name, netlist_file=None):
         pins.append(entry)
 
     states = [{"vector": state.vector, "values": state.values} for state in analysis.states]
-    return {
+    description = {
         "cell": cell_name,
         "ports": cell.ports,
         "pins": pins,
@@ -47,6 +47,9 @@ def describe(cell_name, netlist_file=None):
         "states": states,
         "arcs": analysis.delay_arcs() + analysis.constraint_arcs(),
     }
+    if storage["gated"]:
+        description["clock_gate"] = analysis.clock_gate()
+    return description
 
 
 def write(description, path):

@@ -1,5 +1,6 @@
 """NLDM Liberty text for characterised cells, one cell a file, and the merge of such files."""
 
+import itertools
 import json
 import math
 import os
@@ -41,10 +42,14 @@ KINDS = {
 
 DIRECTIONS = {"output": 0, "inout": 1, "input": 2, "internal": 3}
 PIN_KEYS = {"name", "direction", "clock", "capacitance", "rise_capacitance", "fall_capacitance",
-            "function", "max_capacitance"}
+            "function", "state_function", "internal_node", "max_capacitance"}
 TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "tables"}
 STORAGE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in"),
                   "statetable": ("table",)}
+CLOCK_GATES = {f"latch_{edge}{control}" for edge in ("posedge", "negedge")
+               for control in ("", "_precontrol", "_postcontrol")}
+CLOCK_GATE_PINS = {"clock_gate_clock_pin": "input", "clock_gate_enable_pin": "input",
+                   "clock_gate_test_pin": "input", "clock_gate_out_pin": "output"}
 
 # Boolean expressions and pin lists, written quoted even when they are a bare name
 QUOTED = {"function", "state_function", "x_function", "three_state", "internal_node", "when",
@@ -170,6 +175,8 @@ def check_cell(cell):
             _require(pin, ["capacitance", "rise_capacitance", "fall_capacitance"], where)
         if pin["direction"] in ("output", "inout"):
             _require(pin, ["max_capacitance"], where)
+        if pin["direction"] == "internal":
+            _require(pin, ["internal_node"], where)
         for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             if key in pin:
                 number(pin[key], f"{where} {key}")
@@ -207,10 +214,18 @@ def check_cell(cell):
         if not isinstance(variables, list) or len(variables) != 2:
             raise LibertyError(f"{where}: variables must be a pair")
         _require(storage["attributes"], STORAGE_GROUPS[storage["group"]], where)
+        if storage["group"] == "statetable":
+            check_statetable(storage, pins, where)
+
+    for pin in pins.values():
+        if pin.get("state_function") is not None:
+            _check_names(pin["state_function"], pins, ("input", "internal"),
+                         f"{name} pin {pin['name']} state_function")
 
     for pin_name in cell.get("pin_attributes") or {}:
         if pin_name not in pins:
             raise LibertyError(f"{name} pin_attributes: {name} has no pin {pin_name}")
+    check_clock_gate(cell, pins)
 
     for position, leakage in enumerate(cell.get("leakage") or []):
         _require(leakage, ["value"], f"{name} leakage {position}")
@@ -218,6 +233,59 @@ def check_cell(cell):
     if cell.get("cell_leakage_power") is not None:
         number(cell["cell_leakage_power"], f"{name} cell_leakage_power")
     return pins
+
+
+def _check_names(expression, pins, directions, where):
+    for word in WORD.findall(_text(expression, where)):
+        if pins.get(word, {}).get("direction") not in directions:
+            raise LibertyError(f"{where}: {word} is no {' or '.join(directions)} pin")
+
+
+STATETABLE_INPUTS = {"L", "H", "-"}
+STATETABLE_NEXT = {"L", "H", "N", "X", "-"}
+
+
+def check_statetable(storage, pins, where):
+    """Rows `inputs : current : next`; every input vector falls in exactly one row."""
+    inputs, internal = storage["variables"]
+    names = _text(inputs, f"{where} inputs").split()
+    _check_names(inputs, pins, ("input",), f"{where} inputs")
+    if not any(pin.get("internal_node") == internal for pin in pins.values()):
+        raise LibertyError(f"{where}: no internal pin holds {internal}")
+    covered = {}
+    for number, row in enumerate(_text(storage["attributes"]["table"], f"{where} table").split(",")):
+        fields = [field.split() for field in row.split(":")]
+        if len(fields) != 3 or len(fields[0]) != len(names) or len(fields[1]) != 1 or len(fields[2]) != 1:
+            raise LibertyError(f"{where} row {number} {row.strip()!r} is not {len(names)} inputs : current : next")
+        if not set(fields[0]) <= STATETABLE_INPUTS or fields[1] != ["-"] or fields[2][0] not in STATETABLE_NEXT:
+            raise LibertyError(f"{where} row {number} {row.strip()!r} has an unknown level")
+        choices = [(0, 1) if level == "-" else ("LH".index(level),) for level in fields[0]]
+        for vector in itertools.product(*choices):
+            if vector in covered:
+                raise LibertyError(f"{where}: rows {covered[vector]} and {number} both cover {vector}")
+            covered[vector] = number
+    if len(covered) != 2 ** len(names):
+        raise LibertyError(f"{where}: {2 ** len(names) - len(covered)} input vectors fall in no row")
+
+
+def check_clock_gate(cell, pins):
+    name = cell["cell"]
+    kind = (cell.get("cell_attributes") or {}).get("clock_gating_integrated_cell")
+    marked = {key: [pin for pin, extra in (cell.get("pin_attributes") or {}).items() if extra.get(key)]
+              for key in CLOCK_GATE_PINS}
+    if kind is None:
+        if any(marked.values()):
+            raise LibertyError(f"{name}: clock-gate pins without clock_gating_integrated_cell")
+        return
+    if kind not in CLOCK_GATES:
+        raise LibertyError(f"{name}: unknown clock_gating_integrated_cell {kind!r}")
+    for key, direction in CLOCK_GATE_PINS.items():
+        wanted = 0 if key == "clock_gate_test_pin" and not kind.endswith("control") else 1
+        if len(marked[key]) != wanted:
+            raise LibertyError(f"{name} ({kind}) has {len(marked[key])} pins with {key}, not {wanted}")
+        for pin in marked[key]:
+            if pins[pin]["direction"] != direction:
+                raise LibertyError(f"{name}: {key} {pin} is not an {direction}")
 
 
 # Templates
@@ -326,7 +394,8 @@ def _pin_lines(pin, timings, extra, templates):
     lines = [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};"]
     if pin.get("clock"):
         lines.append("      clock : true;")
-    for key in ("capacitance", "rise_capacitance", "fall_capacitance", "function", "max_capacitance"):
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance", "function", "state_function",
+                "internal_node", "max_capacitance"):
         if pin.get(key) is not None:
             lines.append("      " + attribute(key, pin[key], where))
     if pin["direction"] != "internal":

@@ -10,6 +10,7 @@ from . import boolean
 
 X = "X"
 SUPPLY_VALUES = {"VDD": 1, "VSS": 0}
+TEST_PINS = {"SE", "TE"}
 
 
 class SwitchLevelError(Exception):
@@ -486,6 +487,65 @@ class Analysis:
                 attributes["clear_preset_var2"] = letters[second.pop()]
         return attributes
 
+    # clock gate
+
+    def clock_gate(self):
+        """The integrated clock-gate form of a gated latch, written as the kit writes it: a
+        statetable with an internal pin for the latch and the output's state_function.
+
+        Enable and test pin enter the latch symmetrically, so only the name tells them apart.
+        """
+        output = self.gated_output
+        if not output:
+            raise SwitchLevelError(f"{self.cell.name} has no output gated by its clock")
+        clock = self.clock
+        if self.clock_active == 0 and all(s.values[output] == (s.vector[clock] & self._var(s)) for s in self.states):
+            edge = "posedge"
+        elif self.clock_active == 1 and all(s.values[output] == (s.vector[clock] | (1 - self._var(s)))
+                                            for s in self.states):
+            edge = "negedge"
+        else:
+            raise SwitchLevelError(f"{self.cell.name}: {output} is neither {clock} AND the latch nor {clock} OR "
+                                   "its complement")
+        tests = [pin for pin in self.data_pins if pin in TEST_PINS]
+        enables = [pin for pin in self.data_pins if pin not in TEST_PINS]
+        if len(enables) != 1 or len(tests) > 1:
+            raise SwitchLevelError(f"{self.cell.name}: clock-gate inputs {self.data_pins} are not one enable "
+                                   f"and at most one test pin ({', '.join(sorted(TEST_PINS))})")
+        kind = f"latch_{edge}"
+        pin_attributes = {clock: {"clock_gate_clock_pin": True}, enables[0]: {"clock_gate_enable_pin": True},
+                          output: {"clock_gate_out_pin": True}}
+        if tests:
+            kind += "_precontrol"
+            pin_attributes[tests[0]] = {"clock_gate_test_pin": True}
+        order = [clock] + self.data_pins
+        return {"cell_attributes": {"clock_gating_integrated_cell": kind},
+                "pin_attributes": pin_attributes,
+                "internal_pin": self.variable,
+                "state_function": self.functions()[output],
+                "statetable": {"group": "statetable", "variables": [" ".join(order), self.variable],
+                               "attributes": {"table": self._statetable(order)}}}
+
+    def _statetable(self, order):
+        """Rows of the latch's next value by input vector, H, L or N (holds), with a trailing
+        run of inputs that never changes the row written as don't-care."""
+        following = {}
+        for state in self.states:
+            key = tuple(state.vector[pin] for pin in order)
+            following.setdefault(key, set()).add(self._var(state))
+        letters = {key: "N" if values == {0, 1} else "LH"[values.pop()] for key, values in following.items()}
+        if len(letters) != 2 ** len(order):
+            raise SwitchLevelError(f"{self.cell.name}: some input vector has no stable state")
+
+        def rows(prefix):
+            under = {letters[key] for key in letters if key[:len(prefix)] == prefix}
+            if len(under) == 1:
+                inputs = ["LH"[bit] for bit in prefix] + ["-"] * (len(order) - len(prefix))
+                return [f"{' '.join(inputs)} : - : {under.pop()}"]
+            return rows(prefix + (0,)) + rows(prefix + (1,))
+
+        return ", ".join(rows(()))
+
     # functions
 
     def functions(self):
@@ -585,14 +645,25 @@ class Analysis:
                 edges = sorted({c["output_edge"] for c in entry["cases"]})
                 minterms.append({"side": entry["side"], "when": boolean.minterm_text(entry["side"]),
                                  "output_edges": edges, "cases": entry["cases"]})
-            if kind == "combinational":
-                # an output edge passed under only some side states gets its own arc type
-                for edge in ("rise", "fall"):
-                    one_edge = [m for m in minterms if m["output_edges"] == [edge]]
-                    if one_edge:
-                        arcs.append(self._arc(output, pin, f"combinational_{edge}", sense, minterms, edge))
-                        break
+            if kind == "combinational" and any(len(m["output_edges"]) == 1 for m in minterms):
+                arcs += self._one_edge_arcs(output, pin, sense, minterms)
+                continue
             arcs.append(self._arc(output, pin, kind, sense, minterms))
+        return arcs
+
+    def _one_edge_arcs(self, output, pin, sense, minterms):
+        """Where some side state passes only one output edge, each edge is an arc of its own
+        with one conditional group per minterm that passes it, and the default `combinational`
+        arc holds the worst of both, taken from those groups (ICGx1 CLK to GCLK)."""
+        arcs = []
+        for edge in ("rise", "fall"):
+            if any(edge in m["output_edges"] for m in minterms):
+                arcs.append(dict(self._arc(output, pin, f"combinational_{edge}", sense, minterms, edge),
+                                 default=False))
+        default = {"side": {}, "when": boolean.minterm_text({}), "output_edges": ["fall", "rise"], "cases": []}
+        arcs.append({"pin": output, "related_pin": pin, "timing_type": "combinational", "timing_sense": sense,
+                     "tables": ["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
+                     "minterms": [default], "default_of": [arc["timing_type"] for arc in arcs]})
         return arcs
 
     def _arc(self, output, pin, kind, sense, minterms, only_edge=None):
