@@ -162,3 +162,13 @@ FIRST_SET = [
 def test_first_set_arcs_meet_the_kit(cell):
     result = arccheck.compare_cell(discover.describe(cell))
     assert result["passed"], arccheck.format_report(cell, result)
+
+
+def test_clock_gate_rise_arcs_are_the_only_extras():
+    result = arccheck.compare_cell(discover.describe("ICGx1_ASAP7_75t_R"))
+    assert result["passed"], arccheck.format_report("ICGx1_ASAP7_75t_R", result)
+    assert [(item["key"][2], item["when"]) for item in result["extra"]] == [
+        ("combinational_rise", "(!ENA * SE)"), ("combinational_rise", "(ENA * !SE)"),
+        ("combinational_rise", "(ENA * SE)")]
+    assert {item["when"] for item in result["matched"] if item["key"][2] == "combinational_fall"} == {
+        "(ENA) + (!ENA * SE)", "(!ENA * !SE)"}

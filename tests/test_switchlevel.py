@@ -1,9 +1,10 @@
+import itertools
 from pathlib import Path
 
 import pytest
 
-from rudas import kit, netlist
-from rudas.switchlevel import Analysis, State
+from rudas import kit, netlist, switchlevel
+from rudas.switchlevel import Analysis, State, SwitchLevelError
 
 DFF = "DFFHQNx2_ASAP7_75t_R"
 INVERTER = Path(__file__).parent / "cases" / "netlist" / "inverter.sp"
@@ -65,3 +66,93 @@ def test_inverter_has_no_loop(inverter):
 
 def test_inverter_function(inverter):
     assert inverter.functions() == {"Y": "!A"}
+
+
+# Clock gate
+
+ICG = "ICGx1_ASAP7_75t_R"
+SIDES = ["(!ENA * !SE)", "(!ENA * SE)", "(ENA * !SE)", "(ENA * SE)"]
+
+
+@pytest.fixture(scope="module")
+def gate():
+    analysis = Analysis(netlist.read_cell(ICG, kit.netlist_path()))
+    analysis.storage()
+    return analysis
+
+
+def kit_statetable(cell_name):
+    group = kit.find_cell(kit.read_library(kit.liberty_path("tt")), cell_name).get_groups("statetable")[0]
+    return [str(argument).strip('"') for argument in group.args], str(group.get("table")).strip('"')
+
+
+def statetable_truth(table):
+    """Next-state letter of every input vector of a statetable with `-` in the current column."""
+    truth = {}
+    for row in table.replace("\\", " ").split(","):
+        inputs, current, following = (field.split() for field in row.split(":"))
+        assert current == ["-"]
+        choices = [(0, 1) if level == "-" else ("LH".index(level),) for level in inputs]
+        for vector in itertools.product(*choices):
+            assert vector not in truth
+            truth[vector] = following[0]
+    return truth
+
+
+def test_clock_gate_form(gate):
+    form = gate.clock_gate()
+    assert form["cell_attributes"] == {"clock_gating_integrated_cell": "latch_posedge_precontrol"}
+    assert form["pin_attributes"] == {"CLK": {"clock_gate_clock_pin": True}, "ENA": {"clock_gate_enable_pin": True},
+                                      "SE": {"clock_gate_test_pin": True}, "GCLK": {"clock_gate_out_pin": True}}
+    assert form["internal_pin"] == "IQ" and form["state_function"] == "(CLK * IQ)"
+    assert form["statetable"]["variables"] == ["CLK ENA SE", "IQ"]
+
+
+def test_clock_gate_statetable_meets_the_kit_by_truth(gate):
+    ours = gate.clock_gate()["statetable"]
+    variables, table = kit_statetable(ICG)
+    assert ours["variables"] == variables
+    truth = statetable_truth(ours["attributes"]["table"])
+    assert len(truth) == 8 and truth == statetable_truth(table)
+
+
+def test_clock_gate_needs_a_named_test_pin(gate, monkeypatch):
+    monkeypatch.setattr(switchlevel, "TEST_PINS", {"TE"})
+    with pytest.raises(SwitchLevelError, match="not one enable"):
+        gate.clock_gate()
+
+
+@pytest.mark.parametrize("cell", [DFF, "DLLx1_ASAP7_75t_R"])
+def test_no_clock_gate_without_a_gated_output(cell):
+    analysis = Analysis(netlist.read_cell(cell, kit.netlist_path()))
+    analysis.storage()
+    with pytest.raises(SwitchLevelError, match="no output gated"):
+        analysis.clock_gate()
+
+
+def test_clock_gate_output_of_another_form(gate, monkeypatch):
+    states = [State(s.vector, dict(s.values, GCLK=1 - s.values["GCLK"])) for s in gate.states]
+    monkeypatch.setattr(gate, "states", states)
+    with pytest.raises(SwitchLevelError, match="neither"):
+        gate.clock_gate()
+
+
+def test_clock_gate_delay_arcs_keep_rise_and_fall_apart(gate):
+    arcs = {arc["timing_type"]: arc for arc in gate.delay_arcs()}
+    assert sorted(arcs) == ["combinational", "combinational_fall", "combinational_rise"]
+    fall, rise, default = arcs["combinational_fall"], arcs["combinational_rise"], arcs["combinational"]
+    assert [m["when"] for m in fall["minterms"]] == SIDES
+    assert [m["when"] for m in rise["minterms"]] == SIDES[1:]
+    for arc, edge in ((fall, "fall"), (rise, "rise")):
+        assert arc["tables"] == [f"cell_{edge}", f"{edge}_transition"] and arc["default"] is False
+        assert all(len(m["cases"]) == 1 and m["cases"][0]["output_edge"] == edge for m in arc["minterms"])
+    assert default["default_of"] == ["combinational_rise", "combinational_fall"]
+    assert [m["when"] for m in default["minterms"]] == ["1"] and default["minterms"][0]["cases"] == []
+    assert all(arc["timing_sense"] == "positive_unate" for arc in arcs.values())
+
+
+def test_latch_data_arc_stays_one_arc():
+    analysis = Analysis(netlist.read_cell("DLLx1_ASAP7_75t_R", kit.netlist_path()))
+    analysis.storage()
+    arcs = [arc for arc in analysis.delay_arcs() if arc["related_pin"] == "D"]
+    assert [(arc["timing_type"], "default_of" in arc) for arc in arcs] == [("combinational", False)]
