@@ -215,3 +215,168 @@ def test_bisected_step_check_falls_back_to_2ps():
 def test_bisected_step_check_raises_when_no_step_agrees():
     with pytest.raises(CharacteriseError, match="no step"):
         characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21}), "case")
+
+
+# Held output (R13)
+
+def held(least, greatest, final=0.0):
+    return Result({"GCLK": final}, {"GCLK": None}, extremes={"GCLK": (least, greatest)})
+
+
+@pytest.mark.parametrize("rail", [0, 1])
+def test_output_holds_limits(rail):
+    base = VDD * rail
+    inward = 1 - 2 * rail
+    assert characterise.output_holds(BENCH, held(base, base + inward * 0.099 * VDD), "GCLK", rail)
+    assert not characterise.output_holds(BENCH, held(base, base + inward * 0.101 * VDD), "GCLK", rail)
+    # beyond the rail by the same margin, either side of the window
+    assert characterise.output_holds(BENCH, held(base - inward * 0.099 * VDD, base), "GCLK", rail)
+    assert not characterise.output_holds(BENCH, held(base - inward * 0.101 * VDD, base), "GCLK", rail)
+
+
+def test_runt_that_returns_fails_the_hold_rule():
+    runt = held(0.0, 0.3 * VDD, final=0.0)
+    assert characterise.probe_passes(BENCH, Result({"GCLK": 0.0}, {"GCLK": (90.0, 80.0, 100.0)}), "GCLK", 0, 64.0, 30.0)
+    assert not characterise.output_holds(BENCH, runt, "GCLK", 0)
+
+
+def test_output_holds_needs_a_window():
+    with pytest.raises(CharacteriseError, match="window"):
+        characterise.output_holds(SimpleNamespace(vdd=VDD, cell_name=CELL), Result({"GCLK": 0.0}, {}), "GCLK", 0)
+
+
+# Output that follows a pulse
+
+def through(start, first, least, greatest, final, reference=20.0):
+    case = SimpleNamespace(output="GCLK", expected=start)
+    result = Result({"GCLK": final}, {"GCLK": None}, extremes={"GCLK": (least, greatest)}, first={"GCLK": first})
+    return characterise.pulse_through(BENCH, result, case, 64.0, reference)
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_pulse_through_far_rail_limit(start):
+    far = VDD * (1 - start)
+    inward = 2 * start - 1
+    rail = VDD * start
+    assert through(start, 80.0, min(rail, far + inward * 0.099 * VDD), max(rail, far + inward * 0.099 * VDD), rail)
+    assert not through(start, 80.0, min(rail, far + inward * 0.101 * VDD), max(rail, far + inward * 0.101 * VDD),
+                       rail)
+
+
+def test_pulse_through_delay_limit():
+    # 1.10 x 20 ps after 64 ps
+    assert through(0, 86.0, 0.0, VDD, 0.0)
+    assert not through(0, 86.01, 0.0, VDD, 0.0)
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_pulse_through_must_come_back(start):
+    rail = VDD * start
+    inward = 1 - 2 * start
+    assert through(start, 80.0, 0.0, VDD, rail + inward * 0.099 * VDD)
+    assert not through(start, 80.0, 0.0, VDD, rail + inward * 0.101 * VDD)
+
+
+def test_pulse_through_never_crossed():
+    assert not through(0, None, 0.0, 0.95 * VDD, 0.0)
+
+
+def test_relaxed_pulse_that_is_not_followed_raises():
+    case = SimpleNamespace(output="GCLK", expected=0)
+    result = Result({"GCLK": 0.0}, {"GCLK": None}, extremes={"GCLK": (0.0, 0.2)}, first={"GCLK": 90.0})
+    with pytest.raises(CharacteriseError, match="does not follow"):
+        characterise.through_delay(BENCH, result, case, 64.0, "relaxed")
+    result.extremes["GCLK"] = (0.0, VDD)
+    assert characterise.through_delay(BENCH, result, case, 64.0, "relaxed") == pytest.approx(26.0)
+
+
+# What a pulse or a capture must do, from the switch-level machine
+
+ICG = "ICGx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def gate_bench():
+    from rudas.switchlevel import Analysis
+    analysis = Analysis(netlist.read_cell(ICG, kit.netlist_path()))
+    analysis.storage()
+    bench = SimpleNamespace(analysis=analysis, inputs=analysis.inputs, outputs=analysis.outputs, cell_name=ICG,
+                            vdd=VDD, ramp=lambda slew: slew / 0.8)
+    bench.after = lambda state, moves: Bench.after(bench, state, moves)
+    return bench
+
+
+def state_index(bench, vector, gclk):
+    return next(index for index, state in enumerate(bench.analysis.states)
+                if state.vector == vector and state.values["GCLK"] == gclk)
+
+
+@pytest.mark.parametrize("vector, gclk, through, edge_index, expected", [
+    ({"ENA": 0, "SE": 0, "CLK": 1}, 1, False, 0, 0),     # the latch takes 0 while CLK is low
+    ({"ENA": 1, "SE": 0, "CLK": 1}, 0, False, 1, 1),     # the latch takes 1, GCLK rises with CLK
+    ({"ENA": 1, "SE": 0, "CLK": 0}, 0, True, 0, 0),      # a high pulse passes to GCLK
+    ({"ENA": 0, "SE": 1, "CLK": 1}, 1, True, 0, 1),      # a low pulse passes to GCLK
+])
+def test_pulse_case_from_the_machine(gate_bench, vector, gclk, through, edge_index, expected):
+    case = characterise.pulse_case(gate_bench, "CLK", state_index(gate_bench, vector, gclk))
+    assert (case.through, case.edge_index, case.expected) == (through, edge_index, expected)
+
+
+def test_pulse_that_moves_no_output_is_not_built(gate_bench, monkeypatch):
+    index = state_index(gate_bench, {"ENA": 1, "SE": 0, "CLK": 0}, 0)
+    state = gate_bench.analysis.states[index]
+    monkeypatch.setattr(gate_bench, "after", lambda start, moves: dict(state.values))
+    with pytest.raises(characterise.NotBuiltError, match="never GCLK"):
+        characterise.pulse_case(gate_bench, "CLK", index)
+
+
+def test_held_case_of_the_clock_gate(gate_bench):
+    case = characterise.held_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
+    assert case.holds and case.expected == case.initial == 0 and case.active == 1
+    assert case.state.vector == {"ENA": 1, "SE": 0, "CLK": 0} and case.state.values["GCLK"] == 0
+    # a rising ENA moves GCLK at the edge: no held case
+    with pytest.raises(characterise.NotBuiltError, match="rising decides GCLK"):
+        characterise.held_case(gate_bench, "setup", "ENA", {"SE": 0}, True)
+    # under SE the capture never depends on ENA
+    with pytest.raises(characterise.NotBuiltError):
+        characterise.held_case(gate_bench, "setup", "ENA", {"SE": 1}, False)
+
+
+def test_clock_gate_constraints_wait_on_the_latch_rule(gate_bench):
+    with pytest.raises(characterise.NotBuiltError, match="latch"):
+        characterise.constraint_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
+
+
+def test_held_probe_watches_the_whole_window(gate_bench):
+    case = characterise.held_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
+    transient, clock_at = characterise.constraint_transient(gate_bench, case, 20.0, 80.0, 30.0, 0.72)
+    assert transient.window == (pytest.approx(characterise.FIRST_EDGE), transient.stop)
+    assert clock_at == pytest.approx(characterise.FIRST_EDGE + 50.0)
+
+
+# Default arc of one-edge arcs
+
+def test_composed_default_takes_the_worst_of_both_edges():
+    arc = {"pin": "GCLK", "related_pin": "CLK", "timing_type": "combinational", "timing_sense": "positive_unate",
+           "tables": ["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
+           "default_of": ["combinational_rise", "combinational_fall"]}
+    every_of = {("GCLK", "CLK", "combinational_rise"): {"cell_rise": [[[1.0]], [[3.0]]], "rise_transition": [[[2.0]]]},
+                ("GCLK", "CLK", "combinational_fall"): {"cell_fall": [[[5.0]], [[4.0]]], "fall_transition": [[[6.0]]]}}
+    group = characterise.composed_default(arc, every_of, [20.0], [0.72])
+    assert group["when"] is None and group["timing_type"] == "combinational"
+    assert {name: table["values"] for name, table in group["tables"].items()} == {
+        "cell_rise": [[3.0]], "rise_transition": [[2.0]], "cell_fall": [[5.0]], "fall_transition": [[6.0]]}
+    del every_of[("GCLK", "CLK", "combinational_fall")]
+    with pytest.raises(CharacteriseError, match="no measured combinational_fall"):
+        characterise.composed_default(arc, every_of, [20.0], [0.72])
+    every_of[("GCLK", "CLK", "combinational_fall")] = {"cell_fall": [[[5.0]]]}
+    with pytest.raises(CharacteriseError, match="no fall_transition"):
+        characterise.composed_default(arc, every_of, [20.0], [0.72])
+
+
+def test_window_lines():
+    bench = SimpleNamespace(outputs=["GCLK"], vdd=VDD)
+    lines = Bench.window_lines(bench, (50.0, 400.0), 3)
+    assert lines == ["meas tran xl_gclk_3 min v(GCLK) from=5e-11 to=4e-10",
+                     "meas tran xh_gclk_3 max v(GCLK) from=5e-11 to=4e-10",
+                     "meas tran c_gclk_3 when v(GCLK)=0.35 cross=1"]

@@ -221,3 +221,84 @@ def test_main_write_and_merge(tmp_path):
     assert "cell (DFFHQNx2_ASAP7_75t_R)" in merged.read_text()
     with pytest.raises(LibertyError, match="corner tt"):
         liberty.main_write(CASES / "dff.json", "ss", tmp_path / "ss.lib")
+
+
+# Clock gate
+
+def test_clock_gate_form_parses_back(header):
+    cell = load("icg")
+    parsed = parse_liberty(liberty.write_cell(header, cell, "rudas_tt")).get_groups("cell")[0]
+    assert parsed["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    table = parsed.get_groups("statetable")[0]
+    assert [str(argument).strip('"') for argument in table.args] == ["CLK ENA SE", "IQ"]
+    assert str(table["table"]).strip('"') == cell["storage"][0]["attributes"]["table"]
+    assert not parsed.get_groups("latch") and not parsed.get_groups("ff")
+    internal = parsed.get_group("pin", "IQ")
+    assert internal["direction"] == "internal" and str(internal["internal_node"]).strip('"') == "IQ"
+    gclk = parsed.get_group("pin", "GCLK")
+    assert str(gclk["state_function"]).strip('"') == "(CLK * IQ)" and gclk.get("function") is None
+    marks = {"CLK": "clock_gate_clock_pin", "ENA": "clock_gate_enable_pin", "SE": "clock_gate_test_pin",
+             "GCLK": "clock_gate_out_pin"}
+    for pin, mark in marks.items():
+        assert str(parsed.get_group("pin", pin)[mark]) == "true"
+    kinds = [(t["timing_type"], str(t.get("when") or "").strip('"')) for t in gclk.get_groups("timing")]
+    assert kinds.count(("combinational", "")) == 1
+    assert sum(kind == "combinational_fall" for kind, _ in kinds) == 4
+
+
+def _gate_storage(cell):
+    return cell["storage"][0]
+
+
+GARBLED_GATE = {
+    "short statetable row": (lambda cell: _gate_storage(cell)["attributes"].__setitem__(
+        "table", "L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N"), "inputs : current : next"),
+    "overlapping rows": (lambda cell: _gate_storage(cell)["attributes"].__setitem__(
+        "table", "L L L : - : L, L L H : - : H, L - - : - : H, H - - : - : N"), "both cover"),
+    "missing row": (lambda cell: _gate_storage(cell)["attributes"].__setitem__(
+        "table", "L L L : - : L, L L H : - : H, H - - : - : N"), "fall in no row"),
+    "unknown level": (lambda cell: _gate_storage(cell)["attributes"].__setitem__(
+        "table", "L L L : - : L, L L H : - : H, L H - : - : Q, H - - : - : N"), "unknown level"),
+    "current state given": (lambda cell: _gate_storage(cell)["attributes"].__setitem__(
+        "table", "L L L : L : L, L L H : - : H, L H - : - : H, H - - : - : N"), "unknown level"),
+    "statetable input not a pin": (lambda cell: _gate_storage(cell).__setitem__(
+        "variables", ["CLK EN SE", "IQ"]), "EN is no input"),
+    "statetable of no internal pin": (lambda cell: _gate_storage(cell).__setitem__(
+        "variables", ["CLK ENA SE", "IQX"]), "no internal pin holds IQX"),
+    "state_function of an unknown pin": (lambda cell: cell["pins"][3].__setitem__(
+        "state_function", "(CLK * IQX)"), "IQX is no input or internal"),
+    "internal pin without node": (lambda cell: cell["pins"][4].pop("internal_node"), "lacks internal_node"),
+    "two out pins": (lambda cell: cell["pin_attributes"]["CLK"].__setitem__("clock_gate_out_pin", True),
+                     "2 pins with clock_gate_out_pin"),
+    "no test pin under precontrol": (lambda cell: cell["pin_attributes"].pop("SE"),
+                                     "0 pins with clock_gate_test_pin"),
+    "unknown clock gate": (lambda cell: cell["cell_attributes"].__setitem__(
+        "clock_gating_integrated_cell", "latch_sideways"), "unknown clock_gating"),
+    "clock gate pins without the cell attribute": (lambda cell: cell.__setitem__("cell_attributes", {}),
+                                                   "without clock_gating_integrated_cell"),
+    "clock pin mark on the output": (lambda cell: cell["pin_attributes"].update(
+        CLK={}, GCLK={"clock_gate_out_pin": True, "clock_gate_clock_pin": True}), "is not an input"),
+}
+
+
+@pytest.mark.parametrize("fault", GARBLED_GATE)
+def test_garbled_clock_gate_raises(header, fault):
+    cell = copy.deepcopy(load("icg"))
+    change, match = GARBLED_GATE[fault]
+    change(cell)
+    with pytest.raises(LibertyError, match=match):
+        liberty.write_cell(header, cell, "rudas_tt")
+
+
+def test_opensta_reads_the_statetable(tmp_path, header):
+    """The tool check above would pass a statetable OpenSTA skipped; a short row it must report."""
+    path = write(tmp_path, header, load("icg"), "icg")
+    text = path.read_text()
+    row = "L L L : - : L, "
+    assert text.count(row) == 1
+    short = tmp_path / "short_row.lib"
+    short.write_text(text.replace(row, "L L : - : L, "))
+    script = tmp_path / "read_short.tcl"
+    script.write_text(f"read_liberty {short}\n")
+    code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)])
+    assert "table row has 2 input values but 3 are required" in output, output
