@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from rudas import characterise, kit, netlist
+from rudas import characterise, kit, liberty, netlist
 from rudas.characterise import Bench, CharacteriseError, Result, Transient, Wave
 
 VDD = 0.7
@@ -380,3 +380,27 @@ def test_window_lines():
     assert lines == ["meas tran xl_gclk_3 min v(GCLK) from=5e-11 to=4e-10",
                      "meas tran xh_gclk_3 max v(GCLK) from=5e-11 to=4e-10",
                      "meas tran c_gclk_3 when v(GCLK)=0.35 cross=1"]
+
+
+def test_assemble_writes_the_clock_gate_form():
+    slews, loads = [5.0, 20.0], [0.72, 1.44]
+    table = {"index_1": slews, "index_2": loads, "values": [[10.0, 11.0], [12.0, 13.0]]}
+    delay = {"timing": [{"pin": "GCLK", "related_pin": "CLK", "timing_type": "combinational",
+                         "timing_sense": "positive_unate", "when": None,
+                         "tables": {name: table for name in ("cell_rise", "rise_transition", "cell_fall",
+                                                             "fall_transition")}}],
+             "max_capacitance": loads[-1]}
+    pins = {pin: {"capacitance": 0.5, "rise_capacitance": 0.5, "fall_capacitance": 0.4} for pin in ("ENA", "SE", "CLK")}
+    made = [{"cell": ICG, "corner": CORNER, "task": task, "timing": []} for task in characterise.TASKS]
+    made[characterise.TASKS.index("delay")].update(delay)
+    made[characterise.TASKS.index("capacitance")] = {"cell": ICG, "corner": CORNER, "task": "capacitance", "pins": pins}
+    cell = characterise.assemble(ICG, CORNER, made)
+    assert cell["cell_attributes"] == {"clock_gating_integrated_cell": "latch_posedge_precontrol"}
+    assert cell["storage"] == [{"group": "statetable", "variables": ["CLK ENA SE", "IQ"],
+                                "attributes": {"table": "L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N"}}]
+    by_name = {pin["name"]: pin for pin in cell["pins"]}
+    assert by_name["GCLK"]["state_function"] == "(CLK * IQ)" and "function" not in by_name["GCLK"]
+    assert by_name["IQ"] == {"name": "IQ", "direction": "internal", "internal_node": "IQ"}
+    assert cell["pin_attributes"]["SE"] == {"clock_gate_test_pin": True}
+    text = liberty.write_cell(kit.read_header(kit.liberty_path(CORNER)), cell, "rudas_tt")
+    assert "clock_gating_integrated_cell : latch_posedge_precontrol;" in text

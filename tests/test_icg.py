@@ -153,3 +153,21 @@ def test_followed_pulse_at_a_finer_resolution(bench, tmp_path):
                                               "pulse shape", 1)
     reference = characterise.through_delay(bench, relaxed, case, made[0][1], "relaxed")
     assert not characterise.pulse_through(bench, narrow, case, made[1][1], reference), narrow
+
+
+# 4. The step of the CLK to GCLK rise away from the point that chose it (R10)
+
+STEP_MISS = ("R10 checks the step at one point per arc: the CLK to GCLK rise keeps 5 ps at 40 ps, 5.76 fF, "
+             "while its rise_transition at 320 ps, 2.88 fF reads 32.41 ps at 5 ps against 31.73 ps at 1 ps")
+
+
+@pytest.mark.xfail(strict=True, reason=STEP_MISS)
+def test_rise_step_holds_at_the_slowest_ramp(bench, tmp_path):
+    arc = next(arc for arc in bench.analysis.delay_arcs() if arc["timing_type"] == "combinational_rise")
+    case = dict(arc["minterms"][0]["cases"][0], output="GCLK")
+    slews, loads = characterise.grid(bench, "delay")
+    check = characterise.step_check(bench, case, slews[len(slews) // 2], loads[len(loads) // 2], tmp_path / "step")
+    point = [(slews[-1], loads[2])]
+    chosen = characterise.measure_points(bench, case, point, tmp_path / "chosen", step=check["step"])[0]
+    fine = characterise.measure_points(bench, case, point, tmp_path / "fine", step=characterise.FINE_STEP)[0]
+    assert max(abs(a - b) for a, b in zip(chosen, fine)) <= characterise.STEP_TOLERANCE, (check, chosen, fine)

@@ -68,8 +68,8 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | figure | method |
 |---|---|
 | delay, slew | one transient per grid point and side state; the table holds the slowest state |
-| setup, hold | bisection on the data-to-clock offset, 0.2 ps, at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay |
-| minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load |
+| setup, hold | bisection on the data-to-clock offset, 0.2 ps, at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay; where the correct capture leaves the output where it is and the other order of the two edges moves it, pass when the output stays within 10 % of VDD of its rail from the first input move to the end, so a runt fails |
+| minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load; where the output follows the pulse and returns (ICGx1's GCLK while the latch holds 1), pass when its first 50 % crossing comes no later than 1.1 times the relaxed delay, it comes within 10 % of VDD of the far rail and it ends on its starting rail |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
