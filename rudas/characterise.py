@@ -487,8 +487,13 @@ def constraint_load(bench):
     return grid(bench, "delay")[1][0]
 
 
-def pulse_loads(bench):
+def pulse_loads(bench, case=None):
+    """The lightest and the middle load of the delay grid. A pulse that the output only follows
+    (ICGx1's GCLK) is judged at the lightest load alone: at a heavier load a narrow output pulse
+    does not reach its far rail, which is a limit of the net it drives, not of the cell's storage."""
     loads = grid(bench, "delay")[1]
+    if case is not None and case.through:
+        return [loads[0]]
     return [loads[0], loads[len(loads) // 2]]
 
 
@@ -1013,7 +1018,7 @@ def task_pulse(bench, jobs=1):
             folder = bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}_{load:g}fF"
             return measure_pulse(bench, case, slews, folder, jobs, load=load, step=check["step"])
 
-        loads = pulse_loads(bench)
+        loads = pulse_loads(bench, case)
         return check, list(zip(loads, side_by_side(jobs, [lambda load=load: measure_load(load) for load in loads])))
 
     measured = dict(zip([id(case_entry) for _, _, case_entry in items],

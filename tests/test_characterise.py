@@ -404,3 +404,13 @@ def test_assemble_writes_the_clock_gate_form():
     assert cell["pin_attributes"]["SE"] == {"clock_gate_test_pin": True}
     text = liberty.write_cell(kit.read_header(kit.liberty_path(CORNER)), cell, "rudas_tt")
     assert "clock_gating_integrated_cell : latch_posedge_precontrol;" in text
+
+
+def test_a_followed_pulse_is_judged_at_the_lightest_load_only():
+    bench = Bench("ICGx1_ASAP7_75t_R", "tt")
+    loads = characterise.grid(bench, "delay")[1]
+    through = SimpleNamespace(through=True)
+    stored = SimpleNamespace(through=False)
+    assert characterise.pulse_loads(bench, through) == [loads[0]]
+    assert characterise.pulse_loads(bench, stored) == [loads[0], loads[len(loads) // 2]]
+    assert characterise.pulse_loads(bench) == [loads[0], loads[len(loads) // 2]]
