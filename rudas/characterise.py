@@ -24,6 +24,7 @@ SETTLE_PER_FF = 8.0
 MAX_STEP = 5.0
 STEPS = (5.0, 2.0)
 FINE_STEP = 1.0
+FINEST_STEP = 0.5               # where neither candidate meets the 1 ps run, 1 ps is held to a 0.5 ps run
 STEP_TOLERANCE = 0.2
 CHECK_RESOLUTION = 0.05
 
@@ -112,6 +113,7 @@ class Transient:
     stop: float                  # ps
     charge: tuple = None         # (pin, from ps, to ps): integral of the pin's source current
     label: str = ""
+    measures: tuple = ()         # (name, meas text after the name); a measure that fails reads None
 
 
 @dataclass
@@ -119,6 +121,7 @@ class Result:
     final: dict                  # output -> V at stop
     crossing: dict               # output -> (t50, t_low, t_high) in ps, None where it never crossed
     charge: float = None         # C
+    measured: dict = field(default_factory=dict)    # name of each extra measure -> value or None
 
 
 # Cell under test
@@ -323,6 +326,8 @@ class Bench:
                 pin, start, stop = transient.charge
                 runs.append(f"meas tran q_{index} integ i(vin_{pin.lower()}) "
                             f"from={spice.format_value(start * PS)} to={spice.format_value(stop * PS)}")
+            for name, text in transient.measures:
+                runs.append(f"meas tran {name}_{index} {text}")
             runs.append("destroy all")
 
         return self.render(title, folder, params, sources, loads, self.initial_lines(state), runs)
@@ -372,6 +377,8 @@ class Bench:
                 raise CharacteriseError(f"{title}: an input moves before the state is checked")
         optional = [f"{prefix}_{out.lower()}_{index}" for index in range(len(transients))
                     for out in self.outputs for prefix in "mlh"]
+        optional += [f"{name}_{index}" for index, transient in enumerate(transients)
+                     for name, _ in transient.measures]
         values = spice.run_with_retry(lambda size: self.deck(state, transients, size, title, folder), step,
                                       folder, spice=self.spice, name="deck", optional=optional)
         with self.counter:
@@ -395,7 +402,8 @@ class Bench:
                 crossing[out] = None if times[0] is None else tuple(
                     None if t is None else t / PS for t in times)
             charge = _value(values, f"q_{index}", title) if transient.charge else None
-            results.append(Result(final, crossing, charge))
+            measured = {name: values.get(f"{name}_{index}") for name, _ in transient.measures}
+            results.append(Result(final, crossing, charge, measured))
         return results
 
     def simulate_many(self, jobs, groups):
@@ -543,16 +551,17 @@ def worst(tables):
 
 def stepped(jobs, measure):
     """measure(step) for the step checks. With one job each step runs when it is asked for;
-    with more, the 1 ps run and every candidate step run at once, side by side."""
+    with more, the 1 ps run and every candidate step run at once, side by side, and the
+    0.5 ps run when it is asked for."""
     if jobs <= 1:
         return measure
     steps = (FINE_STEP,) + STEPS
     found = dict(zip(steps, side_by_side(jobs, [lambda step=step: measure(step) for step in steps])))
-    return lambda step: found[step]
+    return lambda step: found[step] if step in found else measure(step)
 
 
 def step_check(bench, case, slew, load, folder, jobs=1):
-    """R10: the step an arc's decks use, from one point run at 5, 2 and 1 ps."""
+    """R10: the step an arc's decks use, from one point run at 5, 2 and 1 ps, and 0.5 ps if need be."""
     measure = stepped(jobs, lambda step: measure_points(bench, case, [(slew, load)], folder / f"step{step:g}",
                                                         step=step)[0])
     fine = measure(FINE_STEP)
@@ -565,7 +574,13 @@ def step_check(bench, case, slew, load, folder, jobs=1):
         if difference <= STEP_TOLERANCE:
             record["step"] = step
             return record
-    raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the 1 ps run "
+    finest = measure(FINEST_STEP)
+    record[f"delay_{FINEST_STEP:g}ps"] = finest[0]
+    record[f"transition_{FINEST_STEP:g}ps"] = finest[1]
+    if max(abs(a - b) for a, b in zip(fine, finest)) <= STEP_TOLERANCE:
+        record["step"] = FINE_STEP
+        return record
+    raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the next finer run "
                             f"at {slew} ps, {load} fF: {record}")
 
 
@@ -642,8 +657,11 @@ def constraint_case(bench, kind, pin, side, data_rises):
     analysis = bench.analysis
     clock = analysis.clock
     active = analysis.clock_active
+    if analysis.kind == "latch":
+        from rudas import latch
+        return latch.constraint_case(bench, kind, pin, side, data_rises)
     if analysis.kind != "ff":
-        raise NotBuiltError(f"{bench.cell_name}: {kind} against a latch's closing edge is not built yet")
+        raise NotBuiltError(f"{bench.cell_name}: {kind} of a {analysis.kind} is not built yet")
     before = 0 if data_rises else 1
     out = bench.outputs[0]
     for state in analysis.states:
@@ -697,6 +715,9 @@ def probe_passes(bench, result, out, expected, reference_at, reference):
 def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
                        step=MAX_STEP):
     """Constraint value at every (data slew, clock slew) by bisection on the offset."""
+    from rudas import latch
+    if isinstance(case, latch.LatchConstraintCase):
+        return latch.measure_constraint(bench, case, data_slews, clock_slews, folder, jobs, resolution, step)
     load = constraint_load(bench)
     points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'}"
@@ -743,7 +764,8 @@ def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):
 
 
 def bisected_step_check(measure, where, jobs=1):
-    """R10 for a bisected figure: its value at 5 and 2 ps against a 1 ps run, all at 0.05 ps."""
+    """R10 for a bisected figure: its value at 5 and 2 ps against a 1 ps run, and if neither
+    agrees, at 1 ps against a 0.5 ps run, all at 0.05 ps."""
     measure = stepped(jobs, measure)
     fine = measure(FINE_STEP)
     record = {"value_1ps": fine}
@@ -753,7 +775,12 @@ def bisected_step_check(measure, where, jobs=1):
         if abs(value - fine) <= STEP_TOLERANCE:
             record["step"] = step
             return record
-    raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the 1 ps run: {record}")
+    finest = measure(FINEST_STEP)
+    record[f"value_{FINEST_STEP:g}ps"] = finest
+    if abs(fine - finest) <= STEP_TOLERANCE:
+        record["step"] = FINE_STEP
+        return record
+    raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the next finer run: {record}")
 
 
 def constraint_step_check(bench, case, data_slew, clock_slew, folder, jobs=1):

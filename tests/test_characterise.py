@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -212,6 +213,33 @@ def test_bisected_step_check_falls_back_to_2ps():
     assert record["step"] == 2.0 and record["value_5ps"] == 9.79
 
 
-def test_bisected_step_check_raises_when_no_step_agrees():
+@pytest.mark.parametrize("finest", [10.2, 9.8])
+def test_bisected_step_check_falls_back_to_1ps(finest):
+    record = characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest}), "case")
+    assert record["step"] == 1.0 and record["value_0.5ps"] == finest
+
+
+@pytest.mark.parametrize("finest", [10.21, 9.79])
+def test_bisected_step_check_raises_when_no_step_agrees(finest):
     with pytest.raises(CharacteriseError, match="no step"):
-        characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21}), "case")
+        characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest}), "case")
+
+
+def delay_step_check(monkeypatch, figures):
+    monkeypatch.setattr(characterise, "measure_points", lambda bench, case, points, folder, step: [figures[step]])
+    return characterise.step_check(SimpleNamespace(cell_name=CELL), {}, 40.0, 5.76, Path("unused"))
+
+
+def test_delay_step_check_keeps_2ps(monkeypatch):
+    record = delay_step_check(monkeypatch, {1.0: (50.0, 30.0), 5.0: (50.0, 30.21), 2.0: (50.19, 29.81)})
+    assert record["step"] == 2.0 and "delay_0.5ps" not in record
+
+
+@pytest.mark.parametrize("finest, step", [((50.19, 29.81), 1.0), ((50.0, 30.21), None), ((49.79, 30.0), None)])
+def test_delay_step_check_last_resort(monkeypatch, finest, step):
+    figures = {1.0: (50.0, 30.0), 5.0: (50.0, 30.21), 2.0: (50.21, 30.0), 0.5: finest}
+    if step is None:
+        with pytest.raises(CharacteriseError, match="no step"):
+            delay_step_check(monkeypatch, figures)
+    else:
+        assert delay_step_check(monkeypatch, figures)["step"] == step

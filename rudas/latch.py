@@ -1,0 +1,190 @@
+"""Setup and hold against the closing edge of a latch (design review R2)."""
+
+import dataclasses
+import math
+from dataclasses import dataclass
+
+from rudas import bisect, characterise, spice
+from rudas.characterise import PS, PUSH_OUT, RAIL, RESOLUTION, MAX_STEP, CharacteriseError, NotBuiltError
+
+# a single entry into the band reads the same time at its first and its last crossing
+SAME_CROSSING = 1e-3            # ps
+OBSERVED = ("final", "middle", "enter", "leave")
+
+
+@dataclass
+class LatchConstraintCase:
+    kind: str                    # setup or hold
+    pin: str
+    clock: str
+    state: object                # stable state with the latch open
+    data_rises: bool
+    expected: int                # value of the observed net after the closing edge
+    initial: int
+    output: str                  # observed net: an output, or a net inside the cell
+    active: int                  # level the clock edge goes to: the closing level
+    cause: str                   # "data" or "clock": the edge that moves the observed net, if one does
+
+    @property
+    def moves(self):
+        return self.expected != self.initial
+
+
+def constraint_case(bench, kind, pin, side, data_rises, output=None):
+    """A stored state with the latch open from which the capture decides the observed net.
+
+    Setup moves the data pin and then closes the latch, hold closes it and then moves the
+    data pin; the switch-level machine gives the observed value after each order.
+    """
+    analysis = bench.analysis
+    if analysis.kind != "latch":
+        raise CharacteriseError(f"{bench.cell_name} is a {analysis.kind}, not a latch")
+    if kind not in ("setup", "hold"):
+        raise CharacteriseError(f"{bench.cell_name}: no {kind} against a latch's closing edge")
+    clock = analysis.clock
+    closing = 1 - analysis.clock_active
+    out = output or bench.outputs[0]
+    before = 0 if data_rises else 1
+    for state in analysis.states:
+        vector = state.vector
+        if vector[clock] == closing or vector[pin] != before:
+            continue
+        if any(vector[p] != v for p, v in side.items()):
+            continue
+        setup_order = _value_after(bench, state, [(pin, 1 - before), (clock, closing)], out)
+        hold_order = _value_after(bench, state, [(clock, closing), (pin, 1 - before)], out)
+        if setup_order == hold_order:
+            continue
+        initial = _value_after(bench, state, [], out)
+        following = _value_after(bench, state, [(pin, 1 - before)], out)
+        expected = setup_order if kind == "setup" else hold_order
+        cause = "data" if following != initial else "clock"
+        return LatchConstraintCase(kind, pin, clock, state, data_rises, expected, initial, out, closing, cause)
+    raise NotBuiltError(f"{bench.cell_name}: no open state under {side} in which the order of {pin} and "
+                        f"the closing {clock} edge decides {out}")
+
+
+def _value_after(bench, state, moves, net):
+    values = bench.after(state, moves)
+    if values.get(net) not in (0, 1):
+        raise CharacteriseError(f"{bench.cell_name}: {net} is {values.get(net)} after {moves} from {state.vector}")
+    return values[net]
+
+
+def band_level(vdd, expected):
+    """The level RAIL of VDD inside the expected rail."""
+    return vdd * (expected + (1 - 2 * expected) * RAIL)
+
+
+def observed_measures(bench, case, stop):
+    node = f"v({bench.node(case.output)})"
+    band = spice.format_value(band_level(bench.vdd, case.expected))
+    return (("final", f"find {node} at={spice.format_value((stop - 1.0) * PS)}"),
+            ("middle", f"when {node}={spice.format_value(bench.vdd / 2)} cross=LAST"),
+            ("enter", f"when {node}={band} cross=1"),
+            ("leave", f"when {node}={band} cross=LAST"))
+
+
+def closing_transient(bench, case, data_slew, clock_slew, offset, load):
+    """The transient at one offset and the 50 % time of the edge that moves the observed net."""
+    transient, clock_at = characterise.constraint_transient(bench, case, data_slew, clock_slew, offset, load)
+    wave = transient.waves[case.pin]
+    data_at = (wave.t1 + wave.t2) / 2
+    transient = dataclasses.replace(transient, measures=observed_measures(bench, case, transient.stop))
+    return transient, data_at if case.cause == "data" else clock_at
+
+
+def observed(measured, vdd):
+    """Final voltage and the crossing times in ps; raises on a missing or garbled measure."""
+    if not isinstance(measured, dict):
+        raise CharacteriseError(f"measures {measured!r} are not a table of values")
+    missing = [name for name in OBSERVED if name not in measured]
+    if missing:
+        raise CharacteriseError(f"{', '.join(missing)} not measured")
+    figures = {}
+    for name in OBSERVED:
+        value = measured[name]
+        if value is None and name != "final":
+            figures[name] = None
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharacteriseError(f"measure {name} reads {value!r}")
+        figures[name] = value if name == "final" else value / PS
+    if (figures["enter"] is None) != (figures["leave"] is None):
+        raise CharacteriseError(f"the band was crossed first at {figures['enter']} and last at {figures['leave']}")
+    if abs(figures["final"]) > 2 * vdd:
+        raise CharacteriseError(f"final voltage {figures['final']} V is not a voltage of the cell")
+    return figures
+
+
+def settles(vdd, measured, expected, initial):
+    """The observed net ends within RAIL of VDD of its expected rail and, once there, stays there:
+    a held net never leaves the band, a moving net enters it once."""
+    figures = observed(measured, vdd)
+    if abs(figures["final"] - vdd * expected) > RAIL * vdd:
+        return False
+    if expected == initial:
+        return figures["enter"] is None
+    if figures["enter"] is None:
+        return False
+    return figures["leave"] - figures["enter"] <= SAME_CROSSING
+
+
+def probe_passes(vdd, measured, expected, initial, cause_at=None, reference=None):
+    """R2 pass rule. With a reference the delay from the moving edge, at the last 50 % crossing,
+    may also be no more than PUSH_OUT times the reference."""
+    if not settles(vdd, measured, expected, initial):
+        return False
+    if reference is None:
+        return True
+    middle = observed(measured, vdd)["middle"]
+    if middle is None:
+        return False
+    return middle - cause_at <= PUSH_OUT * reference
+
+
+def needs_reference(case):
+    return case.kind == "setup" and case.moves
+
+
+def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
+                       step=MAX_STEP):
+    """Constraint value at every (data slew, clock slew) by bisection on the offset: setup is the
+    clock time less the data time, hold the data time less the clock time."""
+    load = characterise.constraint_load(bench)
+    points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
+    where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'} at {case.output}"
+    relaxed = [characterise.relaxed_offset(bench, data_slews[i], clock_slews[j]) for i, j in points]
+
+    # relaxed delays from the moving edge
+    references = [None] * len(points)
+    if needs_reference(case):
+        made = [closing_transient(bench, case, data_slews[i], clock_slews[j], offset, load)
+                for (i, j), offset in zip(points, relaxed)]
+        results = characterise.run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed",
+                                          f"{where} relaxed", jobs, step)
+        for number, ((i, j), (_, cause_at), result) in enumerate(zip(points, made, results)):
+            figures = observed(result.measured, bench.vdd)
+            if not settles(bench.vdd, result.measured, case.expected, case.initial) or figures["middle"] is None:
+                raise CharacteriseError(f"{where} relaxed at {data_slews[i]},{clock_slews[j]}: {case.output} does "
+                                        f"not settle at {case.expected} ({figures}; decks in {folder / 'relaxed'})")
+            references[number] = figures["middle"] - cause_at
+
+    rounds = [0]
+
+    def probe(asked):
+        rounds[0] += 1
+        built = [closing_transient(bench, case, data_slews[points[k][0]], clock_slews[points[k][1]], value, load)
+                 for k, value in asked]
+        found = characterise.run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
+                                        f"{where} round {rounds[0]}", jobs, step)
+        return [probe_passes(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
+                for (k, _), b, r in zip(asked, built, found)]
+
+    brackets = [(-high + 150.0, high) for high in relaxed]
+    values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
+                                        names=[f"{where} at {data_slews[i]},{clock_slews[j]}" for i, j in points])
+    table = [[None] * len(clock_slews) for _ in data_slews]
+    for (i, j), value in zip(points, values):
+        table[i][j] = value
+    return table, {"rounds": rounds[0], "probes": sum(probes), "relaxed_delay": references}
