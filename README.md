@@ -69,12 +69,14 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 |---|---|
 | delay, slew | one transient per grid point and side state; the table holds the slowest state |
 | setup, hold | bisection on the data-to-clock offset, 0.2 ps, at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay |
+| latch setup, hold | the same bisection (`rudas/latch.py`) against the closing edge, from a state with the latch open; setup passes when the output's data-to-output delay is no more than 1.1 times its relaxed value and the output, once within 10 % of VDD of its new rail, stays there to the end of the window; hold passes when the output never leaves its held rail by 10 % of VDD |
 | minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
 and pulse-width table (the middle slews, at the lightest load) runs at 5, 2 and 1 ps, and the table
-takes the first step within 0.2 ps of the 1 ps run. For a bisected figure the three runs bisect to
+takes the first step within 0.2 ps of the 1 ps run; where neither is, 1 ps is taken if it is within 0.2 ps
+of a 0.5 ps run. For a bisected figure these runs bisect to
 0.05 ps. In `make sample` of DFFHQNx2 the setup and hold tables keep 5 ps and three of the four pulse
 tables need 2 ps. A run that aborts on the time step is
 tried once at half the step and then raises. Every bisection probes both ends first, widens at most six
