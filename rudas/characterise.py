@@ -24,6 +24,7 @@ SETTLE_PER_FF = 8.0
 MAX_STEP = 5.0
 STEPS = (5.0, 2.0)
 FINE_STEP = 1.0
+FINEST_STEP = 0.5               # where neither candidate meets the 1 ps run, 1 ps is held to a 0.5 ps run
 STEP_TOLERANCE = 0.2
 CHECK_RESOLUTION = 0.05
 
@@ -116,6 +117,7 @@ class Transient:
     charge: tuple = None         # (pin, from ps, to ps): integral of the pin's source current
     label: str = ""
     window: tuple = None         # (from ps, to ps): each output's extremes and first 50 % crossing
+    measures: tuple = ()         # (name, meas text after the name); a measure that fails reads None
 
 
 @dataclass
@@ -125,6 +127,7 @@ class Result:
     charge: float = None         # C
     extremes: dict = None        # output -> (least, greatest) V over the window
     first: dict = None           # output -> first 50 % crossing in ps, None where it never crossed
+    measured: dict = field(default_factory=dict)    # name of each extra measure -> value or None
 
 
 # Cell under test
@@ -332,6 +335,8 @@ class Bench:
                             f"from={spice.format_value(start * PS)} to={spice.format_value(stop * PS)}")
             if transient.window:
                 runs += self.window_lines(transient.window, index)
+            for name, text in transient.measures:
+                runs.append(f"meas tran {name}_{index} {text}")
             runs.append("destroy all")
 
         return self.render(title, folder, params, sources, loads, self.initial_lines(state), runs)
@@ -391,6 +396,8 @@ class Bench:
                 raise CharacteriseError(f"{title}: an input moves before the state is checked")
         optional = [f"{prefix}_{out.lower()}_{index}" for index in range(len(transients))
                     for out in self.outputs for prefix in "mlhc"]
+        optional += [f"{name}_{index}" for index, transient in enumerate(transients)
+                     for name, _ in transient.measures]
         values = spice.run_with_retry(lambda size: self.deck(state, transients, size, title, folder), step,
                                       folder, spice=self.spice, name="deck", optional=optional)
         with self.counter:
@@ -414,7 +421,8 @@ class Bench:
                 crossing[out] = None if times[0] is None else tuple(
                     None if t is None else t / PS for t in times)
             charge = _value(values, f"q_{index}", title) if transient.charge else None
-            result = Result(final, crossing, charge)
+            result = Result(final, crossing, charge,
+                            measured={name: values.get(f"{name}_{index}") for name, _ in transient.measures})
             if transient.window:
                 result.extremes = {out: (_value(values, f"xl_{out.lower()}_{index}", title),
                                          _value(values, f"xh_{out.lower()}_{index}", title)) for out in self.outputs}
@@ -573,16 +581,17 @@ def worst(tables):
 
 def stepped(jobs, measure):
     """measure(step) for the step checks. With one job each step runs when it is asked for;
-    with more, the 1 ps run and every candidate step run at once, side by side."""
+    with more, the 1 ps run and every candidate step run at once, side by side, and the
+    0.5 ps run when it is asked for."""
     if jobs <= 1:
         return measure
     steps = (FINE_STEP,) + STEPS
     found = dict(zip(steps, side_by_side(jobs, [lambda step=step: measure(step) for step in steps])))
-    return lambda step: found[step]
+    return lambda step: found[step] if step in found else measure(step)
 
 
 def step_check(bench, case, slew, load, folder, jobs=1):
-    """R10: the step an arc's decks use, from one point run at 5, 2 and 1 ps."""
+    """R10: the step an arc's decks use, from one point run at 5, 2 and 1 ps, and 0.5 ps if need be."""
     measure = stepped(jobs, lambda step: measure_points(bench, case, [(slew, load)], folder / f"step{step:g}",
                                                         step=step)[0])
     fine = measure(FINE_STEP)
@@ -595,7 +604,13 @@ def step_check(bench, case, slew, load, folder, jobs=1):
         if difference <= STEP_TOLERANCE:
             record["step"] = step
             return record
-    raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the 1 ps run "
+    finest = measure(FINEST_STEP)
+    record[f"delay_{FINEST_STEP:g}ps"] = finest[0]
+    record[f"transition_{FINEST_STEP:g}ps"] = finest[1]
+    if max(abs(a - b) for a, b in zip(fine, finest)) <= STEP_TOLERANCE:
+        record["step"] = FINE_STEP
+        return record
+    raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the next finer run "
                             f"at {slew} ps, {load} fF: {record}")
 
 
@@ -693,8 +708,11 @@ def constraint_case(bench, kind, pin, side, data_rises):
     analysis = bench.analysis
     clock = analysis.clock
     active = analysis.clock_active
+    if analysis.kind == "latch":
+        from rudas import latch
+        return latch.constraint_case(bench, kind, pin, side, data_rises)
     if analysis.kind != "ff":
-        raise NotBuiltError(f"{bench.cell_name}: {kind} against a latch's closing edge is not built yet")
+        raise NotBuiltError(f"{bench.cell_name}: {kind} of a {analysis.kind} is not built yet")
     before = 0 if data_rises else 1
     out = bench.outputs[0]
     for state in analysis.states:
@@ -752,7 +770,7 @@ def constraint_transient(bench, case, data_slew, clock_slew, offset, load):
     waves[case.pin] = edge(case.data_rises, data_at, data_ramp, bench.vdd)
     waves[case.clock] = edge(case.active == 1, clock_at, clock_ramp, bench.vdd)
     stop = max(data_at + data_ramp / 2, clock_at + clock_ramp / 2) + settle(load)
-    window = (min(data_at - data_ramp / 2, clock_at - clock_ramp / 2), stop) if case.holds else None
+    window = (min(data_at - data_ramp / 2, clock_at - clock_ramp / 2), stop) if getattr(case, "holds", False) else None
     return Transient(waves, load, stop, window=window), clock_at
 
 
@@ -782,6 +800,9 @@ def probe_passes(bench, result, out, expected, reference_at, reference):
 def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
                        step=MAX_STEP):
     """Constraint value at every (data slew, clock slew) by bisection on the offset."""
+    from rudas import latch
+    if isinstance(case, latch.LatchConstraintCase):
+        return latch.measure_constraint(bench, case, data_slews, clock_slews, folder, jobs, resolution, step)
     load = constraint_load(bench)
     points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'}"
@@ -837,7 +858,8 @@ def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):
 
 
 def bisected_step_check(measure, where, jobs=1):
-    """R10 for a bisected figure: its value at 5 and 2 ps against a 1 ps run, all at 0.05 ps."""
+    """R10 for a bisected figure: its value at 5 and 2 ps against a 1 ps run, and if neither
+    agrees, at 1 ps against a 0.5 ps run, all at 0.05 ps."""
     measure = stepped(jobs, measure)
     fine = measure(FINE_STEP)
     record = {"value_1ps": fine}
@@ -847,7 +869,12 @@ def bisected_step_check(measure, where, jobs=1):
         if abs(value - fine) <= STEP_TOLERANCE:
             record["step"] = step
             return record
-    raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the 1 ps run: {record}")
+    finest = measure(FINEST_STEP)
+    record[f"value_{FINEST_STEP:g}ps"] = finest
+    if abs(fine - finest) <= STEP_TOLERANCE:
+        record["step"] = FINE_STEP
+        return record
+    raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the next finer run: {record}")
 
 
 def constraint_step_check(bench, case, data_slew, clock_slew, folder, jobs=1):

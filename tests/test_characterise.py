@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -212,9 +213,16 @@ def test_bisected_step_check_falls_back_to_2ps():
     assert record["step"] == 2.0 and record["value_5ps"] == 9.79
 
 
-def test_bisected_step_check_raises_when_no_step_agrees():
+@pytest.mark.parametrize("finest", [10.2, 9.8])
+def test_bisected_step_check_falls_back_to_1ps(finest):
+    record = characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest}), "case")
+    assert record["step"] == 1.0 and record["value_0.5ps"] == finest
+
+
+@pytest.mark.parametrize("finest", [10.21, 9.79])
+def test_bisected_step_check_raises_when_no_step_agrees(finest):
     with pytest.raises(CharacteriseError, match="no step"):
-        characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21}), "case")
+        characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest}), "case")
 
 
 # Held output (R13)
@@ -342,9 +350,12 @@ def test_held_case_of_the_clock_gate(gate_bench):
         characterise.held_case(gate_bench, "setup", "ENA", {"SE": 1}, False)
 
 
-def test_clock_gate_constraints_wait_on_the_latch_rule(gate_bench):
-    with pytest.raises(characterise.NotBuiltError, match="latch"):
-        characterise.constraint_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
+@pytest.mark.parametrize("kind, rises, expected", [("setup", True, 1), ("setup", False, 0),
+                                                    ("hold", True, 0), ("hold", False, 1)])
+def test_clock_gate_constraints_take_the_latch_rule(gate_bench, kind, rises, expected):
+    case = characterise.constraint_case(gate_bench, kind, "ENA", {"SE": 0}, rises)
+    assert (case.output, case.cause, case.initial, case.expected) == ("GCLK", "clock", 0, expected)
+    assert case.state.vector == {"ENA": 0 if rises else 1, "SE": 0, "CLK": 0}
 
 
 def test_held_probe_watches_the_whole_window(gate_bench):
@@ -414,3 +425,23 @@ def test_a_followed_pulse_is_judged_at_the_lightest_load_only():
     assert characterise.pulse_loads(bench, through) == [loads[0]]
     assert characterise.pulse_loads(bench, stored) == [loads[0], loads[len(loads) // 2]]
     assert characterise.pulse_loads(bench) == [loads[0], loads[len(loads) // 2]]
+
+
+def delay_step_check(monkeypatch, figures):
+    monkeypatch.setattr(characterise, "measure_points", lambda bench, case, points, folder, step: [figures[step]])
+    return characterise.step_check(SimpleNamespace(cell_name=CELL), {}, 40.0, 5.76, Path("unused"))
+
+
+def test_delay_step_check_keeps_2ps(monkeypatch):
+    record = delay_step_check(monkeypatch, {1.0: (50.0, 30.0), 5.0: (50.0, 30.21), 2.0: (50.19, 29.81)})
+    assert record["step"] == 2.0 and "delay_0.5ps" not in record
+
+
+@pytest.mark.parametrize("finest, step", [((50.19, 29.81), 1.0), ((50.0, 30.21), None), ((49.79, 30.0), None)])
+def test_delay_step_check_last_resort(monkeypatch, finest, step):
+    figures = {1.0: (50.0, 30.0), 5.0: (50.0, 30.21), 2.0: (50.21, 30.0), 0.5: finest}
+    if step is None:
+        with pytest.raises(CharacteriseError, match="no step"):
+            delay_step_check(monkeypatch, figures)
+    else:
+        assert delay_step_check(monkeypatch, figures)["step"] == step
