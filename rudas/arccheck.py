@@ -167,6 +167,8 @@ def format_report(cell, result):
     lines = [f"{cell}: {'PASS' if result['passed'] else 'FAIL'}"
              f" ({len(result['matched'])} kit arcs matched, {len(result['missing'])} missing,"
              f" {len(result['mismatched'])} mismatched, {len(result['extra'])} extra)"]
+    for item in result["matched"]:
+        lines.append(f"  found     {show(item['key'])} when {item['when'] or 'default (no when)'}")
     for item in result["missing"]:
         lines.append(f"  missing   {show(item['key'])} when {item['when']}")
     for item in result["mismatched"]:

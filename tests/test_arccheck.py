@@ -45,6 +45,13 @@ def test_missing_arc_is_named():
     assert "missing   CLK -> D setup_rising when" in arccheck.format_report(DFF, result)
 
 
+def test_report_lists_every_found_arc():
+    report = arccheck.format_report(DFF, arccheck.compare([CLOCK, SETUP], SHIPPED, INPUTS))
+    found = [line for line in report.splitlines() if line.startswith("  found ")]
+    assert len(found) == 4
+    assert "  found     CLK -> QN rising_edge non_unate when default (no when)" in found
+
+
 def test_extra_arc_passes():
     hold = ours("D", "CLK", "hold_rising", None, {"SE": 0})
     result = arccheck.compare([CLOCK, SETUP, hold], SHIPPED, INPUTS)
