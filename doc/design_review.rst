@@ -32,10 +32,18 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - DHLx1 setup against the closing edge: Q follows D early, so bisection returns its bracket
        end.
      - high
-     - Not built yet: latch constraints raise ``NotBuiltError``. Rule: setup passes when the
-       D-to-Q delay is within 10 % of its relaxed value and Q holds after the latch closes; hold
-       passes when Q keeps the captured value with a glitch below 10 % of VDD.
-     - ``cell/DLLx1_ASAP7_75t_R``, ``cell/DHLx1_ASAP7_75t_R``
+     - Setup and hold against the closing edge from a state with the latch open
+       (``latch.constraint_case``). Setup passes when the data-to-output delay is no more than
+       1.1 times its relaxed value and the output, once within 10 % of VDD of its new rail,
+       stays there to the end of the window; hold passes when the output never leaves its held
+       rail by 10 % of VDD (``latch.probe_passes``). ICGx1's ENA and SE use the same code with
+       GCLK, moved by the clock edge, as the observed output.
+     - ``tests/test_latch.py::test_setup_delay_limit``, ``::test_final_limit``,
+       ``::test_hold_glitch``, ``::test_glitch_in_ngspice``, ``::test_dip_after_arrival_in_ngspice``,
+       ``::test_setup_missing_crossing_fails``, ``::test_garbled_measures_raise``,
+       ``::test_constraint_against_finer_bisection`` (DLLx1 setup and hold, both edges, within
+       1 ps of a 0.05 ps bisection at a 1 ps step); signoff's setup and hold items on both latches
+       in ``signoff/rudas_tt.toml``.
    * - R3. Ratio derates on checks
      - DFFHQNx2 setup entries of 0.0 and 0.055 ps give a ratio of 19 or infinity for a 1 ps
        shift; a hold tightening gives an early factor below 1.
@@ -106,14 +114,23 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        delay by 2.8 ps.
      - high
      - Gear with a 5 ps maximum step (``decks/transient.sp``); one point of each delay arc,
-       constraint table and pulse-width table at 5, then 2 ps against a 1 ps run within 0.2 ps,
-       else raises (``characterise.step_check``, ``bisected_step_check``); a step abort is
-       retried once at half the step, then raises (``spice.run_with_retry``).
+       constraint table and pulse-width table at 5, then 2 ps against a 1 ps run within 0.2 ps.
+       Where neither passes, the table runs at 1 ps if the 1 ps run is itself within 0.2 ps of a
+       0.5 ps run (DHLx1 setup and hold fall_constraint), else it raises
+       (``characterise.step_check``, ``bisected_step_check``); a step abort is retried once at
+       half the step, then raises (``spice.run_with_retry``). The write cycle that starts each
+       state runs with a 100 pA current tolerance, because at the default 1 pA SDFHx2's did not
+       end in 10 minutes; its voltages moved the DFFHQNx2 tables by at most 0.17 ps.
      - ``tests/test_characterise.py::test_bisected_step_check_keeps_5ps_inside_tolerance``,
        ``::test_bisected_step_check_falls_back_to_2ps``,
        ``::test_bisected_step_check_raises_when_no_step_agrees``;
+       ``::test_bisected_step_check_falls_back_to_1ps``, ``::test_delay_step_check_last_resort``;
        ``tests/test_spice.py::test_timestep_retry``; every step check runs in ``make sample``.
-       The ICGx1 abort deck waits on ``cell/ICGx1_ASAP7_75t_R``.
+       No step abort occurred in the ICGx1 delay, pulse and capacitance builds. The check looks at
+       one point per table: on ICGx1 17 of 49 rise_transition points miss the 1 ps run by more
+       than 0.2 ps at the step chosen there (worst 32.41 against 31.73 ps at 320 ps, 2.88 fF),
+       a strict xfail in ``tests/test_icg.py::test_rise_step_holds_at_the_slowest_ramp`` and the
+       pending row ``step/one-point``.
    * - R11. Interpolation plus regression error
      - Cell centres can miss by 5 % and the regression adds 5 %, so an aged off-grid point could
        be 10 % off.
@@ -136,11 +153,17 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - ICGx1 ENA falling setup: GCLK correctly stays low, so there is no delay and a runt pulse
        would pass.
      - high
-     - Not built yet: such a constraint raises ``NotBuiltError``. Rule: a capture whose correct
-       result holds the output passes only when the output stays within 10 % of VDD of its held
-       rail through the whole observation window, and the tight end of the bracket must fail
-       under that rule.
-     - ``constraint/no-output-edge``, ``cell/ICGx1_ASAP7_75t_R``
+     - A capture whose correct result holds the output passes only when the output stays within
+       10 % of VDD of its held rail from the first input move to the end (``characterise.held_case``,
+       ``output_holds``, and ``latch.probe_passes`` for ICGx1); the relaxed probe must hold, and
+       the bracket ends must straddle. A pulse that the output follows and leaves (ICGx1's GCLK)
+       must reach within 10 % of VDD of its far rail and come back (``pulse_through``). A pulse
+       that moves the stored value but no output still raises ``NotBuiltError``; no cell of the
+       first set has one.
+     - ``tests/test_characterise.py::test_output_holds_limits``,
+       ``::test_runt_that_returns_fails_the_hold_rule``, ``::test_pulse_through_far_rail_limit``,
+       ``tests/test_icg.py::test_late_enable_fails_the_held_rule``; ICGx1 ENA falling setup in
+       ``make library``.
    * - R14. Cross-check repeats the measurement
      - A template with the wrong data edge gives the same wrong value at both resolutions.
      - high
@@ -190,9 +213,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - Keyed by pin, related pin, timing type and sense, with discovery splitting out the
        one-edge ``combinational_rise`` or ``_fall`` arc; the OR-equality applies only where the
        kit has conditional arcs, and our other conditional arcs are listed as extras.
-     - ``tests/test_arccheck.py::test_flop_against_kit`` (DFFHQNx2 CLK to QN);
-       ``rudas arcs first_set`` (ICGx1 passes, its conditional CLK to GCLK arcs listed as
-       extras). The kit's other SEQ cells are not run.
+     - ``tests/test_arccheck.py::test_flop_against_kit`` (DFFHQNx2 CLK to QN),
+       ``tests/test_switchlevel.py::test_clock_gate_delay_arcs_keep_rise_and_fall_apart``,
+       ``tests/test_arccheck.py::test_clock_gate_rise_arcs_are_the_only_extras``;
+       ``rudas arcs first_set`` (ICGx1 passes with its three ``combinational_rise`` arcs listed as
+       extras, reports/arcs_tt.md). The kit's other SEQ cells are not run.
    * - R20. CI budget over 60 minutes
      - Off-subgrid checks, pulse widths, alpha and ICGx1 at 2 ps add 53 to 57 minutes on two
        cores.
