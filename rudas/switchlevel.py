@@ -474,17 +474,27 @@ class Analysis:
             attributes["preset"] = " + ".join(preset)
         if clear and preset:
             both = [s for s in self.states if all(s.vector[p] == level for p, level in pins.items())]
-            loop = self.loop_of(self.state_net)
-            other = [n for n in loop if n != self.state_net]
+            complement = self.complement_net()
             letters = {0: "L", 1: "H"}
             first = {self._var(s) for s in both}
-            second = {(1 - s.values[other[0]]) if not self.polarity_inverted else s.values[other[0]]
-                      for s in both} if other else set()
+            second = {self._var(s, complement) for s in both}
             if len(first) == 1:
                 attributes["clear_preset_var1"] = letters[first.pop()]
             if len(second) == 1:
                 attributes["clear_preset_var2"] = letters[second.pop()]
         return attributes
+
+    def complement_net(self):
+        """The loop net that holds the complement of the state net while no asynchronous pin acts.
+        It carries the second variable of the storage group, taken with the same polarity as the
+        first, so that the two variables are complements in every such state."""
+        quiet = [s for s in self.states
+                 if not any(s.vector[p] == level for p, level in self.async_level.items())]
+        for net in self.loop_of(self.state_net):
+            if net != self.state_net and all(s.values[net] == 1 - s.values[self.state_net] for s in quiet):
+                return net
+        raise SwitchLevelError(f"{self.cell.name}: no net of the loop {self.loop_of(self.state_net)} holds "
+                               f"the complement of {self.state_net}")
 
     # functions
 
@@ -674,6 +684,8 @@ class Analysis:
                     arcs.append({"pin": pin, "related_pin": self.clock, "timing_type": f"{kind}_{suffix}",
                                  "tables": [table], "minterms": entries})
 
+        arcs += self.non_sequential_arcs()
+
         # minimum pulse width on the clock and the asynchronous pins
         for pin in [self.clock] + list(self.async_level):
             pulses = {}
@@ -697,6 +709,70 @@ class Analysis:
                 tables = sorted({t for e in entries for t in e["tables"]}, reverse=True)
                 arcs.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
                              "tables": tables, "minterms": entries})
+        return arcs
+
+    def release_race(self, state, pin, related):
+        """Storage and output nets that end differently when pin is released before related
+        rather than after it, from a state where both act: (net, value if pin first, value if
+        related first) for each, or an empty set when the order does not matter."""
+        nets = sorted({net for loop in self.loops for net in loop} | set(self.outputs))
+        ends = []
+        for order in ((pin, related), (related, pin)):
+            values = state.values
+            for name in order:
+                values = self.machine.transition(values, name, 1 - self.async_level[name], self.direct)
+            if any(values[net] == X for net in nets):
+                raise SwitchLevelError(f"{self.cell.name}: releasing {' then '.join(order)} from "
+                                       f"{state.vector} leaves X")
+            ends.append(values)
+        return frozenset((net, ends[0][net], ends[1][net]) for net in nets if ends[0][net] != ends[1][net])
+
+    def non_sequential_arcs(self):
+        """Setup and hold between the releases of two asynchronous pins, where the order of the
+        releases decides the stored value. The when keeps only the side pins that change which
+        nets the order decides, and how."""
+        arcs = []
+        for pin, related in itertools.permutations(self.async_level, 2):
+            others = [p for p in self.async_level if p not in (pin, related)]
+            side_pins = [p for p in self.inputs if p not in (pin, related) and p not in others]
+            races = {}
+            for index, state in enumerate(self.states):
+                vector = state.vector
+                if vector[pin] != self.async_level[pin] or vector[related] != self.async_level[related]:
+                    continue
+                if any(vector[p] == self.async_level[p] for p in others):
+                    continue
+                key = tuple(vector[p] for p in side_pins)
+                race = self.release_race(state, pin, related)
+                if races.setdefault(key, (race, []))[0] != race:
+                    raise SwitchLevelError(f"{self.cell.name}: the {pin}/{related} release order decides "
+                                           f"different nets in stored states of {dict(zip(side_pins, key))}")
+                races[key][1].append(index)
+            if not any(race for race, _ in races.values()):
+                continue
+
+            # drop side pins that never change the race
+            kept = list(side_pins)
+            for name in side_pins:
+                trial = [p for p in kept if p != name]
+                projected = {}
+                if all(projected.setdefault(tuple(key[side_pins.index(p)] for p in trial), race) == race
+                       for key, (race, _) in races.items()):
+                    kept = trial
+
+            minterms = {}
+            for key, (race, states) in sorted(races.items()):
+                if not race:
+                    continue
+                side = {p: key[side_pins.index(p)] for p in kept}
+                entry = minterms.setdefault(tuple(sorted(side.items())),
+                                            {"side": side, "when": boolean.minterm_text(side), "cases": []})
+                entry["cases"] += [{"state": index} for index in states]
+            edge = "rising" if self.async_level[related] == 0 else "falling"
+            table = "rise_constraint" if self.async_level[pin] == 0 else "fall_constraint"
+            for kind in ("non_seq_setup", "non_seq_hold"):
+                arcs.append({"pin": pin, "related_pin": related, "timing_type": f"{kind}_{edge}",
+                             "tables": [table], "minterms": list(minterms.values())})
         return arcs
 
     def next_state_table(self):

@@ -150,15 +150,7 @@ def test_garbled_written_liberty_fails(tmp_path):
 
 # Discovery of the whole first set against the kit (no ngspice)
 
-FIRST_SET = [
-    pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason="the non_seq_setup and non_seq_hold arcs "
-                                                "between RESETN and SETN are not discovered yet"))
-    if cell.startswith("DFFASRHQNx1") else cell
-    for cell in kit.load_cells_config()["first_set"]
-]
-
-
-@pytest.mark.parametrize("cell", FIRST_SET)
+@pytest.mark.parametrize("cell", kit.load_cells_config()["first_set"])
 def test_first_set_arcs_meet_the_kit(cell):
     result = arccheck.compare_cell(discover.describe(cell))
     assert result["passed"], arccheck.format_report(cell, result)
