@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 SAMPLE = DFFHQNx2_ASAP7_75t_R
 CELLS ?= $(SAMPLE)
-TASKS = delay setup hold pulse capacitance
+TASKS = delay setup hold pulse capacitance recovery removal non_seq
 
 BUILD = build
 TABLES = $(BUILD)/tables/$(CORNER)

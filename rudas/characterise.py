@@ -12,7 +12,7 @@ from pathlib import Path
 
 from rudas import bisect, boolean, kit, netlist, spice, switchlevel
 
-TASKS = ("delay", "setup", "hold", "pulse", "capacitance")
+TASKS = ("delay", "setup", "hold", "pulse", "capacitance", "recovery", "removal", "non_seq")
 
 PS = 1e-12
 FF = 1e-15
@@ -112,6 +112,7 @@ class Transient:
     stop: float                  # ps
     charge: tuple = None         # (pin, from ps, to ps): integral of the pin's source current
     label: str = ""
+    window: tuple = None         # (from ps, to ps): lowest and highest level of every output
 
 
 @dataclass
@@ -119,6 +120,7 @@ class Result:
     final: dict                  # output -> V at stop
     crossing: dict               # output -> (t50, t_low, t_high) in ps, None where it never crossed
     charge: float = None         # C
+    extremes: dict = None        # output -> (lowest, highest) V over the window
 
 
 # Cell under test
@@ -319,6 +321,12 @@ class Bench:
                 for prefix, fraction in (("m", 0.5), ("l", self._lower()), ("h", self._upper())):
                     runs.append(f"meas tran {prefix}_{name}_{index} when v({out})="
                                 f"{spice.format_value(fraction * self.vdd)} cross=LAST")
+            if transient.window:
+                start, stop = transient.window
+                for out in self.outputs:
+                    for prefix, function in (("n", "min"), ("x", "max")):
+                        runs.append(f"meas tran {prefix}_{out.lower()}_{index} {function} v({out}) "
+                                    f"from={spice.format_value(start * PS)} to={spice.format_value(stop * PS)}")
             if transient.charge:
                 pin, start, stop = transient.charge
                 runs.append(f"meas tran q_{index} integ i(vin_{pin.lower()}) "
@@ -395,7 +403,11 @@ class Bench:
                 crossing[out] = None if times[0] is None else tuple(
                     None if t is None else t / PS for t in times)
             charge = _value(values, f"q_{index}", title) if transient.charge else None
-            results.append(Result(final, crossing, charge))
+            extremes = None
+            if transient.window:
+                extremes = {out: (_value(values, f"n_{out.lower()}_{index}", title),
+                                  _value(values, f"x_{out.lower()}_{index}", title)) for out in self.outputs}
+            results.append(Result(final, crossing, charge, extremes))
         return results
 
     def simulate_many(self, jobs, groups):
@@ -642,6 +654,8 @@ def constraint_case(bench, kind, pin, side, data_rises):
     analysis = bench.analysis
     clock = analysis.clock
     active = analysis.clock_active
+    if kind not in ("setup", "hold"):
+        raise CharacteriseError(f"{kind} is measured by release_case, on the release edge only")
     if analysis.kind != "ff":
         raise NotBuiltError(f"{bench.cell_name}: {kind} against a latch's closing edge is not built yet")
     before = 0 if data_rises else 1
@@ -787,16 +801,251 @@ def task_constraint(bench, kind, jobs=1):
     spent = {}
     checks = []
     for arc in arcs:
+        by_minterm = []
         for minterm in arc["minterms"]:
             tables = {}
             for name in ("rise_constraint", "fall_constraint"):
                 check, values, record = measured[(id(arc), id(minterm), name)]
-                tables[name] = {"index_1": data_slews, "index_2": clock_slews, "values": values}
+                tables[name] = values
                 spent[f"{arc['pin']} {name} {minterm['when']}"] = record
                 checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {name}"))
-            timing.append({"pin": arc["pin"], "related_pin": arc["related_pin"],
-                           "timing_type": arc["timing_type"],
-                           "when": None if minterm["when"] == "1" else minterm["when"], "tables": tables})
+            by_minterm.append((minterm["when"], tables))
+        timing += constraint_groups(arc, by_minterm, data_slews, clock_slews)
+    return {"timing": timing, "spent": spent, "step_checks": checks}
+
+
+def constraint_groups(arc, by_minterm, data_slews, clock_slews):
+    """One group per minterm, and where the minterms are conditional a default holding the
+    greatest of them, as the delay arcs are written."""
+    def group(when, tables):
+        return {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+                "when": when, "tables": {name: {"index_1": data_slews, "index_2": clock_slews, "values": values}
+                                         for name, values in tables.items()}}
+
+    if [when for when, _ in by_minterm] == ["1"]:
+        return [group(None, by_minterm[0][1])]
+    groups = [group(when, tables) for when, tables in by_minterm]
+    names = by_minterm[0][1].keys()
+    return groups + [group(None, {name: worst([tables[name] for _, tables in by_minterm]) for name in names})]
+
+
+# Recovery, removal and non-sequential setup and hold
+
+RELEASE_KINDS = {"recovery": ("recovery",), "removal": ("removal",), "non_seq": ("non_seq_setup", "non_seq_hold")}
+
+
+@dataclass
+class ReleaseCase:
+    kind: str                    # recovery, removal, non_seq_setup or non_seq_hold
+    pin: str                     # the asynchronous pin whose release is constrained
+    related: str                 # the clock, or the other asynchronous pin
+    state: object
+    pin_rises: bool
+    related_rises: bool
+    pin_first: bool              # the order of the two edges in a passing probe
+    output: str
+    initial: int
+    expected: int
+    moving: str = None           # "pin" or "related": the edge that moves the output; None where it holds
+
+
+def release_case(bench, kind, pin, state):
+    """The two edges of a release constraint from one stored state, and what a pass looks like."""
+    analysis = bench.analysis
+    levels = analysis.async_level
+    if pin not in levels:
+        raise CharacteriseError(f"{bench.cell_name}: {pin} is not an asynchronous pin")
+    if kind in ("recovery", "removal"):
+        related = analysis.clock
+        related_rises = analysis.clock_active == 1
+        pin_first = kind == "recovery"
+        if state.vector[related] == analysis.clock_active:
+            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} starts with "
+                                    f"{related} already active")
+    elif kind in ("non_seq_setup", "non_seq_hold"):
+        others = [p for p in levels if p != pin]
+        if len(others) != 1:
+            raise NotBuiltError(f"{bench.cell_name}: non-sequential constraints among {len(levels)} "
+                                "asynchronous pins are not built yet")
+        related = others[0]
+        related_rises = levels[related] == 0
+        pin_first = kind == "non_seq_setup"
+        if state.vector[related] != levels[related]:
+            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} with {related} "
+                                    "released")
+    else:
+        raise CharacteriseError(f"unknown release constraint {kind}")
+    if state.vector[pin] != levels[pin]:
+        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} with {pin} released")
+
+    out = bench.outputs[0]
+    edges = {"pin": (pin, 1 - levels[pin]), "related": (related, int(related_rises))}
+    order = ["pin", "related"] if pin_first else ["related", "pin"]
+    values = [state.values[out]]
+    for name in order:
+        values.append(bench.after(state, [edges[k] for k in order[:order.index(name) + 1]])[out])
+    moves = [name for name, before, after in zip(order, values, values[1:]) if before != after]
+    if len(moves) > 1:
+        raise NotBuiltError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} moves {out} on both "
+                            "edges; a pass rule for a pulse on the output is not built yet")
+    reversed_end = bench.after(state, [edges[k] for k in order[::-1]])[out]
+    if reversed_end == values[-1]:
+        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector}: {out} ends at "
+                                f"{values[-1]} in either order, so no probe can fail")
+    return ReleaseCase(kind, pin, related, state, levels[pin] == 0, related_rises, pin_first, out,
+                       values[0], values[-1], moves[0] if moves else None)
+
+
+def release_states(bench, kind, arc, minterm):
+    """The stored states a minterm of a release constraint is measured from."""
+    if kind.startswith("non_seq"):
+        return [bench.analysis.states[case["state"]] for case in minterm["cases"]]
+    analysis = bench.analysis
+    found = [state for state in analysis.states
+             if state.vector[arc["pin"]] == analysis.async_level[arc["pin"]]
+             and state.vector[analysis.clock] != analysis.clock_active
+             and all(state.vector[p] == v for p, v in minterm["side"].items())]
+    if not found:
+        raise CharacteriseError(f"{bench.cell_name}: no stored state for {kind} of {arc['pin']} "
+                                f"under {minterm['when']}")
+    return found
+
+
+def release_transient(bench, case, pin_slew, related_slew, offset, load):
+    """The two edges offset apart in the order of the case; the window covers both and the settling."""
+    pin_ramp = bench.ramp(pin_slew)
+    related_ramp = bench.ramp(related_slew)
+    pin_at, related_at = (0.0, offset) if case.pin_first else (offset, 0.0)
+    shift = FIRST_EDGE + max(pin_ramp / 2 - pin_at, related_ramp / 2 - related_at)
+    pin_at += shift
+    related_at += shift
+    waves = {p: constant(bench.vdd * case.state.vector[p]) for p in bench.inputs}
+    waves[case.pin] = edge(case.pin_rises, pin_at, pin_ramp, bench.vdd)
+    waves[case.related] = edge(case.related_rises, related_at, related_ramp, bench.vdd)
+    stop = max(pin_at + pin_ramp / 2, related_at + related_ramp / 2) + settle(load)
+    start = min(pin_at - pin_ramp / 2, related_at - related_ramp / 2)
+    return Transient(waves, load, stop, window=(start, stop - 1.0)), {"pin": pin_at, "related": related_at}
+
+
+def holds(bench, result, out, level):
+    """The output stays within RAIL of VDD of its rail through the whole window."""
+    if not result.extremes or out not in result.extremes:
+        raise CharacteriseError(f"no window was measured on {out}")
+    figures = [*result.extremes[out], result.final[out]]
+    if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in figures):
+        raise CharacteriseError(f"{out} window figures {figures} are not numbers")
+    rail = bench.vdd * level
+    return max(abs(value - rail) for value in figures) <= RAIL * bench.vdd
+
+
+def release_passes(bench, case, result, times, reference):
+    if case.moving is None:
+        return holds(bench, result, case.output, case.expected)
+    return probe_passes(bench, result, case.output, case.expected, times[case.moving], reference)
+
+
+def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP):
+    """Release constraint at every (pin slew, related slew) by bisection on the offset."""
+    load = constraint_load(bench)
+    points = [(i, j) for i in range(len(pin_slews)) for j in range(len(related_slews))]
+    where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.vector}"
+
+    # relaxed probes
+    made = [release_transient(bench, case, pin_slews[i], related_slews[j],
+                              relaxed_offset(bench, pin_slews[i], related_slews[j]), load) for i, j in points]
+    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
+                         step)
+    references = []
+    for (_, times), result, (i, j) in zip(made, results, points):
+        if case.moving is None:
+            if not holds(bench, result, case.output, case.expected):
+                lowest, highest = result.extremes[case.output]
+                raise CharacteriseError(f"{where} relaxed at {pin_slews[i]}, {related_slews[j]}: {case.output} "
+                                        f"leaves its {case.expected} rail ({lowest:.3f} to {highest:.3f} V)")
+            references.append(None)
+        else:
+            delay, _ = edge_figures(bench, result, case.output, case.expected, times[case.moving],
+                                    f"{where} relaxed")
+            references.append(delay)
+
+    rounds = [0]
+
+    def probe(asked):
+        rounds[0] += 1
+        built = [release_transient(bench, case, pin_slews[points[k][0]], related_slews[points[k][1]], value, load)
+                 for k, value in asked]
+        found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
+                           f"{where} round {rounds[0]}", jobs, step)
+        return [release_passes(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
+
+    brackets = []
+    for i, j in points:
+        high = relaxed_offset(bench, pin_slews[i], related_slews[j])
+        brackets.append((-high + 150.0, high))
+    values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
+                                        names=[f"{where} at {pin_slews[i]},{related_slews[j]}" for i, j in points])
+    table = [[None] * len(related_slews) for _ in pin_slews]
+    for (i, j), value in zip(points, values):
+        table[i][j] = value
+    return table, {"rounds": rounds[0], "probes": sum(probes), "relaxed_delay": references}
+
+
+def release_step_check(bench, case, pin_slew, related_slew, folder, jobs=1):
+    def measure(step):
+        table, _ = measure_release(bench, case, [pin_slew], [related_slew], folder / f"step{step:g}",
+                                   resolution=CHECK_RESOLUTION, step=step)
+        return table[0][0]
+
+    record = bisected_step_check(measure, f"{bench.cell_name} {case.kind} {case.pin} at {pin_slew}, {related_slew}",
+                                 jobs)
+    return dict(record, pin_slew=pin_slew, related_slew=related_slew)
+
+
+def task_release(bench, task, jobs=1):
+    """Recovery, removal or non-sequential tables; an empty list on a cell without such arcs."""
+    pin_slews, related_slews = grid(bench, "constraint")
+    kinds = RELEASE_KINDS[task]
+    arcs = [arc for arc in bench.analysis.constraint_arcs()
+            if any(arc["timing_type"].startswith(kind + "_") for kind in kinds)]
+    items = []
+    for arc in arcs:
+        kind = next(kind for kind in kinds if arc["timing_type"].startswith(kind + "_"))
+        (name,) = arc["tables"]
+        for minterm in arc["minterms"]:
+            for state in release_states(bench, kind, arc, minterm):
+                case = release_case(bench, kind, arc["pin"], state)
+                if name != ("rise_constraint" if case.pin_rises else "fall_constraint"):
+                    raise CharacteriseError(f"{bench.cell_name}: {arc['timing_type']} of {arc['pin']} has a "
+                                            f"{name} but the release edge is the other one")
+                items.append((arc, minterm, case))
+
+    def measure_item(arc, minterm, case):
+        index = bench.analysis.states.index(case.state)
+        folder = bench.runs / task / f"{arc['timing_type']}_{arc['pin']}_{arc['related_pin']}_s{index}"
+        check = release_step_check(bench, case, pin_slews[len(pin_slews) // 2],
+                                   related_slews[len(related_slews) // 2], folder, jobs)
+        values, record = measure_release(bench, case, pin_slews, related_slews, folder, jobs, step=check["step"])
+        return check, values, record
+
+    measured = side_by_side(jobs, [lambda item=item: measure_item(*item) for item in items])
+    timing = []
+    spent = {}
+    checks = []
+    for arc in arcs:
+        (name,) = arc["tables"]
+        by_minterm = []
+        for minterm in arc["minterms"]:
+            found = []
+            for (item_arc, item_minterm, case), (check, values, record) in zip(items, measured):
+                if item_arc is not arc or item_minterm is not minterm:
+                    continue
+                index = bench.analysis.states.index(case.state)
+                label = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {name} state {index}"
+                checks.append(dict(check, arc=label))
+                spent[label] = record
+                found.append(values)
+            by_minterm.append((minterm["when"], {name: worst(found)}))
+        timing += constraint_groups(arc, by_minterm, pin_slews, related_slews)
     return {"timing": timing, "spent": spent, "step_checks": checks}
 
 
@@ -970,6 +1219,8 @@ def run_task(cell_name, corner_name, task, jobs=1, build=None):
         body = task_pulse(bench, jobs)
     elif task == "capacitance":
         body = task_capacitance(bench, jobs)
+    elif task in RELEASE_KINDS:
+        body = task_release(bench, task, jobs)
     else:
         raise CharacteriseError(f"unknown task {task}; the tasks are {', '.join(TASKS)}")
     body.update({"cell": cell_name, "corner": corner_name, "task": task, "transients": bench.transients,
@@ -1012,7 +1263,7 @@ def assemble(cell_name, corner_name, parts):
         pins.append(entry)
 
     timing = []
-    for task in ("delay", "setup", "hold", "pulse"):
+    for task in ("delay", "setup", "hold", "pulse") + tuple(RELEASE_KINDS):
         for item in by_task[task]["timing"]:
             entry = {key: item[key] for key in ("pin", "related_pin", "timing_type", "when")}
             if item.get("timing_sense"):

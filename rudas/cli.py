@@ -162,7 +162,8 @@ def main(argv=None):
     p.add_argument("cell")
     p.add_argument("--corner", default="tt")
     p.add_argument("--out", required=True)
-    p.add_argument("--task", required=True, choices=["delay", "setup", "hold", "pulse", "capacitance"])
+    p.add_argument("--task", required=True, choices=["delay", "setup", "hold", "pulse", "capacitance",
+                                                         "recovery", "removal", "non_seq"])
     p.add_argument("--jobs", type=int, default=1)
     p.set_defaults(func=command_characterise)
 

@@ -25,6 +25,7 @@ DELAY_TYPES = {
 CONSTRAINT_TYPES = {
     "setup_rising", "setup_falling", "hold_rising", "hold_falling",
     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
 }
 PULSE_TYPES = {"min_pulse_width", "minimum_period"}
 SENSES = {"positive_unate", "negative_unate", "non_unate"}

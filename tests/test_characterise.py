@@ -174,7 +174,8 @@ def no_kit(monkeypatch):
     (parts(pulse={"corner": "ss"}), "at ss"),
     (parts() + [{"cell": CELL, "corner": CORNER, "task": "setup"}], "two setup parts"),
     ([part for part in parts() if part["task"] != "pulse"], "no pulse results"),
-    ([], "no delay, setup, hold, pulse, capacitance results"),
+    ([], "no delay, setup, hold, pulse, capacitance, recovery, removal, non_seq results"),
+    ([part for part in parts() if part["task"] != "non_seq"], "no non_seq results"),
 ])
 def test_assemble_refuses(no_kit, given, match):
     with pytest.raises(CharacteriseError, match=match):
