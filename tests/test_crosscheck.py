@@ -42,3 +42,40 @@ def test_constraint_against_finer_bisection(bench, tmp_path, kind, table, rises)
     assert abs(found[0][0] - values[i][j]) <= 1.0, (
         f"{kind} {table} at D {data_slews[i]} ps, CLK {clock_slews[j]} ps: written {values[i][j]}, "
         f"bisected at 0.05 ps {found[0][0]:.3f}")
+
+
+# Recovery and removal at one point against a second bisection at 0.05 ps
+
+ASYNC = "DFFASRHQNx1_ASAP7_75t_R"
+ASYNC_SAMPLE = SAMPLE.parent / f"{ASYNC}.lib"
+
+
+def written_group(path, cell_name, pin_name, timing_type, when, table):
+    cell = kit.find_cell(kit.read_library(path), cell_name)
+    for timing in cell.get_group("pin", pin_name).get_groups("timing"):
+        written_when = timing.get("when")
+        if str(timing.get("timing_type")) == timing_type and \
+                (None if written_when is None else str(written_when).strip('"')) == when:
+            (group,) = timing.get_groups(table)
+            return (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]),
+                    group.get_array("values"))
+    raise AssertionError(f"{path} has no {pin_name} {timing_type} when {when}")
+
+
+@pytest.fixture(scope="module")
+def async_bench(tmp_path_factory):
+    return Bench(ASYNC, "tt", build=tmp_path_factory.mktemp("build"))
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_release_against_finer_bisection(async_bench, tmp_path, kind):
+    pin_slews, clock_slews, values = written_group(ASYNC_SAMPLE, ASYNC, "RESETN", f"{kind}_rising", "(D * SETN)",
+                                                   "rise_constraint")
+    i, j = pin_slews.index(20.0), clock_slews.index(80.0)
+    (start,) = [state for state in async_bench.analysis.states
+                if state.vector == {"CLK": 0, "D": 1, "RESETN": 0, "SETN": 1}]
+    case = characterise.release_case(async_bench, kind, "RESETN", start)
+    found, _ = characterise.measure_release(async_bench, case, [20.0], [80.0], tmp_path, resolution=0.05)
+    assert abs(found[0][0] - values[i][j]) <= 1.0, (
+        f"{kind} of RESETN at RESETN 20 ps, CLK 80 ps: written {values[i][j]}, bisected at 0.05 ps "
+        f"{found[0][0]:.3f}")

@@ -221,3 +221,29 @@ def test_main_write_and_merge(tmp_path):
     assert "cell (DFFHQNx2_ASAP7_75t_R)" in merged.read_text()
     with pytest.raises(LibertyError, match="corner tt"):
         liberty.main_write(CASES / "dff.json", "ss", tmp_path / "ss.lib")
+
+
+# Flop with asynchronous reset and set
+
+def test_async_flop_storage_and_release_arcs(tmp_path, header):
+    cell = load("dffasr")
+    path = write(tmp_path, header, cell, "dffasr")
+    parsed = parse_liberty(path.read_text()).get_groups("cell")[0]
+    (group,) = parsed.get_groups("ff")
+    assert [str(argument) for argument in group.args] == ["IQN", "IQNN"]
+    assert {key: str(group[key]).strip('"') for key in cell["storage"][0]["attributes"]} == \
+        cell["storage"][0]["attributes"]
+    kinds = [(str(pin.args[0]), str(timing["related_pin"]).strip('"'), str(timing["timing_type"]))
+             for pin in parsed.get_groups("pin") for timing in pin.get_groups("timing")]
+    assert ("RESETN", "SETN", "non_seq_setup_rising") in kinds and ("SETN", "RESETN", "non_seq_hold_rising") in kinds
+    assert ("RESETN", "CLK", "recovery_rising") in kinds and ("RESETN", "CLK", "removal_rising") in kinds
+    check_opensta(tmp_path, path, ["DFFASRHQNx1_ASAP7_75t_R"])
+    check_yosys(path)
+
+
+def test_non_seq_takes_no_sense(header):
+    cell = load("dffasr")
+    next(timing for timing in cell["timing"] if timing["timing_type"].startswith("non_seq"))["timing_sense"] = \
+        "positive_unate"
+    with pytest.raises(LibertyError, match="takes no timing_sense"):
+        liberty.write_cell(header, cell, "rudas_tt")
