@@ -588,7 +588,7 @@ def task_delay(bench, jobs=1):
     def measure_arc(arc):
         first_case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
         check = step_check(bench, first_case, slews[len(slews) // 2], loads[len(loads) // 2],
-                           folder / f"step_{arc['related_pin']}_{arc['pin']}", jobs)
+                           folder / f"step_{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}", jobs)
         cases = [(minterm["when"], case) for minterm in arc["minterms"] for case in minterm["cases"]]
 
         def measure_case(case):

@@ -44,8 +44,9 @@ The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shippe
 | Liberty | `rudas liberty`, `rudas merge` | `build/lib/fresh/CORNER/CELL.lib`, `build/lib/CORNER/rudas_CORNER.lib` |
 | grid study | `make grids` | `config/grids/CELL.toml` |
 
-The tasks are `delay` (delay and slew tables), `setup`, `hold`, `pulse` (minimum pulse width) and
-`capacitance`. Each ngspice run gets its own folder under `build/runs/` and its results are cached
+The tasks are `delay` (delay and slew tables), `setup`, `hold`, `pulse` (minimum pulse width),
+`capacitance`, `recovery`, `removal` and `non_seq` (non-sequential setup and hold between two
+asynchronous pins). A task whose arcs the cell lacks writes an empty list, so every cell runs every task. Each ngspice run gets its own folder under `build/runs/` and its results are cached
 under `build/cache/` by a hash of the deck, its includes, the models and the ngspice version.
 `make -jN` runs the tasks in parallel, one ngspice process per task.
 
@@ -70,6 +71,8 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | delay, slew | one transient per grid point and side state; the table holds the slowest state |
 | setup, hold | bisection on the data-to-clock offset, 0.2 ps, at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay |
 | minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load |
+| recovery, removal | the same bisection on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
+| non-sequential setup and hold | the same bisection between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
