@@ -185,3 +185,22 @@ def test_removal_order_and_offset(bench):
     assert times["pin"] - times["related"] == pytest.approx(30.0)
     assert transient.waves["RESETN"].v2 == VDD and transient.waves["CLK"].v2 == VDD
     assert transient.waves["D"].v0 == VDD and transient.waves["SETN"].v0 == VDD
+
+
+# Run folders
+
+def test_delay_run_folders_are_distinct(bench, monkeypatch):
+    folders = []
+
+    def step_check(bench, case, slew, load, folder, jobs=1):
+        folders.append(folder)
+        return {"step": 5.0}
+
+    def measure_delay(bench, case, slews, loads, folder, jobs=1, step=5.0):
+        folders.append(folder)
+        return [[1.0] * len(loads) for _ in slews], [[2.0] * len(loads) for _ in slews]
+
+    monkeypatch.setattr(characterise, "step_check", step_check)
+    monkeypatch.setattr(characterise, "measure_delay", measure_delay)
+    characterise.task_delay(bench, jobs=2)
+    assert len(folders) == len(set(folders)) > 0
