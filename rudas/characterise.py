@@ -1001,6 +1001,18 @@ def release_step_check(bench, case, pin_slew, related_slew, folder, jobs=1):
     return dict(record, pin_slew=pin_slew, related_slew=related_slew)
 
 
+def release_experiment(case):
+    """What a probe of the case runs and judges: the state, the pins in the order they are released
+    with their edges, and the pin whose edge moves the output, or None where it holds."""
+    edges = [(case.pin, case.pin_rises), (case.related, case.related_rises)]
+    moving = {"pin": case.pin, "related": case.related, None: None}[case.moving]
+    return (id(case.state), tuple(edges if case.pin_first else edges[::-1]), case.expected, moving)
+
+
+def transpose(table):
+    return [list(row) for row in zip(*table)]
+
+
 def task_release(bench, task, jobs=1):
     """Recovery, removal or non-sequential tables; an empty list on a cell without such arcs."""
     pin_slews, related_slews = grid(bench, "constraint")
@@ -1027,7 +1039,24 @@ def task_release(bench, task, jobs=1):
         values, record = measure_release(bench, case, pin_slews, related_slews, folder, jobs, step=check["step"])
         return check, values, record
 
-    measured = side_by_side(jobs, [lambda item=item: measure_item(*item) for item in items])
+    # The non-sequential setup of one pin and the hold of the other against it release the same
+    # two pins in the same order from the same state, under the same rule, so on a square grid
+    # one table is the other transposed and is measured once.
+    first_of = {}
+    if pin_slews == related_slews:
+        for position, (_, _, case) in enumerate(items):
+            first_of.setdefault(release_experiment(case), position)
+    once = [position for position, (_, _, case) in enumerate(items)
+            if first_of.get(release_experiment(case), position) == position]
+    found = dict(zip(once, side_by_side(jobs, [lambda item=items[position]: measure_item(*item) for position in once])))
+    measured = []
+    for position, (_, _, case) in enumerate(items):
+        if position in found:
+            measured.append(found[position])
+            continue
+        check, values, record = found[first_of[release_experiment(case)]]
+        measured.append((dict(check, transposed=True), transpose(values), {"transposed": True}))
+
     timing = []
     spent = {}
     checks = []

@@ -204,3 +204,57 @@ def test_delay_run_folders_are_distinct(bench, monkeypatch):
     monkeypatch.setattr(characterise, "measure_delay", measure_delay)
     characterise.task_delay(bench, jobs=2)
     assert len(folders) == len(set(folders)) > 0
+
+
+# Mirrored non-sequential tables
+
+@pytest.mark.parametrize("start", [dict(CLK=0, D=1, RESETN=0, SETN=0), dict(CLK=1, D=0, RESETN=0, SETN=0)])
+def test_non_seq_mirror_pairs(bench, start):
+    cases = {(pin, kind): characterise.release_case(bench, kind, pin, state(bench, **start))
+             for pin in ("RESETN", "SETN") for kind in ("non_seq_setup", "non_seq_hold")}
+    experiment = {key: characterise.release_experiment(case) for key, case in cases.items()}
+    assert experiment["RESETN", "non_seq_setup"] == experiment["SETN", "non_seq_hold"]
+    assert experiment["RESETN", "non_seq_hold"] == experiment["SETN", "non_seq_setup"]
+    assert len(set(experiment.values())) == 2
+
+
+def test_recovery_and_removal_have_no_mirror(bench):
+    start = state(bench, CLK=0, D=1, RESETN=0, SETN=1)
+    assert characterise.release_experiment(characterise.release_case(bench, "recovery", "RESETN", start)) != \
+        characterise.release_experiment(characterise.release_case(bench, "removal", "RESETN", start))
+
+
+def test_transpose():
+    assert characterise.transpose([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]) == [[1.0, 4.0], [2.0, 5.0], [3.0, 6.0]]
+
+
+def fake_release(calls):
+    def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resolution=0.2, step=5.0):
+        calls.append((case.pin, case.kind, case.state.vector["D"], case.state.vector["CLK"]))
+        base = {"RESETN": 10.0, "SETN": 20.0}[case.pin if case.pin_first else case.related]
+        values = [[base + case.state.vector["D"] + 100 * case.state.vector["CLK"] + i + 0.01 * j
+                   for j in range(len(related_slews))] for i in range(len(pin_slews))]
+        if not case.pin_first:
+            values = characterise.transpose(values)
+        return values, {"rounds": 1}
+
+    return measure_release
+
+
+def test_non_seq_measures_each_release_order_once(bench, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise, "measure_release", fake_release(calls))
+    monkeypatch.setattr(characterise, "release_step_check", lambda *args, **kwargs: {"step": 5.0})
+    found = characterise.task_release(bench, "non_seq", jobs=2)
+    assert len(calls) == 8 and len(set(calls)) == 8
+    groups = {(t["pin"], t["timing_type"], t["when"]): t["tables"]["rise_constraint"]["values"] for t in found["timing"]}
+    assert len(groups) == 12
+    for when in ("CLK", "!CLK", None):
+        assert groups["SETN", "non_seq_hold_rising", when] == \
+            characterise.transpose(groups["RESETN", "non_seq_setup_rising", when])
+        assert groups["RESETN", "non_seq_hold_rising", when] == \
+            characterise.transpose(groups["SETN", "non_seq_setup_rising", when])
+    # the greater D, then the greater CLK level in the default
+    assert groups["RESETN", "non_seq_setup_rising", "!CLK"][0][0] == 11.0
+    assert groups["RESETN", "non_seq_setup_rising", None][0][0] == 111.0
+    assert sum(1 for record in found["spent"].values() if record.get("transposed")) == 8
