@@ -8,7 +8,7 @@ SAMPLE = DFFHQNx2_ASAP7_75t_R
 FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R \
             SDFHx2_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 CELLS ?= $(SAMPLE)
-TASKS = delay setup hold pulse capacitance
+TASKS = delay setup hold pulse capacitance recovery removal non_seq
 
 BUILD = build
 TABLES = $(BUILD)/tables/$(CORNER)
