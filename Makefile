@@ -7,6 +7,8 @@ CORNER ?= tt
 SAMPLE = DFFHQNx2_ASAP7_75t_R
 FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R \
             SDFHx2_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
+# SDFHx2 stays out of the written library until its constraint tables are built (signoff/pending)
+LIBRARY_CELLS = $(filter-out SDFHx2_ASAP7_75t_R,$(FIRST_SET))
 CELLS ?= $(SAMPLE)
 TASKS = delay setup hold pulse capacitance recovery removal non_seq
 
@@ -27,7 +29,7 @@ sample:
 	$(MAKE) CELLS="$(SAMPLE)" LIBRARY=$(SAMPLE_LIBRARY) $(SAMPLE_LIBRARY) arcs written-arcs
 
 library:
-	$(MAKE) CELLS="$(FIRST_SET)" $(LIBRARY) arcs written-arcs
+	$(MAKE) CELLS="$(LIBRARY_CELLS)" $(LIBRARY) arcs written-arcs
 
 $(TABLES)/parts/%.json: $(SOURCES)
 	$(RUDAS) characterise $(word 1,$(subst ., ,$*)) --corner $(CORNER) \

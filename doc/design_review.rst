@@ -25,9 +25,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        pairs defaults and matches each kit ``when`` to an OR of our minterms by truth table
        (``arccheck.compare``).
      - ``tests/test_arccheck.py::test_equal_sets_pass``, ``::test_when_dropping_a_pin_fails``,
-       ``::test_flop_against_kit``, ``::test_first_set_arcs_meet_the_kit`` (all six cells in
-       ``make test``; DFFASRHQNx1 is a strict xfail on its four missing ``non_seq`` arcs,
-       ``cell/DFFASRHQNx1_ASAP7_75t_R``). Planted SE patch: ``fault/sdfh-when-se``.
+       ``::test_flop_against_kit``, ``::test_first_set_arcs_meet_the_kit`` (all six cells pass in
+       ``make test``; DFFASRHQNx1's ``non_seq`` arcs come from
+       ``switchlevel.Analysis.non_sequential_arcs``, ``tests/test_switchlevel.py::test_non_seq_arcs``).
+       Planted faults ``sdfh_when_se`` and ``dffasr_reset_sense`` in ``signoff/sample.toml``, each
+       caught by ``rudas arcs`` on its cell; reports/arcs_tt.md.
    * - R2. Latch setup and hold
      - DHLx1 setup against the closing edge: Q follows D early, so bisection returns its bracket
        end.
@@ -162,8 +164,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        first set has one.
      - ``tests/test_characterise.py::test_output_holds_limits``,
        ``::test_runt_that_returns_fails_the_hold_rule``, ``::test_pulse_through_far_rail_limit``,
-       ``tests/test_icg.py::test_late_enable_fails_the_held_rule``; ICGx1 ENA falling setup in
-       ``make library``.
+       ``tests/test_icg.py::test_late_enable_fails_the_held_rule``; for removal and the
+       non-sequential checks ``characterise.holds``, ``tests/test_release.py::test_held_output_limit``,
+       ``::test_held_output_without_its_window_raises`` and
+       ``tests/test_crosscheck.py::test_release_against_finer_bisection``; ICGx1 ENA falling setup
+       and DFFASRHQNx1 removal in ``make library``.
    * - R14. Cross-check repeats the measurement
      - A template with the wrong data edge gives the same wrong value at both resolutions.
      - high
