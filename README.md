@@ -3,8 +3,10 @@
 Rudas characterises the sequential cells of the ASAP7 kit from their transistor netlists. It reads a
 cell's `.sp` netlist, finds its pins, functions, storage and timing arcs at switch level, measures every
 arc with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Today it builds the fresh
-library of DFFHQNx2_ASAP7_75t_R at the tt corner; the other cells, corners, the ageing model and the
-derate files are on the pending list (`signoff/pending`).
+library at the tt corner of five of the six cells of the first set: DFFHQNx2, the latches DLLx1 and
+DHLx1, the clock gate ICGx1 and DFFASRHQNx1 (all `_ASAP7_75t_R`). SDFHx2 is discovered and its
+delays are measured, but its constraint tables are not built yet. It, the other corners, the ageing
+model and the derate files are on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
