@@ -20,7 +20,7 @@ LIBRARY = $(BUILD)/lib/$(CORNER)/rudas_$(CORNER).lib
 SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
           $(wildcard config/grids/*.toml)
 
-.PHONY: all sample library test signoff signoff-sample arcs written-arcs grids clean
+.PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean
 .SECONDARY:
 
 all: library
@@ -30,6 +30,10 @@ sample:
 
 library:
 	$(MAKE) CELLS="$(LIBRARY_CELLS)" $(LIBRARY) arcs written-arcs
+
+# the library alone, without the arc comparisons (a planted fault's build in signoff)
+liberty:
+	$(MAKE) CELLS="$(LIBRARY_CELLS)" $(LIBRARY)
 
 $(TABLES)/parts/%.json: $(SOURCES)
 	$(RUDAS) characterise $(word 1,$(subst ., ,$*)) --corner $(CORNER) \

@@ -67,6 +67,34 @@ ef9a373 up to the state snapshot):
 | `make -j8 sample` (all 8 cores) | 646a991 | 4 min 28 s | 723 s |
 | `taskset -c 0,1 make -j2 sample` | 1b41c35 | 8 min 48 s | 856 s |
 
+## The first set at tt
+
+Transients per cell and task of `make library` at commit 57e8b06 (the task results in
+`build/tables/tt/parts/`). DFFHQNx2 is counted with more than one job, so its 2 ps step-check runs
+are included.
+
+| cell | delay | setup | hold | pulse | capacitance | recovery | removal | non_seq | all |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx2 | 103 | 1526 | 1526 | 988 | 24 | 0 | 0 | 0 | 4167 |
+| DLLx1 | 206 | 1526 | 1422 | 494 | 18 | 0 | 0 | 0 | 3666 |
+| DHLx1 | 206 | 1542 | 1437 | 494 | 18 | 0 | 0 | 0 | 3697 |
+| ICGx1 | 356 | 2947 | 2843 | 1876 | 48 | 0 | 0 | 0 | 8070 |
+| DFFASRHQNx1 | 910 | 1526 | 1526 | 2960 | 100 | 1526 | 1526 | 6100 | 16174 |
+| SDFHx2 | 403 | not built | not built | not built | 160 | 0 | 0 | 0 | |
+
+The builds shared the machine, so their wall times are upper bounds. DLLx1, DHLx1 and ICGx1 from
+an empty cache took 14 min 36 s of wall time and 3235 s of CPU on four cores (`taskset -c 0,3,4,7
+make -j4 JOBS=6` on their 15 task parts), 0.21 s of CPU a transient. DFFASRHQNx1 took 20 min 56 s
+and 6369 s of CPU (`make -j8 JOBS=8`, with the DFFHQNx2 rebuild beside it), 0.39 s a transient.
+
+SDFHx2 has 24 setup and hold tables (D, SE and SI, each under two side states, both edges) and 16
+pulse-width tables. One transient of its relaxed setup deck at 2 ps ran 2.8 s with every core busy
+(2180 Newton iterations at 322 time points). At that rate its tables need several core-hours, and a
+run of 95 minutes on two to six jobs took 13 of the 24 constraint tables to round 2 of 14, so it
+was stopped. Its write cycle did not end within 10 minutes at the default 1 pA current tolerance,
+and ran once 100 pA was set for the write cycle alone (it then takes 2.5 Newton iterations a time
+point instead of 20 to 30).
+
 ## CI
 
 `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 25c67ea
