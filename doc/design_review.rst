@@ -81,7 +81,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - high
      - Every bisection probes both ends, widens by doubling at most 6 times and raises if they
        never straddle (``bisect.bisect_many``); a probe with no output edge fails, and a relaxed
-       probe that does not switch raises. Aged brackets and direct check runs: not built yet.
+       probe that does not switch raises. Where the machine says the output holds, the relaxed
+       probe must hold and the probes are judged by the held-output rule (R13). Aged brackets and
+       direct check runs: not built yet.
      - ``tests/test_bisect.py::test_inside_outside_and_both_sides``, ``::test_no_answer_raises``,
        ``::test_widen_limit``; ``tests/test_characterise.py::test_probe_never_crossed``; aged
        part ``aged/tt_aged``, ``ageing/regression``
@@ -91,10 +93,14 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - high
      - ``.ci/run`` runs ``make test``, ``make sample`` and ``signoff run signoff/sample.toml``,
        which names exactly what ``make sample`` builds (DFFHQNx2 at tt), and the project's own
-       faults (``ic_one_alias``, ``written_when_skipped``, ``constraint_edge_swap``). The arc
-       comparison runs on all six cells in ``make test``. ``sample_aged.toml`` and the three
-       faults of the specification are not built yet.
-     - ``.ci/run``; ``aged/tt_aged``, ``fault/sdfh-when-se``, ``fault/dffasr-reset-sense``,
+       faults (``ic_one_alias``, ``written_when_skipped``, ``constraint_edge_swap``) with two of the
+       specification's (``sdfh_when_se`` and ``dffasr_reset_sense``, each caught by ``rudas arcs``
+       on its cell). The arc comparison runs on all six cells in ``make test``.
+       ``signoff/rudas_tt.toml`` names exactly what ``make library`` writes (five cells; SDFHx2
+       is out until its tables are built) and plants ``dffasr_reset_sense`` against signoff's
+       liberty check, built by ``make liberty``. ``sample_aged.toml`` and the alpha fault are not
+       built yet.
+     - ``.ci/run``; ``make signoff``; ``aged/tt_aged``, ``fault/sdfh-when-se-signoff``,
        ``fault/master-alpha-swap``
    * - R8. Cache key
      - Changing a ``meas`` level or an included netlist left the key unchanged, so old numbers
