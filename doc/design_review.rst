@@ -114,9 +114,14 @@ that keeps it open. Where a part is not built, the row states the rule the findi
    * - R9. One target per cell and corner
      - ICGx1 at tt alone came to about 51 minutes on one core, which two jobs cannot split.
      - high
-     - Make targets per cell, corner and task (``parts/CELL.TASK.json``). Chunks of 10 samples:
+     - Make targets per cell, corner and task (``parts/CELL.TASK.json``). Within a task the
+       tables, step-check runs and the decks of each bisection round (10 transients a deck) run
+       side by side, and ``JOBS`` lock files under ``build/slots`` bound the ngspice processes
+       over every task (``spice.Slots``, ``characterise.side_by_side``). Chunks of 10 samples:
        not built yet, with the ageing stages.
-     - Measured figures in ``reports/budget.md``; ``stress/alpha``, ``ageing/regression``
+     - ``tests/test_jobs.py`` (slots, order, one table equal with 1 and 3 jobs); the speed-ups
+       in ``reports/budget.md`` (1.82 times on two cores, 5.92 on eight); ``stress/alpha``,
+       ``ageing/regression``
    * - R10. Time step left to ngspice
      - ICGx1 aborts on "timestep too small" at a 5 ps trapezoidal step, and a 20 ps step moves a
        delay by 2.8 ps.
