@@ -15,7 +15,9 @@ On a fresh machine:
 
 `make sample` builds what CI builds, DFFHQNx2 alone, into build/lib/sample/tt/rudas_tt.lib, and
 `make signoff-sample` judges it with `signoff/sample.toml`. `make signoff` builds the first set and
-runs `signoff run signoff/rudas_tt.toml` on it.
+runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict).
+`make liberty` writes the library without the arc comparisons, which is how signoff rebuilds it for
+a planted fault, and `make reports/arcs_tt.md` writes the shipped-arc report.
 
 `make` creates nothing outside `build/`. Set up the Python environment first with
 `python3 -m venv .venv && .venv/bin/pip install -e .`, as `.ci/run` does.
