@@ -105,7 +105,7 @@ def write(path, bench, slews, loads, history, command):
 
 
 def main(cell_name, corner_name, out, jobs=1):
-    bench = characterise.Bench(cell_name, corner_name)
+    bench = characterise.Bench(cell_name, corner_name, jobs=jobs)
     slews, loads = [list(axis) for axis in bench.header.template("delay_template_7x7").indices]
     slews, loads, history = study(bench, slews, loads, jobs)
     command = f"rudas grids {cell_name} --corner {corner_name} --out {out}"

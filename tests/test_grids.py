@@ -84,3 +84,19 @@ def test_refine(kind, slews, loads):
 
 def test_refine_no_miss():
     assert grids.refine(SLEWS, LOADS, []) == (SLEWS, LOADS)
+
+
+def test_the_study_bench_takes_the_number_of_jobs(monkeypatch, tmp_path):
+    made = {}
+
+    class Stop(Exception):
+        pass
+
+    def bench(cell_name, corner_name, **options):
+        made.update(options)
+        raise Stop
+
+    monkeypatch.setattr(grids.characterise, "Bench", bench)
+    with pytest.raises(Stop):
+        grids.main("DLLx1_ASAP7_75t_R", "tt", tmp_path / "grid.toml", jobs=6)
+    assert made == {"jobs": 6}
