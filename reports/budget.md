@@ -97,8 +97,9 @@ point instead of 20 to 30).
 
 ## CI
 
-`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 25c67ea
-took 12 min 0 s on two cores: the venv and `make test` (271 tests in 85 s), `make -j2 sample`, and
-`signoff run signoff/sample.toml`, whose three planted faults took 76 s (the data-edge swap rebuilds
-the sample in signoff's copy, almost wholly from the ngspice cache). Before the decks named the netlist
-by a relative path the copy missed the cache, and the same run at commit 0afb04c took 27 min 22 s.
+`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 0f9bbc4
+took 13 min 14 s on two cores: the venv, `make test` (438 tests in 188 s), `make -j2 sample`, and
+`signoff run signoff/sample.toml`, whose five planted faults took 111 s. The edge-swap fault rebuilds
+the sample in signoff's copy, almost wholly from the ngspice cache; the two faults of the
+specification run only the shipped-arc comparison. At commit 25c67ea, before the decks named the
+netlist by a relative path, the copy missed the cache, and CI took 27 min 22 s.
