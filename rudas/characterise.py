@@ -840,17 +840,22 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
         return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
-    brackets = []
-    for i, j in points:
-        high = relaxed_offset(bench, data_slews[i], clock_slews[j])
-        brackets.append((-high + 150.0, high))
+    relaxed = [relaxed_offset(bench, data_slews[i], clock_slews[j]) for i, j in points]
+    table, probes = bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where)
+    return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+
+
+def bisect_table(probe, relaxed, rows, columns, resolution, where):
+    """A table of offsets bisected together, one point per (row, column) in row order, each from
+    150 ps less than the negative of its relaxed offset up to the relaxed offset."""
+    points = [(i, j) for i in range(len(rows)) for j in range(len(columns))]
+    brackets = [(-high + 150.0, high) for high in relaxed]
     values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
-                                        names=[f"{where} at {data_slews[i]},{clock_slews[j]}" for i, j in points])
-    table = [[None] * len(clock_slews) for _ in data_slews]
+                                        names=[f"{where} at {rows[i]},{columns[j]}" for i, j in points])
+    table = [[None] * len(columns) for _ in rows]
     for (i, j), value in zip(points, values):
         table[i][j] = value
-    return table, {"rounds": rounds[0], "probes": sum(probes) if isinstance(probes, list) else probes,
-                   "relaxed_delay": references}
+    return table, sum(probes)
 
 
 def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):
@@ -1087,16 +1092,9 @@ def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resol
                            f"{where} round {rounds[0]}", jobs, step)
         return [release_passes(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
 
-    brackets = []
-    for i, j in points:
-        high = relaxed_offset(bench, pin_slews[i], related_slews[j])
-        brackets.append((-high + 150.0, high))
-    values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
-                                        names=[f"{where} at {pin_slews[i]},{related_slews[j]}" for i, j in points])
-    table = [[None] * len(related_slews) for _ in pin_slews]
-    for (i, j), value in zip(points, values):
-        table[i][j] = value
-    return table, {"rounds": rounds[0], "probes": sum(probes), "relaxed_delay": references}
+    relaxed = [relaxed_offset(bench, pin_slews[i], related_slews[j]) for i, j in points]
+    table, probes = bisect_table(probe, relaxed, pin_slews, related_slews, resolution, where)
+    return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
 
 
 def release_step_check(bench, case, pin_slew, related_slew, folder, jobs=1):

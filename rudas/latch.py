@@ -4,7 +4,7 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from rudas import bisect, characterise, spice
+from rudas import characterise, spice
 from rudas.characterise import PS, PUSH_OUT, RAIL, RESOLUTION, MAX_STEP, CharacteriseError, NotBuiltError
 
 # a single entry into the band reads the same time at its first and its last crossing
@@ -181,10 +181,5 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
         return [probe_passes(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
-    brackets = [(-high + 150.0, high) for high in relaxed]
-    values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
-                                        names=[f"{where} at {data_slews[i]},{clock_slews[j]}" for i, j in points])
-    table = [[None] * len(clock_slews) for _ in data_slews]
-    for (i, j), value in zip(points, values):
-        table[i][j] = value
-    return table, {"rounds": rounds[0], "probes": sum(probes), "relaxed_delay": references}
+    table, probes = characterise.bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where)
+    return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
