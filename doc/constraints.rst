@@ -140,3 +140,60 @@ the area under the RC charging curve, and agrees within 5 % on CLK and D. The sa
 50 % time (t50 / (R ln 2)) give 15.6 % less on D and 27 % less on CLK. That test stays as a strict
 expected failure, because a pin's charge is not linear in voltage and the 50 % time only sees the
 lower half of the swing.
+
+ICGx1 hold against the kit
+--------------------------
+
+ICGx1's constraints are 28.3 % from the kit's at the median (``make signoff`` at commit 57e8b06,
+reports/signoff_tt.md). Setup is close: 4.0 to 7.5 % per table, 1.7 to 4.3 ps at the median. The
+hold tables carry the difference: 45 to 76 % per table, and ours are 13 to 24 ps more negative at
+the median (ENA rise under ``!SE``: -30.49 ps at 5 ps on both slews, where the kit has -9.92 ps).
+Our setup and hold together leave a window of 6.4 ps at that point; the kit's leave 23.8 ps.
+
+``doc/studies/icg_hold.py`` runs the ENA-rising hold transient at 5 ps slews for data offsets from
+-40 to 0 ps (the data edge before the clock edge is negative) and prints GCLK's peak after the
+clock edge and the least, greatest and final voltage of each latch net. Its output at this commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ENA offset
+     - GCLK peak
+     - held-output rule
+     - latch net 9 greatest after the edge
+     - latch net 9 at the end
+   * - -32 ps
+     - 0.700 V
+     - fail (the new value is captured)
+     - 0.698 V
+     - 0.698 V
+   * - -30 ps
+     - 0.016 V
+     - pass
+     - 0.533 V
+     - 0.001 V
+   * - -20 ps
+     - 0.006 V
+     - pass
+     - 0.327 V
+     - 0.000 V
+   * - -10 ps
+     - 0.005 V
+     - pass
+     - 0.109 V
+     - 0.000 V
+   * - -4 ps
+     - 0.004 V
+     - pass
+     - 0.073 V
+     - 0.000 V
+
+The output goes from a full GCLK pulse to a clean low within 2 ps of offset, so our hold value is
+where the cell stops capturing, as the held-output rule of the architecture (Decks and measurement)
+defines it. At that offset the latch's stored net still swings to 0.533 V, past half of VDD, before
+it falls back; the swing shrinks to 0.109 V at -10 ps, which is where the kit's value lies. The
+kit's hold thus keeps the stored net near its rail, and ours keeps only the output clean. We keep
+the rule as the architecture gives it and do not move it towards the kit's numbers. The swing is
+a weakness of an output-only rule: at -30 ps a small shift of the threshold voltage could tip the
+latch the other way, so the aged hold of ICGx1 has to be measured on the aged netlist rather than
+taken from the fresh margin.

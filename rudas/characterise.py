@@ -590,28 +590,44 @@ def stepped(jobs, measure):
     return lambda step: found[step] if step in found else measure(step)
 
 
-def step_check(bench, case, slew, load, folder, jobs=1):
-    """R10: the step an arc's decks use, from one point run at 5, 2 and 1 ps, and 0.5 ps if need be."""
-    measure = stepped(jobs, lambda step: measure_points(bench, case, [(slew, load)], folder / f"step{step:g}",
-                                                        step=step)[0])
+def step_points(slews, loads):
+    """The points a delay arc's step check runs: every point of its table, in the order that
+    measure_delay runs them, so that the run at the chosen step is the first table itself."""
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def step_difference(figures, fine, points):
+    """Greatest difference of delay or transition between two runs over the points, and where it is."""
+    differences = [(abs(a - b), point) for these, those, point in zip(figures, fine, points)
+                   for a, b in zip(these, those)]
+    if not differences or len(figures) != len(points) or len(fine) != len(points):
+        raise CharacteriseError(f"step check: {len(figures)} and {len(fine)} results for {len(points)} points")
+    return max(differences, key=lambda item: item[0])
+
+
+def step_check(bench, case, points, folder, jobs=1):
+    """R10: the step an arc's decks use, from its check points run at 5, 2 and 1 ps, and 0.5 ps if
+    need be. A step is taken only where it holds at every point."""
+    measure = stepped(jobs, lambda step: measure_points(bench, case, points, folder / f"step{step:g}", step=step))
     fine = measure(FINE_STEP)
-    record = {"slew": slew, "load": load, "delay_1ps": fine[0], "transition_1ps": fine[1]}
+    record = {"points": [list(point) for point in points], "figures_1ps": fine}
     for step in STEPS:
         figures = measure(step)
-        difference = max(abs(a - b) for a, b in zip(figures, fine))
-        record[f"delay_{step:g}ps"] = figures[0]
-        record[f"transition_{step:g}ps"] = figures[1]
+        difference, point = step_difference(figures, fine, points)
+        record[f"figures_{step:g}ps"] = figures
+        record[f"worst_{step:g}ps"] = [difference, list(point)]
         if difference <= STEP_TOLERANCE:
             record["step"] = step
             return record
     finest = measure(FINEST_STEP)
-    record[f"delay_{FINEST_STEP:g}ps"] = finest[0]
-    record[f"transition_{FINEST_STEP:g}ps"] = finest[1]
-    if max(abs(a - b) for a, b in zip(fine, finest)) <= STEP_TOLERANCE:
+    difference, point = step_difference(fine, finest, points)
+    record[f"figures_{FINEST_STEP:g}ps"] = finest
+    record[f"worst_{FINEST_STEP:g}ps"] = [difference, list(point)]
+    if difference <= STEP_TOLERANCE:
         record["step"] = FINE_STEP
         return record
     raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the next finer run "
-                            f"at {slew} ps, {load} fF: {record}")
+                            f"at every check point: {record}")
 
 
 def task_delay(bench, jobs=1):
@@ -620,7 +636,7 @@ def task_delay(bench, jobs=1):
 
     def measure_arc(arc):
         first_case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
-        check = step_check(bench, first_case, slews[len(slews) // 2], loads[len(loads) // 2],
+        check = step_check(bench, first_case, step_points(slews, loads),
                            folder / f"step_{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}", jobs)
         cases = [(minterm["when"], case) for minterm in arc["minterms"] for case in minterm["cases"]]
 

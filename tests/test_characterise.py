@@ -428,9 +428,13 @@ def test_a_followed_pulse_is_judged_at_the_lightest_load_only():
     assert characterise.pulse_loads(bench) == [loads[0], loads[len(loads) // 2]]
 
 
-def delay_step_check(monkeypatch, figures):
-    monkeypatch.setattr(characterise, "measure_points", lambda bench, case, points, folder, step: [figures[step]])
-    return characterise.step_check(SimpleNamespace(cell_name=CELL), {}, 40.0, 5.76, Path("unused"))
+def delay_step_check(monkeypatch, figures, points=((40.0, 5.76),)):
+    """figures: step to one (delay, transition) pair, or to one pair a point."""
+    def measure_points(bench, case, asked, folder, step):
+        found = figures[step]
+        return [found] if len(asked) == 1 else found
+    monkeypatch.setattr(characterise, "measure_points", measure_points)
+    return characterise.step_check(SimpleNamespace(cell_name=CELL), {}, list(points), Path("unused"))
 
 
 def test_delay_step_check_keeps_2ps(monkeypatch):
@@ -446,3 +450,50 @@ def test_delay_step_check_last_resort(monkeypatch, finest, step):
             delay_step_check(monkeypatch, figures)
     else:
         assert delay_step_check(monkeypatch, figures)["step"] == step
+
+
+CHECK_POINTS = ((40.0, 5.76), (5.0, 0.72), (5.0, 46.08), (320.0, 0.72), (320.0, 46.08))
+
+
+def corner_figures(centre, corner, at=3):
+    """One (delay, transition) pair a check point: all as the centre but the point at `at`."""
+    return [corner if index == at else centre for index in range(len(CHECK_POINTS))]
+
+
+def test_delay_step_check_holds_a_step_at_every_point(monkeypatch):
+    # 5 ps agrees at the centre and misses by 0.21 ps at one corner: 2 ps, within 0.2 ps there, is taken
+    figures = {1.0: corner_figures((50.0, 30.0), (60.0, 40.0)),
+               5.0: corner_figures((50.0, 30.0), (60.0, 40.21)),
+               2.0: corner_figures((50.1, 30.1), (60.0, 40.19))}
+    record = delay_step_check(monkeypatch, figures, CHECK_POINTS)
+    assert record["step"] == 2.0
+    assert record["worst_5ps"] == [pytest.approx(0.21), [320.0, 0.72]]
+
+
+@pytest.mark.parametrize("at", [1, 4])
+def test_delay_step_check_names_the_worst_point_in_both_orders(monkeypatch, at):
+    other = 4 if at == 1 else 1
+    fine = corner_figures((50.0, 30.0), (60.0, 40.0))
+    coarse = [list(pair) for pair in fine]
+    coarse[at][0] += 0.3
+    coarse[other][1] += 0.25
+    record = delay_step_check(monkeypatch, {1.0: fine, 5.0: coarse, 2.0: fine}, CHECK_POINTS)
+    assert record["step"] == 2.0
+    assert record["worst_5ps"] == [pytest.approx(0.3), list(CHECK_POINTS[at])]
+
+
+def test_delay_step_check_fails_on_a_missing_point(monkeypatch):
+    figures = {step: corner_figures((50.0, 30.0), (60.0, 40.0))[:-1] for step in (1.0, 5.0, 2.0, 0.5)}
+    with pytest.raises(CharacteriseError, match="results for 5 points"):
+        delay_step_check(monkeypatch, figures, CHECK_POINTS)
+
+
+def test_step_points_are_the_table_in_its_own_order(monkeypatch):
+    slews, loads = [5.0, 40.0, 320.0], [0.72, 5.76, 46.08]
+    asked = []
+    monkeypatch.setattr(characterise, "measure_points",
+                        lambda bench, case, points, folder, jobs=1, step=5.0: asked.append(points) or
+                        [(1.0, 2.0)] * len(points))
+    characterise.measure_delay(None, {}, slews, loads, Path("unused"))
+    assert characterise.step_points(slews, loads) == asked[0]
+    assert len(asked[0]) == 9

@@ -96,7 +96,7 @@ def test_clock_edge_against_a_second_deck(bench, tmp_path, edge, timing_type, si
     minterm = next(minterm for minterm in arc["minterms"] if minterm["when"] == side)
     case = dict(minterm["cases"][0], output="GCLK")
     slews, loads = characterise.grid(bench, "delay")
-    check = characterise.step_check(bench, case, slews[len(slews) // 2], loads[len(loads) // 2], tmp_path / "step")
+    check = characterise.step_check(bench, case, characterise.step_points(slews, loads), tmp_path / "step")
     slew, load = slews[SLEW_POSITION], loads[LOAD_POSITION]
     characterised = characterise.measure_points(bench, case, [(slew, load)], tmp_path / "point",
                                                 step=check["step"])[0][0]
@@ -155,18 +155,13 @@ def test_followed_pulse_at_a_finer_resolution(bench, tmp_path):
     assert not characterise.pulse_through(bench, narrow, case, made[1][1], reference), narrow
 
 
-# 4. The step of the CLK to GCLK rise away from the point that chose it (R10)
+# 4. The step of the CLK to GCLK rise away from the points that chose it (R10)
 
-STEP_MISS = ("R10 checks the step at one point per arc: the CLK to GCLK rise keeps 5 ps at 40 ps, 5.76 fF, "
-             "while its rise_transition at 320 ps, 2.88 fF reads 32.41 ps at 5 ps against 31.73 ps at 1 ps")
-
-
-@pytest.mark.xfail(strict=True, reason=STEP_MISS)
 def test_rise_step_holds_at_the_slowest_ramp(bench, tmp_path):
     arc = next(arc for arc in bench.analysis.delay_arcs() if arc["timing_type"] == "combinational_rise")
     case = dict(arc["minterms"][0]["cases"][0], output="GCLK")
     slews, loads = characterise.grid(bench, "delay")
-    check = characterise.step_check(bench, case, slews[len(slews) // 2], loads[len(loads) // 2], tmp_path / "step")
+    check = characterise.step_check(bench, case, characterise.step_points(slews, loads), tmp_path / "step")
     point = [(slews[-1], loads[2])]
     chosen = characterise.measure_points(bench, case, point, tmp_path / "chosen", step=check["step"])[0]
     fine = characterise.measure_points(bench, case, point, tmp_path / "fine", step=characterise.FINE_STEP)[0]

@@ -192,7 +192,7 @@ def test_removal_order_and_offset(bench):
 def test_delay_run_folders_are_distinct(bench, monkeypatch):
     folders = []
 
-    def step_check(bench, case, slew, load, folder, jobs=1):
+    def step_check(bench, case, points, folder, jobs=1):
         folders.append(folder)
         return {"step": 5.0}
 
