@@ -178,7 +178,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        ``tests/test_icg.py::test_late_enable_fails_the_held_rule``; for removal and the
        non-sequential checks ``characterise.holds``, ``tests/test_release.py::test_held_output_limit``,
        ``::test_held_output_without_its_window_raises`` and
-       ``tests/test_crosscheck.py::test_release_against_finer_bisection``; ICGx1 ENA falling setup
+       ``tests/test_crosscheck.py::test_release_against_finer_bisection`` and
+       ``::test_non_seq_against_finer_bisection`` (RESETN against SETN under ``!CLK`` at 20 and
+       80 ps: written -17.29 ps, bisected at 0.05 ps -17.38 ps); ICGx1 ENA falling setup
        and DFFASRHQNx1 removal in ``make library``.
    * - R14. Cross-check repeats the measurement
      - A template with the wrong data edge gives the same wrong value at both resolutions.

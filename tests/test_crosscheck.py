@@ -79,3 +79,26 @@ def test_release_against_finer_bisection(async_bench, tmp_path, kind):
     assert abs(found[0][0] - values[i][j]) <= 1.0, (
         f"{kind} of RESETN at RESETN 20 ps, CLK 80 ps: written {values[i][j]}, bisected at 0.05 ps "
         f"{found[0][0]:.3f}")
+
+
+# A non-sequential setup at one point against a second bisection at 0.05 ps
+
+def test_non_seq_against_finer_bisection(async_bench, tmp_path):
+    (arc,) = [arc for arc in async_bench.analysis.constraint_arcs()
+              if arc["timing_type"] == "non_seq_setup_rising" and arc["related_pin"] == "SETN"]
+    (minterm,) = [minterm for minterm in arc["minterms"] if minterm["when"] == "!CLK"]
+    (name,) = arc["tables"]
+    pin_slews, related_slews, values = written_group(ASYNC_SAMPLE, ASYNC, arc["pin"], "non_seq_setup_rising",
+                                                     "!CLK", name)
+    i, j = pin_slews.index(20.0), related_slews.index(80.0)
+    found = []
+    for state in characterise.release_states(async_bench, "non_seq_setup", arc, minterm):
+        case = characterise.release_case(async_bench, "non_seq_setup", arc["pin"], state)
+        table, _ = characterise.measure_release(async_bench, case, [20.0], [80.0], tmp_path / f"s{len(found)}",
+                                                resolution=0.05)
+        found.append(table[0][0])
+    assert found
+    print(f"non_seq_setup_rising {arc['pin']} against SETN under !CLK: written {values[i][j]}, bisected {found}")
+    assert abs(max(found) - values[i][j]) <= 1.0, (
+        f"non_seq_setup_rising of {arc['pin']} against SETN under !CLK at 20 ps, 80 ps: written {values[i][j]}, "
+        f"bisected at 0.05 ps {found}")
