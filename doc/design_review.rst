@@ -126,24 +126,30 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - ICGx1 aborts on "timestep too small" at a 5 ps trapezoidal step, and a 20 ps step moves a
        delay by 2.8 ps.
      - high
-     - Gear with a 5 ps maximum step (``decks/transient.sp``); one point of each delay arc,
-       constraint table and pulse-width table at 5, then 2 ps against a 1 ps run within 0.2 ps.
-       Where neither passes, the table runs at 1 ps if the 1 ps run is itself within 0.2 ps of a
-       0.5 ps run (DHLx1 setup and hold fall_constraint), else it raises
+     - Gear with a 5 ps maximum step (``decks/transient.sp``). Each delay arc runs its first
+       table whole at 5, 2 and 1 ps and takes the coarser step that is within 0.2 ps of the 1 ps
+       run at every point; each constraint and pulse-width table runs one point (its grid centre)
+       the same way. Where neither passes, the table runs at 1 ps if the 1 ps run is itself within
+       0.2 ps of a 0.5 ps run (DHLx1 setup and hold fall_constraint), else it raises
        (``characterise.step_check``, ``bisected_step_check``); a step abort is retried once at
-       half the step, then raises (``spice.run_with_retry``). The write cycle that starts each
-       state runs with a 100 pA current tolerance, because at the default 1 pA SDFHx2's did not
-       end in 10 minutes; its voltages moved the DFFHQNx2 tables by at most 0.17 ps.
+       half the step, then raises (``spice.run_with_retry``). Every deck runs with a 100 pA
+       current tolerance (``characterise.ABSTOL``): at ngspice's default of 1 pA, Newton took
+       about 21 iterations a time point on an SDFHx2 hold transient (5.2 s), and 2.6 at 100 pA
+       (0.25 s), with the output crossings 0.006 ps apart.
      - ``tests/test_characterise.py::test_bisected_step_check_keeps_5ps_inside_tolerance``,
        ``::test_bisected_step_check_falls_back_to_2ps``,
        ``::test_bisected_step_check_raises_when_no_step_agrees``;
-       ``::test_bisected_step_check_falls_back_to_1ps``, ``::test_delay_step_check_last_resort``;
+       ``::test_bisected_step_check_falls_back_to_1ps``, ``::test_delay_step_check_last_resort``,
+       ``::test_delay_step_check_holds_a_step_at_every_point``,
+       ``::test_delay_step_check_names_the_worst_point_in_both_orders``;
        ``tests/test_spice.py::test_timestep_retry``; every step check runs in ``make sample``.
-       No step abort occurred in the ICGx1 delay, pulse and capacitance builds. The check looks at
-       one point per table: on ICGx1 17 of 49 rise_transition points miss the 1 ps run by more
-       than 0.2 ps at the step chosen there (worst 32.41 against 31.73 ps at 320 ps, 2.88 fF),
-       a strict xfail in ``tests/test_icg.py::test_rise_step_holds_at_the_slowest_ramp`` and the
-       pending row ``step/one-point``.
+       ``tests/test_icg.py::test_rise_step_holds_at_the_slowest_ramp`` passes now that the whole
+       table is checked; with five check points (centre and corners) the ICGx1 CLK to GCLK fall
+       still kept 2 ps while 7 of its 49 points missed the 1 ps run (worst 0.33 ps at 160 ps,
+       1.44 fF). ``tests/test_tolerance.py`` compares the 100 pA tolerance with 1 pA on SDFHx2 at
+       nine points: within the 0.2 ps step tolerance (worst 0.089 ps, the same at 10 pA), and a
+       strict xfail at a tenth of it. The constraint and pulse-width tables are still checked at
+       one point (pending row ``step/one-point``).
    * - R11. Interpolation plus regression error
      - Cell centres can miss by 5 % and the regression adds 5 %, so an aged off-grid point could
        be 10 % off.

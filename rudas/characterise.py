@@ -39,9 +39,10 @@ CYCLE_SPACING = 200.0
 CYCLE_SLEW = 20.0
 CYCLE_SETTLE = 400.0
 CYCLE_MOVES = 8
-# The write cycle starts from switch-level values, and with the default 1 pA current tolerance
-# Newton needs 20 to 30 iterations a time point on SDFHx2 and the run does not end in 10 minutes.
-CYCLE_ABSTOL = 1e-10
+# Current tolerance of every deck (A). At ngspice's default of 1 pA, Newton takes about 21
+# iterations a time point on SDFHx2 (an SDFHx2 hold transient ran 5.2 s); at 100 pA it takes 2.6
+# (0.25 s) and the output crossings move by less than 0.01 ps (doc/design_review.rst, R10).
+ABSTOL = 1e-10
 
 # capacitance measurement
 CAPACITANCE_SLEW = 20.0
@@ -262,8 +263,7 @@ class Bench:
         index = self.analysis.states.index(state)
         folder = self.runs / "snapshot" / f"s{index}"
         deck = self.render(f"write cycle into {state.vector}", folder,
-                           [f".param cl={spice.format_value(constraint_load(self) * FF)}",
-                            f".option abstol={spice.format_value(CYCLE_ABSTOL)}"], sources,
+                           [f".param cl={spice.format_value(constraint_load(self) * FF)}"], sources,
                            [f"cload_{out.lower()} {out} 0 {{cl}}" for out in self.outputs],
                            self.switch_level_lines(state), runs)
         found = spice.run_with_retry(lambda step: deck, FINE_STEP, folder,
@@ -357,6 +357,7 @@ class Bench:
             "MODEL": self.corner["model"],
             "NETLIST": self.netlist_from(folder),
             "TEMP": self.corner["temp"],
+            "ABSTOL": ABSTOL,
             "VDD": self.vdd,
             "PARAMS": "\n".join(params),
             "SOURCES": "\n".join(sources),

@@ -2,7 +2,7 @@
 .include "<<MODEL>>"
 .include "<<NETLIST>>"
 .temp <<TEMP>>
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option method=gear reltol=1e-4 chgtol=1e-16 abstol=<<ABSTOL>>
 
 * supplies and inputs
 vvdd VDD 0 <<VDD>>

@@ -1,0 +1,48 @@
+"""The current tolerance of the decks (characterise.ABSTOL) against ngspice's default of 1 pA, on
+SDFHx2's CLK to QN delay, the cell whose decks the default slowed by about 20 times."""
+
+import pytest
+
+from rudas import characterise
+from rudas.characterise import Bench
+
+pytestmark = pytest.mark.spice
+
+CELL = "SDFHx2_ASAP7_75t_R"
+DEFAULT_ABSTOL = 1e-12
+CLOSE = 0.02                     # ps: a tenth of the step check's tolerance
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return Bench(CELL, "tt", build=tmp_path_factory.mktemp("build"))
+
+
+def both_tolerances(bench, folder, monkeypatch, points):
+    arc = next(arc for arc in bench.analysis.delay_arcs() if arc["related_pin"] == "CLK")
+    case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
+    used = characterise.measure_points(bench, case, points, folder / "used", step=characterise.MAX_STEP)
+    monkeypatch.setattr(characterise, "ABSTOL", DEFAULT_ABSTOL)
+    default = characterise.measure_points(bench, case, points, folder / "default", step=characterise.MAX_STEP)
+    return [(point, max(abs(a - b) for a, b in zip(these, those)), these, those)
+            for point, these, those in zip(points, used, default)]
+
+
+def test_tolerance_within_the_step_tolerance(bench, tmp_path, monkeypatch):
+    slews, loads = characterise.grid(bench, "delay")
+    points = [(slew, load) for slew in (slews[0], slews[3], slews[-1]) for load in (loads[0], loads[3], loads[-1])]
+    for point, difference, these, those in both_tolerances(bench, tmp_path, monkeypatch, points):
+        assert difference <= characterise.STEP_TOLERANCE, (point, these, those)
+
+
+TOLERANCE_MISS = ("at 320 ps and 46.08 fF the 100 pA tolerance moves the CLK to QN transition by 0.0202 ps "
+                  "(215.3751 against 215.3597 ps at 1 pA); over nine points the worst move is 0.089 ps, as "
+                  "large at 10 pA, so it comes from the time points ngspice picks and not from Newton's stop")
+
+
+@pytest.mark.xfail(strict=True, reason=TOLERANCE_MISS)
+def test_tolerance_within_a_tenth_of_the_step_tolerance(bench, tmp_path, monkeypatch):
+    slews, loads = characterise.grid(bench, "delay")
+    points = [(slews[0], loads[0]), (slews[-1], loads[-1])]
+    for point, difference, these, those in both_tolerances(bench, tmp_path, monkeypatch, points):
+        assert difference <= CLOSE, (point, these, those)
