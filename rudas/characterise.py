@@ -881,35 +881,64 @@ def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):
     return [r for part in bench.simulate_many(jobs, groups) for r in part]
 
 
-def bisected_step_check(measure, where, jobs=1):
-    """R10 for a bisected figure: its value at 5 and 2 ps against a 1 ps run, and if neither
-    agrees, at 1 ps against a 0.5 ps run, all at 0.05 ps."""
+def bisected_step_check(measure, where, points, jobs=1):
+    """R10 for a bisected figure: measure(step) gives its values at the check points, at 5 and 2 ps
+    against a 1 ps run, and if neither agrees at every point, at 1 ps against a 0.5 ps run, all
+    bisected at 0.05 ps. A step is taken only where it holds at every point."""
     measure = stepped(jobs, measure)
-    fine = measure(FINE_STEP)
-    record = {"value_1ps": fine}
+
+    def values(step):
+        found = list(measure(step))
+        if len(found) != len(points):
+            raise CharacteriseError(f"{where}: {len(found)} values at {step:g} ps for {len(points)} check points")
+        return found
+
+    def worst_difference(these, those):
+        return max(((abs(a - b), point) for a, b, point in zip(these, those, points)), key=lambda item: item[0])
+
+    fine = values(FINE_STEP)
+    record = {"points": [list(point) if isinstance(point, tuple) else point for point in points], "values_1ps": fine}
     for step in STEPS:
-        value = measure(step)
-        record[f"value_{step:g}ps"] = value
-        if abs(value - fine) <= STEP_TOLERANCE:
+        found = values(step)
+        difference, point = worst_difference(found, fine)
+        record[f"values_{step:g}ps"] = found
+        record[f"worst_{step:g}ps"] = [difference, point]
+        if difference <= STEP_TOLERANCE:
             record["step"] = step
             return record
-    finest = measure(FINEST_STEP)
-    record[f"value_{FINEST_STEP:g}ps"] = finest
-    if abs(fine - finest) <= STEP_TOLERANCE:
+    finest = values(FINEST_STEP)
+    difference, point = worst_difference(fine, finest)
+    record[f"values_{FINEST_STEP:g}ps"] = finest
+    record[f"worst_{FINEST_STEP:g}ps"] = [difference, point]
+    if difference <= STEP_TOLERANCE:
         record["step"] = FINE_STEP
         return record
-    raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the next finer run: {record}")
+    raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the next finer run at every "
+                            f"check point: {record}")
 
 
-def constraint_step_check(bench, case, data_slew, clock_slew, folder, jobs=1):
-    def measure(step):
-        table, _ = measure_constraint(bench, case, [data_slew], [clock_slew], folder / f"step{step:g}",
-                                      resolution=CHECK_RESOLUTION, step=step)
-        return table[0][0]
+def table_check_points(rows, columns):
+    """The points of a two-axis table's step check: its centre, then its four corners."""
+    return [(rows[len(rows) // 2], columns[len(columns) // 2])] + \
+        [(row, column) for row in (rows[0], rows[-1]) for column in (columns[0], columns[-1])]
 
-    record = bisected_step_check(measure, f"{bench.cell_name} {case.kind} {case.pin} at {data_slew}, {clock_slew}",
-                                 jobs)
-    return dict(record, data_slew=data_slew, clock_slew=clock_slew)
+
+def checked_table(measure_table, rows, columns, folder, step):
+    """The figure at table_check_points(rows, columns) from two bisected runs of measure_table:
+    the centre alone, then the four corners as a 2 x 2 table."""
+    centre = measure_table([rows[len(rows) // 2]], [columns[len(columns) // 2]], folder / f"step{step:g}", step)
+    corners = measure_table([rows[0], rows[-1]], [columns[0], columns[-1]], folder / f"step{step:g}_corners", step)
+    return [centre[0][0]] + [value for row in corners for value in row]
+
+
+def constraint_step_check(bench, case, data_slews, clock_slews, folder, jobs=1):
+    def measure_table(rows, columns, where, step):
+        table, _ = measure_constraint(bench, case, rows, columns, where, resolution=CHECK_RESOLUTION, step=step)
+        return table
+
+    points = table_check_points(data_slews, clock_slews)
+    return bisected_step_check(lambda step: checked_table(measure_table, data_slews, clock_slews, folder, step),
+                               f"{bench.cell_name} {case.kind} {case.pin}", points, jobs)
 
 
 def task_constraint(bench, kind, jobs=1):
@@ -921,8 +950,7 @@ def task_constraint(bench, kind, jobs=1):
     def measure_table(arc, minterm, name, rises):
         case = constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
         folder = bench.runs / kind / f"{arc['pin']}_{name}_{minterm['when']}"
-        check = constraint_step_check(bench, case, data_slews[len(data_slews) // 2],
-                                      clock_slews[len(clock_slews) // 2], folder, jobs)
+        check = constraint_step_check(bench, case, data_slews, clock_slews, folder, jobs)
         values, record = measure_constraint(bench, case, data_slews, clock_slews, folder, jobs, step=check["step"])
         return check, values, record
 
@@ -1114,15 +1142,14 @@ def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resol
     return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
 
 
-def release_step_check(bench, case, pin_slew, related_slew, folder, jobs=1):
-    def measure(step):
-        table, _ = measure_release(bench, case, [pin_slew], [related_slew], folder / f"step{step:g}",
-                                   resolution=CHECK_RESOLUTION, step=step)
-        return table[0][0]
+def release_step_check(bench, case, pin_slews, related_slews, folder, jobs=1):
+    def measure_table(rows, columns, where, step):
+        table, _ = measure_release(bench, case, rows, columns, where, resolution=CHECK_RESOLUTION, step=step)
+        return table
 
-    record = bisected_step_check(measure, f"{bench.cell_name} {case.kind} {case.pin} at {pin_slew}, {related_slew}",
-                                 jobs)
-    return dict(record, pin_slew=pin_slew, related_slew=related_slew)
+    points = table_check_points(pin_slews, related_slews)
+    return bisected_step_check(lambda step: checked_table(measure_table, pin_slews, related_slews, folder, step),
+                               f"{bench.cell_name} {case.kind} {case.pin}", points, jobs)
 
 
 def release_experiment(case):
@@ -1158,8 +1185,7 @@ def task_release(bench, task, jobs=1):
     def measure_item(arc, minterm, case):
         index = bench.analysis.states.index(case.state)
         folder = bench.runs / task / f"{arc['timing_type']}_{arc['pin']}_{arc['related_pin']}_s{index}"
-        check = release_step_check(bench, case, pin_slews[len(pin_slews) // 2],
-                                   related_slews[len(related_slews) // 2], folder, jobs)
+        check = release_step_check(bench, case, pin_slews, related_slews, folder, jobs)
         values, record = measure_release(bench, case, pin_slews, related_slews, folder, jobs, step=check["step"])
         return check, values, record
 
@@ -1301,14 +1327,21 @@ def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, loa
     return values, {"rounds": rounds[0], "relaxed_delay": references}
 
 
-def pulse_step_check(bench, case, slew, load, folder, jobs=1):
-    def measure(step):
-        values, _ = measure_pulse(bench, case, [slew], folder / f"step{step:g}", resolution=CHECK_RESOLUTION,
-                                  load=load, step=step)
-        return values[0]
+def pulse_check_slews(slews):
+    """The slews of a pulse-width table's step check: its centre, then both ends."""
+    return [slews[len(slews) // 2], slews[0], slews[-1]]
 
-    record = bisected_step_check(measure, f"{bench.cell_name} pulse {case.pin} at {slew} ps, {load} fF", jobs)
-    return dict(record, slew=slew, load=load)
+
+def pulse_step_check(bench, case, slews, load, folder, jobs=1):
+    points = pulse_check_slews(slews)
+
+    def measure(step):
+        values, _ = measure_pulse(bench, case, points, folder / f"step{step:g}", resolution=CHECK_RESOLUTION,
+                                  load=load, step=step)
+        return values
+
+    record = bisected_step_check(measure, f"{bench.cell_name} pulse {case.pin} at {load} fF", points, jobs)
+    return dict(record, load=load)
 
 
 def task_pulse(bench, jobs=1):
@@ -1319,7 +1352,7 @@ def task_pulse(bench, jobs=1):
 
     def measure_case(arc, name, case_entry):
         case = pulse_case(bench, arc["pin"], case_entry["state"])
-        check = pulse_step_check(bench, case, slews[len(slews) // 2], pulse_loads(bench)[0],
+        check = pulse_step_check(bench, case, slews, pulse_loads(bench)[0],
                                  bench.runs / "pulse" / f"{arc['pin']}_{name}_s{case_entry['state']}", jobs)
 
         def measure_load(load):

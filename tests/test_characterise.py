@@ -200,30 +200,90 @@ def test_check_time_all_constant():
 
 # Step check of a bisected figure
 
+ONE_POINT = [(20.0, 80.0)]
+
+
 def step_values(values):
-    return lambda step: values[step]
+    """measure(step) from a value a step, or from a list of values a step (one a check point)."""
+    return lambda step: values[step] if isinstance(values[step], list) else [values[step]]
+
+
+def one_point_check(values):
+    return characterise.bisected_step_check(step_values(values), "case", ONE_POINT)
 
 
 def test_bisected_step_check_keeps_5ps_inside_tolerance():
-    record = characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.2, 2.0: 99.0}), "case")
-    assert record["step"] == 5.0 and "value_2ps" not in record
+    record = one_point_check({1.0: 10.0, 5.0: 10.2, 2.0: 99.0})
+    assert record["step"] == 5.0 and "values_2ps" not in record
 
 
 def test_bisected_step_check_falls_back_to_2ps():
-    record = characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 9.79, 2.0: 10.19}), "case")
-    assert record["step"] == 2.0 and record["value_5ps"] == 9.79
+    record = one_point_check({1.0: 10.0, 5.0: 9.79, 2.0: 10.19})
+    assert record["step"] == 2.0 and record["values_5ps"] == [9.79]
 
 
 @pytest.mark.parametrize("finest", [10.2, 9.8])
 def test_bisected_step_check_falls_back_to_1ps(finest):
-    record = characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest}), "case")
-    assert record["step"] == 1.0 and record["value_0.5ps"] == finest
+    record = one_point_check({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest})
+    assert record["step"] == 1.0 and record["values_0.5ps"] == [finest]
 
 
 @pytest.mark.parametrize("finest", [10.21, 9.79])
 def test_bisected_step_check_raises_when_no_step_agrees(finest):
     with pytest.raises(CharacteriseError, match="no step"):
-        characterise.bisected_step_check(step_values({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest}), "case")
+        one_point_check({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest})
+
+
+TABLE_POINTS = [(40.0, 40.0), (5.0, 5.0), (5.0, 320.0), (320.0, 5.0), (320.0, 320.0)]
+
+
+def five_points(centre, corner, at):
+    return [corner if index == at else centre for index in range(len(TABLE_POINTS))]
+
+
+def test_bisected_step_check_holds_a_step_at_every_corner():
+    # DFFHQNx2's setup fall_constraint kept 5 ps at its centre and missed 1 ps by 0.48 ps at 320, 320
+    record = characterise.bisected_step_check(
+        step_values({1.0: five_points(10.0, 20.0, 4), 5.0: five_points(10.0, 20.21, 4),
+                     2.0: five_points(10.1, 20.19, 4)}), "case", TABLE_POINTS)
+    assert record["step"] == 2.0
+    assert record["worst_5ps"] == [pytest.approx(0.21), (320.0, 320.0)]
+
+
+@pytest.mark.parametrize("at", [1, 3])
+def test_bisected_step_check_names_the_worst_corner_in_both_orders(at):
+    other = 3 if at == 1 else 1
+    fine = five_points(10.0, 10.0, 0)
+    coarse = list(fine)
+    coarse[at] += 0.3
+    coarse[other] -= 0.25
+    record = characterise.bisected_step_check(step_values({1.0: fine, 5.0: coarse, 2.0: fine}), "case",
+                                              TABLE_POINTS)
+    assert record["step"] == 2.0 and record["worst_5ps"] == [pytest.approx(0.3), TABLE_POINTS[at]]
+
+
+def test_bisected_step_check_fails_on_a_missing_point():
+    with pytest.raises(CharacteriseError, match="4 values at 1 ps for 5 check points"):
+        characterise.bisected_step_check(step_values({1.0: [10.0] * 4, 5.0: [10.0] * 5, 2.0: [10.0] * 5}),
+                                         "case", TABLE_POINTS)
+
+
+def test_table_check_points_and_their_two_runs():
+    rows, columns = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    assert characterise.table_check_points(rows, columns) == TABLE_POINTS
+    asked = []
+
+    def measure_table(these_rows, these_columns, folder, step):
+        asked.append((these_rows, these_columns))
+        return [[row * 1000 + column for column in these_columns] for row in these_rows]
+
+    values = characterise.checked_table(measure_table, rows, columns, Path("unused"), 5.0)
+    assert values == [row * 1000 + column for row, column in TABLE_POINTS]
+    assert asked == [([40.0], [40.0]), ([5.0, 320.0], [5.0, 320.0])]
+
+
+def test_pulse_check_slews_are_the_centre_and_both_ends():
+    assert characterise.pulse_check_slews([5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]) == [40.0, 5.0, 320.0]
 
 
 # Held output (R13)
