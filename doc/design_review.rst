@@ -128,8 +128,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - high
      - Gear with a 5 ps maximum step (``decks/transient.sp``). Each delay arc runs its first
        table whole at 5, 2 and 1 ps and takes the coarser step that is within 0.2 ps of the 1 ps
-       run at every point; each constraint and pulse-width table runs one point (its grid centre)
-       the same way. Where neither passes, the table runs at 1 ps if the 1 ps run is itself within
+       run at every point. Each constraint, recovery, removal and non-sequential table bisects its
+       centre and its four corners the same way, and each pulse-width table its centre and both
+       ends of its slew axis. Where neither passes, the table runs at 1 ps if the 1 ps run is itself within
        0.2 ps of a 0.5 ps run (DHLx1 setup and hold fall_constraint), else it raises
        (``characterise.step_check``, ``bisected_step_check``); a step abort is retried once at
        half the step, then raises (``spice.run_with_retry``). Every deck runs with a 100 pA
@@ -141,15 +142,21 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        ``::test_bisected_step_check_raises_when_no_step_agrees``;
        ``::test_bisected_step_check_falls_back_to_1ps``, ``::test_delay_step_check_last_resort``,
        ``::test_delay_step_check_holds_a_step_at_every_point``,
-       ``::test_delay_step_check_names_the_worst_point_in_both_orders``;
+       ``::test_delay_step_check_names_the_worst_point_in_both_orders``,
+       ``::test_bisected_step_check_holds_a_step_at_every_corner``,
+       ``::test_bisected_step_check_names_the_worst_corner_in_both_orders``,
+       ``::test_bisected_step_check_fails_on_a_missing_point``;
        ``tests/test_spice.py::test_timestep_retry``; every step check runs in ``make sample``.
        ``tests/test_icg.py::test_rise_step_holds_at_the_slowest_ramp`` passes now that the whole
        table is checked; with five check points (centre and corners) the ICGx1 CLK to GCLK fall
        still kept 2 ps while 7 of its 49 points missed the 1 ps run (worst 0.33 ps at 160 ps,
        1.44 fF). ``tests/test_tolerance.py`` compares the 100 pA tolerance with 1 pA on SDFHx2 at
        nine points: within the 0.2 ps step tolerance (worst 0.089 ps, the same at 10 pA), and a
-       strict xfail at a tenth of it. The constraint and pulse-width tables are still checked at
-       one point (pending row ``step/one-point``).
+       strict xfail at a tenth of it. Checked at the centre only, DFFHQNx2's tables kept 5 ps
+       where the corners missed the 1 ps run: hold fall_constraint by 2.05 ps and setup
+       fall_constraint by 0.48 ps at 320 ps on both slews, hold rise_constraint by 0.45 ps
+       (``doc/studies/constraint_step.py``). The 45 inner points of a constraint table are not
+       checked.
    * - R11. Interpolation plus regression error
      - Cell centres can miss by 5 % and the regression adds 5 %, so an aged off-grid point could
        be 10 % off.
