@@ -127,6 +127,12 @@ def command_grids(args):
     return 0
 
 
+def command_medians(args):
+    from . import medians
+    medians.main(args.reference, args.cells)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rudas")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -192,6 +198,11 @@ def main(argv=None):
     p.add_argument("--out", required=True)
     p.add_argument("--jobs", type=int, default=1)
     p.set_defaults(func=command_grids)
+
+    p = sub.add_parser("medians", help="median error against the kit per cell, from signoff's reference table")
+    p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")
+    p.add_argument("cells", nargs="*", help="cells in the order to print (default: every cell, sorted)")
+    p.set_defaults(func=command_medians)
 
     args = parser.parse_args(argv)
     try:
