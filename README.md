@@ -3,10 +3,10 @@
 Rudas characterises the sequential cells of the ASAP7 kit from their transistor netlists. It reads a
 cell's `.sp` netlist, finds its pins, functions, storage and timing arcs at switch level, measures every
 arc with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Today it builds the fresh
-library at the tt corner of five of the six cells of the first set: DFFHQNx2, the latches DLLx1 and
-DHLx1, the clock gate ICGx1 and DFFASRHQNx1 (all `_ASAP7_75t_R`). SDFHx2 is discovered and its
-delays are measured, but its constraint tables are not built yet. It, the other corners, the ageing
-model and the derate files are on the pending list (`signoff/pending`).
+library at the tt corner of the six cells of the first set: DFFHQNx2, the latches DLLx1 and DHLx1,
+the clock gate ICGx1, the scan flop SDFHx2 and DFFASRHQNx1 (all `_ASAP7_75t_R`; DFFASRHQNx1 stands
+in for ASYNC_DFFHx1, which this kit lacks). The other corners, the stress stage, the ageing model
+and the derate files are on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
@@ -17,7 +17,10 @@ On a fresh machine:
 `make signoff-sample` judges it with `signoff/sample.toml`. `make signoff` builds the first set and
 runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict).
 `make liberty` writes the library without the arc comparisons, which is how signoff rebuilds it for
-a planted fault, and `make reports/arcs_tt.md` writes the shipped-arc report.
+a planted fault, and `make reports/arcs_tt.md` writes the shipped-arc report. After a signoff run,
+`rudas medians build/signoff/rudas_tt/models/reference.tt.csv` prints the median error against the
+kit per cell, as in reports/signoff_tt.md. `doc/studies/` holds the scripts of the studies that the
+documents quote; each says what it runs and where its runs go.
 
 `make` creates nothing outside `build/`. Set up the Python environment first with
 `python3 -m venv .venv && .venv/bin/pip install -e .`, as `.ci/run` does.
