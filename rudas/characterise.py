@@ -24,7 +24,8 @@ SETTLE_PER_FF = 8.0
 MAX_STEP = 5.0
 STEPS = (5.0, 2.0)
 FINE_STEP = 1.0
-FINEST_STEP = 0.5               # where neither candidate meets the 1 ps run, 1 ps is held to a 0.5 ps run
+# Where neither candidate meets the 1 ps run: 1 ps held to a 0.5 ps run, then 0.5 ps to a 0.25 ps run
+FALLBACK_STEPS = ((1.0, 0.5), (0.5, 0.25))
 STEP_TOLERANCE = 0.2
 CHECK_RESOLUTION = 0.05
 
@@ -580,6 +581,17 @@ def worst(tables):
             for i in range(len(tables[0]))]
 
 
+def once_a_step(measure):
+    """measure(step), run once for each step however often it is asked for."""
+    found = {}
+
+    def measured(step):
+        if step not in found:
+            found[step] = measure(step)
+        return found[step]
+    return measured
+
+
 def stepped(jobs, measure):
     """measure(step) for the step checks. With one job each step runs when it is asked for;
     with more, the 1 ps run and every candidate step run at once, side by side, and the
@@ -607,9 +619,10 @@ def step_difference(figures, fine, points):
 
 
 def step_check(bench, case, points, folder, jobs=1):
-    """R10: the step an arc's decks use, from its check points run at 5, 2 and 1 ps, and 0.5 ps if
-    need be. A step is taken only where it holds at every point."""
-    measure = stepped(jobs, lambda step: measure_points(bench, case, points, folder / f"step{step:g}", step=step))
+    """R10: the step an arc's decks use, from its check points run at 5, 2 and 1 ps, and at 0.5 and
+    0.25 ps if need be. A step is taken only where it holds at every point."""
+    measure = once_a_step(stepped(jobs, lambda step: measure_points(bench, case, points, folder / f"step{step:g}",
+                                                                   step=step)))
     fine = measure(FINE_STEP)
     record = {"points": [list(point) for point in points], "figures_1ps": fine}
     for step in STEPS:
@@ -620,13 +633,13 @@ def step_check(bench, case, points, folder, jobs=1):
         if difference <= STEP_TOLERANCE:
             record["step"] = step
             return record
-    finest = measure(FINEST_STEP)
-    difference, point = step_difference(fine, finest, points)
-    record[f"figures_{FINEST_STEP:g}ps"] = finest
-    record[f"worst_{FINEST_STEP:g}ps"] = [difference, list(point)]
-    if difference <= STEP_TOLERANCE:
-        record["step"] = FINE_STEP
-        return record
+    for step, finer in FALLBACK_STEPS:
+        difference, point = step_difference(measure(step), measure(finer), points)
+        record[f"figures_{finer:g}ps"] = measure(finer)
+        record[f"worst_{finer:g}ps"] = [difference, list(point)]
+        if difference <= STEP_TOLERANCE:
+            record["step"] = step
+            return record
     raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the next finer run "
                             f"at every check point: {record}")
 
@@ -883,9 +896,10 @@ def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):
 
 def bisected_step_check(measure, where, points, jobs=1):
     """R10 for a bisected figure: measure(step) gives its values at the check points, at 5 and 2 ps
-    against a 1 ps run, and if neither agrees at every point, at 1 ps against a 0.5 ps run, all
-    bisected at 0.05 ps. A step is taken only where it holds at every point."""
-    measure = stepped(jobs, measure)
+    against a 1 ps run, and if neither agrees at every point, at 1 ps against a 0.5 ps run and at
+    0.5 ps against a 0.25 ps run, all bisected at 0.05 ps. A step is taken only where it holds at
+    every point."""
+    measure = once_a_step(stepped(jobs, measure))
 
     def values(step):
         found = list(measure(step))
@@ -906,13 +920,13 @@ def bisected_step_check(measure, where, points, jobs=1):
         if difference <= STEP_TOLERANCE:
             record["step"] = step
             return record
-    finest = values(FINEST_STEP)
-    difference, point = worst_difference(fine, finest)
-    record[f"values_{FINEST_STEP:g}ps"] = finest
-    record[f"worst_{FINEST_STEP:g}ps"] = [difference, point]
-    if difference <= STEP_TOLERANCE:
-        record["step"] = FINE_STEP
-        return record
+    for step, finer in FALLBACK_STEPS:
+        difference, point = worst_difference(values(step), values(finer))
+        record[f"values_{finer:g}ps"] = values(finer)
+        record[f"worst_{finer:g}ps"] = [difference, point]
+        if difference <= STEP_TOLERANCE:
+            record["step"] = step
+            return record
     raise CharacteriseError(f"{where}: no step within {STEP_TOLERANCE} ps of the next finer run at every "
                             f"check point: {record}")
 

@@ -225,13 +225,28 @@ def test_bisected_step_check_falls_back_to_2ps():
 @pytest.mark.parametrize("finest", [10.2, 9.8])
 def test_bisected_step_check_falls_back_to_1ps(finest):
     record = one_point_check({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest})
-    assert record["step"] == 1.0 and record["values_0.5ps"] == [finest]
+    assert record["step"] == 1.0 and record["values_0.5ps"] == [finest] and "values_0.25ps" not in record
 
 
-@pytest.mark.parametrize("finest", [10.21, 9.79])
-def test_bisected_step_check_raises_when_no_step_agrees(finest):
+@pytest.mark.parametrize("last", [10.4, 10.02])
+def test_bisected_step_check_falls_back_to_half_a_ps(last):
+    # DFFASRHQNx1's non_seq_hold of RESETN at 320 and 5 ps: 29.74 at 1 ps, 29.94 at 0.5, 30.06 at 0.25
+    record = one_point_check({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: 10.21, 0.25: last})
+    assert record["step"] == 0.5 and record["values_0.25ps"] == [last]
+
+
+@pytest.mark.parametrize("finest, last", [(10.21, 10.42), (9.79, 9.58)])
+def test_bisected_step_check_raises_when_no_step_agrees(finest, last):
     with pytest.raises(CharacteriseError, match="no step"):
-        one_point_check({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest})
+        one_point_check({1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: finest, 0.25: last})
+
+
+def test_each_step_runs_once():
+    asked = []
+    record = characterise.bisected_step_check(
+        lambda step: asked.append(step) or [{1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: 10.21, 0.25: 10.3}[step]],
+        "case", ONE_POINT)
+    assert record["step"] == 0.5 and sorted(asked) == [0.25, 0.5, 1.0, 2.0, 5.0]
 
 
 TABLE_POINTS = [(40.0, 40.0), (5.0, 5.0), (5.0, 320.0), (320.0, 5.0), (320.0, 320.0)]
@@ -499,12 +514,15 @@ def delay_step_check(monkeypatch, figures, points=((40.0, 5.76),)):
 
 def test_delay_step_check_keeps_2ps(monkeypatch):
     record = delay_step_check(monkeypatch, {1.0: (50.0, 30.0), 5.0: (50.0, 30.21), 2.0: (50.19, 29.81)})
-    assert record["step"] == 2.0 and "delay_0.5ps" not in record
+    assert record["step"] == 2.0 and "figures_0.5ps" not in record
 
 
-@pytest.mark.parametrize("finest, step", [((50.19, 29.81), 1.0), ((50.0, 30.21), None), ((49.79, 30.0), None)])
-def test_delay_step_check_last_resort(monkeypatch, finest, step):
-    figures = {1.0: (50.0, 30.0), 5.0: (50.0, 30.21), 2.0: (50.21, 30.0), 0.5: finest}
+@pytest.mark.parametrize("finest, last, step", [
+    ((50.19, 29.81), None, 1.0),
+    ((50.0, 30.21), (50.0, 30.4), 0.5), ((50.0, 30.21), (50.0, 30.02), 0.5),
+    ((50.0, 30.21), (50.0, 30.42), None), ((49.79, 30.0), (49.58, 30.0), None)])
+def test_delay_step_check_last_resort(monkeypatch, finest, last, step):
+    figures = {1.0: (50.0, 30.0), 5.0: (50.0, 30.21), 2.0: (50.21, 30.0), 0.5: finest, 0.25: last}
     if step is None:
         with pytest.raises(CharacteriseError, match="no step"):
             delay_step_check(monkeypatch, figures)
