@@ -131,7 +131,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        run at every point. Each constraint, recovery, removal and non-sequential table bisects its
        centre and its four corners the same way, and each pulse-width table its centre and both
        ends of its slew axis. Where neither passes, the table runs at 1 ps if the 1 ps run is itself within
-       0.2 ps of a 0.5 ps run (DHLx1 setup and hold fall_constraint), else it raises
+       0.2 ps of a 0.5 ps run (DHLx1 setup and hold fall_constraint), then at 0.5 ps if that is
+       within 0.2 ps of a 0.25 ps run (DFFASRHQNx1's non_seq_hold of RESETN under ``!CLK``:
+       29.74, 29.94 and 30.06 ps at 1, 0.5 and 0.25 ps at 320 and 5 ps of slew), else it raises
        (``characterise.step_check``, ``bisected_step_check``); a step abort is retried once at
        half the step, then raises (``spice.run_with_retry``). Every deck runs with a 100 pA
        current tolerance (``characterise.ABSTOL``): at ngspice's default of 1 pA, Newton took
@@ -145,7 +147,8 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        ``::test_delay_step_check_names_the_worst_point_in_both_orders``,
        ``::test_bisected_step_check_holds_a_step_at_every_corner``,
        ``::test_bisected_step_check_names_the_worst_corner_in_both_orders``,
-       ``::test_bisected_step_check_fails_on_a_missing_point``;
+       ``::test_bisected_step_check_fails_on_a_missing_point``,
+       ``::test_bisected_step_check_falls_back_to_half_a_ps``, ``::test_each_step_runs_once``;
        ``tests/test_spice.py::test_timestep_retry``; every step check runs in ``make sample``.
        ``tests/test_icg.py::test_rise_step_holds_at_the_slowest_ramp`` passes now that the whole
        table is checked; with five check points (centre and corners) the ICGx1 CLK to GCLK fall
