@@ -7,7 +7,8 @@ CORNER ?= tt
 SAMPLE = DFFHQNx2_ASAP7_75t_R
 FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R \
             SDFHx2_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
-# SDFHx2 stays out of the written library until its constraint tables are built (signoff/pending)
+# SDFHx2 is left out of the written library while signoff's check of one of its pulse widths fails
+# (signoff/pending)
 LIBRARY_CELLS = $(filter-out SDFHx2_ASAP7_75t_R,$(FIRST_SET))
 CELLS ?= $(SAMPLE)
 TASKS = delay setup hold pulse capacitance recovery removal non_seq
