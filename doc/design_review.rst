@@ -96,9 +96,12 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        faults (``ic_one_alias``, ``written_when_skipped``, ``constraint_edge_swap``) with two of the
        specification's (``sdfh_when_se`` and ``dffasr_reset_sense``, each caught by ``rudas arcs``
        on its cell). The arc comparison runs on all six cells in ``make test``.
-       ``signoff/rudas_tt.toml`` names exactly what ``make library`` writes (five cells; SDFHx2
-       is out until its tables are built) and plants ``dffasr_reset_sense`` against signoff's
-       liberty check, built by ``make liberty``. ``sample_aged.toml`` and the alpha fault are not
+       ``signoff/rudas_tt.toml`` names exactly what ``make library`` writes (five cells; SDFHx2's
+       tables are built, but it is out while signoff's arcs check fails one of its pulse widths,
+       see ``signoff/pending``) and plants ``dffasr_reset_sense`` against signoff's liberty check,
+       built by ``make liberty``. ``sdfh_when_se`` planted there was caught by neither of
+       signoff's checks (its arcs check passes D under ``SI``), so the shipped-arc comparison of
+       ``signoff/sample.toml`` stands in (pending row ``fault/sdfh-when-se-signoff``). ``sample_aged.toml`` and the alpha fault are not
        built yet.
      - ``.ci/run``; ``make signoff``; ``aged/tt_aged``, ``fault/sdfh-when-se-signoff``,
        ``fault/master-alpha-swap``

@@ -69,31 +69,30 @@ ef9a373 up to the state snapshot):
 
 ## The first set at tt
 
-Transients per cell and task of `make library` at commit 57e8b06 (the task results in
-`build/tables/tt/parts/`). DFFHQNx2 is counted with more than one job, so its 2 ps step-check runs
-are included.
+Transients per cell and task of `make library` at commit 91c3078 and of SDFHx2's tables at the same
+sources (the counts that `rudas characterise` prints, which include cached runs). The step check now
+runs each delay arc's first table whole at 1, 2 and 5 ps, and each constraint table at its centre
+and four corners, which adds to the earlier counts (DFFHQNx2: 4167 at commit 57e8b06, now 5656).
 
 | cell | delay | setup | hold | pulse | capacitance | recovery | removal | non_seq | all |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx2 | 103 | 1526 | 1526 | 988 | 24 | 0 | 0 | 0 | 4167 |
-| DLLx1 | 206 | 1526 | 1422 | 494 | 18 | 0 | 0 | 0 | 3666 |
-| DHLx1 | 206 | 1542 | 1437 | 494 | 18 | 0 | 0 | 0 | 3697 |
-| ICGx1 | 356 | 2947 | 2843 | 1876 | 48 | 0 | 0 | 0 | 8070 |
-| DFFASRHQNx1 | 910 | 1526 | 1526 | 2960 | 100 | 1526 | 1526 | 6100 | 16174 |
-| SDFHx2 | 403 | not built | not built | not built | 160 | 0 | 0 | 0 | |
+| DFFHQNx2 | 296 | 1934 | 2018 | 1384 | 24 | 0 | 0 | 0 | 5656 |
+| DLLx1 | 592 | 1934 | 1964 | 692 | 18 | 0 | 0 | 0 | 5200 |
+| DHLx1 | 592 | 2018 | 1964 | 692 | 18 | 0 | 0 | 0 | 5284 |
+| ICGx1 | 742 | 3739 | 3611 | 2866 | 48 | 0 | 0 | 0 | 11006 |
+| SDFHx2 | 596 | 11600 | 11600 | 5585 | 160 | 0 | 0 | 0 | 29541 |
+| DFFASRHQNx1 | 1682 | 2018 | 2018 | 4148 | 100 | 2018 | 1934 | 8236 | 22154 |
 
-The builds shared the machine, so their wall times are upper bounds. DLLx1, DHLx1 and ICGx1 from
-an empty cache took 14 min 36 s of wall time and 3235 s of CPU on four cores (`taskset -c 0,3,4,7
-make -j4 JOBS=6` on their 15 task parts), 0.21 s of CPU a transient. DFFASRHQNx1 took 20 min 56 s
-and 6369 s of CPU (`make -j8 JOBS=8`, with the DFFHQNx2 rebuild beside it), 0.39 s a transient.
+Every deck changed when the current tolerance went to 100 pA, so all six cells were rebuilt from an
+empty cache: `make -j16 JOBS=8 library` with SDFHx2 in it, from 01:37 to 03:03 on all eight cores,
+stopped and restarted twice for the step-check changes and sharing the machine with the study runs
+and tests, so about 80 minutes is an upper bound.
 
-SDFHx2 has 24 setup and hold tables (D, SE and SI, each under two side states, both edges) and 16
-pulse-width tables. One transient of its relaxed setup deck at 2 ps ran 2.8 s with every core busy
-(2180 Newton iterations at 322 time points). At that rate its tables need several core-hours, and a
-run of 95 minutes on two to six jobs took 13 of the 24 constraint tables to round 2 of 14, so it
-was stopped. Its write cycle did not end within 10 minutes at the default 1 pA current tolerance,
-and ran once 100 pA was set for the write cycle alone (it then takes 2.5 Newton iterations a time
-point instead of 20 to 30).
+SDFHx2 was the cell that did not finish before. One transient of its hold deck took 5.2 s at the
+default 1 pA current tolerance, because Newton needed about 21 iterations a time point (21372 at
+997 time points), and 0.25 s at 100 pA (819 iterations at 316 time points), with the output crossings
+0.006 ps apart. On a DFFHQNx2 setup transient the same change took 4.5 iterations a time point to 3.0
+and 0.20 s to 0.15 s.
 
 ## CI
 
