@@ -21,7 +21,7 @@ LIBRARY = $(BUILD)/lib/$(CORNER)/rudas_$(CORNER).lib
 SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
           $(wildcard config/grids/*.toml)
 
-.PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean
+.PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE
 .SECONDARY:
 
 all: library
@@ -46,8 +46,13 @@ $(TABLES)/%.json: $(foreach task,$(TASKS),$(TABLES)/parts/%.$(task).json)
 $(FRESH)/%.lib: $(TABLES)/%.json
 	$(RUDAS) liberty $< --corner $(CORNER) --out $@
 
-$(LIBRARY): $(foreach cell,$(CELLS),$(FRESH)/$(cell).lib)
-	$(RUDAS) merge $^ --library rudas_$(CORNER) --out $@
+# the merged library is remade when its list of cells changes, not only when a cell's file does
+$(LIBRARY).cells: FORCE
+	@mkdir -p $(dir $@)
+	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
+
+$(LIBRARY): $(foreach cell,$(CELLS),$(FRESH)/$(cell).lib) $(LIBRARY).cells
+	$(RUDAS) merge $(filter %.lib,$^) --library rudas_$(CORNER) --out $@
 
 arcs:
 	$(RUDAS) arcs $(CELLS) --corner $(CORNER) --report $(BUILD)/reports/arcs_$(CORNER).txt
