@@ -1,8 +1,11 @@
 # Fresh first set at tt against signoff
 
-`signoff run signoff/rudas_tt.toml` with the configuration of commit 1fe7955, on the library that
-`make library` wrote at commit 57e8b06 (the same Liberty files as the samples under samples/tt; DFFHQNx2, DLLx1, DHLx1, ICGx1 and DFFASRHQNx1, all `_ASAP7_75t_R`; SDFHx2 is not in it, see
-`signoff/pending`). Its output:
+`signoff run signoff/rudas_tt.toml` at commit 0f577da, on the library that `make library` wrote from
+the sources of commit 91c3078 (the same Liberty files as the samples under samples/tt; DFFHQNx2,
+DLLx1, DHLx1, ICGx1 and DFFASRHQNx1, all `_ASAP7_75t_R`). SDFHx2's tables are built, but it is left
+out of the library: with it, the same run failed one arcs item of 293, the CLK low pulse width under
+`(D * !SE * !SI)` (the table gives 25.35 ps at 5 ps of slew, and signoff found the cell still failing
+at 27.35 ps; see `signoff/pending`). Its output:
 
 ```
 signoff 1.6c: rudas_tt (models, asap7); logs in build/signoff/rudas_tt
@@ -12,30 +15,34 @@ PASS  lock         2 of 2 items passed, 0 s
 PASS  liberty      19 of 19 items passed, 1 s
 PASS  reference    1 of 1 items passed, 3 s
         note: corner tt: constraints, whose definitions vary, are 17% from the kit's at the median and are not judged here
-PASS  logic        5 of 5 items passed, 7 s
+PASS  logic        5 of 5 items passed, 5 s
 PASS  arcs         229 of 229 items passed, 14 s
         note: not simulated, since no allowed input sequence shows them: ICGx1_ASAP7_75t_R pulse/CLK-CLK@(!ENA&SE)/rise, ICGx1_ASAP7_75t_R pulse/CLK-CLK@(ENA&!SE)/rise, ICGx1_ASAP7_75t_R pulse/CLK-CLK@(ENA&SE)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(!CLK&!D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(!CLK&D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(CLK&!D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(CLK&D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN/rise and 4 more
         note: entry types that are not simulated: non_seq_setup, non_seq_hold
         note: compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance
 N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 176 s
+PASS  faults       1 of 1 items passed, 188 s
 SIGNOFF PASS rudas_tt: 6 passed; not applicable: spec, rebuilt, goals
 ```
 
-Median error of our delay and slew tables against the kit's, per cell, from the same run's
-`models/reference.tt.csv` (the median of |ours - kit| / |kit|; signoff's own figure is the
-median over the whole library, and its bound is 25 %). Constraints are given for information;
-signoff does not judge them.
+Median error of our tables against the kit's, per cell, from the same run's
+`models/reference.tt.csv`, printed by `rudas medians build/signoff/rudas_tt/models/reference.tt.csv`
+(the median of |ours - kit| / |kit|; signoff's own figure is the median over the whole library, and
+its bound is 25 %). Constraints are given for information; signoff does not judge them.
 
 | cell | delay and slew entries | median error | constraint entries | median error |
 |---|---|---|---|---|
-| DFFHQNx2 | 168 | 4.09 % | 224 | 19.8 % |
-| DLLx1 | 588 | 3.02 % | 210 | 18.1 % |
-| DHLx1 | 588 | 3.34 % | 210 | 13.6 % |
-| ICGx1 | 588 | 3.89 % | 833 | 28.3 % |
-| DFFASRHQNx1 | 2254 | 3.09 % | 1456 | 16.5 % |
-| all five | 4186 | 3.37 % | 2933 | 17.0 % |
+| DFFHQNx2 | 168 | 3.86 % | 224 | 20.05 % |
+| DLLx1 | 588 | 2.68 % | 210 | 18.87 % |
+| DHLx1 | 588 | 3.06 % | 210 | 13.39 % |
+| ICGx1 | 588 | 3.68 % | 833 | 28.32 % |
+| DFFASRHQNx1 | 2254 | 2.85 % | 1456 | 16.24 % |
+| all | 4186 | 3.09 % | 2933 | 16.88 % |
 
 signoff leaves out of its simulation the non-sequential setup and hold entries and the arcs it
-lists as not shown by any allowed input sequence. Of those, our own second simulations cover none
-yet; recovery and removal are checked against a finer bisection (tests/test_crosscheck.py).
+lists as not shown by any allowed input sequence. Our own second simulations cover, each at one
+point: a non-sequential setup of DFFASRHQNx1 against a 0.05 ps bisection
+(tests/test_crosscheck.py), DFFASRHQNx1's four SETN to QN preset arcs under `!RESETN`
+(tests/test_second_preset.py) and ICGx1's three followed CLK pulse widths (tests/test_second_icg_pulse.py),
+both in separately written decks. Recovery and removal are checked against a finer bisection
+(tests/test_crosscheck.py).
