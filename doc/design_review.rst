@@ -101,10 +101,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        see ``signoff/pending``) and plants ``dffasr_reset_sense`` against signoff's liberty check,
        built by ``make liberty``. ``sdfh_when_se`` planted there was caught by neither of
        signoff's checks (its arcs check passes D under ``SI``), so the shipped-arc comparison of
-       ``signoff/sample.toml`` stands in (pending row ``fault/sdfh-when-se-signoff``). ``sample_aged.toml`` and the alpha fault are not
-       built yet.
-     - ``.ci/run``; ``make signoff``; ``aged/tt_aged``, ``fault/sdfh-when-se-signoff``,
-       ``fault/master-alpha-swap``
+       ``signoff/sample.toml`` stands in (pending row ``fault/sdfh-when-se-signoff``). The
+       specification's alpha fault (``master_alpha_swap``, M19 of DFFHQNx2) is in
+       ``signoff/sample.toml`` against ``rudas alphacheck``, which then reports M19 at 0.70
+       against 0.31 in ngspice. ``sample_aged.toml`` is not built yet.
+     - ``.ci/run``; ``make signoff``; ``aged/tt_aged``, ``fault/sdfh-when-se-signoff``
    * - R8. Cache key
      - Changing a ``meas`` level or an included netlist left the key unchanged, so old numbers
        came back.
@@ -123,8 +124,7 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        over every task (``spice.Slots``, ``characterise.side_by_side``). Chunks of 10 samples:
        not built yet, with the ageing stages.
      - ``tests/test_jobs.py`` (slots, order, one table equal with 1 and 3 jobs); the speed-ups
-       in ``reports/budget.md`` (1.82 times on two cores, 5.92 on eight); ``stress/alpha``,
-       ``ageing/regression``
+       in ``reports/budget.md`` (1.82 times on two cores, 5.92 on eight); ``ageing/regression``
    * - R10. Time step left to ngspice
      - ICGx1 aborts on "timestep too small" at a 5 ps trapezoidal step, and a 20 ps step moves a
        delay by 2.8 ps.
@@ -268,8 +268,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - high
      - Not built yet. Rule: their input probabilities are each net's share of time above VDD/2 in
        the fresh ngspice run of the mapped counter, written to
-       ``build/stress/counter_activity.toml``.
-     - ``stress/alpha``, ``counter/stage``
+       ``build/stress/counter_activity.toml``. ``rudas stress`` stops on such a pin with a
+       message naming it (``tests/test_stress.py::test_a_cell_pin_the_profile_lacks``).
+     - ``counter/stage``
    * - R22. Subgrid named by index
      - A point added below 160 ps moves 320 ps out of "indices 0, 2, 4, 6", so its shift is
        extrapolated.

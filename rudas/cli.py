@@ -127,6 +127,17 @@ def command_grids(args):
     return 0
 
 
+def command_stress(args):
+    from . import stress
+    stress.main(args.cell, args.profile, args.out or f"build/stress/{args.cell}.json")
+    return 0
+
+
+def command_alphacheck(args):
+    from . import activity
+    return activity.main(args.cell, args.profile, args.corner)
+
+
 def command_medians(args):
     from . import medians
     medians.main(args.reference, args.cells)
@@ -198,6 +209,18 @@ def main(argv=None):
     p.add_argument("--out", required=True)
     p.add_argument("--jobs", type=int, default=1)
     p.set_defaults(func=command_grids)
+
+    p = sub.add_parser("stress", help="per-transistor alpha and delta-VT of one cell under the mission profile")
+    p.add_argument("cell")
+    p.add_argument("--profile", default="config/mission_profile.toml")
+    p.add_argument("--out", help="default: build/stress/CELL.json")
+    p.set_defaults(func=command_stress)
+
+    p = sub.add_parser("alphacheck", help="Markov alpha against a seeded ngspice run with random inputs")
+    p.add_argument("cell")
+    p.add_argument("--profile", default="config/mission_profile.toml")
+    p.add_argument("--corner", default="tt")
+    p.set_defaults(func=command_alphacheck)
 
     p = sub.add_parser("medians", help="median error against the kit per cell, from signoff's reference table")
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")

@@ -5,8 +5,12 @@ cell's `.sp` netlist, finds its pins, functions, storage and timing arcs at swit
 arc with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Today it builds the fresh
 library at the tt corner of the six cells of the first set: DFFHQNx2, the latches DLLx1 and DHLx1,
 the clock gate ICGx1, the scan flop SDFHx2 and DFFASRHQNx1 (all `_ASAP7_75t_R`; DFFASRHQNx1 stands
-in for ASYNC_DFFHx1, which this kit lacks). The other corners, the stress stage, the ageing model
-and the derate files are on the pending list (`signoff/pending`).
+in for ASYNC_DFFHx1, which this kit lacks). `rudas stress CELL` gives each transistor's stress
+duty alpha and its BTI threshold shift under the mission profile (`config/mission_profile.toml`,
+whose values are assumed examples, not calibrated ones), and `rudas alphacheck CELL` compares alpha
+with a seeded ngspice run of 400 clock cycles of random inputs; `make reports/stress.md` writes
+both for the first set. The other corners, the threshold shift in ngspice, the ageing model and the
+derate files are on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
