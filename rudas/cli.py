@@ -138,6 +138,26 @@ def command_alphacheck(args):
     return activity.main(args.cell, args.profile, args.corner)
 
 
+def command_idvg(args):
+    from . import ageing
+    return ageing.main_idvg(args.corner, args.folder)
+
+
+def command_sample(args):
+    from . import ageing
+    ageing.main_sample(args.cell, args.out or f"build/ageing/{args.cell}/vectors.json")
+    return 0
+
+
+def command_aged_netlist(args):
+    from . import ageing, kit, stress
+    kit.check_cells([args.cell])
+    result = stress.stress(args.cell, stress.read_profile(args.profile))
+    out = ageing.mission_netlist(args.cell, args.corner, result)
+    print(f"{args.cell}: mission-aged netlist at {args.corner} ({ageing.ROUTE}) -> {out}")
+    return 0
+
+
 def command_medians(args):
     from . import medians
     medians.main(args.reference, args.cells)
@@ -221,6 +241,22 @@ def main(argv=None):
     p.add_argument("--profile", default="config/mission_profile.toml")
     p.add_argument("--corner", default="tt")
     p.set_defaults(func=command_alphacheck)
+
+    p = sub.add_parser("idvg", help="the Id-Vg test of the threshold-shift route")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--folder", default="build/runs/idvg")
+    p.set_defaults(func=command_idvg)
+
+    p = sub.add_parser("sample", help="the seeded Latin-hypercube sample of delta-VT vectors of one cell")
+    p.add_argument("cell")
+    p.add_argument("--out", help="default: build/ageing/CELL/vectors.json")
+    p.set_defaults(func=command_sample)
+
+    p = sub.add_parser("aged-netlist", help="the mission-aged simulation netlist of one cell")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--profile", default="config/mission_profile.toml")
+    p.set_defaults(func=command_aged_netlist)
 
     p = sub.add_parser("medians", help="median error against the kit per cell, from signoff's reference table")
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")

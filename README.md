@@ -9,8 +9,11 @@ in for ASYNC_DFFHx1, which this kit lacks). `rudas stress CELL` gives each trans
 duty alpha and its BTI threshold shift under the mission profile (`config/mission_profile.toml`,
 whose values are assumed examples, not calibrated ones), and `rudas alphacheck CELL` compares alpha
 with a seeded ngspice run of 400 clock cycles of random inputs; `make reports/stress.md` writes
-both for the first set. The other corners, the threshold shift in ngspice, the ageing model and the
-derate files are on the pending list (`signoff/pending`).
+both for the first set. A threshold shift goes on each device line as the BSIM-CMG instance
+parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS, `rudas aged-netlist
+CELL` writes the mission-aged netlist to build/netlist/tt_aged/, and `rudas sample CELL` the seeded
+Latin-hypercube sample of shift vectors (config/ageing.toml). The other corners, the direct aged
+runs, the ageing model and the derate files are on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
