@@ -21,7 +21,7 @@ LIBRARY = $(BUILD)/lib/$(CORNER)/rudas_$(CORNER).lib
 SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
           $(wildcard config/grids/*.toml)
 
-.PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE
+.PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE aged-runs
 .SECONDARY:
 
 all: library
@@ -64,6 +64,18 @@ reports/arcs_$(CORNER).md: $(SOURCES)
 	  echo "with the side state that sensitises it."; echo; echo '```'; \
 	  $(RUDAS) arcs first_set --corner $(CORNER) || true; echo '```'; } > $@.partial
 	grep -q ': PASS\|: FAIL' $@.partial && mv $@.partial $@
+
+# direct aged runs of the sample cell on its sampled delta-VT vectors, one target a chunk of 10
+AGED = $(BUILD)/ageing/$(SAMPLE)/$(CORNER)
+AGED_CHUNKS = 0 1 2 3 4
+
+$(AGED)/chunk%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(SAMPLE).json
+	$(RUDAS) aged $(SAMPLE) --corner $(CORNER) --chunk $* --jobs $(JOBS) --out $@
+
+aged-runs: $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json)
+
+reports/aged_$(SAMPLE)_$(CORNER).md: $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json)
+	$(RUDAS) aged-report $^ --out $@
 
 reports/stress.md: $(SOURCES) config/mission_profile.toml
 	{ echo "# Stress of the first set under the mission profile"; echo; \

@@ -141,7 +141,9 @@ def settle(load):
 class Bench:
     """One cell at one corner: its switch-level model, simulation netlist and run folders."""
 
-    def __init__(self, cell_name, corner_name, build=None, spice_runner=None, jobs=1):
+    def __init__(self, cell_name, corner_name, build=None, spice_runner=None, jobs=1, shifts=None, variant=None):
+        """shifts: {device: dVT in V} for an aged copy of the netlist, named by variant (its
+        netlist goes to build/netlist/CORNER_aged/VARIANT/ and its runs under runs/.../aged/VARIANT)."""
         self.cell_name = cell_name
         self.corner_name = corner_name
         self.build = Path(build) if build else kit.ROOT / "build"
@@ -156,12 +158,20 @@ class Bench:
         self.storage = self.analysis.storage()
         self.inputs = self.analysis.inputs
         self.outputs = self.analysis.outputs
-        self.netlist_file = self.build / "netlist" / corner_name / f"{cell_name}.sp"
         text = netlist.simulation_netlist(cell_name, kit.netlist_path())
+        if (shifts is None) != (variant is None):
+            raise CharacteriseError(f"{cell_name}: an aged bench needs both its shifts and its variant name")
+        if shifts is None:
+            self.netlist_file = self.build / "netlist" / corner_name / f"{cell_name}.sp"
+            self.runs = self.build / "runs" / corner_name / cell_name
+        else:
+            from rudas import ageing
+            text = ageing.aged_netlist(text, shifts)
+            self.netlist_file = self.build / "netlist" / f"{corner_name}_aged" / variant / f"{cell_name}.sp"
+            self.runs = self.build / "runs" / corner_name / cell_name / "aged" / variant
         if not self.netlist_file.is_file() or self.netlist_file.read_text() != text:
             self.netlist_file.parent.mkdir(parents=True, exist_ok=True)
             self.netlist_file.write_text(text)
-        self.runs = self.build / "runs" / corner_name / cell_name
         self.jobs = jobs
         self.spice = spice_runner or spice.Ngspice(cache=self.build / "cache",
                                                    slots=spice.Slots(jobs, self.build / "slots"))
@@ -830,8 +840,9 @@ def probe_passes(bench, result, out, expected, reference_at, reference):
 
 
 def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
-                       step=MAX_STEP):
-    """Constraint value at every (data slew, clock slew) by bisection on the offset."""
+                       step=MAX_STEP, brackets=None):
+    """Constraint value at every (data slew, clock slew) by bisection on the offset; brackets, one
+    (low, high) a point in row order, replaces the fresh starting bracket (an aged sample's, R6)."""
     from rudas import latch
     if isinstance(case, latch.LatchConstraintCase):
         return latch.measure_constraint(bench, case, data_slews, clock_slews, folder, jobs, resolution, step)
@@ -871,15 +882,19 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
                 for (k, _), b, r in zip(asked, built, found)]
 
     relaxed = [relaxed_offset(bench, data_slews[i], clock_slews[j]) for i, j in points]
-    table, probes = bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where)
+    table, probes = bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where, brackets)
     return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
 
 
-def bisect_table(probe, relaxed, rows, columns, resolution, where):
+def bisect_table(probe, relaxed, rows, columns, resolution, where, brackets=None):
     """A table of offsets bisected together, one point per (row, column) in row order, each from
-    150 ps less than the negative of its relaxed offset up to the relaxed offset."""
+    150 ps less than the negative of its relaxed offset up to the relaxed offset, or from the
+    brackets given."""
     points = [(i, j) for i in range(len(rows)) for j in range(len(columns))]
-    brackets = [(-high + 150.0, high) for high in relaxed]
+    if brackets is None:
+        brackets = [(-high + 150.0, high) for high in relaxed]
+    elif len(brackets) != len(points):
+        raise CharacteriseError(f"{where}: {len(brackets)} brackets for {len(points)} points")
     values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
                                         names=[f"{where} at {rows[i]},{columns[j]}" for i, j in points])
     table = [[None] * len(columns) for _ in rows]

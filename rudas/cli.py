@@ -158,6 +158,18 @@ def command_aged_netlist(args):
     return 0
 
 
+def command_aged(args):
+    from . import aged
+    aged.main_chunk(args.cell, args.corner, args.chunk, args.out, args.jobs)
+    return 0
+
+
+def command_aged_report(args):
+    from . import aged
+    aged.main_report(args.chunks, args.out)
+    return 0
+
+
 def command_medians(args):
     from . import medians
     medians.main(args.reference, args.cells)
@@ -257,6 +269,19 @@ def main(argv=None):
     p.add_argument("--corner", default="tt")
     p.add_argument("--profile", default="config/mission_profile.toml")
     p.set_defaults(func=command_aged_netlist)
+
+    p = sub.add_parser("aged", help="direct aged runs of one chunk of the sampled delta-VT vectors")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--chunk", type=int, required=True)
+    p.add_argument("--jobs", type=int, default=1)
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_aged)
+
+    p = sub.add_parser("aged-report", help="report of the direct aged runs: the range of each shift")
+    p.add_argument("chunks", nargs="+")
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_aged_report)
 
     p = sub.add_parser("medians", help="median error against the kit per cell, from signoff's reference table")
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")

@@ -1,0 +1,238 @@
+"""Direct aged runs of one cell at one corner on the sampled delta-VT vectors (architecture: Ageing
+model; review findings R6 and R22).
+
+Each vector gets its own aged copy of the netlist (characterise.Bench with shifts). On it:
+- delay and slew of every delay case at the 4 x 4 subgrid: the slews 5, 20, 80 and 320 ps, named
+  by value, and the loads of the delay grid at positions 0, 2, 4 and 6, each arc at the time step
+  its fresh step check chose;
+- setup and hold of every constraint table at its four corners and at 160 ps on both slews,
+  bisected at 0.5 ps from the fresh value widened by MARGIN_BASE plus MARGIN_PER_MV times the
+  vector's largest shift in mV (R6), at the fresh table's step.
+The vector of zeros runs the same way, so that a shift is aged minus fresh by one method.
+"""
+
+import json
+import re
+from pathlib import Path
+
+from rudas import ageing, characterise, kit, stress
+
+SUBGRID_SLEWS = (5.0, 20.0, 80.0, 320.0)
+SUBGRID_LOAD_POSITIONS = (0, 2, 4, 6)
+CONSTRAINT_SLEWS = ((5.0, 5.0), (5.0, 320.0), (320.0, 5.0), (320.0, 320.0), (160.0, 160.0))
+AGED_RESOLUTION = 0.5            # ps
+MARGIN_BASE = 2.0                # ps
+MARGIN_PER_MV = 0.8              # ps per mV of the vector's largest shift
+CHUNK = 10                       # vectors a make target
+
+
+class AgedError(Exception):
+    pass
+
+
+def subgrid(slews, loads):
+    missing = [slew for slew in SUBGRID_SLEWS if slew not in slews]
+    if missing:
+        raise AgedError(f"the delay grid has no slew of {missing[0]:g} ps for the ageing subgrid")
+    if len(loads) <= max(SUBGRID_LOAD_POSITIONS):
+        raise AgedError(f"the delay grid has {len(loads)} loads, too few for positions {SUBGRID_LOAD_POSITIONS}")
+    return [(slew, loads[position]) for slew in SUBGRID_SLEWS for position in SUBGRID_LOAD_POSITIONS]
+
+
+def margin(shifts):
+    """Half width in ps of an aged sample's starting bracket around the fresh value (R6)."""
+    return MARGIN_BASE + MARGIN_PER_MV * 1000.0 * max(shifts.values(), default=0.0)
+
+
+def fresh_parts(cell_name, corner_name, build):
+    parts = {}
+    for task in ("delay", "setup", "hold"):
+        path = Path(build) / "tables" / corner_name / "parts" / f"{cell_name}.{task}.json"
+        if not path.is_file():
+            raise AgedError(f"{path} does not exist: the fresh tables come first")
+        parts[task] = json.loads(path.read_text())
+    return parts
+
+
+def _step(part, label):
+    steps = [check["step"] for check in part["step_checks"] if check["arc"] == label]
+    if len(steps) != 1:
+        raise AgedError(f"the fresh step checks have {len(steps)} entries for {label}")
+    return steps[0]
+
+
+def fresh_value(part, arc, when, table, data_slew, clock_slew):
+    for timing in part["timing"]:
+        if (timing["pin"], timing["related_pin"], timing["timing_type"]) != \
+                (arc["pin"], arc["related_pin"], arc["timing_type"]):
+            continue
+        if timing.get("when") != (None if when == "1" else when):
+            continue
+        found = timing["tables"][table]
+        return found["values"][found["index_1"].index(data_slew)][found["index_2"].index(clock_slew)]
+    raise AgedError(f"no fresh {arc['timing_type']} {table} of {arc['pin']} under {when}")
+
+
+def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None):
+    """{figure key: value} of one vector: 'delay|ARC|CASE|cell_rise|SLEW|LOAD' and
+    'setup|PIN|WHEN|rise_constraint|DATA|CLOCK' and so on, in ps."""
+    build = Path(build) if build else kit.ROOT / "build"
+    parts = fresh_parts(cell_name, corner_name, build)
+    bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=shifts, variant=variant)
+    slews, loads = characterise.grid(bench, "delay")
+    points = subgrid(slews, loads)
+    calls, keys = [], []
+    for arc in bench.analysis.delay_arcs():
+        if "default_of" in arc:
+            continue
+        label = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"
+        step = _step(parts["delay"], label)
+        for minterm in arc["minterms"]:
+            for case in minterm["cases"]:
+                name = f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
+                keys.append(("delay", label, name, case["output_edge"]))
+                calls.append(lambda case=case, arc=arc, name=name, step=step: characterise.measure_points(
+                    bench, dict(case, output=arc["pin"]), points, bench.runs / "delay" / name, step=step))
+    width = margin(shifts)
+    for kind in ("setup", "hold"):
+        for arc in bench.analysis.constraint_arcs():
+            if not arc["timing_type"].startswith(kind + "_"):
+                continue
+            for minterm in arc["minterms"]:
+                for table, rises in (("rise_constraint", True), ("fall_constraint", False)):
+                    label = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {table}"
+                    step = _step(parts[kind], label)
+                    case = characterise.constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
+                    fresh = [fresh_value(parts[kind], arc, minterm["when"], table, d, c) for d, c in CONSTRAINT_SLEWS]
+                    keys.append((kind, arc["pin"], minterm["when"], table))
+                    folder = bench.runs / kind / f"{arc['pin']}_{table}_{minterm['when']}"
+                    calls.append(lambda case=case, fresh=fresh, folder=folder, step=step: _constraint_points(
+                        bench, case, fresh, width, folder, step))
+    found = characterise.side_by_side(jobs, calls)
+    figures = {}
+    for key, values in zip(keys, found):
+        if key[0] == "delay":
+            _, label, name, output_edge = key
+            for (slew, load), (delay, transition) in zip(points, values):
+                figures[f"delay|{label}|{name}|cell_{output_edge}|{slew:g}|{load:g}"] = delay
+                figures[f"delay|{label}|{name}|{output_edge}_transition|{slew:g}|{load:g}"] = transition
+        else:
+            kind, pin, when, table = key
+            for (data_slew, clock_slew), value in zip(CONSTRAINT_SLEWS, values):
+                figures[f"{kind}|{pin}|{when}|{table}|{data_slew:g}|{clock_slew:g}"] = value
+    return figures, bench.transients
+
+
+def _constraint_points(bench, case, fresh, width, folder, step):
+    """The constraint at CONSTRAINT_SLEWS: the four corners as one 2 x 2 table, then 160, 160."""
+    corners = [value for value in fresh[:4]]
+    table, _ = characterise.measure_constraint(
+        bench, case, [5.0, 320.0], [5.0, 320.0], folder / "corners", resolution=AGED_RESOLUTION, step=step,
+        brackets=[(value - width, value + width) for value in corners])
+    middle, _ = characterise.measure_constraint(
+        bench, case, [160.0], [160.0], folder / "middle", resolution=AGED_RESOLUTION, step=step,
+        brackets=[(fresh[4] - width, fresh[4] + width)])
+    return [table[0][0], table[0][1], table[1][0], table[1][1], middle[0][0]]
+
+
+def vectors(cell_name, corner_name, profile_path=None):
+    """[(name, shifts)]: zero, the 40 fitting and 4 check vectors of the sample, and the mission vector."""
+    sample = ageing.sample(cell_name)
+    profile = stress.read_profile(profile_path or kit.ROOT / "config" / "mission_profile.toml")
+    mission = {device["device"]: device["dvt"] for device in stress.stress(cell_name, profile)["devices"]}
+    found = [("zero", {device: 0.0 for device in mission})]
+    found += [(f"fit{number:02d}", shifts) for number, shifts in enumerate(sample["fit"])]
+    found += [(f"check{number}", shifts) for number, shifts in enumerate(sample["check"])]
+    found.append(("mission", mission))
+    return found
+
+
+def chunk_names(cell_name, corner_name):
+    names = [name for name, _ in vectors(cell_name, corner_name)]
+    return [names[start:start + CHUNK] for start in range(0, len(names), CHUNK)]
+
+
+def main_chunk(cell_name, corner_name, chunk, out, jobs=1):
+    """Runs the chunk-th CHUNK of vectors and writes {vector: {figure: value}} to out."""
+    every = vectors(cell_name, corner_name)
+    chosen = every[chunk * CHUNK:(chunk + 1) * CHUNK]
+    if not chosen:
+        raise AgedError(f"{cell_name} has {len(every)} vectors, no chunk {chunk}")
+    results = {}
+    transients = 0
+    for name, shifts in chosen:
+        figures, spent = run_vector(cell_name, corner_name, shifts, name, jobs)
+        results[name] = {"largest_shift_mv": 1000.0 * max(shifts.values()), "figures": figures}
+        transients += spent
+        print(f"{cell_name} {corner_name} aged {name}: {len(figures)} figures, {spent} transients", flush=True)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "transients": transients,
+                               "vectors": results}, indent=1) + "\n")
+
+
+def read_chunks(paths):
+    """{vector: {figure: value}} over the chunk files, which must share a cell and a corner."""
+    merged, cells = {}, set()
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise AgedError(f"{path} does not exist")
+        try:
+            data = json.loads(path.read_text())
+            cells.add((data["cell"], data["corner"]))
+            for name, entry in data["vectors"].items():
+                if name in merged:
+                    raise AgedError(f"{path}: vector {name} is in two chunks")
+                figures = entry["figures"]
+                if not all(isinstance(value, (int, float)) for value in figures.values()):
+                    raise AgedError(f"{path}: vector {name} has a figure that is not a number")
+                merged[name] = figures
+        except (ValueError, KeyError, TypeError) as error:
+            raise AgedError(f"{path} is garbled: {error}") from error
+    if len(cells) != 1:
+        raise AgedError(f"the chunks are of {sorted(cells)}, not of one cell and corner")
+    return next(iter(cells)), merged
+
+
+def shift_rows(merged):
+    """Per figure: (key, fresh, mission shift, least and greatest shift over the sample, the
+    largest |shift| in % of |fresh|); the sample is every fit and check vector."""
+    for needed in ("zero", "mission"):
+        if needed not in merged:
+            raise AgedError(f"the runs have no {needed} vector")
+    sampled = sorted(name for name in merged if name.startswith(("fit", "check")))
+    if not sampled:
+        raise AgedError("the runs have no sampled vector")
+    keys = list(merged["zero"])
+    for name in sampled + ["mission"]:
+        if set(merged[name]) != set(keys):
+            raise AgedError(f"vector {name} has other figures than the zero vector")
+    rows = []
+    for key in keys:
+        fresh = merged["zero"][key]
+        shifts = [merged[name][key] - fresh for name in sampled]
+        largest = max(shifts, key=abs)
+        percent = 100.0 * abs(largest) / abs(fresh) if fresh else float("inf")
+        rows.append((key, fresh, merged["mission"][key] - fresh, min(shifts), max(shifts), percent))
+    return rows, len(sampled)
+
+
+def main_report(paths, out):
+    (cell, corner), merged = read_chunks(paths)
+    rows, count = shift_rows(merged)
+    lines = [f"# Direct aged runs of {cell} at {corner}", "",
+             f"Generated by `rudas aged-report` (`make reports/aged_{cell}_{corner}.md`, rudas/aged.py) from the "
+             f"runs of `make aged-runs`. Every figure is run on the zero vector (fresh), the {count} sampled "
+             f"vectors (40 fitting and 4 check vectors of config/ageing.toml, 0 to 50 mV per transistor) and the "
+             f"mission vector of `rudas stress`; a shift is the aged value less the zero vector's, in ps. Delay "
+             f"and slew are at the 4 x 4 subgrid (slew ps, load fF); setup and hold at the corners and at 160 ps "
+             f"(data slew ps, clock slew ps), bisected at {AGED_RESOLUTION} ps.", "",
+             "| figure | at | fresh ps | mission shift ps | sample shift ps | largest % |", "|---|---|---|---|---|---|"]
+    for key, fresh, mission, least, greatest, percent in rows:
+        parts = key.split("|")
+        what = " ".join(parts[:-2]).replace("delay ", "")
+        lines.append(f"| {what} | {parts[-2]}, {parts[-1]} | {fresh:.2f} | {mission:+.2f} | "
+                     f"{least:+.2f} to {greatest:+.2f} | {percent:.1f} |")
+    Path(out).write_text("\n".join(lines) + "\n")
+    print(f"{cell} {corner}: {len(rows)} figures over {count} sampled vectors -> {out}")

@@ -1,0 +1,104 @@
+"""Direct aged runs (rudas/aged.py): the subgrid, the bracket margin, the chunk files and the
+shift report, on hand-made figures."""
+
+import json
+
+import pytest
+
+from rudas import aged, spice
+from rudas.aged import AgedError
+
+SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def test_subgrid_by_value():
+    points = aged.subgrid(SLEWS, LOADS)
+    assert points[0] == (5.0, 0.72) and points[-1] == (320.0, 46.08) and len(points) == 16
+    assert {load for _, load in points} == {0.72, 2.88, 11.52, 46.08}
+    # a grid refined below 160 ps keeps 320 ps on the subgrid (R22)
+    refined = [5.0, 10.0, 20.0, 40.0, 80.0, 120.0, 160.0, 320.0]
+    assert {slew for slew, _ in aged.subgrid(refined, LOADS)} == {5.0, 20.0, 80.0, 320.0}
+
+
+def test_subgrid_needs_its_slews_and_loads():
+    with pytest.raises(AgedError, match="no slew of 20 ps"):
+        aged.subgrid([5.0, 10.0, 40.0, 80.0, 320.0], LOADS)
+    with pytest.raises(AgedError, match="too few"):
+        aged.subgrid(SLEWS, LOADS[:6])
+
+
+def test_margin_grows_with_the_largest_shift():
+    assert aged.margin({"M0": 0.0, "M1": 0.0}) == pytest.approx(2.0)
+    assert aged.margin({"M0": 0.05, "M1": 0.01}) == pytest.approx(2.0 + 0.8 * 50)
+    assert aged.margin({"M0": 0.01, "M1": 0.05}) == pytest.approx(2.0 + 0.8 * 50)
+
+
+def figures(delay, setup):
+    return {"delay|CLK -> QN rising_edge|c|cell_rise|5|0.72": delay, "setup|D|1|rise_constraint|5|5": setup}
+
+
+def chunk(tmp_path, name, vectors, cell="DFFHQNx2_ASAP7_75t_R"):
+    path = tmp_path / name
+    path.write_text(json.dumps({"cell": cell, "corner": "tt", "transients": 1,
+                                "vectors": {vector: {"largest_shift_mv": 1.0, "figures": found}
+                                            for vector, found in vectors.items()}}))
+    return path
+
+
+@pytest.mark.parametrize("order", [("fit00", "fit01"), ("fit01", "fit00")])
+def test_shift_rows_by_hand_in_both_orders(tmp_path, order):
+    vectors = {"zero": figures(50.0, 10.0), "mission": figures(51.0, 10.5),
+               "fit00": figures(52.0, 9.0), "fit01": figures(49.5, 12.0)}
+    first = chunk(tmp_path, "a.json", {name: vectors[name] for name in ("zero", order[0])})
+    second = chunk(tmp_path, "b.json", {name: vectors[name] for name in ("mission", order[1])})
+    _, merged = aged.read_chunks([first, second])
+    rows, count = aged.shift_rows(merged)
+    assert count == 2
+    (delay,) = [row for row in rows if row[0].startswith("delay")]
+    (setup,) = [row for row in rows if row[0].startswith("setup")]
+    assert delay[1:] == pytest.approx((50.0, 1.0, -0.5, 2.0, 4.0))       # largest |shift| 2 ps of 50
+    assert setup[1:] == pytest.approx((10.0, 0.5, -1.0, 2.0, 20.0))      # largest |shift| 2 ps of 10
+
+
+def test_missing_or_garbled_chunks_fail(tmp_path):
+    with pytest.raises(AgedError, match="does not exist"):
+        aged.read_chunks([tmp_path / "none.json"])
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"cell\": ")
+    with pytest.raises(AgedError, match="garbled"):
+        aged.read_chunks([garbled])
+    text = chunk(tmp_path, "text.json", {"zero": {"delay|x|y|cell_rise|5|0.72": "fast"}})
+    with pytest.raises(AgedError, match="not a number"):
+        aged.read_chunks([text])
+    one = chunk(tmp_path, "one.json", {"zero": figures(1.0, 1.0)})
+    with pytest.raises(AgedError, match="in two chunks"):
+        aged.read_chunks([one, one])
+    other = chunk(tmp_path, "other.json", {"mission": figures(1.0, 1.0)}, cell="DLLx1_ASAP7_75t_R")
+    with pytest.raises(AgedError, match="not of one cell"):
+        aged.read_chunks([one, other])
+
+
+def test_shift_rows_need_their_vectors_and_figures():
+    with pytest.raises(AgedError, match="no mission vector"):
+        aged.shift_rows({"zero": figures(1.0, 1.0), "fit00": figures(1.0, 1.0)})
+    with pytest.raises(AgedError, match="no sampled vector"):
+        aged.shift_rows({"zero": figures(1.0, 1.0), "mission": figures(1.0, 1.0)})
+    short = {"delay|CLK -> QN rising_edge|c|cell_rise|5|0.72": 1.0}
+    with pytest.raises(AgedError, match="fit00 has other figures"):
+        aged.shift_rows({"zero": figures(1.0, 1.0), "mission": figures(1.0, 1.0), "fit00": short})
+
+
+def test_a_failed_aged_run_raises_and_writes_nothing(tmp_path, monkeypatch):
+    def failing(*args, **kwargs):
+        raise spice.SpiceError("ngspice exited with 1")
+    monkeypatch.setattr(aged, "run_vector", failing)
+    out = tmp_path / "chunk0.json"
+    with pytest.raises(spice.SpiceError):
+        aged.main_chunk("DFFHQNx2_ASAP7_75t_R", "tt", 0, out)
+    assert not out.exists()
+
+
+def test_a_chunk_past_the_vectors_fails(tmp_path):
+    with pytest.raises(AgedError, match="no chunk 9"):
+        aged.main_chunk("DFFHQNx2_ASAP7_75t_R", "tt", 9, tmp_path / "chunk9.json")
