@@ -82,11 +82,13 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - Every bisection probes both ends, widens by doubling at most 6 times and raises if they
        never straddle (``bisect.bisect_many``); a probe with no output edge fails, and a relaxed
        probe that does not switch raises. Where the machine says the output holds, the relaxed
-       probe must hold and the probes are judged by the held-output rule (R13). Aged brackets and
-       direct check runs: not built yet.
+       probe must hold and the probes are judged by the held-output rule (R13). An aged sample
+       starts from the fresh value widened by 2 ps plus 0.8 ps per mV of the vector's largest
+       shift (``aged.margin``), bisected at 0.5 ps, and widens from there as any bisection does.
      - ``tests/test_bisect.py::test_inside_outside_and_both_sides``, ``::test_no_answer_raises``,
-       ``::test_widen_limit``; ``tests/test_characterise.py::test_probe_never_crossed``; aged
-       part ``aged/tt_aged``, ``ageing/regression``
+       ``::test_widen_limit``; ``tests/test_characterise.py::test_probe_never_crossed``;
+       ``tests/test_aged.py::test_margin_grows_with_the_largest_shift``; the direct aged runs of
+       ``make aged-runs`` (reports/aged_DFFHQNx2_ASAP7_75t_R_tt.md); ``ageing/regression``
    * - R7. CI sample and signoff differ
      - CI built fewer cells and corners than the configurations named, so ``signoff`` failed on
        missing files.
@@ -275,9 +277,10 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - A point added below 160 ps moves 320 ps out of "indices 0, 2, 4, 6", so its shift is
        extrapolated.
      - medium
-     - Not built yet. Rule: the subgrid is named by value: slews 5, 20, 80 and 320 ps, and the
-       template's loads at positions 0, 2, 4 and 6.
-     - ``ageing/regression``
+     - The subgrid is named by value: slews 5, 20, 80 and 320 ps, and the delay grid's loads at
+       positions 0, 2, 4 and 6 (``aged.subgrid``, which raises where a slew is missing).
+     - ``tests/test_aged.py::test_subgrid_by_value`` (a grid refined below 160 ps keeps 320 ps),
+       ``::test_subgrid_needs_its_slews_and_loads``; ``ageing/regression``
 
 Second review (issue 6)
 -----------------------

@@ -236,3 +236,67 @@ def main_report(paths, out):
                      f"{least:+.2f} to {greatest:+.2f} | {percent:.1f} |")
     Path(out).write_text("\n".join(lines) + "\n")
     print(f"{cell} {corner}: {len(rows)} figures over {count} sampled vectors -> {out}")
+
+
+# Pulse width on the mission-aged netlist, and its replay (issue: direct figures, R15)
+
+REPLAY_SLEW = 20.0               # ps
+REPLAY_MARGIN = 1.0              # ps either side of the aged width
+
+
+def pulse_passes(bench, case, slew, width, load, folder):
+    """Whether a pulse of this width passes the pulse-width rule, against a relaxed pulse."""
+    made = [characterise.pulse_transient(bench, case, slew, characterise.relaxed_width(bench, slew), load),
+            characterise.pulse_transient(bench, case, slew, width, load)]
+    relaxed, tried = characterise.run_chunks(bench, case.state, [m[0] for m in made], folder, "pulse replay", 1)
+    if case.through:
+        reference = characterise.through_delay(bench, relaxed, case, made[0][1], "pulse replay relaxed")
+        return characterise.pulse_through(bench, tried, case, made[1][1], reference)
+    reference = characterise.edge_figures(bench, relaxed, case.output, case.expected, made[0][1],
+                                          "pulse replay relaxed")[0]
+    return characterise.probe_passes(bench, tried, case.output, case.expected, made[1][1], reference)
+
+
+def main_pulse(cell_name, corner_name, out, jobs=1):
+    """min_pulse_width on the mission-aged netlist against fresh, and each table replayed at
+    REPLAY_SLEW and the aged width plus and minus REPLAY_MARGIN: every state and load passes at
+    the plus side, and at least one fails at the minus side."""
+    build = kit.ROOT / "build"
+    mission = dict(vectors(cell_name, corner_name))["mission"]
+    bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=mission, variant="mission")
+    found = characterise.task_pulse(bench, jobs)
+    fresh_path = build / "tables" / corner_name / "parts" / f"{cell_name}.pulse.json"
+    if not fresh_path.is_file():
+        raise AgedError(f"{fresh_path} does not exist: the fresh tables come first")
+    fresh = {(t["pin"], t.get("when")): t["tables"] for t in json.loads(fresh_path.read_text())["timing"]}
+    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
+    rows = []
+    for timing in found["timing"]:
+        (arc,) = [arc for arc in arcs if arc["pin"] == timing["pin"]]
+        (minterm,) = [m for m in arc["minterms"] if (None if m["when"] == "1" else m["when"]) == timing.get("when")]
+        for name, table in timing["tables"].items():
+            index = table["index_1"].index(REPLAY_SLEW)
+            width = table["values"][index]
+            before = fresh[(timing["pin"], timing.get("when"))][name]["values"][index]
+            plus, minus = [], []
+            for case_entry in minterm["cases"]:
+                if case_entry["table"] != name:
+                    continue
+                case = characterise.pulse_case(bench, arc["pin"], case_entry["state"])
+                for load in characterise.pulse_loads(bench, case):
+                    folder = bench.runs / "pulse_replay" / f"{name}_s{case_entry['state']}_{load:g}fF"
+                    plus.append(pulse_passes(bench, case, REPLAY_SLEW, width + REPLAY_MARGIN, load, folder / "plus"))
+                    minus.append(pulse_passes(bench, case, REPLAY_SLEW, width - REPLAY_MARGIN, load, folder / "minus"))
+            rows.append({"pin": timing["pin"], "when": timing.get("when"), "table": name, "slew": REPLAY_SLEW,
+                         "fresh": before, "aged": width, "plus_captures": all(plus),
+                         "minus_fails": not all(minus)})
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "timing": found["timing"],
+                               "replay": rows}, indent=1) + "\n")
+    for row in rows:
+        print(f"{cell_name} {row['pin']} min_pulse_width {row['table']} when {row['when']} at {row['slew']:g} ps: "
+              f"fresh {row['fresh']:.3f}, mission-aged {row['aged']:.3f} ps; +{REPLAY_MARGIN:g} ps "
+              f"{'captures' if row['plus_captures'] else 'FAILS'}, -{REPLAY_MARGIN:g} ps "
+              f"{'fails' if row['minus_fails'] else 'STILL CAPTURES'}")
+    return 0 if all(row["plus_captures"] and row["minus_fails"] for row in rows) else 1

@@ -164,6 +164,12 @@ def command_aged(args):
     return 0
 
 
+def command_aged_pulse(args):
+    from . import aged
+    return aged.main_pulse(args.cell, args.corner, args.out or f"build/ageing/{args.cell}/{args.corner}/pulse_mission.json",
+                           args.jobs)
+
+
 def command_aged_report(args):
     from . import aged
     aged.main_report(args.chunks, args.out)
@@ -277,6 +283,13 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--out", required=True)
     p.set_defaults(func=command_aged)
+
+    p = sub.add_parser("aged-pulse", help="pulse width on the mission-aged netlist, replayed at plus and minus 1 ps")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--jobs", type=int, default=1)
+    p.add_argument("--out")
+    p.set_defaults(func=command_aged_pulse)
 
     p = sub.add_parser("aged-report", help="report of the direct aged runs: the range of each shift")
     p.add_argument("chunks", nargs="+")
