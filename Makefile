@@ -74,8 +74,11 @@ $(AGED)/chunk%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $
 
 aged-runs: $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json)
 
-reports/aged_$(SAMPLE)_$(CORNER).md: $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json)
-	$(RUDAS) aged-report $^ --out $@
+$(AGED)/pulse_mission.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(SAMPLE).json
+	$(RUDAS) aged-pulse $(SAMPLE) --corner $(CORNER) --jobs $(JOBS) --out $@
+
+reports/aged_$(SAMPLE)_$(CORNER).md: $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json) $(AGED)/pulse_mission.json
+	$(RUDAS) aged-report $^ --out $@ --commit $$(git rev-parse --short HEAD)
 
 reports/stress.md: $(SOURCES) config/mission_profile.toml
 	{ echo "# Stress of the first set under the mission profile"; echo; \

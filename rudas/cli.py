@@ -172,7 +172,7 @@ def command_aged_pulse(args):
 
 def command_aged_report(args):
     from . import aged
-    aged.main_report(args.chunks, args.out)
+    aged.main_report(args.chunks, args.out, args.commit)
     return 0
 
 
@@ -294,6 +294,7 @@ def main(argv=None):
     p = sub.add_parser("aged-report", help="report of the direct aged runs: the range of each shift")
     p.add_argument("chunks", nargs="+")
     p.add_argument("--out", required=True)
+    p.add_argument("--commit", default="unknown", help="the commit the runs were made at, for the report")
     p.set_defaults(func=command_aged_report)
 
     p = sub.add_parser("medians", help="median error against the kit per cell, from signoff's reference table")
