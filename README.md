@@ -12,8 +12,11 @@ with a seeded ngspice run of 400 clock cycles of random inputs; `make reports/st
 both for the first set. A threshold shift goes on each device line as the BSIM-CMG instance
 parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS, `rudas aged-netlist
 CELL` writes the mission-aged netlist to build/netlist/tt_aged/, and `rudas sample CELL` the seeded
-Latin-hypercube sample of shift vectors (config/ageing.toml). The other corners, the direct aged
-runs, the ageing model and the derate files are on the pending list (`signoff/pending`).
+Latin-hypercube sample of shift vectors (config/ageing.toml). `make aged-runs` runs DFFHQNx2 at tt
+directly on the sample, the zero vector and the mission vector (one target a chunk of 10 vectors),
+and `make reports/aged_DFFHQNx2_ASAP7_75t_R_tt.md` reports the shifts with the mission-aged pulse
+widths. The other corners, the ageing model and the derate files are on the pending list
+(`signoff/pending`).
 
 On a fresh machine:
 
