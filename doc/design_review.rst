@@ -223,7 +223,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        which has no non-sequential arcs: each table is replayed at 20 ps and the aged width plus
        and minus 1 ps at every state and load. All four tables capture at the plus side and fail
        at the minus side; the widths grew by 0.77 to 2.19 ps
-       (reports/aged_DFFHQNx2_ASAP7_75t_R_tt.md). Leakage and the other cells are not built.
+       (reports/aged_DFFHQNx2_ASAP7_75t_R_tt.md). Leakage of every state is measured fresh and
+       aged (``aged.leakage``: a 2 us transient from the write-cycle voltages at the default 1 pA
+       tolerance); ``tests/test_leakage.py`` holds it to the DC operating point of a separately
+       written deck within 5 % in the four CLK-high states, and lists the CLK-low state at 7 % as
+       a strict xfail. The other cells are not built.
      - ``aged/direct-figures``
    * - R16. Log interpolation of shifts
      - An ICGx1 ENA setup shift proportional to slew reads 29 ps at 160 ps against 20.5 ps.
@@ -295,8 +299,8 @@ Second review (issue 6)
    ``tests/test_second_simulation.py`` reads the written Liberty and must pass at the value plus
    1 ps and fail at minus 1 ps, and the planted ``constraint_edge_swap`` fault is caught by it.
 3. Pulse width, non-sequential constraints and leakage not aged (R15): DFFHQNx2's pulse width
-   is measured on its mission-aged netlist at tt and replayed at plus and minus 1 ps; leakage and
-   the other cells stay on ``aged/direct-figures``.
+   and leakage are measured on its mission-aged netlist at tt, the width replayed at plus and
+   minus 1 ps; the other cells stay on ``aged/direct-figures``.
 4. Log interpolation of constraint shifts (R16): not built yet,
    ``ageing/constraint-interpolation``.
 5. Derates near zero delay (R17): not built yet, ``derate/sdc``; the rule is in the table.
