@@ -94,6 +94,27 @@ default 1 pA current tolerance, because Newton needed about 21 iterations a time
 0.006 ps apart. On a DFFHQNx2 setup transient the same change took 4.5 iterations a time point to 3.0
 and 0.20 s to 0.15 s.
 
+## Direct aged runs of DFFHQNx2 at tt
+
+`make aged-runs` runs 46 vectors: the zero vector, the 40 fitting and 4 check vectors of
+config/ageing.toml, and the mission vector. Each vector costs its own write cycles (the aged
+netlist changes every deck), the two CLK to QN cases at the 4 x 4 subgrid at 1 ps, and setup and
+hold, both edges, at five points bisected at 0.5 ps. A sampled vector takes 256 transients. The
+46 vectors take 11636 transients (`rudas aged` counts).
+
+| command | commit | wall | CPU (user + sys) |
+|---|---|---|---|
+| five `rudas aged --chunk N --jobs 2` side by side on two cores (`taskset -c 2,3`), empty cache | 364c0d7 | 32 min 34 s | 65.0 min |
+| `taskset -c 2-7 make -j5 JOBS=6 aged-runs` on six cores, empty cache, beside `rudas aged-pulse` | the sources of cb21dc0 | 10 min 38 s | 51.5 min |
+
+So the aged vectors of DFFHQNx2 cost about 65 core-minutes, and 33 minutes of wall time on two
+cores. CI at commit e75b4d1 took 24 min 46 s on two cores without them (`make test` 7 min 46 s,
+`make -j2 sample`, and signoff with six faults in 170 s). Adding the aged runs as they are would take
+CI to about 58 minutes, which leaves 2 of the 60 and breaks the 50-minute target of the
+architecture (Budgets). The aged part of CI has to be cut by constraint groups before it goes in
+(issue 10). The setup and hold bisections and the write cycles are most of the cost: all but 32 of a
+sampled vector's 256 transients (the 32 are the delay cases).
+
 ## CI
 
 `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 0f9bbc4
