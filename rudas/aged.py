@@ -12,7 +12,7 @@ The vector of zeros runs the same way, so that a shift is aged minus fresh by on
 """
 
 import json
-import re
+from importlib import resources
 from pathlib import Path
 
 from rudas import ageing, characterise, kit, spice, stress
@@ -125,10 +125,9 @@ def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None):
 
 def _constraint_points(bench, case, fresh, width, folder, step):
     """The constraint at CONSTRAINT_SLEWS: the four corners as one 2 x 2 table, then 160, 160."""
-    corners = [value for value in fresh[:4]]
     table, _ = characterise.measure_constraint(
         bench, case, [5.0, 320.0], [5.0, 320.0], folder / "corners", resolution=AGED_RESOLUTION, step=step,
-        brackets=[(value - width, value + width) for value in corners])
+        brackets=[(value - width, value + width) for value in fresh[:4]])
     middle, _ = characterise.measure_constraint(
         bench, case, [160.0], [160.0], folder / "middle", resolution=AGED_RESOLUTION, step=step,
         brackets=[(fresh[4] - width, fresh[4] + width)])
@@ -352,7 +351,7 @@ def leakage(bench, folder):
     """[(inputs and outputs of the state, leakage power in nW)] of every stable state: VDD times the
     supply current averaged from LEAK_FROM to LEAK_STOP; the storage nets must keep the state's
     values there."""
-    template = (Path(__file__).parent / "decks" / "leakage.sp").read_text()
+    template = resources.files("rudas").joinpath("decks/leakage.sp").read_text()
     found = []
     for index, state in enumerate(bench.analysis.states):
         nets = bench.storage_nets(state) + list(bench.outputs)

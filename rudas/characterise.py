@@ -960,14 +960,20 @@ def checked_table(measure_table, rows, columns, folder, step):
     return [centre[0][0]] + [value for row in corners for value in row]
 
 
-def constraint_step_check(bench, case, data_slews, clock_slews, folder, jobs=1):
-    def measure_table(rows, columns, where, step):
-        table, _ = measure_constraint(bench, case, rows, columns, where, resolution=CHECK_RESOLUTION, step=step)
+def table_step_check(measure, bench, case, rows, columns, folder, jobs=1):
+    """R10 for a bisected two-axis table (measure is measure_constraint or measure_release): its
+    centre and four corners, bisected at CHECK_RESOLUTION at each step."""
+    def measure_table(these_rows, these_columns, where, step):
+        table, _ = measure(bench, case, these_rows, these_columns, where, resolution=CHECK_RESOLUTION, step=step)
         return table
 
-    points = table_check_points(data_slews, clock_slews)
-    return bisected_step_check(lambda step: checked_table(measure_table, data_slews, clock_slews, folder, step),
+    points = table_check_points(rows, columns)
+    return bisected_step_check(lambda step: checked_table(measure_table, rows, columns, folder, step),
                                f"{bench.cell_name} {case.kind} {case.pin}", points, jobs)
+
+
+def constraint_step_check(bench, case, data_slews, clock_slews, folder, jobs=1):
+    return table_step_check(measure_constraint, bench, case, data_slews, clock_slews, folder, jobs)
 
 
 def task_constraint(bench, kind, jobs=1):
@@ -1172,13 +1178,7 @@ def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resol
 
 
 def release_step_check(bench, case, pin_slews, related_slews, folder, jobs=1):
-    def measure_table(rows, columns, where, step):
-        table, _ = measure_release(bench, case, rows, columns, where, resolution=CHECK_RESOLUTION, step=step)
-        return table
-
-    points = table_check_points(pin_slews, related_slews)
-    return bisected_step_check(lambda step: checked_table(measure_table, pin_slews, related_slews, folder, step),
-                               f"{bench.cell_name} {case.kind} {case.pin}", points, jobs)
+    return table_step_check(measure_release, bench, case, pin_slews, related_slews, folder, jobs)
 
 
 def release_experiment(case):

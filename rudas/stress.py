@@ -13,6 +13,7 @@ alpha of an nMOS is the share of time its gate is high (PBTI), of a pMOS the sha
 (NBTI); a gate at X counts half and is listed.
 """
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -277,6 +278,5 @@ def main(cell_name, profile_path, out):
     result = stress(cell_name, profile)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    import json
     out.write_text(json.dumps(result, indent=1) + "\n")
     print("\n".join(report_lines(result)))
