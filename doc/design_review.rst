@@ -293,8 +293,10 @@ that keeps it open. Where a part is not built, the row states the rule the findi
 Second review (issue 6)
 -----------------------
 
-1. Constraints with no output edge (R13): not built yet, ``constraint/no-output-edge``; the rule
-   is in the table.
+1. Constraints with no output edge (R13): fixed; where the correct capture leaves the output
+   where it is, the held-output rule judges the probes (``characterise.held_case``,
+   ``output_holds``, ``holds``). A pulse that moves only a stored value still raises
+   ``NotBuiltError``; no cell of the first set has one.
 2. Cross-check repeating the measurement (R14): fixed; the replay deck of
    ``tests/test_second_simulation.py`` reads the written Liberty and must pass at the value plus
    1 ps and fail at minus 1 ps, and the planted ``constraint_edge_swap`` fault is caught by it.
