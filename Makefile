@@ -21,7 +21,8 @@ LIBRARY = $(BUILD)/lib/$(CORNER)/rudas_$(CORNER).lib
 SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
           $(wildcard config/grids/*.toml)
 
-.PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE aged-runs
+.PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE aged-runs \
+        sample-aged signoff-sample-aged liberty-aged
 .SECONDARY:
 
 all: library
@@ -65,19 +66,70 @@ reports/arcs_$(CORNER).md: $(SOURCES)
 	  $(RUDAS) arcs first_set --corner $(CORNER) || true; echo '```'; } > $@.partial
 	grep -q ': PASS\|: FAIL' $@.partial && mv $@.partial $@
 
-# direct aged runs of the sample cell on its sampled delta-VT vectors, one target a chunk of 10
+# The ageing model, its unseen-vector gate and the mission-aged Liberty of the sample cell
+AGED_CORNER = $(CORNER)_aged
 AGED = $(BUILD)/ageing/$(SAMPLE)/$(CORNER)
+AGED_LIB_DIR = $(BUILD)/lib/aged/$(AGED_CORNER)
+AGED_LIBRARY = $(BUILD)/lib/sample/$(AGED_CORNER)/rudas_$(AGED_CORNER).lib
+AGED_TABLES = $(BUILD)/tables/$(AGED_CORNER)/$(SAMPLE).json
 AGED_CHUNKS = 0 1 2 3 4
+CHUNK_FILES = $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json)
+GATE_FILES = $(foreach vector,check0 check1 check2 check3 mission,$(AGED)/points_$(vector).json)
+RAY_FILES = $(foreach vector,ray_half ray_high,$(AGED)/points_$(vector).json)
+AGED_INPUTS = $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(SAMPLE).json
 
-$(AGED)/chunk%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(SAMPLE).json
+# direct aged runs on the sampled delta-VT vectors, one target a chunk of 10
+$(AGED)/chunk%.json: $(AGED_INPUTS)
 	$(RUDAS) aged $(SAMPLE) --corner $(CORNER) --chunk $* --jobs $(JOBS) --out $@
 
-aged-runs: $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json)
+aged-runs: $(CHUNK_FILES)
 
-$(AGED)/pulse_mission.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(SAMPLE).json
+# direct runs off the subgrid at the check and mission vectors, and on the monotonicity ray
+$(AGED)/points_%.json: $(AGED_INPUTS)
+	$(RUDAS) aged-points $(SAMPLE) --corner $(CORNER) --vector $* --jobs $(JOBS) --out $@
+
+# pulse width, pin capacitance and leakage on the mission-aged netlist
+$(AGED)/pulse_mission.json: $(AGED_INPUTS)
 	$(RUDAS) aged-pulse $(SAMPLE) --corner $(CORNER) --jobs $(JOBS) --out $@
 
-reports/aged_$(SAMPLE)_$(CORNER).md: $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json) $(AGED)/pulse_mission.json
+$(AGED)/model.json: $(CHUNK_FILES)
+	$(RUDAS) aged-fit $(SAMPLE) --corner $(CORNER) --out $@ $^
+
+$(AGED)/gate.json: $(AGED)/model.json $(CHUNK_FILES) $(GATE_FILES)
+	$(RUDAS) aged-gate $(SAMPLE) --corner $(CORNER) --model $< --out $@ $(filter-out $<,$^)
+
+$(AGED_TABLES): $(AGED)/model.json $(AGED)/gate.json $(AGED)/pulse_mission.json
+	$(RUDAS) aged-tables $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json --gate $(AGED)/gate.json \
+	    --direct $(AGED)/pulse_mission.json --out $@
+
+$(AGED_LIB_DIR)/$(SAMPLE).lib: $(AGED_TABLES)
+	$(RUDAS) liberty $< --corner $(AGED_CORNER) --out $@
+
+$(AGED_LIBRARY): $(AGED_LIB_DIR)/$(SAMPLE).lib
+	$(RUDAS) merge $^ --library rudas_$(AGED_CORNER) --out $@
+
+# the netlist that signoff simulates for the aged corner
+$(BUILD)/netlist/$(AGED_CORNER)/$(SAMPLE).sp: $(SOURCES) config/mission_profile.toml
+	$(RUDAS) aged-netlist $(SAMPLE) --corner $(CORNER)
+
+sample-aged: $(AGED_LIBRARY) $(BUILD)/netlist/$(AGED_CORNER)/$(SAMPLE).sp $(AGED)/gate.json $(CHUNK_FILES) $(RAY_FILES)
+	$(RUDAS) unseen-gate $(AGED)/gate.json
+	$(RUDAS) aged-monotone $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json $(CHUNK_FILES) $(RAY_FILES)
+	$(RUDAS) arcs --liberty $(AGED_LIBRARY) --corner $(CORNER) \
+	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER).txt
+
+# the aged Liberty remade from the runs already made, with no make dependency on the sources (a
+# planted fault's build in signoff)
+liberty-aged:
+	$(RUDAS) aged-tables $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json --gate $(AGED)/gate.json \
+	    --direct $(AGED)/pulse_mission.json --out $(AGED_TABLES)
+	$(RUDAS) liberty $(AGED_TABLES) --corner $(AGED_CORNER) --out $(AGED_LIB_DIR)/$(SAMPLE).lib
+	$(RUDAS) merge $(AGED_LIB_DIR)/$(SAMPLE).lib --library rudas_$(AGED_CORNER) --out $(AGED_LIBRARY)
+
+signoff-sample-aged: sample-aged
+	signoff run signoff/sample_aged.toml
+
+reports/aged_$(SAMPLE)_$(CORNER).md: $(CHUNK_FILES) $(AGED)/pulse_mission.json
 	$(RUDAS) aged-report $^ --out $@ --commit $$(git rev-parse --short HEAD)
 
 reports/stress.md: $(SOURCES) config/mission_profile.toml

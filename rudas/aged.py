@@ -6,7 +6,7 @@ Each vector gets its own aged copy of the netlist (characterise.Bench with shift
   by value, and the loads of the delay grid at positions 0, 2, 4 and 6, each arc at the time step
   its fresh step check chose;
 - setup and hold of every constraint table at its four corners and at 160 ps on both slews,
-  bisected at 0.5 ps from the fresh value widened by MARGIN_BASE plus MARGIN_PER_MV times the
+  bisected together at 0.5 ps from the fresh value widened by MARGIN_BASE plus MARGIN_PER_MV times the
   vector's largest shift in mV (R6), at the fresh table's step.
 The vector of zeros runs the same way, so that a shift is aged minus fresh by one method.
 """
@@ -15,7 +15,7 @@ import json
 from importlib import resources
 from pathlib import Path
 
-from rudas import ageing, characterise, kit, spice, stress
+from rudas import ageing, characterise, interpolate, kit, spice, stress
 
 SUBGRID_SLEWS = (5.0, 20.0, 80.0, 320.0)
 SUBGRID_LOAD_POSITIONS = (0, 2, 4, 6)
@@ -73,7 +73,7 @@ def fresh_value(part, arc, when, table, data_slew, clock_slew):
     raise AgedError(f"no fresh {arc['timing_type']} {table} of {arc['pin']} under {when}")
 
 
-def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None):
+def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None, kinds=("setup", "hold")):
     """{figure key: value} of one vector: 'delay|ARC|CASE|cell_rise|SLEW|LOAD' and
     'setup|PIN|WHEN|rise_constraint|DATA|CLOCK' and so on, in ps."""
     build = Path(build) if build else kit.ROOT / "build"
@@ -85,16 +85,16 @@ def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None):
     for arc in bench.analysis.delay_arcs():
         if "default_of" in arc:
             continue
-        label = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"
+        label = characterise.arc_label(arc)
         step = _step(parts["delay"], label)
         for minterm in arc["minterms"]:
             for case in minterm["cases"]:
-                name = f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
+                name = characterise.case_name(arc, case)
                 keys.append(("delay", label, name, case["output_edge"]))
                 calls.append(lambda case=case, arc=arc, name=name, step=step: characterise.measure_points(
                     bench, dict(case, output=arc["pin"]), points, bench.runs / "delay" / name, step=step))
     width = margin(shifts)
-    for kind in ("setup", "hold"):
+    for kind in kinds:
         for arc in bench.analysis.constraint_arcs():
             if not arc["timing_type"].startswith(kind + "_"):
                 continue
@@ -107,7 +107,7 @@ def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None):
                     keys.append((kind, arc["pin"], minterm["when"], table))
                     folder = bench.runs / kind / f"{arc['pin']}_{table}_{minterm['when']}"
                     calls.append(lambda case=case, fresh=fresh, folder=folder, step=step: _constraint_points(
-                        bench, case, fresh, width, folder, step))
+                        bench, case, CONSTRAINT_SLEWS, fresh, width, folder, step))
     found = characterise.side_by_side(jobs, calls)
     figures = {}
     for key, values in zip(keys, found):
@@ -123,15 +123,129 @@ def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None):
     return figures, bench.transients
 
 
-def _constraint_points(bench, case, fresh, width, folder, step):
-    """The constraint at CONSTRAINT_SLEWS: the four corners as one 2 x 2 table, then 160, 160."""
-    table, _ = characterise.measure_constraint(
-        bench, case, [5.0, 320.0], [5.0, 320.0], folder / "corners", resolution=AGED_RESOLUTION, step=step,
-        brackets=[(value - width, value + width) for value in fresh[:4]])
-    middle, _ = characterise.measure_constraint(
-        bench, case, [160.0], [160.0], folder / "middle", resolution=AGED_RESOLUTION, step=step,
-        brackets=[(fresh[4] - width, fresh[4] + width)])
-    return [table[0][0], table[0][1], table[1][0], table[1][1], middle[0][0]]
+def _constraint_points(bench, case, points, fresh, width, folder, step):
+    """The constraint at each point, bisected together at AGED_RESOLUTION, each from its fresh value
+    widened by the margin."""
+    values, _ = characterise.measure_constraint_points(
+        bench, case, list(points), folder, resolution=AGED_RESOLUTION, step=step,
+        brackets=[(value - width, value + width) for value in fresh])
+    return values
+
+
+# Direct runs off the subgrid: the unseen-vector gate and the monotonicity ray
+
+CONSTRAINT_GRID_POINTS = ((40.0, 80.0), (80.0, 40.0), (80.0, 5.0), (320.0, 40.0))
+RAY_FACTORS = {"ray_half": 0.5, "ray_high": 1.5}
+
+
+def delay_gate_points(slews, loads):
+    """Four full-grid points off the subgrid, among them one in the last interval of both axes, and
+    the centres of two cells, the second in the last interval of both axes."""
+    off_slews = [slew for slew in slews if slew not in SUBGRID_SLEWS]
+    off_loads = [load for position, load in enumerate(loads) if position not in SUBGRID_LOAD_POSITIONS]
+    if not off_slews or not off_loads:
+        raise AgedError(f"the delay grid {slews} x {loads} has no point off the ageing subgrid")
+    grid_points = [(off_slews[0], off_loads[0]), (off_slews[len(off_slews) // 2], off_loads[len(off_loads) // 2]),
+                   (off_slews[-1], off_loads[-1]), (off_slews[-1], off_loads[0])]
+    centres = [((slews[2] + slews[3]) / 2, (loads[2] + loads[3]) / 2),
+               ((slews[-2] + slews[-1]) / 2, (loads[-2] + loads[-1]) / 2)]
+    return list(dict.fromkeys(grid_points)) + centres
+
+
+def constraint_gate_points(data_slews, clock_slews):
+    """40 and 80 ps on each slew at full-grid points, and two cell centres, the second in the last
+    interval of both axes."""
+    for data_slew, clock_slew in CONSTRAINT_GRID_POINTS:
+        if data_slew not in data_slews or clock_slew not in clock_slews:
+            raise AgedError(f"the constraint grid has no point at {data_slew:g}, {clock_slew:g} ps")
+    centres = [((data_slews[0] + data_slews[1]) / 2, (clock_slews[-2] + clock_slews[-1]) / 2),
+               ((data_slews[-2] + data_slews[-1]) / 2, (clock_slews[-3] + clock_slews[-2]) / 2)]
+    return list(CONSTRAINT_GRID_POINTS) + centres
+
+
+def fresh_lookup(part, arc, when, table, data_slew, clock_slew):
+    """The fresh constraint at any point, as OpenSTA reads the fresh table (never the prediction)."""
+    for timing in part["timing"]:
+        if (timing["pin"], timing["related_pin"], timing["timing_type"]) == \
+                (arc["pin"], arc["related_pin"], arc["timing_type"]) and \
+                timing.get("when") == (None if when == "1" else when):
+            found = timing["tables"][table]
+            return interpolate.bilinear(found["index_1"], found["index_2"], found["values"], data_slew, clock_slew)
+    raise AgedError(f"no fresh {arc['timing_type']} {table} of {arc['pin']} under {when}")
+
+
+def run_points(cell_name, corner_name, shifts, variant, delay_points, kinds=("setup", "hold"), jobs=1, build=None):
+    """{figure key: value} of one vector at chosen points: every delay case at delay_points, and every
+    constraint table of the kinds given at the constraint gate points, each bisected alone from its
+    fresh value widened by the margin."""
+    build = Path(build) if build else kit.ROOT / "build"
+    parts = fresh_parts(cell_name, corner_name, build)
+    bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=shifts, variant=variant)
+    calls, keys = [], []
+    for arc in bench.analysis.delay_arcs():
+        if "default_of" in arc:
+            continue
+        label = characterise.arc_label(arc)
+        step = _step(parts["delay"], label)
+        for minterm in arc["minterms"]:
+            for case in minterm["cases"]:
+                name = characterise.case_name(arc, case)
+                keys.append(("delay", label, name, case["output_edge"], delay_points))
+                calls.append(lambda case=case, arc=arc, name=name, step=step: characterise.measure_points(
+                    bench, dict(case, output=arc["pin"]), delay_points, bench.runs / "points" / name, step=step))
+    width = margin(shifts)
+    data_slews, clock_slews = characterise.grid(bench, "constraint")
+    points = constraint_gate_points(data_slews, clock_slews)
+    for kind in kinds:
+        for arc in bench.analysis.constraint_arcs():
+            if not arc["timing_type"].startswith(kind + "_"):
+                continue
+            for minterm in arc["minterms"]:
+                for table, rises in (("rise_constraint", True), ("fall_constraint", False)):
+                    step = _step(parts[kind], f"{characterise.arc_label(arc)} {table}")
+                    case = characterise.constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
+                    fresh = [fresh_lookup(parts[kind], arc, minterm["when"], table, *point) for point in points]
+                    folder = bench.runs / "points" / kind / f"{arc['pin']}_{table}_{minterm['when']}"
+                    keys.append((kind, arc["pin"], minterm["when"], table, points))
+                    calls.append(lambda case=case, fresh=fresh, folder=folder, step=step: _constraint_points(
+                        bench, case, points, fresh, width, folder, step))
+    found = characterise.side_by_side(jobs, calls)
+    figures = {}
+    for key, values in zip(keys, found):
+        if key[0] == "delay":
+            _, label, name, output_edge, at = key
+            for (slew, load), (delay, transition) in zip(at, values):
+                figures[f"delay|{label}|{name}|cell_{output_edge}|{slew:g}|{load:g}"] = delay
+                figures[f"delay|{label}|{name}|{output_edge}_transition|{slew:g}|{load:g}"] = transition
+        else:
+            kind, pin, when, table, at = key
+            for (data_slew, clock_slew), value in zip(at, values):
+                figures[f"{kind}|{pin}|{when}|{table}|{data_slew:g}|{clock_slew:g}"] = value
+    return figures, bench.transients
+
+
+def main_points(cell_name, corner_name, vector, out, kinds=("setup", "hold"), jobs=1):
+    """The direct runs of one gate vector (check0 to check3, mission) at the gate points, or of one
+    ray vector (ray_half, ray_high: that share of the mission vector) at the last subgrid point."""
+    every = dict(vectors(cell_name, corner_name))
+    build = kit.ROOT / "build"
+    bench_grid = characterise.grid(characterise.Bench(cell_name, corner_name, build=build), "delay")
+    if vector in RAY_FACTORS:
+        shifts = {device: RAY_FACTORS[vector] * value for device, value in every["mission"].items()}
+        points, kinds = [subgrid(*bench_grid)[-1]], ()
+    elif vector in every and vector.startswith(("check", "mission")):
+        shifts = every[vector]
+        points = delay_gate_points(*bench_grid)
+    else:
+        raise AgedError(f"{vector} is no gate or ray vector of {cell_name}")
+    figures, spent = run_points(cell_name, corner_name, shifts, vector, points, kinds, jobs, build)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "transients": spent,
+                               "vectors": {vector: {"largest_shift_mv": 1000.0 * max(shifts.values()),
+                                                    "figures": figures}}}, indent=1) + "\n")
+    print(f"{cell_name} {corner_name} points of {vector}: {len(figures)} figures, {spent} transients -> {out}",
+          flush=True)
 
 
 def vectors(cell_name, corner_name, profile_path=None):
@@ -151,7 +265,7 @@ def chunk_names(cell_name, corner_name):
     return [names[start:start + CHUNK] for start in range(0, len(names), CHUNK)]
 
 
-def main_chunk(cell_name, corner_name, chunk, out, jobs=1):
+def main_chunk(cell_name, corner_name, chunk, out, jobs=1, kinds=("setup", "hold")):
     """Runs the chunk-th CHUNK of vectors and writes {vector: {figure: value}} to out."""
     every = vectors(cell_name, corner_name)
     chosen = every[chunk * CHUNK:(chunk + 1) * CHUNK]
@@ -160,7 +274,7 @@ def main_chunk(cell_name, corner_name, chunk, out, jobs=1):
     results = {}
     transients = 0
     for name, shifts in chosen:
-        figures, spent = run_vector(cell_name, corner_name, shifts, name, jobs)
+        figures, spent = run_vector(cell_name, corner_name, shifts, name, jobs, kinds=kinds)
         results[name] = {"largest_shift_mv": 1000.0 * max(shifts.values()), "figures": figures}
         transients += spent
         print(f"{cell_name} {corner_name} aged {name}: {len(figures)} figures, {spent} transients", flush=True)
@@ -322,6 +436,7 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
             rows.append({"pin": timing["pin"], "when": timing.get("when"), "table": name, "slew": REPLAY_SLEW,
                          "fresh": before, "aged": width, "plus_captures": all(plus),
                          "minus_fails": not all(minus)})
+    capacitance = characterise.task_capacitance(bench, jobs)["pins"]
     fresh_bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs)
     leaks = [{"state": vector, "fresh_nw": before, "aged_nw": after}
              for (vector, before), (_, after) in zip(leakage(fresh_bench, fresh_bench.runs / "leakage"),
@@ -329,7 +444,7 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "timing": found["timing"],
-                               "replay": rows, "leakage": leaks}, indent=1) + "\n")
+                               "replay": rows, "leakage": leaks, "capacitance": capacitance}, indent=1) + "\n")
     for leak in leaks:
         print(f"{cell_name} leakage in {leak['state']}: fresh {leak['fresh_nw']:.4f} nW, "
               f"mission-aged {leak['aged_nw']:.4f} nW")

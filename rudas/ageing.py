@@ -122,7 +122,7 @@ def mission_netlist(cell_name, corner_name, stress_result, build=None):
 def load_sample_config(path=None):
     path = Path(path) if path else kit.ROOT / "config" / "ageing.toml"
     data = tomllib.loads(path.read_text())
-    for key in ("box_mv", "fit_vectors", "fit_seed", "check_vectors", "check_seed"):
+    for key in ("box_mv", "fit_vectors", "fit_seed", "check_vectors", "check_seed", "model_seed"):
         if key not in data:
             raise AgeingError(f"{path}: key {key} is missing")
     if data["fit_seed"] == data["check_seed"]:

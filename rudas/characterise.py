@@ -665,9 +665,8 @@ def task_delay(bench, jobs=1):
         cases = [(minterm["when"], case) for minterm in arc["minterms"] for case in minterm["cases"]]
 
         def measure_case(case):
-            name = f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
-            return measure_delay(bench, dict(case, output=arc["pin"]), slews, loads, folder / name, jobs,
-                                 check["step"])
+            return measure_delay(bench, dict(case, output=arc["pin"]), slews, loads, folder / case_name(arc, case),
+                                 jobs, check["step"])
 
         found = side_by_side(jobs, [lambda case=case: measure_case(case) for _, case in cases])
         return check, list(zip(cases, found))
@@ -675,9 +674,10 @@ def task_delay(bench, jobs=1):
     timing = []
     checks = []
     every_of = {}
+    by_case = {}
     arcs = [arc for arc in bench.analysis.delay_arcs() if "default_of" not in arc]
     for arc, (check, measured) in zip(arcs, side_by_side(jobs, [lambda arc=arc: measure_arc(arc) for arc in arcs])):
-        checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"))
+        checks.append(dict(check, arc=arc_label(arc)))
         every = every_of.setdefault((arc["pin"], arc["related_pin"], arc["timing_type"]), {})
         groups = []
         for minterm in arc["minterms"]:
@@ -685,6 +685,8 @@ def task_delay(bench, jobs=1):
             for (when, case), (delays, transitions) in measured:
                 if when != minterm["when"]:
                     continue
+                by_case[f"{arc_label(arc)}|{case_name(arc, case)}"] = {f"cell_{case['output_edge']}": delays,
+                                                 f"{case['output_edge']}_transition": transitions}
                 for table, values in ((f"cell_{case['output_edge']}", delays),
                                       (f"{case['output_edge']}_transition", transitions)):
                     tables.setdefault(table, []).append(values)
@@ -699,7 +701,16 @@ def task_delay(bench, jobs=1):
             timing.append(delay_group(arc, None, every, slews, loads))
     timing += [composed_default(arc, every_of, slews, loads)
                for arc in bench.analysis.delay_arcs() if "default_of" in arc]
-    return {"timing": timing, "step_checks": checks, "max_capacitance": loads[-1]}
+    return {"timing": timing, "cases": by_case, "step_checks": checks, "max_capacitance": loads[-1]}
+
+
+def arc_label(arc):
+    return f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"
+
+
+def case_name(arc, case):
+    """The run folder and figure name of one delay case."""
+    return f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
 
 
 def composed_default(arc, every_of, slews, loads):
@@ -846,14 +857,22 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
     from rudas import latch
     if isinstance(case, latch.LatchConstraintCase):
         return latch.measure_constraint(bench, case, data_slews, clock_slews, folder, jobs, resolution, step)
+    pairs = [(data_slew, clock_slew) for data_slew in data_slews for clock_slew in clock_slews]
+    values, record = measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
+    table = [values[row * len(clock_slews):(row + 1) * len(clock_slews)] for row in range(len(data_slews))]
+    return table, record
+
+
+def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
+                              brackets=None):
+    """Constraint values at a list of (data slew, clock slew) points, bisected together."""
     load = constraint_load(bench)
-    points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'}"
 
     # relaxed delays
-    made = [constraint_transient(bench, case, data_slews[i], clock_slews[j],
-                                 relaxed_offset(bench, data_slews[i], clock_slews[j]), load)
-            for i, j in points]
+    made = [constraint_transient(bench, case, data_slew, clock_slew,
+                                 relaxed_offset(bench, data_slew, clock_slew), load)
+            for data_slew, clock_slew in pairs]
     results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
                          step)
     references = []
@@ -872,8 +891,7 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
 
     def probe(asked):
         rounds[0] += 1
-        built = [constraint_transient(bench, case, data_slews[points[k][0]], clock_slews[points[k][1]],
-                                      value, load) for k, value in asked]
+        built = [constraint_transient(bench, case, *pairs[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
         if case.holds:
@@ -881,26 +899,30 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
         return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
-    relaxed = [relaxed_offset(bench, data_slews[i], clock_slews[j]) for i, j in points]
-    table, probes = bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where, brackets)
-    return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+    relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]
+    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
+    return values, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
 
 
 def bisect_table(probe, relaxed, rows, columns, resolution, where, brackets=None):
     """A table of offsets bisected together, one point per (row, column) in row order, each from
     150 ps less than the negative of its relaxed offset up to the relaxed offset, or from the
     brackets given."""
-    points = [(i, j) for i in range(len(rows)) for j in range(len(columns))]
+    pairs = [(row, column) for row in rows for column in columns]
+    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
+    return [values[i * len(columns):(i + 1) * len(columns)] for i in range(len(rows))], probes
+
+
+def bisect_points(probe, relaxed, pairs, resolution, where, brackets=None):
+    """Offsets at a list of points bisected together, each from 150 ps less than the negative of
+    its relaxed offset up to the relaxed offset, or from the brackets given."""
     if brackets is None:
         brackets = [(-high + 150.0, high) for high in relaxed]
-    elif len(brackets) != len(points):
-        raise CharacteriseError(f"{where}: {len(brackets)} brackets for {len(points)} points")
+    elif len(brackets) != len(pairs):
+        raise CharacteriseError(f"{where}: {len(brackets)} brackets for {len(pairs)} points")
     values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
-                                        names=[f"{where} at {rows[i]},{columns[j]}" for i, j in points])
-    table = [[None] * len(columns) for _ in rows]
-    for (i, j), value in zip(points, values):
-        table[i][j] = value
-    return table, sum(probes)
+                                        names=[f"{where} at {first},{second}" for first, second in pairs])
+    return values, sum(probes)
 
 
 def run_chunks(bench, state, transients, folder, title, jobs, step=MAX_STEP):

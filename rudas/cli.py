@@ -176,6 +176,39 @@ def command_aged_report(args):
     return 0
 
 
+def command_aged_points(args):
+    from . import aged
+    aged.main_points(args.cell, args.corner, args.vector, args.out, jobs=args.jobs)
+    return 0
+
+
+def command_aged_fit(args):
+    from . import agedtables
+    agedtables.main_fit(args.cell, args.corner, args.chunks, args.out)
+    return 0
+
+
+def command_aged_gate(args):
+    from . import agedtables
+    return agedtables.main_gate(args.cell, args.corner, args.model, args.runs, args.out)
+
+
+def command_unseen_gate(args):
+    from . import agedtables
+    return agedtables.main_verdict(args.gate)
+
+
+def command_aged_tables(args):
+    from . import agedtables
+    agedtables.main_tables(args.cell, args.corner, args.model, args.gate, args.direct, args.out)
+    return 0
+
+
+def command_aged_monotone(args):
+    from . import agedtables
+    return agedtables.main_monotone(args.cell, args.corner, args.model, args.runs, args.pending)
+
+
 def command_medians(args):
     from . import medians
     medians.main(args.reference, args.cells)
@@ -296,6 +329,50 @@ def main(argv=None):
     p.add_argument("--out", required=True)
     p.add_argument("--commit", default="unknown", help="the commit the runs were made at, for the report")
     p.set_defaults(func=command_aged_report)
+
+    p = sub.add_parser("aged-points", help="direct aged runs of one gate or ray vector off the subgrid")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--vector", required=True, help="check0 to check3, mission, ray_half or ray_high")
+    p.add_argument("--jobs", type=int, default=1)
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_aged_points)
+
+    p = sub.add_parser("aged-fit", help="fit the ridge model of every aged shift on the fitting vectors")
+    p.add_argument("cell")
+    p.add_argument("chunks", nargs="+")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_aged_fit)
+
+    p = sub.add_parser("aged-gate", help="the aged tables at the check and mission vectors against direct runs")
+    p.add_argument("cell")
+    p.add_argument("runs", nargs="+", help="chunk and point files holding the gate vectors")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--model", required=True)
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_aged_gate)
+
+    p = sub.add_parser("unseen-gate", help="the verdict of the unseen-vector gate: 1 when an arc misses")
+    p.add_argument("gate")
+    p.set_defaults(func=command_unseen_gate)
+
+    p = sub.add_parser("aged-tables", help="the mission-aged tables of one cell for rudas liberty")
+    p.add_argument("cell")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--model", required=True)
+    p.add_argument("--gate", required=True)
+    p.add_argument("--direct", required=True, help="the output of rudas aged-pulse")
+    p.add_argument("--out", required=True)
+    p.set_defaults(func=command_aged_tables)
+
+    p = sub.add_parser("aged-monotone", help="predicted and direct delay along the ray to 1.5 times the mission")
+    p.add_argument("cell")
+    p.add_argument("runs", nargs="+", help="chunk files with the zero and mission vectors, and the ray point files")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--model", required=True)
+    p.add_argument("--pending", default="signoff/pending")
+    p.set_defaults(func=command_aged_monotone)
 
     p = sub.add_parser("medians", help="median error against the kit per cell, from signoff's reference table")
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")

@@ -69,3 +69,27 @@ def bilinear(index_1, index_2, values, x, y):
             + fraction_1 * (1 - fraction_2) * rows[next_i][j]
             + (1 - fraction_1) * fraction_2 * rows[i][next_j]
             + fraction_1 * fraction_2 * rows[next_i][next_j])
+
+
+def edge_bubble(index_1, index_2, values, centre, x, y):
+    """The bilinear surface through the four corners of a 2 x 2 table plus a correction that
+    vanishes on the table's edges and meets centre = (x, y, value) inside it."""
+    index_1 = _check_index(index_1, "index_1")
+    index_2 = _check_index(index_2, "index_2")
+    if len(index_1) != 2 or len(index_2) != 2:
+        raise TableError(f"the corner table is {len(index_1)} x {len(index_2)}, not 2 x 2")
+    centre_x, centre_y, centre_value = (_check_point(value, "centre") for value in centre)
+    x, y = _check_point(x, "index_1"), _check_point(y, "index_2")
+    for value, index, axis in ((centre_x, index_1, "index_1"), (centre_y, index_2, "index_2")):
+        if not index[0] < value < index[1]:
+            raise TableError(f"the centre {value} is not inside {axis} {index}")
+    for value, index, axis in ((x, index_1, "index_1"), (y, index_2, "index_2")):
+        if not index[0] <= value <= index[1]:
+            raise TableError(f"{value} is outside {axis} {index}; the surface does not extrapolate")
+
+    def bubble(u, v):
+        return (u - index_1[0]) * (index_1[1] - u) * (v - index_2[0]) * (index_2[1] - v)
+
+    plane = bilinear(index_1, index_2, values, x, y)
+    residual = centre_value - bilinear(index_1, index_2, values, centre_x, centre_y)
+    return plane + residual * bubble(x, y) / bubble(centre_x, centre_y)

@@ -554,7 +554,8 @@ def main_write(tables_json_path, corner, out_path):
     _require(cell, ["corner"], str(tables_json_path))
     if cell["corner"] != corner:
         raise LibertyError(f"{tables_json_path} holds corner {cell['corner']}, not {corner}")
-    header = kit.read_header(kit.liberty_path(corner))
+    # an aged corner takes the header of the corner it was aged at
+    header = kit.read_header(kit.liberty_path(corner.removesuffix("_aged")))
     return _write_text(out_path, write_cell(header, cell, f"rudas_{corner}"))
 
 

@@ -130,9 +130,13 @@ def test_sample_of_the_cell_from_the_config():
 
 def test_sample_config_needs_two_seeds(tmp_path):
     path = tmp_path / "ageing.toml"
-    path.write_text("box_mv = 50.0\nfit_vectors = 40\nfit_seed = 1\ncheck_vectors = 4\ncheck_seed = 1\n")
+    path.write_text("box_mv = 50.0\nfit_vectors = 40\nfit_seed = 1\ncheck_vectors = 4\ncheck_seed = 1\n"
+                    "model_seed = 3\n")
     with pytest.raises(AgeingError, match="seed of their own"):
         ageing.load_sample_config(path)
-    path.write_text("box_mv = 50.0\nfit_vectors = 40\nfit_seed = 1\ncheck_vectors = 4\n")
+    path.write_text("box_mv = 50.0\nfit_vectors = 40\nfit_seed = 1\ncheck_vectors = 4\nmodel_seed = 3\n")
     with pytest.raises(AgeingError, match="check_seed is missing"):
+        ageing.load_sample_config(path)
+    path.write_text("box_mv = 50.0\nfit_vectors = 40\nfit_seed = 1\ncheck_vectors = 4\ncheck_seed = 2\n")
+    with pytest.raises(AgeingError, match="model_seed is missing"):
         ageing.load_sample_config(path)

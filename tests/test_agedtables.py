@@ -1,0 +1,336 @@
+"""The ageing model, the aged tables, the unseen-vector gate and the monotonicity check
+(rudas/regression.py, rudas/agedtables.py), on hand-made figures."""
+
+import json
+
+import numpy
+import pytest
+
+from rudas import agedtables, regression, stress
+from rudas.agedtables import AgedTableError
+from rudas.regression import RegressionError
+
+LABEL = "CLK -> QN rising_edge"
+CASE = "CLK_rise_QN_rise_s1"
+SUBGRID_SLEWS = (5.0, 20.0, 80.0, 320.0)
+SUBGRID_LOADS = (0.72, 2.88, 11.52, 46.08)
+
+
+def plane(slew, load):
+    """A shift whose corners all differ: 1 + 0.01 slew + 0.1 load + 0.001 slew load."""
+    return 1.0 + 0.01 * slew + 0.1 * load + 0.001 * slew * load
+
+
+def subgrid_points(function=plane):
+    return {(slew, load): function(slew, load) for slew in SUBGRID_SLEWS for load in SUBGRID_LOADS}
+
+
+# Shift between subgrid points
+
+@pytest.mark.parametrize("slew, load", [
+    (10.0, 1.44),          # off the subgrid in both axes
+    (160.0, 23.04),        # in the last interval of both axes
+    (320.0, 34.56),        # on the last slew, off the subgrid in load
+    (240.0, 0.72),         # off the subgrid in slew, on the first load
+])
+def test_delay_shift_is_bilinear_in_slew_and_load(slew, load):
+    # by hand: inside one subgrid cell the surface a + b s + c l + d s l is met exactly by bilinear
+    # interpolation, which is linear in slew and load and not in their logarithms
+    assert agedtables.delay_shift(subgrid_points(), slew, load) == pytest.approx(plane(slew, load), abs=1e-12)
+
+
+def test_delay_shift_by_hand_in_the_last_interval():
+    points = {(slew, load): 0.0 for slew in SUBGRID_SLEWS for load in SUBGRID_LOADS}
+    points.update({(80.0, 11.52): 1.0, (80.0, 46.08): 2.0, (320.0, 11.52): 3.0, (320.0, 46.08): 5.0})
+    # a quarter of the way from 80 to 320 ps and half way from 11.52 to 46.08 fF
+    expected = 0.75 * 0.5 * 1.0 + 0.75 * 0.5 * 2.0 + 0.25 * 0.5 * 3.0 + 0.25 * 0.5 * 5.0
+    assert agedtables.delay_shift(points, 140.0, 28.8) == pytest.approx(expected)
+    # linear in slew, so log-index interpolation (which would give 1.5 at 160 ps) is not taken
+    assert agedtables.delay_shift(points, 160.0, 11.52) == pytest.approx(1.0 + 2.0 / 3.0)
+
+
+def test_delay_shift_needs_the_whole_subgrid_and_does_not_extrapolate():
+    points = subgrid_points()
+    del points[(20.0, 2.88)]
+    with pytest.raises(AgedTableError, match="lacks"):
+        agedtables.delay_shift(points, 10.0, 1.44)
+    with pytest.raises(AgedTableError, match="outside the subgrid"):
+        agedtables.delay_shift(subgrid_points(), 640.0, 1.44)
+
+
+def constraint_points(corners, centre):
+    (a, b), (c, d) = corners
+    return {(5.0, 5.0): a, (5.0, 320.0): b, (320.0, 5.0): c, (320.0, 320.0): d, (160.0, 160.0): centre}
+
+
+def test_constraint_shift_meets_its_five_points_and_is_linear_on_the_edges():
+    points = constraint_points(((1.0, 2.0), (4.0, 8.0)), 10.0)
+    for point, value in points.items():
+        assert agedtables.constraint_shift(points, *point) == pytest.approx(value)
+    # on the edge at 5 ps of clock slew the correction vanishes: linear from 1 to 4 ps in data slew
+    assert agedtables.constraint_shift(points, 80.0, 5.0) == pytest.approx(1.0 + 3.0 * 75.0 / 315.0)
+    assert agedtables.constraint_shift(points, 320.0, 40.0) == pytest.approx(4.0 + 4.0 * 35.0 / 315.0)
+
+
+def test_constraint_shift_by_hand_off_the_grid():
+    points = constraint_points(((1.0, 2.0), (4.0, 8.0)), 10.0)
+
+    def bilinear(x, y):
+        u, v = (x - 5.0) / 315.0, (y - 5.0) / 315.0
+        return (1 - u) * (1 - v) * 1.0 + (1 - u) * v * 2.0 + u * (1 - v) * 4.0 + u * v * 8.0
+
+    def bubble(x, y):
+        return (x - 5.0) * (320.0 - x) * (y - 5.0) * (320.0 - y)
+
+    for x, y in ((40.0, 80.0), (240.0, 120.0), (7.5, 240.0)):
+        expected = bilinear(x, y) + (10.0 - bilinear(160.0, 160.0)) * bubble(x, y) / bubble(160.0, 160.0)
+        assert agedtables.constraint_shift(points, x, y) == pytest.approx(expected)
+
+
+def test_constraint_shift_of_a_slew_proportional_shift():
+    # R16: a shift in proportion to data slew (41 ps at 320 ps) is 20.5 ps at 160 ps, as measured
+    points = constraint_points(((41.0 * 5 / 320, 41.0 * 5 / 320), (41.0, 41.0)), 41.0 * 160 / 320)
+    assert agedtables.constraint_shift(points, 160.0, 40.0) == pytest.approx(20.5)
+    assert agedtables.constraint_shift(points, 80.0, 80.0) == pytest.approx(10.25)
+
+
+def test_constraint_shift_needs_its_points():
+    points = constraint_points(((1.0, 2.0), (4.0, 8.0)), 10.0)
+    del points[(160.0, 160.0)]
+    with pytest.raises(AgedTableError, match="no point at"):
+        agedtables.constraint_shift(points, 40.0, 40.0)
+
+
+# The gate
+
+@pytest.mark.parametrize("kind, direct, table_value, passes", [
+    ("delay", 100.0, 104.99, True),      # 5 % of 100 ps
+    ("delay", 100.0, 105.01, False),
+    ("delay", 100.0, 94.99, False),
+    ("delay", 20.0, 21.99, True),        # 2 ps floor, above 5 % of 20 ps
+    ("delay", 20.0, 22.01, False),
+    ("delay", 20.0, 17.99, False),
+    ("setup", -4.0, -1.01, True),        # 3 ps
+    ("setup", -4.0, -0.99, False),
+    ("hold", 10.0, 13.01, False),
+    ("hold", 10.0, 7.01, True),
+])
+def test_gate_bounds_just_inside_and_past(kind, direct, table_value, passes):
+    limit = agedtables.bound("delay" if kind == "delay" else "constraint", direct)
+    assert (abs(table_value - direct) <= limit) is passes
+
+
+def row(group, error, bound, vector="check0"):
+    return {"group": group, "table": "cell_rise", "kind": "delay", "vector": vector, "point": [5.0, 0.72],
+            "direct": 50.0, "table_value": 50.0 + error, "error": error, "bound": bound}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_row_in_both_orders(order):
+    # 1.9 ps of a 2 ps bound is nearer its bound than 4 ps of a 10 ps bound
+    rows = [row("a", 1.9, 2.0), row("a", 4.0, 10.0)]
+    assert agedtables.worst_row([rows[k] for k in order])["error"] == 1.9
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_gate_verdict_names_the_group_that_misses(order):
+    rows = [row("a", 1.0, 2.0), row("a", 2.01, 2.0, "mission"), row("b", 1.99, 2.0)]
+    worst, missed = agedtables.gate_verdict([rows[k] for k in order])
+    assert missed == ["a"] and worst["a"]["vector"] == "mission" and worst["b"]["error"] == 1.99
+
+
+def write_gate(tmp_path, rows):
+    path = tmp_path / "gate.json"
+    path.write_text(json.dumps({"cell": "DFFHQNx2_ASAP7_75t_R", "rows": rows}))
+    return path
+
+
+def test_verdict_fails_on_a_miss_and_on_a_bad_file(tmp_path, capsys):
+    assert agedtables.main_verdict(write_gate(tmp_path, [row("a", 1.0, 2.0)])) == 0
+    assert agedtables.main_verdict(write_gate(tmp_path, [row("a", 2.5, 2.0)])) == 1
+    assert "MISS" in capsys.readouterr().out
+    with pytest.raises(AgedTableError, match="does not exist"):
+        agedtables.main_verdict(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"rows\": [")
+    with pytest.raises(AgedTableError, match="garbled"):
+        agedtables.main_verdict(garbled)
+    with pytest.raises(AgedTableError, match="no gate rows"):
+        agedtables.main_verdict(write_gate(tmp_path, []))
+    with pytest.raises(AgedTableError, match="garbled"):
+        agedtables.main_verdict(write_gate(tmp_path, [{"group": "a"}]))
+
+
+# The regression
+
+DEVICES = ["M0", "M1", "M2"]
+
+
+def vector(m0, m1, m2):
+    return dict(zip(DEVICES, (m0 / 1000, m1 / 1000, m2 / 1000)))
+
+
+def linear_runs(count=40, seed=3):
+    """Shifts of 0.3 ps per mV on M0 and 0.1 on M1, nothing on M2, on a random sample."""
+    generator = numpy.random.default_rng(seed)
+    named = [("zero", vector(0, 0, 0))]
+    merged = {"zero": {"delay|L|C|cell_rise|5|0.72": 50.0}}
+    for number in range(count):
+        m0, m1, m2 = generator.uniform(0, 50, 3)
+        named.append((f"fit{number:02d}", vector(m0, m1, m2)))
+        merged[f"fit{number:02d}"] = {"delay|L|C|cell_rise|5|0.72": 50.0 + 0.3 * m0 + 0.1 * m1}
+    return merged, named
+
+
+def test_ridge_recovers_a_linear_shift_at_an_unseen_vector():
+    merged, named = linear_runs()
+    model_set = regression.fit(merged, named, seed=7)
+    # by hand: 0.3 x 20 + 0.1 x 10 = 7 ps
+    predicted = regression.predict(model_set, vector(20, 10, 45))
+    assert predicted["delay|L|C|cell_rise|5|0.72"] == pytest.approx(7.0, abs=0.05)
+    assert model_set["fitted_on"][0] == "fit00" and len(model_set["fitted_on"]) == 40
+
+
+def test_ridge_is_repeatable_with_its_seed():
+    merged, named = linear_runs()
+    assert regression.fit(merged, named, seed=7) == regression.fit(merged, named, seed=7)
+
+
+def test_fit_leaves_out_the_check_vectors():
+    merged, named = linear_runs()
+    merged["check0"] = {"delay|L|C|cell_rise|5|0.72": 1000.0}
+    named.append(("check0", vector(1, 1, 1)))
+    assert "check0" not in regression.fit(merged, named, seed=7)["fitted_on"]
+
+
+def test_missing_or_garbled_sample_results_fail(tmp_path):
+    merged, named = linear_runs()
+    del merged["fit07"]["delay|L|C|cell_rise|5|0.72"]
+    with pytest.raises(RegressionError, match="fit07 has no"):
+        regression.fit(merged, named, seed=7)
+    merged, named = linear_runs()
+    merged["fit03"]["delay|L|C|cell_rise|5|0.72"] = float("nan")
+    with pytest.raises(RegressionError, match="not finite"):
+        regression.fit(merged, named, seed=7)
+    merged, named = linear_runs(count=6)
+    with pytest.raises(RegressionError, match="too few"):
+        regression.fit(merged, named, seed=7)
+    merged, named = linear_runs()
+    del merged["zero"]
+    with pytest.raises(RegressionError, match="no zero vector"):
+        regression.fit(merged, named, seed=7)
+    merged, named = linear_runs()
+    with pytest.raises(RegressionError, match="exactly the devices"):
+        regression.predict(regression.fit(merged, named, seed=7), {"M0": 0.01})
+
+
+def test_missing_or_garbled_model_file_fails(tmp_path):
+    with pytest.raises(RegressionError, match="does not exist"):
+        regression.load(tmp_path / "model.json")
+    path = tmp_path / "garbled.json"
+    path.write_text("{\"devices\": [\"M0\"], \"models\": {\"k\": {\"coefficients\": [1, 2]}}}")
+    with pytest.raises(RegressionError, match="2 coefficients for 1 devices"):
+        regression.load(path)
+    path.write_text("[1, 2")
+    with pytest.raises(RegressionError, match="garbled"):
+        regression.load(path)
+
+
+def chunk_file(tmp_path, name, vectors):
+    path = tmp_path / name
+    path.write_text(json.dumps({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "transients": 1,
+                                "vectors": {vector_name: {"largest_shift_mv": 1.0, "figures": figures}
+                                            for vector_name, figures in vectors.items()}}))
+    return path
+
+
+def test_runs_merge_chunks_and_points_and_fail_on_a_figure_given_twice(tmp_path):
+    chunk = chunk_file(tmp_path, "chunk.json", {"check0": {"delay|L|C|cell_rise|5|0.72": 50.0}})
+    points = chunk_file(tmp_path, "points.json", {"check0": {"delay|L|C|cell_rise|10|1.44": 52.0}})
+    _, merged = agedtables.read_runs([chunk, points])
+    assert merged["check0"] == {"delay|L|C|cell_rise|5|0.72": 50.0, "delay|L|C|cell_rise|10|1.44": 52.0}
+    with pytest.raises(AgedTableError, match="second time"):
+        agedtables.read_runs([chunk, chunk])
+    with pytest.raises(Exception, match="does not exist"):
+        agedtables.read_runs([chunk, tmp_path / "none.json"])
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{")
+    with pytest.raises(Exception, match="garbled"):
+        agedtables.read_runs([garbled])
+
+
+def test_figure_keys_must_have_their_fields():
+    with pytest.raises(AgedTableError, match="six fields"):
+        agedtables.parse_key("delay|L|C|cell_rise|5")
+    with pytest.raises(AgedTableError, match="no point"):
+        agedtables.parse_key("delay|L|C|cell_rise|fast|0.72")
+
+
+# Monotonicity along the ray
+
+@pytest.mark.parametrize("values, falls", [
+    ([0.0, 1.0, 1.0, 2.0], False),
+    ([0.0, 1.0, 0.99, 2.0], True),
+    ([2.0, 1.0], True),
+    ([1.0, 2.0], False),
+])
+def test_falls(values, falls):
+    assert agedtables.falls(values) is falls
+
+
+def model_of(slope_m0, slope_m1):
+    key = f"delay|{LABEL}|{CASE}|cell_rise|320|46.08"
+    transition = f"delay|{LABEL}|{CASE}|rise_transition|320|46.08"
+    models = {key: {"alpha": 1.0, "intercept": 0.0, "coefficients": [slope_m0, slope_m1, 0.0]},
+              transition: {"alpha": 1.0, "intercept": 0.0, "coefficients": [-1.0, 0.0, 0.0]}}
+    return {"devices": DEVICES, "models": models}, key
+
+
+def direct_ray(key, values):
+    return {vector_name: {key: value} for vector_name, value in zip(("zero", "ray_half", "mission", "ray_high"), values)}
+
+
+def test_monotone_rows_list_a_falling_prediction():
+    mission = vector(20, 10, 0)
+    # -0.2 x 20 + 0.1 x 10 < 0: the predicted delay falls along the ray
+    model_set, key = model_of(-0.2, 0.1)
+    (found,) = agedtables.monotone_rows(model_set, mission, direct_ray(key, [100, 101, 102, 103]), (320.0, 46.08))
+    assert found["table"] == "cell_rise" and found["predicted_falls"] and not found["monotone"]
+    # the transition table, which falls, is not judged: the invariant is on delay
+    model_set, key = model_of(0.2, 0.1)
+    (found,) = agedtables.monotone_rows(model_set, mission, direct_ray(key, [100, 101, 102, 103]), (320.0, 46.08))
+    assert found["monotone"]
+
+
+def test_monotone_rows_list_a_falling_direct_run():
+    model_set, key = model_of(0.2, 0.1)
+    (found,) = agedtables.monotone_rows(model_set, vector(20, 10, 0), direct_ray(key, [100, 102, 101.9, 103]),
+                                        (320.0, 46.08))
+    assert found["direct_falls"] and not found["monotone"]
+
+
+def test_monotone_rows_need_their_direct_runs():
+    model_set, key = model_of(0.2, 0.1)
+    runs = direct_ray(key, [100, 101, 102, 103])
+    del runs["ray_high"]
+    with pytest.raises(AgedTableError, match="no direct ray run"):
+        agedtables.monotone_rows(model_set, vector(20, 10, 0), runs, (320.0, 46.08))
+
+
+# Extrapolation
+
+def test_a_shift_outside_the_box_is_reported():
+    assert regression.outside_box(vector(20, 50, 0), 50.0) == []
+    assert regression.outside_box(vector(20, 50.5, 0), 50.0) == [("M1", pytest.approx(50.5))]
+
+
+def test_a_hot_profile_leaves_the_box(tmp_path):
+    # five times the example's fast-trap constant takes every device to about 50 mV, some past it
+    text = (stress.kit.ROOT / "config" / "mission_profile.toml").read_text().replace("kC = 0.12", "kC = 0.6")
+    path = tmp_path / "hot.toml"
+    path.write_text(text)
+    result = stress.stress("DFFHQNx2_ASAP7_75t_R", stress.read_profile(path))
+    mission = {device["device"]: device["dvt"] for device in result["devices"]}
+    assert regression.outside_box(mission, 50.0)
+    example = stress.stress("DFFHQNx2_ASAP7_75t_R", stress.read_profile(stress.kit.ROOT / "config" / "mission_profile.toml"))
+    assert regression.outside_box({d["device"]: d["dvt"] for d in example["devices"]}, 50.0) == []

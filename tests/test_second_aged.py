@@ -1,0 +1,92 @@
+"""Aged setup and hold of DFFHQNx2_ASAP7_75t_R replayed from the written aged Liberty (R14) in the
+separately written capture deck, on a netlist aged here by its own device-line edit."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from rudas import kit, netlist, stress
+from test_second_simulation import (CELL, CONSTRAINTS, PROBE_MARGIN, RAIL, Second, Written, constraint_point,
+                                    probe_passes)
+
+ROOT = Path(__file__).resolve().parent.parent
+WRITTEN_AGED = ROOT / "samples" / "tt_aged" / f"{CELL}.lib"
+DEVICE = re.compile(r"^(N\S+)(\s.*)$")
+
+
+def aged_text(text, shifts):
+    """Every device line gets delvtrand = -dVT, the route the Id-Vg test proves."""
+    lines, seen = [], set()
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            name = "M" + match.group(1)[1:]
+            seen.add(name)
+            line = f"{line} delvtrand={-shifts[name]:.6e}"
+        lines.append(line)
+    if seen != set(shifts):
+        raise ValueError(f"the netlist devices {sorted(seen)} are not the shifted ones {sorted(shifts)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_aged_text_edits_every_device_line():
+    text = "NM0 a b c d nmos_rvt nfin=2\nR1 a b 10\nNM1 a b c d pmos_rvt nfin=1\n"
+    found = aged_text(text, {"M0": 0.01, "M1": 0.02}).splitlines()
+    assert found[0].endswith("delvtrand=-1.000000e-02") and found[1] == "R1 a b 10"
+    assert found[2].endswith("delvtrand=-2.000000e-02")
+    with pytest.raises(ValueError):
+        aged_text(text, {"M0": 0.01})
+
+
+class AgedSecond(Second):
+    """The capture deck of test_second_simulation on the mission-aged netlist."""
+
+    def __init__(self, folder, written):
+        super().__init__(folder, written)
+        profile = stress.read_profile(kit.ROOT / "config" / "mission_profile.toml")
+        shifts = {device["device"]: device["dvt"] for device in stress.stress(CELL, profile)["devices"]}
+        self.netlist_file.write_text(aged_text(netlist.simulation_netlist(CELL, kit.netlist_path()), shifts))
+
+
+@pytest.fixture(scope="module")
+def written_aged():
+    return Written(WRITTEN_AGED)
+
+
+@pytest.fixture(scope="module")
+def second_aged(tmp_path_factory, written_aged):
+    return AgedSecond(tmp_path_factory.mktemp("second_aged"), written_aged)
+
+
+def test_the_aged_library_is_the_aged_corner(written_aged):
+    assert _library_name(WRITTEN_AGED) == "rudas_tt_aged"
+
+
+def _library_name(path):
+    match = re.search(r"^library \((\S+)\)", path.read_text(), re.M)
+    return match.group(1) if match else None
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("kind, timing_type, name, data_rises, side", [
+    pytest.param(*case, side, id=f"{case[1]}-{case[2]}-{'past' if side > 0 else 'short'}")
+    for case in CONSTRAINTS for side in (1, -1)])
+def test_aged_constraint_replay(second_aged, written_aged, kind, timing_type, name, data_rises, side):
+    value, data_slew, clock_slew, _ = constraint_point(written_aged, timing_type, name)
+    data_ramp = written_aged.ramp(data_slew)
+    clock_ramp = written_aged.ramp(clock_slew)
+    load = second_aged.load()
+    relaxed = second_aged.replay(kind, data_rises, second_aged.relaxed_offset(data_ramp, clock_ramp),
+                                 data_ramp, clock_ramp, load)
+    assert relaxed.delay is not None and abs(relaxed.final - second_aged.vdd * relaxed.expected) <= \
+        RAIL * second_aged.vdd
+    offset = value + side * PROBE_MARGIN
+    probe = second_aged.replay(kind, data_rises, offset, data_ramp, clock_ramp, load)
+    assert probe.offset == pytest.approx(offset, abs=0.01)
+    assert abs(probe.stored - second_aged.vdd * (1 - probe.expected)) <= RAIL * second_aged.vdd
+    passes = probe_passes(second_aged.vdd, probe.expected, probe.final, probe.delay, relaxed.delay)
+    delay = "no crossing" if probe.delay is None else f"QN delay {probe.delay:.2f} ps"
+    assert passes is (side > 0), (
+        f"aged {timing_type} {name} at D {data_slew} ps, CLK {clock_slew} ps is {value} ps; at {offset:.4f} ps "
+        f"{delay} against {relaxed.delay:.2f} ps relaxed")
