@@ -129,6 +129,9 @@ liberty-aged:
 signoff-sample-aged: sample-aged
 	signoff run signoff/sample_aged.toml
 
+reports/unseen_$(SAMPLE)_$(CORNER).md: $(AGED)/gate.json
+	$(RUDAS) unseen-gate $< --report $@ --commit $$(git rev-parse --short HEAD)
+
 reports/aged_$(SAMPLE)_$(CORNER).md: $(CHUNK_FILES) $(AGED)/pulse_mission.json
 	$(RUDAS) aged-report $^ --out $@ --commit $$(git rev-parse --short HEAD)
 

@@ -195,7 +195,7 @@ def command_aged_gate(args):
 
 def command_unseen_gate(args):
     from . import agedtables
-    return agedtables.main_verdict(args.gate)
+    return agedtables.main_verdict(args.gate, args.report, args.commit)
 
 
 def command_aged_tables(args):
@@ -355,6 +355,8 @@ def main(argv=None):
 
     p = sub.add_parser("unseen-gate", help="the verdict of the unseen-vector gate: 1 when an arc misses")
     p.add_argument("gate")
+    p.add_argument("--report", help="also write the short report of the gate here")
+    p.add_argument("--commit", default="unknown", help="the commit the runs were made at, for the report")
     p.set_defaults(func=command_unseen_gate)
 
     p = sub.add_parser("aged-tables", help="the mission-aged tables of one cell for rudas liberty")

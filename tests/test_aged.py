@@ -102,3 +102,26 @@ def test_a_failed_aged_run_raises_and_writes_nothing(tmp_path, monkeypatch):
 def test_a_chunk_past_the_vectors_fails(tmp_path):
     with pytest.raises(AgedError, match="no chunk 9"):
         aged.main_chunk("DFFHQNx2_ASAP7_75t_R", "tt", 9, tmp_path / "chunk9.json")
+
+
+def test_delay_gate_points_lie_off_the_subgrid():
+    points = aged.delay_gate_points(SLEWS, LOADS)
+    assert points == [(10.0, 1.44), (40.0, 5.76), (160.0, 23.04), (160.0, 1.44), (30.0, 4.32), (240.0, 34.56)]
+    subgrid = set(aged.subgrid(SLEWS, LOADS))
+    assert not subgrid & set(points)
+    # the last full-grid point and the last centre sit in the last interval of both axes
+    assert points[2][0] > 80.0 and points[2][1] > 11.52 and points[-1][0] > 160.0 and points[-1][1] > 23.04
+
+
+def test_delay_gate_points_need_a_point_off_the_subgrid():
+    with pytest.raises(AgedError, match="no point off"):
+        aged.delay_gate_points([5.0, 20.0, 80.0, 320.0], LOADS)
+
+
+def test_constraint_gate_points_hold_40_and_80_ps_on_each_slew():
+    points = aged.constraint_gate_points(SLEWS, SLEWS)
+    assert {40.0, 80.0} <= {data for data, _ in points[:4]} and {40.0, 80.0} <= {clock for _, clock in points[:4]}
+    assert points[4:] == [(7.5, 240.0), (240.0, 120.0)]
+    assert not set(points) & set(aged.CONSTRAINT_SLEWS)
+    with pytest.raises(AgedError, match="no point at 40"):
+        aged.constraint_gate_points([5.0, 10.0, 20.0, 80.0, 160.0, 320.0], SLEWS)

@@ -122,7 +122,7 @@ def test_gate_bounds_just_inside_and_past(kind, direct, table_value, passes):
 
 def row(group, error, bound, vector="check0"):
     return {"group": group, "table": "cell_rise", "kind": "delay", "vector": vector, "point": [5.0, 0.72],
-            "direct": 50.0, "table_value": 50.0 + error, "error": error, "bound": bound}
+            "direct": 50.0, "table_value": 50.0 + error, "error": error, "bound": bound, "on_subgrid": False}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -334,3 +334,122 @@ def test_a_hot_profile_leaves_the_box(tmp_path):
     assert regression.outside_box(mission, 50.0)
     example = stress.stress("DFFHQNx2_ASAP7_75t_R", stress.read_profile(stress.kit.ROOT / "config" / "mission_profile.toml"))
     assert regression.outside_box({d["device"]: d["dvt"] for d in example["devices"]}, 50.0) == []
+
+
+def test_report_gives_the_worst_of_each_kind_and_the_model_on_the_subgrid():
+    rows = [dict(row("CLK -> QN rising_edge", 0.5, 2.0), on_subgrid=True),
+            dict(row("CLK -> QN rising_edge", 1.5, 2.0), on_subgrid=False),
+            dict(row("CLK -> D hold_rising", 2.9, 3.0), kind="hold", table="fall_constraint", on_subgrid=False)]
+    lines = agedtables.report_lines({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "rows": rows}, "abc1234")
+    (delay,) = [line for line in lines if line.startswith("| delay |")]
+    assert "| 2 | 1.50 | 2.00 |" in delay and delay.endswith("| 0.50 |")
+    (hold,) = [line for line in lines if line.startswith("| hold |")]
+    assert "2.90 | 3.00 | CLK -> D hold_rising fall_constraint" in hold
+    assert any(line.startswith("| setup | 0 | not run") for line in lines)
+    assert lines[-1].startswith("Verdict: PASS")
+
+
+# Aged tables of a small hand-made cell
+
+GRID = [5.0, 20.0, 80.0, 320.0]
+LOAD_GRID = list(SUBGRID_LOADS)
+
+
+def small_cell():
+    def delay_table(offset):
+        return {"index_1": GRID, "index_2": LOAD_GRID,
+                "values": [[offset + slew + load for load in LOAD_GRID] for slew in GRID]}
+
+    constraint = {"index_1": [5.0, 160.0, 320.0], "index_2": [5.0, 160.0, 320.0],
+                  "values": [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]}
+    return {
+        "cell": "X", "corner": "tt", "area": 1.0,
+        "pins": [{"name": "CLK", "direction": "input", "capacitance": 0.5, "rise_capacitance": 0.5,
+                  "fall_capacitance": 0.5},
+                 {"name": "QN", "direction": "output", "function": "IQN", "max_capacitance": 46.08}],
+        "timing": [
+            {"pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+             "when": None, "tables": {"cell_rise": delay_table(10.0)}},
+            {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "when": "A",
+             "tables": {"rise_constraint": constraint}},
+            {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "when": "!A",
+             "tables": {"rise_constraint": dict(constraint, values=[[v - 1 for v in row] for row in constraint["values"]])}},
+            {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "when": None,
+             "tables": {"rise_constraint": constraint}},
+            {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "when": None,
+             "tables": {"rise_constraint": {"index_1": GRID, "values": [20.0, 21.0, 22.0, 23.0]}}},
+        ],
+    }, delay_table
+
+
+def small_prediction(first_shift, second_shift, hold_a, hold_not_a):
+    predicted = {}
+    for slew in SUBGRID_SLEWS:
+        for load in SUBGRID_LOADS:
+            predicted[f"delay|L|one|cell_rise|{slew:g}|{load:g}"] = first_shift
+            predicted[f"delay|L|two|cell_rise|{slew:g}|{load:g}"] = second_shift
+    for when, shift in (("A", hold_a), ("!A", hold_not_a)):
+        for data, clock in ((5, 5), (5, 320), (320, 5), (320, 320), (160, 160)):
+            predicted[f"hold|D|{when}|rise_constraint|{data}|{clock}"] = shift
+    return predicted
+
+
+@pytest.mark.parametrize("shifts", [(1.0, 3.0), (3.0, 1.0)])
+def test_aged_delay_group_keeps_the_worst_case_in_both_orders(shifts):
+    cell, delay_table = small_cell()
+    # case one is 2 ps slower fresh; case two's shift of 3 ps makes it the slower one aged
+    cases = {"L|one": {"cell_rise": delay_table(10.0)["values"]}, "L|two": {"cell_rise": delay_table(8.0)["values"]}}
+    groups = {("QN", "CLK", "rising_edge", None): ["L|one", "L|two"]}
+    found = agedtables.aged_timing(cell, cases, groups, small_prediction(*shifts, 0.0, 0.0))
+    value = found[("QN", "CLK", "rising_edge", None)]["cell_rise"]["values"][0][0]
+    assert value == pytest.approx(max(10.0 + shifts[0], 8.0 + shifts[1]) + 5.0 + 0.72)
+
+
+@pytest.mark.parametrize("shifts", [(0.5, 4.0), (4.0, 0.5)])
+def test_aged_default_constraint_is_the_worst_of_its_minterms(shifts):
+    cell, delay_table = small_cell()
+    cases = {"L|one": {"cell_rise": delay_table(10.0)["values"]}}
+    groups = {("QN", "CLK", "rising_edge", None): ["L|one"]}
+    found = agedtables.aged_timing(cell, cases, groups, small_prediction(0.0, 0.0, *shifts))
+    default = found[("D", "CLK", "hold_rising", None)]["rise_constraint"]["values"]
+    assert default[0][0] == pytest.approx(max(1.0 + shifts[0], 0.0 + shifts[1]))
+    assert found[("D", "CLK", "hold_rising", "!A")]["rise_constraint"]["values"][2][2] == pytest.approx(8.0 + shifts[1])
+
+
+def test_aged_table_without_its_prediction_fails():
+    cell, delay_table = small_cell()
+    cases = {"L|one": {"cell_rise": delay_table(10.0)["values"]}}
+    groups = {("QN", "CLK", "rising_edge", None): ["L|one", "L|two"]}
+    with pytest.raises(AgedTableError, match="no predicted shift of case L|two"):
+        agedtables.aged_timing(cell, {**cases, "L|two": cases["L|one"]}, groups,
+                               {k: v for k, v in small_prediction(1.0, 1.0, 0.0, 0.0).items() if "|two|" not in k})
+
+
+def test_fresh_group_must_be_the_worst_of_its_cases():
+    cell, delay_table = small_cell()
+    groups = {("QN", "CLK", "rising_edge", None): ["L|one"]}
+    agedtables.fresh_case_check(cell, {"L|one": {"cell_rise": delay_table(10.0)["values"]}}, groups)
+    with pytest.raises(AgedTableError, match="its cases"):
+        agedtables.fresh_case_check(cell, {"L|one": {"cell_rise": delay_table(9.0)["values"]}}, groups)
+
+
+def test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group():
+    cell, delay_table = small_cell()
+    cases = {"L|one": {"cell_rise": delay_table(10.0)["values"]}}
+    groups = {("QN", "CLK", "rising_edge", None): ["L|one"]}
+    tables = agedtables.aged_timing(cell, cases, groups, small_prediction(1.0, 1.0, 0.5, 0.5))
+    pulse = {"rise_constraint": {"index_1": GRID, "values": [21.0, 22.0, 23.0, 24.0]}}
+    direct = {"timing": [{"pin": "CLK", "when": None, "tables": pulse}],
+              "capacitance": {"CLK": {"capacitance": 0.6, "rise_capacitance": 0.6, "fall_capacitance": 0.55}},
+              "leakage": [{"state": {"CLK": 0, "QN": 1}, "aged_nw": 0.15},
+                          {"state": {"CLK": 1, "QN": 0}, "aged_nw": 0.25}]}
+    record = agedtables.aged_cell(cell, tables, direct, {"CLK -> D hold_rising when !A"}, "tt_aged")
+    names = [agedtables.group_name(timing) for timing in record["timing"]]
+    assert "CLK -> D hold_rising when !A" not in names and len(names) == 4
+    assert record["left_out"] == ["CLK -> D hold_rising when !A: missed the unseen-vector gate"]
+    (width,) = [t for t in record["timing"] if t["timing_type"] == "min_pulse_width"]
+    assert width["tables"] == pulse and record["pins"][0]["fall_capacitance"] == 0.55
+    # by hand: 0.15 nW is 150 pW, and the cell's leakage is the mean of its states, 200 pW
+    assert record["leakage"] == [{"value": 150.0, "when": "!CLK * QN"}, {"value": 250.0, "when": "CLK * !QN"}]
+    assert record["cell_leakage_power"] == 200.0
+    assert record["corner"] == "tt_aged" and cell["corner"] == "tt"

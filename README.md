@@ -10,21 +10,20 @@ duty alpha and its BTI threshold shift under the mission profile (`config/missio
 whose values are assumed examples, not calibrated ones), and `rudas alphacheck CELL` compares alpha
 with a seeded ngspice run of 400 clock cycles of random inputs; `make reports/stress.md` writes
 both for the first set. A threshold shift goes on each device line as the BSIM-CMG instance
-parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS, `rudas aged-netlist
-CELL` writes the mission-aged netlist to build/netlist/tt_aged/, and `rudas sample CELL` the seeded
-Latin-hypercube sample of shift vectors (config/ageing.toml). `make aged-runs` runs DFFHQNx2 at tt
-directly on the sample, the zero vector and the mission vector (one target a chunk of 10 vectors),
-and `make reports/aged_DFFHQNx2_ASAP7_75t_R_tt.md` reports the shifts with the mission-aged pulse
-widths. The other corners, the ageing model and the derate files are on the pending list
-(`signoff/pending`).
+parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS. `make sample-aged`
+writes the mission-aged Liberty of DFFHQNx2 at tt (library `rudas_tt_aged`,
+build/lib/sample/tt_aged/rudas_tt_aged.lib) from a ridge model of the aged shifts, held to the
+unseen-vector gate (see Ageing below). The other cells' aged Liberty, the other corners and the
+derate files are on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
     make            # characterise the first set of six cells and write build/lib/tt/rudas_tt.lib
     make test       # the unit and deck tests
 
-`make sample` builds what CI builds, DFFHQNx2 alone, into build/lib/sample/tt/rudas_tt.lib, and
-`make signoff-sample` judges it with `signoff/sample.toml`. `make signoff` builds the first set and
+`make sample` builds what CI builds fresh, DFFHQNx2 alone, into build/lib/sample/tt/rudas_tt.lib, and
+`make signoff-sample` judges it with `signoff/sample.toml`; `make sample-aged` and `make
+signoff-sample-aged` do the same for its mission-aged Liberty with `signoff/sample_aged.toml`. `make signoff` builds the first set and
 runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict).
 `make liberty` writes the library without the arc comparisons, which is how signoff rebuilds it for
 a planted fault, and `make reports/arcs_tt.md` writes the shipped-arc report. After a signoff run,
@@ -110,10 +109,45 @@ tables need 2 ps. A run that aborts on the time step is
 tried once at half the step and then raises. Every bisection probes both ends first, widens at most six
 times and raises if they never straddle.
 
+## Ageing
+
+Ageing is characterised on sampled threshold-shift vectors and fitted, not simulated at the
+mission profile alone, so that the gate can judge the model at vectors it never saw.
+
+| stage | command | output |
+|---|---|---|
+| sample | `rudas sample CELL` | 40 fitting and 4 check vectors, one shift a transistor, Latin hypercube on 0 to 50 mV (config/ageing.toml) |
+| direct runs | `rudas aged CELL --chunk N` (`make aged-runs`) | every delay case at the 4 x 4 subgrid (5, 20, 80, 320 ps by the loads at positions 0, 2, 4, 6), setup and hold at the table corners and 160 ps, bisected together at 0.5 ps, on the zero, sampled and mission vectors |
+| gate and ray runs | `rudas aged-points CELL --vector V` | the check and mission vectors off the subgrid; 0.5 and 1.5 times the mission at the last subgrid point |
+| mission netlist | `rudas aged-pulse CELL`, `rudas aged-netlist CELL` | pulse width (replayed at plus and minus 1 ps), pin capacitance and leakage of every state on the mission-aged netlist |
+| model | `rudas aged-fit CELL CHUNKS` | one ridge regression a figure on the shift vector in mV, its penalty chosen by 5-fold cross-validation with a fixed shuffle |
+| gate | `rudas aged-gate`, `rudas unseen-gate` | the aged table against every direct run of the gate vectors |
+| tables | `rudas aged-tables CELL` | fresh table plus predicted shift; pulse width, capacitance and leakage as measured |
+| monotonicity | `rudas aged-monotone CELL` | predicted delay along 0 to 1.5 times the mission, and the direct runs on it |
+
+The aged table is the fresh table on its full grid plus the shift predicted at the mission vector.
+Between subgrid points a delay or slew shift is interpolated linearly in slew and load (not in log
+index); a constraint shift is the bilinear surface through the four table corners plus a
+correction that vanishes on the table's edges and meets the 160 ps point. A conditional arc with
+several side states keeps the worst of its aged cases, as the fresh table does.
+
+The unseen-vector gate is an accuracy gate. At the 4 check vectors and the mission vector it
+compares the aged table, as OpenSTA interpolates it, with direct runs at every subgrid point, at
+four full-grid points off the subgrid (for constraints 40 and 80 ps on each slew) and at two cell
+centres per table. The worst error must be within 5 % or 2 ps, whichever is larger, for delay and
+slew, and 3 ps for setup and hold. A timing group that misses is left out of the aged Liberty and
+`rudas unseen-gate` exits 1, which fails `make sample-aged` and CI. reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md
+has the worst error per kind. A mission vector with a shift outside the sampled box is printed as
+model extrapolation by `rudas aged-tables`. A delay that falls along the ray fails
+`rudas aged-monotone` unless `signoff/pending` lists it as `monotone/CASE/TABLE`.
+
 ## Sign-off and CI
 
-`.ci/run` builds the environment, runs `make test`, `make sample` and `signoff run
-signoff/sample.toml`, and prints `signoff/pending`. The committed sample
-`samples/tt/DFFHQNx2_ASAP7_75t_R.lib` is made by `make sample` and is compared with the fresh build by
-signoff's `rebuilt` check. The review of the plan and what covers each finding is in
+`.ci/run` builds the environment, runs `make test`, `make sample`, `signoff run
+signoff/sample.toml`, `make sample-aged` and `signoff run signoff/sample_aged.toml`, and prints
+`signoff/pending`. The aged configuration reads the mission-aged netlist
+(`netlist = "build/netlist/{corner}/{cell}.sp"`) and names the corner `unlike_kit`, so its
+reference check against the kit's fresh tables is not applicable. The committed samples
+`samples/tt/DFFHQNx2_ASAP7_75t_R.lib` and `samples/tt_aged/DFFHQNx2_ASAP7_75t_R.lib` are made by
+`make sample` and `make sample-aged` and are compared with the builds by signoff's `rebuilt` check. The review of the plan and what covers each finding is in
 `doc/design_review.rst`, and the run costs are in `reports/budget.md`.
