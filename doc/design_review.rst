@@ -50,9 +50,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - DFFHQNx2 setup entries of 0.0 and 0.055 ps give a ratio of 19 or infinity for a 1 ps
        shift; a hold tightening gives an early factor below 1.
      - high
-     - Not built yet. Rule: the SDC carries ``-cell_delay`` derates only; constraint ageing is an
-       additive shift per arc in the report and the aged library.
-     - ``derate/sdc``, ``ageing/regression``, ``aged/tt_aged``
+     - The SDC is not built yet. Rule: it carries ``-cell_delay`` derates only. Constraint ageing
+       is an additive shift, and the aged library carries it as such: the aged setup and hold
+       tables are the fresh tables plus the predicted shift (``agedtables.aged_timing``), never a
+       ratio.
+     - ``derate/sdc``; ``tests/test_agedtables.py::test_aged_default_constraint_is_the_worst_of_its_minterms``
    * - R4. ``.ic`` on one alias
      - DFFHQNx2 slave net set on one alias falls from 0.7 to 0.15 V and QN moves before any
        clock edge.
@@ -88,7 +90,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - ``tests/test_bisect.py::test_inside_outside_and_both_sides``, ``::test_no_answer_raises``,
        ``::test_widen_limit``; ``tests/test_characterise.py::test_probe_never_crossed``;
        ``tests/test_aged.py::test_margin_grows_with_the_largest_shift``; the direct aged runs of
-       ``make aged-runs`` (reports/aged_DFFHQNx2_ASAP7_75t_R_tt.md); ``ageing/regression``
+       ``make aged-runs`` (reports/aged_DFFHQNx2_ASAP7_75t_R_tt.md). The gate's direct runs at
+       the check and mission vectors start from the fresh table's value at their point, never
+       from the prediction (``aged.run_points``, ``aged.fresh_lookup``).
    * - R7. CI sample and signoff differ
      - CI built fewer cells and corners than the configurations named, so ``signoff`` failed on
        missing files.
@@ -170,11 +174,18 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        be 10 % off.
      - medium
      - The grid study tests axis midpoints and cell centres at 2 % or 0.8 ps and commits the
-       indices (``rudas/grids.py``). Model target of 3 % or 1.2 ps and the off-grid gate: not
-       built yet.
+       indices (``rudas/grids.py``). The unseen-vector gate compares the aged table as OpenSTA
+       interpolates it with direct runs at the check and mission vectors, on and off the
+       subgrid and at two cell centres per table (``agedtables.gate_rows``), and fails CI when a
+       timing group misses. On DFFHQNx2 at tt the model alone (the subgrid points) is within
+       0.79 ps on delay, 0.48 ps on slew and 0.84 ps on constraints, inside the 3 % or 1.2 ps
+       target; with interpolation the worst is 2.86 ps of the 3 ps on hold fall at D 80 ps,
+       CLK 5 ps, where the shift bends along the data slew edge that the five-point surface
+       takes as straight.
      - ``tests/test_grids.py::test_study_points``, ``::test_miss_just_past_floor``,
        ``::test_no_miss_just_inside_floor``; ``make grids``, committed as
-       ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``ageing/regression``
+       ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``tests/test_agedtables.py::test_gate_bounds_just_inside_and_past``;
+       ``make sample-aged`` in CI (reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md)
    * - R12. Per-arc bounds and the path
      - Counter stage floors and slew errors use 9.7 % of the 10 % path bound before any pin
        capacitance error.
@@ -212,6 +223,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        explicit waveforms: it must pass at the value plus 1 ps and fail at minus 1 ps.
      - ``tests/test_second_simulation.py::test_constraint_replay``; planted fault
        ``constraint_edge_swap`` (data edge swapped in the decks, sample rebuilt in the copy).
+       The aged setup and hold of the committed aged sample are replayed the same way on a
+       netlist aged by the test's own device-line edit
+       (``tests/test_second_aged.py::test_aged_constraint_replay``).
        The replay found hold fall 1.5 ps short and cell_fall 2.7 % fast at the lightest load,
        both from the ``.ic`` start; fixed by the state snapshot (R4).
    * - R15. Pulse width, non-sequential and leakage not aged
@@ -227,14 +241,24 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        aged (``aged.leakage``: a 2 us transient from the write-cycle voltages at the default 1 pA
        tolerance); ``tests/test_leakage.py`` holds it to the DC operating point of a separately
        written deck within 5 % in the four CLK-high states, and lists the CLK-low state at 7 % as
-       a strict xfail. The other cells are not built.
-     - ``aged/direct-figures``
+       a strict xfail. The aged Liberty of DFFHQNx2 carries these widths, with pin capacitance and
+       the leakage of every state measured on the same netlist (``agedtables.aged_cell``). The
+       other cells are not built.
+     - Planted fault ``aged_pulse_fresh`` in ``signoff/sample_aged.toml`` (fresh widths written
+       into the aged Liberty), caught by signoff's arcs check;
+       ``tests/test_agedtables.py::test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group``;
+       ``aged/direct-figures``
    * - R16. Log interpolation of shifts
      - An ICGx1 ENA setup shift proportional to slew reads 29 ps at 160 ps against 20.5 ps.
      - high
-     - Not built yet. Rule: shifts are interpolated linearly in slew and load over the four
-       corners and the 160 ps point, bilinear plus a correction that vanishes on the edges.
-     - ``ageing/constraint-interpolation``
+     - A constraint shift is the bilinear surface through the four corners plus a correction that
+       vanishes on the table's edges and meets the 160 ps point (``interpolate.edge_bubble``,
+       ``agedtables.constraint_shift``); delay and slew shifts are bilinear in slew and load over
+       the 4 x 4 subgrid (``agedtables.delay_shift``). The gate's constraint points include 40
+       and 80 ps on each slew (``aged.constraint_gate_points``).
+     - ``tests/test_agedtables.py::test_constraint_shift_of_a_slew_proportional_shift`` (the
+       failing case: 20.5 ps at 160 ps), ``::test_constraint_shift_by_hand_off_the_grid``,
+       ``::test_delay_shift_by_hand_in_the_last_interval``; the unseen-vector gate in CI
    * - R17. Derates near zero delay
      - A NOR2xp33 delay from -2 to +1 ps gives an early derate of -0.5; 0.5 to 3 ps gives a late
        derate of 6.
@@ -271,7 +295,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - high
      - The CI sample is sized from a timed ``make sample`` on two cores; the aged part is cut by
        cells or constraint groups, never by samples or checks, until CI ends within 50 minutes.
-     - Measured CI time in ``reports/budget.md``; aged part ``aged/tt_aged``
+     - Measured CI time in ``reports/budget.md``. The aged sample of DFFHQNx2 runs whole in CI
+       (delay, slew, setup and hold), after its constraint points were bisected together and no
+       longer one ngspice process a probe each.
    * - R21. No input probabilities for the counter's gates
      - INVx1, NAND2xp5, NOR2xp33 and XOR2xp5 have pins the profile does not name, so stress
        stops.
@@ -288,7 +314,8 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - The subgrid is named by value: slews 5, 20, 80 and 320 ps, and the delay grid's loads at
        positions 0, 2, 4 and 6 (``aged.subgrid``, which raises where a slew is missing).
      - ``tests/test_aged.py::test_subgrid_by_value`` (a grid refined below 160 ps keeps 320 ps),
-       ``::test_subgrid_needs_its_slews_and_loads``; ``ageing/regression``
+       ``::test_subgrid_needs_its_slews_and_loads``, ``::test_delay_gate_points_lie_off_the_subgrid``;
+       the unseen-vector gate at off-subgrid points in CI
 
 Second review (issue 6)
 -----------------------
@@ -302,9 +329,9 @@ Second review (issue 6)
    1 ps and fail at minus 1 ps, and the planted ``constraint_edge_swap`` fault is caught by it.
 3. Pulse width, non-sequential constraints and leakage not aged (R15): DFFHQNx2's pulse width
    and leakage are measured on its mission-aged netlist at tt, the width replayed at plus and
-   minus 1 ps; the other cells stay on ``aged/direct-figures``.
-4. Log interpolation of constraint shifts (R16): not built yet,
-   ``ageing/constraint-interpolation``.
+   minus 1 ps, and written in its aged Liberty; the other cells stay on ``aged/direct-figures``.
+4. Log interpolation of constraint shifts (R16): fixed; shifts are interpolated linearly in slew
+   and load, and the gate judges it at points off the subgrid.
 5. Derates near zero delay (R17): not built yet, ``derate/sdc``; the rule is in the table.
 6. Arcs merged by value (R18): fixed; the writer never merges by value, and the shipped-arc
    comparison runs on written Liberty files in ``make sample``.
