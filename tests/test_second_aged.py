@@ -16,14 +16,18 @@ DEVICE = re.compile(r"^(N\S+)(\s.*)$")
 
 
 def aged_text(text, shifts):
-    """Every device line gets delvtrand = -dVT, the route the Id-Vg test proves."""
+    """Every device line gets delvtrand = -dVT, the route the Id-Vg test proves, ahead of the
+    layout comment that ends the line."""
     lines, seen = [], set()
     for line in text.splitlines():
         match = DEVICE.match(line)
         if match:
             name = "M" + match.group(1)[1:]
+            if name not in shifts:
+                raise ValueError(f"no shift for device {name}")
             seen.add(name)
-            line = f"{line} delvtrand={-shifts[name]:.6e}"
+            device, comment = (line.split(" $", 1) + [None])[:2]
+            line = f"{device} delvtrand={-shifts[name]:.6e}" + (f" ${comment}" if comment is not None else "")
         lines.append(line)
     if seen != set(shifts):
         raise ValueError(f"the netlist devices {sorted(seen)} are not the shifted ones {sorted(shifts)}")
@@ -31,10 +35,11 @@ def aged_text(text, shifts):
 
 
 def test_aged_text_edits_every_device_line():
-    text = "NM0 a b c d nmos_rvt nfin=2\nR1 a b 10\nNM1 a b c d pmos_rvt nfin=1\n"
+    text = "N0 a b c d nmos_rvt nfin=2 $X=0.071 $Y=0.027\nR1 a b 10\nN1 a b c d pmos_rvt nfin=1\n"
     found = aged_text(text, {"M0": 0.01, "M1": 0.02}).splitlines()
-    assert found[0].endswith("delvtrand=-1.000000e-02") and found[1] == "R1 a b 10"
-    assert found[2].endswith("delvtrand=-2.000000e-02")
+    # a shift written after the $ would be a comment, and the deck would run fresh
+    assert found[0] == "N0 a b c d nmos_rvt nfin=2 delvtrand=-1.000000e-02 $X=0.071 $Y=0.027"
+    assert found[1] == "R1 a b 10" and found[2].endswith("delvtrand=-2.000000e-02")
     with pytest.raises(ValueError):
         aged_text(text, {"M0": 0.01})
 
