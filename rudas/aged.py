@@ -61,66 +61,11 @@ def _step(part, label):
     return steps[0]
 
 
-def fresh_value(part, arc, when, table, data_slew, clock_slew):
-    for timing in part["timing"]:
-        if (timing["pin"], timing["related_pin"], timing["timing_type"]) != \
-                (arc["pin"], arc["related_pin"], arc["timing_type"]):
-            continue
-        if timing.get("when") != (None if when == "1" else when):
-            continue
-        found = timing["tables"][table]
-        return found["values"][found["index_1"].index(data_slew)][found["index_2"].index(clock_slew)]
-    raise AgedError(f"no fresh {arc['timing_type']} {table} of {arc['pin']} under {when}")
-
-
 def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None, kinds=("setup", "hold")):
-    """{figure key: value} of one vector: 'delay|ARC|CASE|cell_rise|SLEW|LOAD' and
+    """{figure key: value} of one vector on the subgrid: 'delay|ARC|CASE|cell_rise|SLEW|LOAD' and
     'setup|PIN|WHEN|rise_constraint|DATA|CLOCK' and so on, in ps."""
-    build = Path(build) if build else kit.ROOT / "build"
-    parts = fresh_parts(cell_name, corner_name, build)
-    bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=shifts, variant=variant)
-    slews, loads = characterise.grid(bench, "delay")
-    points = subgrid(slews, loads)
-    calls, keys = [], []
-    for arc in bench.analysis.delay_arcs():
-        if "default_of" in arc:
-            continue
-        label = characterise.arc_label(arc)
-        step = _step(parts["delay"], label)
-        for minterm in arc["minterms"]:
-            for case in minterm["cases"]:
-                name = characterise.case_name(arc, case)
-                keys.append(("delay", label, name, case["output_edge"]))
-                calls.append(lambda case=case, arc=arc, name=name, step=step: characterise.measure_points(
-                    bench, dict(case, output=arc["pin"]), points, bench.runs / "delay" / name, step=step))
-    width = margin(shifts)
-    for kind in kinds:
-        for arc in bench.analysis.constraint_arcs():
-            if not arc["timing_type"].startswith(kind + "_"):
-                continue
-            for minterm in arc["minterms"]:
-                for table, rises in (("rise_constraint", True), ("fall_constraint", False)):
-                    label = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {table}"
-                    step = _step(parts[kind], label)
-                    case = characterise.constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
-                    fresh = [fresh_value(parts[kind], arc, minterm["when"], table, d, c) for d, c in CONSTRAINT_SLEWS]
-                    keys.append((kind, arc["pin"], minterm["when"], table))
-                    folder = bench.runs / kind / f"{arc['pin']}_{table}_{minterm['when']}"
-                    calls.append(lambda case=case, fresh=fresh, folder=folder, step=step: _constraint_points(
-                        bench, case, CONSTRAINT_SLEWS, fresh, width, folder, step))
-    found = characterise.side_by_side(jobs, calls)
-    figures = {}
-    for key, values in zip(keys, found):
-        if key[0] == "delay":
-            _, label, name, output_edge = key
-            for (slew, load), (delay, transition) in zip(points, values):
-                figures[f"delay|{label}|{name}|cell_{output_edge}|{slew:g}|{load:g}"] = delay
-                figures[f"delay|{label}|{name}|{output_edge}_transition|{slew:g}|{load:g}"] = transition
-        else:
-            kind, pin, when, table = key
-            for (data_slew, clock_slew), value in zip(CONSTRAINT_SLEWS, values):
-                figures[f"{kind}|{pin}|{when}|{table}|{data_slew:g}|{clock_slew:g}"] = value
-    return figures, bench.transients
+    return run_points(cell_name, corner_name, shifts, variant, subgrid, lambda data, clock: list(CONSTRAINT_SLEWS),
+                      kinds, jobs, build)
 
 
 def _constraint_points(bench, case, points, fresh, width, folder, step):
@@ -174,13 +119,17 @@ def fresh_lookup(part, arc, when, table, data_slew, clock_slew):
     raise AgedError(f"no fresh {arc['timing_type']} {table} of {arc['pin']} under {when}")
 
 
-def run_points(cell_name, corner_name, shifts, variant, delay_points, kinds=("setup", "hold"), jobs=1, build=None):
-    """{figure key: value} of one vector at chosen points: every delay case at delay_points, and every
-    constraint table of the kinds given at the constraint gate points, each bisected alone from its
-    fresh value widened by the margin."""
+def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint_points, kinds=("setup", "hold"),
+               jobs=1, build=None, folder=None):
+    """{figure key: value} of one vector: every delay case at delay_points(slews, loads) of the delay
+    grid, and every constraint table of the kinds given at constraint_points(data slews, clock slews)
+    of the constraint grid, bisected together from their fresh values widened by the margin. The
+    runs go under the bench's run folder, or its subfolder of that name."""
     build = Path(build) if build else kit.ROOT / "build"
     parts = fresh_parts(cell_name, corner_name, build)
     bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=shifts, variant=variant)
+    runs = bench.runs / folder if folder else bench.runs
+    at = delay_points(*characterise.grid(bench, "delay"))
     calls, keys = [], []
     for arc in bench.analysis.delay_arcs():
         if "default_of" in arc:
@@ -190,12 +139,11 @@ def run_points(cell_name, corner_name, shifts, variant, delay_points, kinds=("se
         for minterm in arc["minterms"]:
             for case in minterm["cases"]:
                 name = characterise.case_name(arc, case)
-                keys.append(("delay", label, name, case["output_edge"], delay_points))
+                keys.append(("delay", label, name, case["output_edge"], at))
                 calls.append(lambda case=case, arc=arc, name=name, step=step: characterise.measure_points(
-                    bench, dict(case, output=arc["pin"]), delay_points, bench.runs / "points" / name, step=step))
+                    bench, dict(case, output=arc["pin"]), at, runs / "delay" / name, step=step))
     width = margin(shifts)
-    data_slews, clock_slews = characterise.grid(bench, "constraint")
-    points = constraint_gate_points(data_slews, clock_slews)
+    points = constraint_points(*characterise.grid(bench, "constraint"))
     for kind in kinds:
         for arc in bench.analysis.constraint_arcs():
             if not arc["timing_type"].startswith(kind + "_"):
@@ -205,10 +153,10 @@ def run_points(cell_name, corner_name, shifts, variant, delay_points, kinds=("se
                     step = _step(parts[kind], f"{characterise.arc_label(arc)} {table}")
                     case = characterise.constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
                     fresh = [fresh_lookup(parts[kind], arc, minterm["when"], table, *point) for point in points]
-                    folder = bench.runs / "points" / kind / f"{arc['pin']}_{table}_{minterm['when']}"
+                    where = runs / kind / f"{arc['pin']}_{table}_{minterm['when']}"
                     keys.append((kind, arc["pin"], minterm["when"], table, points))
-                    calls.append(lambda case=case, fresh=fresh, folder=folder, step=step: _constraint_points(
-                        bench, case, points, fresh, width, folder, step))
+                    calls.append(lambda case=case, fresh=fresh, where=where, step=step: _constraint_points(
+                        bench, case, points, fresh, width, where, step))
     found = characterise.side_by_side(jobs, calls)
     figures = {}
     for key, values in zip(keys, found):
@@ -229,16 +177,16 @@ def main_points(cell_name, corner_name, vector, out, kinds=("setup", "hold"), jo
     ray vector (ray_half, ray_high: that share of the mission vector) at the last subgrid point."""
     every = dict(vectors(cell_name, corner_name))
     build = kit.ROOT / "build"
-    bench_grid = characterise.grid(characterise.Bench(cell_name, corner_name, build=build), "delay")
     if vector in RAY_FACTORS:
         shifts = {device: RAY_FACTORS[vector] * value for device, value in every["mission"].items()}
-        points, kinds = [subgrid(*bench_grid)[-1]], ()
+        figures, spent = run_points(cell_name, corner_name, shifts, vector, lambda slews, loads: [
+            subgrid(slews, loads)[-1]], lambda data, clock: [], (), jobs, build, "points")
     elif vector in every and vector.startswith(("check", "mission")):
         shifts = every[vector]
-        points = delay_gate_points(*bench_grid)
+        figures, spent = run_points(cell_name, corner_name, shifts, vector, delay_gate_points,
+                                    constraint_gate_points, kinds, jobs, build, "points")
     else:
         raise AgedError(f"{vector} is no gate or ray vector of {cell_name}")
-    figures, spent = run_points(cell_name, corner_name, shifts, vector, points, kinds, jobs, build)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "transients": spent,
