@@ -7,8 +7,7 @@ from pathlib import Path
 import pytest
 
 from rudas import kit, netlist, stress
-from test_second_simulation import (CELL, CONSTRAINTS, PROBE_MARGIN, RAIL, Second, Written, constraint_point,
-                                    probe_passes)
+from test_second_simulation import CELL, CONSTRAINTS, Second, Written, check_replay
 
 ROOT = Path(__file__).resolve().parent.parent
 WRITTEN_AGED = ROOT / "samples" / "tt_aged" / f"{CELL}.lib"
@@ -78,20 +77,4 @@ def _library_name(path):
     pytest.param(*case, side, id=f"{case[1]}-{case[2]}-{'past' if side > 0 else 'short'}")
     for case in CONSTRAINTS for side in (1, -1)])
 def test_aged_constraint_replay(second_aged, written_aged, kind, timing_type, name, data_rises, side):
-    value, data_slew, clock_slew, _ = constraint_point(written_aged, timing_type, name)
-    data_ramp = written_aged.ramp(data_slew)
-    clock_ramp = written_aged.ramp(clock_slew)
-    load = second_aged.load()
-    relaxed = second_aged.replay(kind, data_rises, second_aged.relaxed_offset(data_ramp, clock_ramp),
-                                 data_ramp, clock_ramp, load)
-    assert relaxed.delay is not None and abs(relaxed.final - second_aged.vdd * relaxed.expected) <= \
-        RAIL * second_aged.vdd
-    offset = value + side * PROBE_MARGIN
-    probe = second_aged.replay(kind, data_rises, offset, data_ramp, clock_ramp, load)
-    assert probe.offset == pytest.approx(offset, abs=0.01)
-    assert abs(probe.stored - second_aged.vdd * (1 - probe.expected)) <= RAIL * second_aged.vdd
-    passes = probe_passes(second_aged.vdd, probe.expected, probe.final, probe.delay, relaxed.delay)
-    delay = "no crossing" if probe.delay is None else f"QN delay {probe.delay:.2f} ps"
-    assert passes is (side > 0), (
-        f"aged {timing_type} {name} at D {data_slew} ps, CLK {clock_slew} ps is {value} ps; at {offset:.4f} ps "
-        f"{delay} against {relaxed.delay:.2f} ps relaxed")
+    check_replay(second_aged, written_aged, kind, timing_type, name, data_rises, side)

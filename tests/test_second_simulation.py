@@ -485,6 +485,11 @@ def test_constraint_point_shows_a_swapped_axis(written, kind, timing_type, name,
     pytest.param(*case, side, id=f"{case[1]}-{case[2]}-{'past' if side > 0 else 'short'}")
     for case in CONSTRAINTS for side in (1, -1)])
 def test_constraint_replay(second, written, kind, timing_type, name, data_rises, side):
+    check_replay(second, written, kind, timing_type, name, data_rises, side)
+
+
+def check_replay(second, written, kind, timing_type, name, data_rises, side):
+    """The written constraint plus side times PROBE_MARGIN passes (side 1) or fails (side -1)."""
     value, data_slew, clock_slew, _ = constraint_point(written, timing_type, name)
     data_ramp = written.ramp(data_slew)
     clock_ramp = written.ramp(clock_slew)
