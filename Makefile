@@ -11,7 +11,7 @@ FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7
 # (signoff/pending)
 LIBRARY_CELLS = $(filter-out SDFHx2_ASAP7_75t_R,$(FIRST_SET))
 CELLS ?= $(SAMPLE)
-TASKS = delay setup hold pulse capacitance recovery removal non_seq
+TASKS = delay setup hold pulse capacitance recovery removal non_seq leakage
 
 BUILD = build
 TABLES = $(BUILD)/tables/$(CORNER)

@@ -12,7 +12,6 @@ The vector of zeros runs the same way, so that a shift is aged minus fresh by on
 """
 
 import json
-from importlib import resources
 from pathlib import Path
 
 from rudas import ageing, characterise, interpolate, kit, spice, stress
@@ -296,8 +295,8 @@ def pulse_lines(path):
                          f"{row['aged'] - row['fresh']:+.2f} | {'captures' if row['plus_captures'] else 'fails'} | "
                          f"{'fails' if row['minus_fails'] else 'captures'} |")
         leaks = json.loads(path.read_text())["leakage"]
-        lines += ["", f"Leakage power of every stable state (`aged.leakage`: VDD times the supply current averaged "
-                      f"from {LEAK_FROM / 1e6:g} to {LEAK_STOP / 1e6:g} us, at ngspice's default current tolerance):",
+        lines += ["", f"Leakage power of every stable state (`characterise.measure_leakage`: VDD times the supply current averaged "
+                      f"from {characterise.LEAK_FROM / 1e6:g} to {characterise.LEAK_STOP / 1e6:g} us, at ngspice's default current tolerance):",
                   "", "| state | fresh nW | mission-aged nW | change % |", "|---|---|---|---|"]
         for leak in leaks:
             state = " ".join(f"{pin}={value}" for pin, value in leak["state"].items())
@@ -387,8 +386,8 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
     capacitance = characterise.task_capacitance(bench, jobs)["pins"]
     fresh_bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs)
     leaks = [{"state": vector, "fresh_nw": before, "aged_nw": after}
-             for (vector, before), (_, after) in zip(leakage(fresh_bench, fresh_bench.runs / "leakage"),
-                                                     leakage(bench, bench.runs / "leakage"))]
+             for (vector, before), (_, after) in zip(characterise.measure_leakage(fresh_bench, fresh_bench.runs / "leakage"),
+                                                     characterise.measure_leakage(bench, bench.runs / "leakage"))]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "timing": found["timing"],
@@ -402,41 +401,3 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
               f"{'captures' if row['plus_captures'] else 'FAILS'}, -{REPLAY_MARGIN:g} ps "
               f"{'fails' if row['minus_fails'] else 'STILL CAPTURES'}")
     return 0 if all(row["plus_captures"] and row["minus_fails"] for row in rows) else 1
-
-
-# Leakage of every stable state, fresh and mission-aged (R15)
-
-LEAK_STEP = 1000.0             # ps, the greatest time step
-LEAK_FROM = 1800000.0        # ps, the average runs from here
-LEAK_STOP = 2000000.0        # ps; the 0.9 to 1 us average of DFFHQNx2 was within 2.2 % of this one
-
-def leakage(bench, folder):
-    """[(inputs and outputs of the state, leakage power in nW)] of every stable state: VDD times the
-    supply current averaged from LEAK_FROM to LEAK_STOP; the storage nets must keep the state's
-    values there."""
-    template = resources.files("rudas").joinpath("decks/leakage.sp").read_text()
-    found = []
-    for index, state in enumerate(bench.analysis.states):
-        nets = bench.storage_nets(state) + list(bench.outputs)
-        nodes = [bench.node(net) for net in nets]
-        prints = [f"meas tran n{number} find v({node}) at={spice.format_value(LEAK_STOP * 1e-12)}"
-                  for number, node in enumerate(nodes)]
-        deck = spice.render(template, {
-            "TITLE": f"{bench.cell_name} {bench.corner_name} leakage of state {index}",
-            "MODEL": bench.corner["model"], "NETLIST": bench.netlist_from(folder / f"s{index}"),
-            "TEMP": bench.corner["temp"], "VDD": bench.vdd,
-            "SOURCES": "\n".join(f"vin_{pin.lower()} {pin} 0 {spice.format_value(bench.vdd * state.vector[pin])}"
-                                 for pin in bench.inputs),
-            "PORTS": " ".join(bench.cell.ports), "CELL": bench.cell_name,
-            "INITIAL": "\n".join(bench.initial_lines(state)), "STEP": spice.format_value(LEAK_STEP * 1e-12),
-            "STOP": spice.format_value(LEAK_STOP * 1e-12), "FROM": spice.format_value(LEAK_FROM * 1e-12),
-            "PRINTS": "\n".join(prints)})
-        values = bench.spice.run(deck, folder / f"s{index}", expect=["leak"] + [f"n{k}" for k in range(len(nodes))],
-                                 name="leakage")
-        for number, net in enumerate(nets):
-            seen = values[f"n{number}"]
-            if abs(seen - bench.vdd * state.values[net]) > characterise.RAIL * bench.vdd:
-                raise AgedError(f"{bench.cell_name} leakage of {state.vector}: {net} settles at {seen:.3f} V")
-        found.append((dict(state.vector, **{out: state.values[out] for out in bench.outputs}),
-                      -values["leak"] * bench.vdd * 1e9))
-    return found

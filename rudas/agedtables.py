@@ -471,10 +471,6 @@ def main_verdict(gate_path, report=None, commit="unknown"):
     return 1 if missed else 0
 
 
-def leakage_when(state):
-    return " * ".join(pin if value else f"!{pin}" for pin, value in state.items())
-
-
 def aged_cell(cell, tables_of, direct, missed, corner_name):
     """The aged cell record for the Liberty writer: regressed tables, pulse width, capacitance
     and leakage as measured on the mission-aged netlist, and no group that missed the gate."""
@@ -505,12 +501,10 @@ def aged_cell(cell, tables_of, direct, missed, corner_name):
             measured = direct["capacitance"][pin["name"]]
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 pin[key] = round(measured[key], 6)
-    leakage = [{"value": round(1000.0 * entry["aged_nw"], 4), "when": leakage_when(entry["state"])}
-               for entry in direct["leakage"]]
-    if not leakage:
+    if not direct["leakage"]:
         raise AgedTableError(f"{cell['cell']}: no leakage measured on the mission-aged netlist")
-    aged_record["leakage"] = leakage
-    aged_record["cell_leakage_power"] = round(sum(entry["value"] for entry in leakage) / len(leakage), 4)
+    aged_record["leakage"], aged_record["cell_leakage_power"] = characterise.leakage_groups(
+        [(entry["state"], entry["aged_nw"]) for entry in direct["leakage"]])
     return aged_record
 
 

@@ -76,8 +76,12 @@ def compare(discovered, shipped, inputs):
         if conditional and union_kit != union_ours:
             mismatched.append({"key": arc_key, "when": "OR of all conditions",
                                "ours": [m["when"] for m in minterms]})
+        # the kit's default needs a default of ours, not only conditional groups under its key
         if any(not a["when"] for a in kit_list):
-            matched.append({"key": arc_key, "when": None})
+            if any(arc.get("default", True) for arc in ours[arc_key]):
+                matched.append({"key": arc_key, "when": None})
+            else:
+                missing.append({"key": arc_key, "when": [None]})
         if not conditional:
             for minterm in minterms:
                 if minterm["when"] != "1":
@@ -146,14 +150,20 @@ def written_cells(path):
 
 
 def compare_liberty(path, corner="tt"):
-    """Each cell of a written Liberty file against the kit's arcs of that cell."""
-    library = kit.read_library(kit.liberty_path(corner))
-    return [(name, compare_written(arcs, kit_arcs(kit.find_cell(library, name)), inputs))
-            for name, inputs, arcs in written_cells(path)]
+    """Each cell of a written Liberty file against the kit's arcs of that cell, in the shipped
+    Liberty of the cell's flavour."""
+    libraries = {}
+    found = []
+    for name, inputs, arcs in written_cells(path):
+        shipped = kit.liberty_path(corner, cell=name)
+        if shipped not in libraries:
+            libraries[shipped] = kit.read_library(shipped)
+        found.append((name, compare_written(arcs, kit_arcs(kit.find_cell(libraries[shipped], name)), inputs)))
+    return found
 
 
 def compare_cell(description, corner="tt"):
-    library = kit.read_library(kit.liberty_path(corner))
+    library = kit.read_library(kit.liberty_path(corner, cell=description["cell"]))
     group = kit.find_cell(library, description["cell"])
     inputs = [p["name"] for p in description["pins"] if p["direction"] == "input"]
     return compare(description["arcs"], kit_arcs(group), inputs)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from rudas import bisect, boolean, kit, netlist, spice, switchlevel
 
-TASKS = ("delay", "setup", "hold", "pulse", "capacitance", "recovery", "removal", "non_seq")
+TASKS = ("delay", "setup", "hold", "pulse", "capacitance", "recovery", "removal", "non_seq", "leakage")
 
 PS = 1e-12
 FF = 1e-15
@@ -1482,6 +1482,64 @@ def task_capacitance(bench, jobs=1):
     return {"pins": pins}
 
 
+# Leakage of every stable state
+
+LEAK_STEP = 1000.0               # ps, the greatest time step
+LEAK_FROM = 1800000.0            # ps, the average runs from here
+LEAK_STOP = 2000000.0            # ps; the 0.9 to 1 us average of DFFHQNx2 was within 2.2 % of this one
+
+
+def measure_leakage(bench, folder):
+    """[(inputs and outputs of the state, leakage power in nW)] of every stable state: VDD times the
+    supply current averaged from LEAK_FROM to LEAK_STOP; the storage nets must keep the state's
+    values there."""
+    template = resources.files("rudas").joinpath("decks/leakage.sp").read_text()
+    found = []
+    for index, state in enumerate(bench.analysis.states):
+        nets = bench.storage_nets(state) + list(bench.outputs)
+        nodes = [bench.node(net) for net in nets]
+        prints = [f"meas tran n{number} find v({node}) at={spice.format_value(LEAK_STOP * PS)}"
+                  for number, node in enumerate(nodes)]
+        deck = spice.render(template, {
+            "TITLE": f"{bench.cell_name} {bench.corner_name} leakage of state {index}",
+            "MODEL": bench.corner["model"], "NETLIST": bench.netlist_from(folder / f"s{index}"),
+            "TEMP": bench.corner["temp"], "VDD": bench.vdd,
+            "SOURCES": "\n".join(f"vin_{pin.lower()} {pin} 0 {spice.format_value(bench.vdd * state.vector[pin])}"
+                                 for pin in bench.inputs),
+            "PORTS": " ".join(bench.cell.ports), "CELL": bench.cell_name,
+            "INITIAL": "\n".join(bench.initial_lines(state)), "STEP": spice.format_value(LEAK_STEP * PS),
+            "STOP": spice.format_value(LEAK_STOP * PS), "FROM": spice.format_value(LEAK_FROM * PS),
+            "PRINTS": "\n".join(prints)})
+        values = bench.spice.run(deck, folder / f"s{index}", expect=["leak"] + [f"n{k}" for k in range(len(nodes))],
+                                 name="leakage")
+        for number, net in enumerate(nets):
+            seen = values[f"n{number}"]
+            if abs(seen - bench.vdd * state.values[net]) > RAIL * bench.vdd:
+                raise CharacteriseError(f"{bench.cell_name} leakage of {state.vector}: {net} settles at {seen:.3f} V")
+        found.append((dict(state.vector, **{out: state.values[out] for out in bench.outputs}),
+                      -values["leak"] * bench.vdd * 1e9))
+    return found
+
+
+def task_leakage(bench, jobs=1):
+    return {"leakage": [{"state": state, "power_nw": power}
+                        for state, power in measure_leakage(bench, bench.runs / "leakage")]}
+
+
+def leakage_groups(entries):
+    """Liberty leakage of (state, power in nW) entries: one leakage_power group in pW per `when` of
+    the state's inputs and outputs (the greatest where stored nets alone tell states apart) and
+    cell_leakage_power, their mean."""
+    by_when = {}
+    for state, power in entries:
+        when = " * ".join(pin if value else f"!{pin}" for pin, value in state.items())
+        by_when[when] = max(by_when.get(when, power), power)
+    if not by_when:
+        raise CharacteriseError("no leakage state to write")
+    groups = [{"value": round(1000.0 * power, 4), "when": when} for when, power in by_when.items()]
+    return groups, round(sum(group["value"] for group in groups) / len(groups), 4)
+
+
 # Tasks and the cell's tables
 
 def run_task(cell_name, corner_name, task, jobs=1, build=None):
@@ -1494,6 +1552,8 @@ def run_task(cell_name, corner_name, task, jobs=1, build=None):
         body = task_pulse(bench, jobs)
     elif task == "capacitance":
         body = task_capacitance(bench, jobs)
+    elif task == "leakage":
+        body = task_leakage(bench, jobs)
     elif task in RELEASE_KINDS:
         body = task_release(bench, task, jobs)
     else:
@@ -1557,10 +1617,14 @@ def assemble(cell_name, corner_name, parts):
             entry["tables"] = {name: dict(table, values=_rounded(table["values"]))
                                for name, table in item["tables"].items()}
             timing.append(entry)
+    leakage, cell_leakage = leakage_groups([(entry["state"], entry["power_nw"])
+                                            for entry in by_task["leakage"]["leakage"]])
     return {
         "cell": cell_name,
         "corner": corner_name,
         "area": kit.cell_area(cell_name),
+        "cell_leakage_power": cell_leakage,
+        "leakage": leakage,
         "pins": pins,
         "storage": groups,
         "cell_attributes": cell_attributes,

@@ -21,12 +21,16 @@ def command_kit(args):
     cells = _cells(args.cells)
     kit.check_cells(cells)
     corner = kit.corner(args.corner)
-    header = kit.read_header(kit.liberty_path(args.corner))
-    kit.check_corner_header(header, corner)
-    print(f"{len(cells)} cells found in {kit.netlist_path().name}")
-    print(f"{header.library}: {header.vdd} V, {header.temperature} C, "
-          f"slew {header.attributes['slew_lower_threshold_pct_rise']} to "
-          f"{header.attributes['slew_upper_threshold_pct_rise']} %")
+    by_flavour = {}
+    for cell in cells:
+        by_flavour.setdefault(kit.flavour(cell), []).append(cell)
+    for flavour, named in by_flavour.items():
+        header = kit.read_header(kit.liberty_path(args.corner, cell=named[0]))
+        kit.check_corner_header(header, corner)
+        print(f"{len(named)} cells of flavour {flavour} found in {kit.netlist_path(cell=named[0]).name}")
+        print(f"{header.library}: {header.vdd} V, {header.temperature} C, "
+              f"slew {header.attributes['slew_lower_threshold_pct_rise']} to "
+              f"{header.attributes['slew_upper_threshold_pct_rise']} %")
     return 0
 
 
@@ -251,7 +255,7 @@ def main(argv=None):
     p.add_argument("--corner", default="tt")
     p.add_argument("--out", required=True)
     p.add_argument("--task", required=True, choices=["delay", "setup", "hold", "pulse", "capacitance",
-                                                         "recovery", "removal", "non_seq"])
+                                                         "recovery", "removal", "non_seq", "leakage"])
     p.add_argument("--jobs", type=int, default=1)
     p.set_defaults(func=command_characterise)
 

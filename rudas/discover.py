@@ -7,7 +7,7 @@ from . import kit, netlist, switchlevel
 
 
 def describe(cell_name, netlist_file=None):
-    netlist_file = netlist_file or kit.netlist_path()
+    netlist_file = netlist_file or kit.netlist_path(cell=cell_name)
     cell = netlist.read_cell(cell_name, netlist_file)
     analysis = switchlevel.Analysis(cell)
     storage = analysis.storage()

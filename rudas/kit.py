@@ -42,17 +42,38 @@ def corner(name, path=None):
     return entry
 
 
-def netlist_path(config=None):
-    return expand((config or load_cells_config())["netlist"])
+FLAVOUR = re.compile(r"_ASAP7_75t_([A-Za-z]+)$")
 
 
-def schematic_path(config=None):
-    return expand((config or load_cells_config())["schematic"])
+def flavour(cell, config=None):
+    """The flavour of a cell name (R, L or SL), from its suffix."""
+    known = (config or load_cells_config())["flavours"]
+    match = FLAVOUR.search(cell)
+    if not match:
+        raise KitError(f"{cell} names no flavour: an ASAP7 cell ends in _ASAP7_75t_ and one of "
+                       f"{', '.join(known)}")
+    if match.group(1) not in known:
+        raise KitError(f"{cell}: flavour {match.group(1)} is not in this kit, which has {', '.join(known)}")
+    return match.group(1)
 
 
-def liberty_path(corner_name, config=None):
-    template = (config or load_cells_config())["liberty"]
-    return expand(template.replace("{CORNER}", corner_name.upper()))
+def _flavoured(key, cell, config):
+    config = config or load_cells_config()
+    name = flavour(cell, config) if cell else "R"
+    return config[key].replace("{FLAVOUR}", name).replace("{VT}", config["flavours"][name])
+
+
+def netlist_path(config=None, cell=None):
+    """The kit netlist of a cell's flavour (R where no cell is named)."""
+    return expand(_flavoured("netlist", cell, config))
+
+
+def schematic_path(config=None, cell=None):
+    return expand(_flavoured("schematic", cell, config))
+
+
+def liberty_path(corner_name, config=None, cell=None):
+    return expand(_flavoured("liberty", cell, config).replace("{CORNER}", corner_name.upper()))
 
 
 def lef_path(config=None):
@@ -75,14 +96,24 @@ def subckt_names(path):
 
 
 def check_cells(cells, netlist=None):
-    """Stop with one message naming every cell the kit netlist lacks."""
-    netlist = Path(netlist or netlist_path())
-    if not netlist.is_file():
-        raise KitError(f"kit netlist {netlist} does not exist")
-    present = subckt_names(netlist)
-    missing = [cell for cell in cells if cell not in present]
-    if missing:
-        raise KitError(f"cells missing from {netlist}: {', '.join(missing)}")
+    """Stop with one message naming every cell the kit netlist of its flavour lacks."""
+    by_file, problems = {}, []
+    for cell in cells:
+        try:
+            path = Path(netlist) if netlist else netlist_path(cell=cell)
+        except KitError as error:
+            problems.append(str(error))
+            continue
+        by_file.setdefault(path, []).append(cell)
+    for path, named in by_file.items():
+        if not path.is_file():
+            raise KitError(f"kit netlist {path} does not exist")
+        present = subckt_names(path)
+        missing = [cell for cell in named if cell not in present]
+        if missing:
+            problems.append(f"cells missing from {path}: {', '.join(missing)}")
+    if problems:
+        raise KitError("; ".join(problems))
     return list(cells)
 
 

@@ -171,3 +171,28 @@ def test_clock_gate_rise_arcs_are_the_only_extras():
         ("combinational_rise", "(ENA * SE)")]
     assert {item["when"] for item in result["matched"] if item["key"][2] == "combinational_fall"} == {
         "(ENA) + (!ENA * SE)", "(!ENA * !SE)"}
+
+
+def test_conditional_groups_without_a_default_miss_the_kit_default():
+    split = dict(SETUP, default=False)
+    result = arccheck.compare([CLOCK, split], SHIPPED, INPUTS)
+    assert not result["passed"]
+    assert result["missing"] == [{"key": ("D", "CLK", "setup_rising", None), "when": [None]}]
+    assert len(result["matched"]) == 3
+    # the same groups with their default pass
+    assert arccheck.compare([CLOCK, dict(SETUP, default=True)], SHIPPED, INPUTS)["passed"]
+
+
+def test_written_groups_without_a_default_miss_the_kit_default():
+    written = [theirs("QN", "CLK", "rising_edge", "non_unate"),
+               theirs("D", "CLK", "setup_rising", None, "!SE * SI"),
+               theirs("D", "CLK", "setup_rising", None, "!SE * !SI")]
+    result = arccheck.compare_written(written, SHIPPED, INPUTS)
+    assert not result["passed"]
+    assert result["missing"] == [{"key": ("D", "CLK", "setup_rising", None), "when": [None]}]
+
+
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_flavours_meet_their_own_kit_liberty(flavour):
+    cell = f"SDFHx2_ASAP7_75t_{flavour}"
+    assert arccheck.compare_cell(discover.describe(cell))["passed"]

@@ -175,7 +175,8 @@ def no_kit(monkeypatch):
     (parts(pulse={"corner": "ss"}), "at ss"),
     (parts() + [{"cell": CELL, "corner": CORNER, "task": "setup"}], "two setup parts"),
     ([part for part in parts() if part["task"] != "pulse"], "no pulse results"),
-    ([], "no delay, setup, hold, pulse, capacitance, recovery, removal, non_seq results"),
+    ([], "no delay, setup, hold, pulse, capacitance, recovery, removal, non_seq, leakage results"),
+    ([part for part in parts() if part["task"] != "leakage"], "no leakage results"),
     ([part for part in parts() if part["task"] != "non_seq"], "no non_seq results"),
 ])
 def test_assemble_refuses(no_kit, given, match):
@@ -481,7 +482,12 @@ def test_assemble_writes_the_clock_gate_form():
     made = [{"cell": ICG, "corner": CORNER, "task": task, "timing": []} for task in characterise.TASKS]
     made[characterise.TASKS.index("delay")].update(delay)
     made[characterise.TASKS.index("capacitance")] = {"cell": ICG, "corner": CORNER, "task": "capacitance", "pins": pins}
+    made[characterise.TASKS.index("leakage")] = {"cell": ICG, "corner": CORNER, "task": "leakage", "leakage": [
+        {"state": {"ENA": 0, "SE": 0, "CLK": 0, "GCLK": 0}, "power_nw": 0.2},
+        {"state": {"ENA": 1, "SE": 0, "CLK": 1, "GCLK": 1}, "power_nw": 0.3}]}
     cell = characterise.assemble(ICG, CORNER, made)
+    assert cell["leakage"][1] == {"value": 300.0, "when": "ENA * !SE * CLK * GCLK"}
+    assert cell["cell_leakage_power"] == 250.0
     assert cell["cell_attributes"] == {"clock_gating_integrated_cell": "latch_posedge_precontrol"}
     assert cell["storage"] == [{"group": "statetable", "variables": ["CLK ENA SE", "IQ"],
                                 "attributes": {"table": "L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N"}}]
@@ -491,6 +497,7 @@ def test_assemble_writes_the_clock_gate_form():
     assert cell["pin_attributes"]["SE"] == {"clock_gate_test_pin": True}
     text = liberty.write_cell(kit.read_header(kit.liberty_path(CORNER)), cell, "rudas_tt")
     assert "clock_gating_integrated_cell : latch_posedge_precontrol;" in text
+    assert "cell_leakage_power : 250;" in text and 'when : "!ENA * !SE * !CLK * !GCLK";' in text
 
 
 def test_a_followed_pulse_is_judged_at_the_lightest_load_only():

@@ -61,3 +61,29 @@ def test_unset_pdk_root(monkeypatch):
 
 def test_cell_area():
     assert kit.cell_area(DFF) == pytest.approx(0.30618)
+
+
+@pytest.mark.parametrize("flavour, vt", [("R", "RVT"), ("L", "LVT"), ("SL", "SLVT")])
+def test_flavour_picks_its_netlist_and_liberty(flavour, vt):
+    cell = f"DFFHQNx2_ASAP7_75t_{flavour}"
+    assert kit.flavour(cell) == flavour
+    assert kit.netlist_path(cell=cell).name == f"asap7sc7p5t_28_{flavour}.sp"
+    assert kit.schematic_path(cell=cell).name == f"asap7sc7p5t_28_{flavour}.cdl"
+    assert kit.liberty_path("ss", cell=cell).name == f"asap7sc7p5t_SEQ_{vt}_SS_nldm_220123.lib"
+    assert kit.check_cells([cell]) == [cell]
+
+
+def test_unknown_flavour_is_named():
+    with pytest.raises(KitError, match="flavour XL is not in this kit"):
+        kit.netlist_path(cell="DFFHQNx2_ASAP7_75t_XL")
+    with pytest.raises(KitError, match="names no flavour"):
+        kit.liberty_path("tt", cell="nokit_DFF_X1")
+
+
+def test_missing_cell_names_its_flavours_netlist():
+    with pytest.raises(KitError) as error:
+        kit.check_cells(["DFFHQNx2_ASAP7_75t_L", "ASYNC_DFFHx1_ASAP7_75t_L", "ASYNC_DFFHx1_ASAP7_75t_SL"])
+    message = str(error.value)
+    assert "asap7sc7p5t_28_L.sp: ASYNC_DFFHx1_ASAP7_75t_L" in message
+    assert "asap7sc7p5t_28_SL.sp: ASYNC_DFFHx1_ASAP7_75t_SL" in message
+    assert "DFFHQNx2" not in message

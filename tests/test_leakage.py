@@ -1,4 +1,4 @@
-"""Leakage of DFFHQNx2's stable states (aged.leakage, a long transient from the write-cycle
+"""Leakage of DFFHQNx2's stable states (characterise.measure_leakage, a long transient from the write-cycle
 voltages) against a second simulation: the DC operating point of a separately written deck,
 guided to the state by .nodeset on its nets at their rails."""
 
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from rudas import aged, characterise, spice
+from rudas import characterise, spice
 
 pytestmark = pytest.mark.spice
 
@@ -22,7 +22,7 @@ def bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def transient(bench):
-    return aged.leakage(bench, bench.runs / "leakage")
+    return characterise.measure_leakage(bench, bench.runs / "leakage")
 
 
 def operating_point(bench, index, folder):
@@ -61,3 +61,38 @@ def test_leakage_with_clk_low_against_the_operating_point(bench, transient, tmp_
     vector, power = transient[2]
     second = operating_point(bench, 2, tmp_path)
     assert abs(power - second) <= AGREEMENT * power, (vector, power, second)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_leakage_groups_keep_the_greatest_of_one_when(order):
+    entries = [({"CLK": 1, "QN": 0}, 0.25), ({"CLK": 1, "QN": 0}, 0.31), ({"CLK": 0, "QN": 1}, 0.1)]
+    groups, mean = characterise.leakage_groups([entries[k] for k in order] + [entries[2]])
+    # by hand: 0.31 nW is 310 pW, and the mean of 310 and 100 pW is 205 pW
+    assert groups == [{"value": 310.0, "when": "CLK * !QN"}, {"value": 100.0, "when": "!CLK * QN"}]
+    assert mean == 205.0
+
+
+def test_leakage_groups_of_nothing_fail():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.leakage_groups([])
+
+
+WRITTEN = Path(__file__).resolve().parent.parent / "samples" / "tt" / f"{CELL}.lib"
+
+
+def written_leakage(when):
+    from test_second_simulation import Written
+    found = [group for group in Written(WRITTEN).cell.get_groups("leakage_power")
+             if str(group.get("when")).strip('"') == when]
+    assert len(found) == 1, f"{WRITTEN} has {len(found)} leakage_power groups when {when}"
+    return float(found[0].get("value"))
+
+
+def test_written_leakage_against_the_supply_current(bench, tmp_path):
+    # by hand: P = VDD x I(VDD) at the operating point of the state CLK=1 D=0 QN=1, in pW; its
+    # neighbour with QN=0 leaks 17 % more, so a swapped state misses the 5 % as a lost 1000 does
+    (index,) = [number for number, state in enumerate(bench.analysis.states)
+                if state.vector == {"CLK": 1, "D": 0} and state.values["QN"] == 1]
+    hand_pw = 1000.0 * operating_point(bench, index, tmp_path)
+    written_pw = written_leakage("CLK * !D * QN")
+    assert abs(written_pw - hand_pw) <= AGREEMENT * hand_pw, (written_pw, hand_pw)

@@ -55,7 +55,7 @@ The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shippe
 
 | stage | command | output |
 |---|---|---|
-| kit and cell list | `rudas kit CELL...` | one error naming every missing cell |
+| kit and cell list | `rudas kit CELL...` | one error naming every missing cell; L and SL cells (`_ASAP7_75t_L`, `_SL`) are looked up in their own flavour's netlist and shipped Liberty |
 | netlist | `rudas netlist CELL --out F` | simulation copy (M to N, W dropped, parasitics kept) |
 | discovery | `rudas discover CELL --json` | pins, functions, storage, stable states, arcs |
 | arc comparison | `rudas arcs CELL...` | discovered arcs against the shipped tt Liberty |
@@ -65,8 +65,8 @@ The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shippe
 | grid study | `make grids` | `config/grids/CELL.toml` |
 
 The tasks are `delay` (delay and slew tables), `setup`, `hold`, `pulse` (minimum pulse width),
-`capacitance`, `recovery`, `removal` and `non_seq` (non-sequential setup and hold between two
-asynchronous pins). A task whose arcs the cell lacks writes an empty list, so every cell runs every task. Each ngspice run gets its own folder under `build/runs/` and its results are cached
+`capacitance`, `recovery`, `removal`, `non_seq` (non-sequential setup and hold between two
+asynchronous pins) and `leakage`. A task whose arcs the cell lacks writes an empty list, so every cell runs every task. Each ngspice run gets its own folder under `build/runs/` and its results are cached
 under `build/cache/` by a hash of the deck, its includes, the models and the ngspice version.
 `JOBS` (by default every core that `nproc` reports) bounds the ngspice processes that run at once,
 over all tasks together: each holds the lock of one of `JOBS` files under `build/slots/`. Within a
@@ -99,6 +99,7 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | recovery, removal | the same bisection on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
 | non-sequential setup and hold | the same bisection between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
+| leakage | VDD times the supply current averaged from 1.8 to 2 us of a transient that holds each stable state from its write-cycle voltages, at ngspice's default current tolerance; one `leakage_power` group a state, its `when` over the inputs and outputs, and `cell_leakage_power` the mean |
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
 and pulse-width table (the middle slews, at the lightest load) runs at 5, 2 and 1 ps, and the table
