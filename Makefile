@@ -22,7 +22,7 @@ SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corne
           $(wildcard config/grids/*.toml)
 
 .PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE aged-runs \
-        sample-aged signoff-sample-aged liberty-aged
+        sample-aged signoff-sample-aged liberty-aged unseen-gate
 .SECONDARY:
 
 all: library
@@ -125,6 +125,12 @@ liberty-aged:
 	    --direct $(AGED)/pulse_mission.json --out $(AGED_TABLES)
 	$(RUDAS) liberty $(AGED_TABLES) --corner $(AGED_CORNER) --out $(AGED_LIB_DIR)/$(SAMPLE).lib
 	$(RUDAS) merge $(AGED_LIB_DIR)/$(SAMPLE).lib --library rudas_$(AGED_CORNER) --out $(AGED_LIBRARY)
+
+# the unseen-vector gate judged again on the runs already made (a planted fault's command in signoff)
+unseen-gate:
+	$(RUDAS) aged-gate $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json --out $(AGED)/gate.json \
+	    $(CHUNK_FILES) $(GATE_FILES)
+	$(RUDAS) unseen-gate $(AGED)/gate.json
 
 signoff-sample-aged: sample-aged
 	signoff run signoff/sample_aged.toml

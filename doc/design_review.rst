@@ -185,7 +185,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - ``tests/test_grids.py::test_study_points``, ``::test_miss_just_past_floor``,
        ``::test_no_miss_just_inside_floor``; ``make grids``, committed as
        ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``tests/test_agedtables.py::test_gate_bounds_just_inside_and_past``;
-       ``make sample-aged`` in CI (reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md)
+       ``make sample-aged`` in CI (reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md); planted fault
+       ``aged_shift_sign`` in ``signoff/sample_aged.toml`` (the shift subtracted), caught by
+       ``make unseen-gate``
    * - R12. Per-arc bounds and the path
      - Counter stage floors and slew errors use 9.7 % of the 10 % path bound before any pin
        capacitance error.

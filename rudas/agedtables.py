@@ -390,7 +390,8 @@ def gate_vectors(cell_name, corner_name):
 
 
 def main_gate(cell_name, corner_name, model_path, runs, out):
-    """The unseen-vector gate; 1 when a written arc misses."""
+    """The rows of the unseen-vector gate, written whether or not a group misses; the verdict is
+    main_verdict's, from the file."""
     cell, cases, case_groups = inputs(cell_name, corner_name)
     model_set = regression.load(model_path)
     (run_cell, run_corner), direct = read_runs(runs)
@@ -408,7 +409,6 @@ def main_gate(cell_name, corner_name, model_path, runs, out):
               f"{row['error']:.2f} ps against {row['bound']:.2f} ps  {'MISS' if group in missed else 'ok'}")
     print(f"{cell_name} unseen gate: {len(rows)} points, {len(worst) - len(missed)} of {len(worst)} groups "
           f"within their bound")
-    return 1 if missed else 0
 
 
 def report_lines(gate, commit):

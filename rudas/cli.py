@@ -194,7 +194,8 @@ def command_aged_fit(args):
 
 def command_aged_gate(args):
     from . import agedtables
-    return agedtables.main_gate(args.cell, args.corner, args.model, args.runs, args.out)
+    agedtables.main_gate(args.cell, args.corner, args.model, args.runs, args.out)
+    return 0
 
 
 def command_unseen_gate(args):
