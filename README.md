@@ -26,7 +26,8 @@ On a fresh machine:
 signoff-sample-aged` do the same for its mission-aged Liberty with `signoff/sample_aged.toml`. `make signoff` builds the first set and
 runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict).
 `make liberty` writes the library without the arc comparisons, which is how signoff rebuilds it for
-a planted fault, and `make reports/arcs_tt.md` writes the shipped-arc report. After a signoff run,
+a planted fault (`make liberty-aged` and `make unseen-gate` do the same for the aged sample from the
+runs already made), and `make reports/arcs_tt.md` writes the shipped-arc report. After a signoff run,
 `rudas medians build/signoff/rudas_tt/models/reference.tt.csv` prints the median error against the
 kit per cell, as in reports/signoff_tt.md. `doc/studies/` holds the scripts of the studies that the
 documents quote; each says what it runs and where its runs go.
