@@ -114,6 +114,7 @@ $(BUILD)/netlist/$(AGED_CORNER)/$(SAMPLE).sp: $(SOURCES) config/mission_profile.
 
 sample-aged: $(AGED_LIBRARY) $(BUILD)/netlist/$(AGED_CORNER)/$(SAMPLE).sp $(AGED)/gate.json $(CHUNK_FILES) $(RAY_FILES)
 	$(RUDAS) unseen-gate $(AGED)/gate.json
+	$(RUDAS) aged-pulse-check $(SAMPLE) $(AGED_LIB_DIR)/$(SAMPLE).lib --corner $(CORNER) --jobs $(JOBS)
 	$(RUDAS) aged-monotone $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json $(CHUNK_FILES) $(RAY_FILES)
 	$(RUDAS) arcs --liberty $(AGED_LIBRARY) --corner $(CORNER) \
 	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER).txt

@@ -246,8 +246,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        a strict xfail. The aged Liberty of DFFHQNx2 carries these widths, with pin capacitance and
        the leakage of every state measured on the same netlist (``agedtables.aged_cell``). The
        other cells are not built.
-     - Planted fault ``aged_pulse_fresh`` in ``signoff/sample_aged.toml`` (fresh widths written
-       into the aged Liberty), caught by signoff's arcs check;
+     - ``rudas aged-pulse-check`` in ``make sample-aged``: the written aged widths replayed on the
+       mission-aged netlist at plus and minus 1 ps. Planted fault ``aged_pulse_fresh`` in
+       ``signoff/sample_aged.toml`` (fresh widths written into the aged Liberty), caught by that
+       replay (two of four tables fail at plus 1 ps); signoff's arcs check does not catch it,
+       because it probes 2 ps past the table, where the fresh widths still work;
        ``tests/test_agedtables.py::test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group``;
        ``aged/direct-figures``
    * - R16. Log interpolation of shifts

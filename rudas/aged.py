@@ -350,6 +350,70 @@ def pulse_passes(bench, case, slew, width, load, folder):
     return characterise.probe_passes(bench, tried, case.output, case.expected, made[1][1], reference)
 
 
+def replay_widths(bench, timings):
+    """Each min_pulse_width table of the timing groups replayed at REPLAY_SLEW at its width plus and
+    minus REPLAY_MARGIN, at every state and load it was measured at: one row a table."""
+    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
+    rows = []
+    for timing in timings:
+        (arc,) = [arc for arc in arcs if arc["pin"] == timing["pin"]]
+        (minterm,) = [m for m in arc["minterms"] if (None if m["when"] == "1" else m["when"]) == timing.get("when")]
+        for name, table in timing["tables"].items():
+            index = table["index_1"].index(REPLAY_SLEW)
+            width = table["values"][index]
+            plus, minus = [], []
+            for case_entry in minterm["cases"]:
+                if case_entry["table"] != name:
+                    continue
+                case = characterise.pulse_case(bench, arc["pin"], case_entry["state"])
+                for load in characterise.pulse_loads(bench, case):
+                    folder = bench.runs / "pulse_replay" / f"{name}_s{case_entry['state']}_{load:g}fF"
+                    plus.append(pulse_passes(bench, case, REPLAY_SLEW, width + REPLAY_MARGIN, load, folder / "plus"))
+                    minus.append(pulse_passes(bench, case, REPLAY_SLEW, width - REPLAY_MARGIN, load, folder / "minus"))
+            rows.append({"pin": timing["pin"], "when": timing.get("when"), "table": name, "slew": REPLAY_SLEW,
+                         "index": index, "aged": width, "plus_captures": all(plus), "minus_fails": not all(minus)})
+    return rows
+
+
+def main_pulse_check(cell_name, corner_name, liberty_path, jobs=1):
+    """The min_pulse_width tables of a written aged Liberty replayed on the mission-aged netlist at
+    their width plus and minus REPLAY_MARGIN; 1 when one does not capture at the plus side or
+    still captures at the minus side."""
+    from liberty.parser import parse_liberty
+    path = Path(liberty_path)
+    if not path.is_file():
+        raise AgedError(f"{path} does not exist")
+    try:
+        library = parse_liberty(path.read_text())
+        (cell,) = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell_name]
+        timings = []
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if str(timing.get("timing_type")).strip('"') != "min_pulse_width":
+                    continue
+                when = timing.get("when")
+                tables = {}
+                for name in ("rise_constraint", "fall_constraint"):
+                    for group in timing.get_groups(name):
+                        index = [float(v) for v in str(group.get("index_1")[0]).strip('"').split(",")]
+                        tables[name] = {"index_1": index, "values": group.get_array("values").tolist()[0]}
+                timings.append({"pin": str(pin.args[0]).strip('"'), "tables": tables,
+                                "when": None if when is None else str(when).strip('"')})
+    except (ValueError, TypeError, AttributeError, IndexError) as error:
+        raise AgedError(f"{path}: cannot read the pulse widths of {cell_name}: {error}") from error
+    if not timings:
+        raise AgedError(f"{path}: {cell_name} has no min_pulse_width group")
+    mission = dict(vectors(cell_name, corner_name))["mission"]
+    bench = characterise.Bench(cell_name, corner_name, jobs=jobs, shifts=mission, variant="mission")
+    rows = replay_widths(bench, timings)
+    for row in rows:
+        print(f"{cell_name} written aged {row['pin']} min_pulse_width {row['table']} when {row['when']} at "
+              f"{row['slew']:g} ps: {row['aged']:.3f} ps; +{REPLAY_MARGIN:g} ps "
+              f"{'captures' if row['plus_captures'] else 'FAILS'}, -{REPLAY_MARGIN:g} ps "
+              f"{'fails' if row['minus_fails'] else 'STILL CAPTURES'}")
+    return 0 if all(row["plus_captures"] and row["minus_fails"] for row in rows) else 1
+
+
 def main_pulse(cell_name, corner_name, out, jobs=1):
     """min_pulse_width on the mission-aged netlist against fresh, and each table replayed at
     REPLAY_SLEW and the aged width plus and minus REPLAY_MARGIN: every state and load passes at
@@ -362,27 +426,9 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
     if not fresh_path.is_file():
         raise AgedError(f"{fresh_path} does not exist: the fresh tables come first")
     fresh = {(t["pin"], t.get("when")): t["tables"] for t in json.loads(fresh_path.read_text())["timing"]}
-    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
-    rows = []
-    for timing in found["timing"]:
-        (arc,) = [arc for arc in arcs if arc["pin"] == timing["pin"]]
-        (minterm,) = [m for m in arc["minterms"] if (None if m["when"] == "1" else m["when"]) == timing.get("when")]
-        for name, table in timing["tables"].items():
-            index = table["index_1"].index(REPLAY_SLEW)
-            width = table["values"][index]
-            before = fresh[(timing["pin"], timing.get("when"))][name]["values"][index]
-            plus, minus = [], []
-            for case_entry in minterm["cases"]:
-                if case_entry["table"] != name:
-                    continue
-                case = characterise.pulse_case(bench, arc["pin"], case_entry["state"])
-                for load in characterise.pulse_loads(bench, case):
-                    folder = bench.runs / "pulse_replay" / f"{name}_s{case_entry['state']}_{load:g}fF"
-                    plus.append(pulse_passes(bench, case, REPLAY_SLEW, width + REPLAY_MARGIN, load, folder / "plus"))
-                    minus.append(pulse_passes(bench, case, REPLAY_SLEW, width - REPLAY_MARGIN, load, folder / "minus"))
-            rows.append({"pin": timing["pin"], "when": timing.get("when"), "table": name, "slew": REPLAY_SLEW,
-                         "fresh": before, "aged": width, "plus_captures": all(plus),
-                         "minus_fails": not all(minus)})
+    rows = replay_widths(bench, found["timing"])
+    for row in rows:
+        row["fresh"] = fresh[(row["pin"], row["when"])][row["table"]]["values"][row["index"]]
     capacitance = characterise.task_capacitance(bench, jobs)["pins"]
     fresh_bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs)
     leaks = [{"state": vector, "fresh_nw": before, "aged_nw": after}

@@ -174,6 +174,11 @@ def command_aged_pulse(args):
                            args.jobs)
 
 
+def command_aged_pulse_check(args):
+    from . import aged
+    return aged.main_pulse_check(args.cell, args.corner, args.liberty, args.jobs)
+
+
 def command_aged_report(args):
     from . import aged
     aged.main_report(args.chunks, args.out, args.commit)
@@ -328,6 +333,13 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--out")
     p.set_defaults(func=command_aged_pulse)
+
+    p = sub.add_parser("aged-pulse-check", help="the pulse widths of a written aged Liberty replayed at plus and minus 1 ps")
+    p.add_argument("cell")
+    p.add_argument("liberty")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--jobs", type=int, default=1)
+    p.set_defaults(func=command_aged_pulse_check)
 
     p = sub.add_parser("aged-report", help="report of the direct aged runs: the range of each shift")
     p.add_argument("chunks", nargs="+")

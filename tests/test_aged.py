@@ -125,3 +125,17 @@ def test_constraint_gate_points_hold_40_and_80_ps_on_each_slew():
     assert not set(points) & set(aged.CONSTRAINT_SLEWS)
     with pytest.raises(AgedError, match="no point at 40"):
         aged.constraint_gate_points([5.0, 10.0, 20.0, 80.0, 160.0, 320.0], SLEWS)
+
+
+def test_pulse_check_of_a_missing_or_garbled_liberty_fails(tmp_path):
+    with pytest.raises(AgedError, match="does not exist"):
+        aged.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", tmp_path / "none.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (DFFHQNx2_ASAP7_75t_R) { pin (CLK) { timing () { "
+                       "timing_type : min_pulse_width; rise_constraint (t) { values (\"a, b\"); } } } } }\n")
+    with pytest.raises(AgedError, match="cannot read"):
+        aged.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", garbled)
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (x) { cell (DFFHQNx2_ASAP7_75t_R) { area : 1; } }\n")
+    with pytest.raises(AgedError, match="no min_pulse_width"):
+        aged.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", empty)
