@@ -7,9 +7,7 @@ CORNER ?= tt
 SAMPLE = DFFHQNx2_ASAP7_75t_R
 FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R \
             SDFHx2_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
-# SDFHx2 is left out of the written library while signoff's check of one of its pulse widths fails
-# (signoff/pending)
-LIBRARY_CELLS = $(filter-out SDFHx2_ASAP7_75t_R,$(FIRST_SET))
+LIBRARY_CELLS = $(FIRST_SET)
 CELLS ?= $(SAMPLE)
 TASKS = delay setup hold pulse capacitance recovery removal non_seq leakage
 

@@ -120,6 +120,7 @@ class Transient:
     label: str = ""
     window: tuple = None         # (from ps, to ps): each output's extremes and first 50 % crossing
     measures: tuple = ()         # (name, meas text after the name); a measure that fails reads None
+    held_start: bool = False     # start from the operating point with every .ic node held, not uic
 
 
 @dataclass
@@ -328,8 +329,9 @@ class Bench:
                     runs.append(f"alterparam {key}_{name}={spice.format_value(value)}")
             runs.append(f"alterparam cl={spice.format_value(transient.load * FF)}")
             runs.append("reset")
+            start = "" if transient.held_start else " uic"
             runs.append(f"tran {spice.format_value(FINE_STEP * PS)} {spice.format_value(transient.stop * PS)} 0 "
-                        f"{spice.format_value(step * PS)} uic")
+                        f"{spice.format_value(step * PS)}{start}")
             for number, net in enumerate(checks):
                 runs.append(f"meas tran k{number}_{index} find v({self.node(net)}) "
                             f"at={spice.format_value(check_time * PS)}")
@@ -1315,7 +1317,11 @@ def pulse_transient(bench, case, slew, width, load):
     waves[case.pin] = pulse(case.start, first_at, first_at + width, ramp, bench.vdd)
     stop = first_at + width + ramp / 2 + settle(load)
     window = (first_at - ramp / 2, stop) if case.through else None
-    return Transient(waves, load, stop, window=window), (first_at, first_at + width)[case.edge_index]
+    # With uic, BSIM-CMG's internal drain and source nodes, which .ic cannot name, start at 0 V and
+    # take charge from the floating stack nodes that no pulse edge drives again (SDFHx2's net 16 fell
+    # from 0.74 to 0.49 V in 45 ps, and the CLK low pulse under D * !SE * !SI read 25.35 ps against
+    # 30 ps); the operating point with every .ic node held starts them consistent.
+    return Transient(waves, load, stop, window=window, held_start=True), (first_at, first_at + width)[case.edge_index]
 
 
 def through_delay(bench, result, case, at, where):

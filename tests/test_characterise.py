@@ -582,3 +582,19 @@ def test_step_points_are_the_table_in_its_own_order(monkeypatch):
     characterise.measure_delay(None, {}, slews, loads, Path("unused"))
     assert characterise.step_points(slews, loads) == asked[0]
     assert len(asked[0]) == 9
+
+def test_pulse_decks_start_from_the_held_operating_point(tmp_path):
+    # uic would leave BSIM-CMG's internal drain and source nodes at 0 V, which drains the floating
+    # stack nodes that no pulse edge drives again; the delay decks keep uic
+    bench = Bench(CELL, "tt", build=tmp_path / "build")
+    state = bench.analysis.states[0]
+    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
+    case = characterise.pulse_case(bench, "CLK", arcs[0]["minterms"][0]["cases"][0]["state"])
+    pulse, _ = characterise.pulse_transient(bench, case, 20.0, 60.0, 0.72)
+    delay, _ = characterise.delay_transient(bench, state, "CLK", 20.0, 0.72, "x")
+    # no write cycle is needed to render the decks
+    bench.snapshots[id(case.state)] = {}
+    bench.snapshots[id(state)] = {}
+    pulse_deck = bench.deck(case.state, [pulse], 5.0, "pulse", tmp_path)
+    delay_deck = bench.deck(state, [delay], 5.0, "delay", tmp_path)
+    assert " uic" in delay_deck and " uic" not in pulse_deck

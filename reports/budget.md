@@ -108,12 +108,30 @@ hold, both edges, at five points bisected at 0.5 ps. A sampled vector takes 256 
 | `taskset -c 2-7 make -j5 JOBS=6 aged-runs` on six cores, empty cache, beside `rudas aged-pulse` | the sources of cb21dc0 | 10 min 38 s | 51.5 min |
 
 So the aged vectors of DFFHQNx2 cost about 65 core-minutes, and 33 minutes of wall time on two
-cores. CI at commit e75b4d1 took 24 min 46 s on two cores without them (`make test` 7 min 46 s,
-`make -j2 sample`, and signoff with six faults in 170 s). Adding the aged runs as they are would take
-CI to about 58 minutes, which leaves 2 of the 60 and breaks the 50-minute target of the
-architecture (Budgets). The aged part of CI has to be cut by constraint groups before it goes in
-(issue 10). The setup and hold bisections and the write cycles are most of the cost: all but 32 of a
-sampled vector's 256 transients (the 32 are the delay cases).
+cores, as they were at 364c0d7.
+
+One vector alone on one pinned core (`rudas aged` on fit05, fit06 and fit07 from an empty cache, at
+the sources of 084de9e, where the 160 ps point of each constraint table was still bisected apart from
+the four corners):
+
+| what the vector runs | transients | wall |
+|---|---|---|
+| delay and slew only | 34 | 11.1 s |
+| and setup | 146 | 36.9 s |
+| and setup and hold | 256 | 67.2 s |
+
+Since 9a0d4a4 the five constraint points of a table are bisected together, one deck a round, and
+the gate's points at the check and mission vectors the same way (six a table). The values are the
+same to the bit (reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md did not move). `make -j8 JOBS=8
+sample-aged` on all eight cores after `make sample`, with the delay and pulse decks already in the
+cache, took 6 min 37 s and 48.5 core-minutes at those sources.
+
+## The aged sample in CI
+
+CI builds the aged sample whole: DFFHQNx2's delay, slew, setup and hold regressed, and its pulse
+width, pin capacitance and leakage on the mission-aged netlist. Nothing of it is cut by constraint
+group. The gate adds 5 vectors at 6 delay points and 6 constraint points a table (280 transients a
+check vector), the ray 2 vectors at one point (4 transients each).
 
 ## CI
 
