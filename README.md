@@ -104,11 +104,11 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 
 A deck started with `uic` leaves the internal drain and source nodes of every BSIM-CMG instance,
 which `.ic` cannot name, at 0 V, and at the first time point they take charge from any floating stack
-node. Where the stimulus drives that node again this does not matter, but a clock pulse does not:
+node. Where the stimulus drives that node again this does not matter, but a clock pulse may leave it undriven:
 SDFHx2's net 16 fell from 0.74 to 0.49 V in the first 45 ps, and its CLK low pulse under
 `D * !SE * !SI` measured 25.35 ps at 5 ps of slew where the cell fails up to 29 ps. The pulse-width
 decks therefore start from the operating point with every `.ic` node held (`tran` without `uic`),
-which costs about 15 % more a transient and gives 33.27 ps there; the other decks keep `uic`, and
+which costs about 15 % more a transient (0.31 against 0.27 s on one SDFHx2 pulse deck) and writes 33.37 ps there; the other decks keep `uic`, and
 their second simulations (tests/test_second_*.py), which start from an operating point, agree with them.
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
