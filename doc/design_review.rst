@@ -68,7 +68,13 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        ``tests/test_netlist.py::test_parasitic_net_collapses`` (aliases kept); planted fault
        ``ic_one_alias`` in ``signoff/sample.toml``. Since then each state is also written by a
        real input cycle whose node voltages start the decks (``Bench.snapshot``), after the
-       replay of R14 found a floating stack node left at 0 V.
+       replay of R14 found a floating stack node left at 0 V. ``.ic`` cannot name BSIM-CMG's
+       internal drain and source nodes, which ``uic`` starts at 0 V; they drained SDFHx2's
+       floating net 16 from 0.74 to 0.49 V in 45 ps, and its CLK low pulse width read 25.35 ps
+       where signoff found the cell failing at 27.35 ps. Pulse-width decks now start from the
+       operating point with every ``.ic`` node held
+       (``tests/test_characterise.py::test_pulse_decks_start_from_the_held_operating_point``;
+       signoff's arcs check passes all 314 items of the six cells, reports/signoff_tt.md).
    * - R5. ``.sp`` and ``.cdl`` differ
      - DFFHQNx2 has 26 devices in the ``.sp`` and 24 in the ``.cdl``; the ``.cdl`` spells
        RESETn and SETn.

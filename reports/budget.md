@@ -135,6 +135,24 @@ check vector), the ray 2 vectors at one point (4 transients each).
 
 ## CI
 
+`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit a471450,
+with nothing else running on the machine, ended with exit 0 in 51 min 24 s (89.8 core-minutes of
+user time). The times `.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv and `make test` (653 tests, 4 strict xfails, 438 s in pytest) | 469 s | 7 min 49 s |
+| `rudas idvg` and `make -j2 sample` | 1169 s | 11 min 40 s |
+| `signoff run signoff/sample.toml` (six faults in 137 s) | 1314 s | 2 min 25 s |
+| `make -j2 sample-aged` (46 vectors, the gate and ray runs, the mission netlist) | 3045 s | 28 min 51 s |
+| `signoff run signoff/sample_aged.toml` (two faults in 32 s) | 3084 s | 39 s |
+
+That is inside the 60 minutes of CI but 1 min 24 s past the 50 minutes the architecture aims at
+(Budgets). The aged sample is 29 of the 51 minutes. The fresh sample grew from 8 min 10 s (ef9a373) to
+11 min 40 s with the leakage task and the pulse-width decks that start from the operating point. At
+2a9118f, before those two, CI took 50 min 26 s while the other six cores ran SDFHx2's
+characterisation.
+
 `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 0f9bbc4
 took 13 min 14 s on two cores: the venv, `make test` (438 tests in 188 s), `make -j2 sample`, and
 `signoff run signoff/sample.toml`, whose five planted faults took 111 s. The edge-swap fault rebuilds
