@@ -278,9 +278,10 @@ class Bench:
                            [f".param cl={spice.format_value(constraint_load(self) * FF)}"], sources,
                            [f"cload_{out.lower()} {out} 0 {{cl}}" for out in self.outputs],
                            self.switch_level_lines(state), runs)
-        found = spice.run_with_retry(lambda step: deck, FINE_STEP, folder,
-                                     expect=[f"s{number}" for number in range(len(nodes))], spice=self.spice,
-                                     name="cycle")
+        with spice.folder_held(folder):
+            found = spice.run_with_retry(lambda step: deck, FINE_STEP, folder,
+                                         expect=[f"s{number}" for number in range(len(nodes))], spice=self.spice,
+                                         name="cycle")
         with self.counter:
             self.transients += 1
         volts = {node: found[f"s{number}"] for number, node in enumerate(nodes)}

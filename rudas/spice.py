@@ -174,6 +174,21 @@ class Slots:
             time.sleep(self.WAIT)
 
 
+@contextlib.contextmanager
+def folder_held(folder):
+    """One run folder, one worker: the folder is held over every rudas process that
+    shares it (tasks of one cell run side by side under make and share the write-cycle
+    folders); a second holder waits until the first lets go."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / ".held", "w") as file:
+        fcntl.flock(file, fcntl.LOCK_EX)
+        try:
+            yield folder
+        finally:
+            fcntl.flock(file, fcntl.LOCK_UN)
+
+
 class Ngspice:
     def __init__(self, cache=None, osdi=None, executable="ngspice", slots=None):
         self.cache = Path(cache) if cache else kit.ROOT / "build" / "cache"

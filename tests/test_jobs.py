@@ -110,3 +110,35 @@ def test_one_constraint_table_is_the_same_with_one_and_three_jobs(tmp_path):
         assert bench.spice.runs > 2 * record["rounds"]
         tables[jobs] = values
     assert tables[1] == tables[3]
+
+
+def test_a_run_folder_held_by_another_process_waits(tmp_path):
+    """The write-cycle folders are shared by the tasks of one cell that make runs side by
+    side; the second process waits for the first and then reads its run from the cache."""
+    holder = subprocess.Popen(
+        [sys.executable, "-c",
+         "import sys\n"
+         "from rudas import spice\n"
+         f"with spice.folder_held({str(tmp_path / 'run')!r}):\n"
+         "    print('held', flush=True)\n"
+         "    sys.stdin.readline()\n"],
+        stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        got = []
+
+        def second():
+            with spice.folder_held(tmp_path / "run"):
+                got.append("second")
+
+        worker = threading.Thread(target=second, daemon=True)
+        worker.start()
+        time.sleep(0.2)
+        assert got == []
+        holder.stdin.write("\n")
+        holder.stdin.flush()
+        worker.join(timeout=60)
+        assert got == ["second"]
+    finally:
+        holder.kill()
+        holder.wait()
