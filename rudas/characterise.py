@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import tempfile
 import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -171,8 +172,13 @@ class Bench:
             self.netlist_file = self.build / "netlist" / f"{corner_name}_aged" / variant / f"{cell_name}.sp"
             self.runs = self.build / "runs" / corner_name / cell_name / "aged" / variant
         if not self.netlist_file.is_file() or self.netlist_file.read_text() != text:
+            # written whole under another name, then renamed: the tasks of one cell start side
+            # by side, and one must never read the netlist while another writes it
             self.netlist_file.parent.mkdir(parents=True, exist_ok=True)
-            self.netlist_file.write_text(text)
+            handle, partial = tempfile.mkstemp(dir=self.netlist_file.parent, suffix=".partial")
+            with os.fdopen(handle, "w") as file:
+                file.write(text)
+            os.replace(partial, self.netlist_file)
         self.jobs = jobs
         self.spice = spice_runner or spice.Ngspice(cache=self.build / "cache",
                                                    slots=spice.Slots(jobs, self.build / "slots"))
