@@ -1576,82 +1576,6 @@ def run_task(cell_name, corner_name, task, jobs=1, build=None):
     return body
 
 
-def assemble(cell_name, corner_name, parts):
-    """The cell JSON that rudas liberty writes, from the discovery and the task results."""
-    by_task = {}
-    for part in parts:
-        if part.get("cell") != cell_name or part.get("corner") != corner_name:
-            raise CharacteriseError(f"a {part.get('task')} part is for {part.get('cell')} at "
-                                    f"{part.get('corner')}, not {cell_name} at {corner_name}")
-        if part["task"] in by_task:
-            raise CharacteriseError(f"two {part['task']} parts for {cell_name}")
-        by_task[part["task"]] = part
-    missing = [task for task in TASKS if task not in by_task]
-    if missing:
-        raise CharacteriseError(f"{cell_name}: no {', '.join(missing)} results")
-
-    cell = netlist.read_cell(cell_name, kit.netlist_path())
-    analysis = switchlevel.Analysis(cell)
-    storage = analysis.storage()
-    functions = analysis.functions()
-    pins = []
-    capacitance = by_task["capacitance"]["pins"]
-    for port in cell.inputs_and_outputs():
-        direction = analysis.directions[port]
-        entry = {"name": port, "direction": direction}
-        if port == analysis.clock:
-            entry["clock"] = True
-        if direction == "input":
-            measured = capacitance[port]
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                entry[key] = round(measured[key], 6)
-        else:
-            entry["function"] = functions[port]
-            entry["max_capacitance"] = by_task["delay"]["max_capacitance"]
-        pins.append(entry)
-    groups = [{"group": storage["group"], "variables": storage["variables"], "attributes": storage["attributes"]}]
-    cell_attributes, pin_attributes = {}, {}
-    if storage["gated"]:
-        gate = analysis.clock_gate()
-        for entry in pins:
-            if entry["name"] == storage["gated"]:
-                entry["state_function"] = gate["state_function"]
-                del entry["function"]
-        pins.append({"name": gate["internal_pin"], "direction": "internal", "internal_node": gate["internal_pin"]})
-        groups = [gate["statetable"]]
-        cell_attributes, pin_attributes = gate["cell_attributes"], gate["pin_attributes"]
-
-    timing = []
-    for task in ("delay", "setup", "hold", "pulse") + tuple(RELEASE_KINDS):
-        for item in by_task[task]["timing"]:
-            entry = {key: item[key] for key in ("pin", "related_pin", "timing_type", "when")}
-            if item.get("timing_sense"):
-                entry["timing_sense"] = item["timing_sense"]
-            entry["tables"] = {name: dict(table, values=_rounded(table["values"]))
-                               for name, table in item["tables"].items()}
-            timing.append(entry)
-    leakage, cell_leakage = leakage_groups([(entry["state"], entry["power_nw"])
-                                            for entry in by_task["leakage"]["leakage"]])
-    return {
-        "cell": cell_name,
-        "corner": corner_name,
-        "area": kit.cell_area(cell_name),
-        "cell_leakage_power": cell_leakage,
-        "leakage": leakage,
-        "pins": pins,
-        "storage": groups,
-        "cell_attributes": cell_attributes,
-        "pin_attributes": pin_attributes,
-        "timing": timing,
-    }
-
-
-def _rounded(values):
-    if isinstance(values, list):
-        return [_rounded(v) for v in values]
-    return round(float(values), 4)
-
-
 def main(cell_name, corner_name, out, jobs=1, task=None):
     out = Path(out)
     if task:
@@ -1667,12 +1591,3 @@ def main(cell_name, corner_name, out, jobs=1, task=None):
 
 def bench_summary(body):
     return f"{body['transients']} transients in {body['ngspice_runs']} ngspice runs"
-
-
-def main_assemble(cell_name, corner_name, part_paths, out):
-    parts = [json.loads(Path(path).read_text()) for path in part_paths]
-    cell = assemble(cell_name, corner_name, parts)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(cell, indent=1) + "\n")
-    print(f"{cell_name} {corner_name}: {len(cell['timing'])} timing groups -> {out}")

@@ -108,8 +108,8 @@ def command_characterise(args):
 
 
 def command_assemble(args):
-    from . import characterise
-    characterise.main_assemble(args.cell, args.corner, args.parts, args.out)
+    from . import assemble
+    assemble.main_assemble(args.cell, args.corner, args.parts, args.out)
     return 0
 
 

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from rudas import characterise, kit, liberty, netlist
+from rudas import assemble, characterise, kit, liberty, netlist
 from rudas.characterise import Bench, CharacteriseError, Result, Transient, Wave
 
 VDD = 0.7
@@ -181,7 +181,7 @@ def no_kit(monkeypatch):
 ])
 def test_assemble_refuses(no_kit, given, match):
     with pytest.raises(CharacteriseError, match=match):
-        characterise.assemble(CELL, CORNER, given)
+        assemble.assemble(CELL, CORNER, given)
 
 
 # Check time of the stored state
@@ -485,7 +485,7 @@ def test_assemble_writes_the_clock_gate_form():
     made[characterise.TASKS.index("leakage")] = {"cell": ICG, "corner": CORNER, "task": "leakage", "leakage": [
         {"state": {"ENA": 0, "SE": 0, "CLK": 0, "GCLK": 0}, "power_nw": 0.2},
         {"state": {"ENA": 1, "SE": 0, "CLK": 1, "GCLK": 1}, "power_nw": 0.3}]}
-    cell = characterise.assemble(ICG, CORNER, made)
+    cell = assemble.assemble(ICG, CORNER, made)
     assert cell["leakage"][1] == {"value": 300.0, "when": "ENA * !SE * CLK * GCLK"}
     assert cell["cell_leakage_power"] == 250.0
     assert cell["cell_attributes"] == {"clock_gating_integrated_cell": "latch_posedge_precontrol"}
