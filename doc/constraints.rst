@@ -4,7 +4,7 @@ Setup, hold, minimum pulse width and pin capacitance
 Every constraint we write is found by bisection on a time offset in ngspice, against a pass rule
 that the switch-level machine sets up: it says which stored state to start from, which edges to
 apply and what the output must end at. This note gives the definitions as the code in
-``rudas/characterise.py`` applies them, and where our DFFHQNx2 values stand against the kit's tables.
+``rudas/measure/`` applies them, and where our DFFHQNx2 values stand against the kit's tables.
 
 Definitions
 -----------

@@ -35,10 +35,10 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        end.
      - high
      - Setup and hold against the closing edge from a state with the latch open
-       (``latch.constraint_case``). Setup passes when the data-to-output delay is no more than
+       (``measure.latch.constraint_case``). Setup passes when the data-to-output delay is no more than
        1.1 times its relaxed value and the output, once within 10 % of VDD of its new rail,
        stays there to the end of the window; hold passes when the output never leaves its held
-       rail by 10 % of VDD (``latch.probe_passes``). ICGx1's ENA and SE use the same code with
+       rail by 10 % of VDD (``measure.latch.probe_passes``). ICGx1's ENA and SE use the same code with
        GCLK, moved by the clock edge, as the observed output.
      - ``tests/test_latch.py::test_setup_delay_limit``, ``::test_final_limit``,
        ``::test_hold_glitch``, ``::test_glitch_in_ngspice``, ``::test_dip_after_arrival_in_ngspice``,
@@ -133,7 +133,7 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - Make targets per cell, corner and task (``parts/CELL.TASK.json``). Within a task the
        tables, step-check runs and the decks of each bisection round (10 transients a deck) run
        side by side, and ``JOBS`` lock files under ``build/slots`` bound the ngspice processes
-       over every task (``spice.Slots``, ``characterise.side_by_side``). Chunks of 10 samples:
+       over every task (``spice.Slots``, ``measure.common.side_by_side``). Chunks of 10 samples:
        not built yet, with the ageing stages.
      - ``tests/test_jobs.py`` (slots, order, one table equal with 1 and 3 jobs); the speed-ups
        in ``reports/budget.md`` (1.82 times on two cores, 5.92 on eight); ``ageing/regression``
@@ -149,9 +149,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        0.2 ps of a 0.5 ps run (DHLx1 setup and hold fall_constraint), then at 0.5 ps if that is
        within 0.2 ps of a 0.25 ps run (DFFASRHQNx1's non_seq_hold of RESETN under ``!CLK``:
        29.74, 29.94 and 30.06 ps at 1, 0.5 and 0.25 ps at 320 and 5 ps of slew), else it raises
-       (``characterise.step_check``, ``bisected_step_check``); a step abort is retried once at
+       (``measure.delay.step_check``, ``bisected_step_check``); a step abort is retried once at
        half the step, then raises (``spice.run_with_retry``). Every deck runs with a 100 pA
-       current tolerance (``characterise.ABSTOL``): at ngspice's default of 1 pA, Newton took
+       current tolerance (``measure.common.ABSTOL``): at ngspice's default of 1 pA, Newton took
        about 21 iterations a time point on an SDFHx2 hold transient (5.2 s), and 2.6 at 100 pA
        (0.25 s), with the output crossings 0.006 ps apart.
      - ``tests/test_characterise.py::test_bisected_step_check_keeps_5ps_inside_tolerance``,
@@ -182,7 +182,7 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - The grid study tests axis midpoints and cell centres at 2 % or 0.8 ps and commits the
        indices (``rudas/grids.py``). The unseen-vector gate compares the aged table as OpenSTA
        interpolates it with direct runs at the check and mission vectors, on and off the
-       subgrid and at two cell centres per table (``agedtables.gate_rows``), and fails CI when a
+       subgrid and at two cell centres per table (``agedgate.gate_rows``), and fails CI when a
        timing group misses. On DFFHQNx2 at tt the model alone (the subgrid points) is within
        0.79 ps on delay, 0.48 ps on slew and 0.84 ps on constraints, inside the 3 % or 1.2 ps
        target; with interpolation the worst is 2.86 ps of the 3 ps on hold fall at D 80 ps,
@@ -207,8 +207,8 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        would pass.
      - high
      - A capture whose correct result holds the output passes only when the output stays within
-       10 % of VDD of its held rail from the first input move to the end (``characterise.held_case``,
-       ``output_holds``, and ``latch.probe_passes`` for ICGx1); the relaxed probe must hold, and
+       10 % of VDD of its held rail from the first input move to the end (``measure.flop.held_case``,
+       ``output_holds``, and ``measure.latch.probe_passes`` for ICGx1); the relaxed probe must hold, and
        the bracket ends must straddle. A pulse that the output follows and leaves (ICGx1's GCLK)
        must reach within 10 % of VDD of its far rail and come back (``pulse_through``). A pulse
        that moves the stored value but no output still raises ``NotBuiltError``; no cell of the
@@ -216,7 +216,7 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - ``tests/test_characterise.py::test_output_holds_limits``,
        ``::test_runt_that_returns_fails_the_hold_rule``, ``::test_pulse_through_far_rail_limit``,
        ``tests/test_icg.py::test_late_enable_fails_the_held_rule``; for removal and the
-       non-sequential checks ``characterise.holds``, ``tests/test_release.py::test_held_output_limit``,
+       non-sequential checks ``measure.probe.holds``, ``tests/test_release.py::test_held_output_limit``,
        ``::test_held_output_without_its_window_raises`` and
        ``tests/test_crosscheck.py::test_release_against_finer_bisection`` and
        ``::test_non_seq_against_finer_bisection`` (RESETN against SETN under ``!CLK`` at 20 and
@@ -283,7 +283,7 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        other corners.
      - medium
      - Every sensitised minterm is written as its own arc with a default holding the worst,
-       never merged by value (``characterise.task_delay``, ``delay_group``); the comparison also
+       never merged by value (``measure.delay.task_delay``, ``delay_group``); the comparison also
        runs on written Liberty files (``arccheck.compare_liberty``, ``rudas arcs --liberty``).
      - ``tests/test_arccheck.py::test_merged_written_arc_drops_kit_groups``,
        ``::test_committed_sample_meets_the_kit``, ``::test_sample_with_a_kit_group_dropped_fails``;
@@ -332,7 +332,7 @@ Second review (issue 6)
 -----------------------
 
 1. Constraints with no output edge (R13): fixed; where the correct capture leaves the output
-   where it is, the held-output rule judges the probes (``characterise.held_case``,
+   where it is, the held-output rule judges the probes (``measure.flop.held_case``,
    ``output_holds``, ``holds``). A pulse that moves only a stored value still raises
    ``NotBuiltError``; no cell of the first set has one.
 2. Cross-check repeating the measurement (R14): fixed; the replay deck of

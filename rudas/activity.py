@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy
 
-from rudas import characterise, spice, stress
+from rudas import spice, stress
+from rudas.measure.bench import Bench
+from rudas.measure.common import ABSTOL, constraint_load
 
 CYCLES = 400
 SEED = 20261223
@@ -86,11 +88,11 @@ def activity_run(bench, probability, folder, cycles=CYCLES, seed=SEED):
     for number, vector in enumerate(vectors):
         shares.append(f"let a{number} = mean({vector}[{first},{last}] gt {spice.format_value(bench.vdd / 2)})")
         shares.append(f"print a{number}")
-    load = characterise.constraint_load(bench)
+    load = constraint_load(bench)
     values = {
         "TITLE": f"{bench.cell_name} {bench.corner_name} activity {cycles} cycles seed {seed}",
         "MODEL": bench.corner["model"], "NETLIST": bench.netlist_from(folder), "TEMP": bench.corner["temp"],
-        "ABSTOL": characterise.ABSTOL, "VDD": bench.vdd, "SOURCES": "\n".join(sources),
+        "ABSTOL": ABSTOL, "VDD": bench.vdd, "SOURCES": "\n".join(sources),
         "PORTS": " ".join(bench.cell.ports), "CELL": bench.cell_name,
         "LOADS": "\n".join(f"cload_{out.lower()} {out} 0 {spice.format_value(load * 1e-15)}" for out in bench.outputs),
         "INITIAL": "\n".join(bench.initial_lines(state)),
@@ -126,7 +128,7 @@ def misses(rows, agreement=AGREEMENT):
 def main(cell_name, profile_path, corner="tt"):
     profile = stress.read_profile(profile_path)
     result = stress.stress(cell_name, profile)
-    bench = characterise.Bench(cell_name, corner)
+    bench = Bench(cell_name, corner)
     above = activity_run(bench, profile.probability, bench.runs / "activity")
     rows = compare(result["devices"], above)
     missed = misses(rows)

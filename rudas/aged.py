@@ -1,7 +1,7 @@
 """Direct aged runs of one cell at one corner on the sampled delta-VT vectors (architecture: Ageing
 model; review findings R6 and R22).
 
-Each vector gets its own aged copy of the netlist (characterise.Bench with shifts). On it:
+Each vector gets its own aged copy of the netlist (Bench with shifts). On it:
 - delay and slew of every delay case at the 4 x 4 subgrid: the slews 5, 20, 80 and 320 ps, named
   by value, and the loads of the delay grid at positions 0, 2, 4 and 6, each arc at the time step
   its fresh step check chose;
@@ -14,7 +14,17 @@ The vector of zeros runs the same way, so that a shift is aged minus fresh by on
 import json
 from pathlib import Path
 
-from rudas import ageing, characterise, interpolate, kit, spice, stress
+from rudas import ageing, interpolate, kit, spice, stress
+from rudas.measure.bench import Bench
+from rudas.measure.capacitance import task_capacitance
+from rudas.measure.common import grid, pulse_loads, side_by_side
+from rudas.measure.constraint import constraint_case
+from rudas.measure.delay import arc_label, case_name, measure_points
+from rudas.measure.flop import measure_constraint_points
+from rudas.measure.leakage import LEAK_FROM, LEAK_STOP, measure_leakage
+from rudas.measure.probe import edge_figures, probe_passes, run_chunks
+from rudas.measure.pulse import (pulse_case, pulse_through, pulse_transient, relaxed_width, task_pulse,
+                                 through_delay)
 
 SUBGRID_SLEWS = (5.0, 20.0, 80.0, 320.0)
 SUBGRID_LOAD_POSITIONS = (0, 2, 4, 6)
@@ -70,7 +80,7 @@ def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None, kind
 def _constraint_points(bench, case, points, fresh, width, folder, step):
     """The constraint at each point, bisected together at AGED_RESOLUTION, each from its fresh value
     widened by the margin."""
-    values, _ = characterise.measure_constraint_points(
+    values, _ = measure_constraint_points(
         bench, case, list(points), folder, resolution=AGED_RESOLUTION, step=step,
         brackets=[(value - width, value + width) for value in fresh])
     return values
@@ -126,37 +136,37 @@ def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint
     runs go under the bench's run folder, or its subfolder of that name."""
     build = Path(build) if build else kit.ROOT / "build"
     parts = fresh_parts(cell_name, corner_name, build)
-    bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=shifts, variant=variant)
+    bench = Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=shifts, variant=variant)
     runs = bench.runs / folder if folder else bench.runs
-    at = delay_points(*characterise.grid(bench, "delay"))
+    at = delay_points(*grid(bench, "delay"))
     calls, keys = [], []
     for arc in bench.analysis.delay_arcs():
         if "default_of" in arc:
             continue
-        label = characterise.arc_label(arc)
+        label = arc_label(arc)
         step = _step(parts["delay"], label)
         for minterm in arc["minterms"]:
             for case in minterm["cases"]:
-                name = characterise.case_name(arc, case)
+                name = case_name(arc, case)
                 keys.append(("delay", label, name, case["output_edge"], at))
-                calls.append(lambda case=case, arc=arc, name=name, step=step: characterise.measure_points(
+                calls.append(lambda case=case, arc=arc, name=name, step=step: measure_points(
                     bench, dict(case, output=arc["pin"]), at, runs / "delay" / name, step=step))
     width = margin(shifts)
-    points = constraint_points(*characterise.grid(bench, "constraint"))
+    points = constraint_points(*grid(bench, "constraint"))
     for kind in kinds:
         for arc in bench.analysis.constraint_arcs():
             if not arc["timing_type"].startswith(kind + "_"):
                 continue
             for minterm in arc["minterms"]:
                 for table, rises in (("rise_constraint", True), ("fall_constraint", False)):
-                    step = _step(parts[kind], f"{characterise.arc_label(arc)} {table}")
-                    case = characterise.constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
+                    step = _step(parts[kind], f"{arc_label(arc)} {table}")
+                    case = constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
                     fresh = [fresh_lookup(parts[kind], arc, minterm["when"], table, *point) for point in points]
                     where = runs / kind / f"{arc['pin']}_{table}_{minterm['when']}"
                     keys.append((kind, arc["pin"], minterm["when"], table, points))
                     calls.append(lambda case=case, fresh=fresh, where=where, step=step: _constraint_points(
                         bench, case, points, fresh, width, where, step))
-    found = characterise.side_by_side(jobs, calls)
+    found = side_by_side(jobs, calls)
     figures = {}
     for key, values in zip(keys, found):
         if key[0] == "delay":
@@ -295,8 +305,8 @@ def pulse_lines(path):
                          f"{row['aged'] - row['fresh']:+.2f} | {'captures' if row['plus_captures'] else 'fails'} | "
                          f"{'fails' if row['minus_fails'] else 'captures'} |")
         leaks = json.loads(path.read_text())["leakage"]
-        lines += ["", f"Leakage power of every stable state (`characterise.measure_leakage`: VDD times the supply current averaged "
-                      f"from {characterise.LEAK_FROM / 1e6:g} to {characterise.LEAK_STOP / 1e6:g} us, at ngspice's default current tolerance):",
+        lines += ["", f"Leakage power of every stable state (`measure_leakage`: VDD times the supply current averaged "
+                      f"from {LEAK_FROM / 1e6:g} to {LEAK_STOP / 1e6:g} us, at ngspice's default current tolerance):",
                   "", "| state | fresh nW | mission-aged nW | change % |", "|---|---|---|---|"]
         for leak in leaks:
             state = " ".join(f"{pin}={value}" for pin, value in leak["state"].items())
@@ -339,15 +349,15 @@ REPLAY_MARGIN = 1.0              # ps either side of the aged width
 
 def pulse_passes(bench, case, slew, width, load, folder):
     """Whether a pulse of this width passes the pulse-width rule, against a relaxed pulse."""
-    made = [characterise.pulse_transient(bench, case, slew, characterise.relaxed_width(bench, slew), load),
-            characterise.pulse_transient(bench, case, slew, width, load)]
-    relaxed, tried = characterise.run_chunks(bench, case.state, [m[0] for m in made], folder, "pulse replay", 1)
+    made = [pulse_transient(bench, case, slew, relaxed_width(bench, slew), load),
+            pulse_transient(bench, case, slew, width, load)]
+    relaxed, tried = run_chunks(bench, case.state, [m[0] for m in made], folder, "pulse replay", 1)
     if case.through:
-        reference = characterise.through_delay(bench, relaxed, case, made[0][1], "pulse replay relaxed")
-        return characterise.pulse_through(bench, tried, case, made[1][1], reference)
-    reference = characterise.edge_figures(bench, relaxed, case.output, case.expected, made[0][1],
+        reference = through_delay(bench, relaxed, case, made[0][1], "pulse replay relaxed")
+        return pulse_through(bench, tried, case, made[1][1], reference)
+    reference = edge_figures(bench, relaxed, case.output, case.expected, made[0][1],
                                           "pulse replay relaxed")[0]
-    return characterise.probe_passes(bench, tried, case.output, case.expected, made[1][1], reference)
+    return probe_passes(bench, tried, case.output, case.expected, made[1][1], reference)
 
 
 def replay_widths(bench, timings):
@@ -365,8 +375,8 @@ def replay_widths(bench, timings):
             for case_entry in minterm["cases"]:
                 if case_entry["table"] != name:
                     continue
-                case = characterise.pulse_case(bench, arc["pin"], case_entry["state"])
-                for load in characterise.pulse_loads(bench, case):
+                case = pulse_case(bench, arc["pin"], case_entry["state"])
+                for load in pulse_loads(bench, case):
                     folder = bench.runs / "pulse_replay" / f"{name}_s{case_entry['state']}_{load:g}fF"
                     plus.append(pulse_passes(bench, case, REPLAY_SLEW, width + REPLAY_MARGIN, load, folder / "plus"))
                     minus.append(pulse_passes(bench, case, REPLAY_SLEW, width - REPLAY_MARGIN, load, folder / "minus"))
@@ -404,7 +414,7 @@ def main_pulse_check(cell_name, corner_name, liberty_path, jobs=1):
     if not timings:
         raise AgedError(f"{path}: {cell_name} has no min_pulse_width group")
     mission = dict(vectors(cell_name, corner_name))["mission"]
-    bench = characterise.Bench(cell_name, corner_name, jobs=jobs, shifts=mission, variant="mission")
+    bench = Bench(cell_name, corner_name, jobs=jobs, shifts=mission, variant="mission")
     rows = replay_widths(bench, timings)
     for row in rows:
         print(f"{cell_name} written aged {row['pin']} min_pulse_width {row['table']} when {row['when']} at "
@@ -420,8 +430,8 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
     the plus side, and at least one fails at the minus side."""
     build = kit.ROOT / "build"
     mission = dict(vectors(cell_name, corner_name))["mission"]
-    bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=mission, variant="mission")
-    found = characterise.task_pulse(bench, jobs)
+    bench = Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=mission, variant="mission")
+    found = task_pulse(bench, jobs)
     fresh_path = build / "tables" / corner_name / "parts" / f"{cell_name}.pulse.json"
     if not fresh_path.is_file():
         raise AgedError(f"{fresh_path} does not exist: the fresh tables come first")
@@ -429,11 +439,11 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
     rows = replay_widths(bench, found["timing"])
     for row in rows:
         row["fresh"] = fresh[(row["pin"], row["when"])][row["table"]]["values"][row["index"]]
-    capacitance = characterise.task_capacitance(bench, jobs)["pins"]
-    fresh_bench = characterise.Bench(cell_name, corner_name, build=build, jobs=jobs)
+    capacitance = task_capacitance(bench, jobs)["pins"]
+    fresh_bench = Bench(cell_name, corner_name, build=build, jobs=jobs)
     leaks = [{"state": vector, "fresh_nw": before, "aged_nw": after}
-             for (vector, before), (_, after) in zip(characterise.measure_leakage(fresh_bench, fresh_bench.runs / "leakage"),
-                                                     characterise.measure_leakage(bench, bench.runs / "leakage"))]
+             for (vector, before), (_, after) in zip(measure_leakage(fresh_bench, fresh_bench.runs / "leakage"),
+                                                     measure_leakage(bench, bench.runs / "leakage"))]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "timing": found["timing"],

@@ -35,7 +35,7 @@ class AgeingError(Exception):
 
 def id_vg_deck(kind, dvt, corner):
     sign = 1 if kind == "nmos" else -1
-    device = f"N1 d g 0 0 {MODELS[kind]} L=2e-08 nfin=1 delvtrand={spice.format_value(-dvt)}"
+    device = f"N1 d g 0 0 {MODELS[kind]} L=20n nfin=1 delvtrand={spice.format_value(-dvt)}"
     template = resources.files("rudas").joinpath("decks/idvg.sp").read_text()
     return spice.render(template, {
         "TITLE": f"Id-Vg {kind} dVT {dvt * 1000:g} mV", "MODEL": corner["model"], "TEMP": corner["temp"],

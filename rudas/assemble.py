@@ -3,8 +3,11 @@
 import json
 from pathlib import Path
 
-from rudas import characterise, kit, netlist, switchlevel
-from rudas.characterise import CharacteriseError, RELEASE_KINDS, TASKS, leakage_groups
+from rudas import kit, libfunction, netlist, switchlevel
+from rudas.measure.common import CharacteriseError
+from rudas.measure.leakage import leakage_groups
+from rudas.measure.release import RELEASE_KINDS
+from rudas.measure.tasks import TASKS
 
 
 def assemble(cell_name, corner_name, parts):
@@ -24,7 +27,7 @@ def assemble(cell_name, corner_name, parts):
     cell = netlist.read_cell(cell_name, kit.netlist_path())
     analysis = switchlevel.Analysis(cell)
     storage = analysis.storage()
-    functions = analysis.functions()
+    functions = libfunction.functions(analysis)
     pins = []
     capacitance = by_task["capacitance"]["pins"]
     for port in cell.inputs_and_outputs():
@@ -40,10 +43,10 @@ def assemble(cell_name, corner_name, parts):
             entry["function"] = functions[port]
             entry["max_capacitance"] = by_task["delay"]["max_capacitance"]
         pins.append(entry)
-    groups = [{"group": storage["group"], "variables": storage["variables"], "attributes": storage["attributes"]}]
+    groups = [libfunction.storage_group(analysis)]
     cell_attributes, pin_attributes = {}, {}
     if storage["gated"]:
-        gate = analysis.clock_gate()
+        gate = libfunction.clock_gate(analysis)
         for entry in pins:
             if entry["name"] == storage["gated"]:
                 entry["state_function"] = gate["state_function"]

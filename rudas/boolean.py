@@ -156,6 +156,19 @@ def minterm_text(assignment, variables=None):
     return "(" + " * ".join(literals) + ")"
 
 
+def support(table, names):
+    """The names a truth table needs, each dropped in turn while the table stays a function of
+    the rest, and the table over those kept."""
+    kept = list(names)
+    for name in names:
+        trial = [n for n in kept if n != name]
+        projected = {}
+        if all(projected.setdefault(tuple(key[names.index(n)] for n in trial), value) == value
+               for key, value in table.items()):
+            kept = trial
+    return kept, {tuple(key[names.index(n)] for n in kept): value for key, value in table.items()}
+
+
 def sum_of_products(ones, variables, dont_care=()):
     """Minimal-ish SOP by Quine-McCluskey with a greedy cover, in Liberty syntax."""
     ones = set(ones)

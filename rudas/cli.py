@@ -102,8 +102,8 @@ def command_arcs(args):
 
 
 def command_characterise(args):
-    from . import characterise
-    characterise.main(args.cell, args.corner, args.out, jobs=args.jobs, task=args.task)
+    from .measure import tasks
+    tasks.main(args.cell, args.corner, args.out, jobs=args.jobs, task=args.task)
     return 0
 
 
@@ -198,14 +198,14 @@ def command_aged_fit(args):
 
 
 def command_aged_gate(args):
-    from . import agedtables
-    agedtables.main_gate(args.cell, args.corner, args.model, args.runs, args.out)
+    from . import agedgate
+    agedgate.main_gate(args.cell, args.corner, args.model, args.runs, args.out)
     return 0
 
 
 def command_unseen_gate(args):
-    from . import agedtables
-    return agedtables.main_verdict(args.gate, args.report, args.commit)
+    from . import agedgate
+    return agedgate.main_verdict(args.gate, args.report, args.commit)
 
 
 def command_aged_tables(args):
@@ -215,8 +215,8 @@ def command_aged_tables(args):
 
 
 def command_aged_monotone(args):
-    from . import agedtables
-    return agedtables.main_monotone(args.cell, args.corner, args.model, args.runs, args.pending)
+    from . import agedgate
+    return agedgate.main_monotone(args.cell, args.corner, args.model, args.runs, args.pending)
 
 
 def command_medians(args):
@@ -225,180 +225,137 @@ def command_medians(args):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rudas")
-    sub = parser.add_subparsers(dest="command", required=True)
+SHARED = {
+    "cell": (("cell",), {"help": "a cell of the kit, such as DFFHQNx2_ASAP7_75t_R"}),
+    "cells": (("cells",), {"nargs": "*", "help": "cells of the kit, or first_set or sample"}),
+    "corner": (("--corner",), {"default": "tt", "help": "the corner (default: %(default)s)"}),
+    "jobs": (("--jobs",), {"type": int, "default": 1, "help": "ngspice processes at once (default: %(default)s)"}),
+    "out": (("--out",), {"required": True, "help": "the file to write"}),
+    "model": (("--model",), {"required": True, "help": "the ridge models written by rudas aged-fit"}),
+    "profile": (("--profile",), {"default": "config/mission_profile.toml",
+                                 "help": "the mission profile (default: %(default)s)"}),
+    "commit": (("--commit",), {"default": "unknown", "help": "the commit the runs were made at, for the report"}),
+}
 
-    p = sub.add_parser("kit", help="check the cell list and read the shipped Liberty header")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--corner", default="tt")
-    p.set_defaults(func=command_kit)
 
-    p = sub.add_parser("netlist", help="write the simulation copy of a cell")
-    p.add_argument("cell")
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_netlist)
+def shared_parsers():
+    """{name: parser} of the arguments that several commands take, each given to them as a parent."""
+    parsers = {}
+    for name, (flags, options) in SHARED.items():
+        parsers[name] = argparse.ArgumentParser(add_help=False)
+        parsers[name].add_argument(*flags, **options)
+    return parsers
 
-    p = sub.add_parser("isomorphism", help="compare the .sp topology with the .cdl")
-    p.add_argument("cells", nargs="*")
-    p.set_defaults(func=command_isomorphism)
 
-    p = sub.add_parser("discover", help="switch-level discovery of one cell")
-    p.add_argument("cell")
+def parser():
+    top = argparse.ArgumentParser(prog="rudas")
+    sub = top.add_subparsers(dest="command", required=True)
+    shared = shared_parsers()
+
+    def command(name, summary, func, *uses):
+        found = sub.add_parser(name, help=summary, parents=[shared[use] for use in uses])
+        found.set_defaults(func=func)
+        return found
+
+    command("kit", "check the cell list and read the shipped Liberty header", command_kit, "cells", "corner")
+
+    command("netlist", "write the simulation copy of a cell", command_netlist, "cell", "out")
+
+    command("isomorphism", "compare the .sp topology with the .cdl", command_isomorphism, "cells")
+
+    p = command("discover", "switch-level discovery of one cell", command_discover, "cell")
     p.add_argument("--json", action="store_true", help="print pins, storage, states and arcs")
     p.add_argument("--out", help="write the full description here")
-    p.set_defaults(func=command_discover)
 
-    p = sub.add_parser("arcs", help="compare discovered arcs with the shipped Liberty")
-    p.add_argument("cells", nargs="*")
-    p.add_argument("--corner", default="tt")
+    p = command("arcs", "compare discovered arcs with the shipped Liberty", command_arcs, "cells", "corner")
     p.add_argument("--report")
     p.add_argument("--liberty", nargs="+", help="also compare every cell of these written Liberty files")
-    p.set_defaults(func=command_arcs)
 
-    p = sub.add_parser("characterise", help="measure one cell's tables at one corner")
-    p.add_argument("cell")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--out", required=True)
+    p = command("characterise", "measure one cell's tables at one corner", command_characterise,
+                "cell", "corner", "out", "jobs")
     p.add_argument("--task", required=True, choices=["delay", "setup", "hold", "pulse", "capacitance",
                                                          "recovery", "removal", "non_seq", "leakage"])
-    p.add_argument("--jobs", type=int, default=1)
-    p.set_defaults(func=command_characterise)
 
-    p = sub.add_parser("assemble", help="gather one cell's task results into its tables")
-    p.add_argument("cell")
+    p = command("assemble", "gather one cell's task results into its tables", command_assemble, "cell", "corner", "out")
     p.add_argument("parts", nargs="+")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_assemble)
 
-    p = sub.add_parser("liberty", help="write one cell's Liberty from its tables")
+    p = command("liberty", "write one cell's Liberty from its tables", command_liberty, "corner", "out")
     p.add_argument("tables")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_liberty)
 
-    p = sub.add_parser("merge", help="merge single-cell Liberty files of one corner")
+    p = command("merge", "merge single-cell Liberty files of one corner", command_merge, "out")
     p.add_argument("files", nargs="+")
     p.add_argument("--library", required=True)
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_merge)
 
-    p = sub.add_parser("grids", help="grid study of one cell's delay and slew tables")
-    p.add_argument("cell")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--out", required=True)
-    p.add_argument("--jobs", type=int, default=1)
-    p.set_defaults(func=command_grids)
+    command("grids", "grid study of one cell's delay and slew tables", command_grids, "cell", "corner", "out", "jobs")
 
-    p = sub.add_parser("stress", help="per-transistor alpha and delta-VT of one cell under the mission profile")
-    p.add_argument("cell")
-    p.add_argument("--profile", default="config/mission_profile.toml")
+    p = command("stress", "per-transistor alpha and delta-VT of one cell under the mission profile", command_stress,
+                "cell", "profile")
     p.add_argument("--out", help="default: build/stress/CELL.json")
-    p.set_defaults(func=command_stress)
 
-    p = sub.add_parser("alphacheck", help="Markov alpha against a seeded ngspice run with random inputs")
-    p.add_argument("cell")
-    p.add_argument("--profile", default="config/mission_profile.toml")
-    p.add_argument("--corner", default="tt")
-    p.set_defaults(func=command_alphacheck)
+    command("alphacheck", "Markov alpha against a seeded ngspice run with random inputs", command_alphacheck,
+            "cell", "profile", "corner")
 
-    p = sub.add_parser("idvg", help="the Id-Vg test of the threshold-shift route")
-    p.add_argument("--corner", default="tt")
+    p = command("idvg", "the Id-Vg test of the threshold-shift route", command_idvg, "corner")
     p.add_argument("--folder", default="build/runs/idvg")
-    p.set_defaults(func=command_idvg)
 
-    p = sub.add_parser("sample", help="the seeded Latin-hypercube sample of delta-VT vectors of one cell")
-    p.add_argument("cell")
+    p = command("sample", "the seeded Latin-hypercube sample of delta-VT vectors of one cell", command_sample, "cell")
     p.add_argument("--out", help="default: build/ageing/CELL/vectors.json")
-    p.set_defaults(func=command_sample)
 
-    p = sub.add_parser("aged-netlist", help="the mission-aged simulation netlist of one cell")
-    p.add_argument("cell")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--profile", default="config/mission_profile.toml")
-    p.set_defaults(func=command_aged_netlist)
+    command("aged-netlist", "the mission-aged simulation netlist of one cell", command_aged_netlist,
+            "cell", "corner", "profile")
 
-    p = sub.add_parser("aged", help="direct aged runs of one chunk of the sampled delta-VT vectors")
-    p.add_argument("cell")
-    p.add_argument("--corner", default="tt")
+    p = command("aged", "direct aged runs of one chunk of the sampled delta-VT vectors", command_aged,
+                "cell", "corner", "jobs", "out")
     p.add_argument("--chunk", type=int, required=True)
-    p.add_argument("--jobs", type=int, default=1)
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_aged)
 
-    p = sub.add_parser("aged-pulse", help="pulse width on the mission-aged netlist, replayed at plus and minus 1 ps")
-    p.add_argument("cell")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--jobs", type=int, default=1)
-    p.add_argument("--out")
-    p.set_defaults(func=command_aged_pulse)
+    p = command("aged-pulse", "pulse width on the mission-aged netlist, replayed at plus and minus 1 ps",
+                command_aged_pulse, "cell", "corner", "jobs")
+    p.add_argument("--out", help="default: build/ageing/CELL/CORNER/pulse_mission.json")
 
-    p = sub.add_parser("aged-pulse-check", help="the pulse widths of a written aged Liberty replayed at plus and minus 1 ps")
-    p.add_argument("cell")
+    p = command("aged-pulse-check", "the pulse widths of a written aged Liberty replayed at plus and minus 1 ps",
+                command_aged_pulse_check, "cell", "corner", "jobs")
     p.add_argument("liberty")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--jobs", type=int, default=1)
-    p.set_defaults(func=command_aged_pulse_check)
 
-    p = sub.add_parser("aged-report", help="report of the direct aged runs: the range of each shift")
+    p = command("aged-report", "report of the direct aged runs: the range of each shift", command_aged_report,
+                "out", "commit")
     p.add_argument("chunks", nargs="+")
-    p.add_argument("--out", required=True)
-    p.add_argument("--commit", default="unknown", help="the commit the runs were made at, for the report")
-    p.set_defaults(func=command_aged_report)
 
-    p = sub.add_parser("aged-points", help="direct aged runs of one gate or ray vector off the subgrid")
-    p.add_argument("cell")
-    p.add_argument("--corner", default="tt")
+    p = command("aged-points", "direct aged runs of one gate or ray vector off the subgrid", command_aged_points,
+                "cell", "corner", "jobs", "out")
     p.add_argument("--vector", required=True, help="check0 to check3, mission, ray_half or ray_high")
-    p.add_argument("--jobs", type=int, default=1)
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_aged_points)
 
-    p = sub.add_parser("aged-fit", help="fit the ridge model of every aged shift on the fitting vectors")
-    p.add_argument("cell")
+    p = command("aged-fit", "fit the ridge model of every aged shift on the fitting vectors", command_aged_fit,
+                "cell", "corner", "out")
     p.add_argument("chunks", nargs="+")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_aged_fit)
 
-    p = sub.add_parser("aged-gate", help="the aged tables at the check and mission vectors against direct runs")
-    p.add_argument("cell")
+    p = command("aged-gate", "the aged tables at the check and mission vectors against direct runs",
+                command_aged_gate, "cell", "corner", "model", "out")
     p.add_argument("runs", nargs="+", help="chunk and point files holding the gate vectors")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--model", required=True)
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_aged_gate)
 
-    p = sub.add_parser("unseen-gate", help="the verdict of the unseen-vector gate: 1 when an arc misses")
+    p = command("unseen-gate", "the verdict of the unseen-vector gate: 1 when an arc misses", command_unseen_gate,
+                "commit")
     p.add_argument("gate")
     p.add_argument("--report", help="also write the short report of the gate here")
-    p.add_argument("--commit", default="unknown", help="the commit the runs were made at, for the report")
-    p.set_defaults(func=command_unseen_gate)
 
-    p = sub.add_parser("aged-tables", help="the mission-aged tables of one cell for rudas liberty")
-    p.add_argument("cell")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--model", required=True)
+    p = command("aged-tables", "the mission-aged tables of one cell for rudas liberty", command_aged_tables,
+                "cell", "corner", "model", "out")
     p.add_argument("--gate", required=True)
     p.add_argument("--direct", required=True, help="the output of rudas aged-pulse")
-    p.add_argument("--out", required=True)
-    p.set_defaults(func=command_aged_tables)
 
-    p = sub.add_parser("aged-monotone", help="predicted and direct delay along the ray to 1.5 times the mission")
-    p.add_argument("cell")
+    p = command("aged-monotone", "predicted and direct delay along the ray to 1.5 times the mission",
+                command_aged_monotone, "cell", "corner", "model")
     p.add_argument("runs", nargs="+", help="chunk files with the zero and mission vectors, and the ray point files")
-    p.add_argument("--corner", default="tt")
-    p.add_argument("--model", required=True)
     p.add_argument("--pending", default="signoff/pending")
-    p.set_defaults(func=command_aged_monotone)
 
-    p = sub.add_parser("medians", help="median error against the kit per cell, from signoff's reference table")
+    p = command("medians", "median error against the kit per cell, from signoff's reference table", command_medians)
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")
     p.add_argument("cells", nargs="*", help="cells in the order to print (default: every cell, sorted)")
-    p.set_defaults(func=command_medians)
 
-    args = parser.parse_args(argv)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
         return args.func(args)
     except Exception as error:

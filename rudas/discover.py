@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import kit, netlist, switchlevel
+from . import kit, libfunction, netlist, switchlevel
 
 
 def describe(cell_name, netlist_file=None):
@@ -11,7 +11,8 @@ def describe(cell_name, netlist_file=None):
     cell = netlist.read_cell(cell_name, netlist_file)
     analysis = switchlevel.Analysis(cell)
     storage = analysis.storage()
-    functions = analysis.functions()
+    group = libfunction.storage_group(analysis)
+    functions = libfunction.functions(analysis)
 
     pins = []
     for port in cell.inputs_and_outputs():
@@ -28,9 +29,9 @@ def describe(cell_name, netlist_file=None):
         "ports": cell.ports,
         "pins": pins,
         "storage": {
-            "group": storage["group"],
-            "variables": storage["variables"],
-            "attributes": storage["attributes"],
+            "group": group["group"],
+            "variables": group["variables"],
+            "attributes": group["attributes"],
             "kind": storage["kind"],
             "clock": storage["clock"],
             "clock_active": analysis.clock_active,
@@ -48,7 +49,7 @@ def describe(cell_name, netlist_file=None):
         "arcs": analysis.delay_arcs() + analysis.constraint_arcs(),
     }
     if storage["gated"]:
-        description["clock_gate"] = analysis.clock_gate()
+        description["clock_gate"] = libfunction.clock_gate(analysis)
     return description
 
 

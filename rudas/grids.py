@@ -2,7 +2,9 @@
 
 from pathlib import Path
 
-from rudas import characterise, interpolate
+from rudas import interpolate
+from rudas.measure.bench import Bench
+from rudas.measure.delay import delay_cases, measure_delay, measure_points
 
 PERCENT = 2.0
 FLOOR = 0.8
@@ -63,16 +65,16 @@ def refine(slews, loads, found):
 def study(bench, slews, loads, jobs=1, rounds=ROUNDS):
     """Refine the indices until every study point of every delay case is within the bound."""
     history = []
-    cases = [dict(case, output=arc["pin"]) for arc, _, _, case in characterise.delay_cases(bench)]
+    cases = [dict(case, output=arc["pin"]) for arc, _, _, case in delay_cases(bench)]
     if not cases:
         raise GridError(f"{bench.cell_name} has no delay arc")
     for round_number in range(rounds):
         found = []
         for case in cases:
             folder = bench.runs / "grids" / f"round{round_number}" / f"{case['pin']}_{case['output_edge']}_s{case['state']}"
-            delays, transitions = characterise.measure_delay(bench, case, slews, loads, folder / "grid", jobs, 2.0)
+            delays, transitions = measure_delay(bench, case, slews, loads, folder / "grid", jobs, 2.0)
             points = study_points(slews, loads)
-            measured = characterise.measure_points(bench, case, [(s, l) for s, l, _ in points],
+            measured = measure_points(bench, case, [(s, l) for s, l, _ in points],
                                                    folder / "points", jobs, 2.0)
             case_misses, worst = misses(delays, transitions, slews, loads, points, measured)
             found += case_misses
@@ -105,7 +107,7 @@ def write(path, bench, slews, loads, history, command):
 
 
 def main(cell_name, corner_name, out, jobs=1):
-    bench = characterise.Bench(cell_name, corner_name, jobs=jobs)
+    bench = Bench(cell_name, corner_name, jobs=jobs)
     slews, loads = [list(axis) for axis in bench.header.template("delay_template_7x7").indices]
     slews, loads, history = study(bench, slews, loads, jobs)
     command = f"rudas grids {cell_name} --corner {corner_name} --out {out}"

@@ -39,6 +39,22 @@ class TimestepError(SpiceError):
     pass
 
 
+SCALES = ((1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
+
+
+def engineering(number):
+    """A number as a deck is written by hand: plain from 1m up (0.07, 25), else with the
+    SPICE scale letter (57.25p, 1.44f), to twelve significant figures. m and meg are never
+    used, as SPICE reads an upper-case M as milli."""
+    size = abs(number)
+    if size == 0 or size >= 1e-3:
+        return f"{number:.12g}"
+    for scale, letter in SCALES:
+        if size >= scale:
+            return f"{number / scale:.12g}{letter}"
+    return f"{number / SCALES[-1][0]:.12g}f"
+
+
 def format_value(value):
     if isinstance(value, str):
         return value
@@ -50,7 +66,7 @@ def format_value(value):
         number = float(value)
         if not math.isfinite(number):
             raise SpiceError(f"cannot put {number} in a deck")
-        return repr(number)
+        return engineering(number)
     raise SpiceError(f"cannot put {value!r} of type {type(value).__name__} in a deck")
 
 

@@ -10,7 +10,6 @@ from . import boolean
 
 X = "X"
 SUPPLY_VALUES = {"VDD": 1, "VSS": 0}
-TEST_PINS = {"SE", "TE"}
 
 
 class SwitchLevelError(Exception):
@@ -211,12 +210,14 @@ class State:
     vector: dict          # input pin values
     values: dict          # every net's value
 
-    def key(self, nets):
-        return tuple(self.values[n] for n in nets)
 
-
-def _merge_minterms(items, pins):
-    return boolean.sum_of_products({tuple(m[p] for p in pins) for m in items}, pins)
+@dataclass
+class Function:
+    """An output's truth table over the input pins it needs, then the stored value if it needs it."""
+    pins: list
+    stored: bool
+    ones: set
+    free: set
 
 
 class Analysis:
@@ -267,13 +268,6 @@ class Analysis:
             self._transitions[key] = self.machine.transition(state.values, pin, value, self.direct)
         return self._transitions[key]
 
-    def find_state(self, values):
-        for state in self.states:
-            if all(state.values[n] == values[n] for n in self.machine.nets) and \
-                    all(state.vector[p] == values[p] for p in self.inputs):
-                return state
-        return None
-
     def loop_of(self, net):
         for loop in self.loops:
             if net in loop:
@@ -297,16 +291,6 @@ class Analysis:
                 found.append(best)
         return found
 
-    def variable_net(self, loop, output):
-        """The loop net equal to the output in every stable state, else its complement."""
-        for net in loop:
-            if all(s.values[net] == s.values[output] for s in self.states):
-                return net, False
-        for net in loop:
-            if all(s.values[net] != s.values[output] for s in self.states):
-                return net, True
-        return loop[0], None
-
     # storage
 
     def _var(self, state, net=None):
@@ -327,6 +311,8 @@ class Analysis:
         return found
 
     def storage(self):
+        """The output's storage loop, its state net and polarity, the clock with its active edge
+        or level, the asynchronous pins with their levels, the data pins and a gated output."""
         loops = self.output_loops()
         if len(loops) != 1:
             raise SwitchLevelError(f"{self.cell.name}: {len(loops)} output loops, expected 1")
@@ -334,7 +320,6 @@ class Analysis:
         output = self.outputs[0]
         net = loop[0]
         self.state_net = net
-        self.polarity_inverted = False
 
         # forcing pins: at one level the loop is a function of the inputs
         determined = self._determined_levels(net)
@@ -354,40 +339,20 @@ class Analysis:
         self.asynchronous = list(asynchronous)
 
         # polarity: the output function takes the variable positively
-        self.polarity_inverted = False
-        names = self.inputs + ["_V"]
-        if self._output_negative(output):
-            self.polarity_inverted = True
+        self.polarity_inverted = self._output_negative(output)
 
         if enables:
-            clock, level = next(iter(enables.items()))
+            clock, edge = next(iter(enables.items()))
             kind = "latch"
-            edge = level
         else:
             clock, edge = self._edge_clock(net)
             kind = "ff"
         self.clock, self.kind, self.clock_active = clock, kind, edge
         self.data_pins = [p for p in self.inputs if p != clock and p not in asynchronous]
 
-        gated = output if kind == "latch" and self._gated_output(output, clock) else None
-        self._gated = gated
-        if gated:
-            variable = "IQ"
-        else:
-            variable = f"I{output}"
-        self.variable = variable
-        result = {"loop": loop, "net": net, "inverted": self.polarity_inverted, "clock": clock,
-                  "kind": kind, "output": output, "gated": gated,
-                  "asynchronous": dict(asynchronous)}
-        if kind == "ff":
-            result["group"] = "ff"
-            result["variables"] = [variable, variable + "N"]
-            result["attributes"] = self._ff_attributes(clock, edge)
-        else:
-            result["group"] = "latch"
-            result["variables"] = [variable, variable + "N"]
-            result["attributes"] = self._latch_attributes(clock, level)
-        return result
+        self._gated = output if kind == "latch" and self._gated_output(output, clock) else None
+        return {"loop": loop, "net": net, "inverted": self.polarity_inverted, "clock": clock,
+                "kind": kind, "output": output, "gated": self._gated, "asynchronous": dict(asynchronous)}
 
     def _output_negative(self, output):
         ones = zeros = 0
@@ -420,70 +385,39 @@ class Analysis:
         pin, edges = next(iter(moves.items()))
         return pin, next(iter(edges))
 
-    def _ff_attributes(self, clock, edge):
-        data = self.data_pins
+    def data_ones(self):
+        """Data-pin vectors that leave the stored value at 1: after the active clock edge of a
+        flop, or while a latch is open."""
         table = {}
         for state in self.states:
-            if state.vector[clock] == edge:
-                continue
             if any(state.vector[p] == level for p, level in self.async_level.items()):
                 continue
-            after = self.transition(state, clock, edge)
-            if after[self.state_net] == X:
-                raise SwitchLevelError(f"{self.cell.name}: clock edge leaves the state X from {state.vector}")
-            value = (1 - after[self.state_net]) if self.polarity_inverted else after[self.state_net]
-            key = tuple(state.vector[p] for p in data)
-            if table.get(key, value) != value:
-                raise SwitchLevelError(f"{self.cell.name}: next state depends on more than {data}")
-            table[key] = value
-        ones = {key for key, value in table.items() if value == 1}
-        attributes = {"clocked_on": clock if edge == 1 else f"!{clock}",
-                      "next_state": boolean.sum_of_products(ones, data)}
-        attributes.update(self._async_attributes())
-        return attributes
-
-    def _latch_attributes(self, clock, level):
-        data = self.data_pins
-        table = {}
-        for state in self.states:
-            if state.vector[clock] != level:
+            active = state.vector[self.clock] == self.clock_active
+            if self.kind == "latch" and active:
+                value = self._var(state)
+            elif self.kind == "ff" and not active:
+                after = self.transition(state, self.clock, self.clock_active)[self.state_net]
+                if after == X:
+                    raise SwitchLevelError(f"{self.cell.name}: clock edge leaves the state X from {state.vector}")
+                value = 1 - after if self.polarity_inverted else after
+            else:
                 continue
-            if any(state.vector[p] == lvl for p, lvl in self.async_level.items()):
-                continue
-            table.setdefault(tuple(state.vector[p] for p in data), set()).add(self._var(state))
-        ones = {key for key, values in table.items() if values == {1}}
-        attributes = {"enable": clock if level == 1 else f"!{clock}",
-                      "data_in": boolean.sum_of_products(ones, data)}
-        attributes.update(self._async_attributes())
-        return attributes
+            table.setdefault(tuple(state.vector[p] for p in self.data_pins), set()).add(value)
+        if self.kind == "ff" and any(len(values) > 1 for values in table.values()):
+            raise SwitchLevelError(f"{self.cell.name}: next state depends on more than {self.data_pins}")
+        return {key for key, values in table.items() if values == {1}}
 
-    def _async_attributes(self):
-        clear, preset = [], []
-        pins = self.async_level
-        for pin, level in pins.items():
-            values = {self._var(s) for s in self.states if s.vector[pin] == level
-                      and all(s.vector[o] != pins[o] for o in pins if o != pin)}
-            literal = pin if level == 1 else f"!{pin}"
-            if values == {0}:
-                clear.append(literal)
-            elif values == {1}:
-                preset.append(literal)
-        attributes = {}
-        if clear:
-            attributes["clear"] = " + ".join(clear)
-        if preset:
-            attributes["preset"] = " + ".join(preset)
-        if clear and preset:
-            both = [s for s in self.states if all(s.vector[p] == level for p, level in pins.items())]
-            complement = self.complement_net()
-            letters = {0: "L", 1: "H"}
-            first = {self._var(s) for s in both}
-            second = {self._var(s, complement) for s in both}
-            if len(first) == 1:
-                attributes["clear_preset_var1"] = letters[first.pop()]
-            if len(second) == 1:
-                attributes["clear_preset_var2"] = letters[second.pop()]
-        return attributes
+    def forced_values(self, pin):
+        """Stored values while this asynchronous pin alone acts."""
+        levels = self.async_level
+        return {self._var(s) for s in self.states if s.vector[pin] == levels[pin]
+                and all(s.vector[o] != levels[o] for o in levels if o != pin)}
+
+    def both_forced(self):
+        """Stored values of the state net and of its complement while every asynchronous pin acts."""
+        both = [s for s in self.states if all(s.vector[p] == level for p, level in self.async_level.items())]
+        complement = self.complement_net()
+        return {self._var(s) for s in both}, {self._var(s, complement) for s in both}
 
     def complement_net(self):
         """The loop net that holds the complement of the state net while no asynchronous pin acts.
@@ -499,69 +433,33 @@ class Analysis:
 
     # clock gate
 
-    def clock_gate(self):
-        """The integrated clock-gate form of a gated latch, written as the kit writes it: a
-        statetable with an internal pin for the latch and the output's state_function.
-
-        Enable and test pin enter the latch symmetrically, so only the name tells them apart.
-        """
-        output = self.gated_output
-        if not output:
-            raise SwitchLevelError(f"{self.cell.name} has no output gated by its clock")
-        clock = self.clock
+    def gate_form(self):
+        """How the gated output joins clock and latch: "and" for the clock AND a latch open at
+        clock low, "or" for the clock OR the complement of a latch open at clock high."""
+        output, clock = self.gated_output, self.clock
         if self.clock_active == 0 and all(s.values[output] == (s.vector[clock] & self._var(s)) for s in self.states):
-            edge = "posedge"
-        elif self.clock_active == 1 and all(s.values[output] == (s.vector[clock] | (1 - self._var(s)))
-                                            for s in self.states):
-            edge = "negedge"
-        else:
-            raise SwitchLevelError(f"{self.cell.name}: {output} is neither {clock} AND the latch nor {clock} OR "
-                                   "its complement")
-        tests = [pin for pin in self.data_pins if pin in TEST_PINS]
-        enables = [pin for pin in self.data_pins if pin not in TEST_PINS]
-        if len(enables) != 1 or len(tests) > 1:
-            raise SwitchLevelError(f"{self.cell.name}: clock-gate inputs {self.data_pins} are not one enable "
-                                   f"and at most one test pin ({', '.join(sorted(TEST_PINS))})")
-        kind = f"latch_{edge}"
-        pin_attributes = {clock: {"clock_gate_clock_pin": True}, enables[0]: {"clock_gate_enable_pin": True},
-                          output: {"clock_gate_out_pin": True}}
-        if tests:
-            kind += "_precontrol"
-            pin_attributes[tests[0]] = {"clock_gate_test_pin": True}
-        order = [clock] + self.data_pins
-        return {"cell_attributes": {"clock_gating_integrated_cell": kind},
-                "pin_attributes": pin_attributes,
-                "internal_pin": self.variable,
-                "state_function": self.functions()[output],
-                "statetable": {"group": "statetable", "variables": [" ".join(order), self.variable],
-                               "attributes": {"table": self._statetable(order)}}}
+            return "and"
+        if self.clock_active == 1 and all(s.values[output] == (s.vector[clock] | (1 - self._var(s)))
+                                          for s in self.states):
+            return "or"
+        raise SwitchLevelError(f"{self.cell.name}: {output} is neither {clock} AND the latch nor {clock} OR "
+                               "its complement")
 
-    def _statetable(self, order):
-        """Rows of the latch's next value by input vector, H, L or N (holds), with a trailing
-        run of inputs that never changes the row written as don't-care."""
-        following = {}
+    def held_values(self, order):
+        """Stored values found at each vector of the pins in order."""
+        found = {}
         for state in self.states:
-            key = tuple(state.vector[pin] for pin in order)
-            following.setdefault(key, set()).add(self._var(state))
-        letters = {key: "N" if values == {0, 1} else "LH"[values.pop()] for key, values in following.items()}
-        if len(letters) != 2 ** len(order):
-            raise SwitchLevelError(f"{self.cell.name}: some input vector has no stable state")
-
-        def rows(prefix):
-            under = {letters[key] for key in letters if key[:len(prefix)] == prefix}
-            if len(under) == 1:
-                inputs = ["LH"[bit] for bit in prefix] + ["-"] * (len(order) - len(prefix))
-                return [f"{' '.join(inputs)} : - : {under.pop()}"]
-            return rows(prefix + (0,)) + rows(prefix + (1,))
-
-        return ", ".join(rows(()))
+            found.setdefault(tuple(state.vector[pin] for pin in order), set()).add(self._var(state))
+        return found
 
     # functions
 
-    def functions(self):
-        """Each output over the inputs and the stored variable, unseen combinations free."""
+    def output_functions(self):
+        """Each output over the inputs and the stored value, unseen combinations free."""
         functions = {}
-        stored = [self.variable] if self.loops else []
+
+        # None stands for the stored value
+        stored = [None] if self.loops else []
         names = list(self.inputs) + stored
         for output in self.outputs:
             table = {}
@@ -569,29 +467,14 @@ class Analysis:
                 key = tuple(state.vector[p] for p in self.inputs) + tuple(self._var(state) for _ in stored)
                 table.setdefault(key, set()).add(state.values[output])
             if any(len(values) != 1 for values in table.values()):
-                raise SwitchLevelError(f"{self.cell.name}: {output} is not a function of the inputs "
-                                       f"and {' '.join(stored) or 'no stored variable'}")
+                raise SwitchLevelError(f"{self.cell.name}: {output} is not a function of the inputs"
+                                       f"{' and the stored value' if stored else ''}")
             table = {key: next(iter(values)) for key, values in table.items()}
 
-            # drop inputs the output does not need, keeping the stored variable last
-            support = list(names)
-            for name in names:
-                trial = [n for n in support if n != name]
-                projected = {}
-                consistent = True
-                for key, value in table.items():
-                    short = tuple(key[names.index(n)] for n in trial)
-                    if projected.setdefault(short, value) != value:
-                        consistent = False
-                        break
-                if consistent:
-                    support = trial
-            projected = {tuple(key[names.index(n)] for n in support): value for key, value in table.items()}
+            support, projected = boolean.support(table, names)
             ones = {key for key, value in projected.items() if value == 1}
-            every = set(itertools.product((0, 1), repeat=len(support)))
-            free = every - set(projected)
-            functions[output] = boolean.sum_of_products(ones, support, free) if support else (
-                "1" if ones else "0")
+            free = set(itertools.product((0, 1), repeat=len(support))) - set(projected)
+            functions[output] = Function([n for n in support if n is not None], None in support, ones, free)
         return functions
 
     # sensitisation

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from rudas import activity, characterise, stress
+from rudas import activity, stress
+from rudas.measure.bench import Bench
 from rudas.activity import ActivityError
 
 PROFILE = Path(__file__).resolve().parent.parent / "config" / "mission_profile.toml"
@@ -41,7 +42,7 @@ def test_a_clock_without_edges_fails():
 
 
 def test_pwl_skips_repeated_levels():
-    assert activity.pwl(0, [(100.0, 0), (200.0, 1), (300.0, 1)], 20.0, 0.7) == "0.0 0.0 1.9e-10 0.0 2.1e-10 0.7"
+    assert activity.pwl(0, [(100.0, 0), (200.0, 1), (300.0, 1)], 20.0, 0.7) == "0 0 190p 0 210p 0.7"
 
 
 DEVICES = [{"device": "MN", "type": "nmos", "gate": "a", "alpha": 0.3},
@@ -70,7 +71,7 @@ def test_compare_fails_on_a_missing_or_garbled_share():
 def test_dffhqnx2_alpha_against_ngspice(tmp_path):
     profile = stress.read_profile(PROFILE, PINS)
     result = stress.stress("DFFHQNx2_ASAP7_75t_R", profile)
-    bench = characterise.Bench("DFFHQNx2_ASAP7_75t_R", "tt", build=tmp_path / "build")
+    bench = Bench("DFFHQNx2_ASAP7_75t_R", "tt", build=tmp_path / "build")
     above = activity.activity_run(bench, profile.probability, tmp_path / "activity")
     rows = activity.compare(result["devices"], above)
     for name, kind, gate, markov, simulated, difference in rows:

@@ -1,12 +1,12 @@
 """The ageing model, the aged tables, the unseen-vector gate and the monotonicity check
-(rudas/regression.py, rudas/agedtables.py), on hand-made figures."""
+(rudas/regression.py, rudas/agedtables.py, rudas/agedgate.py), on hand-made figures."""
 
 import json
 
 import numpy
 import pytest
 
-from rudas import agedtables, regression, stress
+from rudas import agedgate, agedtables, regression, stress
 from rudas.agedtables import AgedTableError
 from rudas.regression import RegressionError
 
@@ -116,7 +116,7 @@ def test_constraint_shift_needs_its_points():
     ("hold", 10.0, 7.01, True),
 ])
 def test_gate_bounds_just_inside_and_past(kind, direct, table_value, passes):
-    limit = agedtables.bound("delay" if kind == "delay" else "constraint", direct)
+    limit = agedgate.bound("delay" if kind == "delay" else "constraint", direct)
     assert (abs(table_value - direct) <= limit) is passes
 
 
@@ -129,13 +129,13 @@ def row(group, error, bound, vector="check0"):
 def test_worst_row_in_both_orders(order):
     # 1.9 ps of a 2 ps bound is nearer its bound than 4 ps of a 10 ps bound
     rows = [row("a", 1.9, 2.0), row("a", 4.0, 10.0)]
-    assert agedtables.worst_row([rows[k] for k in order])["error"] == 1.9
+    assert agedgate.worst_row([rows[k] for k in order])["error"] == 1.9
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_gate_verdict_names_the_group_that_misses(order):
     rows = [row("a", 1.0, 2.0), row("a", 2.01, 2.0, "mission"), row("b", 1.99, 2.0)]
-    worst, missed = agedtables.gate_verdict([rows[k] for k in order])
+    worst, missed = agedgate.gate_verdict([rows[k] for k in order])
     assert missed == ["a"] and worst["a"]["vector"] == "mission" and worst["b"]["error"] == 1.99
 
 
@@ -146,19 +146,19 @@ def write_gate(tmp_path, rows):
 
 
 def test_verdict_fails_on_a_miss_and_on_a_bad_file(tmp_path, capsys):
-    assert agedtables.main_verdict(write_gate(tmp_path, [row("a", 1.0, 2.0)])) == 0
-    assert agedtables.main_verdict(write_gate(tmp_path, [row("a", 2.5, 2.0)])) == 1
+    assert agedgate.main_verdict(write_gate(tmp_path, [row("a", 1.0, 2.0)])) == 0
+    assert agedgate.main_verdict(write_gate(tmp_path, [row("a", 2.5, 2.0)])) == 1
     assert "MISS" in capsys.readouterr().out
     with pytest.raises(AgedTableError, match="does not exist"):
-        agedtables.main_verdict(tmp_path / "none.json")
+        agedgate.main_verdict(tmp_path / "none.json")
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{\"rows\": [")
     with pytest.raises(AgedTableError, match="garbled"):
-        agedtables.main_verdict(garbled)
+        agedgate.main_verdict(garbled)
     with pytest.raises(AgedTableError, match="no gate rows"):
-        agedtables.main_verdict(write_gate(tmp_path, []))
+        agedgate.main_verdict(write_gate(tmp_path, []))
     with pytest.raises(AgedTableError, match="garbled"):
-        agedtables.main_verdict(write_gate(tmp_path, [{"group": "a"}]))
+        agedgate.main_verdict(write_gate(tmp_path, [{"group": "a"}]))
 
 
 # The regression
@@ -247,16 +247,16 @@ def chunk_file(tmp_path, name, vectors):
 def test_runs_merge_chunks_and_points_and_fail_on_a_figure_given_twice(tmp_path):
     chunk = chunk_file(tmp_path, "chunk.json", {"check0": {"delay|L|C|cell_rise|5|0.72": 50.0}})
     points = chunk_file(tmp_path, "points.json", {"check0": {"delay|L|C|cell_rise|10|1.44": 52.0}})
-    _, merged = agedtables.read_runs([chunk, points])
+    _, merged = agedgate.read_runs([chunk, points])
     assert merged["check0"] == {"delay|L|C|cell_rise|5|0.72": 50.0, "delay|L|C|cell_rise|10|1.44": 52.0}
     with pytest.raises(AgedTableError, match="second time"):
-        agedtables.read_runs([chunk, chunk])
+        agedgate.read_runs([chunk, chunk])
     with pytest.raises(Exception, match="does not exist"):
-        agedtables.read_runs([chunk, tmp_path / "none.json"])
+        agedgate.read_runs([chunk, tmp_path / "none.json"])
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{")
     with pytest.raises(Exception, match="garbled"):
-        agedtables.read_runs([garbled])
+        agedgate.read_runs([garbled])
 
 
 def test_figure_keys_must_have_their_fields():
@@ -275,7 +275,7 @@ def test_figure_keys_must_have_their_fields():
     ([1.0, 2.0], False),
 ])
 def test_falls(values, falls):
-    assert agedtables.falls(values) is falls
+    assert agedgate.falls(values) is falls
 
 
 def model_of(slope_m0, slope_m1):
@@ -294,18 +294,18 @@ def test_monotone_rows_list_a_falling_prediction():
     mission = vector(20, 10, 0)
     # -0.2 x 20 + 0.1 x 10 < 0: the predicted delay falls along the ray
     model_set, key = model_of(-0.2, 0.1)
-    (found,) = agedtables.monotone_rows(model_set, mission, direct_ray(key, [100, 101, 102, 103]), (320.0, 46.08))
+    (found,) = agedgate.monotone_rows(model_set, mission, direct_ray(key, [100, 101, 102, 103]), (320.0, 46.08))
     assert found["table"] == "cell_rise" and found["predicted_falls"] and not found["monotone"]
     # the transition table, which falls, is not judged: the invariant is on delay
     model_set, key = model_of(0.2, 0.1)
-    (found,) = agedtables.monotone_rows(model_set, mission, direct_ray(key, [100, 101, 102, 103]), (320.0, 46.08))
+    (found,) = agedgate.monotone_rows(model_set, mission, direct_ray(key, [100, 101, 102, 103]), (320.0, 46.08))
     assert found["monotone"]
 
 
 def test_monotone_rows_list_a_falling_direct_run():
     model_set, key = model_of(0.2, 0.1)
-    (found,) = agedtables.monotone_rows(model_set, vector(20, 10, 0), direct_ray(key, [100, 102, 101.9, 103]),
-                                        (320.0, 46.08))
+    (found,) = agedgate.monotone_rows(model_set, vector(20, 10, 0), direct_ray(key, [100, 102, 101.9, 103]),
+                                      (320.0, 46.08))
     assert found["direct_falls"] and not found["monotone"]
 
 
@@ -314,7 +314,7 @@ def test_monotone_rows_need_their_direct_runs():
     runs = direct_ray(key, [100, 101, 102, 103])
     del runs["ray_high"]
     with pytest.raises(AgedTableError, match="no direct ray run"):
-        agedtables.monotone_rows(model_set, vector(20, 10, 0), runs, (320.0, 46.08))
+        agedgate.monotone_rows(model_set, vector(20, 10, 0), runs, (320.0, 46.08))
 
 
 # Extrapolation
@@ -340,7 +340,7 @@ def test_report_gives_the_worst_of_each_kind_and_the_model_on_the_subgrid():
     rows = [dict(row("CLK -> QN rising_edge", 0.5, 2.0), on_subgrid=True),
             dict(row("CLK -> QN rising_edge", 1.5, 2.0), on_subgrid=False),
             dict(row("CLK -> D hold_rising", 2.9, 3.0), kind="hold", table="fall_constraint", on_subgrid=False)]
-    lines = agedtables.report_lines({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "rows": rows}, "abc1234")
+    lines = agedgate.report_lines({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "rows": rows}, "abc1234")
     (delay,) = [line for line in lines if line.startswith("| delay |")]
     assert "| 2 | 1.50 | 2.00 |" in delay and delay.endswith("| 0.50 |")
     (hold,) = [line for line in lines if line.startswith("| hold |")]

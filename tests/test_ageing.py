@@ -46,7 +46,7 @@ def test_a_shift_of_the_wrong_sign_is_named():
 
 def test_id_vg_deck_carries_the_negative_shift():
     deck = ageing.id_vg_deck("pmos", 0.01, kit.corner("tt"))
-    assert "pmos_rvt L=2e-08 nfin=1 delvtrand=-0.01" in deck
+    assert "pmos_rvt L=20n nfin=1 delvtrand=-0.01" in deck
     assert "vd d 0 -0.05" in deck
 
 

@@ -3,8 +3,18 @@ from types import SimpleNamespace
 
 import pytest
 
-from rudas import assemble, characterise, kit, liberty, netlist
-from rudas.characterise import Bench, CharacteriseError, Result, Transient, Wave
+from rudas import assemble, kit, liberty, netlist
+from rudas.measure import deck
+from rudas.measure.bench import Bench
+from rudas.measure.common import FIRST_EDGE, CharacteriseError, NotBuiltError, grid, pulse_loads, worst
+from rudas.measure.constraint import constraint_case
+from rudas.measure.delay import composed_default, delay_transient, measure_delay, step_check, step_points
+from rudas.measure.flop import held_case
+from rudas.measure.probe import constraint_transient, edge_figures, output_holds, probe_passes
+from rudas.measure.pulse import pulse_case, pulse_check_slews, pulse_through, pulse_transient, through_delay
+from rudas.measure.steps import bisected_step_check, checked_table, table_check_points
+from rudas.measure.tasks import TASKS
+from rudas.measure.waves import Result, Transient, Wave, constant, edge, pulse
 
 VDD = 0.7
 CELL = "DFFHQNx2_ASAP7_75t_R"
@@ -31,14 +41,14 @@ def test_wave_times_not_increasing(times):
 
 
 def test_wave_start():
-    assert characterise.constant(VDD).start is None
+    assert constant(VDD).start is None
     assert Wave(10, 20, 21, 22, 0.0, VDD, VDD).start == 10
     assert Wave(10, 20, 30, 40, VDD, VDD, 0.0).start == 30
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_edge(rising):
-    wave = characterise.edge(rising, 100.0, 30.0, VDD)
+    wave = edge(rising, 100.0, 30.0, VDD)
     assert level(wave, 100.0) == pytest.approx(VDD / 2)
     assert (wave.v0, wave.v1, wave.v2) == ((0.0, VDD, VDD) if rising else (VDD, 0.0, 0.0))
     assert wave.t2 - wave.t1 == pytest.approx(30.0)
@@ -47,7 +57,7 @@ def test_edge(rising):
 
 @pytest.mark.parametrize("start_level", [0, 1])
 def test_wide_pulse(start_level):
-    wave = characterise.pulse(start_level, 100.0, 180.0, 20.0, VDD)
+    wave = pulse(start_level, 100.0, 180.0, 20.0, VDD)
     far = VDD * (1 - start_level)
     assert (wave.v0, wave.v1, wave.v2) == (VDD * start_level, far, VDD * start_level)
     assert level(wave, 100.0) == pytest.approx(VDD / 2)
@@ -58,7 +68,7 @@ def test_wide_pulse(start_level):
 @pytest.mark.parametrize("start_level", [0, 1])
 def test_narrow_pulse_is_a_triangle(start_level):
     # 10 ps wide with a 20 ps ramp: the ramp runs from 90 ps for 15 ps, 3/4 of the swing
-    wave = characterise.pulse(start_level, 100.0, 110.0, 20.0, VDD)
+    wave = pulse(start_level, 100.0, 110.0, 20.0, VDD)
     peak = VDD * 0.75 if start_level == 0 else VDD * 0.25
     assert wave.v1 == pytest.approx(peak)
     assert wave.t1 == pytest.approx(90.0) and wave.t2 == pytest.approx(105.0)
@@ -70,7 +80,7 @@ def test_narrow_pulse_is_a_triangle(start_level):
 @pytest.mark.parametrize("second", [100.0, 99.0])
 def test_pulse_width_not_positive(second):
     with pytest.raises(CharacteriseError):
-        characterise.pulse(0, 100.0, second, 20.0, VDD)
+        pulse(0, 100.0, second, 20.0, VDD)
 
 
 # Worst of tables
@@ -78,14 +88,14 @@ def test_pulse_width_not_positive(second):
 def test_worst():
     a = [[1.0, 5.0], [3.0, -2.0]]
     b = [[2.0, 4.0], [3.0, -1.0]]
-    assert characterise.worst([a, b]) == [[2.0, 5.0], [3.0, -1.0]]
-    assert characterise.worst([b, a]) == [[2.0, 5.0], [3.0, -1.0]]
+    assert worst([a, b]) == [[2.0, 5.0], [3.0, -1.0]]
+    assert worst([b, a]) == [[2.0, 5.0], [3.0, -1.0]]
 
 
 @pytest.mark.parametrize("tables", [[], [[[1.0, 2.0]], [[1.0]]], [[[1.0]], [[1.0], [2.0]]]])
 def test_worst_bad_tables(tables):
     with pytest.raises(CharacteriseError):
-        characterise.worst(tables)
+        worst(tables)
 
 
 # Probe pass rule
@@ -95,7 +105,7 @@ BENCH = SimpleNamespace(vdd=VDD)
 
 def probe(final, crossing, expected=1, reference_at=64.0, reference=20.0):
     result = Result({"QN": final}, {"QN": crossing})
-    return characterise.probe_passes(BENCH, result, "QN", expected, reference_at, reference)
+    return probe_passes(BENCH, result, "QN", expected, reference_at, reference)
 
 
 def test_probe_delay_limit():
@@ -120,7 +130,7 @@ def test_probe_never_crossed():
 
 def figures(final, crossing, expected, t50=100.0):
     result = Result({"QN": final}, {"QN": crossing})
-    return characterise.edge_figures(BENCH, result, "QN", expected, t50, "test")
+    return edge_figures(BENCH, result, "QN", expected, t50, "test")
 
 
 def test_edge_figures_falling_and_rising():
@@ -155,9 +165,9 @@ def test_edge_figures_missing_crossing(crossing):
 # Assembly of task parts
 
 def parts(**changes):
-    made = [{"cell": CELL, "corner": CORNER, "task": task} for task in characterise.TASKS]
+    made = [{"cell": CELL, "corner": CORNER, "task": task} for task in TASKS]
     for task, change in changes.items():
-        made[characterise.TASKS.index(task)].update(change)
+        made[TASKS.index(task)].update(change)
     return made
 
 
@@ -187,16 +197,16 @@ def test_assemble_refuses(no_kit, given, match):
 # Check time of the stored state
 
 def test_check_time():
-    waves = {"D": characterise.edge(True, 100.0, 20.0, VDD), "CLK": characterise.edge(False, 60.0, 10.0, VDD),
-             "SE": characterise.constant(0.0)}
-    assert Bench._check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(53.0)
-    waves["D"], waves["CLK"] = waves["CLK"], characterise.edge(True, 40.0, 30.0, VDD)
-    assert Bench._check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(23.0)
+    waves = {"D": edge(True, 100.0, 20.0, VDD), "CLK": edge(False, 60.0, 10.0, VDD),
+             "SE": constant(0.0)}
+    assert deck.check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(53.0)
+    waves["D"], waves["CLK"] = waves["CLK"], edge(True, 40.0, 30.0, VDD)
+    assert deck.check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(23.0)
 
 
 def test_check_time_all_constant():
-    waves = {"D": characterise.constant(VDD), "CLK": characterise.constant(0.0)}
-    assert Bench._check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(398.0)
+    waves = {"D": constant(VDD), "CLK": constant(0.0)}
+    assert deck.check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(398.0)
 
 
 # Step check of a bisected figure
@@ -210,7 +220,7 @@ def step_values(values):
 
 
 def one_point_check(values):
-    return characterise.bisected_step_check(step_values(values), "case", ONE_POINT)
+    return bisected_step_check(step_values(values), "case", ONE_POINT)
 
 
 def test_bisected_step_check_keeps_5ps_inside_tolerance():
@@ -244,7 +254,7 @@ def test_bisected_step_check_raises_when_no_step_agrees(finest, last):
 
 def test_each_step_runs_once():
     asked = []
-    record = characterise.bisected_step_check(
+    record = bisected_step_check(
         lambda step: asked.append(step) or [{1.0: 10.0, 5.0: 10.3, 2.0: 10.21, 0.5: 10.21, 0.25: 10.3}[step]],
         "case", ONE_POINT)
     assert record["step"] == 0.5 and sorted(asked) == [0.25, 0.5, 1.0, 2.0, 5.0]
@@ -259,7 +269,7 @@ def five_points(centre, corner, at):
 
 def test_bisected_step_check_holds_a_step_at_every_corner():
     # DFFHQNx2's setup fall_constraint kept 5 ps at its centre and missed 1 ps by 0.48 ps at 320, 320
-    record = characterise.bisected_step_check(
+    record = bisected_step_check(
         step_values({1.0: five_points(10.0, 20.0, 4), 5.0: five_points(10.0, 20.21, 4),
                      2.0: five_points(10.1, 20.19, 4)}), "case", TABLE_POINTS)
     assert record["step"] == 2.0
@@ -273,33 +283,33 @@ def test_bisected_step_check_names_the_worst_corner_in_both_orders(at):
     coarse = list(fine)
     coarse[at] += 0.3
     coarse[other] -= 0.25
-    record = characterise.bisected_step_check(step_values({1.0: fine, 5.0: coarse, 2.0: fine}), "case",
+    record = bisected_step_check(step_values({1.0: fine, 5.0: coarse, 2.0: fine}), "case",
                                               TABLE_POINTS)
     assert record["step"] == 2.0 and record["worst_5ps"] == [pytest.approx(0.3), TABLE_POINTS[at]]
 
 
 def test_bisected_step_check_fails_on_a_missing_point():
     with pytest.raises(CharacteriseError, match="4 values at 1 ps for 5 check points"):
-        characterise.bisected_step_check(step_values({1.0: [10.0] * 4, 5.0: [10.0] * 5, 2.0: [10.0] * 5}),
+        bisected_step_check(step_values({1.0: [10.0] * 4, 5.0: [10.0] * 5, 2.0: [10.0] * 5}),
                                          "case", TABLE_POINTS)
 
 
 def test_table_check_points_and_their_two_runs():
     rows, columns = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0], [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
-    assert characterise.table_check_points(rows, columns) == TABLE_POINTS
+    assert table_check_points(rows, columns) == TABLE_POINTS
     asked = []
 
     def measure_table(these_rows, these_columns, folder, step):
         asked.append((these_rows, these_columns))
         return [[row * 1000 + column for column in these_columns] for row in these_rows]
 
-    values = characterise.checked_table(measure_table, rows, columns, Path("unused"), 5.0)
+    values = checked_table(measure_table, rows, columns, Path("unused"), 5.0)
     assert values == [row * 1000 + column for row, column in TABLE_POINTS]
     assert asked == [([40.0], [40.0]), ([5.0, 320.0], [5.0, 320.0])]
 
 
 def test_pulse_check_slews_are_the_centre_and_both_ends():
-    assert characterise.pulse_check_slews([5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]) == [40.0, 5.0, 320.0]
+    assert pulse_check_slews([5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]) == [40.0, 5.0, 320.0]
 
 
 # Held output (R13)
@@ -312,22 +322,22 @@ def held(least, greatest, final=0.0):
 def test_output_holds_limits(rail):
     base = VDD * rail
     inward = 1 - 2 * rail
-    assert characterise.output_holds(BENCH, held(base, base + inward * 0.099 * VDD), "GCLK", rail)
-    assert not characterise.output_holds(BENCH, held(base, base + inward * 0.101 * VDD), "GCLK", rail)
+    assert output_holds(BENCH, held(base, base + inward * 0.099 * VDD), "GCLK", rail)
+    assert not output_holds(BENCH, held(base, base + inward * 0.101 * VDD), "GCLK", rail)
     # beyond the rail by the same margin, either side of the window
-    assert characterise.output_holds(BENCH, held(base - inward * 0.099 * VDD, base), "GCLK", rail)
-    assert not characterise.output_holds(BENCH, held(base - inward * 0.101 * VDD, base), "GCLK", rail)
+    assert output_holds(BENCH, held(base - inward * 0.099 * VDD, base), "GCLK", rail)
+    assert not output_holds(BENCH, held(base - inward * 0.101 * VDD, base), "GCLK", rail)
 
 
 def test_runt_that_returns_fails_the_hold_rule():
     runt = held(0.0, 0.3 * VDD, final=0.0)
-    assert characterise.probe_passes(BENCH, Result({"GCLK": 0.0}, {"GCLK": (90.0, 80.0, 100.0)}), "GCLK", 0, 64.0, 30.0)
-    assert not characterise.output_holds(BENCH, runt, "GCLK", 0)
+    assert probe_passes(BENCH, Result({"GCLK": 0.0}, {"GCLK": (90.0, 80.0, 100.0)}), "GCLK", 0, 64.0, 30.0)
+    assert not output_holds(BENCH, runt, "GCLK", 0)
 
 
 def test_output_holds_needs_a_window():
     with pytest.raises(CharacteriseError, match="window"):
-        characterise.output_holds(SimpleNamespace(vdd=VDD, cell_name=CELL), Result({"GCLK": 0.0}, {}), "GCLK", 0)
+        output_holds(SimpleNamespace(vdd=VDD, cell_name=CELL), Result({"GCLK": 0.0}, {}), "GCLK", 0)
 
 
 # Output that follows a pulse
@@ -335,7 +345,7 @@ def test_output_holds_needs_a_window():
 def through(start, first, least, greatest, final, reference=20.0):
     case = SimpleNamespace(output="GCLK", expected=start)
     result = Result({"GCLK": final}, {"GCLK": None}, extremes={"GCLK": (least, greatest)}, first={"GCLK": first})
-    return characterise.pulse_through(BENCH, result, case, 64.0, reference)
+    return pulse_through(BENCH, result, case, 64.0, reference)
 
 
 @pytest.mark.parametrize("start", [0, 1])
@@ -370,9 +380,9 @@ def test_relaxed_pulse_that_is_not_followed_raises():
     case = SimpleNamespace(output="GCLK", expected=0)
     result = Result({"GCLK": 0.0}, {"GCLK": None}, extremes={"GCLK": (0.0, 0.2)}, first={"GCLK": 90.0})
     with pytest.raises(CharacteriseError, match="does not follow"):
-        characterise.through_delay(BENCH, result, case, 64.0, "relaxed")
+        through_delay(BENCH, result, case, 64.0, "relaxed")
     result.extremes["GCLK"] = (0.0, VDD)
-    assert characterise.through_delay(BENCH, result, case, 64.0, "relaxed") == pytest.approx(26.0)
+    assert through_delay(BENCH, result, case, 64.0, "relaxed") == pytest.approx(26.0)
 
 
 # What a pulse or a capture must do, from the switch-level machine
@@ -403,7 +413,7 @@ def state_index(bench, vector, gclk):
     ({"ENA": 0, "SE": 1, "CLK": 1}, 1, True, 0, 1),      # a low pulse passes to GCLK
 ])
 def test_pulse_case_from_the_machine(gate_bench, vector, gclk, through, edge_index, expected):
-    case = characterise.pulse_case(gate_bench, "CLK", state_index(gate_bench, vector, gclk))
+    case = pulse_case(gate_bench, "CLK", state_index(gate_bench, vector, gclk))
     assert (case.through, case.edge_index, case.expected) == (through, edge_index, expected)
 
 
@@ -411,35 +421,35 @@ def test_pulse_that_moves_no_output_is_not_built(gate_bench, monkeypatch):
     index = state_index(gate_bench, {"ENA": 1, "SE": 0, "CLK": 0}, 0)
     state = gate_bench.analysis.states[index]
     monkeypatch.setattr(gate_bench, "after", lambda start, moves: dict(state.values))
-    with pytest.raises(characterise.NotBuiltError, match="never GCLK"):
-        characterise.pulse_case(gate_bench, "CLK", index)
+    with pytest.raises(NotBuiltError, match="never GCLK"):
+        pulse_case(gate_bench, "CLK", index)
 
 
 def test_held_case_of_the_clock_gate(gate_bench):
-    case = characterise.held_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
+    case = held_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
     assert case.holds and case.expected == case.initial == 0 and case.active == 1
     assert case.state.vector == {"ENA": 1, "SE": 0, "CLK": 0} and case.state.values["GCLK"] == 0
     # a rising ENA moves GCLK at the edge: no held case
-    with pytest.raises(characterise.NotBuiltError, match="rising decides GCLK"):
-        characterise.held_case(gate_bench, "setup", "ENA", {"SE": 0}, True)
+    with pytest.raises(NotBuiltError, match="rising decides GCLK"):
+        held_case(gate_bench, "setup", "ENA", {"SE": 0}, True)
     # under SE the capture never depends on ENA
-    with pytest.raises(characterise.NotBuiltError):
-        characterise.held_case(gate_bench, "setup", "ENA", {"SE": 1}, False)
+    with pytest.raises(NotBuiltError):
+        held_case(gate_bench, "setup", "ENA", {"SE": 1}, False)
 
 
 @pytest.mark.parametrize("kind, rises, expected", [("setup", True, 1), ("setup", False, 0),
                                                     ("hold", True, 0), ("hold", False, 1)])
 def test_clock_gate_constraints_take_the_latch_rule(gate_bench, kind, rises, expected):
-    case = characterise.constraint_case(gate_bench, kind, "ENA", {"SE": 0}, rises)
+    case = constraint_case(gate_bench, kind, "ENA", {"SE": 0}, rises)
     assert (case.output, case.cause, case.initial, case.expected) == ("GCLK", "clock", 0, expected)
     assert case.state.vector == {"ENA": 0 if rises else 1, "SE": 0, "CLK": 0}
 
 
 def test_held_probe_watches_the_whole_window(gate_bench):
-    case = characterise.held_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
-    transient, clock_at = characterise.constraint_transient(gate_bench, case, 20.0, 80.0, 30.0, 0.72)
-    assert transient.window == (pytest.approx(characterise.FIRST_EDGE), transient.stop)
-    assert clock_at == pytest.approx(characterise.FIRST_EDGE + 50.0)
+    case = held_case(gate_bench, "setup", "ENA", {"SE": 0}, False)
+    transient, clock_at = constraint_transient(gate_bench, case, 20.0, 80.0, 30.0, 0.72)
+    assert transient.window == (pytest.approx(FIRST_EDGE), transient.stop)
+    assert clock_at == pytest.approx(FIRST_EDGE + 50.0)
 
 
 # Default arc of one-edge arcs
@@ -450,24 +460,55 @@ def test_composed_default_takes_the_worst_of_both_edges():
            "default_of": ["combinational_rise", "combinational_fall"]}
     every_of = {("GCLK", "CLK", "combinational_rise"): {"cell_rise": [[[1.0]], [[3.0]]], "rise_transition": [[[2.0]]]},
                 ("GCLK", "CLK", "combinational_fall"): {"cell_fall": [[[5.0]], [[4.0]]], "fall_transition": [[[6.0]]]}}
-    group = characterise.composed_default(arc, every_of, [20.0], [0.72])
+    group = composed_default(arc, every_of, [20.0], [0.72])
     assert group["when"] is None and group["timing_type"] == "combinational"
     assert {name: table["values"] for name, table in group["tables"].items()} == {
         "cell_rise": [[3.0]], "rise_transition": [[2.0]], "cell_fall": [[5.0]], "fall_transition": [[6.0]]}
     del every_of[("GCLK", "CLK", "combinational_fall")]
     with pytest.raises(CharacteriseError, match="no measured combinational_fall"):
-        characterise.composed_default(arc, every_of, [20.0], [0.72])
+        composed_default(arc, every_of, [20.0], [0.72])
     every_of[("GCLK", "CLK", "combinational_fall")] = {"cell_fall": [[[5.0]]]}
     with pytest.raises(CharacteriseError, match="no fall_transition"):
-        characterise.composed_default(arc, every_of, [20.0], [0.72])
+        composed_default(arc, every_of, [20.0], [0.72])
 
 
-def test_window_lines():
-    bench = SimpleNamespace(outputs=["GCLK"], vdd=VDD)
-    lines = Bench.window_lines(bench, (50.0, 400.0), 3)
-    assert lines == ["meas tran xl_gclk_3 min v(GCLK) from=5e-11 to=4e-10",
-                     "meas tran xh_gclk_3 max v(GCLK) from=5e-11 to=4e-10",
+def fake_deck_bench():
+    return SimpleNamespace(outputs=["GCLK"], vdd=VDD, storage_nets=lambda state: ["IQ"], node=lambda net: f"xdut.{net}",
+                           header=SimpleNamespace(attributes={"slew_lower_threshold_pct_rise": "10.0",
+                                                              "slew_upper_threshold_pct_rise": "90.0"}))
+
+
+def windowed():
+    return Transient({"CLK": edge(True, 60.0, 20.0, VDD)}, 1.0, 400.0, window=(50.0, 400.0),
+                     measures=(("enter", "when v(GCLK)=0.63 cross=1"),))
+
+
+def test_window_measures():
+    measures = deck.transient_measures(fake_deck_bench(), None, windowed(), 3)
+    lines = [meas.line() for key, meas in measures.items() if key[0] in ("least", "greatest", "first")]
+    assert lines == ["meas tran xl_gclk_3 min v(GCLK) from=50p to=400p",
+                     "meas tran xh_gclk_3 max v(GCLK) from=50p to=400p",
                      "meas tran c_gclk_3 when v(GCLK)=0.35 cross=1"]
+    assert measures["check", "IQ"].line() == "meas tran k0_3 find v(xdut.IQ) at=48p"
+    assert measures["low", "GCLK"].line() == "meas tran l_gclk_3 when v(GCLK)=0.07 cross=LAST"
+
+
+def test_results_are_read_back_by_the_names_written():
+    bench = fake_deck_bench()
+    state = SimpleNamespace(values={"IQ": 1})
+    values = {"k0_0": VDD, "f_gclk_0": 0.0, "m_gclk_0": 100e-12, "l_gclk_0": 110e-12, "xl_gclk_0": -0.01,
+              "xh_gclk_0": 0.69, "c_gclk_0": 95e-12, "enter_0": 120e-12}
+    (result,) = deck.read_results(bench, state, [windowed()], values, "window", Path("unused"))
+    assert result.crossing["GCLK"][:2] == pytest.approx((100.0, 110.0)) and result.crossing["GCLK"][2] is None
+    assert result.extremes["GCLK"] == (-0.01, 0.69) and result.first["GCLK"] == pytest.approx(95.0)
+    assert result.measured == {"enter": 120e-12}
+
+    # a required measure that is missing fails; a storage net off its rail fails
+    with pytest.raises(CharacteriseError, match="xh_gclk_0 was not measured"):
+        deck.read_results(bench, state, [windowed()], {k: v for k, v in values.items() if k != "xh_gclk_0"},
+                          "window", Path("unused"))
+    with pytest.raises(CharacteriseError, match="storage net IQ"):
+        deck.read_results(bench, state, [windowed()], dict(values, k0_0=0.5 * VDD), "window", Path("unused"))
 
 
 def test_assemble_writes_the_clock_gate_form():
@@ -479,10 +520,10 @@ def test_assemble_writes_the_clock_gate_form():
                                                              "fall_transition")}}],
              "max_capacitance": loads[-1]}
     pins = {pin: {"capacitance": 0.5, "rise_capacitance": 0.5, "fall_capacitance": 0.4} for pin in ("ENA", "SE", "CLK")}
-    made = [{"cell": ICG, "corner": CORNER, "task": task, "timing": []} for task in characterise.TASKS]
-    made[characterise.TASKS.index("delay")].update(delay)
-    made[characterise.TASKS.index("capacitance")] = {"cell": ICG, "corner": CORNER, "task": "capacitance", "pins": pins}
-    made[characterise.TASKS.index("leakage")] = {"cell": ICG, "corner": CORNER, "task": "leakage", "leakage": [
+    made = [{"cell": ICG, "corner": CORNER, "task": task, "timing": []} for task in TASKS]
+    made[TASKS.index("delay")].update(delay)
+    made[TASKS.index("capacitance")] = {"cell": ICG, "corner": CORNER, "task": "capacitance", "pins": pins}
+    made[TASKS.index("leakage")] = {"cell": ICG, "corner": CORNER, "task": "leakage", "leakage": [
         {"state": {"ENA": 0, "SE": 0, "CLK": 0, "GCLK": 0}, "power_nw": 0.2},
         {"state": {"ENA": 1, "SE": 0, "CLK": 1, "GCLK": 1}, "power_nw": 0.3}]}
     cell = assemble.assemble(ICG, CORNER, made)
@@ -502,12 +543,12 @@ def test_assemble_writes_the_clock_gate_form():
 
 def test_a_followed_pulse_is_judged_at_the_lightest_load_only():
     bench = Bench("ICGx1_ASAP7_75t_R", "tt")
-    loads = characterise.grid(bench, "delay")[1]
+    loads = grid(bench, "delay")[1]
     through = SimpleNamespace(through=True)
     stored = SimpleNamespace(through=False)
-    assert characterise.pulse_loads(bench, through) == [loads[0]]
-    assert characterise.pulse_loads(bench, stored) == [loads[0], loads[len(loads) // 2]]
-    assert characterise.pulse_loads(bench) == [loads[0], loads[len(loads) // 2]]
+    assert pulse_loads(bench, through) == [loads[0]]
+    assert pulse_loads(bench, stored) == [loads[0], loads[len(loads) // 2]]
+    assert pulse_loads(bench) == [loads[0], loads[len(loads) // 2]]
 
 
 def delay_step_check(monkeypatch, figures, points=((40.0, 5.76),)):
@@ -515,8 +556,8 @@ def delay_step_check(monkeypatch, figures, points=((40.0, 5.76),)):
     def measure_points(bench, case, asked, folder, step):
         found = figures[step]
         return [found] if len(asked) == 1 else found
-    monkeypatch.setattr(characterise, "measure_points", measure_points)
-    return characterise.step_check(SimpleNamespace(cell_name=CELL), {}, list(points), Path("unused"))
+    monkeypatch.setattr("rudas.measure.delay.measure_points", measure_points)
+    return step_check(SimpleNamespace(cell_name=CELL), {}, list(points), Path("unused"))
 
 
 def test_delay_step_check_keeps_2ps(monkeypatch):
@@ -576,11 +617,11 @@ def test_delay_step_check_fails_on_a_missing_point(monkeypatch):
 def test_step_points_are_the_table_in_its_own_order(monkeypatch):
     slews, loads = [5.0, 40.0, 320.0], [0.72, 5.76, 46.08]
     asked = []
-    monkeypatch.setattr(characterise, "measure_points",
+    monkeypatch.setattr("rudas.measure.delay.measure_points",
                         lambda bench, case, points, folder, jobs=1, step=5.0: asked.append(points) or
                         [(1.0, 2.0)] * len(points))
-    characterise.measure_delay(None, {}, slews, loads, Path("unused"))
-    assert characterise.step_points(slews, loads) == asked[0]
+    measure_delay(None, {}, slews, loads, Path("unused"))
+    assert step_points(slews, loads) == asked[0]
     assert len(asked[0]) == 9
 
 def test_pulse_decks_start_from_the_held_operating_point(tmp_path):
@@ -589,12 +630,12 @@ def test_pulse_decks_start_from_the_held_operating_point(tmp_path):
     bench = Bench(CELL, "tt", build=tmp_path / "build")
     state = bench.analysis.states[0]
     arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
-    case = characterise.pulse_case(bench, "CLK", arcs[0]["minterms"][0]["cases"][0]["state"])
-    pulse, _ = characterise.pulse_transient(bench, case, 20.0, 60.0, 0.72)
-    delay, _ = characterise.delay_transient(bench, state, "CLK", 20.0, 0.72, "x")
+    case = pulse_case(bench, "CLK", arcs[0]["minterms"][0]["cases"][0]["state"])
+    narrow, _ = pulse_transient(bench, case, 20.0, 60.0, 0.72)
+    delay, _ = delay_transient(bench, state, "CLK", 20.0, 0.72, "x")
     # no write cycle is needed to render the decks
     bench.snapshots[id(case.state)] = {}
     bench.snapshots[id(state)] = {}
-    pulse_deck = bench.deck(case.state, [pulse], 5.0, "pulse", tmp_path)
-    delay_deck = bench.deck(state, [delay], 5.0, "delay", tmp_path)
+    pulse_deck = deck.transient_deck(bench, case.state, [narrow], 5.0, "pulse", tmp_path)
+    delay_deck = deck.transient_deck(bench, state, [delay], 5.0, "delay", tmp_path)
     assert " uic" in delay_deck and " uic" not in pulse_deck

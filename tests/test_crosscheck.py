@@ -2,25 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from rudas import characterise, kit
-from rudas.characterise import Bench
+from conftest import written_table
+
+from rudas.measure.bench import Bench
+from rudas.measure.constraint import constraint_case, measure_constraint
+from rudas.measure.release import measure_release, release_case, release_states
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 SAMPLE = Path(__file__).parent.parent / "samples" / "tt" / f"{CELL}.lib"
 pytestmark = pytest.mark.spice
-
-
-def written_table(timing_type, table):
-    """(index_1, index_2, values) of one table of the committed sample."""
-    cell = kit.find_cell(kit.read_library(SAMPLE), CELL)
-    for pin in cell.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            if str(timing.get("timing_type")) != timing_type:
-                continue
-            for group in timing.get_groups(table):
-                return (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]),
-                        group.get_array("values"))
-    raise AssertionError(f"{SAMPLE} has no {timing_type} {table}")
 
 
 @pytest.fixture(scope="module")
@@ -33,11 +23,11 @@ def bench(tmp_path_factory):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("table, rises", [("rise_constraint", True), ("fall_constraint", False)])
 def test_constraint_against_finer_bisection(bench, tmp_path, kind, table, rises):
-    data_slews, clock_slews, values = written_table(f"{kind}_rising", table)
+    data_slews, clock_slews, values = written_table(SAMPLE, CELL, "D", f"{kind}_rising", table)
     i, j = 2, 4
     assert data_slews[i] != clock_slews[j]
-    case = characterise.constraint_case(bench, kind, "D", {}, rises)
-    found, _ = characterise.measure_constraint(bench, case, [data_slews[i]], [clock_slews[j]], tmp_path,
+    case = constraint_case(bench, kind, "D", {}, rises)
+    found, _ = measure_constraint(bench, case, [data_slews[i]], [clock_slews[j]], tmp_path,
                                                resolution=0.05)
     assert abs(found[0][0] - values[i][j]) <= 1.0, (
         f"{kind} {table} at D {data_slews[i]} ps, CLK {clock_slews[j]} ps: written {values[i][j]}, "
@@ -50,18 +40,6 @@ ASYNC = "DFFASRHQNx1_ASAP7_75t_R"
 ASYNC_SAMPLE = SAMPLE.parent / f"{ASYNC}.lib"
 
 
-def written_group(path, cell_name, pin_name, timing_type, when, table):
-    cell = kit.find_cell(kit.read_library(path), cell_name)
-    for timing in cell.get_group("pin", pin_name).get_groups("timing"):
-        written_when = timing.get("when")
-        if str(timing.get("timing_type")) == timing_type and \
-                (None if written_when is None else str(written_when).strip('"')) == when:
-            (group,) = timing.get_groups(table)
-            return (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]),
-                    group.get_array("values"))
-    raise AssertionError(f"{path} has no {pin_name} {timing_type} when {when}")
-
-
 @pytest.fixture(scope="module")
 def async_bench(tmp_path_factory):
     return Bench(ASYNC, "tt", build=tmp_path_factory.mktemp("build"))
@@ -69,13 +47,13 @@ def async_bench(tmp_path_factory):
 
 @pytest.mark.parametrize("kind", ["recovery", "removal"])
 def test_release_against_finer_bisection(async_bench, tmp_path, kind):
-    pin_slews, clock_slews, values = written_group(ASYNC_SAMPLE, ASYNC, "RESETN", f"{kind}_rising", "(D * SETN)",
-                                                   "rise_constraint")
+    pin_slews, clock_slews, values = written_table(ASYNC_SAMPLE, ASYNC, "RESETN", f"{kind}_rising",
+                                                   "rise_constraint", "(D * SETN)")
     i, j = pin_slews.index(20.0), clock_slews.index(80.0)
     (start,) = [state for state in async_bench.analysis.states
                 if state.vector == {"CLK": 0, "D": 1, "RESETN": 0, "SETN": 1}]
-    case = characterise.release_case(async_bench, kind, "RESETN", start)
-    found, _ = characterise.measure_release(async_bench, case, [20.0], [80.0], tmp_path, resolution=0.05)
+    case = release_case(async_bench, kind, "RESETN", start)
+    found, _ = measure_release(async_bench, case, [20.0], [80.0], tmp_path, resolution=0.05)
     assert abs(found[0][0] - values[i][j]) <= 1.0, (
         f"{kind} of RESETN at RESETN 20 ps, CLK 80 ps: written {values[i][j]}, bisected at 0.05 ps "
         f"{found[0][0]:.3f}")
@@ -88,13 +66,13 @@ def test_non_seq_against_finer_bisection(async_bench, tmp_path):
               if arc["timing_type"] == "non_seq_setup_rising" and arc["related_pin"] == "SETN"]
     (minterm,) = [minterm for minterm in arc["minterms"] if minterm["when"] == "!CLK"]
     (name,) = arc["tables"]
-    pin_slews, related_slews, values = written_group(ASYNC_SAMPLE, ASYNC, arc["pin"], "non_seq_setup_rising",
-                                                     "!CLK", name)
+    pin_slews, related_slews, values = written_table(ASYNC_SAMPLE, ASYNC, arc["pin"], "non_seq_setup_rising",
+                                                     name, "!CLK")
     i, j = pin_slews.index(20.0), related_slews.index(80.0)
     found = []
-    for state in characterise.release_states(async_bench, "non_seq_setup", arc, minterm):
-        case = characterise.release_case(async_bench, "non_seq_setup", arc["pin"], state)
-        table, _ = characterise.measure_release(async_bench, case, [20.0], [80.0], tmp_path / f"s{len(found)}",
+    for state in release_states(async_bench, "non_seq_setup", arc, minterm):
+        case = release_case(async_bench, "non_seq_setup", arc["pin"], state)
+        table, _ = measure_release(async_bench, case, [20.0], [80.0], tmp_path / f"s{len(found)}",
                                                 resolution=0.05)
         found.append(table[0][0])
     assert found

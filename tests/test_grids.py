@@ -96,7 +96,7 @@ def test_the_study_bench_takes_the_number_of_jobs(monkeypatch, tmp_path):
         made.update(options)
         raise Stop
 
-    monkeypatch.setattr(grids.characterise, "Bench", bench)
+    monkeypatch.setattr(grids, "Bench", bench)
     with pytest.raises(Stop):
         grids.main("DLLx1_ASAP7_75t_R", "tt", tmp_path / "grid.toml", jobs=6)
     assert made == {"jobs": 6}

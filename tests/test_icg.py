@@ -6,8 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from rudas import characterise, kit, spice
-from rudas.characterise import Bench, CharacteriseError
+from rudas import kit, spice
+from rudas.measure.bench import Bench
+from rudas.measure.constraint import measure_constraint
+from rudas.measure.delay import measure_points, step_check, step_points
+from rudas.measure.flop import held_case
+from rudas.measure.probe import constraint_transient, output_holds, relaxed_offset, run_chunks
+from rudas.measure.common import (CHECK_RESOLUTION, FINE_STEP, RAIL, RESOLUTION, STEP_TOLERANCE,
+                                  CharacteriseError, constraint_load, grid)
+from rudas.measure.pulse import (measure_pulse, pulse_case, pulse_through, pulse_transient, relaxed_width,
+                                 through_delay)
 
 CELL = "ICGx1_ASAP7_75t_R"
 CASES = Path(__file__).parent / "cases" / "icg"
@@ -84,8 +92,8 @@ def second_edge(bench, folder, edge, slew, load):
     found = spice.Ngspice(cache=folder / "cache").run(deck, folder, expect=["held", "clk_half", "gclk_half",
                                                                            "gclk_end"], name="clock_edge")
     before, after = (0, 1) if edge == "rise" else (1, 0)
-    assert abs(found["held"] - bench.vdd * before) <= characterise.RAIL * bench.vdd, found
-    assert abs(found["gclk_end"] - bench.vdd * after) <= characterise.RAIL * bench.vdd, found
+    assert abs(found["held"] - bench.vdd * before) <= RAIL * bench.vdd, found
+    assert abs(found["gclk_end"] - bench.vdd * after) <= RAIL * bench.vdd, found
     return (found["gclk_half"] - found["clk_half"]) / PS
 
 
@@ -95,10 +103,10 @@ def test_clock_edge_against_a_second_deck(bench, tmp_path, edge, timing_type, si
     arc = next(arc for arc in bench.analysis.delay_arcs() if arc["timing_type"] == timing_type)
     minterm = next(minterm for minterm in arc["minterms"] if minterm["when"] == side)
     case = dict(minterm["cases"][0], output="GCLK")
-    slews, loads = characterise.grid(bench, "delay")
-    check = characterise.step_check(bench, case, characterise.step_points(slews, loads), tmp_path / "step")
+    slews, loads = grid(bench, "delay")
+    check = step_check(bench, case, step_points(slews, loads), tmp_path / "step")
     slew, load = slews[SLEW_POSITION], loads[LOAD_POSITION]
-    characterised = characterise.measure_points(bench, case, [(slew, load)], tmp_path / "point",
+    characterised = measure_points(bench, case, [(slew, load)], tmp_path / "point",
                                                 step=check["step"])[0][0]
     measured = second_edge(bench, tmp_path / "second", edge, slew, load)
     assert delay_agrees(measured, characterised), (
@@ -109,29 +117,29 @@ def test_clock_edge_against_a_second_deck(bench, tmp_path, edge, timing_type, si
 # 2. A late ENA under !SE: GCLK must stay low (R13)
 
 def probe(bench, case, offset, folder):
-    transient, _ = characterise.constraint_transient(bench, case, 20.0, 20.0, offset,
-                                                     characterise.constraint_load(bench))
+    transient, _ = constraint_transient(bench, case, 20.0, 20.0, offset,
+                                                     constraint_load(bench))
     (result,) = bench.simulate(case.state, [transient], folder, f"probe at {offset}")
     return result
 
 
 def test_late_enable_fails_the_held_rule(bench, tmp_path):
-    case = characterise.held_case(bench, "setup", "ENA", {"SE": 0}, False)
-    table, _ = characterise.measure_constraint(bench, case, [20.0], [20.0], tmp_path / "bisect")
+    case = held_case(bench, "setup", "ENA", {"SE": 0}, False)
+    table, _ = measure_constraint(bench, case, [20.0], [20.0], tmp_path / "bisect")
     limit = table[0][0]
     inside = probe(bench, case, limit, tmp_path / "inside")
-    outside = probe(bench, case, limit - characterise.RESOLUTION, tmp_path / "outside")
-    tight = probe(bench, case, -characterise.relaxed_offset(bench, 20.0, 20.0) + 150.0, tmp_path / "tight")
-    assert characterise.output_holds(bench, inside, "GCLK", 0), inside
+    outside = probe(bench, case, limit - RESOLUTION, tmp_path / "outside")
+    tight = probe(bench, case, -relaxed_offset(bench, 20.0, 20.0) + 150.0, tmp_path / "tight")
+    assert output_holds(bench, inside, "GCLK", 0), inside
     for result in (outside, tight):
-        assert not characterise.output_holds(bench, result, "GCLK", 0), result
-        assert result.extremes["GCLK"][1] > characterise.RAIL * bench.vdd
+        assert not output_holds(bench, result, "GCLK", 0), result
+        assert result.extremes["GCLK"][1] > RAIL * bench.vdd
 
 
 def test_held_rule_on_the_wrong_rail_raises(bench, tmp_path):
-    case = characterise.held_case(bench, "setup", "ENA", {"SE": 0}, False)
+    case = held_case(bench, "setup", "ENA", {"SE": 0}, False)
     with pytest.raises(CharacteriseError, match="relaxed: GCLK leaves its 1 rail"):
-        characterise.measure_constraint(bench, dataclasses.replace(case, expected=1), [20.0], [20.0],
+        measure_constraint(bench, dataclasses.replace(case, expected=1), [20.0], [20.0],
                                         tmp_path / "wrong")
 
 
@@ -139,20 +147,20 @@ def test_held_rule_on_the_wrong_rail_raises(bench, tmp_path):
 
 def test_followed_pulse_at_a_finer_resolution(bench, tmp_path):
     index = state_index(bench, {"ENA": 1, "SE": 0, "CLK": 0}, 0)
-    case = characterise.pulse_case(bench, "CLK", index)
+    case = pulse_case(bench, "CLK", index)
     assert case.through
-    (coarse,), _ = characterise.measure_pulse(bench, case, [20.0], tmp_path / "coarse")
-    (fine,), _ = characterise.measure_pulse(bench, case, [20.0], tmp_path / "fine",
-                                            resolution=characterise.CHECK_RESOLUTION)
+    (coarse,), _ = measure_pulse(bench, case, [20.0], tmp_path / "coarse")
+    (fine,), _ = measure_pulse(bench, case, [20.0], tmp_path / "fine",
+                                            resolution=CHECK_RESOLUTION)
     assert abs(coarse - fine) <= BISECTION_AGREEMENT, (coarse, fine)
 
-    load = characterise.constraint_load(bench)
-    made = [characterise.pulse_transient(bench, case, 20.0, width, load)
-            for width in (characterise.relaxed_width(bench, 20.0), fine - characterise.RESOLUTION)]
-    relaxed, narrow = characterise.run_chunks(bench, case.state, [m[0] for m in made], tmp_path / "shape",
+    load = constraint_load(bench)
+    made = [pulse_transient(bench, case, 20.0, width, load)
+            for width in (relaxed_width(bench, 20.0), fine - RESOLUTION)]
+    relaxed, narrow = run_chunks(bench, case.state, [m[0] for m in made], tmp_path / "shape",
                                               "pulse shape", 1)
-    reference = characterise.through_delay(bench, relaxed, case, made[0][1], "relaxed")
-    assert not characterise.pulse_through(bench, narrow, case, made[1][1], reference), narrow
+    reference = through_delay(bench, relaxed, case, made[0][1], "relaxed")
+    assert not pulse_through(bench, narrow, case, made[1][1], reference), narrow
 
 
 # 4. The step of the CLK to GCLK rise away from the points that chose it (R10)
@@ -160,9 +168,9 @@ def test_followed_pulse_at_a_finer_resolution(bench, tmp_path):
 def test_rise_step_holds_at_the_slowest_ramp(bench, tmp_path):
     arc = next(arc for arc in bench.analysis.delay_arcs() if arc["timing_type"] == "combinational_rise")
     case = dict(arc["minterms"][0]["cases"][0], output="GCLK")
-    slews, loads = characterise.grid(bench, "delay")
-    check = characterise.step_check(bench, case, characterise.step_points(slews, loads), tmp_path / "step")
+    slews, loads = grid(bench, "delay")
+    check = step_check(bench, case, step_points(slews, loads), tmp_path / "step")
     point = [(slews[-1], loads[2])]
-    chosen = characterise.measure_points(bench, case, point, tmp_path / "chosen", step=check["step"])[0]
-    fine = characterise.measure_points(bench, case, point, tmp_path / "fine", step=characterise.FINE_STEP)[0]
-    assert max(abs(a - b) for a, b in zip(chosen, fine)) <= characterise.STEP_TOLERANCE, (check, chosen, fine)
+    chosen = measure_points(bench, case, point, tmp_path / "chosen", step=check["step"])[0]
+    fine = measure_points(bench, case, point, tmp_path / "fine", step=FINE_STEP)[0]
+    assert max(abs(a - b) for a, b in zip(chosen, fine)) <= STEP_TOLERANCE, (check, chosen, fine)

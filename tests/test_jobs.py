@@ -7,7 +7,10 @@ import time
 
 import pytest
 
-from rudas import characterise, spice
+from rudas import spice
+from rudas.measure.bench import Bench
+from rudas.measure.common import TRANSIENTS_PER_DECK, CharacteriseError, chunks, side_by_side
+from rudas.measure.constraint import constraint_case, measure_constraint
 
 
 @pytest.mark.parametrize("count", [0, -1, 1.5, True, "2", None])
@@ -77,23 +80,22 @@ def test_side_by_side_keeps_the_order_of_the_calls():
         return value
 
     calls = [lambda: slow("a", 0.05), lambda: slow("b", 0.0), lambda: slow("c", 0.02)]
-    assert characterise.side_by_side(3, calls) == ["a", "b", "c"]
-    assert characterise.side_by_side(1, calls) == ["a", "b", "c"]
+    assert side_by_side(3, calls) == ["a", "b", "c"]
+    assert side_by_side(1, calls) == ["a", "b", "c"]
 
 
 def test_side_by_side_raises_the_error_of_a_failed_call():
     def broken():
-        raise characteriseerror("deck 2 failed")
+        raise CharacteriseError("deck 2 failed")
 
-    characteriseerror = characterise.CharacteriseError
-    with pytest.raises(characterise.CharacteriseError, match="deck 2 failed"):
-        characterise.side_by_side(2, [lambda: 1, broken])
+    with pytest.raises(CharacteriseError, match="deck 2 failed"):
+        side_by_side(2, [lambda: 1, broken])
 
 
 def test_decks_hold_a_fixed_number_of_transients():
     """The split of a round into decks is the same for every number of jobs."""
-    assert characterise.TRANSIENTS_PER_DECK == 10
-    assert [len(chunk) for chunk in characterise._chunks(list(range(23)), 10)] == [10, 10, 3]
+    assert TRANSIENTS_PER_DECK == 10
+    assert [len(chunk) for chunk in chunks(list(range(23)), 10)] == [10, 10, 3]
 
 
 @pytest.mark.spice
@@ -102,10 +104,10 @@ def test_one_constraint_table_is_the_same_with_one_and_three_jobs(tmp_path):
     data_slews, clock_slews = [5.0, 10.0, 20.0], [5.0, 10.0, 20.0, 40.0]
     tables = {}
     for jobs in (1, 3):
-        bench = characterise.Bench("DFFHQNx2_ASAP7_75t_R", "tt", build=tmp_path / f"jobs{jobs}", jobs=jobs)
+        bench = Bench("DFFHQNx2_ASAP7_75t_R", "tt", build=tmp_path / f"jobs{jobs}", jobs=jobs)
         arc = next(a for a in bench.analysis.constraint_arcs() if a["timing_type"] == "setup_rising")
-        case = characterise.constraint_case(bench, "setup", arc["pin"], arc["minterms"][0]["side"], True)
-        values, record = characterise.measure_constraint(bench, case, data_slews, clock_slews,
+        case = constraint_case(bench, "setup", arc["pin"], arc["minterms"][0]["side"], True)
+        values, record = measure_constraint(bench, case, data_slews, clock_slews,
                                                          bench.runs / "setup", jobs, resolution=2.0, step=5.0)
         assert bench.spice.runs > 2 * record["rounds"]
         tables[jobs] = values

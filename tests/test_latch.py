@@ -3,9 +3,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from rudas import characterise, latch, spice
-from rudas.characterise import Bench, CharacteriseError, NotBuiltError
-from rudas.latch import band_level, probe_passes, settles
+from rudas import spice
+from rudas.measure import latch
+from rudas.measure.bench import Bench
+from rudas.measure.common import FINE_STEP, MAX_STEP, RESOLUTION, CharacteriseError, NotBuiltError
+from rudas.measure.constraint import constraint_case, measure_constraint
+from rudas.measure.latch import band_level, probe_passes, settles
 
 VDD = 0.7
 PS = 1e-12
@@ -99,7 +102,7 @@ def benches(tmp_path_factory):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("rises", [True, False])
 def test_case_from_the_machine(benches, cell, kind, rises):
-    case = characterise.constraint_case(benches[cell], kind, "D", {}, rises)
+    case = constraint_case(benches[cell], kind, "D", {}, rises)
     before = 0 if rises else 1
     assert isinstance(case, latch.LatchConstraintCase)
     assert case.state.vector == {"CLK": LATCHES[cell], "D": before}
@@ -122,7 +125,7 @@ def test_case_of_an_unknown_kind(benches):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_transient_offset_and_closing_edge(benches, kind):
     bench = benches["DHLx1_ASAP7_75t_R"]
-    case = characterise.constraint_case(bench, kind, "D", {}, True)
+    case = constraint_case(bench, kind, "D", {}, True)
     transient, cause_at = latch.closing_transient(bench, case, 20.0, 80.0, 7.5, 0.72)
     clock, data = transient.waves["CLK"], transient.waves["D"]
     assert (clock.v0, clock.v2) == (VDD, 0.0)
@@ -171,10 +174,10 @@ def test_dip_after_arrival_in_ngspice(tmp_path, dip, passes):
 @pytest.mark.parametrize("rises", [True, False])
 def test_constraint_against_finer_bisection(benches, tmp_path, kind, rises):
     bench = benches["DLLx1_ASAP7_75t_R"]
-    case = characterise.constraint_case(bench, kind, "D", {}, rises)
+    case = constraint_case(bench, kind, "D", {}, rises)
     found = {}
-    for resolution, step in ((characterise.RESOLUTION, characterise.MAX_STEP), (0.05, characterise.FINE_STEP)):
-        table, _ = characterise.measure_constraint(bench, case, [20.0], [80.0], tmp_path / f"{resolution:g}",
+    for resolution, step in ((RESOLUTION, MAX_STEP), (0.05, FINE_STEP)):
+        table, _ = measure_constraint(bench, case, [20.0], [80.0], tmp_path / f"{resolution:g}",
                                                    resolution=resolution, step=step)
         found[resolution] = table[0][0]
-    assert abs(found[0.05] - found[characterise.RESOLUTION]) <= 1.0, found
+    assert abs(found[0.05] - found[RESOLUTION]) <= 1.0, found

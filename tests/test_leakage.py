@@ -1,4 +1,4 @@
-"""Leakage of DFFHQNx2's stable states (characterise.measure_leakage, a long transient from the write-cycle
+"""Leakage of DFFHQNx2's stable states (measure_leakage, a long transient from the write-cycle
 voltages) against a second simulation: the DC operating point of a separately written deck,
 guided to the state by .nodeset on its nets at their rails."""
 
@@ -6,7 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from rudas import characterise, spice
+from conftest import cell_group, only, read_library, text
+from rudas import spice
+from rudas.measure.bench import Bench
+from rudas.measure.common import CharacteriseError
+from rudas.measure.leakage import leakage_groups, measure_leakage
 
 pytestmark = pytest.mark.spice
 
@@ -17,12 +21,12 @@ AGREEMENT = 0.05                 # share of the transient's figure
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    return characterise.Bench(CELL, "tt", build=tmp_path_factory.mktemp("build"))
+    return Bench(CELL, "tt", build=tmp_path_factory.mktemp("build"))
 
 
 @pytest.fixture(scope="module")
 def transient(bench):
-    return characterise.measure_leakage(bench, bench.runs / "leakage")
+    return measure_leakage(bench, bench.runs / "leakage")
 
 
 def operating_point(bench, index, folder):
@@ -66,26 +70,25 @@ def test_leakage_with_clk_low_against_the_operating_point(bench, transient, tmp_
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_leakage_groups_keep_the_greatest_of_one_when(order):
     entries = [({"CLK": 1, "QN": 0}, 0.25), ({"CLK": 1, "QN": 0}, 0.31), ({"CLK": 0, "QN": 1}, 0.1)]
-    groups, mean = characterise.leakage_groups([entries[k] for k in order] + [entries[2]])
+    groups, mean = leakage_groups([entries[k] for k in order] + [entries[2]])
     # by hand: 0.31 nW is 310 pW, and the mean of 310 and 100 pW is 205 pW
     assert groups == [{"value": 310.0, "when": "CLK * !QN"}, {"value": 100.0, "when": "!CLK * QN"}]
     assert mean == 205.0
 
 
 def test_leakage_groups_of_nothing_fail():
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.leakage_groups([])
+    with pytest.raises(CharacteriseError):
+        leakage_groups([])
 
 
 WRITTEN = Path(__file__).resolve().parent.parent / "samples" / "tt" / f"{CELL}.lib"
 
 
 def written_leakage(when):
-    from test_second_simulation import Written
-    found = [group for group in Written(WRITTEN).cell.get_groups("leakage_power")
-             if str(group.get("when")).strip('"') == when]
-    assert len(found) == 1, f"{WRITTEN} has {len(found)} leakage_power groups when {when}"
-    return float(found[0].get("value"))
+    cell = cell_group(read_library(WRITTEN), CELL, WRITTEN)
+    group = only([group for group in cell.get_groups("leakage_power") if text(group.get("when")) == when],
+                 f"{WRITTEN}: {CELL} leakage_power when {when}")
+    return float(group.get("value"))
 
 
 def test_written_leakage_against_the_supply_current(bench, tmp_path):

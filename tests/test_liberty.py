@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from rudas import kit, liberty
-from rudas.liberty import LibertyError
+from rudas import kit, libcheck, liberty
+from rudas.libcheck import LibertyError
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -71,10 +71,10 @@ def check_yosys(path):
 # Writing
 
 def test_numbers():
-    assert liberty.number(0.1 + 0.2) == "0.3"
-    assert liberty.number(1234.56789) == "1234.5679"
-    assert liberty.number(5) == "5"
-    assert liberty.number(-0.0) == "0"
+    assert libcheck.number(0.1 + 0.2) == "0.3"
+    assert libcheck.number(1234.56789) == "1234.5679"
+    assert libcheck.number(5) == "5"
+    assert libcheck.number(-0.0) == "0"
 
 
 def test_write_parses_back(header):

@@ -3,8 +3,16 @@ from types import SimpleNamespace
 
 import pytest
 
-from rudas import characterise
-from rudas.characterise import Bench, CharacteriseError, ReleaseCase, Result
+
+from rudas.measure import deck
+from rudas.measure.bench import Bench
+from rudas.measure.common import CharacteriseError, transpose
+from rudas.measure.constraint import constraint_case, constraint_groups
+from rudas.measure.delay import task_delay
+from rudas.measure.probe import holds
+from rudas.measure.waves import Result, Transient
+from rudas.measure.release import (release_case, release_experiment, release_passes, release_states,
+                                   release_transient, ReleaseCase, task_release)
 
 VDD = 0.7
 ASYNC = "DFFASRHQNx1_ASAP7_75t_R"
@@ -34,14 +42,14 @@ def test_held_output_limit(level):
     inward = 1 - 2 * level
     inside = rail + inward * 0.099 * VDD
     outside = rail + inward * 0.101 * VDD
-    assert characterise.holds(BENCH, window(min(rail, inside), max(rail, inside), rail), "QN", level)
-    assert not characterise.holds(BENCH, window(min(rail, outside), max(rail, outside), rail), "QN", level)
-    assert not characterise.holds(BENCH, window(rail, rail, outside), "QN", level)
+    assert holds(BENCH, window(min(rail, inside), max(rail, inside), rail), "QN", level)
+    assert not holds(BENCH, window(min(rail, outside), max(rail, outside), rail), "QN", level)
+    assert not holds(BENCH, window(rail, rail, outside), "QN", level)
 
 
 def test_held_output_on_the_other_rail_fails():
-    assert not characterise.holds(BENCH, window(VDD * 0.98, VDD, VDD), "QN", 0)
-    assert not characterise.holds(BENCH, window(0.0, 0.01, 0.0), "QN", 1)
+    assert not holds(BENCH, window(VDD * 0.98, VDD, VDD), "QN", 0)
+    assert not holds(BENCH, window(0.0, 0.01, 0.0), "QN", 1)
 
 
 @pytest.mark.parametrize("result", [
@@ -52,7 +60,7 @@ def test_held_output_on_the_other_rail_fails():
 ])
 def test_held_output_without_its_window_raises(result):
     with pytest.raises(CharacteriseError):
-        characterise.holds(BENCH, result, "QN", 0)
+        holds(BENCH, result, "QN", 0)
 
 
 # Moving output, timed from the edge that moves it
@@ -65,14 +73,14 @@ def moving_case(moving):
 def test_push_out_from_the_moving_edge(moving, other):
     times = {moving: 100.0, other: 40.0}
     # 1.10 x 20 ps after 100 ps
-    assert characterise.release_passes(BENCH, moving_case(moving), Result({"QN": VDD}, {"QN": (122.0, 110.0, 130.0)}),
+    assert release_passes(BENCH, moving_case(moving), Result({"QN": VDD}, {"QN": (122.0, 110.0, 130.0)}),
                                        times, 20.0)
-    assert not characterise.release_passes(BENCH, moving_case(moving),
+    assert not release_passes(BENCH, moving_case(moving),
                                            Result({"QN": VDD}, {"QN": (122.01, 110.0, 130.0)}), times, 20.0)
 
 
 def test_moving_output_that_never_crossed_fails():
-    assert not characterise.release_passes(BENCH, moving_case("related"), Result({"QN": VDD}, {"QN": None}),
+    assert not release_passes(BENCH, moving_case("related"), Result({"QN": VDD}, {"QN": None}),
                                            {"pin": 40.0, "related": 100.0}, 20.0)
 
 
@@ -80,10 +88,10 @@ def test_moving_output_that_never_crossed_fails():
 
 def test_recovery_and_removal_cases(bench):
     start = state(bench, CLK=0, D=1, RESETN=0, SETN=1)
-    recovery = characterise.release_case(bench, "recovery", "RESETN", start)
+    recovery = release_case(bench, "recovery", "RESETN", start)
     assert (recovery.related, recovery.pin_first, recovery.pin_rises, recovery.related_rises) == ("CLK", True, True, True)
     assert (recovery.initial, recovery.expected, recovery.moving) == (1, 0, "related")
-    removal = characterise.release_case(bench, "removal", "RESETN", start)
+    removal = release_case(bench, "removal", "RESETN", start)
     assert (removal.pin_first, removal.initial, removal.expected, removal.moving) == (False, 1, 1, None)
 
 
@@ -91,7 +99,7 @@ def test_recovery_and_removal_cases(bench):
     ("RESETN", "non_seq_setup", 0, None), ("RESETN", "non_seq_hold", 1, "related"),
     ("SETN", "non_seq_setup", 1, "pin"), ("SETN", "non_seq_hold", 0, None)])
 def test_non_seq_cases(bench, pin, kind, expected, moving):
-    case = characterise.release_case(bench, kind, pin, state(bench, CLK=1, D=0, RESETN=0, SETN=0))
+    case = release_case(bench, kind, pin, state(bench, CLK=1, D=0, RESETN=0, SETN=0))
     assert case.related == ("SETN" if pin == "RESETN" else "RESETN")
     assert (case.initial, case.expected, case.moving) == (0, expected, moving)
     assert case.pin_first is (kind == "non_seq_setup")
@@ -107,13 +115,13 @@ def test_non_seq_cases(bench, pin, kind, expected, moving):
 def test_release_case_refuses(bench, kind, pin, vector):
     candidates = [s for s in bench.analysis.states if s.vector == vector]
     with pytest.raises(CharacteriseError):
-        characterise.release_case(bench, kind, pin, candidates[0])
+        release_case(bench, kind, pin, candidates[0])
 
 
 def test_order_that_decides_nothing_raises(bench):
     # D = 0 captures the value the reset already holds
     with pytest.raises(CharacteriseError, match="either order"):
-        characterise.release_case(bench, "recovery", "RESETN", state(bench, CLK=0, D=0, RESETN=0, SETN=1))
+        release_case(bench, "recovery", "RESETN", state(bench, CLK=0, D=0, RESETN=0, SETN=1))
 
 
 def test_recovery_table_is_the_release_edge_only(bench):
@@ -125,13 +133,13 @@ def test_recovery_table_is_the_release_edge_only(bench):
 def test_release_states(bench):
     arc = next(arc for arc in bench.analysis.constraint_arcs()
                if arc["timing_type"] == "recovery_rising" and arc["pin"] == "SETN")
-    (found,) = characterise.release_states(bench, "recovery", arc, arc["minterms"][0])
+    (found,) = release_states(bench, "recovery", arc, arc["minterms"][0])
     assert found.vector == dict(CLK=0, D=0, RESETN=1, SETN=0)
 
 
 def test_setup_case_refuses_a_release_kind(bench):
     with pytest.raises(CharacteriseError, match="release"):
-        characterise.constraint_case(bench, "recovery", "RESETN", {}, True)
+        constraint_case(bench, "recovery", "RESETN", {}, True)
 
 
 # Tasks on a flop without asynchronous pins
@@ -139,7 +147,7 @@ def test_setup_case_refuses_a_release_kind(bench):
 @pytest.mark.parametrize("task", ["recovery", "removal", "non_seq"])
 def test_release_tasks_empty_without_asynchronous_pins(tmp_path, task):
     plain = Bench(PLAIN, "tt", build=tmp_path)
-    assert characterise.task_release(plain, task) == {"timing": [], "spent": {}, "step_checks": []}
+    assert task_release(plain, task) == {"timing": [], "spent": {}, "step_checks": []}
     assert plain.transients == 0 and plain.spice.runs == 0
 
 
@@ -152,14 +160,14 @@ ARC = {"pin": "RESETN", "related_pin": "SETN", "timing_type": "non_seq_setup_ris
 def test_default_group_is_the_greatest(order):
     by_minterm = [("CLK", {"rise_constraint": [[1.0, 5.0], [-3.0, 2.0]]}),
                   ("!CLK", {"rise_constraint": [[2.0, 4.0], [-4.0, 2.5]]})][::order]
-    groups = characterise.constraint_groups(ARC, by_minterm, [5, 10], [20, 40])
+    groups = constraint_groups(ARC, by_minterm, [5, 10], [20, 40])
     assert [group["when"] for group in groups] == [when for when, _ in by_minterm] + [None]
     assert groups[-1]["tables"]["rise_constraint"]["values"] == [[2.0, 5.0], [-3.0, 2.5]]
     assert groups[-1]["tables"]["rise_constraint"]["index_2"] == [20, 40]
 
 
 def test_unconditional_minterm_is_the_default_alone():
-    groups = characterise.constraint_groups(ARC, [("1", {"rise_constraint": [[1.0]]})], [5], [20])
+    groups = constraint_groups(ARC, [("1", {"rise_constraint": [[1.0]]})], [5], [20])
     assert [(group["when"], group["tables"]["rise_constraint"]["values"]) for group in groups] == [(None, [[1.0]])]
 
 
@@ -168,20 +176,20 @@ def test_unconditional_minterm_is_the_default_alone():
 def test_window_measured_only_where_asked(bench, monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "snapshot", lambda state: {})
     start = state(bench, CLK=0, D=1, RESETN=0, SETN=1)
-    case = characterise.release_case(bench, "removal", "RESETN", start)
-    transient, _ = characterise.release_transient(bench, case, 20.0, 80.0, 30.0, 0.72)
-    deck = bench.deck(start, [transient], 5.0, "window", tmp_path)
-    assert "meas tran xl_qn_0 min v(QN) from=" in deck and "meas tran xh_qn_0 max v(QN) from=" in deck
+    case = release_case(bench, "removal", "RESETN", start)
+    transient, _ = release_transient(bench, case, 20.0, 80.0, 30.0, 0.72)
+    text = deck.transient_deck(bench, start, [transient], 5.0, "window", tmp_path)
+    assert "meas tran xl_qn_0 min v(QN) from=" in text and "meas tran xh_qn_0 max v(QN) from=" in text
     start_at, stop_at = transient.window
     assert start_at == min(wave.t1 for wave in transient.waves.values() if wave.start is not None)
     assert stop_at < transient.stop
-    plain = characterise.Transient(transient.waves, transient.load, transient.stop)
-    assert "min v(" not in bench.deck(start, [plain], 5.0, "plain", tmp_path)
+    plain = Transient(transient.waves, transient.load, transient.stop)
+    assert "min v(" not in deck.transient_deck(bench, start, [plain], 5.0, "plain", tmp_path)
 
 
 def test_removal_order_and_offset(bench):
-    case = characterise.release_case(bench, "removal", "RESETN", state(bench, CLK=0, D=1, RESETN=0, SETN=1))
-    transient, times = characterise.release_transient(bench, case, 20.0, 80.0, 30.0, 0.72)
+    case = release_case(bench, "removal", "RESETN", state(bench, CLK=0, D=1, RESETN=0, SETN=1))
+    transient, times = release_transient(bench, case, 20.0, 80.0, 30.0, 0.72)
     assert times["pin"] - times["related"] == pytest.approx(30.0)
     assert transient.waves["RESETN"].v2 == VDD and transient.waves["CLK"].v2 == VDD
     assert transient.waves["D"].v0 == VDD and transient.waves["SETN"].v0 == VDD
@@ -200,9 +208,9 @@ def test_delay_run_folders_are_distinct(bench, monkeypatch):
         folders.append(folder)
         return [[1.0] * len(loads) for _ in slews], [[2.0] * len(loads) for _ in slews]
 
-    monkeypatch.setattr(characterise, "step_check", step_check)
-    monkeypatch.setattr(characterise, "measure_delay", measure_delay)
-    characterise.task_delay(bench, jobs=2)
+    monkeypatch.setattr("rudas.measure.delay.step_check", step_check)
+    monkeypatch.setattr("rudas.measure.delay.measure_delay", measure_delay)
+    task_delay(bench, jobs=2)
     assert len(folders) == len(set(folders)) > 0
 
 
@@ -210,9 +218,9 @@ def test_delay_run_folders_are_distinct(bench, monkeypatch):
 
 @pytest.mark.parametrize("start", [dict(CLK=0, D=1, RESETN=0, SETN=0), dict(CLK=1, D=0, RESETN=0, SETN=0)])
 def test_non_seq_mirror_pairs(bench, start):
-    cases = {(pin, kind): characterise.release_case(bench, kind, pin, state(bench, **start))
+    cases = {(pin, kind): release_case(bench, kind, pin, state(bench, **start))
              for pin in ("RESETN", "SETN") for kind in ("non_seq_setup", "non_seq_hold")}
-    experiment = {key: characterise.release_experiment(case) for key, case in cases.items()}
+    experiment = {key: release_experiment(case) for key, case in cases.items()}
     assert experiment["RESETN", "non_seq_setup"] == experiment["SETN", "non_seq_hold"]
     assert experiment["RESETN", "non_seq_hold"] == experiment["SETN", "non_seq_setup"]
     assert len(set(experiment.values())) == 2
@@ -220,12 +228,12 @@ def test_non_seq_mirror_pairs(bench, start):
 
 def test_recovery_and_removal_have_no_mirror(bench):
     start = state(bench, CLK=0, D=1, RESETN=0, SETN=1)
-    assert characterise.release_experiment(characterise.release_case(bench, "recovery", "RESETN", start)) != \
-        characterise.release_experiment(characterise.release_case(bench, "removal", "RESETN", start))
+    assert release_experiment(release_case(bench, "recovery", "RESETN", start)) != \
+        release_experiment(release_case(bench, "removal", "RESETN", start))
 
 
 def test_transpose():
-    assert characterise.transpose([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]) == [[1.0, 4.0], [2.0, 5.0], [3.0, 6.0]]
+    assert transpose([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]) == [[1.0, 4.0], [2.0, 5.0], [3.0, 6.0]]
 
 
 def fake_release(calls):
@@ -235,7 +243,7 @@ def fake_release(calls):
         values = [[base + case.state.vector["D"] + 100 * case.state.vector["CLK"] + i + 0.01 * j
                    for j in range(len(related_slews))] for i in range(len(pin_slews))]
         if not case.pin_first:
-            values = characterise.transpose(values)
+            values = transpose(values)
         return values, {"rounds": 1}
 
     return measure_release
@@ -243,17 +251,17 @@ def fake_release(calls):
 
 def test_non_seq_measures_each_release_order_once(bench, monkeypatch):
     calls = []
-    monkeypatch.setattr(characterise, "measure_release", fake_release(calls))
-    monkeypatch.setattr(characterise, "release_step_check", lambda *args, **kwargs: {"step": 5.0})
-    found = characterise.task_release(bench, "non_seq", jobs=2)
+    monkeypatch.setattr("rudas.measure.release.measure_release", fake_release(calls))
+    monkeypatch.setattr("rudas.measure.release.release_step_check", lambda *args, **kwargs: {"step": 5.0})
+    found = task_release(bench, "non_seq", jobs=2)
     assert len(calls) == 8 and len(set(calls)) == 8
     groups = {(t["pin"], t["timing_type"], t["when"]): t["tables"]["rise_constraint"]["values"] for t in found["timing"]}
     assert len(groups) == 12
     for when in ("CLK", "!CLK", None):
         assert groups["SETN", "non_seq_hold_rising", when] == \
-            characterise.transpose(groups["RESETN", "non_seq_setup_rising", when])
+            transpose(groups["RESETN", "non_seq_setup_rising", when])
         assert groups["RESETN", "non_seq_hold_rising", when] == \
-            characterise.transpose(groups["SETN", "non_seq_setup_rising", when])
+            transpose(groups["SETN", "non_seq_setup_rising", when])
     # the greater D, then the greater CLK level in the default
     assert groups["RESETN", "non_seq_setup_rising", "!CLK"][0][0] == 11.0
     assert groups["RESETN", "non_seq_setup_rising", None][0][0] == 111.0

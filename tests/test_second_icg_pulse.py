@@ -5,8 +5,8 @@ replays the written width plus and minus 1 ps at 20 ps of slew and the lightest 
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
+from conftest import read_library, written_table
 from rudas import kit, netlist, spice
 
 pytestmark = pytest.mark.spice
@@ -31,18 +31,12 @@ PUSH_OUT = 1.10
 
 
 def written_width(when):
-    library = parse_liberty(WRITTEN.read_text())
-    (cell,) = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == CELL]
-    for timing in cell.get_group("pin", "CLK").get_groups("timing"):
-        if str(timing.get("timing_type")) == "min_pulse_width" and str(timing.get("when")).strip('"') == when:
-            (group,) = timing.get_groups("rise_constraint")
-            slews = list(group.get_array("index_1")[0])
-            return group.get_array("values")[0][slews.index(SLEW)]
-    raise AssertionError(f"{WRITTEN} has no min_pulse_width rise_constraint on CLK when {when}")
+    slews, _, values = written_table(WRITTEN, CELL, "CLK", "min_pulse_width", "rise_constraint", when)
+    return values[0][slews.index(SLEW)]
 
 
 def ramp_of(slew):
-    library = parse_liberty(WRITTEN.read_text())
+    library = read_library(WRITTEN)
     lower = float(library["slew_lower_threshold_pct_rise"])
     upper = float(library["slew_upper_threshold_pct_rise"])
     return slew * 100.0 / (upper - lower)

@@ -5,8 +5,8 @@ deck measures the delay and the rise transition at one point of each written tab
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
+from conftest import read_library, written_table
 from rudas import kit, netlist, spice
 
 pytestmark = pytest.mark.spice
@@ -27,22 +27,9 @@ SHARE = 0.02                     # agreement: 2 % or 0.8 ps, the larger
 FLOOR = 0.8
 
 
-def library():
-    return parse_liberty(WRITTEN.read_text())
-
-
 def written_tables(when):
-    (cell,) = [group for group in library().get_groups("cell") if str(group.args[0]).strip('"') == CELL]
-    for timing in cell.get_group("pin", "QN").get_groups("timing"):
-        if str(timing.get("related_pin")).strip('"') == "SETN" and str(timing.get("timing_type")) == "preset" \
-                and str(timing.get("when")).strip('"') == when:
-            tables = {}
-            for name in ("cell_rise", "rise_transition"):
-                (group,) = timing.get_groups(name)
-                tables[name] = (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]),
-                                group.get_array("values"))
-            return tables
-    raise AssertionError(f"{WRITTEN} has no SETN to QN preset arc when {when}")
+    return {name: written_table(WRITTEN, CELL, "QN", "preset", name, when, related_pin="SETN")
+            for name in ("cell_rise", "rise_transition")}
 
 
 def agrees(measured, written):
@@ -62,7 +49,7 @@ def bench(tmp_path_factory):
 def measure(bench, clk, d, slew, load):
     folder, corner, netlist_file, ports, runner = bench
     vdd = float(corner["vdd"])
-    header = library()
+    header = read_library(WRITTEN)
     lower = float(header["slew_lower_threshold_pct_rise"]) / 100
     upper = float(header["slew_upper_threshold_pct_rise"]) / 100
     derate = float(header["slew_derate_from_library"])
@@ -92,7 +79,7 @@ def test_preset_under_clear_against_a_second_deck(bench, when, clk, d):
     assert slew != load
     delay, transition = measure(bench, clk, d, slew, load)
     written_delay = delays[SLEW_POSITION][LOAD_POSITION]
-    written_transition = tables["rise_transition"][2][SLEW_POSITION][LOAD_POSITION]
+    written_transition = tables["rise_transition"].values[SLEW_POSITION][LOAD_POSITION]
     assert agrees(delay, written_delay) and agrees(transition, written_transition), (
         f"SETN to QN under {when} at {slew} ps, {load} fF: delay {delay:.3f} against {written_delay}, "
         f"transition {transition:.3f} against {written_transition}")

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
+from conftest import WrittenError, cell_group, read_library, table_variables, text, written_table
 from rudas import kit, netlist, spice
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
@@ -52,25 +52,7 @@ CONSTRAINED_POSITION = 2
 RELATED_POSITION = 4
 
 
-class WrittenError(Exception):
-    pass
-
-
 # Written Liberty
-
-def _text(value):
-    return str(value).strip().strip('"')
-
-
-def _axis(value, where):
-    if value is None:
-        raise WrittenError(f"{where}: no index")
-    text = _text(value[0] if isinstance(value, list) else value)
-    try:
-        return [float(item) for item in text.replace(",", " ").split()]
-    except ValueError as error:
-        raise WrittenError(f"{where}: index {text} is not a list of numbers") from error
-
 
 @dataclass
 class Table:
@@ -88,36 +70,17 @@ class Written:
     """The figures of one cell in a written Liberty, read with liberty-parser."""
 
     def __init__(self, path, cell_name=CELL):
-        path = Path(path)
-        if not path.is_file():
-            raise WrittenError(f"written Liberty {path} does not exist")
-        try:
-            self.library = parse_liberty(path.read_text())
-        except Exception as error:
-            raise WrittenError(f"cannot parse {path}: {error}") from error
-        self.path = path
-        cells = [group for group in self.library.get_groups("cell") if _text(group.args[0]) == cell_name]
-        if not cells:
-            raise WrittenError(f"{path} has no cell {cell_name}")
-        self.cell = cells[0]
-        self.templates = {}
-        for group in self.library.get_groups("lu_table_template"):
-            variables = []
-            indices = []
-            for number in (1, 2):
-                variable = group.get(f"variable_{number}")
-                if variable is None:
-                    break
-                variables.append(_text(variable))
-                indices.append(_axis(group.get(f"index_{number}"), f"template {_text(group.args[0])}"))
-            self.templates[_text(group.args[0])] = (variables, indices)
+        self.path = Path(path)
+        self.cell_name = cell_name
+        self.library = read_library(self.path)
+        self.cell = cell_group(self.library, cell_name, self.path)
 
     def attribute(self, name):
         value = self.library.get(name)
         if value is None:
             raise WrittenError(f"{self.path} header lacks {name}")
         try:
-            return float(_text(value))
+            return float(text(value))
         except ValueError as error:
             raise WrittenError(f"{self.path}: {name} is {value}, not a number") from error
 
@@ -134,9 +97,9 @@ class Written:
 
     def pin(self, name):
         for group in self.cell.get_groups("pin"):
-            if _text(group.args[0]) == name:
+            if text(group.args[0]) == name:
                 return group
-        raise WrittenError(f"{self.path}: {CELL} has no pin {name}")
+        raise WrittenError(f"{self.path}: {self.cell_name} has no pin {name}")
 
     def capacitance(self, pin):
         value = self.pin(pin).get("capacitance")
@@ -145,27 +108,9 @@ class Written:
         return float(value)
 
     def table(self, pin, timing_type, name):
-        for timing in self.pin(pin).get_groups("timing"):
-            if _text(timing.get("timing_type")) != timing_type:
-                continue
-            for group in timing.get_groups(name):
-                template = _text(group.args[0])
-                if template not in self.templates:
-                    raise WrittenError(f"{self.path}: {pin} {timing_type} {name} uses unknown template {template}")
-                variables, indices = self.templates[template]
-                own = [group.get(f"index_{number}") for number in (1, 2)]
-                indices = [_axis(value, f"{pin} {timing_type} {name}") if value is not None else axis
-                           for value, axis in zip(own, indices)]
-                try:
-                    values = group.get_array("values").tolist()
-                except Exception as error:
-                    raise WrittenError(f"{self.path}: {pin} {timing_type} {name} values: {error}") from error
-                shape = [len(values), len(values[0]) if values else 0]
-                if shape != [len(axis) for axis in indices]:
-                    raise WrittenError(f"{self.path}: {pin} {timing_type} {name} is {shape}, "
-                                       f"its axes are {[len(axis) for axis in indices]}")
-                return Table(variables, indices, values)
-        raise WrittenError(f"{self.path}: pin {pin} has no {timing_type} {name}")
+        found = written_table(self.path, self.cell_name, pin, timing_type, name)
+        variables = table_variables(self.path, self.cell_name, pin, timing_type, name)
+        return Table(variables, [axis for axis in (found.index_1, found.index_2) if axis], found.values)
 
 
 # Pass rules
@@ -216,8 +161,8 @@ class Second:
         # the expected QN below is the opposite of the captured D
         flops = written.cell.get_groups("ff")
         function = written.pin("QN").get("function")
-        if (len(flops) != 1 or _text(flops[0].get("next_state")) != "!D"
-                or _text(flops[0].get("clocked_on")) != "CLK" or _text(function) != _text(flops[0].args[0])):
+        if (len(flops) != 1 or text(flops[0].get("next_state")) != "!D"
+                or text(flops[0].get("clocked_on")) != "CLK" or text(function) != text(flops[0].args[0])):
             raise WrittenError(f"{written.path}: {CELL} is not QN = !D on CLK rising")
         self.netlist_file = self.folder / f"{CELL}.sp"
         self.netlist_file.parent.mkdir(parents=True, exist_ok=True)

@@ -26,11 +26,22 @@ def cached(tmp_path):
 
 # Render
 
-def test_render_fills_and_keeps_precision():
-    text = spice.render("R1 a b <<R>>\nC1 b 0 <<C>> $ <<N>>", {"R": 1000, "C": 1.2345678901234e-15,
-                                                                "N": "x"})
-    assert text == "R1 a b 1000\nC1 b 0 1.2345678901234e-15 $ x"
-    assert float(spice.render("<<T>>", {"T": 0.1 + 0.2})) == 0.1 + 0.2
+def test_render_fills_in_engineering_notation():
+    text = spice.render("R1 a b <<R>>\nC1 b 0 <<C>> $ <<N>>", {"R": 1000, "C": 1.2345678901234e-15, "N": "x"})
+    assert text == "R1 a b 1000\nC1 b 0 1.23456789012f $ x"
+    assert spice.render("<<T>>", {"T": 0.1 + 0.2}) == "0.3"
+
+
+@pytest.mark.parametrize("value, written", [
+    (5.7249999999999996e-11, "57.25p"), (0.06999999999999999, "0.07"), (1e-10, "100p"), (1.44e-15, "1.44f"),
+    (2e-06, "2u"), (0.0, "0"), (-0.35, "-0.35"), (-4.5e-12, "-4.5p"), (25.0, "25"), (2000000.0, "2000000"),
+    # each side of the 1m edge, where the scale letters start
+    (1e-3, "0.001"), (9.99e-4, "999u"), (1e-6, "1u"), (9.99e-7, "999n"), (1.5e-16, "0.15f"),
+])
+def test_deck_numbers_are_written_as_by_hand(value, written):
+    assert spice.format_value(value) == written
+    assert float(written.translate(str.maketrans({"u": "e-6", "n": "e-9", "p": "e-12", "f": "e-15"}))) \
+        == pytest.approx(value, rel=1e-11, abs=1e-30)
 
 
 @pytest.mark.parametrize("text, values", [

@@ -1,7 +1,11 @@
 import pytest
 
-from rudas import characterise
-from rudas.characterise import Bench, CharacteriseError, Transient, constant, edge
+
+from rudas import spice
+from rudas.measure import deck, snapshot
+from rudas.measure.bench import Bench
+from rudas.measure.common import CharacteriseError
+from rudas.measure.waves import Transient, constant, edge
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 pytestmark = pytest.mark.spice
@@ -73,7 +77,7 @@ def test_one_alias_per_net_is_caught(bench, tmp_path, monkeypatch):
 
 def test_storage_check_time_precedes_every_input():
     waves = {"CLK": edge(True, 60.0, 10.0, 0.7), "D": constant(0.0)}
-    assert characterise.Bench._check_time(Transient(waves, 1.0, 300.0)) == pytest.approx(53.0)
+    assert deck.check_time(Transient(waves, 1.0, 300.0)) == pytest.approx(53.0)
 
 
 # Write cycle and the snapshot it leaves
@@ -81,7 +85,7 @@ def test_storage_check_time_precedes_every_input():
 @pytest.mark.parametrize("index", range(8))
 def test_write_cycle_returns_with_every_storage_net_toggled(bench, index):
     state = bench.analysis.states[index]
-    moves = bench.write_cycle(state)
+    moves = snapshot.write_cycle(bench, state)
     values = state.values
     toggled = set()
     for pin, value in moves:
@@ -93,9 +97,9 @@ def test_write_cycle_returns_with_every_storage_net_toggled(bench, index):
 
 
 def test_write_cycle_too_long_raises(bench, monkeypatch):
-    monkeypatch.setattr(characterise, "CYCLE_MOVES", 5)
+    monkeypatch.setattr("rudas.measure.snapshot.CYCLE_MOVES", 5)
     with pytest.raises(CharacteriseError, match="no write cycle"):
-        bench.write_cycle(stored(bench, 0, 0))
+        snapshot.write_cycle(bench, stored(bench, 0, 0))
 
 
 def test_snapshot_holds_the_state_and_charges_floating_nodes(bench):
@@ -111,7 +115,7 @@ def test_snapshot_holds_the_state_and_charges_floating_nodes(bench):
 # A copy of the project hits the cache of the original
 
 def test_copied_build_hits_the_cache(tmp_path):
-    runner = characterise.spice.Ngspice(cache=tmp_path / "cache")
+    runner = spice.Ngspice(cache=tmp_path / "cache")
     first = Bench(CELL, "tt", build=tmp_path / "a" / "build", spice_runner=runner)
     state = stored(first, 0, 0)
     (result,) = first.simulate(state, [held(first, state, 200.0)], first.runs / "held", "held")

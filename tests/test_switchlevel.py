@@ -1,10 +1,9 @@
-import itertools
 from pathlib import Path
 
 import pytest
 
-from rudas import kit, netlist, switchlevel
-from rudas.switchlevel import Analysis, State, SwitchLevelError
+from rudas import kit, netlist
+from rudas.switchlevel import Analysis, Function, State, SwitchLevelError
 
 DFF = "DFFHQNx2_ASAP7_75t_R"
 INVERTER = Path(__file__).parent / "cases" / "netlist" / "inverter.sp"
@@ -19,10 +18,10 @@ def flop():
 
 def test_flop_storage(flop):
     analysis, storage = flop
-    assert storage["group"] == "ff"
-    assert storage["variables"] == ["IQN", "IQNN"]
-    assert storage["attributes"] == {"clocked_on": "CLK", "next_state": "!D"}
-    assert analysis.functions() == {"QN": "IQN"}
+    assert storage["kind"] == "ff" and storage["clock"] == "CLK" and storage["inverted"] is True
+    assert analysis.clock_active == 1 and analysis.data_pins == ["D"] and analysis.async_level == {}
+    assert analysis.data_ones() == {(0,)}
+    assert analysis.output_functions() == {"QN": Function([], True, {(1,)}, set())}
     assert len(analysis.states) == 8
 
 
@@ -65,7 +64,7 @@ def test_inverter_has_no_loop(inverter):
 
 
 def test_inverter_function(inverter):
-    assert inverter.functions() == {"Y": "!A"}
+    assert inverter.output_functions() == {"Y": Function(["A"], False, {(0,)}, set())}
 
 
 # Clock gate
@@ -81,60 +80,25 @@ def gate():
     return analysis
 
 
-def kit_statetable(cell_name):
-    group = kit.find_cell(kit.read_library(kit.liberty_path("tt")), cell_name).get_groups("statetable")[0]
-    return [str(argument).strip('"') for argument in group.args], str(group.get("table")).strip('"')
-
-
-def statetable_truth(table):
-    """Next-state letter of every input vector of a statetable with `-` in the current column."""
-    truth = {}
-    for row in table.replace("\\", " ").split(","):
-        inputs, current, following = (field.split() for field in row.split(":"))
-        assert current == ["-"]
-        choices = [(0, 1) if level == "-" else ("LH".index(level),) for level in inputs]
-        for vector in itertools.product(*choices):
-            assert vector not in truth
-            truth[vector] = following[0]
-    return truth
-
-
-def test_clock_gate_form(gate):
-    form = gate.clock_gate()
-    assert form["cell_attributes"] == {"clock_gating_integrated_cell": "latch_posedge_precontrol"}
-    assert form["pin_attributes"] == {"CLK": {"clock_gate_clock_pin": True}, "ENA": {"clock_gate_enable_pin": True},
-                                      "SE": {"clock_gate_test_pin": True}, "GCLK": {"clock_gate_out_pin": True}}
-    assert form["internal_pin"] == "IQ" and form["state_function"] == "(CLK * IQ)"
-    assert form["statetable"]["variables"] == ["CLK ENA SE", "IQ"]
-
-
-def test_clock_gate_statetable_meets_the_kit_by_truth(gate):
-    ours = gate.clock_gate()["statetable"]
-    variables, table = kit_statetable(ICG)
-    assert ours["variables"] == variables
-    truth = statetable_truth(ours["attributes"]["table"])
-    assert len(truth) == 8 and truth == statetable_truth(table)
-
-
-def test_clock_gate_needs_a_named_test_pin(gate, monkeypatch):
-    monkeypatch.setattr(switchlevel, "TEST_PINS", {"TE"})
-    with pytest.raises(SwitchLevelError, match="not one enable"):
-        gate.clock_gate()
+def test_clock_gate_storage(gate):
+    assert gate.kind == "latch" and gate.clock_active == 0 and gate.gated_output == "GCLK"
+    assert gate.data_pins == ["ENA", "SE"] and gate.gate_form() == "and"
+    held = gate.held_values(["CLK", "ENA", "SE"])
+    assert len(held) == 8 and all(held[(1, enable, test)] == {0, 1} for enable in (0, 1) for test in (0, 1))
+    assert held[(0, 0, 0)] == {0} and held[(0, 1, 0)] == held[(0, 0, 1)] == {1}
 
 
 @pytest.mark.parametrize("cell", [DFF, "DLLx1_ASAP7_75t_R"])
-def test_no_clock_gate_without_a_gated_output(cell):
+def test_no_gated_output(cell):
     analysis = Analysis(netlist.read_cell(cell, kit.netlist_path()))
-    analysis.storage()
-    with pytest.raises(SwitchLevelError, match="no output gated"):
-        analysis.clock_gate()
+    assert analysis.storage()["gated"] is None and analysis.gated_output is None
 
 
 def test_clock_gate_output_of_another_form(gate, monkeypatch):
     states = [State(s.vector, dict(s.values, GCLK=1 - s.values["GCLK"])) for s in gate.states]
     monkeypatch.setattr(gate, "states", states)
     with pytest.raises(SwitchLevelError, match="neither"):
-        gate.clock_gate()
+        gate.gate_form()
 
 
 def test_clock_gate_delay_arcs_keep_rise_and_fall_apart(gate):
@@ -171,8 +135,9 @@ def async_flop():
 
 def test_async_flop_storage(async_flop):
     analysis, storage = async_flop
-    assert storage["attributes"] == {"clocked_on": "CLK", "next_state": "!D", "clear": "!SETN",
-                                     "preset": "!RESETN", "clear_preset_var1": "L", "clear_preset_var2": "L"}
+    assert storage["asynchronous"] == {"RESETN": 0, "SETN": 0} and analysis.data_pins == ["D"]
+    assert analysis.forced_values("SETN") == {0} and analysis.forced_values("RESETN") == {1}
+    assert analysis.both_forced() == ({0}, {0})
 
 
 def test_second_variable_is_the_complement(async_flop):

@@ -1,10 +1,12 @@
-"""The current tolerance of the decks (characterise.ABSTOL) against ngspice's default of 1 pA, on
+"""The current tolerance of the decks (ABSTOL) against ngspice's default of 1 pA, on
 SDFHx2's CLK to QN delay, the cell whose decks the default slowed by about 20 times."""
 
 import pytest
 
-from rudas import characterise
-from rudas.characterise import Bench
+
+from rudas.measure.bench import Bench
+from rudas.measure.common import MAX_STEP, STEP_TOLERANCE, grid
+from rudas.measure.delay import measure_points
 
 pytestmark = pytest.mark.spice
 
@@ -21,18 +23,18 @@ def bench(tmp_path_factory):
 def both_tolerances(bench, folder, monkeypatch, points):
     arc = next(arc for arc in bench.analysis.delay_arcs() if arc["related_pin"] == "CLK")
     case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
-    used = characterise.measure_points(bench, case, points, folder / "used", step=characterise.MAX_STEP)
-    monkeypatch.setattr(characterise, "ABSTOL", DEFAULT_ABSTOL)
-    default = characterise.measure_points(bench, case, points, folder / "default", step=characterise.MAX_STEP)
+    used = measure_points(bench, case, points, folder / "used", step=MAX_STEP)
+    monkeypatch.setattr("rudas.measure.bench.ABSTOL", DEFAULT_ABSTOL)
+    default = measure_points(bench, case, points, folder / "default", step=MAX_STEP)
     return [(point, max(abs(a - b) for a, b in zip(these, those)), these, those)
             for point, these, those in zip(points, used, default)]
 
 
 def test_tolerance_within_the_step_tolerance(bench, tmp_path, monkeypatch):
-    slews, loads = characterise.grid(bench, "delay")
+    slews, loads = grid(bench, "delay")
     points = [(slew, load) for slew in (slews[0], slews[3], slews[-1]) for load in (loads[0], loads[3], loads[-1])]
     for point, difference, these, those in both_tolerances(bench, tmp_path, monkeypatch, points):
-        assert difference <= characterise.STEP_TOLERANCE, (point, these, those)
+        assert difference <= STEP_TOLERANCE, (point, these, those)
 
 
 TOLERANCE_MISS = ("at 320 ps and 46.08 fF the 100 pA tolerance moves the CLK to QN transition by 0.0202 ps "
@@ -42,7 +44,7 @@ TOLERANCE_MISS = ("at 320 ps and 46.08 fF the 100 pA tolerance moves the CLK to 
 
 @pytest.mark.xfail(strict=True, reason=TOLERANCE_MISS)
 def test_tolerance_within_a_tenth_of_the_step_tolerance(bench, tmp_path, monkeypatch):
-    slews, loads = characterise.grid(bench, "delay")
+    slews, loads = grid(bench, "delay")
     points = [(slews[0], loads[0]), (slews[-1], loads[-1])]
     for point, difference, these, those in both_tolerances(bench, tmp_path, monkeypatch, points):
         assert difference <= CLOSE, (point, these, those)

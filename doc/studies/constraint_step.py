@@ -10,25 +10,29 @@ at 0.05 ps), then bisects each corner at the step it picked and at 1 ps, and pri
 """
 import sys
 
-from rudas import characterise, kit
+from rudas import kit
+from rudas.measure.bench import Bench
+from rudas.measure.common import CHECK_RESOLUTION, grid
+from rudas.measure.constraint import constraint_case, measure_constraint
+from rudas.measure.steps import bisected_step_check
 
 
 def main(cell):
-    bench = characterise.Bench(cell, "tt", build=kit.ROOT / "build" / "studies")
-    data_slews, clock_slews = characterise.grid(bench, "constraint")
+    bench = Bench(cell, "tt", build=kit.ROOT / "build" / "studies")
+    data_slews, clock_slews = grid(bench, "constraint")
     for kind in ("setup", "hold"):
         for rises in (True, False):
-            case = characterise.constraint_case(bench, kind, "D", {}, rises)
+            case = constraint_case(bench, kind, "D", {}, rises)
             folder = bench.runs / "study_step" / f"{kind}_{'rise' if rises else 'fall'}"
 
             def bisected(data_slew, clock_slew, step):
-                table, _ = characterise.measure_constraint(
+                table, _ = measure_constraint(
                     bench, case, [data_slew], [clock_slew], folder / f"{data_slew:g}_{clock_slew:g}_{step:g}",
-                    resolution=characterise.CHECK_RESOLUTION, step=step)
+                    resolution=CHECK_RESOLUTION, step=step)
                 return table[0][0]
 
             centre = (data_slews[len(data_slews) // 2], clock_slews[len(clock_slews) // 2])
-            record = characterise.bisected_step_check(lambda step: [bisected(*centre, step)], f"{kind} centre",
+            record = bisected_step_check(lambda step: [bisected(*centre, step)], f"{kind} centre",
                                                       [centre])
             step = record["step"]
             corners = [(d, c) for d in (data_slews[0], data_slews[-1]) for c in (clock_slews[0], clock_slews[-1])]

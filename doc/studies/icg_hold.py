@@ -11,20 +11,24 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from rudas import characterise, kit
+from rudas import kit
+from rudas.measure.bench import Bench
+from rudas.measure.common import constraint_load
+from rudas.measure.flop import held_case
+from rudas.measure.probe import constraint_transient, output_holds, run_chunks
 
 PS = 1e-12
 
 
 def main(slew):
-    bench = characterise.Bench("ICGx1_ASAP7_75t_R", "tt", build=kit.ROOT / "build" / "studies")
-    case = characterise.held_case(bench, "hold", "ENA", {"SE": 0}, True)
+    bench = Bench("ICGx1_ASAP7_75t_R", "tt", build=kit.ROOT / "build" / "studies")
+    case = held_case(bench, "hold", "ENA", {"SE": 0}, True)
     nets = bench.storage_nets(case.state)
-    load = characterise.constraint_load(bench)
+    load = constraint_load(bench)
     offsets = [-40.0 + 2.0 * k for k in range(21)]
     made = []
     for offset in offsets:
-        transient, clock_at = characterise.constraint_transient(bench, case, slew, slew, offset, load)
+        transient, clock_at = constraint_transient(bench, case, slew, slew, offset, load)
         span = f"from={clock_at * PS:.6g} to={transient.stop * PS:.6g}"
         measures = [("peak", f"max v(GCLK) {span}")]
         for number, net in enumerate(nets):
@@ -32,14 +36,14 @@ def main(slew):
             measures += [(f"least{number}", f"min v({node}) {span}"), (f"most{number}", f"max v({node}) {span}"),
                          (f"end{number}", f"find v({node}) at={(transient.stop - 1.0) * PS:.6g}")]
         made.append(dataclasses.replace(transient, measures=tuple(measures)))
-    results = characterise.run_chunks(bench, case.state, made, Path(bench.runs / "study_hold"), "hold study", 1,
+    results = run_chunks(bench, case.state, made, Path(bench.runs / "study_hold"), "hold study", 1,
                                       step=2.0)
     print(f"ICGx1 ENA rising hold under !SE, slews {slew:g} ps, load {load:g} fF, start state {case.state.vector}")
     print("offset ps | GCLK peak V | rule | " + " | ".join(f"net {net} least/most/end V" for net in nets))
     for offset, result in zip(offsets, results):
         found = result.measured
         cells = [f"{found[f'least{n}']:.3f}/{found[f'most{n}']:.3f}/{found[f'end{n}']:.3f}" for n in range(len(nets))]
-        rule = "pass" if characterise.output_holds(bench, result, "GCLK", case.expected) else "fail"
+        rule = "pass" if output_holds(bench, result, "GCLK", case.expected) else "fail"
         print(f"{offset:6.0f} | {found['peak']:.3f} | {rule} | " + " | ".join(cells))
 
 

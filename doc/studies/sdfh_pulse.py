@@ -7,19 +7,23 @@ a relaxed pulse. The pulse-width rule passes up to a ratio of 1.10. Its runs go 
 """
 from pathlib import Path
 
-from rudas import characterise, kit
+from rudas import kit
+from rudas.measure.bench import Bench
+from rudas.measure.common import pulse_loads
+from rudas.measure.probe import run_chunks
+from rudas.measure.pulse import pulse_case, pulse_transient, relaxed_width
 
 
 def main():
-    bench = characterise.Bench("SDFHx2_ASAP7_75t_R", "tt", build=kit.ROOT / "build" / "studies")
+    bench = Bench("SDFHx2_ASAP7_75t_R", "tt", build=kit.ROOT / "build" / "studies")
     (index,) = [number for number, state in enumerate(bench.analysis.states)
                 if state.vector == {"CLK": 1, "SE": 0, "D": 1, "SI": 0} and state.values["QN"] == 1]
-    case = characterise.pulse_case(bench, "CLK", index)
-    widths = [characterise.relaxed_width(bench, 5.0)] + [23.0 + 0.5 * k for k in range(16)]
+    case = pulse_case(bench, "CLK", index)
+    widths = [relaxed_width(bench, 5.0)] + [23.0 + 0.5 * k for k in range(16)]
     print("load fF | width ps | QN at the end V | delay ps | delay / relaxed delay")
-    for load in characterise.pulse_loads(bench, case):
-        made = [characterise.pulse_transient(bench, case, 5.0, width, load) for width in widths]
-        results = characterise.run_chunks(bench, case.state, [m[0] for m in made],
+    for load in pulse_loads(bench, case):
+        made = [pulse_transient(bench, case, 5.0, width, load) for width in widths]
+        results = run_chunks(bench, case.state, [m[0] for m in made],
                                           Path(bench.runs / "study_pulse" / f"{load:g}fF"), "pulse study", 1, step=1.0)
         relaxed = results[0].crossing["QN"][0] - made[0][1]
         for width, (_, at), result in zip(widths, made, results):

@@ -15,8 +15,7 @@ xdut <<PORTS>> <<CELL>>
 <<INITIAL>>
 
 .control
-tran 1e-12 <<STOP>> 0 <<STEP>> uic
-meas tran leak avg i(vvdd) from=<<FROM>> to=<<STOP>>
-<<PRINTS>>
+tran 1p <<STOP>> 0 <<STEP>> uic
+<<MEASURES>>
 .endc
 .end

@@ -1,11 +1,13 @@
-"""Setup and hold against the closing edge of a latch (design review R2)."""
+"""Setup and hold against the closing edge of a latch (R2)."""
 
 import dataclasses
 import math
 from dataclasses import dataclass
 
-from rudas import characterise, spice
-from rudas.characterise import PS, PUSH_OUT, RAIL, RESOLUTION, MAX_STEP, CharacteriseError, NotBuiltError
+from rudas import spice
+from rudas.measure.probe import bisect_table, constraint_transient, relaxed_offset, run_chunks
+from rudas.measure.common import (MAX_STEP, PS, PUSH_OUT, RAIL, RESOLUTION, CharacteriseError, constraint_load,
+                                  NotBuiltError, states_at)
 
 # a single entry into the band reads the same time at its first and its last crossing
 SAME_CROSSING = 1e-3            # ps
@@ -45,12 +47,7 @@ def constraint_case(bench, kind, pin, side, data_rises, output=None):
     closing = 1 - analysis.clock_active
     out = output or bench.outputs[0]
     before = 0 if data_rises else 1
-    for state in analysis.states:
-        vector = state.vector
-        if vector[clock] == closing or vector[pin] != before:
-            continue
-        if any(vector[p] != v for p, v in side.items()):
-            continue
+    for state in states_at(analysis, {clock: 1 - closing, pin: before}, side):
         setup_order = _value_after(bench, state, [(pin, 1 - before), (clock, closing)], out)
         hold_order = _value_after(bench, state, [(clock, closing), (pin, 1 - before)], out)
         if setup_order == hold_order:
@@ -87,7 +84,7 @@ def observed_measures(bench, case, stop):
 
 def closing_transient(bench, case, data_slew, clock_slew, offset, load):
     """The transient at one offset and the 50 % time of the edge that moves the observed net."""
-    transient, clock_at = characterise.constraint_transient(bench, case, data_slew, clock_slew, offset, load)
+    transient, clock_at = constraint_transient(bench, case, data_slew, clock_slew, offset, load)
     wave = transient.waves[case.pin]
     data_at = (wave.t1 + wave.t2) / 2
     transient = dataclasses.replace(transient, measures=observed_measures(bench, case, transient.stop))
@@ -151,17 +148,17 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
                        step=MAX_STEP):
     """Constraint value at every (data slew, clock slew) by bisection on the offset: setup is the
     clock time less the data time, hold the data time less the clock time."""
-    load = characterise.constraint_load(bench)
+    load = constraint_load(bench)
     points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'} at {case.output}"
-    relaxed = [characterise.relaxed_offset(bench, data_slews[i], clock_slews[j]) for i, j in points]
+    relaxed = [relaxed_offset(bench, data_slews[i], clock_slews[j]) for i, j in points]
 
     # relaxed delays from the moving edge
     references = [None] * len(points)
     if needs_reference(case):
         made = [closing_transient(bench, case, data_slews[i], clock_slews[j], offset, load)
                 for (i, j), offset in zip(points, relaxed)]
-        results = characterise.run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed",
+        results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed",
                                           f"{where} relaxed", jobs, step)
         for number, ((i, j), (_, cause_at), result) in enumerate(zip(points, made, results)):
             figures = observed(result.measured, bench.vdd)
@@ -176,10 +173,10 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
         rounds[0] += 1
         built = [closing_transient(bench, case, data_slews[points[k][0]], clock_slews[points[k][1]], value, load)
                  for k, value in asked]
-        found = characterise.run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
+        found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                                         f"{where} round {rounds[0]}", jobs, step)
         return [probe_passes(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
-    table, probes = characterise.bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where)
+    table, probes = bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where)
     return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}

@@ -1,0 +1,272 @@
+"""The unseen-vector gate and the monotonicity check of the aged tables (architecture: Ageing model;
+review findings R11 and R22)."""
+
+import json
+from pathlib import Path
+
+from rudas import aged, interpolate, liberty, regression
+from rudas.measure.bench import Bench
+from rudas.measure.common import grid
+from rudas.agedtables import (AgedTableError, aged_timing, by_table, constraint_kind, constraint_minterms,
+                              group_id, group_name, inputs, parse_key, read_json)
+
+DELAY_SHARE = 0.05               # of the direct value
+DELAY_FLOOR = 2.0                # ps
+CONSTRAINT_BOUND = 3.0           # ps
+RAY_STEPS = 16
+RAY_END = aged.RAY_FACTORS["ray_high"]
+
+
+# The unseen-vector gate
+
+def bound(kind, direct):
+    if kind == "delay":
+        return max(DELAY_SHARE * abs(direct), DELAY_FLOOR)
+    return CONSTRAINT_BOUND
+
+
+def worst_row(rows):
+    """The row nearest its bound, or furthest past it: the greatest error over bound."""
+    if not rows:
+        raise AgedTableError("no gate rows to take the worst of")
+    return max(rows, key=lambda row: row["error"] / row["bound"])
+
+
+def group_direct(cell, timing, case_groups, direct, name):
+    """{point: direct value} of one written table at one vector: for delay the worst over the
+    group's cases at the points that all of them have, for constraints the worst over its minterms."""
+    measured = by_table(direct)
+    kind = liberty.timing_kind(timing["timing_type"])
+    if kind == "delay":
+        sources = [measured[("delay", key, name)] for key in case_groups[group_id(timing)]
+                   if ("delay", key, name) in measured]
+    else:
+        sources = [measured[(constraint_kind(timing["timing_type"]), timing["pin"], when, name)]
+                   for when in constraint_minterms(cell, timing)
+                   if (constraint_kind(timing["timing_type"]), timing["pin"], when, name) in measured]
+    if not sources:
+        raise AgedTableError(f"{group_name(timing)} {name}: no direct run")
+    points = set(sources[0]).intersection(*sources[1:])
+    return {point: max(source[point] for source in sources) for point in sorted(points)}
+
+
+def gate_rows(cell, cases, case_groups, model_set, gate_vectors, direct_runs):
+    """One row per gate vector, written table and direct point: the aged table at that vector as
+    OpenSTA interpolates it against the direct run."""
+    rows = []
+    fitted = {}
+    for key in model_set["models"]:
+        table, point = parse_key(key)
+        fitted.setdefault(table[0], set()).add(point)
+    for vector, shifts in gate_vectors:
+        if vector not in direct_runs:
+            raise AgedTableError(f"no direct runs of gate vector {vector}")
+        predicted = regression.predict(model_set, shifts)
+        tables_of = aged_timing(cell, cases, case_groups, predicted)
+        for timing in cell["timing"]:
+            tables = tables_of.get(group_id(timing))
+            if tables is None:
+                continue
+            kind = liberty.timing_kind(timing["timing_type"])
+            for name, table in tables.items():
+                for point, direct in group_direct(cell, timing, case_groups, direct_runs[vector], name).items():
+                    value = interpolate.bilinear(table["index_1"], table["index_2"], table["values"], *point)
+                    rows.append({"group": group_name(timing), "table": name, "kind": kind_of(timing, name),
+                                 "vector": vector, "point": list(point), "direct": direct, "table_value": value,
+                                 "error": abs(value - direct), "bound": bound(kind, direct),
+                                 "on_subgrid": point in fitted.get("delay" if kind == "delay"
+                                                                   else constraint_kind(timing["timing_type"]), set())})
+    return rows
+
+
+def kind_of(timing, name):
+    """The arc kind of a gate row: delay, slew, setup, hold."""
+    if liberty.timing_kind(timing["timing_type"]) == "delay":
+        return "slew" if name.endswith("transition") else "delay"
+    return constraint_kind(timing["timing_type"])
+
+
+def gate_verdict(rows):
+    """{group: worst row} and the groups that miss."""
+    worst = {}
+    for row in rows:
+        worst.setdefault(row["group"], []).append(row)
+    worst = {group: worst_row(found) for group, found in worst.items()}
+    missed = sorted(group for group, row in worst.items() if row["error"] > row["bound"])
+    return worst, missed
+
+
+# Monotonicity along the ray from zero to RAY_END times the mission vector
+
+def predicted_ray(model_set, mission, keys):
+    """{key: [predicted value, RAY_STEPS + 1 points from zero to RAY_END x mission]} of the shift."""
+    found = {key: [] for key in keys}
+    for step in range(RAY_STEPS + 1):
+        factor = RAY_END * step / RAY_STEPS
+        predicted = regression.predict(model_set, {device: factor * value for device, value in mission.items()})
+        for key in keys:
+            found[key].append(predicted[key])
+    return found
+
+
+def falls(values, tolerance=0.0):
+    """Whether a sequence ever falls by more than the tolerance."""
+    return any(later < earlier - tolerance for earlier, later in zip(values, values[1:]))
+
+
+def monotone_rows(model_set, mission, direct_by_vector, point_of):
+    """One row per delay case and table: predicted along the ray at every subgrid point, and the
+    direct runs at the zero vector, half, one and RAY_END times the mission at one point."""
+    keys = [key for key in model_set["models"] if parse_key(key)[0][2].startswith("cell_")]
+    ray = predicted_ray(model_set, mission, keys)
+    rows = {}
+    for key in keys:
+        table, point = parse_key(key)
+        row = rows.setdefault(table, {"case": table[1], "table": table[2], "predicted_falls": [], "direct": None})
+        if falls(ray[key]):
+            row["predicted_falls"].append(list(point))
+        if point == point_of:
+            try:
+                row["direct"] = [direct_by_vector[vector][key] for vector in ("zero", "ray_half", "mission", "ray_high")]
+            except KeyError as error:
+                raise AgedTableError(f"no direct ray run {error} of {key}") from None
+    for table, row in rows.items():
+        if row["direct"] is None:
+            raise AgedTableError(f"{table[1]} {table[2]}: no direct ray run at {point_of}")
+        row["direct_falls"] = falls(row["direct"])
+        row["monotone"] = not row["predicted_falls"] and not row["direct_falls"]
+    return list(rows.values())
+
+
+# Files and commands
+
+def read_runs(paths):
+    """{vector: {figure: value}} over chunk and point files of one cell, a figure given once."""
+    merged, cells = {}, set()
+    for path in paths:
+        (cell, corner), found = aged.read_chunks([path])
+        cells.add((cell, corner))
+        for vector, figures in found.items():
+            known = merged.setdefault(vector, {})
+            twice = sorted(set(known) & set(figures))
+            if twice:
+                raise AgedTableError(f"{path}: {vector} gives {twice[0]} a second time")
+            known.update(figures)
+    if len(cells) != 1:
+        raise AgedTableError(f"the runs are of {sorted(cells)}, not of one cell and corner")
+    return next(iter(cells)), merged
+
+
+def gate_vectors(cell_name, corner_name):
+    return [(name, shifts) for name, shifts in aged.vectors(cell_name, corner_name)
+            if name.startswith("check") or name == "mission"]
+
+
+def main_gate(cell_name, corner_name, model_path, runs, out):
+    """The rows of the unseen-vector gate, written whether or not a group misses; the verdict is
+    main_verdict's, from the file."""
+    cell, cases, case_groups = inputs(cell_name, corner_name)
+    model_set = regression.load(model_path)
+    (run_cell, run_corner), direct = read_runs(runs)
+    if (run_cell, run_corner) != (cell_name, corner_name):
+        raise AgedTableError(f"the runs are of {run_cell} at {run_corner}")
+    rows = gate_rows(cell, cases, case_groups, model_set, gate_vectors(cell_name, corner_name), direct)
+    worst, missed = gate_verdict(rows)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "rows": rows, "worst": worst,
+                               "missed": missed}, indent=1) + "\n")
+    for group, row in sorted(worst.items()):
+        print(f"{cell_name} unseen gate {group}: worst {row['table']} at {row['point'][0]:g}, {row['point'][1]:g} "
+              f"of {row['vector']}: table {row['table_value']:.2f} ps, direct {row['direct']:.2f} ps, error "
+              f"{row['error']:.2f} ps against {row['bound']:.2f} ps  {'MISS' if group in missed else 'ok'}")
+    print(f"{cell_name} unseen gate: {len(rows)} points, {len(worst) - len(missed)} of {len(worst)} groups "
+          f"within their bound")
+
+
+def report_lines(gate, commit):
+    rows = gate["rows"]
+    worst, missed = gate_verdict(rows)
+    lines = [f"# Unseen-vector gate of {gate['cell']} at {gate['corner']}_aged", "",
+             f"Generated by `rudas unseen-gate` (`make reports/unseen_{gate['cell']}_{gate['corner']}.md`, "
+             f"rudas/agedgate.py) at commit {commit} from the runs of `make sample-aged`. The aged table at each "
+             f"of the four check vectors and the mission vector (the fresh table plus the ridge prediction, "
+             f"interpolated as OpenSTA does) is compared with direct ngspice runs at every subgrid point, four "
+             f"full-grid points off the subgrid and two cell centres per table. None of these vectors is fitted "
+             f"on. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 3 ps for setup and hold.",
+             "", "| kind | points | worst error ps | bound ps | where | vector | direct ps | table ps | "
+             "worst on the subgrid ps |", "|---|---|---|---|---|---|---|---|---|"]
+    for kind in ("delay", "slew", "setup", "hold"):
+        found = [row for row in rows if row["kind"] == kind]
+        if not found:
+            lines.append(f"| {kind} | 0 | not run | | | | | | |")
+            continue
+        row = worst_row(found)
+        subgrid_rows = [item for item in found if item["on_subgrid"]]
+        model = max(item["error"] for item in subgrid_rows) if subgrid_rows else float("nan")
+        lines.append(f"| {kind} | {len(found)} | {row['error']:.2f} | {row['bound']:.2f} | {row['group']} "
+                     f"{row['table']} at {row['point'][0]:g}, {row['point'][1]:g} | {row['vector']} | "
+                     f"{row['direct']:.2f} | {row['table_value']:.2f} | {model:.2f} |")
+    lines += ["", "The worst error is the one nearest its bound. On the subgrid the table holds the prediction "
+                  "itself, so the last column is the model's own error; off the subgrid it adds the "
+                  "interpolation of the shift and of the fresh table.", ""]
+    lines.append(f"Verdict: {'FAIL, ' + ', '.join(missed) + ' left out of the aged Liberty' if missed else 'PASS'} "
+                 f"({len(worst) - len(missed)} of {len(worst)} timing groups, {len(rows)} points).")
+    return lines
+
+
+def main_verdict(gate_path, report=None, commit="unknown"):
+    """The gate's verdict from its file: 1 when a group misses, and an error when the file is
+    missing or garbled."""
+    gate = read_json(gate_path, "the unseen-vector gate has not run")
+    try:
+        rows = gate["rows"]
+        worst, missed = gate_verdict(rows)
+    except (KeyError, TypeError, ZeroDivisionError) as error:
+        raise AgedTableError(f"{gate_path} is garbled: {error}") from error
+    if not rows:
+        raise AgedTableError(f"{gate_path} holds no gate rows")
+    if report:
+        Path(report).write_text("\n".join(report_lines(gate, commit)) + "\n")
+    for kind in ("delay", "slew", "setup", "hold"):
+        found = [row for row in rows if row["kind"] == kind]
+        if found:
+            row = worst_row(found)
+            print(f"unseen gate {gate['cell']} {kind}: worst {row['group']} {row['table']} at "
+                  f"{row['point'][0]:g}, {row['point'][1]:g} of {row['vector']}: error {row['error']:.2f} ps "
+                  f"against {row['bound']:.2f} ps")
+    for group in missed:
+        row = worst[group]
+        print(f"unseen gate MISS {gate['cell']} {group}: {row['table']} error {row['error']:.2f} ps against "
+              f"{row['bound']:.2f} ps; left out of the aged Liberty")
+    print(f"unseen gate {gate['cell']}: {'FAIL' if missed else 'PASS'} ({len(worst) - len(missed)} of "
+          f"{len(worst)} groups, {len(rows)} points)")
+    return 1 if missed else 0
+
+
+def main_monotone(cell_name, corner_name, model_path, runs, pending_path):
+    """Monotonicity of the predicted delay along the ray, with the direct runs on it; 1 when an
+    arc falls and signoff/pending does not list it as monotone/CASE/TABLE."""
+    model_set = regression.load(model_path)
+    (run_cell, _), direct = read_runs(runs)
+    if run_cell != cell_name:
+        raise AgedTableError(f"the ray runs are of {run_cell}, not {cell_name}")
+    mission = dict(aged.vectors(cell_name, corner_name))["mission"]
+    bench_grid = grid(Bench(cell_name, corner_name), "delay")
+    point = aged.subgrid(*bench_grid)[-1]
+    rows = monotone_rows(model_set, mission, direct, point)
+    listed = set()
+    if Path(pending_path).is_file():
+        listed = {line.split()[0] for line in Path(pending_path).read_text().splitlines()
+                  if line.strip() and not line.startswith("#")}
+    unlisted = 0
+    for row in rows:
+        name = f"monotone/{row['case'].replace(' ', '')}/{row['table']}"
+        direct_text = ", ".join(f"{value:.2f}" for value in row["direct"])
+        state = "monotone" if row["monotone"] else ("NOT MONOTONE, listed" if name in listed else "NOT MONOTONE")
+        print(f"{cell_name} {row['case']} {row['table']}: predicted shift along 0 to {RAY_END:g} x mission "
+              f"{'falls at ' + str(row['predicted_falls']) if row['predicted_falls'] else 'never falls'}; "
+              f"direct at {point[0]:g} ps, {point[1]:g} fF for 0, 0.5, 1 and {RAY_END:g} x mission: {direct_text} ps  "
+              f"{state}")
+        unlisted += not row["monotone"] and name not in listed
+    return 1 if unlisted else 0

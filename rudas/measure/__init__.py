@@ -1,0 +1,1 @@
+"""Measurements of one cell at one corner, a module a family of figures."""

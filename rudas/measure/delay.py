@@ -1,0 +1,171 @@
+"""Delay and output transition tables."""
+
+from rudas.measure.common import (FALLBACK_STEPS, FINE_STEP, FIRST_EDGE, MAX_STEP, STEP_TOLERANCE, STEPS,
+                                  TRANSIENTS_PER_DECK, CharacteriseError, chunks, grid, settle, side_by_side,
+                                  worst)
+from rudas.measure.probe import edge_figures
+from rudas.measure.steps import once_a_step, step_difference, stepped
+from rudas.measure.waves import Transient, constant, edge
+
+
+def delay_cases(bench):
+    """(arc, output edge, minterm, case) for every delay arc record."""
+    for arc in bench.analysis.delay_arcs():
+        for minterm in arc["minterms"]:
+            for case in minterm["cases"]:
+                yield arc, case["output_edge"], minterm, case
+
+
+def delay_transient(bench, state, pin, slew, load, label):
+    ramp = bench.ramp(slew)
+    t50 = FIRST_EDGE + ramp / 2
+    waves = {p: constant(bench.vdd * state.vector[p]) for p in bench.inputs}
+    waves[pin] = edge(state.vector[pin] == 0, t50, ramp, bench.vdd)
+    return Transient(waves, load, FIRST_EDGE + ramp + settle(load), label=label), t50
+
+
+def measure_delay(bench, case, slews, loads, folder, jobs=1, step=MAX_STEP):
+    """Delay and transition of one case over the grid: ([[delay]], [[transition]]) in ps."""
+    points = [(slew, load) for slew in slews for load in loads]
+    figures = measure_points(bench, case, points, folder, jobs, step)
+    delays = [[figures[i * len(loads) + j][0] for j in range(len(loads))] for i in range(len(slews))]
+    transitions = [[figures[i * len(loads) + j][1] for j in range(len(loads))] for i in range(len(slews))]
+    return delays, transitions
+
+
+def measure_points(bench, case, points, folder, jobs=1, step=MAX_STEP):
+    """(delay, transition) in ps of one case at each (slew, load) point."""
+    state = bench.analysis.states[case["state"]]
+    pin = case["pin"]
+    out = case_output(bench, case)
+    expected = bench.after(state, [(pin, 1 - state.vector[pin])])[out]
+    made = [delay_transient(bench, state, pin, slew, load, f"{slew},{load}") for slew, load in points]
+    groups = []
+    for number, chunk in enumerate(chunks(list(range(len(points))), TRANSIENTS_PER_DECK)):
+        groups.append((state, [made[k][0] for k in chunk], folder / f"part{number}",
+                       f"delay {pin} to {out} {case['output_edge']} part {number}", step))
+    results = [r for part in bench.simulate_many(jobs, groups) for r in part]
+    bench.progress(f"delay {pin} to {out} {case['output_edge']} from state {case['state']}")
+    return [edge_figures(bench, result, out, expected, t50,
+                         f"{bench.cell_name} {pin}->{out} at {slew} ps, {load} fF")
+            for (slew, load), (_, t50), result in zip(points, made, results)]
+
+
+def case_output(bench, case):
+    return case.get("output") or bench.outputs[0]
+
+
+def step_points(slews, loads):
+    """The points a delay arc's step check runs: every point of its table, in the order that
+    measure_delay runs them, so that the run at the chosen step is the first table itself."""
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def step_check(bench, case, points, folder, jobs=1):
+    """R10: the step an arc's decks use, from its check points run at 5, 2 and 1 ps, and at 0.5 and
+    0.25 ps if need be. A step is taken only where it holds at every point."""
+    measure = once_a_step(stepped(jobs, lambda step: measure_points(bench, case, points, folder / f"step{step:g}",
+                                                                   step=step)))
+    fine = measure(FINE_STEP)
+    record = {"points": [list(point) for point in points], "figures_1ps": fine}
+    for step in STEPS:
+        figures = measure(step)
+        difference, point = step_difference(figures, fine, points)
+        record[f"figures_{step:g}ps"] = figures
+        record[f"worst_{step:g}ps"] = [difference, list(point)]
+        if difference <= STEP_TOLERANCE:
+            record["step"] = step
+            return record
+    for step, finer in FALLBACK_STEPS:
+        difference, point = step_difference(measure(step), measure(finer), points)
+        record[f"figures_{finer:g}ps"] = measure(finer)
+        record[f"worst_{finer:g}ps"] = [difference, list(point)]
+        if difference <= STEP_TOLERANCE:
+            record["step"] = step
+            return record
+    raise CharacteriseError(f"{bench.cell_name}: no step within {STEP_TOLERANCE} ps of the next finer run "
+                            f"at every check point: {record}")
+
+
+def task_delay(bench, jobs=1):
+    slews, loads = grid(bench, "delay")
+    folder = bench.runs / "delay"
+
+    def measure_arc(arc):
+        first_case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
+        check = step_check(bench, first_case, step_points(slews, loads),
+                           folder / f"step_{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}", jobs)
+        cases = [(minterm["when"], case) for minterm in arc["minterms"] for case in minterm["cases"]]
+
+        def measure_case(case):
+            return measure_delay(bench, dict(case, output=arc["pin"]), slews, loads, folder / case_name(arc, case),
+                                 jobs, check["step"])
+
+        found = side_by_side(jobs, [lambda case=case: measure_case(case) for _, case in cases])
+        return check, list(zip(cases, found))
+
+    timing = []
+    checks = []
+    every_of = {}
+    by_case = {}
+    arcs = [arc for arc in bench.analysis.delay_arcs() if "default_of" not in arc]
+    for arc, (check, measured) in zip(arcs, side_by_side(jobs, [lambda arc=arc: measure_arc(arc) for arc in arcs])):
+        checks.append(dict(check, arc=arc_label(arc)))
+        every = every_of.setdefault((arc["pin"], arc["related_pin"], arc["timing_type"]), {})
+        groups = []
+        for minterm in arc["minterms"]:
+            tables = {}
+            for (when, case), (delays, transitions) in measured:
+                if when != minterm["when"]:
+                    continue
+                by_case[f"{arc_label(arc)}|{case_name(arc, case)}"] = {f"cell_{case['output_edge']}": delays,
+                                                 f"{case['output_edge']}_transition": transitions}
+                for table, values in ((f"cell_{case['output_edge']}", delays),
+                                      (f"{case['output_edge']}_transition", transitions)):
+                    tables.setdefault(table, []).append(values)
+                    every.setdefault(table, []).append(values)
+            groups.append((minterm["when"], tables))
+
+        # one arc per sensitising minterm, and the default arc holding the worst of them
+        if len(groups) > 1 or groups[0][0] != "1":
+            for when, tables in groups:
+                timing.append(delay_group(arc, when, tables, slews, loads))
+        if arc.get("default", True):
+            timing.append(delay_group(arc, None, every, slews, loads))
+    timing += [composed_default(arc, every_of, slews, loads)
+               for arc in bench.analysis.delay_arcs() if "default_of" in arc]
+    return {"timing": timing, "cases": by_case, "step_checks": checks, "max_capacitance": loads[-1]}
+
+
+def arc_label(arc):
+    return f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']}"
+
+
+def case_name(arc, case):
+    """The run folder and figure name of one delay case."""
+    return f"{arc['related_pin']}_{case['edge']}_{arc['pin']}_{case['output_edge']}_s{case['state']}"
+
+
+def composed_default(arc, every_of, slews, loads):
+    """A default arc whose edges were measured as one-edge arcs: the worst of their groups."""
+    every = {}
+    for timing_type in arc["default_of"]:
+        found = every_of.get((arc["pin"], arc["related_pin"], timing_type))
+        if not found:
+            raise CharacteriseError(f"{arc['related_pin']} -> {arc['pin']}: no measured {timing_type} arc "
+                                    "for the default arc")
+        for table, values in found.items():
+            every.setdefault(table, []).extend(values)
+    missing = [name for name in arc["tables"] if name not in every]
+    if missing:
+        raise CharacteriseError(f"{arc['related_pin']} -> {arc['pin']} default arc: no {', '.join(missing)} measured")
+    return delay_group(arc, None, every, slews, loads)
+
+
+def delay_group(arc, when, tables, slews, loads):
+    written = {}
+    for name in arc["tables"]:
+        if name in tables:
+            written[name] = {"index_1": slews, "index_2": loads, "values": worst(tables[name])}
+    return {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+            "timing_sense": arc["timing_sense"], "when": when, "tables": written}

@@ -1,0 +1,224 @@
+"""Recovery, removal and non-sequential setup and hold of the asynchronous pins."""
+
+from dataclasses import dataclass
+
+from rudas.measure.common import (FIRST_EDGE, MAX_STEP, RESOLUTION, CharacteriseError, constraint_load, grid,
+                                  NotBuiltError, settle, side_by_side, states_at, transpose, worst)
+from rudas.measure.constraint import constraint_groups
+from rudas.measure.probe import bisect_table, edge_figures, holds, probe_passes, relaxed_offset, run_chunks
+from rudas.measure.steps import table_step_check
+from rudas.measure.waves import Transient, constant, edge
+
+RELEASE_KINDS = {"recovery": ("recovery",), "removal": ("removal",), "non_seq": ("non_seq_setup", "non_seq_hold")}
+
+
+@dataclass
+class ReleaseCase:
+    kind: str                    # recovery, removal, non_seq_setup or non_seq_hold
+    pin: str                     # the asynchronous pin whose release is constrained
+    related: str                 # the clock, or the other asynchronous pin
+    state: object
+    pin_rises: bool
+    related_rises: bool
+    pin_first: bool              # the order of the two edges in a passing probe
+    output: str
+    initial: int
+    expected: int
+    moving: str = None           # "pin" or "related": the edge that moves the output; None where it holds
+
+
+def release_case(bench, kind, pin, state):
+    """The two edges of a release constraint from one stored state, and what a pass looks like."""
+    analysis = bench.analysis
+    levels = analysis.async_level
+    if pin not in levels:
+        raise CharacteriseError(f"{bench.cell_name}: {pin} is not an asynchronous pin")
+    if kind in ("recovery", "removal"):
+        related = analysis.clock
+        related_rises = analysis.clock_active == 1
+        pin_first = kind == "recovery"
+        if state.vector[related] == analysis.clock_active:
+            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} starts with "
+                                    f"{related} already active")
+    elif kind in ("non_seq_setup", "non_seq_hold"):
+        others = [p for p in levels if p != pin]
+        if len(others) != 1:
+            raise NotBuiltError(f"{bench.cell_name}: non-sequential constraints among {len(levels)} "
+                                "asynchronous pins are not built yet")
+        related = others[0]
+        related_rises = levels[related] == 0
+        pin_first = kind == "non_seq_setup"
+        if state.vector[related] != levels[related]:
+            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} with {related} "
+                                    "released")
+    else:
+        raise CharacteriseError(f"unknown release constraint {kind}")
+    if state.vector[pin] != levels[pin]:
+        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} with {pin} released")
+
+    out = bench.outputs[0]
+    edges = {"pin": (pin, 1 - levels[pin]), "related": (related, int(related_rises))}
+    order = ["pin", "related"] if pin_first else ["related", "pin"]
+    values = [state.values[out]]
+    for name in order:
+        values.append(bench.after(state, [edges[k] for k in order[:order.index(name) + 1]])[out])
+    moves = [name for name, before, after in zip(order, values, values[1:]) if before != after]
+    if len(moves) > 1:
+        raise NotBuiltError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} moves {out} on both "
+                            "edges; a pass rule for a pulse on the output is not built yet")
+    reversed_end = bench.after(state, [edges[k] for k in order[::-1]])[out]
+    if reversed_end == values[-1]:
+        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector}: {out} ends at "
+                                f"{values[-1]} in either order, so no probe can fail")
+    return ReleaseCase(kind, pin, related, state, levels[pin] == 0, related_rises, pin_first, out,
+                       values[0], values[-1], moves[0] if moves else None)
+
+
+def release_states(bench, kind, arc, minterm):
+    """The stored states a minterm of a release constraint is measured from."""
+    if kind.startswith("non_seq"):
+        return [bench.analysis.states[case["state"]] for case in minterm["cases"]]
+    analysis = bench.analysis
+    found = states_at(analysis, {arc["pin"]: analysis.async_level[arc["pin"]],
+                                 analysis.clock: 1 - analysis.clock_active}, minterm["side"])
+    if not found:
+        raise CharacteriseError(f"{bench.cell_name}: no stored state for {kind} of {arc['pin']} "
+                                f"under {minterm['when']}")
+    return found
+
+
+def release_transient(bench, case, pin_slew, related_slew, offset, load):
+    """The two edges offset apart in the order of the case; the window covers both and the settling."""
+    pin_ramp = bench.ramp(pin_slew)
+    related_ramp = bench.ramp(related_slew)
+    pin_at, related_at = (0.0, offset) if case.pin_first else (offset, 0.0)
+    shift = FIRST_EDGE + max(pin_ramp / 2 - pin_at, related_ramp / 2 - related_at)
+    pin_at += shift
+    related_at += shift
+    waves = {p: constant(bench.vdd * case.state.vector[p]) for p in bench.inputs}
+    waves[case.pin] = edge(case.pin_rises, pin_at, pin_ramp, bench.vdd)
+    waves[case.related] = edge(case.related_rises, related_at, related_ramp, bench.vdd)
+    stop = max(pin_at + pin_ramp / 2, related_at + related_ramp / 2) + settle(load)
+    start = min(pin_at - pin_ramp / 2, related_at - related_ramp / 2)
+    return Transient(waves, load, stop, window=(start, stop - 1.0)), {"pin": pin_at, "related": related_at}
+
+
+def release_passes(bench, case, result, times, reference):
+    if case.moving is None:
+        return holds(bench, result, case.output, case.expected)
+    return probe_passes(bench, result, case.output, case.expected, times[case.moving], reference)
+
+
+def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP):
+    """Release constraint at every (pin slew, related slew) by bisection on the offset."""
+    load = constraint_load(bench)
+    points = [(i, j) for i in range(len(pin_slews)) for j in range(len(related_slews))]
+    where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.vector}"
+
+    # relaxed probes
+    made = [release_transient(bench, case, pin_slews[i], related_slews[j],
+                              relaxed_offset(bench, pin_slews[i], related_slews[j]), load) for i, j in points]
+    results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
+                         step)
+    references = []
+    for (_, times), result, (i, j) in zip(made, results, points):
+        if case.moving is None:
+            if not holds(bench, result, case.output, case.expected):
+                lowest, highest = result.extremes[case.output]
+                raise CharacteriseError(f"{where} relaxed at {pin_slews[i]}, {related_slews[j]}: {case.output} "
+                                        f"leaves its {case.expected} rail ({lowest:.3f} to {highest:.3f} V)")
+            references.append(None)
+        else:
+            delay, _ = edge_figures(bench, result, case.output, case.expected, times[case.moving],
+                                    f"{where} relaxed")
+            references.append(delay)
+
+    rounds = [0]
+
+    def probe(asked):
+        rounds[0] += 1
+        built = [release_transient(bench, case, pin_slews[points[k][0]], related_slews[points[k][1]], value, load)
+                 for k, value in asked]
+        found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
+                           f"{where} round {rounds[0]}", jobs, step)
+        return [release_passes(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
+
+    relaxed = [relaxed_offset(bench, pin_slews[i], related_slews[j]) for i, j in points]
+    table, probes = bisect_table(probe, relaxed, pin_slews, related_slews, resolution, where)
+    return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+
+
+def release_step_check(bench, case, pin_slews, related_slews, folder, jobs=1):
+    return table_step_check(measure_release, bench, case, pin_slews, related_slews, folder, jobs)
+
+
+def release_experiment(case):
+    """What a probe of the case runs and judges: the state, the pins in the order they are released
+    with their edges, and the pin whose edge moves the output, or None where it holds."""
+    edges = [(case.pin, case.pin_rises), (case.related, case.related_rises)]
+    moving = {"pin": case.pin, "related": case.related, None: None}[case.moving]
+    return (id(case.state), tuple(edges if case.pin_first else edges[::-1]), case.expected, moving)
+
+
+def task_release(bench, task, jobs=1):
+    """Recovery, removal or non-sequential tables; an empty list on a cell without such arcs."""
+    pin_slews, related_slews = grid(bench, "constraint")
+    kinds = RELEASE_KINDS[task]
+    arcs = [arc for arc in bench.analysis.constraint_arcs()
+            if any(arc["timing_type"].startswith(kind + "_") for kind in kinds)]
+    items = []
+    for arc in arcs:
+        kind = next(kind for kind in kinds if arc["timing_type"].startswith(kind + "_"))
+        (name,) = arc["tables"]
+        for minterm in arc["minterms"]:
+            for state in release_states(bench, kind, arc, minterm):
+                case = release_case(bench, kind, arc["pin"], state)
+                if name != ("rise_constraint" if case.pin_rises else "fall_constraint"):
+                    raise CharacteriseError(f"{bench.cell_name}: {arc['timing_type']} of {arc['pin']} has a "
+                                            f"{name} but the release edge is the other one")
+                items.append((arc, minterm, case))
+
+    def measure_item(arc, minterm, case):
+        index = bench.analysis.states.index(case.state)
+        folder = bench.runs / task / f"{arc['timing_type']}_{arc['pin']}_{arc['related_pin']}_s{index}"
+        check = release_step_check(bench, case, pin_slews, related_slews, folder, jobs)
+        values, record = measure_release(bench, case, pin_slews, related_slews, folder, jobs, step=check["step"])
+        return check, values, record
+
+    # The non-sequential setup of one pin and the hold of the other against it release the same
+    # two pins in the same order from the same state, under the same rule, so on a square grid
+    # one table is the other transposed and is measured once.
+    first_of = {}
+    if pin_slews == related_slews:
+        for position, (_, _, case) in enumerate(items):
+            first_of.setdefault(release_experiment(case), position)
+    once = [position for position, (_, _, case) in enumerate(items)
+            if first_of.get(release_experiment(case), position) == position]
+    found = dict(zip(once, side_by_side(jobs, [lambda item=items[position]: measure_item(*item) for position in once])))
+    measured = []
+    for position, (_, _, case) in enumerate(items):
+        if position in found:
+            measured.append(found[position])
+            continue
+        check, values, record = found[first_of[release_experiment(case)]]
+        measured.append((dict(check, transposed=True), transpose(values), {"transposed": True}))
+
+    timing = []
+    spent = {}
+    checks = []
+    for arc in arcs:
+        (name,) = arc["tables"]
+        by_minterm = []
+        for minterm in arc["minterms"]:
+            found = []
+            for (item_arc, item_minterm, case), (check, values, record) in zip(items, measured):
+                if item_arc is not arc or item_minterm is not minterm:
+                    continue
+                index = bench.analysis.states.index(case.state)
+                label = f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {name} state {index}"
+                checks.append(dict(check, arc=label))
+                spent[label] = record
+                found.append(values)
+            by_minterm.append((minterm["when"], {name: worst(found)}))
+        timing += constraint_groups(arc, by_minterm, pin_slews, related_slews)
+    return {"timing": timing, "spent": spent, "step_checks": checks}
