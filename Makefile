@@ -16,7 +16,7 @@ TABLES = $(BUILD)/tables/$(CORNER)
 FRESH = $(BUILD)/lib/fresh/$(CORNER)
 SAMPLE_LIBRARY = $(BUILD)/lib/sample/$(CORNER)/rudas_$(CORNER).lib
 LIBRARY = $(BUILD)/lib/$(CORNER)/rudas_$(CORNER).lib
-SOURCES = $(wildcard rudas/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
+SOURCES = $(wildcard rudas/*.py rudas/measure/*.py rudas/decks/*.sp) config/cells.toml config/corners.toml \
           $(wildcard config/grids/*.toml)
 
 .PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE aged-runs \

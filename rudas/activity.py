@@ -7,9 +7,7 @@ The inputs follow the chain's own timing: each half cycle the clock moves first,
 input takes a fresh draw INPUT_DELAY after it. The first WARM_UP cycles are not counted.
 """
 
-import sys
 from importlib import resources
-from pathlib import Path
 
 import numpy
 

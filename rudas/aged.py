@@ -14,12 +14,13 @@ The vector of zeros runs the same way, so that a shift is aged minus fresh by on
 import json
 from pathlib import Path
 
-from rudas import ageing, interpolate, kit, spice, stress
+from rudas import ageing, interpolate, kit, stress
+from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
 from rudas.measure.capacitance import task_capacitance
 from rudas.measure.common import grid, pulse_loads, side_by_side
 from rudas.measure.constraint import constraint_case
-from rudas.measure.delay import arc_label, case_name, measure_points
+from rudas.measure.delay import arc_label, case_name, delay_arcs, measure_points
 from rudas.measure.flop import measure_constraint_points
 from rudas.measure.leakage import LEAK_FROM, LEAK_STOP, measure_leakage
 from rudas.measure.probe import edge_figures, probe_passes, run_chunks
@@ -140,7 +141,7 @@ def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint
     runs = bench.runs / folder if folder else bench.runs
     at = delay_points(*grid(bench, "delay"))
     calls, keys = [], []
-    for arc in bench.analysis.delay_arcs():
+    for arc in delay_arcs(bench.analysis):
         if "default_of" in arc:
             continue
         label = arc_label(arc)
@@ -154,7 +155,7 @@ def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint
     width = margin(shifts)
     points = constraint_points(*grid(bench, "constraint"))
     for kind in kinds:
-        for arc in bench.analysis.constraint_arcs():
+        for arc in constraint_arcs(bench.analysis):
             if not arc["timing_type"].startswith(kind + "_"):
                 continue
             for minterm in arc["minterms"]:
@@ -363,7 +364,7 @@ def pulse_passes(bench, case, slew, width, load, folder):
 def replay_widths(bench, timings):
     """Each min_pulse_width table of the timing groups replayed at REPLAY_SLEW at its width plus and
     minus REPLAY_MARGIN, at every state and load it was measured at: one row a table."""
-    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
+    arcs = [arc for arc in constraint_arcs(bench.analysis) if arc["timing_type"] == "min_pulse_width"]
     rows = []
     for timing in timings:
         (arc,) = [arc for arc in arcs if arc["pin"] == timing["pin"]]

@@ -7,8 +7,7 @@ from pathlib import Path
 from rudas import aged, interpolate, liberty, regression
 from rudas.measure.bench import Bench
 from rudas.measure.common import grid
-from rudas.agedtables import (AgedTableError, aged_timing, by_table, constraint_kind, constraint_minterms,
-                              group_id, group_name, inputs, parse_key, read_json)
+from rudas.agedtables import AgedTableError, aged_timing, by_table, constraint_kind, constraint_minterms, group_id, group_name, inputs, parse_key, read_json
 
 DELAY_SHARE = 0.05               # of the direct value
 DELAY_FLOOR = 2.0                # ps

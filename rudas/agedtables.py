@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rudas import aged, interpolate, kit, liberty, netlist, regression, switchlevel
 from rudas.measure.common import NotBuiltError, worst
-from rudas.measure.delay import arc_label, case_name
+from rudas.measure.delay import arc_label, case_name, delay_arcs
 from rudas.measure.leakage import leakage_groups
 
 CONSTRAINT_CORNERS = (5.0, 320.0)
@@ -82,7 +82,7 @@ def delay_case_groups(analysis):
     """{(pin, related_pin, timing_type, when): [case key]}, as the delay task writes the
     groups: one per minterm where the arc is conditional, and the default over all of them."""
     found, every_of = {}, {}
-    for arc in analysis.delay_arcs():
+    for arc in delay_arcs(analysis):
         if "default_of" in arc:
             continue
         label = arc_label(arc)
@@ -95,7 +95,7 @@ def delay_case_groups(analysis):
         if arc.get("default", True):
             found[(arc["pin"], arc["related_pin"], arc["timing_type"], None)] = every
         every_of[(arc["pin"], arc["related_pin"], arc["timing_type"])] = every
-    for arc in analysis.delay_arcs():
+    for arc in delay_arcs(analysis):
         if "default_of" in arc:
             found[(arc["pin"], arc["related_pin"], arc["timing_type"], None)] = \
                 [key for timing_type in arc["default_of"] for key in every_of[(arc["pin"], arc["related_pin"], timing_type)]]

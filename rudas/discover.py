@@ -5,6 +5,9 @@ from pathlib import Path
 
 from . import kit, libfunction, netlist, switchlevel
 
+from rudas.measure.arcs import constraint_arcs
+from rudas.measure.delay import delay_arcs
+
 
 def describe(cell_name, netlist_file=None):
     netlist_file = netlist_file or kit.netlist_path(cell=cell_name)
@@ -46,7 +49,7 @@ def describe(cell_name, netlist_file=None):
         "devices": [{"name": d.name, "kind": d.kind, "nfin": d.nfin, "drain": d.drain,
                      "gate": d.gate, "source": d.source} for d in cell.devices],
         "states": states,
-        "arcs": analysis.delay_arcs() + analysis.constraint_arcs(),
+        "arcs": delay_arcs(analysis) + constraint_arcs(analysis),
     }
     if storage["gated"]:
         description["clock_gate"] = libfunction.clock_gate(analysis)

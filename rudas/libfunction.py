@@ -1,11 +1,67 @@
 """Liberty wording of a discovered cell: ff, latch and statetable groups and pin functions."""
 
-from rudas import boolean
+import itertools
+from dataclasses import dataclass
+
+from rudas import boolean, switchlevel
 from rudas.libcheck import LibertyError
 
 # Enable and test pin enter a clock gate's latch alike, so only the name tells them apart
 TEST_PINS = {"SE", "TE"}
 GATE_EDGES = {"and": "posedge", "or": "negedge"}
+
+
+@dataclass
+class Function:
+    """An output's truth table over the input pins it needs, then the stored value if it needs it."""
+    pins: list
+    stored: bool
+    ones: set
+    free: set
+
+
+def output_functions(analysis):
+    """Each output over the inputs and the stored value, unseen combinations free."""
+    functions = {}
+
+    # None stands for the stored value
+    stored = [None] if analysis.loops else []
+    names = list(analysis.inputs) + stored
+    for output in analysis.outputs:
+        table = {}
+        for state in analysis.states:
+            key = tuple(state.vector[p] for p in analysis.inputs) + tuple(analysis.stored_value(state) for _ in stored)
+            table.setdefault(key, set()).add(state.values[output])
+        if any(len(values) != 1 for values in table.values()):
+            raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: {output} is not a function of the inputs"
+                                   f"{' and the stored value' if stored else ''}")
+        table = {key: next(iter(values)) for key, values in table.items()}
+
+        support, projected = boolean.support(table, names)
+        ones = {key for key, value in projected.items() if value == 1}
+        free = set(itertools.product((0, 1), repeat=len(support))) - set(projected)
+        functions[output] = Function([n for n in support if n is not None], None in support, ones, free)
+    return functions
+
+
+def gate_form(analysis):
+    """How the gated output joins clock and latch: "and" for the clock AND a latch open at
+    clock low, "or" for the clock OR the complement of a latch open at clock high."""
+    output, clock = analysis.gated_output, analysis.clock
+    if analysis.clock_active == 0 and all(s.values[output] == (s.vector[clock] & analysis.stored_value(s)) for s in analysis.states):
+        return "and"
+    if analysis.clock_active == 1 and all(s.values[output] == (s.vector[clock] | (1 - analysis.stored_value(s)))
+                                      for s in analysis.states):
+        return "or"
+    raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: {output} is neither {clock} AND the latch nor {clock} OR "
+                           "its complement")
+
+def held_values(analysis, order):
+    """Stored values found at each vector of the pins in order."""
+    found = {}
+    for state in analysis.states:
+        found.setdefault(tuple(state.vector[pin] for pin in order), set()).add(analysis.stored_value(state))
+    return found
 
 
 def variable(analysis):
@@ -59,7 +115,7 @@ def _asynchronous(analysis):
 def functions(analysis):
     """Each output's function over the inputs and the stored variable."""
     written = {}
-    for output, function in analysis.output_functions().items():
+    for output, function in output_functions(analysis).items():
         names = function.pins + ([variable(analysis)] if function.stored else [])
         if names:
             written[output] = boolean.sum_of_products(function.ones, names, function.free)
@@ -74,7 +130,7 @@ def clock_gate(analysis):
     name, output, clock, data = analysis.cell.name, analysis.gated_output, analysis.clock, analysis.data_pins
     if not output:
         raise LibertyError(f"{name} has no output gated by its clock")
-    edge = GATE_EDGES[analysis.gate_form()]
+    edge = GATE_EDGES[gate_form(analysis)]
     tests = [pin for pin in data if pin in TEST_PINS]
     enables = [pin for pin in data if pin not in TEST_PINS]
     if len(enables) != 1 or len(tests) > 1:
@@ -101,7 +157,7 @@ def _statetable(analysis, order):
     """Rows of the latch's next value by input vector, H, L or N (holds), with a trailing
     run of inputs that never changes the row written as don't-care."""
     letters = {key: "N" if values == {0, 1} else "LH"[values.pop()]
-               for key, values in analysis.held_values(order).items()}
+               for key, values in held_values(analysis, order).items()}
     if len(letters) != 2 ** len(order):
         raise LibertyError(f"{analysis.cell.name}: some input vector has no stable state")
 

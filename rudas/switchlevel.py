@@ -1,12 +1,10 @@
-"""Switch-level analysis: stable states, storage, functions and sensitised arcs of a cell."""
+"""Switch-level analysis of a cell: stable states, storage loops, clock and asynchronous pins."""
 
 import itertools
 from collections import defaultdict, deque
 from dataclasses import dataclass, field
 
 import networkx
-
-from . import boolean
 
 X = "X"
 SUPPLY_VALUES = {"VDD": 1, "VSS": 0}
@@ -211,15 +209,6 @@ class State:
     values: dict          # every net's value
 
 
-@dataclass
-class Function:
-    """An output's truth table over the input pins it needs, then the stored value if it needs it."""
-    pins: list
-    stored: bool
-    ones: set
-    free: set
-
-
 class Analysis:
     """Discovery of one cell from its switch-level machine."""
 
@@ -293,7 +282,7 @@ class Analysis:
 
     # storage
 
-    def _var(self, state, net=None):
+    def stored_value(self, state, net=None):
         value = state.values[net or self.state_net]
         return 1 - value if self.polarity_inverted else value
 
@@ -365,7 +354,7 @@ class Analysis:
 
     def _gated_output(self, output, clock):
         """The output follows the stored value only at one clock level (a clock gate)."""
-        return any(self._var(s) != s.values[output] for s in self.states)
+        return any(self.stored_value(s) != s.values[output] for s in self.states)
 
     def _edge_clock(self, net):
         """The pin whose single edge moves the stored value, with async pins inactive."""
@@ -394,7 +383,7 @@ class Analysis:
                 continue
             active = state.vector[self.clock] == self.clock_active
             if self.kind == "latch" and active:
-                value = self._var(state)
+                value = self.stored_value(state)
             elif self.kind == "ff" and not active:
                 after = self.transition(state, self.clock, self.clock_active)[self.state_net]
                 if after == X:
@@ -410,14 +399,14 @@ class Analysis:
     def forced_values(self, pin):
         """Stored values while this asynchronous pin alone acts."""
         levels = self.async_level
-        return {self._var(s) for s in self.states if s.vector[pin] == levels[pin]
+        return {self.stored_value(s) for s in self.states if s.vector[pin] == levels[pin]
                 and all(s.vector[o] != levels[o] for o in levels if o != pin)}
 
     def both_forced(self):
         """Stored values of the state net and of its complement while every asynchronous pin acts."""
         both = [s for s in self.states if all(s.vector[p] == level for p, level in self.async_level.items())]
         complement = self.complement_net()
-        return {self._var(s) for s in both}, {self._var(s, complement) for s in both}
+        return {self.stored_value(s) for s in both}, {self.stored_value(s, complement) for s in both}
 
     def complement_net(self):
         """The loop net that holds the complement of the state net while no asynchronous pin acts.
@@ -431,303 +420,9 @@ class Analysis:
         raise SwitchLevelError(f"{self.cell.name}: no net of the loop {self.loop_of(self.state_net)} holds "
                                f"the complement of {self.state_net}")
 
-    # clock gate
-
-    def gate_form(self):
-        """How the gated output joins clock and latch: "and" for the clock AND a latch open at
-        clock low, "or" for the clock OR the complement of a latch open at clock high."""
-        output, clock = self.gated_output, self.clock
-        if self.clock_active == 0 and all(s.values[output] == (s.vector[clock] & self._var(s)) for s in self.states):
-            return "and"
-        if self.clock_active == 1 and all(s.values[output] == (s.vector[clock] | (1 - self._var(s)))
-                                          for s in self.states):
-            return "or"
-        raise SwitchLevelError(f"{self.cell.name}: {output} is neither {clock} AND the latch nor {clock} OR "
-                               "its complement")
-
-    def held_values(self, order):
-        """Stored values found at each vector of the pins in order."""
-        found = {}
-        for state in self.states:
-            found.setdefault(tuple(state.vector[pin] for pin in order), set()).add(self._var(state))
-        return found
-
-    # functions
-
-    def output_functions(self):
-        """Each output over the inputs and the stored value, unseen combinations free."""
-        functions = {}
-
-        # None stands for the stored value
-        stored = [None] if self.loops else []
-        names = list(self.inputs) + stored
-        for output in self.outputs:
-            table = {}
-            for state in self.states:
-                key = tuple(state.vector[p] for p in self.inputs) + tuple(self._var(state) for _ in stored)
-                table.setdefault(key, set()).add(state.values[output])
-            if any(len(values) != 1 for values in table.values()):
-                raise SwitchLevelError(f"{self.cell.name}: {output} is not a function of the inputs"
-                                       f"{' and the stored value' if stored else ''}")
-            table = {key: next(iter(values)) for key, values in table.items()}
-
-            support, projected = boolean.support(table, names)
-            ones = {key for key, value in projected.items() if value == 1}
-            free = set(itertools.product((0, 1), repeat=len(support))) - set(projected)
-            functions[output] = Function([n for n in support if n is not None], None in support, ones, free)
-        return functions
-
-    # sensitisation
-
-    def _edge(self, before, after):
-        return "rise" if after > before else "fall"
-
-    def _minterm(self, vector, drop):
-        return {p: vector[p] for p in self.inputs if p not in drop}
-
-    def delay_records(self):
-        """Every single input change that moves an output, with its side inputs and state."""
-        records = []
-        for index, state in enumerate(self.states):
-            for pin in self.inputs:
-                new = 1 - state.vector[pin]
-                after = self.transition(state, pin, new)
-                for output in self.outputs:
-                    before_value, after_value = state.values[output], after[output]
-                    if after_value == X:
-                        raise SwitchLevelError(
-                            f"{self.cell.name}: {output} goes to X when {pin} changes from {state.vector}")
-                    if after_value != before_value:
-                        records.append({"state": index, "output": output, "pin": pin,
-                                        "edge": "rise" if new else "fall",
-                                        "output_edge": self._edge(before_value, after_value)})
-        return records
-
-    def _delay_type(self, record):
-        pin = record["pin"]
-        if pin == self.clock and not (self.kind == "latch" and record["output"] == self.gated_output):
-            active = self.clock_active
-            if (record["edge"] == "rise") != bool(active):
-                raise SwitchLevelError(f"{self.cell.name}: {record['output']} moves on the inactive {pin} edge")
-            return "rising_edge" if active else "falling_edge"
-        if pin in self.async_level:
-            return "preset" if record["output_edge"] == "rise" else "clear"
-        return "combinational"
-
-    def delay_arcs(self):
-        groups = {}
-        for record in self.delay_records():
-            kind = self._delay_type(record)
-            state = self.states[record["state"]]
-            drop = {record["pin"]}
-            if kind in ("rising_edge", "falling_edge"):
-                drop |= set(self.data_pins)
-            side = self._minterm(state.vector, drop)
-            key = (record["output"], record["pin"], kind)
-            group = groups.setdefault(key, {"records": [], "minterms": {}})
-            group["records"].append(record)
-            entry = group["minterms"].setdefault(tuple(sorted(side.items())), {"side": side, "cases": []})
-            entry["cases"].append(record)
-
-        arcs = []
-        for (output, pin, kind), group in groups.items():
-            same = {r["edge"] == r["output_edge"] for r in group["records"]}
-            sense = "positive_unate" if same == {True} else "negative_unate" if same == {False} else "non_unate"
-            minterms = []
-            for entry in group["minterms"].values():
-                edges = sorted({c["output_edge"] for c in entry["cases"]})
-                minterms.append({"side": entry["side"], "when": boolean.minterm_text(entry["side"]),
-                                 "output_edges": edges, "cases": entry["cases"]})
-            if kind == "combinational" and any(len(m["output_edges"]) == 1 for m in minterms):
-                arcs += self._one_edge_arcs(output, pin, sense, minterms)
-                continue
-            arcs.append(self._arc(output, pin, kind, sense, minterms))
-        return arcs
-
-    def _one_edge_arcs(self, output, pin, sense, minterms):
-        """Where some side state passes only one output edge, each edge is an arc of its own
-        with one conditional group per minterm that passes it, and the default `combinational`
-        arc holds the worst of both, taken from those groups (ICGx1 CLK to GCLK)."""
-        arcs = []
-        for edge in ("rise", "fall"):
-            if any(edge in m["output_edges"] for m in minterms):
-                arcs.append(dict(self._arc(output, pin, f"combinational_{edge}", sense, minterms, edge),
-                                 default=False))
-        default = {"side": {}, "when": boolean.minterm_text({}), "output_edges": ["fall", "rise"], "cases": []}
-        arcs.append({"pin": output, "related_pin": pin, "timing_type": "combinational", "timing_sense": sense,
-                     "tables": ["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
-                     "minterms": [default], "default_of": [arc["timing_type"] for arc in arcs]})
-        return arcs
-
-    def _arc(self, output, pin, kind, sense, minterms, only_edge=None):
-        chosen = []
-        for minterm in minterms:
-            if only_edge and only_edge not in minterm["output_edges"]:
-                continue
-            cases = [c for c in minterm["cases"] if not only_edge or c["output_edge"] == only_edge]
-            chosen.append(dict(minterm, cases=cases,
-                               output_edges=sorted({c["output_edge"] for c in cases})))
-        tables = []
-        edges = {edge for m in chosen for edge in m["output_edges"]}
-        for edge in ("rise", "fall"):
-            if edge in edges:
-                tables += [f"cell_{edge}", f"{edge}_transition"]
-        return {"pin": output, "related_pin": pin, "timing_type": kind, "timing_sense": sense,
-                "tables": tables, "minterms": chosen}
-
     @property
     def gated_output(self):
         return getattr(self, "_gated", None)
-
-    def _moves(self, state, pin, values):
-        """Apply a sequence of values to one pin; report whether the state or an output moved."""
-        current = state.values
-        moved = False
-        for value in values:
-            current = self.machine.transition(current, pin, value, self.direct)
-            if any(current[o] != state.values[o] for o in self.outputs):
-                moved = True
-        if current[self.state_net] == X or any(current[n] == X for n in self.machine.gate_nets):
-            raise SwitchLevelError(f"{self.cell.name}: a pulse on {pin} leaves X from {state.vector}")
-        return moved or current[self.state_net] != state.values[self.state_net]
-
-    def constraint_arcs(self):
-        arcs = []
-        inactive = {p: 1 - level for p, level in self.async_level.items()}
-
-        def active_async(vector):
-            return any(vector[p] == level for p, level in self.async_level.items())
-
-        # setup and hold against the capturing or closing edge
-        if self.kind == "ff":
-            edge = self.clock_active
-        else:
-            edge = 1 - self.clock_active
-        suffix = "rising" if edge else "falling"
-        capture = self.next_state_table()
-        for pin in self.data_pins:
-            minterms = {}
-            for key, value in capture.items():
-                vector = dict(key)
-                flipped = dict(vector, **{pin: 1 - vector[pin]})
-                if capture[tuple(sorted(flipped.items()))] == value:
-                    continue
-                side = {p: vector[p] for p in self.inputs if p not in (pin, self.clock)}
-                minterms.setdefault(tuple(sorted(side.items())), side)
-            if minterms:
-                entries = [{"side": side, "when": boolean.minterm_text(side)} for side in minterms.values()]
-                for kind in ("setup", "hold"):
-                    arcs.append({"pin": pin, "related_pin": self.clock, "timing_type": f"{kind}_{suffix}",
-                                 "tables": ["rise_constraint", "fall_constraint"], "minterms": entries})
-
-        # recovery and removal on the release of an asynchronous pin
-        for pin, level in self.async_level.items():
-            forced = {self._var(s) for s in self.states if s.vector[pin] == level
-                      and not any(s.vector[o] == lv for o, lv in self.async_level.items() if o != pin)}
-            minterms = {}
-            for key, value in capture.items():
-                vector = dict(key)
-                if value in forced:
-                    continue
-                side = {p: vector[p] for p in self.inputs if p not in (pin, self.clock)}
-                minterms.setdefault(tuple(sorted(side.items())), side)
-            if minterms:
-                table = "rise_constraint" if level == 0 else "fall_constraint"
-                entries = [{"side": side, "when": boolean.minterm_text(side)} for side in minterms.values()]
-                for kind in ("recovery", "removal"):
-                    arcs.append({"pin": pin, "related_pin": self.clock, "timing_type": f"{kind}_{suffix}",
-                                 "tables": [table], "minterms": entries})
-
-        arcs += self.non_sequential_arcs()
-
-        # minimum pulse width on the clock and the asynchronous pins
-        for pin in [self.clock] + list(self.async_level):
-            pulses = {}
-            for index, state in enumerate(self.states):
-                others = [p for p in self.async_level if p != pin]
-                if any(state.vector[p] == self.async_level[p] for p in others):
-                    continue
-                start = state.vector[pin]
-                if pin in self.async_level and start == self.async_level[pin]:
-                    continue
-                if self._moves(state, pin, [1 - start, start]):
-                    table = "rise_constraint" if start == 0 else "fall_constraint"
-                    side = {p: state.vector[p] for p in self.inputs if p != pin}
-                    entry = pulses.setdefault(tuple(sorted(side.items())), {"side": side, "tables": set(), "cases": []})
-                    entry["tables"].add(table)
-                    entry["cases"].append({"state": index, "table": table})
-            if pulses:
-                entries = [{"side": e["side"], "when": boolean.minterm_text(e["side"]),
-                            "tables": sorted(e["tables"], reverse=True), "cases": e["cases"]}
-                           for e in pulses.values()]
-                tables = sorted({t for e in entries for t in e["tables"]}, reverse=True)
-                arcs.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
-                             "tables": tables, "minterms": entries})
-        return arcs
-
-    def release_race(self, state, pin, related):
-        """Storage and output nets that end differently when pin is released before related
-        rather than after it, from a state where both act: (net, value if pin first, value if
-        related first) for each, or an empty set when the order does not matter."""
-        nets = sorted({net for loop in self.loops for net in loop} | set(self.outputs))
-        ends = []
-        for order in ((pin, related), (related, pin)):
-            values = state.values
-            for name in order:
-                values = self.machine.transition(values, name, 1 - self.async_level[name], self.direct)
-            if any(values[net] == X for net in nets):
-                raise SwitchLevelError(f"{self.cell.name}: releasing {' then '.join(order)} from "
-                                       f"{state.vector} leaves X")
-            ends.append(values)
-        return frozenset((net, ends[0][net], ends[1][net]) for net in nets if ends[0][net] != ends[1][net])
-
-    def non_sequential_arcs(self):
-        """Setup and hold between the releases of two asynchronous pins, where the order of the
-        releases decides the stored value. The when keeps only the side pins that change which
-        nets the order decides, and how."""
-        arcs = []
-        for pin, related in itertools.permutations(self.async_level, 2):
-            others = [p for p in self.async_level if p not in (pin, related)]
-            side_pins = [p for p in self.inputs if p not in (pin, related) and p not in others]
-            races = {}
-            for index, state in enumerate(self.states):
-                vector = state.vector
-                if vector[pin] != self.async_level[pin] or vector[related] != self.async_level[related]:
-                    continue
-                if any(vector[p] == self.async_level[p] for p in others):
-                    continue
-                key = tuple(vector[p] for p in side_pins)
-                race = self.release_race(state, pin, related)
-                if races.setdefault(key, (race, []))[0] != race:
-                    raise SwitchLevelError(f"{self.cell.name}: the {pin}/{related} release order decides "
-                                           f"different nets in stored states of {dict(zip(side_pins, key))}")
-                races[key][1].append(index)
-            if not any(race for race, _ in races.values()):
-                continue
-
-            # drop side pins that never change the race
-            kept = list(side_pins)
-            for name in side_pins:
-                trial = [p for p in kept if p != name]
-                projected = {}
-                if all(projected.setdefault(tuple(key[side_pins.index(p)] for p in trial), race) == race
-                       for key, (race, _) in races.items()):
-                    kept = trial
-
-            minterms = {}
-            for key, (race, states) in sorted(races.items()):
-                if not race:
-                    continue
-                side = {p: key[side_pins.index(p)] for p in kept}
-                entry = minterms.setdefault(tuple(sorted(side.items())),
-                                            {"side": side, "when": boolean.minterm_text(side), "cases": []})
-                entry["cases"] += [{"state": index} for index in states]
-            edge = "rising" if self.async_level[related] == 0 else "falling"
-            table = "rise_constraint" if self.async_level[pin] == 0 else "fall_constraint"
-            for kind in ("non_seq_setup", "non_seq_hold"):
-                arcs.append({"pin": pin, "related_pin": related, "timing_type": f"{kind}_{edge}",
-                             "tables": [table], "minterms": list(minterms.values())})
-        return arcs
 
     def next_state_table(self):
         """Stored value after the capturing edge (flop) or at closing (latch), by input vector."""

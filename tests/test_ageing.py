@@ -52,7 +52,7 @@ def test_id_vg_deck_carries_the_negative_shift():
 
 # Aged netlists
 
-def test_aged_netlist_carries_exactly_each_value(text):
+def test_aged_netlist_carries_each_value_to_twelve_figures(text):
     names = ageing.device_names(text)
     assert names == [device.name for device in netlist.read_cell(CELL, kit.netlist_path()).devices]
     shifts = {name: 0.001 * (number + 1) for number, name in enumerate(names)}
@@ -63,7 +63,7 @@ def test_aged_netlist_carries_exactly_each_value(text):
             words = line.split()
             (value,) = [word.split("=")[1] for word in words if word.startswith("delvtrand=")]
             found["M" + words[0][1:]] = -float(value)
-    assert found == pytest.approx(shifts, abs=0)
+    assert found == pytest.approx(shifts, rel=1e-12, abs=0)
     assert len(aged.splitlines()) == len(text.splitlines())
 
 

@@ -5,6 +5,7 @@ import pytest
 
 from rudas import assemble, kit, liberty, netlist
 from rudas.measure import deck
+from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
 from rudas.measure.common import FIRST_EDGE, CharacteriseError, NotBuiltError, grid, pulse_loads, worst
 from rudas.measure.constraint import constraint_case
@@ -629,7 +630,7 @@ def test_pulse_decks_start_from_the_held_operating_point(tmp_path):
     # stack nodes that no pulse edge drives again; the delay decks keep uic
     bench = Bench(CELL, "tt", build=tmp_path / "build")
     state = bench.analysis.states[0]
-    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
+    arcs = [arc for arc in constraint_arcs(bench.analysis) if arc["timing_type"] == "min_pulse_width"]
     case = pulse_case(bench, "CLK", arcs[0]["minterms"][0]["cases"][0]["state"])
     narrow, _ = pulse_transient(bench, case, 20.0, 60.0, 0.72)
     delay, _ = delay_transient(bench, state, "CLK", 20.0, 0.72, "x")

@@ -4,6 +4,7 @@ import pytest
 
 from conftest import written_table
 
+from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
 from rudas.measure.constraint import constraint_case, measure_constraint
 from rudas.measure.release import measure_release, release_case, release_states
@@ -62,7 +63,7 @@ def test_release_against_finer_bisection(async_bench, tmp_path, kind):
 # A non-sequential setup at one point against a second bisection at 0.05 ps
 
 def test_non_seq_against_finer_bisection(async_bench, tmp_path):
-    (arc,) = [arc for arc in async_bench.analysis.constraint_arcs()
+    (arc,) = [arc for arc in constraint_arcs(async_bench.analysis)
               if arc["timing_type"] == "non_seq_setup_rising" and arc["related_pin"] == "SETN"]
     (minterm,) = [minterm for minterm in arc["minterms"] if minterm["when"] == "!CLK"]
     (name,) = arc["tables"]

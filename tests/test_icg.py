@@ -8,12 +8,12 @@ import pytest
 
 from rudas import kit, spice
 from rudas.measure.bench import Bench
-from rudas.measure.constraint import measure_constraint
-from rudas.measure.delay import measure_points, step_check, step_points
-from rudas.measure.flop import held_case
-from rudas.measure.probe import constraint_transient, output_holds, relaxed_offset, run_chunks
 from rudas.measure.common import (CHECK_RESOLUTION, FINE_STEP, RAIL, RESOLUTION, STEP_TOLERANCE,
                                   CharacteriseError, constraint_load, grid)
+from rudas.measure.constraint import measure_constraint
+from rudas.measure.delay import delay_arcs, measure_points, step_check, step_points
+from rudas.measure.flop import held_case
+from rudas.measure.probe import constraint_transient, output_holds, relaxed_offset, run_chunks
 from rudas.measure.pulse import (measure_pulse, pulse_case, pulse_through, pulse_transient, relaxed_width,
                                  through_delay)
 
@@ -100,7 +100,7 @@ def second_edge(bench, folder, edge, slew, load):
 @pytest.mark.parametrize("edge, timing_type, side", [("rise", "combinational_rise", "(ENA * !SE)"),
                                                      ("fall", "combinational_fall", "(!ENA * !SE)")])
 def test_clock_edge_against_a_second_deck(bench, tmp_path, edge, timing_type, side):
-    arc = next(arc for arc in bench.analysis.delay_arcs() if arc["timing_type"] == timing_type)
+    arc = next(arc for arc in delay_arcs(bench.analysis) if arc["timing_type"] == timing_type)
     minterm = next(minterm for minterm in arc["minterms"] if minterm["when"] == side)
     case = dict(minterm["cases"][0], output="GCLK")
     slews, loads = grid(bench, "delay")
@@ -166,7 +166,7 @@ def test_followed_pulse_at_a_finer_resolution(bench, tmp_path):
 # 4. The step of the CLK to GCLK rise away from the points that chose it (R10)
 
 def test_rise_step_holds_at_the_slowest_ramp(bench, tmp_path):
-    arc = next(arc for arc in bench.analysis.delay_arcs() if arc["timing_type"] == "combinational_rise")
+    arc = next(arc for arc in delay_arcs(bench.analysis) if arc["timing_type"] == "combinational_rise")
     case = dict(arc["minterms"][0]["cases"][0], output="GCLK")
     slews, loads = grid(bench, "delay")
     check = step_check(bench, case, step_points(slews, loads), tmp_path / "step")

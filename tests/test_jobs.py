@@ -4,13 +4,17 @@ import subprocess
 import sys
 import threading
 import time
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from rudas import spice
+from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
 from rudas.measure.common import TRANSIENTS_PER_DECK, CharacteriseError, chunks, side_by_side
 from rudas.measure.constraint import constraint_case, measure_constraint
+from rudas.measure.probe import run_chunks
 
 
 @pytest.mark.parametrize("count", [0, -1, 1.5, True, "2", None])
@@ -105,7 +109,7 @@ def test_one_constraint_table_is_the_same_with_one_and_three_jobs(tmp_path):
     tables = {}
     for jobs in (1, 3):
         bench = Bench("DFFHQNx2_ASAP7_75t_R", "tt", build=tmp_path / f"jobs{jobs}", jobs=jobs)
-        arc = next(a for a in bench.analysis.constraint_arcs() if a["timing_type"] == "setup_rising")
+        arc = next(a for a in constraint_arcs(bench.analysis) if a["timing_type"] == "setup_rising")
         case = constraint_case(bench, "setup", arc["pin"], arc["minterms"][0]["side"], True)
         values, record = measure_constraint(bench, case, data_slews, clock_slews,
                                                          bench.runs / "setup", jobs, resolution=2.0, step=5.0)
@@ -144,3 +148,23 @@ def test_a_run_folder_held_by_another_process_waits(tmp_path):
     finally:
         holder.kill()
         holder.wait()
+
+
+def test_each_bisection_round_reports_one_line():
+    lines = []
+    fake = SimpleNamespace(cell_name="DFFHQNx2_ASAP7_75t_R", corner_name="tt", transients=0, report=lines.append)
+
+    def simulate_many(jobs, groups):
+        fake.transients += sum(len(group[1]) for group in groups)
+        return [list(group[1]) for group in groups]
+
+    fake.simulate_many = simulate_many
+    fake.progress = lambda text: Bench.progress(fake, text)
+    found = run_chunks(fake, None, list(range(23)), Path("unused"), "DFFHQNx2_ASAP7_75t_R setup D rise round 3", 1)
+    assert found == list(range(23))
+    assert lines == ["DFFHQNx2_ASAP7_75t_R tt setup D rise round 3: 23 transients so far"]
+
+    # a bench without a report stays quiet
+    fake.report = None
+    run_chunks(fake, None, [1], Path("unused"), "quiet", 1)
+    assert len(lines) == 1

@@ -5,14 +5,15 @@ import pytest
 
 
 from rudas.measure import deck
+from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
 from rudas.measure.common import CharacteriseError, transpose
 from rudas.measure.constraint import constraint_case, constraint_groups
 from rudas.measure.delay import task_delay
 from rudas.measure.probe import holds
+from rudas.measure.release import (ReleaseCase, release_case, release_experiment, release_passes, release_states,
+                                   release_transient, task_release)
 from rudas.measure.waves import Result, Transient
-from rudas.measure.release import (release_case, release_experiment, release_passes, release_states,
-                                   release_transient, ReleaseCase, task_release)
 
 VDD = 0.7
 ASYNC = "DFFASRHQNx1_ASAP7_75t_R"
@@ -125,13 +126,13 @@ def test_order_that_decides_nothing_raises(bench):
 
 
 def test_recovery_table_is_the_release_edge_only(bench):
-    arcs = [arc for arc in bench.analysis.constraint_arcs()
+    arcs = [arc for arc in constraint_arcs(bench.analysis)
             if arc["timing_type"].split("_")[0] in ("recovery", "removal") or arc["timing_type"].startswith("non_seq")]
     assert len(arcs) == 8 and all(arc["tables"] == ["rise_constraint"] for arc in arcs)
 
 
 def test_release_states(bench):
-    arc = next(arc for arc in bench.analysis.constraint_arcs()
+    arc = next(arc for arc in constraint_arcs(bench.analysis)
                if arc["timing_type"] == "recovery_rising" and arc["pin"] == "SETN")
     (found,) = release_states(bench, "recovery", arc, arc["minterms"][0])
     assert found.vector == dict(CLK=0, D=0, RESETN=1, SETN=0)

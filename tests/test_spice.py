@@ -205,3 +205,10 @@ def test_failed_measure_optional_then_not(ngspice, tmp_path):
     spice.run_with_retry(never, 0.5e-12, tmp_path / "a", ["f_out_0"], ngspice, optional=["m_out_0"])
     with pytest.raises(SpiceError, match="m_out_0"):
         spice.run_with_retry(never, 0.5e-12, tmp_path / "b", ["f_out_0"], ngspice)
+
+
+def test_every_deck_template_begins_with_its_title():
+    templates = sorted(Path(spice.__file__).parent.joinpath("decks").glob("*.sp"))
+    assert len(templates) >= 4
+    for template in templates:
+        assert template.read_text().splitlines()[0] == "* rudas <<TITLE>>", template.name

@@ -2,8 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from rudas import kit, netlist
-from rudas.switchlevel import Analysis, Function, State, SwitchLevelError
+from rudas import kit, libfunction, netlist
+from rudas.libfunction import Function
+from rudas.measure.delay import delay_arcs, output_edge
+from rudas.measure.release import non_sequential_arcs, release_race
+from rudas.switchlevel import Analysis, State, SwitchLevelError
 
 DFF = "DFFHQNx2_ASAP7_75t_R"
 INVERTER = Path(__file__).parent / "cases" / "netlist" / "inverter.sp"
@@ -21,7 +24,7 @@ def test_flop_storage(flop):
     assert storage["kind"] == "ff" and storage["clock"] == "CLK" and storage["inverted"] is True
     assert analysis.clock_active == 1 and analysis.data_pins == ["D"] and analysis.async_level == {}
     assert analysis.data_ones() == {(0,)}
-    assert analysis.output_functions() == {"QN": Function([], True, {(1,)}, set())}
+    assert libfunction.output_functions(analysis) == {"QN": Function([], True, {(1,)}, set())}
     assert len(analysis.states) == 8
 
 
@@ -47,9 +50,8 @@ def test_output_polarity_by_majority(agree, disagree, negative):
 
 
 def test_edge_direction():
-    analysis = Analysis.__new__(Analysis)
-    assert analysis._edge(0, 1) == "rise"
-    assert analysis._edge(1, 0) == "fall"
+    assert output_edge(0, 1) == "rise"
+    assert output_edge(1, 0) == "fall"
 
 
 @pytest.fixture(scope="module")
@@ -64,7 +66,7 @@ def test_inverter_has_no_loop(inverter):
 
 
 def test_inverter_function(inverter):
-    assert inverter.output_functions() == {"Y": Function(["A"], False, {(0,)}, set())}
+    assert libfunction.output_functions(inverter) == {"Y": Function(["A"], False, {(0,)}, set())}
 
 
 # Clock gate
@@ -82,8 +84,8 @@ def gate():
 
 def test_clock_gate_storage(gate):
     assert gate.kind == "latch" and gate.clock_active == 0 and gate.gated_output == "GCLK"
-    assert gate.data_pins == ["ENA", "SE"] and gate.gate_form() == "and"
-    held = gate.held_values(["CLK", "ENA", "SE"])
+    assert gate.data_pins == ["ENA", "SE"] and libfunction.gate_form(gate) == "and"
+    held = libfunction.held_values(gate, ["CLK", "ENA", "SE"])
     assert len(held) == 8 and all(held[(1, enable, test)] == {0, 1} for enable in (0, 1) for test in (0, 1))
     assert held[(0, 0, 0)] == {0} and held[(0, 1, 0)] == held[(0, 0, 1)] == {1}
 
@@ -98,11 +100,11 @@ def test_clock_gate_output_of_another_form(gate, monkeypatch):
     states = [State(s.vector, dict(s.values, GCLK=1 - s.values["GCLK"])) for s in gate.states]
     monkeypatch.setattr(gate, "states", states)
     with pytest.raises(SwitchLevelError, match="neither"):
-        gate.gate_form()
+        libfunction.gate_form(gate)
 
 
 def test_clock_gate_delay_arcs_keep_rise_and_fall_apart(gate):
-    arcs = {arc["timing_type"]: arc for arc in gate.delay_arcs()}
+    arcs = {arc["timing_type"]: arc for arc in delay_arcs(gate)}
     assert sorted(arcs) == ["combinational", "combinational_fall", "combinational_rise"]
     fall, rise, default = arcs["combinational_fall"], arcs["combinational_rise"], arcs["combinational"]
     assert [m["when"] for m in fall["minterms"]] == SIDES
@@ -118,7 +120,7 @@ def test_clock_gate_delay_arcs_keep_rise_and_fall_apart(gate):
 def test_latch_data_arc_stays_one_arc():
     analysis = Analysis(netlist.read_cell("DLLx1_ASAP7_75t_R", kit.netlist_path()))
     analysis.storage()
-    arcs = [arc for arc in analysis.delay_arcs() if arc["related_pin"] == "D"]
+    arcs = [arc for arc in delay_arcs(analysis) if arc["related_pin"] == "D"]
     assert [(arc["timing_type"], "default_of" in arc) for arc in arcs] == [("combinational", False)]
 
 
@@ -144,9 +146,9 @@ def test_second_variable_is_the_complement(async_flop):
     analysis, _ = async_flop
     complement = analysis.complement_net()
     quiet = [s for s in analysis.states if s.vector["RESETN"] and s.vector["SETN"]]
-    assert quiet and all(analysis._var(s, complement) == 1 - analysis._var(s) for s in quiet)
+    assert quiet and all(analysis.stored_value(s, complement) == 1 - analysis.stored_value(s) for s in quiet)
     both = [s for s in analysis.states if not s.vector["RESETN"] and not s.vector["SETN"]]
-    assert both and all(analysis._var(s) == 0 and analysis._var(s, complement) == 0 for s in both)
+    assert both and all(analysis.stored_value(s) == 0 and analysis.stored_value(s, complement) == 0 for s in both)
 
 
 def test_no_complement_net_raises(async_flop):
@@ -160,7 +162,7 @@ def test_no_complement_net_raises(async_flop):
 
 
 def non_seq(analysis):
-    return {(arc["pin"], arc["related_pin"], arc["timing_type"]): arc for arc in analysis.non_sequential_arcs()}
+    return {(arc["pin"], arc["related_pin"], arc["timing_type"]): arc for arc in non_sequential_arcs(analysis)}
 
 
 def test_non_seq_arcs(async_flop):
@@ -183,15 +185,15 @@ def test_release_race(async_flop):
     analysis, _ = async_flop
     low = analysis.states[non_seq(analysis)[("RESETN", "SETN", "non_seq_setup_rising")]["minterms"][0]
                           ["cases"][0]["state"]]
-    race = analysis.release_race(low, "RESETN", "SETN")
+    race = release_race(analysis, low, "RESETN", "SETN")
     assert ("QN", 0, 1) in race
-    assert analysis.release_race(low, "SETN", "RESETN") == {(net, b, a) for net, a, b in race}
+    assert release_race(analysis, low, "SETN", "RESETN") == {(net, b, a) for net, a, b in race}
     decided = {net for net, _, _ in race}
     high = analysis.states[non_seq(analysis)[("RESETN", "SETN", "non_seq_setup_rising")]["minterms"][1]
                            ["cases"][0]["state"]]
-    assert decided < {net for net, _, _ in analysis.release_race(high, "RESETN", "SETN")}
+    assert decided < {net for net, _, _ in release_race(analysis, high, "RESETN", "SETN")}
 
 
 def test_flop_without_asynchronous_pins_has_no_non_seq(flop):
     analysis, _ = flop
-    assert analysis.non_sequential_arcs() == []
+    assert non_sequential_arcs(analysis) == []

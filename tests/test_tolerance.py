@@ -6,7 +6,7 @@ import pytest
 
 from rudas.measure.bench import Bench
 from rudas.measure.common import MAX_STEP, STEP_TOLERANCE, grid
-from rudas.measure.delay import measure_points
+from rudas.measure.delay import delay_arcs, measure_points
 
 pytestmark = pytest.mark.spice
 
@@ -21,7 +21,7 @@ def bench(tmp_path_factory):
 
 
 def both_tolerances(bench, folder, monkeypatch, points):
-    arc = next(arc for arc in bench.analysis.delay_arcs() if arc["related_pin"] == "CLK")
+    arc = next(arc for arc in delay_arcs(bench.analysis) if arc["related_pin"] == "CLK")
     case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
     used = measure_points(bench, case, points, folder / "used", step=MAX_STEP)
     monkeypatch.setattr("rudas.measure.bench.ABSTOL", DEFAULT_ABSTOL)

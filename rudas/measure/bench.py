@@ -139,6 +139,7 @@ class Bench:
     def progress(self, text):
         """One line of a long task: what just ran and the transients so far."""
         if self.report:
+            text = text.removeprefix(f"{self.cell_name} ")
             self.report(f"{self.cell_name} {self.corner_name} {text}: {self.transients} transients so far")
 
     def count(self, transients):

@@ -1,5 +1,6 @@
 """Setup and hold tables: the flop rule or the latch rule, by the cell's storage."""
 
+from rudas import boolean
 from rudas.measure import flop, latch
 from rudas.measure.common import MAX_STEP, RESOLUTION, grid, side_by_side, worst
 from rudas.measure.flop import measure_constraint_points
@@ -32,7 +33,7 @@ def constraint_step_check(bench, case, data_slews, clock_slews, folder, jobs=1):
 
 def task_constraint(bench, kind, jobs=1):
     data_slews, clock_slews = grid(bench, "constraint")
-    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"].startswith(kind + "_")]
+    arcs = [arc for arc in setup_hold_arcs(bench.analysis) if arc["timing_type"].startswith(kind + "_")]
     tables_of = [(arc, minterm, name, rises) for arc in arcs for minterm in arc["minterms"]
                  for name, rises in (("rise_constraint", True), ("fall_constraint", False))]
 
@@ -75,3 +76,34 @@ def constraint_groups(arc, by_minterm, data_slews, clock_slews):
     groups = [group(when, tables) for when, tables in by_minterm]
     names = by_minterm[0][1].keys()
     return groups + [group(None, {name: worst([tables[name] for _, tables in by_minterm]) for name in names})]
+
+
+# Arcs
+
+def capture_suffix(analysis):
+    """rising or falling: the capturing edge of a flop, the closing edge of a latch."""
+    edge = analysis.clock_active if analysis.kind == "ff" else 1 - analysis.clock_active
+    return "rising" if edge else "falling"
+
+
+def setup_hold_arcs(analysis):
+    """Setup and hold of each data pin, with a minterm for each side state in which the pin
+    decides the captured value."""
+    arcs = []
+    suffix = capture_suffix(analysis)
+    capture = analysis.next_state_table()
+    for pin in analysis.data_pins:
+        minterms = {}
+        for key, value in capture.items():
+            vector = dict(key)
+            flipped = dict(vector, **{pin: 1 - vector[pin]})
+            if capture[tuple(sorted(flipped.items()))] == value:
+                continue
+            side = {p: vector[p] for p in analysis.inputs if p not in (pin, analysis.clock)}
+            minterms.setdefault(tuple(sorted(side.items())), side)
+        if minterms:
+            entries = [{"side": side, "when": boolean.minterm_text(side)} for side in minterms.values()]
+            for kind in ("setup", "hold"):
+                arcs.append({"pin": pin, "related_pin": analysis.clock, "timing_type": f"{kind}_{suffix}",
+                             "tables": ["rise_constraint", "fall_constraint"], "minterms": entries})
+    return arcs

@@ -1,6 +1,7 @@
 """Delay and output transition tables."""
 
-from rudas.measure.common import (FALLBACK_STEPS, FINE_STEP, FIRST_EDGE, MAX_STEP, STEP_TOLERANCE, STEPS,
+from rudas import boolean, switchlevel
+from rudas.measure.common import (FALLBACK_STEPS, FINE_STEP, FIRST_EDGE, MAX_STEP, STEPS, STEP_TOLERANCE,
                                   TRANSIENTS_PER_DECK, CharacteriseError, chunks, grid, settle, side_by_side,
                                   worst)
 from rudas.measure.probe import edge_figures
@@ -10,7 +11,7 @@ from rudas.measure.waves import Transient, constant, edge
 
 def delay_cases(bench):
     """(arc, output edge, minterm, case) for every delay arc record."""
-    for arc in bench.analysis.delay_arcs():
+    for arc in delay_arcs(bench.analysis):
         for minterm in arc["minterms"]:
             for case in minterm["cases"]:
                 yield arc, case["output_edge"], minterm, case
@@ -108,7 +109,7 @@ def task_delay(bench, jobs=1):
     checks = []
     every_of = {}
     by_case = {}
-    arcs = [arc for arc in bench.analysis.delay_arcs() if "default_of" not in arc]
+    arcs = [arc for arc in delay_arcs(bench.analysis) if "default_of" not in arc]
     for arc, (check, measured) in zip(arcs, side_by_side(jobs, [lambda arc=arc: measure_arc(arc) for arc in arcs])):
         checks.append(dict(check, arc=arc_label(arc)))
         every = every_of.setdefault((arc["pin"], arc["related_pin"], arc["timing_type"]), {})
@@ -133,7 +134,7 @@ def task_delay(bench, jobs=1):
         if arc.get("default", True):
             timing.append(delay_group(arc, None, every, slews, loads))
     timing += [composed_default(arc, every_of, slews, loads)
-               for arc in bench.analysis.delay_arcs() if "default_of" in arc]
+               for arc in delay_arcs(bench.analysis) if "default_of" in arc]
     return {"timing": timing, "cases": by_case, "step_checks": checks, "max_capacitance": loads[-1]}
 
 
@@ -169,3 +170,104 @@ def delay_group(arc, when, tables, slews, loads):
             written[name] = {"index_1": slews, "index_2": loads, "values": worst(tables[name])}
     return {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
             "timing_sense": arc["timing_sense"], "when": when, "tables": written}
+
+
+# Arcs
+
+def output_edge(before, after):
+    return "rise" if after > before else "fall"
+
+
+def delay_records(analysis):
+    """Every single input change that moves an output, with its side inputs and state."""
+    records = []
+    for index, state in enumerate(analysis.states):
+        for pin in analysis.inputs:
+            new = 1 - state.vector[pin]
+            after = analysis.transition(state, pin, new)
+            for output in analysis.outputs:
+                before_value, after_value = state.values[output], after[output]
+                if after_value == switchlevel.X:
+                    raise switchlevel.SwitchLevelError(
+                        f"{analysis.cell.name}: {output} goes to X when {pin} changes from {state.vector}")
+                if after_value != before_value:
+                    records.append({"state": index, "output": output, "pin": pin,
+                                    "edge": "rise" if new else "fall",
+                                    "output_edge": output_edge(before_value, after_value)})
+    return records
+
+
+def delay_type(analysis, record):
+    pin = record["pin"]
+    if pin == analysis.clock and not (analysis.kind == "latch" and record["output"] == analysis.gated_output):
+        active = analysis.clock_active
+        if (record["edge"] == "rise") != bool(active):
+            raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: {record['output']} moves on the inactive {pin} edge")
+        return "rising_edge" if active else "falling_edge"
+    if pin in analysis.async_level:
+        return "preset" if record["output_edge"] == "rise" else "clear"
+    return "combinational"
+
+
+def delay_arcs(analysis):
+    groups = {}
+    for record in delay_records(analysis):
+        kind = delay_type(analysis, record)
+        state = analysis.states[record["state"]]
+        drop = {record["pin"]}
+        if kind in ("rising_edge", "falling_edge"):
+            drop |= set(analysis.data_pins)
+        side = {p: state.vector[p] for p in analysis.inputs if p not in drop}
+        key = (record["output"], record["pin"], kind)
+        group = groups.setdefault(key, {"records": [], "minterms": {}})
+        group["records"].append(record)
+        entry = group["minterms"].setdefault(tuple(sorted(side.items())), {"side": side, "cases": []})
+        entry["cases"].append(record)
+
+    arcs = []
+    for (output, pin, kind), group in groups.items():
+        same = {r["edge"] == r["output_edge"] for r in group["records"]}
+        sense = "positive_unate" if same == {True} else "negative_unate" if same == {False} else "non_unate"
+        minterms = []
+        for entry in group["minterms"].values():
+            edges = sorted({c["output_edge"] for c in entry["cases"]})
+            minterms.append({"side": entry["side"], "when": boolean.minterm_text(entry["side"]),
+                             "output_edges": edges, "cases": entry["cases"]})
+        if kind == "combinational" and any(len(m["output_edges"]) == 1 for m in minterms):
+            arcs += one_edge_arcs(output, pin, sense, minterms)
+            continue
+        arcs.append(arc_entry(output, pin, kind, sense, minterms))
+    return arcs
+
+
+def one_edge_arcs(output, pin, sense, minterms):
+    """Where some side state passes only one output edge, each edge is an arc of its own
+    with one conditional group per minterm that passes it, and the default `combinational`
+    arc holds the worst of both, taken from those groups (ICGx1 CLK to GCLK)."""
+    arcs = []
+    for direction in ("rise", "fall"):
+        if any(direction in m["output_edges"] for m in minterms):
+            arcs.append(dict(arc_entry(output, pin, f"combinational_{direction}", sense, minterms, direction),
+                             default=False))
+    default = {"side": {}, "when": boolean.minterm_text({}), "output_edges": ["fall", "rise"], "cases": []}
+    arcs.append({"pin": output, "related_pin": pin, "timing_type": "combinational", "timing_sense": sense,
+                 "tables": ["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
+                 "minterms": [default], "default_of": [arc["timing_type"] for arc in arcs]})
+    return arcs
+
+
+def arc_entry(output, pin, kind, sense, minterms, only_edge=None):
+    chosen = []
+    for minterm in minterms:
+        if only_edge and only_edge not in minterm["output_edges"]:
+            continue
+        cases = [c for c in minterm["cases"] if not only_edge or c["output_edge"] == only_edge]
+        chosen.append(dict(minterm, cases=cases,
+                           output_edges=sorted({c["output_edge"] for c in cases})))
+    tables = []
+    edges = {direction for m in chosen for direction in m["output_edges"]}
+    for direction in ("rise", "fall"):
+        if direction in edges:
+            tables += [f"cell_{direction}", f"{direction}_transition"]
+    return {"pin": output, "related_pin": pin, "timing_type": kind, "timing_sense": sense,
+            "tables": tables, "minterms": chosen}

@@ -5,9 +5,9 @@ import math
 from dataclasses import dataclass
 
 from rudas import spice
+from rudas.measure.common import (MAX_STEP, PS, PUSH_OUT, RAIL, RESOLUTION, CharacteriseError, NotBuiltError,
+                                  constraint_load, states_at)
 from rudas.measure.probe import bisect_table, constraint_transient, relaxed_offset, run_chunks
-from rudas.measure.common import (MAX_STEP, PS, PUSH_OUT, RAIL, RESOLUTION, CharacteriseError, constraint_load,
-                                  NotBuiltError, states_at)
 
 # a single entry into the band reads the same time at its first and its last crossing
 SAME_CROSSING = 1e-3            # ps

@@ -3,9 +3,9 @@
 import math
 
 from rudas import bisect
-from rudas.measure.waves import Transient, constant, edge
 from rudas.measure.common import (FIRST_EDGE, MAX_STEP, PUSH_OUT, RAIL, TRANSIENTS_PER_DECK, CharacteriseError,
                                   chunks, settle)
+from rudas.measure.waves import Transient, constant, edge
 
 
 def edge_figures(bench, result, out, expected, t50, where):

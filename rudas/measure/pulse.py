@@ -2,13 +2,13 @@
 
 from dataclasses import dataclass
 
-from rudas import bisect
+from rudas import bisect, boolean, switchlevel
+from rudas.measure.common import (CHECK_RESOLUTION, FIRST_EDGE, MAX_STEP, PUSH_OUT, RAIL, RESOLUTION,
+                                  CharacteriseError, NotBuiltError, constraint_load, grid, pulse_loads, settle,
+                                  side_by_side, worst)
 from rudas.measure.probe import edge_figures, probe_passes, run_chunks
 from rudas.measure.steps import bisected_step_check
 from rudas.measure.waves import Transient, constant, pulse
-from rudas.measure.common import (CHECK_RESOLUTION, FIRST_EDGE, MAX_STEP, PUSH_OUT, RAIL, RESOLUTION,
-                                  CharacteriseError, constraint_load, grid, NotBuiltError, pulse_loads, settle,
-                                  side_by_side, worst)
 
 
 @dataclass
@@ -131,7 +131,7 @@ def pulse_step_check(bench, case, slews, load, folder, jobs=1):
 
 def task_pulse(bench, jobs=1):
     (slews,) = grid(bench, "pulse")[:1]
-    arcs = [arc for arc in bench.analysis.constraint_arcs() if arc["timing_type"] == "min_pulse_width"]
+    arcs = [arc for arc in pulse_arcs(bench.analysis) if arc["timing_type"] == "min_pulse_width"]
     items = [(arc, name, case_entry) for arc in arcs for minterm in arc["minterms"] for name in minterm["tables"]
              for case_entry in minterm["cases"] if case_entry["table"] == name]
 
@@ -170,3 +170,47 @@ def task_pulse(bench, jobs=1):
                            "timing_type": "min_pulse_width",
                            "when": None if minterm["when"] == "1" else minterm["when"], "tables": tables})
     return {"timing": timing, "spent": spent, "step_checks": checks}
+
+
+# Arcs
+
+def pulse_moves(analysis, state, pin, values):
+    """Apply a sequence of values to one pin; report whether the state or an output moved."""
+    current = state.values
+    moved = False
+    for value in values:
+        current = analysis.machine.transition(current, pin, value, analysis.direct)
+        if any(current[o] != state.values[o] for o in analysis.outputs):
+            moved = True
+    if current[analysis.state_net] == switchlevel.X or any(current[n] == switchlevel.X for n in analysis.machine.gate_nets):
+        raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: a pulse on {pin} leaves X from {state.vector}")
+    return moved or current[analysis.state_net] != state.values[analysis.state_net]
+
+
+def pulse_arcs(analysis):
+    """Minimum pulse width of the clock and of each asynchronous pin, from every state in which
+    a pulse moves the stored value or an output while no other asynchronous pin acts."""
+    arcs = []
+    levels = analysis.async_level
+    for pin in [analysis.clock] + list(levels):
+        pulses = {}
+        for index, state in enumerate(analysis.states):
+            if any(state.vector[p] == levels[p] for p in levels if p != pin):
+                continue
+            start = state.vector[pin]
+            if pin in levels and start == levels[pin]:
+                continue
+            if pulse_moves(analysis, state, pin, [1 - start, start]):
+                table = "rise_constraint" if start == 0 else "fall_constraint"
+                side = {p: state.vector[p] for p in analysis.inputs if p != pin}
+                entry = pulses.setdefault(tuple(sorted(side.items())), {"side": side, "tables": set(), "cases": []})
+                entry["tables"].add(table)
+                entry["cases"].append({"state": index, "table": table})
+        if pulses:
+            entries = [{"side": e["side"], "when": boolean.minterm_text(e["side"]),
+                        "tables": sorted(e["tables"], reverse=True), "cases": e["cases"]}
+                       for e in pulses.values()]
+            tables = sorted({t for e in entries for t in e["tables"]}, reverse=True)
+            arcs.append({"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
+                         "tables": tables, "minterms": entries})
+    return arcs

@@ -1,10 +1,12 @@
 """Recovery, removal and non-sequential setup and hold of the asynchronous pins."""
 
+import itertools
 from dataclasses import dataclass
 
-from rudas.measure.common import (FIRST_EDGE, MAX_STEP, RESOLUTION, CharacteriseError, constraint_load, grid,
-                                  NotBuiltError, settle, side_by_side, states_at, transpose, worst)
-from rudas.measure.constraint import constraint_groups
+from rudas import boolean, switchlevel
+from rudas.measure.common import (FIRST_EDGE, MAX_STEP, RESOLUTION, CharacteriseError, NotBuiltError,
+                                  constraint_load, grid, settle, side_by_side, states_at, transpose, worst)
+from rudas.measure.constraint import capture_suffix, constraint_groups
 from rudas.measure.probe import bisect_table, edge_figures, holds, probe_passes, relaxed_offset, run_chunks
 from rudas.measure.steps import table_step_check
 from rudas.measure.waves import Transient, constant, edge
@@ -164,7 +166,7 @@ def task_release(bench, task, jobs=1):
     """Recovery, removal or non-sequential tables; an empty list on a cell without such arcs."""
     pin_slews, related_slews = grid(bench, "constraint")
     kinds = RELEASE_KINDS[task]
-    arcs = [arc for arc in bench.analysis.constraint_arcs()
+    arcs = [arc for arc in recovery_removal_arcs(bench.analysis) + non_sequential_arcs(bench.analysis)
             if any(arc["timing_type"].startswith(kind + "_") for kind in kinds)]
     items = []
     for arc in arcs:
@@ -222,3 +224,95 @@ def task_release(bench, task, jobs=1):
             by_minterm.append((minterm["when"], {name: worst(found)}))
         timing += constraint_groups(arc, by_minterm, pin_slews, related_slews)
     return {"timing": timing, "spent": spent, "step_checks": checks}
+
+
+# Arcs
+
+def recovery_removal_arcs(analysis):
+    """Recovery and removal of each asynchronous pin against the capturing edge, with a minterm
+    for each side state whose captured value differs from the one the pin forces."""
+    arcs = []
+    suffix = capture_suffix(analysis)
+    capture = analysis.next_state_table()
+    for pin, level in analysis.async_level.items():
+        forced = analysis.forced_values(pin)
+        minterms = {}
+        for key, value in capture.items():
+            if value in forced:
+                continue
+            vector = dict(key)
+            side = {p: vector[p] for p in analysis.inputs if p not in (pin, analysis.clock)}
+            minterms.setdefault(tuple(sorted(side.items())), side)
+        if minterms:
+            table = "rise_constraint" if level == 0 else "fall_constraint"
+            entries = [{"side": side, "when": boolean.minterm_text(side)} for side in minterms.values()]
+            for kind in ("recovery", "removal"):
+                arcs.append({"pin": pin, "related_pin": analysis.clock, "timing_type": f"{kind}_{suffix}",
+                             "tables": [table], "minterms": entries})
+    return arcs
+
+
+def release_race(analysis, state, pin, related):
+    """Storage and output nets that end differently when pin is released before related
+    rather than after it, from a state where both act: (net, value if pin first, value if
+    related first) for each, or an empty set when the order does not matter."""
+    nets = sorted({net for loop in analysis.loops for net in loop} | set(analysis.outputs))
+    ends = []
+    for order in ((pin, related), (related, pin)):
+        values = state.values
+        for name in order:
+            values = analysis.machine.transition(values, name, 1 - analysis.async_level[name], analysis.direct)
+        if any(values[net] == switchlevel.X for net in nets):
+            raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: releasing {' then '.join(order)} from "
+                                   f"{state.vector} leaves X")
+        ends.append(values)
+    return frozenset((net, ends[0][net], ends[1][net]) for net in nets if ends[0][net] != ends[1][net])
+
+
+def non_sequential_arcs(analysis):
+    """Setup and hold between the releases of two asynchronous pins, where the order of the
+    releases decides the stored value. The when keeps only the side pins that change which
+    nets the order decides, and how."""
+    arcs = []
+    for pin, related in itertools.permutations(analysis.async_level, 2):
+        others = [p for p in analysis.async_level if p not in (pin, related)]
+        side_pins = [p for p in analysis.inputs if p not in (pin, related) and p not in others]
+        races = {}
+        for index, state in enumerate(analysis.states):
+            vector = state.vector
+            if vector[pin] != analysis.async_level[pin] or vector[related] != analysis.async_level[related]:
+                continue
+            if any(vector[p] == analysis.async_level[p] for p in others):
+                continue
+            key = tuple(vector[p] for p in side_pins)
+            race = release_race(analysis, state, pin, related)
+            if races.setdefault(key, (race, []))[0] != race:
+                raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: the {pin}/{related} release order decides "
+                                       f"different nets in stored states of {dict(zip(side_pins, key))}")
+            races[key][1].append(index)
+        if not any(race for race, _ in races.values()):
+            continue
+
+        # drop side pins that never change the race
+        kept = list(side_pins)
+        for name in side_pins:
+            trial = [p for p in kept if p != name]
+            projected = {}
+            if all(projected.setdefault(tuple(key[side_pins.index(p)] for p in trial), race) == race
+                   for key, (race, _) in races.items()):
+                kept = trial
+
+        minterms = {}
+        for key, (race, states) in sorted(races.items()):
+            if not race:
+                continue
+            side = {p: key[side_pins.index(p)] for p in kept}
+            entry = minterms.setdefault(tuple(sorted(side.items())),
+                                        {"side": side, "when": boolean.minterm_text(side), "cases": []})
+            entry["cases"] += [{"state": index} for index in states]
+        suffix = "rising" if analysis.async_level[related] == 0 else "falling"
+        table = "rise_constraint" if analysis.async_level[pin] == 0 else "fall_constraint"
+        for kind in ("non_seq_setup", "non_seq_hold"):
+            arcs.append({"pin": pin, "related_pin": related, "timing_type": f"{kind}_{suffix}",
+                         "tables": [table], "minterms": list(minterms.values())})
+    return arcs

@@ -1,6 +1,6 @@
 """Time-step checks (R10): the coarsest step that agrees with a finer run at every check point."""
 
-from rudas.measure.common import (CHECK_RESOLUTION, FALLBACK_STEPS, FINE_STEP, STEP_TOLERANCE, STEPS,
+from rudas.measure.common import (CHECK_RESOLUTION, FALLBACK_STEPS, FINE_STEP, STEPS, STEP_TOLERANCE,
                                   CharacteriseError, side_by_side)
 
 

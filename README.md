@@ -54,16 +54,25 @@ The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shippe
 
 ## Flow
 
-| stage | command | output |
-|---|---|---|
-| kit and cell list | `rudas kit CELL...` | one error naming every missing cell; L and SL cells (`_ASAP7_75t_L`, `_SL`) are looked up in their own flavour's netlist and shipped Liberty |
-| netlist | `rudas netlist CELL --out F` | simulation copy (M to N, W dropped, parasitics kept) |
-| discovery | `rudas discover CELL --json` | pins, functions, storage, stable states, arcs |
-| arc comparison | `rudas arcs CELL...` | discovered arcs against the shipped tt Liberty |
-| measurement | `rudas characterise CELL --task T` | `build/tables/CORNER/parts/CELL.T.json` |
-| tables | `rudas assemble CELL PARTS...` | `build/tables/CORNER/CELL.json` |
-| Liberty | `rudas liberty`, `rudas merge` | `build/lib/fresh/CORNER/CELL.lib`, `build/lib/CORNER/rudas_CORNER.lib` |
-| grid study | `make grids` | `config/grids/CELL.toml` |
+| stage | command | module | output |
+|---|---|---|---|
+| kit and cell list | `rudas kit CELL...` | `kit` | one error naming every missing cell; L and SL cells (`_ASAP7_75t_L`, `_SL`) are looked up in their own flavour's netlist and shipped Liberty |
+| netlist | `rudas netlist CELL --out F` | `netlist` | simulation copy (M to N, W dropped, parasitics kept) |
+| discovery | `rudas discover CELL --json` | `switchlevel`, `discover` | pins, functions, storage, stable states, arcs |
+| arc comparison | `rudas arcs CELL...` | `arccheck` | discovered arcs against the shipped tt Liberty |
+| measurement | `rudas characterise CELL --task T --out F` | `measure.tasks` and one module a task | `build/tables/CORNER/parts/CELL.T.json` |
+| tables | `rudas assemble CELL PARTS...` | `assemble` | `build/tables/CORNER/CELL.json` |
+| Liberty | `rudas liberty`, `rudas merge` | `liberty`, `libfunction` (ff, latch and statetable groups, functions), `libcheck` | `build/lib/fresh/CORNER/CELL.lib`, `build/lib/CORNER/rudas_CORNER.lib` |
+| grid study | `make grids` | `grids` | `config/grids/CELL.toml` |
+
+The measurement package `rudas/measure/` holds a module a family: `delay` (delay and slew, and the
+delay arcs), `constraint` with `flop` and `latch` (setup and hold by the flop or the latch rule, and
+their arcs), `release` (recovery, removal and non-sequential checks, and their arcs), `pulse`
+(minimum pulse width and its arcs), `capacitance` and `leakage`. They share `bench` (the cell under
+test), `deck` (the transient deck and the `.meas` lines it reads back, each name spelled once),
+`snapshot` (the write cycle into a stored state), `probe` (pass rules and bisection rounds), `steps`
+(time-step checks), `waves` and `common`. Deck numbers are written as by hand, to twelve significant
+figures (`57.25p`, `0.07`).
 
 The tasks are `delay` (delay and slew tables), `setup`, `hold`, `pulse` (minimum pulse width),
 `capacitance`, `recovery`, `removal`, `non_seq` (non-sequential setup and hold between two
@@ -73,7 +82,8 @@ under `build/cache/` by a hash of the deck, its includes, the models and the ngs
 over all tasks together: each holds the lock of one of `JOBS` files under `build/slots/`. Within a
 task the tables, the step-check runs and the decks of each bisection round run side by side, and a
 deck holds at most 10 transients whatever `JOBS` is, so the written tables do not depend on it.
-`make -jN` also runs the tasks side by side. reports/budget.md has the wall times.
+`make -jN` also runs the tasks side by side. reports/budget.md has the wall times. A task prints a
+line for each chunk of delay decks and each bisection round, with the transients run so far.
 
 ## Measurement
 
