@@ -82,10 +82,12 @@ def activity_run(bench, probability, folder, cycles=CYCLES, seed=SEED):
     vectors = [f"v({bench.node(net)})" for net in gates]
     first = int(round((FIRST_EDGE + WARM_UP * PERIOD) / PRINT_STEP))
     last = int(round(stop / PRINT_STEP)) - 1
+    # one share a gate net, named once here for the deck and the read-back
+    names = {net: f"a{number}" for number, net in enumerate(gates)}
     shares = []
-    for number, vector in enumerate(vectors):
-        shares.append(f"let a{number} = mean({vector}[{first},{last}] gt {spice.format_value(bench.vdd / 2)})")
-        shares.append(f"print a{number}")
+    for net, vector in zip(gates, vectors):
+        shares.append(f"let {names[net]} = mean({vector}[{first},{last}] gt {spice.format_value(bench.vdd / 2)})")
+        shares.append(f"print {names[net]}")
     load = constraint_load(bench)
     values = {
         "TITLE": f"{bench.cell_name} {bench.corner_name} activity {cycles} cycles seed {seed}",
@@ -98,9 +100,8 @@ def activity_run(bench, probability, folder, cycles=CYCLES, seed=SEED):
         "MAX_STEP": spice.format_value(MAX_STEP * PS), "VECTORS": " ".join(vectors), "SHARES": "\n".join(shares),
     }
     template = resources.files("rudas").joinpath("decks/activity.sp").read_text()
-    expect = [f"a{number}" for number in range(len(vectors))]
-    found = bench.spice.run(spice.render(template, values), folder, expect=expect, name="activity")
-    return {net: found[f"a{number}"] for number, net in enumerate(gates)}
+    found = bench.spice.run(spice.render(template, values), folder, expect=list(names.values()), name="activity")
+    return {net: found[name] for net, name in names.items()}
 
 
 def compare(devices, above):

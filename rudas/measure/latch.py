@@ -76,10 +76,11 @@ def band_level(vdd, expected):
 def observed_measures(bench, case, stop):
     node = f"v({bench.node(case.output)})"
     band = spice.format_value(band_level(bench.vdd, case.expected))
-    return (("final", f"find {node} at={spice.format_value((stop - 1.0) * PS)}"),
-            ("middle", f"when {node}={spice.format_value(bench.vdd / 2)} cross=LAST"),
-            ("enter", f"when {node}={band} cross=1"),
-            ("leave", f"when {node}={band} cross=LAST"))
+    texts = (f"find {node} at={spice.format_value((stop - 1.0) * PS)}",
+             f"when {node}={spice.format_value(bench.vdd / 2)} cross=LAST",
+             f"when {node}={band} cross=1",
+             f"when {node}={band} cross=LAST")
+    return tuple(zip(OBSERVED, texts))
 
 
 def closing_transient(bench, case, data_slew, clock_slew, offset, load):
