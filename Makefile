@@ -7,7 +7,9 @@ CORNER ?= tt
 SAMPLE = DFFHQNx2_ASAP7_75t_R
 FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R \
             SDFHx2_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
-LIBRARY_CELLS = $(FIRST_SET)
+COMBINATIONAL = INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
+                AND2x2_ASAP7_75t_R OR2x2_ASAP7_75t_R XOR2xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R
+LIBRARY_CELLS = $(FIRST_SET) $(COMBINATIONAL)
 CELLS ?= $(SAMPLE)
 TASKS = delay setup hold pulse capacitance recovery removal non_seq leakage
 
@@ -162,7 +164,8 @@ signoff-sample: sample
 	signoff run signoff/sample.toml
 
 grids:
-	$(RUDAS) grids $(SAMPLE) --corner $(CORNER) --jobs $(JOBS) --out config/grids/$(SAMPLE).toml
+	for cell in $(CELLS); do \
+	  $(RUDAS) grids $$cell --corner $(CORNER) --jobs $(JOBS) --out config/grids/$$cell.toml || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -48,10 +48,22 @@ def _minterm_set(side, variables):
     return {bits for bits in full if all(bits[i] == v for i, v in fixed)}
 
 
+def by_sense(arcs):
+    """The arcs, and each minterm whose own sense differs from its arc's as a conditional arc
+    under that sense (XOR2xp5 A to Y is non_unate, positive under !B)."""
+    found = list(arcs)
+    for arc in arcs:
+        for minterm in arc["minterms"]:
+            sense = minterm.get("timing_sense", arc.get("timing_sense"))
+            if sense != arc.get("timing_sense"):
+                found.append(dict(arc, timing_sense=sense, minterms=[minterm], default=False))
+    return found
+
+
 def compare(discovered, shipped, inputs):
     """Pair defaults, match each kit when to an OR of our minterms, and list the rest."""
     variables = list(inputs)
-    ours, theirs = by_key(discovered), by_key(shipped)
+    ours, theirs = by_key(by_sense(discovered)), by_key(shipped)
 
     missing, mismatched, matched, extra = [], [], [], []
     for arc_key, kit_list in theirs.items():
@@ -152,18 +164,15 @@ def written_cells(path):
 def compare_liberty(path, corner="tt"):
     """Each cell of a written Liberty file against the kit's arcs of that cell, in the shipped
     Liberty of the cell's flavour."""
-    libraries = {}
     found = []
     for name, inputs, arcs in written_cells(path):
-        shipped = kit.liberty_path(corner, cell=name)
-        if shipped not in libraries:
-            libraries[shipped] = kit.read_library(shipped)
-        found.append((name, compare_written(arcs, kit_arcs(kit.find_cell(libraries[shipped], name)), inputs)))
+        library = kit.read_library(kit.liberty_path(corner, cell=name), [name])
+        found.append((name, compare_written(arcs, kit_arcs(kit.find_cell(library, name)), inputs)))
     return found
 
 
 def compare_cell(description, corner="tt"):
-    library = kit.read_library(kit.liberty_path(corner, cell=description["cell"]))
+    library = kit.read_library(kit.liberty_path(corner, cell=description["cell"]), [description["cell"]])
     group = kit.find_cell(library, description["cell"])
     inputs = [p["name"] for p in description["pins"] if p["direction"] == "input"]
     return compare(description["arcs"], kit_arcs(group), inputs)

@@ -43,7 +43,7 @@ def assemble(cell_name, corner_name, parts):
             entry["function"] = functions[port]
             entry["max_capacitance"] = by_task["delay"]["max_capacitance"]
         pins.append(entry)
-    groups = [libfunction.storage_group(analysis)]
+    groups = [libfunction.storage_group(analysis)] if storage["kind"] != "combinational" else []
     cell_attributes, pin_attributes = {}, {}
     if storage["gated"]:
         gate = libfunction.clock_gate(analysis)

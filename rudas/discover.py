@@ -14,7 +14,8 @@ def describe(cell_name, netlist_file=None):
     cell = netlist.read_cell(cell_name, netlist_file)
     analysis = switchlevel.Analysis(cell)
     storage = analysis.storage()
-    group = libfunction.storage_group(analysis)
+    group = libfunction.storage_group(analysis) if storage["kind"] != "combinational" else \
+        {"group": None, "variables": [], "attributes": {}}
     functions = libfunction.functions(analysis)
 
     pins = []

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from rudas import interpolate
+from rudas import interpolate, kit
 from rudas.measure.bench import Bench
 from rudas.measure.delay import delay_cases, measure_delay, measure_points
 
@@ -106,9 +106,17 @@ def write(path, bench, slews, loads, history, command):
     path.write_text("\n".join(lines))
 
 
+def start_grid(bench):
+    """The study starts from the kit's grid: a combinational family's cells carry their own loads
+    for their drive (NAND2xp5 from 0.36 fF), the sequential cells the library's template."""
+    if kit.family(bench.cell_name):
+        return kit.shipped_delay_grid(bench.corner_name, bench.cell_name)
+    return [list(axis) for axis in bench.header.template("delay_template_7x7").indices]
+
+
 def main(cell_name, corner_name, out, jobs=1):
     bench = Bench(cell_name, corner_name, jobs=jobs)
-    slews, loads = [list(axis) for axis in bench.header.template("delay_template_7x7").indices]
+    slews, loads = start_grid(bench)
     slews, loads, history = study(bench, slews, loads, jobs)
     command = f"rudas grids {cell_name} --corner {corner_name} --out {out}"
     write(out, bench, slews, loads, history, command)

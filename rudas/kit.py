@@ -1,5 +1,6 @@
 """Kit paths, the cell list, and the facts read from the shipped Liberty header."""
 
+import gzip
 import os
 import re
 import tomllib
@@ -63,6 +64,16 @@ def _flavoured(key, cell, config):
     return config[key].replace("{FLAVOUR}", name).replace("{VT}", config["flavours"][name])
 
 
+def family(cell, config=None):
+    """The kit Liberty family that ships a cell outside the sequential library, or None."""
+    config = config or load_cells_config()
+    base = FLAVOUR.sub("", cell)
+    found = [name for name, entry in config.get("families", {}).items() if base in entry["cells"]]
+    if len(found) > 1:
+        raise KitError(f"{cell} is in more than one Liberty family: {', '.join(found)}")
+    return found[0] if found else None
+
+
 def netlist_path(config=None, cell=None):
     """The kit netlist of a cell's flavour (R where no cell is named)."""
     return expand(_flavoured("netlist", cell, config))
@@ -73,7 +84,13 @@ def schematic_path(config=None, cell=None):
 
 
 def liberty_path(corner_name, config=None, cell=None):
-    return expand(_flavoured("liberty", cell, config).replace("{CORNER}", corner_name.upper()))
+    """The shipped Liberty of a cell's flavour and family; the sequential one where no cell is named."""
+    config = config or load_cells_config()
+    name = family(cell, config) if cell else None
+    template = config["families"][name]["liberty"] if name else config["liberty"]
+    tag = flavour(cell, config) if cell else "R"
+    return expand(template.replace("{FLAVOUR}", tag).replace("{VT}", config["flavours"][tag])
+                  .replace("{CORNER}", corner_name.upper()))
 
 
 def lef_path(config=None):
@@ -219,13 +236,42 @@ def _parse(text, source):
         raise KitError(f"cannot parse Liberty {source}: {error}") from error
 
 
-def _header_text(path):
-    """The library text up to its first cell, closed, so the parse stays quick."""
-    text = Path(path).read_text()
-    cut = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
-    if cut:
-        text = text[: cut.start()] + "\n}\n"
-    return text
+def liberty_text(path):
+    """A shipped Liberty file's text; the kit gzips its combinational families."""
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as handle:
+            return handle.read()
+    return path.read_text()
+
+
+CELL_START = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
+
+
+def _header_text(path, cells=()):
+    """The library text up to its first cell, with the named cells' groups, closed, so the
+    parse stays quick on a family of dozens of cells."""
+    text = liberty_text(path)
+    starts = list(CELL_START.finditer(text))
+    if not starts:
+        return text
+    kept = [text[: starts[0].start()]]
+    for match in starts:
+        if match.group(1) in cells:
+            kept.append(text[match.start():_group_end(text, match.end(), path)])
+    return "".join(kept) + "\n}\n"
+
+
+def _group_end(text, start, path):
+    depth = 1
+    for position in range(start, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return position + 1
+    raise KitError(f"{path}: a cell group is never closed")
 
 
 def read_header(path):
@@ -297,12 +343,14 @@ def check_corner_header(header, corner_entry):
                        + "; ".join(problems))
 
 
-def read_library(path):
-    """The whole shipped library, for its arcs and grids; never for its values."""
+def read_library(path, cells=None):
+    """The shipped library, or its header and the named cells, for arcs and grids; never for
+    its values."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"Liberty {path} does not exist")
-    return _parse(path.read_text(), path)
+    text = liberty_text(path) if cells is None else _header_text(path, set(cells))
+    return _parse(text, path)
 
 
 def find_cell(library, cell):
@@ -310,3 +358,23 @@ def find_cell(library, cell):
         if str(group.args[0]).strip('"') == cell:
             return group
     raise KitError(f"{cell} is not in library {library.args[0]}")
+
+
+def shipped_delay_grid(corner_name, cell, config=None):
+    """[slews, loads] of the first cell_rise table of a cell in its shipped Liberty: its indices,
+    else its template's. Only the grid is read, never a value."""
+    library = read_library(liberty_path(corner_name, config, cell), [cell])
+    templates = {str(group.args[0]).strip('"'): group for group in library.get_groups("lu_table_template")}
+    for pin in find_cell(library, cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.get_groups("cell_rise"):
+                template = templates.get(str(table.args[0]).strip('"'))
+                axes = []
+                for name in ("index_1", "index_2"):
+                    index = table.get(name) or (template.get(name) if template else None)
+                    if index is None:
+                        raise KitError(f"{cell}: its cell_rise table and template give no {name}")
+                    axes.append(_floats(index[0] if isinstance(index, list) else index, f"{cell} {name}"))
+                return axes
+    raise KitError(f"{cell} has no cell_rise table in its shipped Liberty")
+

@@ -301,7 +301,15 @@ class Analysis:
 
     def storage(self):
         """The output's storage loop, its state net and polarity, the clock with its active edge
-        or level, the asynchronous pins with their levels, the data pins and a gated output."""
+        or level, the asynchronous pins with their levels, the data pins and a gated output. A cell
+        without a loop is combinational: no clock, and every input a data pin."""
+        if not self.loops:
+            self.state_net, self.polarity_inverted, self._gated = None, False, None
+            self.async_level, self.asynchronous = {}, []
+            self.clock, self.kind, self.clock_active = None, "combinational", None
+            self.data_pins = list(self.inputs)
+            return {"loop": None, "net": None, "inverted": False, "clock": None, "kind": "combinational",
+                    "output": self.outputs[0], "gated": None, "asynchronous": {}}
         loops = self.output_loops()
         if len(loops) != 1:
             raise SwitchLevelError(f"{self.cell.name}: {len(loops)} output loops, expected 1")

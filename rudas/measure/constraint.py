@@ -89,6 +89,8 @@ def capture_suffix(analysis):
 def setup_hold_arcs(analysis):
     """Setup and hold of each data pin, with a minterm for each side state in which the pin
     decides the captured value."""
+    if analysis.kind == "combinational":
+        return []
     arcs = []
     suffix = capture_suffix(analysis)
     capture = analysis.next_state_table()

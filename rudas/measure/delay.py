@@ -4,9 +4,12 @@ from rudas import boolean, switchlevel
 from rudas.measure.common import (FALLBACK_STEPS, FINE_STEP, FIRST_EDGE, MAX_STEP, STEPS, STEP_TOLERANCE,
                                   TRANSIENTS_PER_DECK, CharacteriseError, chunks, grid, settle, side_by_side,
                                   worst)
-from rudas.measure.probe import edge_figures
+from rudas.measure.probe import UnsettledError, edge_figures
 from rudas.measure.steps import once_a_step, step_difference, stepped
 from rudas.measure.waves import Transient, constant, edge
+
+
+SETTLE_TRIES = 3
 
 
 def delay_cases(bench):
@@ -17,12 +20,12 @@ def delay_cases(bench):
                 yield arc, case["output_edge"], minterm, case
 
 
-def delay_transient(bench, state, pin, slew, load, label):
+def delay_transient(bench, state, pin, slew, load, label, stretch=1):
     ramp = bench.ramp(slew)
     t50 = FIRST_EDGE + ramp / 2
     waves = {p: constant(bench.vdd * state.vector[p]) for p in bench.inputs}
     waves[pin] = edge(state.vector[pin] == 0, t50, ramp, bench.vdd)
-    return Transient(waves, load, FIRST_EDGE + ramp + settle(load), label=label), t50
+    return Transient(waves, load, FIRST_EDGE + ramp + stretch * settle(load), label=label), t50
 
 
 def measure_delay(bench, case, slews, loads, folder, jobs=1, step=MAX_STEP):
@@ -40,16 +43,33 @@ def measure_points(bench, case, points, folder, jobs=1, step=MAX_STEP):
     pin = case["pin"]
     out = case_output(bench, case)
     expected = bench.after(state, [(pin, 1 - state.vector[pin])])[out]
-    made = [delay_transient(bench, state, pin, slew, load, f"{slew},{load}") for slew, load in points]
-    groups = []
-    for number, chunk in enumerate(chunks(list(range(len(points))), TRANSIENTS_PER_DECK)):
-        groups.append((state, [made[k][0] for k in chunk], folder / f"part{number}",
-                       f"delay {pin} to {out} {case['output_edge']} part {number}", step))
-    results = [r for part in bench.simulate_many(jobs, groups) for r in part]
-    bench.progress(f"delay {pin} to {out} {case['output_edge']} from state {case['state']}")
-    return [edge_figures(bench, result, out, expected, t50,
-                         f"{bench.cell_name} {pin}->{out} at {slew} ps, {load} fF")
-            for (slew, load), (_, t50), result in zip(points, made, results)]
+    figures = [None] * len(points)
+    waiting = list(range(len(points)))
+
+    # a weak output at a heavy load (NAND2xp5 at 23 fF) is run again with twice and then four
+    # times the settling time; the points that settle keep their first run
+    for attempt in range(SETTLE_TRIES):
+        stretch = 2 ** attempt
+        where = folder if attempt == 0 else folder / f"settle{stretch}"
+        made = {k: delay_transient(bench, state, pin, *points[k], f"{points[k][0]},{points[k][1]}", stretch)
+                for k in waiting}
+        groups = [(state, [made[k][0] for k in chunk], where / f"part{number}",
+                   f"delay {pin} to {out} {case['output_edge']} part {number}", step)
+                  for number, chunk in enumerate(chunks(waiting, TRANSIENTS_PER_DECK))]
+        results = [r for part in bench.simulate_many(jobs, groups) for r in part]
+        bench.progress(f"delay {pin} to {out} {case['output_edge']} from state {case['state']}")
+        unsettled = []
+        for k, result in zip(waiting, results):
+            slew, load = points[k]
+            try:
+                figures[k] = edge_figures(bench, result, out, expected, made[k][1],
+                                          f"{bench.cell_name} {pin}->{out} at {slew} ps, {load} fF")
+            except UnsettledError as error:
+                unsettled.append((k, error))
+        waiting = [k for k, _ in unsettled]
+        if not waiting:
+            return figures
+    raise unsettled[0][1]
 
 
 def case_output(bench, case):
@@ -125,12 +145,12 @@ def task_delay(bench, jobs=1):
                                       (f"{case['output_edge']}_transition", transitions)):
                     tables.setdefault(table, []).append(values)
                     every.setdefault(table, []).append(values)
-            groups.append((minterm["when"], tables))
+            groups.append((minterm["when"], minterm.get("timing_sense"), tables))
 
         # one arc per sensitising minterm, and the default arc holding the worst of them
         if len(groups) > 1 or groups[0][0] != "1":
-            for when, tables in groups:
-                timing.append(delay_group(arc, when, tables, slews, loads))
+            for when, sense, tables in groups:
+                timing.append(delay_group(arc, when, tables, slews, loads, sense))
         if arc.get("default", True):
             timing.append(delay_group(arc, None, every, slews, loads))
     timing += [composed_default(arc, every_of, slews, loads)
@@ -163,13 +183,13 @@ def composed_default(arc, every_of, slews, loads):
     return delay_group(arc, None, every, slews, loads)
 
 
-def delay_group(arc, when, tables, slews, loads):
+def delay_group(arc, when, tables, slews, loads, sense=None):
     written = {}
     for name in arc["tables"]:
         if name in tables:
             written[name] = {"index_1": slews, "index_2": loads, "values": worst(tables[name])}
     return {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
-            "timing_sense": arc["timing_sense"], "when": when, "tables": written}
+            "timing_sense": sense or arc["timing_sense"], "when": when, "tables": written}
 
 
 # Arcs
@@ -209,6 +229,12 @@ def delay_type(analysis, record):
     return "combinational"
 
 
+def unateness(records):
+    """The timing_sense of input-to-output edge records."""
+    same = {record["edge"] == record["output_edge"] for record in records}
+    return "positive_unate" if same == {True} else "negative_unate" if same == {False} else "non_unate"
+
+
 def delay_arcs(analysis):
     groups = {}
     for record in delay_records(analysis):
@@ -224,15 +250,17 @@ def delay_arcs(analysis):
         entry = group["minterms"].setdefault(tuple(sorted(side.items())), {"side": side, "cases": []})
         entry["cases"].append(record)
 
+    # a combinational arc's conditional groups carry their own sense (XOR2xp5 A to Y is
+    # positive under !B and negative under B); an edge arc's keep the arc's
     arcs = []
     for (output, pin, kind), group in groups.items():
-        same = {r["edge"] == r["output_edge"] for r in group["records"]}
-        sense = "positive_unate" if same == {True} else "negative_unate" if same == {False} else "non_unate"
+        sense = unateness(group["records"])
         minterms = []
         for entry in group["minterms"].values():
             edges = sorted({c["output_edge"] for c in entry["cases"]})
             minterms.append({"side": entry["side"], "when": boolean.minterm_text(entry["side"]),
-                             "output_edges": edges, "cases": entry["cases"]})
+                             "output_edges": edges, "cases": entry["cases"],
+                             "timing_sense": unateness(entry["cases"]) if kind == "combinational" else sense})
         if kind == "combinational" and any(len(m["output_edges"]) == 1 for m in minterms):
             arcs += one_edge_arcs(output, pin, sense, minterms)
             continue

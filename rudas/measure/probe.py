@@ -8,10 +8,14 @@ from rudas.measure.common import (FIRST_EDGE, MAX_STEP, PUSH_OUT, RAIL, TRANSIEN
 from rudas.measure.waves import Transient, constant, edge
 
 
+class UnsettledError(CharacteriseError):
+    """The output has not reached its rail by the end of the run."""
+
+
 def edge_figures(bench, result, out, expected, t50, where):
     final = result.final[out]
     if abs(final - bench.vdd * expected) > RAIL * bench.vdd:
-        raise CharacteriseError(f"{where}: {out} ends at {final:.3f} V, not at its {expected} rail")
+        raise UnsettledError(f"{where}: {out} ends at {final:.3f} V, not at its {expected} rail")
     crossing = result.crossing[out]
     if crossing is None or None in crossing:
         raise CharacteriseError(f"{where}: {out} never crossed its thresholds")

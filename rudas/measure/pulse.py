@@ -190,6 +190,8 @@ def pulse_moves(analysis, state, pin, values):
 def pulse_arcs(analysis):
     """Minimum pulse width of the clock and of each asynchronous pin, from every state in which
     a pulse moves the stored value or an output while no other asynchronous pin acts."""
+    if analysis.kind == "combinational":
+        return []
     arcs = []
     levels = analysis.async_level
     for pin in [analysis.clock] + list(levels):

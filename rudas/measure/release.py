@@ -231,6 +231,8 @@ def task_release(bench, task, jobs=1):
 def recovery_removal_arcs(analysis):
     """Recovery and removal of each asynchronous pin against the capturing edge, with a minterm
     for each side state whose captured value differs from the one the pin forces."""
+    if analysis.kind == "combinational":
+        return []
     arcs = []
     suffix = capture_suffix(analysis)
     capture = analysis.next_state_table()
