@@ -10,6 +10,7 @@ FIRST_SET = DFFHQNx2_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7
 COMBINATIONAL = INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
                 AND2x2_ASAP7_75t_R OR2x2_ASAP7_75t_R XOR2xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R
 LIBRARY_CELLS = $(FIRST_SET) $(COMBINATIONAL)
+SAMPLE_CELLS = $(SAMPLE) $(COMBINATIONAL)
 CELLS ?= $(SAMPLE)
 TASKS = delay setup hold pulse capacitance recovery removal non_seq leakage
 
@@ -28,7 +29,7 @@ SOURCES = $(wildcard rudas/*.py rudas/measure/*.py rudas/decks/*.sp) config/cell
 all: library
 
 sample:
-	$(MAKE) CELLS="$(SAMPLE)" LIBRARY=$(SAMPLE_LIBRARY) $(SAMPLE_LIBRARY) arcs written-arcs
+	$(MAKE) CELLS="$(SAMPLE_CELLS)" LIBRARY=$(SAMPLE_LIBRARY) $(SAMPLE_LIBRARY) arcs written-arcs
 
 library:
 	$(MAKE) CELLS="$(LIBRARY_CELLS)" $(LIBRARY) arcs written-arcs
@@ -169,3 +170,34 @@ grids:
 
 clean:
 	rm -rf $(BUILD)
+
+# The counter of sta/ mapped onto our cells by Yosys, and the mapping checked against its RTL by a
+# seeded simulation. LIBERTY lists the Liberty files the mapping may use.
+LIBERTY ?= $(LIBRARY)
+COUNTER = $(BUILD)/yosys
+
+.PHONY: counter-map counter-check
+
+# Yosys gets one library: ABC has dropped cells merging several files itself. The files of LIBERTY
+# are no prerequisites, so a missing one stops here and is not rebuilt from the cells of CELLS.
+$(COUNTER)/cells.lib: FORCE
+	@mkdir -p $(dir $@)
+	$(if $(word 2,$(LIBERTY)),$(RUDAS) merge $(LIBERTY) --library rudas_$(CORNER) --out $@,cp $(LIBERTY) $@)
+
+# Yosys keeps its Liberty conversion for ABC under TMPDIR and has reused one made from other files,
+# so each run gets a fresh folder of its own
+$(COUNTER)/counter_mapped.v: sta/map.ys sta/counter.v $(COUNTER)/cells.lib
+	rm -rf $(COUNTER)/tmp && mkdir -p $(COUNTER)/tmp
+	TMPDIR=$(abspath $(COUNTER)/tmp) yosys -q -l $(COUNTER)/map.log -s sta/map.ys
+	$(PYTHON) -m rudas.counter cells $@ --liberty $(COUNTER)/cells.lib
+
+sta/counter_mapped.v: $(COUNTER)/counter_mapped.v
+	{ echo "// Written by sta/map.ys (make sta/counter_mapped.v LIBERTY=$(LIBERTY)); do not edit."; \
+	  cat $<; } > $@
+
+counter-map: $(COUNTER)/counter_mapped.v
+	cat $(COUNTER)/stat.txt
+
+counter-check: $(COUNTER)/counter_mapped.v
+	$(PYTHON) -m rudas.counter check sta/counter.v $< sta/counter_mapped.v --liberty $(COUNTER)/cells.lib \
+	    --build $(COUNTER)/check

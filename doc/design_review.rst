@@ -21,13 +21,13 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        ``(!SE * SI)``, ``(!SE * !SI)`` and default arcs unmatched.
      - high
      - One arc per sensitised minterm plus a default; a ``combinational_rise`` or ``_fall`` arc
-       where only one output edge passes (``switchlevel.Analysis.delay_arcs``). The comparison
+       where only one output edge passes (``measure.delay.delay_arcs``). The comparison
        pairs defaults and matches each kit ``when`` to an OR of our minterms by truth table
        (``arccheck.compare``).
      - ``tests/test_arccheck.py::test_equal_sets_pass``, ``::test_when_dropping_a_pin_fails``,
        ``::test_flop_against_kit``, ``::test_first_set_arcs_meet_the_kit`` (all six cells pass in
        ``make test``; DFFASRHQNx1's ``non_seq`` arcs come from
-       ``switchlevel.Analysis.non_sequential_arcs``, ``tests/test_switchlevel.py::test_non_seq_arcs``).
+       ``measure.release.non_sequential_arcs``, ``tests/test_switchlevel.py::test_non_seq_arcs``).
        Planted faults ``sdfh_when_se`` and ``dffasr_reset_sense`` in ``signoff/sample.toml``, each
        caught by ``rudas arcs`` on its cell; reports/arcs_tt.md.
    * - R2. Latch setup and hold
@@ -299,7 +299,12 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        ``tests/test_switchlevel.py::test_clock_gate_delay_arcs_keep_rise_and_fall_apart``,
        ``tests/test_arccheck.py::test_clock_gate_rise_arcs_are_the_only_extras``;
        ``rudas arcs first_set`` (ICGx1 passes with its three ``combinational_rise`` arcs listed as
-       extras, reports/arcs_tt.md). The kit's other SEQ cells are not run.
+       extras, reports/arcs_tt.md). The kit's other SEQ cells are not run. The combinational
+       cells carry a sense on each conditional group, because the kit keys XOR2xp5 A to Y as
+       ``positive_unate`` under ``!B`` and ``negative_unate`` under ``B`` while the arc as a whole
+       is ``non_unate`` (``measure.delay.unateness``, ``arccheck.by_sense``): all eight pass,
+       ``tests/test_combinational.py::test_every_shipped_arc_is_found``, their only unshipped
+       arcs being the ``non_unate`` defaults of XOR2xp5 and XNOR2xp5.
    * - R20. CI budget over 60 minutes
      - Off-subgrid checks, pulse widths, alpha and ICGx1 at 2 ps add 53 to 57 minutes on two
        cores.

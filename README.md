@@ -1,11 +1,13 @@
 # Rudas
 
-Rudas characterises the sequential cells of the ASAP7 kit from their transistor netlists. It reads a
+Rudas characterises the sequential cells of the ASAP7 kit, and the combinational cells a small counter
+needs, from their transistor netlists. It reads a
 cell's `.sp` netlist, finds its pins, functions, storage and timing arcs at switch level, measures every
 arc with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Today it builds the fresh
 library at the tt corner of the six cells of the first set: DFFHQNx2, the latches DLLx1 and DHLx1,
 the clock gate ICGx1, the scan flop SDFHx2 and DFFASRHQNx1 (all `_ASAP7_75t_R`; DFFASRHQNx1 stands
-in for ASYNC_DFFHx1, which this kit lacks). `rudas stress CELL` gives each transistor's stress
+in for ASYNC_DFFHx1, which this kit lacks), and the combinational cells INVx1, BUFx2, NAND2xp5,
+NOR2xp33, AND2x2, OR2x2, XOR2xp5 and XNOR2xp5 of the counter's logic. `rudas stress CELL` gives each transistor's stress
 duty alpha and its BTI threshold shift under the mission profile (`config/mission_profile.toml`,
 whose values are assumed examples, not calibrated ones), and `rudas alphacheck CELL` compares alpha
 with a seeded ngspice run of 400 clock cycles of random inputs; `make reports/stress.md` writes
@@ -18,13 +20,14 @@ derate files are on the pending list (`signoff/pending`).
 
 On a fresh machine:
 
-    make            # characterise the first set of six cells and write build/lib/tt/rudas_tt.lib
+    make            # characterise the first set and the combinational cells into build/lib/tt/rudas_tt.lib
     make test       # the unit and deck tests
 
-`make sample` builds what CI builds fresh, DFFHQNx2 alone, into build/lib/sample/tt/rudas_tt.lib, and
+`make sample` builds what CI builds fresh, DFFHQNx2 and the eight combinational cells, into
+build/lib/sample/tt/rudas_tt.lib, and
 `make signoff-sample` judges it with `signoff/sample.toml`; `make sample-aged` and `make
 signoff-sample-aged` do the same for its mission-aged Liberty with `signoff/sample_aged.toml`. `make signoff` builds the first set and
-runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict).
+the combinational cells and runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict).
 `make liberty` writes the library without the arc comparisons, which is how signoff rebuilds it for
 a planted fault (`make liberty-aged` and `make unseen-gate` do the same for the aged sample from the
 runs already made), and `make reports/arcs_tt.md` writes the shipped-arc report. After a signoff run,
@@ -111,6 +114,17 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | non-sequential setup and hold | the same bisection between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
 | leakage | VDD times the supply current averaged from 1.8 to 2 us of a transient that holds each stable state from its write-cycle voltages, at ngspice's default current tolerance; one `leakage_power` group a state, its `when` over the inputs and outputs, and `cell_leakage_power` the mean |
+
+A combinational cell (no storage loop) is measured the same way, with no clock, so only its delay,
+slew, capacitance and leakage tasks find arcs. Its delay grid starts from the cell's own grid in
+the kit's Liberty of its family (`config/cells.toml`, `[families]`), whose loads follow the drive
+(NAND2xp5 from 0.36 to 23.04 fF), and the grid study refines it like the others'. A weak output
+that has not reached its rail at the end of a run (in the first grid study of NAND2xp5, A to Y
+rise at 5 ps and 23.04 fF ended at 0.628 V, 334 ps after the ramp, short of the 0.63 V rail band) is
+run again with twice and then four times the settling time, the points that settled
+keeping their first run. Each conditional group of a combinational arc carries its own
+`timing_sense`, as the kit writes XOR2xp5 A to Y: `positive_unate` under `!B`, `negative_unate`
+under `B`, and the default that holds the worst of both `non_unate`.
 
 A deck started with `uic` leaves the internal drain and source nodes of every BSIM-CMG instance,
 which `.ic` cannot name, at 0 V, and at the first time point they take charge from any floating stack
