@@ -174,7 +174,8 @@ clean:
 # The counter of sta/ mapped onto our cells by Yosys, and the mapping checked against its RTL by a
 # seeded simulation. LIBERTY lists the Liberty files the mapping may use.
 LIBERTY ?= $(LIBRARY)
-COUNTER = $(BUILD)/yosys
+# the folder sta/map.ys reads and writes
+COUNTER = build/yosys
 
 .PHONY: counter-map counter-check
 
@@ -192,7 +193,7 @@ $(COUNTER)/counter_mapped.v: sta/map.ys sta/counter.v $(COUNTER)/cells.lib
 	$(PYTHON) -m rudas.counter cells $@ --liberty $(COUNTER)/cells.lib
 
 sta/counter_mapped.v: $(COUNTER)/counter_mapped.v
-	{ echo "// Written by sta/map.ys (make sta/counter_mapped.v LIBERTY=$(LIBERTY)); do not edit."; \
+	{ echo '// Written by sta/map.ys (make sta/counter_mapped.v LIBERTY="$(LIBERTY)"); do not edit.'; \
 	  cat $<; } > $@
 
 counter-map: $(COUNTER)/counter_mapped.v

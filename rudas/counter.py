@@ -19,8 +19,8 @@ CYCLES = 200
 SEED = 1
 # SE is held low in use; now and then it is raised so that a miswired test enable shows
 TEST_SHARE = 0.125
-PROVENANCE = re.compile(r"// Written by sta/map\.ys \(make sta/counter_mapped\.v LIBERTY=(?P<liberty>[^)]+)\); "
-                        r"do not edit\.")
+PROVENANCE = re.compile(r'// Written by sta/map\.ys \(make sta/counter_mapped\.v LIBERTY="(?P<liberty>[^"]+)"\); '
+                        r'do not edit\.')
 
 
 class CounterError(Exception):
@@ -122,8 +122,8 @@ class _Reader:
 
 
 def read_netlist(path):
-    """The one module of a mapped netlist: ports, nets and cell instances; anything but wiring and
-    named-pin instances raises."""
+    """The one module of a mapped netlist, its ports and cell instances; anything but wiring and
+    instances with named pins raises."""
     path = Path(path)
     if not path.is_file():
         raise CounterError(f"mapped netlist {path} does not exist")
@@ -512,6 +512,8 @@ SUMMARY = re.compile(r"^summary cycles (\d+) mismatches (\d+) seen ([01]+)$", re
 def simulate(rtl, netlist_path, library, build, cycles=CYCLES, seed=SEED, sources=()):
     """The mapped netlist and the RTL run side by side under Icarus Verilog; a mismatch, an unknown
     start or a count never reached raises."""
+    if cycles < 1:
+        raise CounterError(f"{cycles} cycles: the check needs at least one")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise CounterError(f"{tool} is not on PATH, so the mapped counter cannot be checked")

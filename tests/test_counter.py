@@ -84,11 +84,16 @@ def test_too_few_cycles_to_reach_every_count_fail(tmp_path):
         counter.simulate(RTL, CASES / "mapped.v", case_library(), tmp_path, cycles=15)
 
 
-def test_flop_without_model_state_fails(tmp_path):
+def test_flops_left_unset_fail(tmp_path):
     library = case_library()
-    library["DFFHQNx2_ASAP7_75t_R"].registers = ["IQ"]
-    with pytest.raises(CounterError, match="exited"):
+    library["DFFHQNx2_ASAP7_75t_R"].registers = []
+    with pytest.raises(CounterError, match="start unknown: mapped count xxxx"):
         counter.simulate(RTL, CASES / "mapped.v", library, tmp_path)
+
+
+def test_no_cycles_fail(tmp_path):
+    with pytest.raises(CounterError, match="0 cycles"):
+        counter.simulate(RTL, CASES / "mapped.v", case_library(), tmp_path, cycles=0)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -120,7 +125,7 @@ def test_other_module_fails(tmp_path):
 
 
 def test_provenance_outside_project_fails(tmp_path):
-    header = "// Written by sta/map.ys (make sta/counter_mapped.v LIBERTY={}); do not edit.\n"
+    header = '// Written by sta/map.ys (make sta/counter_mapped.v LIBERTY="{}"); do not edit.\n'
     path = tmp_path / "counter_mapped.v"
     path.write_text(header.format("build/lib/tt/rudas_tt.lib") + (CASES / "mapped.v").read_text())
     assert counter.provenance(path) == ["build/lib/tt/rudas_tt.lib"]
