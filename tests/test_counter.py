@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from rudas import counter, kit
+from rudas import cellmodels, counter, kit
+from rudas.cellmodels import ModelError
 from rudas.counter import CounterError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +18,7 @@ def our_cells():
 
 
 def case_library():
-    return counter.read_library([CASES / "cells.lib"])
+    return cellmodels.read_library([CASES / "cells.lib"])
 
 
 def variant(tmp_path, old, new, name="variant.v"):
@@ -138,9 +139,9 @@ def test_provenance_outside_project_fails(tmp_path):
 
 def test_models_follow_liberty():
     library = case_library()
-    assert "assign Y = ~(A & B);" in counter.verilog_model(library["NAND2xp5_ASAP7_75t_R"])
-    assert "always @(posedge CLK) IQN <= ~D;" in counter.verilog_model(library["DFFHQNx2_ASAP7_75t_R"])
-    gate = counter.verilog_model(library["ICGx1_ASAP7_75t_R"])
+    assert "assign Y = ~(A & B);" in cellmodels.verilog_model(library["NAND2xp5_ASAP7_75t_R"])
+    assert "always @(posedge CLK) IQN <= ~D;" in cellmodels.verilog_model(library["DFFHQNx2_ASAP7_75t_R"])
+    gate = cellmodels.verilog_model(library["ICGx1_ASAP7_75t_R"])
     assert "4'b01??: IQ = 1'b1;" in gate
     assert "4'b1???: ;" in gate
     assert "assign GCLK = (CLK & IQ);" in gate
@@ -151,16 +152,16 @@ def test_models_follow_liberty():
     ("edge_statetable.lib", "ICG_case", "has an edge or value that is not L, H or -"),
 ])
 def test_unmodelled_storage_fails(name, cell, message):
-    library = counter.read_library([CASES / name])
-    with pytest.raises(CounterError, match=message):
-        counter.verilog_model(library[cell])
+    library = cellmodels.read_library([CASES / name])
+    with pytest.raises(ModelError, match=message):
+        cellmodels.verilog_model(library[cell])
 
 
 def test_missing_or_repeated_liberty_fails():
-    with pytest.raises(CounterError, match="does not exist"):
-        counter.read_library([CASES / "missing.lib"])
-    with pytest.raises(CounterError, match="cell INVx1_ASAP7_75t_R is already read"):
-        counter.read_library([CASES / "cells.lib", CASES / "cells.lib"])
+    with pytest.raises(ModelError, match="does not exist"):
+        cellmodels.read_library([CASES / "missing.lib"])
+    with pytest.raises(ModelError, match="cell INVx1_ASAP7_75t_R is already read"):
+        cellmodels.read_library([CASES / "cells.lib", CASES / "cells.lib"])
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

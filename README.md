@@ -45,7 +45,8 @@ documents quote; each says what it runs and where its runs go.
 | Python 3.11 with numpy, scipy, scikit-learn, liberty-parser, networkx, matplotlib, pytest | the `rudas` package and its tests |
 | ngspice 45 with the kit's BSIM-CMG OSDI model | every measurement |
 | `signoff` | the project's sign-off of the written Liberty |
-| OpenSTA (`sta`) and Yosys | read the Liberty inside `signoff` |
+| OpenSTA (`sta`) and Yosys | read the Liberty inside `signoff`; Yosys maps the counter |
+| Icarus Verilog (`iverilog`, `vvp`) | simulates the mapped counter against its RTL |
 
 `signoff` is a tool the project needs: `signoff run signoff/sample.toml` re-simulates the written
 library against the kit's netlist and compares it with the kit's tables. Its last line is the verdict,
@@ -176,13 +177,30 @@ has the worst error per kind. A mission vector with a shift outside the sampled 
 model extrapolation by `rudas aged-tables`. A delay that falls along the ray fails
 `rudas aged-monotone` unless `signoff/pending` lists it as `monotone/CASE/TABLE`.
 
+## Counter
+
+`sta/counter.v` is a 4-bit counter whose enable gates its clock through ICGx1 (enable to ENA, the
+test enable SE a port of its own, held low in use, GCLK clocking the four flops). `make
+sta/counter_mapped.v` maps it with Yosys (`sta/map.ys`): `dfflibmap` onto DFFHQNx2 and `abc` onto
+our combinational cells, reading only our Liberty (`LIBERTY`, by default `build/lib/tt/rudas_tt.lib`,
+merged into one file first). Yosys keeps its Liberty conversion for ABC under `TMPDIR` and has been
+seen here to reuse one made from other files, so each mapping runs with a fresh private `TMPDIR`
+under `build/yosys/`; ABC runs its `map` mapper, as its default `&nf` has crashed here on a single
+gate. `make counter-check` maps again and holds both the new and the committed netlist to our cells
+and pins (`rudas/counter.py`), then simulates each with Icarus Verilog against the RTL over 200
+seeded cycles of random enable, SE raised one cycle in eight, from a common seeded start, using
+Verilog models written from our Liberty functions and storage groups (`rudas/cellmodels.py`). A
+mismatch, an unknown start or a count never reached fails.
+
 ## Sign-off and CI
 
 `.ci/run` builds the environment, runs `make test`, `make sample`, `signoff run
-signoff/sample.toml`, `make sample-aged` and `signoff run signoff/sample_aged.toml`, and prints
+signoff/sample.toml`, `make counter-check` on the cells it has just built with the committed ICGx1
+sample, `make sample-aged` and `signoff run signoff/sample_aged.toml`, and prints
 `signoff/pending`. The aged configuration reads the mission-aged netlist
 (`netlist = "build/netlist/{corner}/{cell}.sp"`) and names the corner `unlike_kit`, so its
 reference check against the kit's fresh tables is not applicable. The committed samples
-`samples/tt/DFFHQNx2_ASAP7_75t_R.lib` and `samples/tt_aged/DFFHQNx2_ASAP7_75t_R.lib` are made by
+`samples/tt/DFFHQNx2_ASAP7_75t_R.lib`, those of the eight combinational cells and
+`samples/tt_aged/DFFHQNx2_ASAP7_75t_R.lib` are made by
 `make sample` and `make sample-aged` and are compared with the builds by signoff's `rebuilt` check. The review of the plan and what covers each finding is in
 `doc/design_review.rst`, and the run costs are in `reports/budget.md`.
