@@ -251,6 +251,15 @@ def _blocks(path):
     return header, templates, cells
 
 
+def _template_shape(block):
+    """Variables and the number of entries of each index of a written template."""
+    shape = []
+    for line in block[1:-1]:
+        key, _, value = line.strip().partition(" ")
+        shape.append((key, value if key.startswith("variable") else len(value.split(","))))
+    return shape
+
+
 def merge(paths, library_name):
     paths = [Path(path) for path in paths]
     if not paths:
@@ -262,9 +271,12 @@ def merge(paths, library_name):
             first = next((a, b) for a, b in zip(header + [None], reference + [None]) if a != b)
             shown = " / ".join(" ".join(block) if block else "nothing" for block in first)
             raise LibertyError(f"{path}: header differs from {paths[0]} at {shown}")
+        # every table writes its own indices, so two cells' templates of one name need only
+        # agree in variables and sizes (INVx1 and NAND2xp5 each grew a 9 x 12 grid of other loads)
         for name, block in own_templates.items():
-            if name in templates and templates[name] != block:
-                raise LibertyError(f"{path}: template {name} differs from the one already merged")
+            if name in templates and _template_shape(templates[name]) != _template_shape(block):
+                raise LibertyError(f"{path}: template {name} differs from the one already merged "
+                                   "in its variables or sizes")
             templates.setdefault(name, block)
         for name, block in own_cells.items():
             if name in cells:

@@ -203,7 +203,20 @@ def test_merge_template_conflict_and_foreign_file(tmp_path, header):
     for table in shifted["timing"][0]["tables"].values():
         table["index_2"] = [value * 2 for value in table["index_2"]]
     second = write(tmp_path, header, shifted, "second")
-    with pytest.raises(LibertyError, match="delay_template_9x8"):
+
+    # the same name and shape with other loads merges, each table keeping its own index
+    merged = parse_liberty(liberty.merge([first, second], "rudas_tt"))
+    loads = [[str(table["index_2"]) for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")
+              for table in timing.get_groups("cell_rise")] for cell in merged.get_groups("cell")]
+    assert loads[0] and loads[1] and loads[0][0] != loads[1][0]
+
+    # other variables under the same name do not
+    text = second.read_text()
+    start = text.index("lu_table_template (delay_template_9x8)")
+    swapped = text[:start] + text[start:].replace("variable_2 : total_output_net_capacitance",
+                                                  "variable_2 : output_net_length", 1)
+    second.write_text(swapped)
+    with pytest.raises(LibertyError, match="delay_template_9x8 differs .* variables or sizes"):
         liberty.merge([first, second], "rudas_tt")
 
     foreign = tmp_path / "foreign.lib"

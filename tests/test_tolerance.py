@@ -20,20 +20,29 @@ def bench(tmp_path_factory):
     return Bench(CELL, "tt", build=tmp_path_factory.mktemp("build"))
 
 
-def both_tolerances(bench, folder, monkeypatch, points):
+def both_tolerances(bench, folder, points):
     arc = next(arc for arc in delay_arcs(bench.analysis) if arc["related_pin"] == "CLK")
     case = dict(arc["minterms"][0]["cases"][0], output=arc["pin"])
     used = measure_points(bench, case, points, folder / "used", step=MAX_STEP)
-    monkeypatch.setattr("rudas.measure.bench.ABSTOL", DEFAULT_ABSTOL)
-    default = measure_points(bench, case, points, folder / "default", step=MAX_STEP)
-    return [(point, max(abs(a - b) for a, b in zip(these, those)), these, those)
-            for point, these, those in zip(points, used, default)]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr("rudas.measure.bench.ABSTOL", DEFAULT_ABSTOL)
+        default = measure_points(bench, case, points, folder / "default", step=MAX_STEP)
+    return {point: (max(abs(a - b) for a, b in zip(these, those)), these, those)
+            for point, these, those in zip(points, used, default)}
 
 
-def test_tolerance_within_the_step_tolerance(bench, tmp_path, monkeypatch):
+@pytest.fixture(scope="module")
+def nine_points(bench, tmp_path_factory):
+    """Both tolerances at the corners, edge middles and centre of the grid, run once for both
+    tests, as each run at 1 pA takes seconds on this cell."""
     slews, loads = grid(bench, "delay")
     points = [(slew, load) for slew in (slews[0], slews[3], slews[-1]) for load in (loads[0], loads[3], loads[-1])]
-    for point, difference, these, those in both_tolerances(bench, tmp_path, monkeypatch, points):
+    return both_tolerances(bench, tmp_path_factory.mktemp("tolerance"), points)
+
+
+def test_tolerance_within_the_step_tolerance(nine_points):
+    assert len(nine_points) == 9
+    for point, (difference, these, those) in nine_points.items():
         assert difference <= STEP_TOLERANCE, (point, these, those)
 
 
@@ -43,8 +52,8 @@ TOLERANCE_MISS = ("at 320 ps and 46.08 fF the 100 pA tolerance moves the CLK to 
 
 
 @pytest.mark.xfail(strict=True, reason=TOLERANCE_MISS)
-def test_tolerance_within_a_tenth_of_the_step_tolerance(bench, tmp_path, monkeypatch):
+def test_tolerance_within_a_tenth_of_the_step_tolerance(bench, nine_points):
     slews, loads = grid(bench, "delay")
-    points = [(slews[0], loads[0]), (slews[-1], loads[-1])]
-    for point, difference, these, those in both_tolerances(bench, tmp_path, monkeypatch, points):
+    for point in [(slews[0], loads[0]), (slews[-1], loads[-1])]:
+        difference, these, those = nine_points[point]
         assert difference <= CLOSE, (point, these, those)
