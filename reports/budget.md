@@ -94,6 +94,28 @@ default 1 pA current tolerance, because Newton needed about 21 iterations a time
 0.006 ps apart. On a DFFHQNx2 setup transient the same change took 4.5 iterations a time point to 3.0
 and 0.20 s to 0.15 s.
 
+## The combinational cells at tt
+
+Transients per cell of the delay, capacitance and leakage tasks at the sources of bde5328 (the
+counts that `rudas characterise` prints in `make library`), with the delay grid the grid study left
+in config/grids. The delay task holds nearly all of them: each arc's step check runs its first
+table whole at 1, 2 and 5 ps, then every case runs the table once.
+
+| cell | grid | delay | capacitance | leakage | all |
+|---|---|---|---|---|---|
+| INVx1 | 9 x 12 | 650 | 4 | 2 | 656 |
+| BUFx2 | 7 x 7 | 296 | 4 | 2 | 302 |
+| NAND2xp5 | 9 x 12 | 1303 | 12 | 4 | 1319 |
+| NOR2xp33 | 9 x 11 | 1364 | 12 | 4 | 1380 |
+| AND2x2 | 7 x 7 | 591 | 12 | 4 | 607 |
+| OR2x2 | 7 x 7 | 591 | 12 | 4 | 607 |
+| XOR2xp5 | 9 x 11 | 1684 | 12 | 4 | 1700 |
+| XNOR2xp5 | 9 x 10 | 1461 | 12 | 4 | 1477 |
+
+In all, 8048 transients, about twice DFFHQNx2's delay, setup and hold of the earlier sample, but
+short ones: AND2x2 with INVx1 took 28 s of wall and 97 core-seconds in one `make -j9 JOBS=4` from an
+empty cache, beside four grid studies. CI builds all eight fresh in `make sample`.
+
 ## Direct aged runs of DFFHQNx2 at tt
 
 `make aged-runs` runs 46 vectors: the zero vector, the 40 fitting and 4 check vectors of
