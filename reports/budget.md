@@ -157,6 +157,33 @@ check vector), the ray 2 vectors at one point (4 transients each).
 
 ## CI
 
+`git clone . /tmp/ci6 && cd /tmp/ci6 && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` at commit
+cf6be96, which adds the eight combinational cells to the fresh sample and the counter check, and
+runs `make test` beside the sample build. For its first half it shared the machine with the run at
+00bec1d on two other cores. The times `.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample` (nine cells), with `make test` beside it (839 tests, 4 strict xfails) | 1309 s | 21 min 49 s |
+| `signoff run signoff/sample.toml` (six faults) | 1470 s | 2 min 41 s |
+| `make counter-check` | 1472 s | 2 s |
+| `make -j2 sample-aged` | 3254 s | 29 min 42 s |
+| `signoff run signoff/sample_aged.toml` | 3305 s | 51 s |
+
+It ended with exit 0 in 55 min 5 s, inside the 60 minutes of CI and 5 minutes past the 50 the
+architecture aims at.
+
+The run before it, at 00bec1d (`taskset -c 0,1`, with signoff of the whole library on the other
+cores for part of it), ended with exit 0 in 62 min 20 s, past the 60 minutes: the fresh sample and tests at
+1370 s, its signoff at 1866 s, of which 486 s were the six faults, because the edge-swap fault
+rebuilt all nine cells of the sample in signoff's copy; the aged sample at 3690 s and its signoff at
+3740 s. Since cf6be96 that fault rebuilds DFFHQNx2's Liberty alone, and the sample's signoff took 161 s.
+The aged sample, 30 of the minutes, is the part R20 allows to be cut, by cell or constraint group,
+when CI must shrink again.
+
+Earlier, before the combinational cells:
+
+
 `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit a471450,
 with nothing else running on the machine, ended with exit 0 in 51 min 24 s (89.8 core-minutes of
 user time). The times `.ci/run` prints:
