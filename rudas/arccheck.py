@@ -50,13 +50,18 @@ def _minterm_set(side, variables):
 
 def by_sense(arcs):
     """The arcs, and each minterm whose own sense differs from its arc's as a conditional arc
-    under that sense (XOR2xp5 A to Y is non_unate, positive under !B)."""
-    found = list(arcs)
+    under that sense (XOR2xp5 A to Y is non_unate, positive under !B). An arc with no default
+    whose every minterm moves to another sense writes nothing under its own and is dropped."""
+    found = []
     for arc in arcs:
+        moved = []
         for minterm in arc["minterms"]:
             sense = minterm.get("timing_sense", arc.get("timing_sense"))
             if sense != arc.get("timing_sense"):
-                found.append(dict(arc, timing_sense=sense, minterms=[minterm], default=False))
+                moved.append(dict(arc, timing_sense=sense, minterms=[minterm], default=False))
+        if arc.get("default", True) or len(moved) < len(arc["minterms"]):
+            found.append(arc)
+        found += moved
     return found
 
 

@@ -30,6 +30,8 @@ def assemble(cell_name, corner_name, parts):
     functions = libfunction.functions(analysis)
     pins = []
     capacitance = by_task["capacitance"]["pins"]
+    # the greatest input transition of the cell's delay tables, as the kit gives every input pin
+    transitions = [table["index_1"][-1] for item in by_task["delay"]["timing"] for table in item["tables"].values()]
     for port in cell.inputs_and_outputs():
         direction = analysis.directions[port]
         entry = {"name": port, "direction": direction}
@@ -39,6 +41,9 @@ def assemble(cell_name, corner_name, parts):
             measured = capacitance[port]
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 entry[key] = round(measured[key], 6)
+            if not transitions:
+                raise CharacteriseError(f"{cell_name}: no delay table gives the input pins a max_transition")
+            entry["max_transition"] = max(transitions)
         else:
             entry["function"] = functions[port]
             entry["max_capacitance"] = by_task["delay"]["max_capacitance"]
@@ -61,6 +66,8 @@ def assemble(cell_name, corner_name, parts):
             entry = {key: item[key] for key in ("pin", "related_pin", "timing_type", "when")}
             if item.get("timing_sense"):
                 entry["timing_sense"] = item["timing_sense"]
+            if entry["when"] is not None:
+                entry["sdf_cond"] = libfunction.sdf_condition(entry["when"])
             entry["tables"] = {name: dict(table, values=_rounded(table["values"]))
                                for name, table in item["tables"].items()}
             timing.append(entry)

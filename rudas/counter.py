@@ -233,6 +233,19 @@ def check_ports(netlist):
                            f"{MODULE} ({', '.join(PORTS)})")
 
 
+def pin_net(pin, netlist):
+    """The net of a pin as OpenSTA names it: a port, or INSTANCE/PIN."""
+    if "/" not in pin:
+        return pin
+    name, port = pin.rsplit("/", 1)
+    for instance in netlist.instances:
+        if instance.name == name:
+            if port not in instance.pins:
+                raise CounterError(f"{pin}: {instance.cell} {name} connects no {port}")
+            return instance.pins[port]
+    raise CounterError(f"{pin}: no instance {name} in {netlist.path}")
+
+
 def cell_counts(netlist):
     return collections.Counter(instance.cell for instance in netlist.instances)
 

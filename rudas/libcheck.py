@@ -36,7 +36,7 @@ KINDS = {
 
 DIRECTIONS = {"output": 0, "inout": 1, "input": 2, "internal": 3}
 PIN_KEYS = {"name", "direction", "clock", "capacitance", "rise_capacitance", "fall_capacitance",
-            "function", "state_function", "internal_node", "max_capacitance"}
+            "function", "state_function", "internal_node", "max_capacitance", "max_transition"}
 TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "tables"}
 STORAGE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in"),
                   "statetable": ("table",)}
@@ -153,7 +153,7 @@ def check_cell(cell):
             require(pin, ["max_capacitance"], where)
         if pin["direction"] == "internal":
             require(pin, ["internal_node"], where)
-        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition"):
             if key in pin:
                 number(pin[key], f"{where} {key}")
         pins[pin["name"]] = pin

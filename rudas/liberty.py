@@ -139,7 +139,7 @@ def _pin_lines(pin, timings, extra, templates):
     if pin.get("clock"):
         lines.append("      clock : true;")
     for key in ("capacitance", "rise_capacitance", "fall_capacitance", "function", "state_function",
-                "internal_node", "max_capacitance"):
+                "internal_node", "max_capacitance", "max_transition"):
         if pin.get(key) is not None:
             lines.append("      " + attribute(key, pin[key], where))
     if pin["direction"] != "internal":

@@ -169,3 +169,27 @@ def _statetable(analysis, order):
         return rows(prefix + (0,)) + rows(prefix + (1,))
 
     return ", ".join(rows(()))
+
+
+# SDF conditions
+
+SDF_OPERATORS = {"and": "&", "or": "|", "xor": "^"}
+BINDING = {"or": 0, "xor": 1, "and": 2, "not": 3}
+
+
+def sdf_condition(when):
+    """The sdf_cond of a when: the same function in the Verilog operators of an SDF COND (OVI
+    Standard Delay Format 3.0, conditional port expressions), as the kit writes it."""
+
+    def text(tree, outer):
+        kind = tree[0]
+        if kind == "name":
+            return tree[1]
+        if kind == "const":
+            return "1'b1" if tree[1] else "1'b0"
+        if kind == "not":
+            return "~" + text(tree[1], BINDING["not"])
+        joined = f" {SDF_OPERATORS[kind]} ".join(text(child, BINDING[kind]) for child in tree[1:])
+        return f"({joined})" if BINDING[kind] < outer else joined
+
+    return text(boolean.parse(when), -1)

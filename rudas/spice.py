@@ -245,10 +245,10 @@ class Ngspice:
         key, spiceinit = self.key(deck, folder)
         stored = self.cache / f"{key}.json"
         if stored.is_file():
+            entry = self._cached(stored)
             try:
-                entry = json.loads(stored.read_text())
                 values, failed = entry["values"], entry["failed"]
-            except (ValueError, KeyError, TypeError) as error:
+            except (KeyError, TypeError) as error:
                 raise SpiceError(f"cache entry {stored} is unreadable: {error}") from error
             untolerated = [measure for measure in failed if measure not in optional]
             if untolerated:
@@ -256,6 +256,70 @@ class Ngspice:
             check_expected(values, expect)
             return values
 
+        stdout, output, fail = self._execute(deck, folder, name, spiceinit)
+        errors = []
+        failed = []
+        for line in output.splitlines():
+            if not ERROR_LINE.search(line):
+                continue
+            measure = _failed_measure(line)
+            if measure in optional:
+                failed.append(measure)
+            else:
+                errors.append(line.strip())
+        if errors:
+            raise fail("ngspice reported " + " | ".join(errors))
+        try:
+            values = parse_values(stdout, expect)
+        except SpiceError as error:
+            raise fail(str(error)) from error
+        self._store(stored, {"values": values, "failed": sorted(set(failed))})
+        return values
+
+    def run_file(self, deck, folder, written, read, name="deck"):
+        """What read makes of the file a deck writes (written, in the run folder), from the cache or
+        from one ngspice process; every error line raises. read's result is cached as JSON."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        key, spiceinit = self.key(deck + f"\n* read {written} by {read.__module__}.{read.__qualname__}", folder)
+        stored = self.cache / f"{key}.json"
+        if stored.is_file():
+            entry = self._cached(stored)
+            if "read" not in entry:
+                raise SpiceError(f"cache entry {stored} holds no read-back of {written}")
+            return entry["read"]
+        path = folder / written
+        path.unlink(missing_ok=True)
+        _, output, fail = self._execute(deck, folder, name, spiceinit)
+        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+        if errors:
+            raise fail("ngspice reported " + " | ".join(errors))
+        if not path.is_file():
+            raise fail(f"ngspice wrote no {written}")
+        try:
+            result = read(path)
+        except (SpiceError, ValueError) as error:
+            raise fail(f"{written}: {error}") from error
+        self._store(stored, {"read": result})
+        return result
+
+    @staticmethod
+    def _cached(stored):
+        try:
+            return json.loads(stored.read_text())
+        except ValueError as error:
+            raise SpiceError(f"cache entry {stored} is unreadable: {error}") from error
+
+    def _store(self, stored, entry):
+        self.cache.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=self.cache, suffix=".tmp")
+        with os.fdopen(handle, "w") as file:
+            json.dump(entry, file)
+        os.replace(temporary, stored)
+
+    def _execute(self, deck, folder, name, spiceinit):
+        """One ngspice process on the deck in the folder: its stdout, all it printed, and a maker of
+        errors that name the deck and log. A time-out, a collapsed step or a non-zero exit raises."""
         deck_path = folder / f"{name}.sp"
         log_path = folder / f"{name}.log"
         (folder / ".spiceinit").write_text(spiceinit)
@@ -283,29 +347,7 @@ class Ngspice:
             raise fail("timestep too small", TimestepError)
         if result.returncode != 0:
             raise fail(f"ngspice exited with {result.returncode}")
-        errors = []
-        failed = []
-        for line in output.splitlines():
-            if not ERROR_LINE.search(line):
-                continue
-            measure = _failed_measure(line)
-            if measure in optional:
-                failed.append(measure)
-            else:
-                errors.append(line.strip())
-        if errors:
-            raise fail("ngspice reported " + " | ".join(errors))
-        try:
-            values = parse_values(result.stdout, expect)
-        except SpiceError as error:
-            raise fail(str(error)) from error
-
-        self.cache.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=self.cache, suffix=".tmp")
-        with os.fdopen(handle, "w") as file:
-            json.dump({"values": values, "failed": sorted(set(failed))}, file)
-        os.replace(temporary, stored)
-        return values
+        return result.stdout, output, fail
 
 
 def _failed_measure(line):

@@ -58,11 +58,19 @@ def test_function_is_the_truth_table(described, cell):
 def test_every_shipped_arc_is_found(described, cell):
     result = arccheck.compare_cell(described[cell])
     assert result["passed"], arccheck.format_report(cell, result)
-    # the only arcs the kit lacks are the non_unate defaults of XOR2xp5 and XNOR2xp5, which hold
-    # the worst of their two conditional groups
+    # no arc the kit lacks: XOR2xp5 and XNOR2xp5 carry no non_unate default beside their two
+    # conditional groups of opposite sense, as the kit's carry none
     unshipped = {item["key"] for item in result["extra"] if item["reason"] == "the kit has no such arc"}
-    assert all(sense == "non_unate" for _, _, _, sense in unshipped)
-    assert bool(unshipped) == cell.startswith(("XOR", "XNOR"))
+    assert not unshipped
+
+
+def test_opposite_senses_leave_no_default(described):
+    """A default over a positive and a negative group pairs each input edge with both output
+    edges; OpenSTA takes it beside the groups (31.2 against 16.1 ps on a counter stage)."""
+    xor = [arc for arc in described["XOR2xp5_ASAP7_75t_R"]["arcs"] if arc["related_pin"] == "B"]
+    assert [arc.get("default", True) for arc in xor] == [False]
+    nand = [arc for arc in described["NAND2xp5_ASAP7_75t_R"]["arcs"] if arc["related_pin"] == "B"]
+    assert [arc.get("default", True) for arc in nand] == [True]
 
 
 def test_xor_conditional_arcs_carry_their_own_sense(described):

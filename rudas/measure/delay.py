@@ -264,7 +264,15 @@ def delay_arcs(analysis):
         if kind == "combinational" and any(len(m["output_edges"]) == 1 for m in minterms):
             arcs += one_edge_arcs(output, pin, sense, minterms)
             continue
-        arcs.append(arc_entry(output, pin, kind, sense, minterms))
+        entry = arc_entry(output, pin, kind, sense, minterms)
+        senses = {minterm["timing_sense"] for minterm in minterms}
+        if kind == "combinational" and len(senses) > 1 and "non_unate" not in senses:
+            # each state passes one sense (XOR2xp5): a non_unate default would pair each input
+            # edge with both output edges, the worst of the two senses, which no state allows;
+            # OpenSTA takes it beside the conditional groups, and it put 31.2 ps on a counter
+            # stage that ngspice ran in 16.1 (reports/paths_tt.md). The kit writes none either.
+            entry["default"] = False
+        arcs.append(entry)
     return arcs
 
 
