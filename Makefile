@@ -202,3 +202,17 @@ counter-map: $(COUNTER)/counter_mapped.v
 counter-check: $(COUNTER)/counter_mapped.v
 	$(PYTHON) -m rudas.counter check sta/counter.v $< sta/counter_mapped.v --liberty $(COUNTER)/cells.lib \
 	    --build $(COUNTER)/check
+
+# The counter timed (rudas/pathcheck.py): OpenSTA's paths against the transistor-level run under the
+# 10 % gate, each stage against its cell alone, the SDF written and read back, and the nets' activity
+# for the stress stage. LIBERTY as for the mapping, merged into one library as OpenSTA warns of two
+# libraries of one name.
+.PHONY: counter-paths
+counter-paths: $(COUNTER)/cells.lib
+	@mkdir -p $(BUILD)/reports
+	$(PYTHON) -m rudas.pathcheck --liberty $(COUNTER)/cells.lib --corner $(CORNER) --jobs $(JOBS) \
+	    --build $(BUILD)/counter/$(CORNER) --activity $(BUILD)/stress/counter_activity.toml \
+	    --report $(BUILD)/reports/paths_$(CORNER).md --commit $$(git rev-parse --short HEAD) --merged-from $(LIBERTY)
+
+reports/paths_$(CORNER).md: counter-paths
+	cp $(BUILD)/reports/paths_$(CORNER).md $@

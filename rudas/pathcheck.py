@@ -99,7 +99,8 @@ def check(liberty, netlist_path, sdc, build, corner="tt", jobs=1):
     (build / "paths.txt").write_text(text)
     found = paths.parse_report(text)
     deck, waves = counter.run(paths.COUNTER_RUN, build / "run")
-    rows = paths.compare(found, counter.netlist, waves, deck, counter.constraints.period)
+    rows = paths.compare(found, counter.netlist, waves, deck, counter.constraints.period,
+                         paths.expected_ends(counter.netlist, library))
 
     listed = stages.stages(rows, counter.netlist, library, waves)
     side_by_side(jobs, [lambda stage=stage, number=number: stages.run_direct(
@@ -203,6 +204,7 @@ def main(argv=None):
     top.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once over rudas")
     top.add_argument("--report", help="write the tables here")
     top.add_argument("--activity", help="write each net's share of time high here (TOML)")
+    top.add_argument("--merged-from", nargs="*", default=[], help="the files the Liberty was merged from, for the report")
     top.add_argument("--commit", default="(uncommitted)")
     args = top.parse_args(argv)
     command = "python -m rudas.pathcheck " + " ".join(sys.argv[1:] if argv is None else argv)
@@ -211,7 +213,8 @@ def main(argv=None):
     except CounterError as error:
         print(f"pathcheck: {error}", file=sys.stderr)
         return 1
-    lines = report_lines(result, command, args.commit, args.liberty)
+    named = args.liberty + ([f"(merged from {' '.join(args.merged_from)})"] if args.merged_from else [])
+    lines = report_lines(result, command, args.commit, named)
     if args.report:
         Path(args.report).write_text("\n".join(lines) + "\n")
     if args.activity:

@@ -239,15 +239,35 @@ class Row:
         return (self.sta - self.spice) / self.spice
 
 
-def compare(paths, netlist, waves, deck, period):
+def expected_ends(netlist, library):
+    """(delay, edge, endpoint) for max and min, rise and fall, at every data pin of every flop."""
+    ends = []
+    for delay in ("max", "min"):
+        for instance in sorted(netlist.instances, key=lambda instance: instance.name):
+            cell = library[instance.cell]
+            clocks = {name for kind, _, attributes in cell.storage if kind == "ff"
+                      for name in re.findall(r"[A-Za-z_]\w*", attributes.get("clocked_on", ""))}
+            for pin in cell.inputs if cell.registers else []:
+                if pin not in clocks and pin in instance.pins:
+                    ends += [(delay, edge, f"{instance.name}/{pin}") for edge in ("rise", "fall")]
+    return ends
+
+
+def compare(paths, netlist, waves, deck, period, expected):
     """One row a reported end (delay, edge, endpoint): OpenSTA's worst path there that the run
     drives, against the run's latest arrival over the cycles that drive it (earliest for min). An
-    end none of whose paths the run drives raises."""
+    expected end that OpenSTA does not report, an end it reports that is not expected, and an end
+    none of whose paths the run drives raise."""
     rows = []
     ends = []
     for path in paths:
         if path.key not in ends:
             ends.append(path.key)
+    missing = [" ".join(end) for end in expected if end not in ends]
+    unexpected = [" ".join(end) for end in ends if end not in expected]
+    if missing or unexpected:
+        raise PathError(f"OpenSTA's report lacks {', '.join(missing) or 'nothing'} and has "
+                        f"{', '.join(unexpected) or 'nothing'} beyond the flops' data pins")
     for key in ends:
         skipped = []
         for path in sorted((p for p in paths if p.key == key), key=lambda p: p.rank):
