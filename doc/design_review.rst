@@ -198,10 +198,17 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - Counter stage floors and slew errors use 9.7 % of the 10 % path bound before any pin
        capacitance error.
      - medium
-     - Not built yet. Rule: the counter's cells are held to 2 % or 0.5 ps at its slews and
-       loads, pin capacitance to 5 % against a second measurement, and the report gives the path
-       budget by stage.
-     - ``counter/stage``, ``report/errors``
+     - Fresh at tt: each stage of each timed path is run on its cell alone at OpenSTA's input
+       slew, output load and the run's side levels and held to 2 % or 0.5 ps against OpenSTA's
+       increment (``rudas/stages.py``), and reports/paths_tt.md gives the path budget stage by
+       stage (OpenSTA's increment against ngspice's in the counter). Pin capacitance against a
+       second measurement is the RC-delay case of ``tests/test_second_simulation.py`` (the 50 %
+       time gives less than the charge, a listed miss); the counter shows the same: the stages
+       match their cells alone, and the paths run slower in OpenSTA than in the counter by the
+       load the charge capacitance adds. Aged stages are not built.
+     - ``tests/test_paths.py::test_a_stage_holds_2_percent_or_half_a_picosecond``,
+       ``::test_one_arrival_is_the_sum_of_our_tables``; ``make counter-paths`` in CI;
+       ``counter/stage`` (aged), ``report/errors``
    * - R13. Constraint with no output edge
      - ICGx1 ENA falling setup: GCLK correctly stays low, so there is no delay and a runt pulse
        would pass.
@@ -303,8 +310,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        cells carry a sense on each conditional group, because the kit keys XOR2xp5 A to Y as
        ``positive_unate`` under ``!B`` and ``negative_unate`` under ``B`` while the arc as a whole
        is ``non_unate`` (``measure.delay.unateness``, ``arccheck.by_sense``): all eight pass,
-       ``tests/test_combinational.py::test_every_shipped_arc_is_found``, their only unshipped
-       arcs being the ``non_unate`` defaults of XOR2xp5 and XNOR2xp5.
+       ``tests/test_combinational.py::test_every_shipped_arc_is_found``, with no unshipped arc.
+       XOR2xp5 and XNOR2xp5 carried a ``non_unate`` default until the counter's timed paths
+       showed OpenSTA taking it beside the two groups (31.2 against 16.1 ps on one stage); an arc
+       whose groups have opposite senses now has no default, as in the kit
+       (``::test_opposite_senses_leave_no_default``).
    * - R20. CI budget over 60 minutes
      - Off-subgrid checks, pulse widths, alpha and ICGx1 at 2 ps add 53 to 57 minutes on two
        cores.
@@ -318,11 +328,13 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - INVx1, NAND2xp5, NOR2xp33 and XOR2xp5 have pins the profile does not name, so stress
        stops.
      - high
-     - Not built yet. Rule: their input probabilities are each net's share of time above VDD/2 in
-       the fresh ngspice run of the mapped counter, written to
-       ``build/stress/counter_activity.toml``. ``rudas stress`` stops on such a pin with a
-       message naming it (``tests/test_stress.py::test_a_cell_pin_the_profile_lacks``).
-     - ``counter/stage``
+     - Each net's share of time above VDD/2 in the fresh ngspice run of the mapped counter (40
+       seeded edges, the same run as the timed paths) is written to
+       ``build/stress/counter_activity.toml``, with each instance's pins (``rudas/pathcheck.py``).
+       The stress stage does not read it yet: ``rudas stress`` stops on such a pin with a message
+       naming it (``tests/test_stress.py::test_a_cell_pin_the_profile_lacks``).
+     - ``tests/test_paths.py::test_activity_against_a_hand_count``; ``counter/stage`` (the ageing
+       of the combinational cells)
    * - R22. Subgrid named by index
      - A point added below 160 ps moves 320 ps out of "indices 0, 2, 4, 6", so its shift is
        extrapolated.

@@ -125,7 +125,9 @@ rise at 5 ps and 23.04 fF ended at 0.628 V, 334 ps after the ramp, short of the 
 run again with twice and then four times the settling time, the points that settled
 keeping their first run. Each conditional group of a combinational arc carries its own
 `timing_sense`, as the kit writes XOR2xp5 A to Y: `positive_unate` under `!B`, `negative_unate`
-under `B`, and the default that holds the worst of both `non_unate`.
+under `B`, and no default, since one over both would be `non_unate` (see Counter). Every timing
+group with a `when` carries its `sdf_cond` (the same function in SDF's Verilog operators), and
+every input pin a `max_transition`, the greatest input transition of its cell's delay tables.
 
 A deck started with `uic` leaves the internal drain and source nodes of every BSIM-CMG instance,
 which `.ic` cannot name, at 0 V, and at the first time point they take charge from any floating stack
@@ -192,11 +194,36 @@ seeded cycles of random enable, SE raised one cycle in eight, from a common seed
 Verilog models written from our Liberty functions and storage groups (`rudas/cellmodels.py`). A
 mismatch, an unknown start or a count never reached fails.
 
+`make counter-paths` times the mapped counter (`rudas/pathcheck.py`, LIBERTY merged into one file).
+OpenSTA (`sta/paths.tcl`) reads it with `sta/counter.sdc` (a 500 ps clock, 20 ps input transition, 1
+fF on each count bit, test enable held at 0) and reports, for every flop's D pin, each edge and each
+of max and min, its paths worst first, with the clock path through ICGx1 expanded. The same counter
+runs at transistor level in ngspice (`rudas/counterspice.py`, deck `rudas/decks/counter.sp`): every
+cell instance is the kit's subcircuit, the count starts at 0 from `.ic` on every node (each cell's
+write-cycle voltages for its state, read from the same Liberty functions that give the count), and
+40 rising clock edges come at the SDC's period and ramp, each enabled with a chance of 0.75 (seed
+1; 31 are, so every count is left once or more). For each reported end the worst OpenSTA path that
+a cycle of the run drives, every pin making its edge no earlier than the pin before it, is held to
+the specification's 10 % over the whole path (`rudas/paths.py`), from the clock's 50 % point at its
+port to the endpoint's; an end no cycle drives, or that either side lacks, fails. Each stage of
+those paths is then run on its cell alone with the delay task's deck at OpenSTA's input slew and
+output load and the side levels the run had (`rudas/stages.py`), against OpenSTA's increment, to 2 %
+or 0.5 ps (design review R12). OpenSTA writes the counter's SDF (`sta/sdf.tcl`, conditional arcs
+under `COND` from the Liberty's `sdf_cond`), and a fresh session reads it back, with no warning and
+every arc annotated. The run also gives each net's share of time above half of VDD, written to
+`build/stress/counter_activity.toml` with each instance's pins, for the ageing of the combinational
+cells (R21). The last run's tables are in `reports/paths_tt.md`.
+
+The timed paths showed one library choice wrong: XOR2xp5 and XNOR2xp5 carried a `non_unate` default
+arc beside their two conditional groups of opposite sense, and OpenSTA, which takes the default
+beside the groups, put 31.2 ps on an XNOR2xp5 B-rise-to-Y-fall stage that ngspice ran in 16.1 ps
+(+16.5 % on that path). Such arcs are now written without a default, as the kit writes them.
+
 ## Sign-off and CI
 
 `.ci/run` builds the environment, runs `make test`, `make sample`, `signoff run
-signoff/sample.toml`, `make counter-check` on the cells it has just built with the committed ICGx1
-sample, `make sample-aged` and `signoff run signoff/sample_aged.toml`, and prints
+signoff/sample.toml` and beside it `make counter-check` and `make counter-paths` on the cells it
+has just built with the committed ICGx1 sample, `make sample-aged` and `signoff run signoff/sample_aged.toml`, and prints
 `signoff/pending`. The aged configuration reads the mission-aged netlist
 (`netlist = "build/netlist/{corner}/{cell}.sp"`) and names the corner `unlike_kit`, so its
 reference check against the kit's fresh tables is not applicable. The committed samples
