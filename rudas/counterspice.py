@@ -4,14 +4,14 @@ sta/counter.sdc, started from a stored count, with every net's 50 % crossings re
 
 import random
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
 import numpy
 
 from rudas import boolean, spice
-from rudas.counter import CounterError, check_cells, check_pins, check_ports, read_netlist
+from rudas.counter import WIDTH, CounterError, check_cells, check_pins, check_ports, read_netlist
 from rudas.measure.bench import Bench
 from rudas.measure.common import ABSTOL
 
@@ -118,7 +118,7 @@ def logic(netlist, library, registers, inputs):
 
 
 def count_of(values):
-    return sum(values[f"count [ {bit} ]"] << bit for bit in range(4))
+    return sum(values[f"count [ {bit} ]"] << bit for bit in range(WIDTH))
 
 
 def registers_for(netlist, library, count, inputs):
@@ -130,7 +130,7 @@ def registers_for(netlist, library, count, inputs):
         registers = {}
         for position, (name, register) in enumerate(flops):
             registers.setdefault(name, {})[register] = (bits >> position) & 1
-            # the ff group's second variable is the first's complement
+        # the ff group's second variable is the first's complement
         for name, cell_registers in registers.items():
             cell = library[next(i.cell for i in netlist.instances if i.name == name)]
             for kind, arguments, _ in cell.storage:
@@ -161,7 +161,6 @@ class Stimulus:
     enables: list
     test_enable: int = 0
     title: str = "paths"
-    extra: dict = field(default_factory=dict)
 
     @property
     def edges(self):
@@ -222,7 +221,7 @@ class Counter:
         bench = next(iter(self.benches.values()))
         self.vdd, self.spice, self.build = bench.vdd, bench.spice, bench.build
         self.model, self.temp, self.ramp = bench.corner["model"], bench.corner["temp"], bench.ramp
-        nets = {CLOCK, ENABLE, TEST_ENABLE} | {f"count [ {bit} ]" for bit in range(4)}
+        nets = {CLOCK, ENABLE, TEST_ENABLE} | {f"count [ {bit} ]" for bit in range(WIDTH)}
         nets |= {net for instance in self.netlist.instances for net in instance.pins.values() if net}
         self.nodes = node_names(sorted(nets))
 
@@ -280,11 +279,11 @@ class Counter:
         stop = edges[-1] + self.constraints.period
         files = includes or [bench.netlist_from(folder) for bench in self.benches.values()]
         loads = [f"cload_count{bit} {self.nodes[f'count [ {bit} ]']} 0 "
-                 f"{spice.format_value(self.constraints.load * FF)}" for bit in range(4)]
+                 f"{spice.format_value(self.constraints.load * FF)}" for bit in range(WIDTH)]
         counts, count = [], stimulus.start
         for enable in stimulus.enables:
             counts.append(count)
-            count = (count + (enable or stimulus.test_enable)) % 16
+            count = (count + (enable or stimulus.test_enable)) % 2 ** WIDTH
         text = spice.render(resources.files("rudas").joinpath("decks/counter.sp").read_text(), {
             "TITLE": f"counter {self.corner} {stimulus.title}: from {stimulus.start}, {stimulus.edges} edges",
             "MODEL": self.model, "TEMP": self.temp, "ABSTOL": ABSTOL, "VDD": self.vdd,

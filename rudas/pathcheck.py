@@ -11,7 +11,7 @@ from pathlib import Path
 
 from rudas import paths, stages
 from rudas.cellmodels import read_library
-from rudas.counter import CounterError
+from rudas.counter import WIDTH, CounterError
 from rudas.counterspice import Counter
 from rudas.measure.common import side_by_side
 
@@ -139,7 +139,7 @@ def report_lines(result, command, commit, liberty):
     for row in rows:
         path = row.path
         lines.append(f"| {path.delay} {path.startpoint} to {path.endpoint} {path.edge} | {path.label()} | "
-                     f"{row.match.before} to {(row.match.before + 1) % 16} | {row.sta:.2f} | {row.spice:.2f} | "
+                     f"{row.match.before} to {(row.match.before + 1) % 2 ** WIDTH} | {row.sta:.2f} | {row.spice:.2f} | "
                      f"{row.error:+.2%} |")
     lines += ["", f"Worst error {top.error:+.2%} ({top.path.delay} to {top.path.endpoint} {top.path.edge}); "
               f"{len(misses)} of {len(rows)} paths outside {paths.BOUND:.0%}, "

@@ -14,8 +14,7 @@ from rudas.counterspice import CLOCK, Stimulus, random_enables
 
 TCL = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
 BOUND = 0.10                  # the specification's bound over whole timed paths
-TARGET = 0.03                 # the design target (issue of the timed paths)
-WIDTH = 4
+TARGET = 0.03                 # the design target of the timed paths
 # One seeded run serves the paths and the activity: 40 rising clock edges, each enabled with a
 # chance of 0.75 (31 of them with seed 1, so the count runs through all sixteen transitions once
 # and on to 14)

@@ -155,6 +155,15 @@ width, pin capacitance and leakage on the mission-aged netlist. Nothing of it is
 group. The gate adds 5 vectors at 6 delay points and 6 constraint points a table (280 transients a
 check vector), the ray 2 vectors at one point (4 transients each).
 
+## The counter's timed paths at tt
+
+`make counter-paths` on build/lib/tt/rudas_tt.lib at commit ed5aede, with nothing else running:
+1 min 35 s of wall time and 1 min 37 s of user time, nearly all of one core: the transistor-level
+counter over 40 clock edges at a 1 ps step (20.2 ns) is a single ngspice process, and the other
+runs (OpenSTA for the paths and the SDF round trip, the 22 direct stage runs of one transient each)
+were not timed apart. The write cycles of the states the counter starts from were in the cache
+after the library build. In CI it runs on one job beside `signoff run signoff/sample.toml`.
+
 ## CI
 
 `git clone . /tmp/ci6 && cd /tmp/ci6 && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` at commit
