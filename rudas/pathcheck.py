@@ -23,6 +23,7 @@ ANNOTATION = re.compile(r"^\s*-+\s*\n\s+(\d+)\s+(\d+)\s+(\d+)\s*$", re.MULTILINE
 @dataclass
 class Result:
     rows: list
+    clocks: list              # paths.ClockArrival at each flop's clock pin
     stages: list
     activity: dict            # net: share of time above half of VDD
     window: tuple             # ps, the activity's counted window
@@ -107,7 +108,8 @@ def check(liberty, netlist_path, sdc, build, corner="tt", jobs=1):
         stage, counter.benches[stage.cell], build / "stages" / str(number)) for number, stage in enumerate(listed)])
     shares, window = activity(waves, deck)
     annotated = sdf_check(liberty, netlist_path, sdc, build / "counter.sdf")
-    return counter, Result(rows, listed, shares, window, annotated)
+    clocks = paths.clock_arrivals(found, counter.netlist, library, waves, deck, counter.constraints.period)
+    return counter, Result(rows, clocks, listed, shares, window, annotated)
 
 
 # Report
@@ -156,6 +158,18 @@ def report_lines(result, command, commit, liberty):
         lines += [f"- {delay} to {endpoint} {edge}, {arrival:.2f} ps: {label}"
                   for (delay, endpoint, edge, label), arrival in skipped.items()]
         lines.append("")
+    lines += ["## Clock arrivals", "",
+              "The rising clock at each flop's clock pin, the first stages of every path above: OpenSTA's",
+              "latest arrival there against the run's latest over its enabled cycles. The gate is held on",
+              "the whole paths, from the clock's port to each D pin (architecture: Paths); these arrivals",
+              "are not gated apart, and one outside the 10 % of a whole path is named below.", "",
+              "| pin | OpenSTA ps | ngspice ps | error |", "|---|---|---|---|"]
+    lines += [f"| {clock.pin} | {clock.sta:.2f} | {clock.spice:.2f} | {clock.error:+.2%} |" for clock in result.clocks]
+    outside = [clock for clock in result.clocks if abs(clock.error) > paths.BOUND]
+    lines += ["", (f"{len(outside)} of {len(result.clocks)} clock arrivals lie outside {paths.BOUND:.0%} of the run's: "
+                   f"{', '.join(clock.pin for clock in outside)}, the clock gate's stage alone "
+                   "(see the stage tables below)." if outside else
+                   f"Every clock arrival lies within {paths.BOUND:.0%} of the run's."), ""]
     lines += ["## Stage by stage", "",
               "Each driving pin of each row's path: OpenSTA's increment (its arrival less the last driving",
               "pin's) against ngspice's in the counter in the row's cycle.", "",

@@ -238,18 +238,25 @@ class Row:
         return (self.sta - self.spice) / self.spice
 
 
+def flop_pins(netlist, library):
+    """(data pins, clock pins) of every flop, as OpenSTA names them (INSTANCE/PIN)."""
+    data, clocks = [], []
+    for instance in sorted(netlist.instances, key=lambda instance: instance.name):
+        cell = library[instance.cell]
+        if not cell.registers:
+            continue
+        clocked = {name for kind, _, attributes in cell.storage if kind == "ff"
+                   for name in re.findall(r"[A-Za-z_]\w*", attributes.get("clocked_on", ""))}
+        for pin in cell.inputs:
+            if pin in instance.pins:
+                (clocks if pin in clocked else data).append(f"{instance.name}/{pin}")
+    return data, clocks
+
+
 def expected_ends(netlist, library):
     """(delay, edge, endpoint) for max and min, rise and fall, at every data pin of every flop."""
-    ends = []
-    for delay in ("max", "min"):
-        for instance in sorted(netlist.instances, key=lambda instance: instance.name):
-            cell = library[instance.cell]
-            clocks = {name for kind, _, attributes in cell.storage if kind == "ff"
-                      for name in re.findall(r"[A-Za-z_]\w*", attributes.get("clocked_on", ""))}
-            for pin in cell.inputs if cell.registers else []:
-                if pin not in clocks and pin in instance.pins:
-                    ends += [(delay, edge, f"{instance.name}/{pin}") for edge in ("rise", "fall")]
-    return ends
+    data, _ = flop_pins(netlist, library)
+    return [(delay, edge, pin) for delay in ("max", "min") for pin in data for edge in ("rise", "fall")]
 
 
 def compare(paths, netlist, waves, deck, period, expected):
@@ -291,3 +298,38 @@ def worst(rows):
 def gate(rows, bound=BOUND):
     """The rows whose endpoint arrival misses the run's by more than the bound of its path delay."""
     return [row for row in rows if abs(row.error) > bound]
+
+
+@dataclass
+class ClockArrival:
+    pin: str                  # a flop's clock pin
+    sta: float                # OpenSTA's latest arrival there, ps
+    spice: float              # the run's latest over the enabled cycles, ps
+
+    @property
+    def error(self):
+        return (self.sta - self.spice) / self.spice
+
+
+def clock_arrivals(paths, netlist, library, waves, deck, period):
+    """The rising arrival at each flop's clock pin: OpenSTA's latest over the max paths through it,
+    against the run's latest over its enabled cycles. A clock pin on no path, or never clocked in
+    the run, raises."""
+    _, clocks = flop_pins(netlist, library)
+    edges = clock_edges(waves, deck)
+    arrivals = []
+    for pin in clocks:
+        sta = [point.arrival for path in paths if path.delay == "max" for point in path.points
+               if point.pin == pin and point.edge > 0]
+        if not sta:
+            raise PathError(f"no path of OpenSTA's goes through {pin}")
+        wave = waves[pin_net(pin, netlist)]
+        runs = []
+        for at, enabled in zip(edges, deck.enabled):
+            moved = transition(wave, at - WINDOW[0] * period, at + WINDOW[1] * period) if enabled else None
+            if moved and moved[1] > 0:
+                runs.append(moved[0] - at)
+        if not runs:
+            raise PathError(f"the run never clocks {pin}")
+        arrivals.append(ClockArrival(pin, max(sta), max(runs)))
+    return arrivals

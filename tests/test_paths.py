@@ -375,3 +375,20 @@ def test_activity_against_a_hand_count(tmp_path, library):
     assert shares["_04_"] == pytest.approx(both_low_flops, abs=0.02)
     assert shares["count [ 2 ]"] == pytest.approx(bit2, abs=0.02)
     assert shares["test_enable"] == 0.0 and shares["clk"] == pytest.approx(0.5, abs=0.001)
+
+
+def test_clock_arrivals_at_every_flop(netlist, library):
+    found = paths.parse_report(CASE.read_text())
+    waves, deck = driven(netlist, [80.0, None, None])
+    with pytest.raises(paths.PathError, match="no path of OpenSTA's goes through _22_/CLK"):
+        paths.clock_arrivals(found, netlist, library, waves, deck, 500.0)
+    clocks = [paths.TimedPath("max", "rise", f"{flop}/D", 0, flop,
+                              [paths.Point(f"{flop}/CLK", "DFFHQNx2_ASAP7_75t_R", 1, 22.0 + number, 20.0)])
+              for number, flop in enumerate(("_20_", "_21_", "_22_", "_23_"))]
+    arrivals = paths.clock_arrivals(found + clocks, netlist, library, waves, deck, 500.0)
+    assert [(a.pin, a.sta, a.spice) for a in arrivals] == [
+        ("_20_/CLK", 22.115, 20.0), ("_21_/CLK", 23.0, 20.0), ("_22_/CLK", 24.0, 20.0), ("_23_/CLK", 25.0, 20.0)]
+    assert arrivals[0].error == pytest.approx(0.10575)
+    deck.enabled[:] = [0, 0, 0]
+    with pytest.raises(paths.PathError, match="never clocks"):
+        paths.clock_arrivals(found + clocks, netlist, library, waves, deck, 500.0)
