@@ -1,30 +1,29 @@
 # Fresh library at tt against signoff
 
-`signoff run signoff/rudas_tt.toml` at commit 00bec1d, on the library that `make library` wrote from
+`signoff run signoff/rudas_tt.toml` at commit ed5aede, on the library that `make library` wrote from
 the same sources: the first set (DFFHQNx2, DLLx1, DHLx1, ICGx1, SDFHx2 and DFFASRHQNx1) and the
 counter's combinational cells (INVx1, BUFx2, NAND2xp5, NOR2xp33, AND2x2, OR2x2, XOR2xp5 and
-XNOR2xp5), all `_ASAP7_75t_R`, the same Liberty files as the samples under samples/tt. The six
-sequential cells were rebuilt from an empty cache after the measurement code was split into
-`rudas/measure/` and deck numbers went to engineering notation; their medians below did not move
-from the run at 85508c9. Against the samples built before the split, `doc/studies/lib_compare.py`
-finds no delay or slew entry more than 0.0009 ps apart, every constraint and pulse width the same,
-and leakage within 1.02 pW (SDFHx2, 0.5 %). Its output:
+XNOR2xp5), all `_ASAP7_75t_R`, the same Liberty files as the samples under samples/tt. Since the run
+at 00bec1d the timing groups carry `sdf_cond` and the input pins `max_transition`, and XOR2xp5 and
+XNOR2xp5 have no `non_unate` default beside their conditional groups (the counter's timed paths,
+reports/paths_tt.md): 562 arcs against 594, and 12,886 delay and slew entries against 14,398, the
+difference being those defaults' tables; no other table moved. Its output:
 
 ```
 signoff 1.6c: rudas_tt (models, asap7); logs in build/signoff/rudas_tt
 N/A   spec         the configuration has no [[spec]] row or [[bench]]
-N/A   rebuilt      no [[rebuilt]] view is listed
 PASS  lock         2 of 2 items passed, 0 s
+N/A   rebuilt      no [[rebuilt]] view is listed
 PASS  liberty      46 of 46 items passed, 1 s
 PASS  reference    1 of 1 items passed, 5 s
         note: corner tt: constraints, whose definitions vary, are 16% from the kit's at the median and are not judged here
-PASS  logic        14 of 14 items passed, 14 s
-PASS  arcs         594 of 594 items passed, 33 s
+PASS  logic        14 of 14 items passed, 13 s
+PASS  arcs         562 of 562 items passed, 41 s
         note: not simulated, since no allowed input sequence shows them: ICGx1_ASAP7_75t_R pulse/CLK-CLK@(!ENA&SE)/rise, ICGx1_ASAP7_75t_R pulse/CLK-CLK@(ENA&!SE)/rise, ICGx1_ASAP7_75t_R pulse/CLK-CLK@(ENA&SE)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(!CLK&!D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(!CLK&D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(CLK&!D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(CLK&D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN/rise and 4 more
         note: entry types that are not simulated: non_seq_setup, non_seq_hold
         note: compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance, leakage
 N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 793 s
+PASS  faults       1 of 1 items passed, 819 s
 SIGNOFF PASS rudas_tt: 6 passed; not applicable: spec, rebuilt, goals
 ```
 
@@ -49,9 +48,9 @@ have more entries than their kit tables.
 | NOR2xp33 | 1584 | 2.51 % | 0 | - |
 | OR2x2 | 784 | 2.75 % | 0 | - |
 | SDFHx2 | 168 | 3.92 % | 1876 | 15.61 % |
-| XNOR2xp5 | 2160 | 2.46 % | 0 | - |
-| XOR2xp5 | 2376 | 2.49 % | 0 | - |
-| all | 14398 | 2.78 % | 4809 | 16.39 % |
+| XNOR2xp5 | 1440 | 2.56 % | 0 | - |
+| XOR2xp5 | 1584 | 2.42 % | 0 | - |
+| all | 12886 | 2.81 % | 4809 | 16.39 % |
 
 signoff leaves out of its simulation the non-sequential setup and hold entries and the arcs it
 lists as not shown by any allowed input sequence. Our own second simulations cover, each at one
