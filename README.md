@@ -212,7 +212,14 @@ or 0.5 ps (design review R12). OpenSTA writes the counter's SDF (`sta/sdf.tcl`, 
 under `COND` from the Liberty's `sdf_cond`), and a fresh session reads it back, with no warning and
 every arc annotated. The run also gives each net's share of time above half of VDD, written to
 `build/stress/counter_activity.toml` with each instance's pins, for the ageing of the combinational
-cells (R21). The last run's tables are in `reports/paths_tt.md`.
+cells (R21). The last run's tables are in `reports/paths_tt.md` (`make counter-paths` on the full tt
+library): the worst of the 16 ends is +7.41 % (OpenSTA late), 14 of them past the 3 % design target,
+and every one of the 22 stages lies within its bound of its cell alone. OpenSTA is late on the whole
+because a pin capacitance (the charge over the swing, as the kit's) is more load than a driver sees
+by its 50 % point: the clock gate's stage alone, at four flop clock pins, is 22.11 ps in OpenSTA
+and 19.87 ps in the counter (+11.3 %), while the cell alone at OpenSTA's 1.862 fF gives 22.14 ps.
+The gate is held on the whole paths, from the clock's port to each D pin, as Paths in the
+architecture has it; that clock arrival is reported beside them and not gated apart.
 
 The timed paths showed one library choice wrong: XOR2xp5 and XNOR2xp5 carried a `non_unate` default
 arc beside their two conditional groups of opposite sense, and OpenSTA, which takes the default
