@@ -1,6 +1,4 @@
-"""The mapped counter at transistor level (architecture: Paths): one ngspice deck of the kit's cells
-wired as the mapped netlist wires them, driven by the clock, input transition and output load of
-sta/counter.sdc, started from a stored count, with every net's 50 % crossings read back."""
+"""The mapped counter at transistor level in ngspice, and its nets' 50 % crossings."""
 
 import random
 import re

@@ -1,6 +1,4 @@
-"""The counter at tt, timed: OpenSTA's paths against the transistor-level run (the gate of
-rudas/paths.py), each stage against a direct run of its cell (rudas/stages.py), the counter's SDF
-written and read back, and the activity of its nets for the stress stage (design review R21)."""
+"""The counter at tt timed against ngspice, with its stages, SDF and net activity."""
 
 import argparse
 import os
@@ -16,7 +14,7 @@ from rudas.counterspice import Counter
 from rudas.measure.common import side_by_side
 
 SDF_TCL = paths.TCL.parent / "sdf.tcl"
-# the counted window of the activity: from the first rising clock edge to one period after the last
+# the totals under each table of OpenSTA's annotation reports
 ANNOTATION = re.compile(r"^\s*-+\s*\n\s+(\d+)\s+(\d+)\s+(\d+)\s*$", re.MULTILINE)
 
 

@@ -1,6 +1,4 @@
-"""Timed paths of the mapped counter: OpenSTA's arrivals (sta/paths.tcl) against the same paths
-in the transistor-level run (rudas/counterspice.py), held to the specification's 10 % over whole
-timed paths (architecture: Paths; Verification)."""
+"""OpenSTA's timed paths of the counter matched to its transistor-level run, and the 10 % gate."""
 
 import os
 import re

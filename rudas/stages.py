@@ -1,6 +1,4 @@
-"""The counter's cells at the slews and loads the counter gives them (design review R12): each stage
-of each timed path, OpenSTA's increment against a direct ngspice run of the cell alone at the
-stage's input slew, output load and side inputs, held to 2 % or 0.5 ps."""
+"""Counter stages against direct runs of their cells alone (design review R12)."""
 
 from dataclasses import dataclass
 
