@@ -166,6 +166,27 @@ after the library build. In CI it runs on one job beside `signoff run signoff/sa
 
 ## CI
 
+`git clone . /tmp/ci7 && cd /tmp/ci7 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
+d4c7996, which adds the counter's timed paths beside the sample's signoff and 40 tests. The times
+`.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample` (nine cells), with `make test` beside it (879 tests, 4 strict xfails, 1127 s in pytest) | 1425 s | 23 min 45 s |
+| `signoff run signoff/sample.toml` (seven faults in 202 s), with `make counter-check` and `make counter-paths JOBS=1` beside it | 1640 s | 3 min 35 s |
+| `make -j2 sample-aged` | 3530 s | 31 min 30 s |
+| `signoff run signoff/sample_aged.toml` | 3580 s | 50 s |
+
+It ended with exit 0 in 59 min 40 s (111.9 core-minutes of user time), inside the 60 minutes of CI
+with almost nothing to spare, and nearly 10 minutes past the architecture's aim of 50. The counter
+cost no wall time of its own: it ended with the signoff beside it. The run is bound by its core
+time; the largest single parts are the aged sample (31.5 minutes of wall time on both cores) and,
+in the tests, the 1 pA leakage runs of tests/test_tolerance.py (289 s of one core in a local run of
+`pytest --durations`, 678 s in all on an otherwise idle machine). The aged sample is the part R20
+allows to be cut, by cell or constraint group.
+
+The run before it:
+
 `git clone . /tmp/ci6 && cd /tmp/ci6 && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` at commit
 cf6be96, which adds the eight combinational cells to the fresh sample and the counter check, and
 runs `make test` beside the sample build. For its first half it shared the machine with the run at
