@@ -23,7 +23,7 @@ SOURCES = $(wildcard rudas/*.py rudas/measure/*.py rudas/decks/*.sp) config/cell
           $(wildcard config/grids/*.toml)
 
 .PHONY: all sample library liberty test signoff signoff-sample arcs written-arcs grids clean FORCE aged-runs \
-        sample-aged signoff-sample-aged liberty-aged unseen-gate
+        sample-aged signoff-sample-aged liberty-aged unseen-gate library-aged signoff-aged
 .SECONDARY:
 
 all: library
@@ -67,58 +67,87 @@ reports/arcs_$(CORNER).md: $(SOURCES)
 	  $(RUDAS) arcs first_set --corner $(CORNER) || true; echo '```'; } > $@.partial
 	grep -q ': PASS\|: FAIL' $@.partial && mv $@.partial $@
 
-# The ageing model, its unseen-vector gate and the mission-aged Liberty of the sample cell
+# The ageing model, its unseen-vector gate and the mission-aged Liberty of each cell of the first
+# set; the sample cell's alone in CI
 AGED_CORNER = $(CORNER)_aged
-AGED = $(BUILD)/ageing/$(SAMPLE)/$(CORNER)
 AGED_LIB_DIR = $(BUILD)/lib/aged/$(AGED_CORNER)
-AGED_LIBRARY = $(BUILD)/lib/sample/$(AGED_CORNER)/rudas_$(AGED_CORNER).lib
-AGED_TABLES = $(BUILD)/tables/$(AGED_CORNER)/$(SAMPLE).json
 AGED_CHUNKS = 0 1 2 3 4
-CHUNK_FILES = $(foreach chunk,$(AGED_CHUNKS),$(AGED)/chunk$(chunk).json)
-GATE_FILES = $(foreach vector,check0 check1 check2 check3 mission,$(AGED)/points_$(vector).json)
-RAY_FILES = $(foreach vector,ray_half ray_high,$(AGED)/points_$(vector).json)
-AGED_INPUTS = $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(SAMPLE).json
+AGED_CELLS ?= $(FIRST_SET)
+AGED_FULL_LIBRARY = $(BUILD)/lib/$(AGED_CORNER)/rudas_$(AGED_CORNER).lib
+aged_dir = $(BUILD)/ageing/$(1)/$(CORNER)
+aged_chunks = $(foreach chunk,$(AGED_CHUNKS),$(call aged_dir,$(1))/chunk$(chunk).json)
+aged_gate_points = $(foreach vector,check0 check1 check2 check3 mission,$(call aged_dir,$(1))/points_$(vector).json)
+aged_ray = $(foreach vector,ray_half ray_high,$(call aged_dir,$(1))/points_$(vector).json)
+aged_tables = $(BUILD)/tables/$(AGED_CORNER)/$(1).json
 
-# direct aged runs on the sampled delta-VT vectors, one target a chunk of 10
-$(AGED)/chunk%.json: $(AGED_INPUTS)
-	$(RUDAS) aged $(SAMPLE) --corner $(CORNER) --chunk $* --jobs $(JOBS) --out $@
+# the sample cell's files, as the sample's targets and signoff's planted faults name them
+AGED = $(call aged_dir,$(SAMPLE))
+AGED_LIBRARY = $(BUILD)/lib/sample/$(AGED_CORNER)/rudas_$(AGED_CORNER).lib
+AGED_TABLES = $(call aged_tables,$(SAMPLE))
+CHUNK_FILES = $(call aged_chunks,$(SAMPLE))
+GATE_FILES = $(call aged_gate_points,$(SAMPLE))
+RAY_FILES = $(call aged_ray,$(SAMPLE))
+
+# One cell's rules: the direct aged runs on the sampled delta-VT vectors (a target a chunk of 10),
+# the runs off the subgrid at the check and mission vectors and on the monotonicity ray, pulse
+# width, pin capacitance and leakage on the mission-aged netlist, the ridge models, the unseen-vector
+# gate, the aged tables and Liberty, and the netlist signoff simulates for the aged corner.
+define aged_rules
+$(call aged_dir,$(1))/chunk%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(1).json
+	$$(RUDAS) aged $(1) --corner $(CORNER) --chunk $$* --jobs $$(JOBS) --out $$@
+
+$(call aged_dir,$(1))/points_%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(1).json
+	$$(RUDAS) aged-points $(1) --corner $(CORNER) --vector $$* --jobs $$(JOBS) --out $$@
+
+$(call aged_dir,$(1))/pulse_mission.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(1).json
+	$$(RUDAS) aged-pulse $(1) --corner $(CORNER) --jobs $$(JOBS) --out $$@
+
+$(call aged_dir,$(1))/model.json: $(call aged_chunks,$(1))
+	$$(RUDAS) aged-fit $(1) --corner $(CORNER) --out $$@ $$^
+
+$(call aged_dir,$(1))/gate.json: $(call aged_dir,$(1))/model.json $(call aged_chunks,$(1)) $(call aged_gate_points,$(1))
+	$$(RUDAS) aged-gate $(1) --corner $(CORNER) --model $$< --out $$@ $$(filter-out $$<,$$^)
+
+$(call aged_tables,$(1)): $(call aged_dir,$(1))/model.json $(call aged_dir,$(1))/gate.json $(call aged_dir,$(1))/pulse_mission.json
+	$$(RUDAS) aged-tables $(1) --corner $(CORNER) --model $(call aged_dir,$(1))/model.json \
+	    --gate $(call aged_dir,$(1))/gate.json --direct $(call aged_dir,$(1))/pulse_mission.json --out $$@
+
+$(AGED_LIB_DIR)/$(1).lib: $(call aged_tables,$(1))
+	$$(RUDAS) liberty $$< --corner $(AGED_CORNER) --out $$@
+
+$(BUILD)/netlist/$(AGED_CORNER)/$(1).sp: $(SOURCES) config/mission_profile.toml
+	$$(RUDAS) aged-netlist $(1) --corner $(CORNER)
+
+# the checks of one aged cell: the unseen-vector gate, the pulse widths replayed, monotonicity
+.PHONY: aged-check-$(1)
+aged-check-$(1): $(AGED_LIB_DIR)/$(1).lib $(BUILD)/netlist/$(AGED_CORNER)/$(1).sp $(call aged_dir,$(1))/gate.json \
+        $(call aged_chunks,$(1)) $(call aged_ray,$(1))
+	$$(RUDAS) unseen-gate $(call aged_dir,$(1))/gate.json
+	$$(RUDAS) aged-pulse-check $(1) $(AGED_LIB_DIR)/$(1).lib --corner $(CORNER) --jobs $$(JOBS)
+	$$(RUDAS) aged-monotone $(1) --corner $(CORNER) --model $(call aged_dir,$(1))/model.json \
+	    $(call aged_chunks,$(1)) $(call aged_ray,$(1))
+endef
+$(foreach cell,$(FIRST_SET),$(eval $(call aged_rules,$(cell))))
 
 aged-runs: $(CHUNK_FILES)
-
-# direct runs off the subgrid at the check and mission vectors, and on the monotonicity ray
-$(AGED)/points_%.json: $(AGED_INPUTS)
-	$(RUDAS) aged-points $(SAMPLE) --corner $(CORNER) --vector $* --jobs $(JOBS) --out $@
-
-# pulse width, pin capacitance and leakage on the mission-aged netlist
-$(AGED)/pulse_mission.json: $(AGED_INPUTS)
-	$(RUDAS) aged-pulse $(SAMPLE) --corner $(CORNER) --jobs $(JOBS) --out $@
-
-$(AGED)/model.json: $(CHUNK_FILES)
-	$(RUDAS) aged-fit $(SAMPLE) --corner $(CORNER) --out $@ $^
-
-$(AGED)/gate.json: $(AGED)/model.json $(CHUNK_FILES) $(GATE_FILES)
-	$(RUDAS) aged-gate $(SAMPLE) --corner $(CORNER) --model $< --out $@ $(filter-out $<,$^)
-
-$(AGED_TABLES): $(AGED)/model.json $(AGED)/gate.json $(AGED)/pulse_mission.json
-	$(RUDAS) aged-tables $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json --gate $(AGED)/gate.json \
-	    --direct $(AGED)/pulse_mission.json --out $@
-
-$(AGED_LIB_DIR)/$(SAMPLE).lib: $(AGED_TABLES)
-	$(RUDAS) liberty $< --corner $(AGED_CORNER) --out $@
 
 $(AGED_LIBRARY): $(AGED_LIB_DIR)/$(SAMPLE).lib
 	$(RUDAS) merge $^ --library rudas_$(AGED_CORNER) --out $@
 
-# the netlist that signoff simulates for the aged corner
-$(BUILD)/netlist/$(AGED_CORNER)/$(SAMPLE).sp: $(SOURCES) config/mission_profile.toml
-	$(RUDAS) aged-netlist $(SAMPLE) --corner $(CORNER)
-
-sample-aged: $(AGED_LIBRARY) $(BUILD)/netlist/$(AGED_CORNER)/$(SAMPLE).sp $(AGED)/gate.json $(CHUNK_FILES) $(RAY_FILES)
-	$(RUDAS) unseen-gate $(AGED)/gate.json
-	$(RUDAS) aged-pulse-check $(SAMPLE) $(AGED_LIB_DIR)/$(SAMPLE).lib --corner $(CORNER) --jobs $(JOBS)
-	$(RUDAS) aged-monotone $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json $(CHUNK_FILES) $(RAY_FILES)
+sample-aged: $(AGED_LIBRARY) aged-check-$(SAMPLE)
 	$(RUDAS) arcs --liberty $(AGED_LIBRARY) --corner $(CORNER) \
 	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER).txt
+
+# the mission-aged library of every cell of AGED_CELLS, each checked, and its signoff
+$(AGED_FULL_LIBRARY): $(foreach cell,$(AGED_CELLS),$(AGED_LIB_DIR)/$(cell).lib)
+	$(RUDAS) merge $^ --library rudas_$(AGED_CORNER) --out $@
+
+library-aged: $(AGED_FULL_LIBRARY) $(foreach cell,$(AGED_CELLS),aged-check-$(cell))
+	$(RUDAS) arcs --liberty $(AGED_FULL_LIBRARY) --corner $(CORNER) \
+	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)_library.txt
+
+signoff-aged: library-aged
+	signoff run signoff/rudas_$(AGED_CORNER).toml
 
 # the aged Liberty remade from the runs already made, with no make dependency on the sources (a
 # planted fault's build in signoff)
@@ -142,6 +171,10 @@ reports/unseen_$(SAMPLE)_$(CORNER).md: $(AGED)/gate.json
 
 reports/aged_$(SAMPLE)_$(CORNER).md: $(CHUNK_FILES) $(AGED)/pulse_mission.json
 	$(RUDAS) aged-report $^ --out $@ --commit $$(git rev-parse --short HEAD)
+
+# the smallest and largest mission shift of each cell and arc kind in the aged tables
+reports/aged_shifts_$(CORNER).md: $(foreach cell,$(AGED_CELLS),$(call aged_tables,$(cell)))
+	$(RUDAS) aged-shifts $(AGED_CELLS) --corner $(CORNER) --out $@ --commit $$(git rev-parse --short HEAD)
 
 reports/stress.md: $(SOURCES) config/mission_profile.toml
 	{ echo "# Stress of the first set under the mission profile"; echo; \

@@ -5,9 +5,11 @@ Each vector gets its own aged copy of the netlist (Bench with shifts). On it:
 - delay and slew of every delay case at the 4 x 4 subgrid: the slews 5, 20, 80 and 320 ps, named
   by value, and the loads of the delay grid at positions 0, 2, 4 and 6, each arc at the time step
   its fresh step check chose;
-- setup and hold of every constraint table at its four corners and at 160 ps on both slews,
-  bisected together at 0.5 ps from the fresh value widened by MARGIN_BASE plus MARGIN_PER_MV times the
-  vector's largest shift in mV (R6), at the fresh table's step.
+- every constraint table (setup and hold, recovery and removal, non-sequential setup and hold) at
+  its four corners and at 160 ps on both slews, bisected together at 0.5 ps from the fresh value
+  widened by MARGIN_BASE plus MARGIN_PER_MV times the vector's largest shift in mV (R6), at the
+  fresh table's step; a release table measured from several stored states takes the greatest of
+  them at each point, as the fresh table does.
 The vector of zeros runs the same way, so that a shift is aged minus fresh by one method.
 """
 
@@ -19,11 +21,11 @@ from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
 from rudas.measure.capacitance import task_capacitance
 from rudas.measure.common import grid, pulse_loads, side_by_side
-from rudas.measure.constraint import constraint_case
+from rudas.measure.constraint import constraint_case, measure_constraint_points
 from rudas.measure.delay import arc_label, case_name, delay_arcs, measure_points
-from rudas.measure.flop import measure_constraint_points
 from rudas.measure.leakage import LEAK_FROM, LEAK_STOP, measure_leakage
 from rudas.measure.probe import edge_figures, probe_passes, run_chunks
+from rudas.measure.release import RELEASE_KINDS, measure_release_points, release_case, release_states
 from rudas.measure.pulse import (pulse_case, pulse_through, pulse_transient, relaxed_width, task_pulse,
                                  through_delay)
 
@@ -34,6 +36,8 @@ AGED_RESOLUTION = 0.5            # ps
 MARGIN_BASE = 2.0                # ps
 MARGIN_PER_MV = 0.8              # ps per mV of the vector's largest shift
 CHUNK = 10                       # vectors a make target
+KINDS = ("setup", "hold", "recovery", "removal", "non_seq")
+TASKS = ("delay", "setup", "hold", "recovery", "removal", "non_seq")
 
 
 class AgedError(Exception):
@@ -56,7 +60,7 @@ def margin(shifts):
 
 def fresh_parts(cell_name, corner_name, build):
     parts = {}
-    for task in ("delay", "setup", "hold"):
+    for task in TASKS:
         path = Path(build) / "tables" / corner_name / "parts" / f"{cell_name}.{task}.json"
         if not path.is_file():
             raise AgedError(f"{path} does not exist: the fresh tables come first")
@@ -64,16 +68,21 @@ def fresh_parts(cell_name, corner_name, build):
     return parts
 
 
-def _step(part, label):
-    steps = [check["step"] for check in part["step_checks"] if check["arc"] == label]
+def _step(part, label, when=None):
+    """The time step the fresh step check chose for one table; a table measured under several
+    minterms has a check for each, told apart by its when."""
+    steps = [check["step"] for check in part["step_checks"] if check["arc"] == label
+             and (when is None or check.get("when", when) == when)]
     if len(steps) != 1:
-        raise AgedError(f"the fresh step checks have {len(steps)} entries for {label}")
+        raise AgedError(f"the fresh step checks have {len(steps)} entries for {label}"
+                        + (f" under {when}" if when else ""))
     return steps[0]
 
 
-def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None, kinds=("setup", "hold")):
+def run_vector(cell_name, corner_name, shifts, variant, jobs=1, build=None, kinds=KINDS):
     """{figure key: value} of one vector on the subgrid: 'delay|ARC|CASE|cell_rise|SLEW|LOAD' and
-    'setup|PIN|WHEN|rise_constraint|DATA|CLOCK' and so on, in ps."""
+    'setup|PIN|WHEN|rise_constraint|DATA|CLOCK', 'recovery|PIN|WHEN|rise_constraint|PIN SLEW|CLOCK' and
+    so on, in ps."""
     return run_points(cell_name, corner_name, shifts, variant, subgrid, lambda data, clock: list(CONSTRAINT_SLEWS),
                       kinds, jobs, build)
 
@@ -85,6 +94,59 @@ def _constraint_points(bench, case, points, fresh, width, folder, step):
         bench, case, list(points), folder, resolution=AGED_RESOLUTION, step=step,
         brackets=[(value - width, value + width) for value in fresh])
     return values
+
+
+def _release_points(bench, cases, points, fresh, width, folder, steps):
+    """A release constraint at each point: the greatest over the stored states of its minterm, each
+    state bisected at AGED_RESOLUTION from the fresh value (the greatest over the states) widened by
+    the margin."""
+    found = []
+    for (index, case), step in zip(cases, steps):
+        values, _ = measure_release_points(
+            bench, case, list(points), folder / f"s{index}", resolution=AGED_RESOLUTION, step=step,
+            brackets=[(value - width, value + width) for value in fresh])
+        found.append(values)
+    return [max(values) for values in zip(*found)]
+
+
+def constraint_calls(bench, parts, points, width, runs, kinds):
+    """(key, call) of every constraint table of the kinds given, at the points: setup and hold by the
+    flop's or the latch's rule, recovery, removal and the non-sequential constraints by the
+    release rule."""
+    found = []
+    for arc in constraint_arcs(bench.analysis):
+        timing_type = arc["timing_type"]
+        if timing_type == "min_pulse_width":
+            continue
+        task = next((kind for kind in kinds if timing_type.startswith(kind + "_")), None)
+        if task is None:
+            continue
+        part = parts[task]
+        if task in ("setup", "hold"):
+            for minterm in arc["minterms"]:
+                for table, rises in (("rise_constraint", True), ("fall_constraint", False)):
+                    step = _step(part, f"{arc_label(arc)} {table}", minterm["when"])
+                    case = constraint_case(bench, task, arc["pin"], minterm["side"], rises)
+                    fresh = [fresh_lookup(part, arc, minterm["when"], table, *point) for point in points]
+                    where = runs / task / f"{arc['pin']}_{table}_{minterm['when']}"
+                    found.append(((task, arc["pin"], minterm["when"], table, points),
+                                  lambda case=case, fresh=fresh, where=where, step=step: _constraint_points(
+                                      bench, case, points, fresh, width, where, step)))
+            continue
+        kind = next(kind for kind in RELEASE_KINDS[task] if timing_type.startswith(kind + "_"))
+        (table,) = arc["tables"]
+        for minterm in arc["minterms"]:
+            cases, steps = [], []
+            for state in release_states(bench, kind, arc, minterm):
+                index = bench.analysis.states.index(state)
+                cases.append((index, release_case(bench, kind, arc["pin"], state)))
+                steps.append(_step(part, f"{arc_label(arc)} {table} state {index}"))
+            fresh = [fresh_lookup(part, arc, minterm["when"], table, *point) for point in points]
+            where = runs / task / f"{timing_type}_{arc['pin']}_{arc['related_pin']}_{minterm['when']}"
+            found.append(((kind, arc["pin"], minterm["when"], table, points),
+                          lambda cases=cases, fresh=fresh, where=where, steps=steps: _release_points(
+                              bench, cases, points, fresh, width, where, steps)))
+    return found
 
 
 # Direct runs off the subgrid: the unseen-vector gate and the monotonicity ray
@@ -129,7 +191,7 @@ def fresh_lookup(part, arc, when, table, data_slew, clock_slew):
     raise AgedError(f"no fresh {arc['timing_type']} {table} of {arc['pin']} under {when}")
 
 
-def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint_points, kinds=("setup", "hold"),
+def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint_points, kinds=KINDS,
                jobs=1, build=None, folder=None):
     """{figure key: value} of one vector: every delay case at delay_points(slews, loads) of the delay
     grid, and every constraint table of the kinds given at constraint_points(data slews, clock slews)
@@ -152,21 +214,10 @@ def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint
                 keys.append(("delay", label, name, case["output_edge"], at))
                 calls.append(lambda case=case, arc=arc, name=name, step=step: measure_points(
                     bench, dict(case, output=arc["pin"]), at, runs / "delay" / name, step=step))
-    width = margin(shifts)
     points = constraint_points(*grid(bench, "constraint"))
-    for kind in kinds:
-        for arc in constraint_arcs(bench.analysis):
-            if not arc["timing_type"].startswith(kind + "_"):
-                continue
-            for minterm in arc["minterms"]:
-                for table, rises in (("rise_constraint", True), ("fall_constraint", False)):
-                    step = _step(parts[kind], f"{arc_label(arc)} {table}")
-                    case = constraint_case(bench, kind, arc["pin"], minterm["side"], rises)
-                    fresh = [fresh_lookup(parts[kind], arc, minterm["when"], table, *point) for point in points]
-                    where = runs / kind / f"{arc['pin']}_{table}_{minterm['when']}"
-                    keys.append((kind, arc["pin"], minterm["when"], table, points))
-                    calls.append(lambda case=case, fresh=fresh, where=where, step=step: _constraint_points(
-                        bench, case, points, fresh, width, where, step))
+    for key, call in constraint_calls(bench, parts, points, margin(shifts), runs, kinds):
+        keys.append(key)
+        calls.append(call)
     found = side_by_side(jobs, calls)
     figures = {}
     for key, values in zip(keys, found):
@@ -182,7 +233,7 @@ def run_points(cell_name, corner_name, shifts, variant, delay_points, constraint
     return figures, bench.transients
 
 
-def main_points(cell_name, corner_name, vector, out, kinds=("setup", "hold"), jobs=1):
+def main_points(cell_name, corner_name, vector, out, kinds=KINDS, jobs=1):
     """The direct runs of one gate vector (check0 to check3, mission) at the gate points, or of one
     ray vector (ray_half, ray_high: that share of the mission vector) at the last subgrid point."""
     every = dict(vectors(cell_name, corner_name))
@@ -223,7 +274,7 @@ def chunk_names(cell_name, corner_name):
     return [names[start:start + CHUNK] for start in range(0, len(names), CHUNK)]
 
 
-def main_chunk(cell_name, corner_name, chunk, out, jobs=1, kinds=("setup", "hold")):
+def main_chunk(cell_name, corner_name, chunk, out, jobs=1, kinds=KINDS):
     """Runs the chunk-th CHUNK of vectors and writes {vector: {figure: value}} to out."""
     every = vectors(cell_name, corner_name)
     chosen = every[chunk * CHUNK:(chunk + 1) * CHUNK]

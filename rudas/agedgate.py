@@ -13,6 +13,9 @@ DELAY_SHARE = 0.05               # of the direct value
 DELAY_FLOOR = 2.0                # ps
 CONSTRAINT_BOUND = 3.0           # ps
 RAY_STEPS = 16
+# the arc kinds of the gate rows; the first four are listed in every report, the others where the
+# cell has them
+GATE_KINDS = ("delay", "slew", "setup", "hold", "recovery", "removal", "non_seq_setup", "non_seq_hold")
 RAY_END = aged.RAY_FACTORS["ray_high"]
 
 
@@ -79,7 +82,7 @@ def gate_rows(cell, cases, case_groups, model_set, gate_vectors, direct_runs):
 
 
 def kind_of(timing, name):
-    """The arc kind of a gate row: delay, slew, setup, hold."""
+    """The arc kind of a gate row: delay, slew, or the constraint's kind."""
     if liberty.timing_kind(timing["timing_type"]) == "delay":
         return "slew" if name.endswith("transition") else "delay"
     return constraint_kind(timing["timing_type"])
@@ -183,6 +186,16 @@ def main_gate(cell_name, corner_name, model_path, runs, out):
           f"within their bound")
 
 
+def report_kinds(rows):
+    """The kinds a report lists: delay, slew, setup and hold always, the others where rows have them;
+    a row of a kind the gate does not know is an error."""
+    present = {row["kind"] for row in rows}
+    unknown = sorted(present - set(GATE_KINDS))
+    if unknown:
+        raise AgedTableError(f"gate rows of an unknown kind {unknown[0]}")
+    return [kind for kind in GATE_KINDS if kind in GATE_KINDS[:4] or kind in present]
+
+
 def report_lines(gate, commit):
     rows = gate["rows"]
     worst, missed = gate_verdict(rows)
@@ -192,10 +205,10 @@ def report_lines(gate, commit):
              f"of the four check vectors and the mission vector (the fresh table plus the ridge prediction, "
              f"interpolated as OpenSTA does) is compared with direct ngspice runs at every subgrid point, four "
              f"full-grid points off the subgrid and two cell centres per table. None of these vectors is fitted "
-             f"on. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 3 ps for setup and hold.",
+             f"on. The bound is 5 % or 2 ps, whichever is larger, for delay and slew, and 3 ps for every constraint.",
              "", "| kind | points | worst error ps | bound ps | where | vector | direct ps | table ps | "
              "worst on the subgrid ps |", "|---|---|---|---|---|---|---|---|---|"]
-    for kind in ("delay", "slew", "setup", "hold"):
+    for kind in report_kinds(rows):
         found = [row for row in rows if row["kind"] == kind]
         if not found:
             lines.append(f"| {kind} | 0 | not run | | | | | | |")
@@ -227,7 +240,7 @@ def main_verdict(gate_path, report=None, commit="unknown"):
         raise AgedTableError(f"{gate_path} holds no gate rows")
     if report:
         Path(report).write_text("\n".join(report_lines(gate, commit)) + "\n")
-    for kind in ("delay", "slew", "setup", "hold"):
+    for kind in report_kinds(rows):
         found = [row for row in rows if row["kind"] == kind]
         if found:
             row = worst_row(found)

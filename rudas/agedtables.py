@@ -11,7 +11,7 @@ from rudas.measure.leakage import leakage_groups
 
 CONSTRAINT_CORNERS = (5.0, 320.0)
 CONSTRAINT_CENTRE = (160.0, 160.0)
-REGRESSED = ("setup", "hold")
+REGRESSED = ("setup", "hold", "recovery", "removal", "non_seq_setup", "non_seq_hold")
 
 
 class AgedTableError(Exception):
@@ -122,15 +122,18 @@ def constraint_minterms(cell, timing):
 
 
 def constraint_kind(timing_type):
-    """The first word of a timing type: setup or hold for the regressed constraints."""
+    """The kind of a constraint's timing type, as the figure keys of the aged runs name it: its
+    first word (setup, hold, recovery, removal), or non_seq_setup and non_seq_hold."""
+    if timing_type.startswith("non_seq_"):
+        return "_".join(timing_type.split("_")[:3])
     return timing_type.split("_")[0]
 
 
 # Aged tables at one vector
 
 def aged_timing(cell, cases, case_groups, predicted):
-    """{group id: {table name: table}} of the regressed groups (delay, and setup and hold where the
-    runs hold them): the fresh table on its full grid plus the predicted shift, the worst over a
+    """{group id: {table name: table}} of the regressed groups (delay, and each constraint kind the
+    runs hold): the fresh table on its full grid plus the predicted shift, the worst over a
     group's cases for delay."""
     shifts = by_table(predicted)
     kinds = {table[0] for table in shifts}

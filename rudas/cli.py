@@ -214,6 +214,12 @@ def command_aged_tables(args):
     return 0
 
 
+def command_aged_shifts(args):
+    from . import agedshifts
+    agedshifts.main(_cells(args.cells), args.corner, args.out, args.commit)
+    return 0
+
+
 def command_aged_monotone(args):
     from . import agedgate
     return agedgate.main_monotone(args.cell, args.corner, args.model, args.runs, args.pending)
@@ -341,6 +347,9 @@ def parser():
                 "cell", "corner", "model", "out")
     p.add_argument("--gate", required=True)
     p.add_argument("--direct", required=True, help="the output of rudas aged-pulse")
+
+    command("aged-shifts", "report of the largest and smallest mission shift of each cell and kind",
+            command_aged_shifts, "cells", "corner", "out", "commit")
 
     p = command("aged-monotone", "predicted and direct delay along the ray to 1.5 times the mission",
                 command_aged_monotone, "cell", "corner", "model")

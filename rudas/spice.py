@@ -170,24 +170,36 @@ class Slots:
         self.count = count
         self.folder = Path(folder)
 
+    def _take(self):
+        """The number and the open, locked file of a free slot, or None."""
+        for number in range(self.count):
+            file = open(self.folder / f"slot{number}", "w")
+            try:
+                fcntl.flock(file, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                file.close()
+                continue
+            return number, file
+        return None
+
     @contextlib.contextmanager
     def hold(self):
+        # Waiters queue on the gate file so that only one of them looks for a free slot at a time;
+        # hundreds of threads polling the slots themselves cost cores of system time.
         self.folder.mkdir(parents=True, exist_ok=True)
-        while True:
-            for number in range(self.count):
-                file = open(self.folder / f"slot{number}", "w")
-                try:
-                    fcntl.flock(file, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    file.close()
-                    continue
-                try:
-                    yield number
-                    return
-                finally:
-                    fcntl.flock(file, fcntl.LOCK_UN)
-                    file.close()
-            time.sleep(self.WAIT)
+        with open(self.folder / "gate", "w") as gate:
+            fcntl.flock(gate, fcntl.LOCK_EX)
+            try:
+                while (taken := self._take()) is None:
+                    time.sleep(self.WAIT)
+            finally:
+                fcntl.flock(gate, fcntl.LOCK_UN)
+        number, file = taken
+        try:
+            yield number
+        finally:
+            fcntl.flock(file, fcntl.LOCK_UN)
+            file.close()
 
 
 @contextlib.contextmanager

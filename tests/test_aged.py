@@ -139,3 +139,14 @@ def test_pulse_check_of_a_missing_or_garbled_liberty_fails(tmp_path):
     empty.write_text("library (x) { cell (DFFHQNx2_ASAP7_75t_R) { area : 1; } }\n")
     with pytest.raises(AgedError, match="no min_pulse_width"):
         aged.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", empty)
+
+
+def test_step_of_a_table_under_two_minterms_is_told_apart_by_its_when():
+    part = {"step_checks": [{"arc": "CLK -> SE setup_rising rise_constraint", "when": "!D&SI", "step": 2.0},
+                            {"arc": "CLK -> SE setup_rising rise_constraint", "when": "D&!SI", "step": 5.0}]}
+    assert aged._step(part, "CLK -> SE setup_rising rise_constraint", "!D&SI") == 2.0
+    assert aged._step(part, "CLK -> SE setup_rising rise_constraint", "D&!SI") == 5.0
+    with pytest.raises(aged.AgedError, match="2 entries"):
+        aged._step(part, "CLK -> SE setup_rising rise_constraint")
+    with pytest.raises(aged.AgedError, match="0 entries"):
+        aged._step(part, "CLK -> SE setup_rising rise_constraint", "D&SI")

@@ -453,3 +453,82 @@ def test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group():
     assert record["leakage"] == [{"value": 150.0, "when": "!CLK * QN"}, {"value": 250.0, "when": "CLK * !QN"}]
     assert record["cell_leakage_power"] == 200.0
     assert record["corner"] == "tt_aged" and cell["corner"] == "tt"
+
+
+# Recovery, removal and the non-sequential constraints
+
+@pytest.mark.parametrize("timing_type, kind", [
+    ("setup_rising", "setup"), ("hold_falling", "hold"), ("recovery_rising", "recovery"),
+    ("removal_rising", "removal"), ("non_seq_setup_rising", "non_seq_setup"),
+    ("non_seq_hold_falling", "non_seq_hold")])
+def test_constraint_kind_names_every_regressed_kind(timing_type, kind):
+    assert agedtables.constraint_kind(timing_type) == kind
+    assert kind in agedtables.REGRESSED
+
+
+def recovery_cell():
+    """A recovery table on the full 7 x 7 grid whose corners all differ, with a removal table."""
+    grid = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    fresh = {"index_1": grid, "index_2": grid,
+             "values": [[30.0 + 0.1 * pin + 0.05 * clock for clock in grid] for pin in grid]}
+    return {"cell": "X", "corner": "tt", "timing": [
+        {"pin": "RESETN", "related_pin": "CLK", "timing_type": "recovery_rising", "when": None,
+         "tables": {"rise_constraint": fresh}},
+        {"pin": "RESETN", "related_pin": "CLK", "timing_type": "removal_rising", "when": None,
+         "tables": {"rise_constraint": fresh}}]}, fresh
+
+
+@pytest.mark.parametrize("position", [(1, 2), (5, 5), (6, 3), (2, 6)])
+def test_recovery_shift_off_the_subgrid_by_hand(position):
+    """The written recovery and removal at grid points off the five measured ones (off them in both
+    axes, at the centre, on an edge), and the shift between grid points in the last interval of
+    the 7 x 7 grid in both axes."""
+    cell, fresh = recovery_cell()
+    corners, centre = ((1.0, 2.5), (4.0, 7.0)), 3.0
+    predicted = {f"recovery|RESETN|1|rise_constraint|{data:g}|{clock:g}": value
+                 for (data, clock), value in constraint_points(corners, centre).items()}
+    predicted.update({key.replace("recovery", "removal"): -value for key, value in predicted.items()})
+    found = agedtables.aged_timing(cell, {}, {}, predicted)
+    row, column = position
+    pin, clock = fresh["index_1"][row], fresh["index_2"][column]
+
+    def bilinear(x, y):
+        u, v = (x - 5.0) / 315.0, (y - 5.0) / 315.0
+        return (1 - u) * (1 - v) * 1.0 + (1 - u) * v * 2.5 + u * (1 - v) * 4.0 + u * v * 7.0
+
+    bubble = (pin - 5.0) * (320.0 - pin) * (clock - 5.0) * (320.0 - clock) / (155.0 * 160.0) ** 2
+    shift = bilinear(pin, clock) + (3.0 - bilinear(160.0, 160.0)) * bubble
+    recovery = found[("RESETN", "CLK", "recovery_rising", None)]["rise_constraint"]["values"][row][column]
+    removal = found[("RESETN", "CLK", "removal_rising", None)]["rise_constraint"]["values"][row][column]
+    assert recovery == pytest.approx(fresh["values"][row][column] + shift)
+    assert removal == pytest.approx(fresh["values"][row][column] - shift)
+
+    last = (240.0, 200.0)
+    points = constraint_points(corners, centre)
+    expected = bilinear(*last) + (3.0 - bilinear(160.0, 160.0)) * (
+        (last[0] - 5.0) * (320.0 - last[0]) * (last[1] - 5.0) * (320.0 - last[1]) / (155.0 * 160.0) ** 2)
+    assert agedtables.constraint_shift(points, *last) == pytest.approx(expected)
+
+
+def test_recovery_without_its_prediction_is_not_written():
+    cell, _ = recovery_cell()
+    predicted = {f"recovery|RESETN|1|rise_constraint|{data:g}|{clock:g}": 1.0
+                 for data, clock in ((5, 5), (5, 320), (320, 5), (320, 320), (160, 160))}
+    found = agedtables.aged_timing(cell, {}, {}, predicted)
+    assert ("RESETN", "CLK", "removal_rising", None) not in found
+    del predicted["recovery|RESETN|1|rise_constraint|160|160"]
+    with pytest.raises(AgedTableError, match="no point at"):
+        agedtables.aged_timing(cell, {}, {}, predicted)
+
+
+def test_report_lists_the_release_kinds_it_has_and_refuses_an_unknown_one():
+    def row(kind, error):
+        return {"group": "CLK -> RESETN", "table": "rise_constraint", "kind": kind, "vector": "check0",
+                "point": [5.0, 5.0], "direct": 30.0, "table_value": 30.0 + error, "error": error, "bound": 3.0,
+                "on_subgrid": True}
+
+    lines = agedgate.report_lines({"cell": "X", "corner": "tt", "rows": [row("recovery", 1.0)]}, "abc1234")
+    assert any(line.startswith("| recovery | 1 | 1.00 |") for line in lines)
+    assert not any(line.startswith("| removal |") for line in lines)
+    with pytest.raises(AgedTableError, match="unknown kind"):
+        agedgate.report_lines({"cell": "X", "corner": "tt", "rows": [row("non_seq", 1.0)]}, "abc1234")

@@ -3,7 +3,6 @@
 from rudas import boolean
 from rudas.measure import flop, latch
 from rudas.measure.common import MAX_STEP, RESOLUTION, grid, side_by_side, worst
-from rudas.measure.flop import measure_constraint_points
 from rudas.measure.steps import table_step_check
 
 
@@ -15,12 +14,19 @@ def constraint_case(bench, kind, pin, side, data_rises):
     return flop.constraint_case(bench, kind, pin, side, data_rises)
 
 
+def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
+                              brackets=None):
+    """Constraint values at a list of (data slew, clock slew) points, bisected together by the rule
+    of the case: the latch's closing edge or the flop's capture; brackets, one (low, high) a point,
+    replaces the fresh starting bracket (an aged sample's, R6)."""
+    if isinstance(case, latch.LatchConstraintCase):
+        return latch.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
+    return flop.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
+
+
 def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
                        step=MAX_STEP, brackets=None):
-    """Constraint value at every (data slew, clock slew) by bisection on the offset; brackets, one
-    (low, high) a point in row order, replaces the fresh starting bracket (an aged sample's, R6)."""
-    if isinstance(case, latch.LatchConstraintCase):
-        return latch.measure_constraint(bench, case, data_slews, clock_slews, folder, jobs, resolution, step)
+    """Constraint value at every (data slew, clock slew) by bisection on the offset, in row order."""
     pairs = [(data_slew, clock_slew) for data_slew in data_slews for clock_slew in clock_slews]
     values, record = measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
     table = [values[row * len(clock_slews):(row + 1) * len(clock_slews)] for row in range(len(data_slews))]
@@ -57,7 +63,8 @@ def task_constraint(bench, kind, jobs=1):
                 check, values, record = measured[(id(arc), id(minterm), name)]
                 tables[name] = values
                 spent[f"{arc['pin']} {name} {minterm['when']}"] = record
-                checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {name}"))
+                checks.append(dict(check, arc=f"{arc['related_pin']} -> {arc['pin']} {arc['timing_type']} {name}",
+                                   when=minterm["when"]))
             by_minterm.append((minterm["when"], tables))
         timing += constraint_groups(arc, by_minterm, data_slews, clock_slews)
     return {"timing": timing, "spent": spent, "step_checks": checks}

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from rudas import spice
 from rudas.measure.common import (MAX_STEP, PS, PUSH_OUT, RAIL, RESOLUTION, CharacteriseError, NotBuiltError,
                                   constraint_load, states_at)
-from rudas.measure.probe import bisect_table, constraint_transient, relaxed_offset, run_chunks
+from rudas.measure.probe import bisect_points, constraint_transient, relaxed_offset, run_chunks
 
 # a single entry into the band reads the same time at its first and its last crossing
 SAME_CROSSING = 1e-3            # ps
@@ -145,26 +145,25 @@ def needs_reference(case):
     return case.kind == "setup" and case.moves
 
 
-def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
-                       step=MAX_STEP):
-    """Constraint value at every (data slew, clock slew) by bisection on the offset: setup is the
-    clock time less the data time, hold the data time less the clock time."""
+def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
+                              brackets=None):
+    """Constraint values at a list of (data slew, clock slew) points, bisected together; brackets,
+    one (low, high) a point, replaces the fresh starting bracket (an aged sample's, R6)."""
     load = constraint_load(bench)
-    points = [(i, j) for i in range(len(data_slews)) for j in range(len(clock_slews))]
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'} at {case.output}"
-    relaxed = [relaxed_offset(bench, data_slews[i], clock_slews[j]) for i, j in points]
+    relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]
 
     # relaxed delays from the moving edge
-    references = [None] * len(points)
+    references = [None] * len(pairs)
     if needs_reference(case):
-        made = [closing_transient(bench, case, data_slews[i], clock_slews[j], offset, load)
-                for (i, j), offset in zip(points, relaxed)]
+        made = [closing_transient(bench, case, data_slew, clock_slew, offset, load)
+                for (data_slew, clock_slew), offset in zip(pairs, relaxed)]
         results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed",
-                                          f"{where} relaxed", jobs, step)
-        for number, ((i, j), (_, cause_at), result) in enumerate(zip(points, made, results)):
+                             f"{where} relaxed", jobs, step)
+        for number, ((data_slew, clock_slew), (_, cause_at), result) in enumerate(zip(pairs, made, results)):
             figures = observed(result.measured, bench.vdd)
             if not settles(bench.vdd, result.measured, case.expected, case.initial) or figures["middle"] is None:
-                raise CharacteriseError(f"{where} relaxed at {data_slews[i]},{clock_slews[j]}: {case.output} does "
+                raise CharacteriseError(f"{where} relaxed at {data_slew},{clock_slew}: {case.output} does "
                                         f"not settle at {case.expected} ({figures}; decks in {folder / 'relaxed'})")
             references[number] = figures["middle"] - cause_at
 
@@ -172,12 +171,11 @@ def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, res
 
     def probe(asked):
         rounds[0] += 1
-        built = [closing_transient(bench, case, data_slews[points[k][0]], clock_slews[points[k][1]], value, load)
-                 for k, value in asked]
+        built = [closing_transient(bench, case, *pairs[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
-                                        f"{where} round {rounds[0]}", jobs, step)
+                           f"{where} round {rounds[0]}", jobs, step)
         return [probe_passes(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
-    table, probes = bisect_table(probe, relaxed, data_slews, clock_slews, resolution, where)
-    return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
+    return values, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}

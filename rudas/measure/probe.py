@@ -96,12 +96,3 @@ def bisect_points(probe, relaxed, pairs, resolution, where, brackets=None):
     values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
                                         names=[f"{where} at {first},{second}" for first, second in pairs])
     return values, sum(probes)
-
-
-def bisect_table(probe, relaxed, rows, columns, resolution, where, brackets=None):
-    """A table of offsets bisected together, one point per (row, column) in row order, each from
-    150 ps less than the negative of its relaxed offset up to the relaxed offset, or from the
-    brackets given."""
-    pairs = [(row, column) for row in rows for column in columns]
-    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
-    return [values[i * len(columns):(i + 1) * len(columns)] for i in range(len(rows))], probes

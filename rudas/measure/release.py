@@ -7,7 +7,7 @@ from rudas import boolean, switchlevel
 from rudas.measure.common import (FIRST_EDGE, MAX_STEP, RESOLUTION, CharacteriseError, NotBuiltError,
                                   constraint_load, grid, settle, side_by_side, states_at, transpose, worst)
 from rudas.measure.constraint import capture_suffix, constraint_groups
-from rudas.measure.probe import bisect_table, edge_figures, holds, probe_passes, relaxed_offset, run_chunks
+from rudas.measure.probe import bisect_points, edge_figures, holds, probe_passes, relaxed_offset, run_chunks
 from rudas.measure.steps import table_step_check
 from rudas.measure.waves import Transient, constant, edge
 
@@ -111,23 +111,31 @@ def release_passes(bench, case, result, times, reference):
     return probe_passes(bench, result, case.output, case.expected, times[case.moving], reference)
 
 
-def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP):
-    """Release constraint at every (pin slew, related slew) by bisection on the offset."""
+def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
+                    brackets=None):
+    """Release constraint at every (pin slew, related slew) by bisection on the offset, in row order."""
+    pairs = [(pin_slew, related_slew) for pin_slew in pin_slews for related_slew in related_slews]
+    values, record = measure_release_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
+    return [values[row * len(related_slews):(row + 1) * len(related_slews)] for row in range(len(pin_slews))], record
+
+
+def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP, brackets=None):
+    """Release constraint at a list of (pin slew, related slew) points, bisected together; brackets,
+    one (low, high) a point, replaces the fresh starting bracket (an aged sample's, R6)."""
     load = constraint_load(bench)
-    points = [(i, j) for i in range(len(pin_slews)) for j in range(len(related_slews))]
     where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.vector}"
 
     # relaxed probes
-    made = [release_transient(bench, case, pin_slews[i], related_slews[j],
-                              relaxed_offset(bench, pin_slews[i], related_slews[j]), load) for i, j in points]
+    made = [release_transient(bench, case, pin_slew, related_slew, relaxed_offset(bench, pin_slew, related_slew),
+                              load) for pin_slew, related_slew in pairs]
     results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
                          step)
     references = []
-    for (_, times), result, (i, j) in zip(made, results, points):
+    for (_, times), result, (pin_slew, related_slew) in zip(made, results, pairs):
         if case.moving is None:
             if not holds(bench, result, case.output, case.expected):
                 lowest, highest = result.extremes[case.output]
-                raise CharacteriseError(f"{where} relaxed at {pin_slews[i]}, {related_slews[j]}: {case.output} "
+                raise CharacteriseError(f"{where} relaxed at {pin_slew}, {related_slew}: {case.output} "
                                         f"leaves its {case.expected} rail ({lowest:.3f} to {highest:.3f} V)")
             references.append(None)
         else:
@@ -139,15 +147,14 @@ def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resol
 
     def probe(asked):
         rounds[0] += 1
-        built = [release_transient(bench, case, pin_slews[points[k][0]], related_slews[points[k][1]], value, load)
-                 for k, value in asked]
+        built = [release_transient(bench, case, *pairs[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
         return [release_passes(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
 
-    relaxed = [relaxed_offset(bench, pin_slews[i], related_slews[j]) for i, j in points]
-    table, probes = bisect_table(probe, relaxed, pin_slews, related_slews, resolution, where)
-    return table, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+    relaxed = [relaxed_offset(bench, pin_slew, related_slew) for pin_slew, related_slew in pairs]
+    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
+    return values, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
 
 
 def release_step_check(bench, case, pin_slews, related_slews, folder, jobs=1):
