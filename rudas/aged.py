@@ -5,8 +5,7 @@ Each vector gets its own aged copy of the netlist (Bench with shifts). On it:
 - delay and slew of every delay case at the 4 x 4 subgrid: the slews 5, 20, 80 and 320 ps, named
   by value, and the loads of the delay grid at positions 0, 2, 4 and 6, each arc at the time step
   its fresh step check chose;
-- every constraint table (setup and hold, recovery and removal, non-sequential setup and hold) at
-  its four corners and at 160 ps on both slews, bisected together at 0.5 ps from the fresh value
+- every regressed constraint table (setup and hold, recovery and removal) at its four corners and at 160 ps on both slews, bisected together at 0.5 ps from the fresh value
   widened by MARGIN_BASE plus MARGIN_PER_MV times the vector's largest shift in mV (R6), at the
   fresh table's step; a release table measured from several stored states takes the greatest of
   them at each point, as the fresh table does.
@@ -25,7 +24,7 @@ from rudas.measure.constraint import constraint_case, measure_constraint_points
 from rudas.measure.delay import arc_label, case_name, delay_arcs, measure_points
 from rudas.measure.leakage import LEAK_FROM, LEAK_STOP, measure_leakage
 from rudas.measure.probe import edge_figures, probe_passes, run_chunks
-from rudas.measure.release import RELEASE_KINDS, measure_release_points, release_case, release_states
+from rudas.measure.release import RELEASE_KINDS, measure_release_points, release_case, release_states, task_release
 from rudas.measure.pulse import (pulse_case, pulse_through, pulse_transient, relaxed_width, task_pulse,
                                  through_delay)
 
@@ -36,8 +35,8 @@ AGED_RESOLUTION = 0.5            # ps
 MARGIN_BASE = 2.0                # ps
 MARGIN_PER_MV = 0.8              # ps per mV of the vector's largest shift
 CHUNK = 10                       # vectors a make target
-KINDS = ("setup", "hold", "recovery", "removal", "non_seq")
-TASKS = ("delay", "setup", "hold", "recovery", "removal", "non_seq")
+KINDS = ("setup", "hold", "recovery", "removal")
+TASKS = ("delay",) + KINDS
 
 
 class AgedError(Exception):
@@ -111,14 +110,15 @@ def _release_points(bench, cases, points, fresh, width, folder, steps):
 
 def constraint_calls(bench, parts, points, width, runs, kinds):
     """(key, call) of every constraint table of the kinds given, at the points: setup and hold by the
-    flop's or the latch's rule, recovery, removal and the non-sequential constraints by the
-    release rule."""
+    flop's or the latch's rule, recovery and removal by the release rule."""
     found = []
     for arc in constraint_arcs(bench.analysis):
         timing_type = arc["timing_type"]
         if timing_type == "min_pulse_width":
             continue
         task = next((kind for kind in kinds if timing_type.startswith(kind + "_")), None)
+        if task not in KINDS:
+            continue
         if task is None:
             continue
         part = parts[task]
@@ -133,7 +133,7 @@ def constraint_calls(bench, parts, points, width, runs, kinds):
                                   lambda case=case, fresh=fresh, where=where, step=step: _constraint_points(
                                       bench, case, points, fresh, width, where, step)))
             continue
-        kind = next(kind for kind in RELEASE_KINDS[task] if timing_type.startswith(kind + "_"))
+        (kind,) = RELEASE_KINDS[task]
         (table,) = arc["tables"]
         for minterm in arc["minterms"]:
             cases, steps = [], []
@@ -477,9 +477,10 @@ def main_pulse_check(cell_name, corner_name, liberty_path, jobs=1):
 
 
 def main_pulse(cell_name, corner_name, out, jobs=1):
-    """min_pulse_width on the mission-aged netlist against fresh, and each table replayed at
-    REPLAY_SLEW and the aged width plus and minus REPLAY_MARGIN: every state and load passes at
-    the plus side, and at least one fails at the minus side."""
+    """The figures measured on the mission-aged netlist rather than regressed: min_pulse_width
+    against fresh, each table replayed at REPLAY_SLEW and the aged width plus and minus
+    REPLAY_MARGIN (every state and load passes at the plus side, and at least one fails at the
+    minus side), the non-sequential constraints, pin capacitance and leakage."""
     build = kit.ROOT / "build"
     mission = dict(vectors(cell_name, corner_name))["mission"]
     bench = Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=mission, variant="mission")
@@ -491,6 +492,7 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
     rows = replay_widths(bench, found["timing"])
     for row in rows:
         row["fresh"] = fresh[(row["pin"], row["when"])][row["table"]]["values"][row["index"]]
+    non_sequential = task_release(bench, "non_seq", jobs)["timing"]
     capacitance = task_capacitance(bench, jobs)["pins"]
     fresh_bench = Bench(cell_name, corner_name, build=build, jobs=jobs)
     leaks = [{"state": vector, "fresh_nw": before, "aged_nw": after}
@@ -499,7 +501,8 @@ def main_pulse(cell_name, corner_name, out, jobs=1):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "timing": found["timing"],
-                               "replay": rows, "leakage": leaks, "capacitance": capacitance}, indent=1) + "\n")
+                               "replay": rows, "leakage": leaks, "capacitance": capacitance,
+                               "non_seq": non_sequential}, indent=1) + "\n")
     for leak in leaks:
         print(f"{cell_name} leakage in {leak['state']}: fresh {leak['fresh_nw']:.4f} nW, "
               f"mission-aged {leak['aged_nw']:.4f} nW")

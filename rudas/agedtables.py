@@ -11,7 +11,8 @@ from rudas.measure.leakage import leakage_groups
 
 CONSTRAINT_CORNERS = (5.0, 320.0)
 CONSTRAINT_CENTRE = (160.0, 160.0)
-REGRESSED = ("setup", "hold", "recovery", "removal", "non_seq_setup", "non_seq_hold")
+REGRESSED = ("setup", "hold", "recovery", "removal")
+MEASURED_AGED = ("min_pulse_width", "non_seq_setup", "non_seq_hold")
 
 
 class AgedTableError(Exception):
@@ -250,11 +251,15 @@ def main_fit(cell_name, corner_name, chunks, out):
 
 
 def aged_cell(cell, tables_of, direct, missed, corner_name):
-    """The aged cell record for the Liberty writer: regressed tables, pulse width, capacitance
-    and leakage as measured on the mission-aged netlist, and no group that missed the gate."""
+    """The aged cell record for the Liberty writer: regressed tables, pulse width, the
+    non-sequential constraints, capacitance and leakage as measured on the mission-aged netlist,
+    and no group that missed the gate."""
     aged_record = copy.deepcopy(cell)
     aged_record["corner"] = corner_name
     pulse = {(timing["pin"], timing.get("when")): timing["tables"] for timing in direct["timing"]}
+    if "non_seq" not in direct:
+        raise AgedTableError(f"{cell['cell']}: the mission-aged figures have no non-sequential entry")
+    non_sequential = {group_id(timing): timing["tables"] for timing in direct["non_seq"]}
     timing, left_out = [], [f"{name}: missed the unseen-vector gate" for name in sorted(missed)]
     for group in aged_record["timing"]:
         if group_name(group) in missed:
@@ -269,6 +274,10 @@ def aged_cell(cell, tables_of, direct, missed, corner_name):
             if key not in pulse:
                 raise AgedTableError(f"{group_name(group)}: no pulse width measured on the mission-aged netlist")
             group["tables"] = pulse[key]
+        elif constraint_kind(group["timing_type"]) in MEASURED_AGED:
+            if group_id(group) not in non_sequential:
+                raise AgedTableError(f"{group_name(group)}: not measured on the mission-aged netlist")
+            group["tables"] = non_sequential[group_id(group)]
         else:
             raise NotBuiltError(f"{group_name(group)}: {group['timing_type']} is not aged yet")
         timing.append(group)

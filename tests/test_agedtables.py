@@ -442,7 +442,7 @@ def test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group():
     direct = {"timing": [{"pin": "CLK", "when": None, "tables": pulse}],
               "capacitance": {"CLK": {"capacitance": 0.6, "rise_capacitance": 0.6, "fall_capacitance": 0.55}},
               "leakage": [{"state": {"CLK": 0, "QN": 1}, "aged_nw": 0.15},
-                          {"state": {"CLK": 1, "QN": 0}, "aged_nw": 0.25}]}
+                          {"state": {"CLK": 1, "QN": 0}, "aged_nw": 0.25}], "non_seq": []}
     record = agedtables.aged_cell(cell, tables, direct, {"CLK -> D hold_rising when !A"}, "tt_aged")
     names = [agedtables.group_name(timing) for timing in record["timing"]]
     assert "CLK -> D hold_rising when !A" not in names and len(names) == 4
@@ -461,9 +461,34 @@ def test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group():
     ("setup_rising", "setup"), ("hold_falling", "hold"), ("recovery_rising", "recovery"),
     ("removal_rising", "removal"), ("non_seq_setup_rising", "non_seq_setup"),
     ("non_seq_hold_falling", "non_seq_hold")])
-def test_constraint_kind_names_every_regressed_kind(timing_type, kind):
+def test_constraint_kind_names_every_constraint_kind(timing_type, kind):
     assert agedtables.constraint_kind(timing_type) == kind
-    assert kind in agedtables.REGRESSED
+    assert (kind in agedtables.REGRESSED) != (kind in agedtables.MEASURED_AGED)
+
+
+def test_aged_cell_writes_the_non_sequential_tables_as_measured_and_needs_them():
+    cell, delay_table = small_cell()
+    release = {"index_1": [5.0, 320.0], "index_2": [5.0, 320.0], "values": [[-20.0, -21.0], [-22.0, -23.0]]}
+    cell["timing"].append({"pin": "SETN", "related_pin": "RESETN", "timing_type": "non_seq_setup_rising",
+                           "when": None, "tables": {"rise_constraint": release}})
+    cases = {"L|one": {"cell_rise": delay_table(10.0)["values"]}}
+    groups = {("QN", "CLK", "rising_edge", None): ["L|one"]}
+    tables = agedtables.aged_timing(cell, cases, groups, small_prediction(1.0, 1.0, 0.5, 0.5))
+    aged = dict(release, values=[[-18.5, -19.0], [-20.5, -21.5]])
+    direct = {"timing": [{"pin": "CLK", "when": None, "tables": {"rise_constraint": {"index_1": GRID,
+                                                                                      "values": [1, 2, 3, 4]}}}],
+              "capacitance": {"CLK": {"capacitance": 0.6, "rise_capacitance": 0.6, "fall_capacitance": 0.55}},
+              "leakage": [{"state": {"CLK": 0, "QN": 1}, "aged_nw": 0.15}],
+              "non_seq": [{"pin": "SETN", "related_pin": "RESETN", "timing_type": "non_seq_setup_rising",
+                           "when": None, "tables": {"rise_constraint": aged}}]}
+    record = agedtables.aged_cell(cell, tables, direct, set(), "tt_aged")
+    (written,) = [t for t in record["timing"] if t["timing_type"] == "non_seq_setup_rising"]
+    assert written["tables"]["rise_constraint"] == aged
+    with pytest.raises(AgedTableError, match="not measured on the mission-aged netlist"):
+        agedtables.aged_cell(cell, tables, dict(direct, non_seq=[]), set(), "tt_aged")
+    with pytest.raises(AgedTableError, match="no non-sequential entry"):
+        agedtables.aged_cell(cell, tables, {key: value for key, value in direct.items() if key != "non_seq"},
+                             set(), "tt_aged")
 
 
 def recovery_cell():
