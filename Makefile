@@ -166,7 +166,7 @@ unseen-gate:
 signoff-sample-aged: sample-aged
 	signoff run signoff/sample_aged.toml
 
-reports/unseen_$(SAMPLE)_$(CORNER).md: $(AGED)/gate.json
+reports/unseen_%_$(CORNER).md: $(BUILD)/ageing/%/$(CORNER)/gate.json
 	$(RUDAS) unseen-gate $< --report $@ --commit $$(git rev-parse --short HEAD)
 
 reports/aged_$(SAMPLE)_$(CORNER).md: $(CHUNK_FILES) $(AGED)/pulse_mission.json

@@ -53,7 +53,7 @@ def measure(bench, clk, d, slew, load):
     lower = float(header["slew_lower_threshold_pct_rise"]) / 100
     upper = float(header["slew_upper_threshold_pct_rise"]) / 100
     derate = float(header["slew_derate_from_library"])
-    ramp = slew / derate / (upper - lower)
+    ramp = slew * derate / (upper - lower)
     stop = EDGE_AT + ramp / 2 + SETTLE
     values = {
         "MODEL": corner["model"], "NETLIST": netlist_file, "TEMP": corner["temp"], "VDD": vdd, "PORTS": ports,

@@ -12,11 +12,12 @@ duty alpha and its BTI threshold shift under the mission profile (`config/missio
 whose values are assumed examples, not calibrated ones), and `rudas alphacheck CELL` compares alpha
 with a seeded ngspice run of 400 clock cycles of random inputs; `make reports/stress.md` writes
 both for the first set. A threshold shift goes on each device line as the BSIM-CMG instance
-parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS. `make sample-aged`
-writes the mission-aged Liberty of DFFHQNx2 at tt (library `rudas_tt_aged`,
-build/lib/sample/tt_aged/rudas_tt_aged.lib) from a ridge model of the aged shifts, held to the
-unseen-vector gate (see Ageing below). The other cells' aged Liberty, the other corners and the
-derate files are on the pending list (`signoff/pending`).
+parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS. `make library-aged`
+writes the mission-aged Liberty of the first set at tt (library `rudas_tt_aged`,
+build/lib/tt_aged/rudas_tt_aged.lib) from a ridge model of the aged shifts, held to the
+unseen-vector gate (see Ageing below), and `make sample-aged` the same for DFFHQNx2 alone, as CI
+does. The aged combinational cells, the other corners and the derate files are on the pending
+list (`signoff/pending`).
 
 On a fresh machine:
 
@@ -27,7 +28,9 @@ On a fresh machine:
 build/lib/sample/tt/rudas_tt.lib, and
 `make signoff-sample` judges it with `signoff/sample.toml`; `make sample-aged` and `make
 signoff-sample-aged` do the same for its mission-aged Liberty with `signoff/sample_aged.toml`. `make signoff` builds the first set and
-the combinational cells and runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict).
+the combinational cells and runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict),
+and `make signoff-aged` builds the aged first set and runs `signoff run signoff/rudas_tt_aged.toml`
+(reports/signoff_tt_aged.md).
 `make liberty` writes the library without the arc comparisons, which is how signoff rebuilds it for
 a planted fault (`make liberty-aged` and `make unseen-gate` do the same for the aged sample from the
 runs already made), and `make reports/arcs_tt.md` writes the shipped-arc report. After a signoff run,
@@ -155,12 +158,13 @@ mission profile alone, so that the gate can judge the model at vectors it never 
 | stage | command | output |
 |---|---|---|
 | sample | `rudas sample CELL` | 40 fitting and 4 check vectors, one shift a transistor, Latin hypercube on 0 to 50 mV (config/ageing.toml) |
-| direct runs | `rudas aged CELL --chunk N` (`make aged-runs`) | every delay case at the 4 x 4 subgrid (5, 20, 80, 320 ps by the loads at positions 0, 2, 4, 6), setup and hold at the table corners and 160 ps, bisected together at 0.5 ps, on the zero, sampled and mission vectors |
+| direct runs | `rudas aged CELL --chunk N` | every delay case at the 4 x 4 subgrid (5, 20, 80, 320 ps by the loads at positions 0, 2, 4, 6), setup, hold, recovery and removal at the table corners and 160 ps, bisected together at 0.5 ps, on the zero, sampled and mission vectors |
 | gate and ray runs | `rudas aged-points CELL --vector V` | the check and mission vectors off the subgrid; 0.5 and 1.5 times the mission at the last subgrid point |
-| mission netlist | `rudas aged-pulse CELL`, `rudas aged-netlist CELL` | pulse width (replayed at plus and minus 1 ps), pin capacitance and leakage of every state on the mission-aged netlist |
+| mission netlist | `rudas aged-pulse CELL`, `rudas aged-netlist CELL` | pulse width (replayed at plus and minus 1 ps), the non-sequential constraints, pin capacitance and leakage of every state on the mission-aged netlist |
 | model | `rudas aged-fit CELL CHUNKS` | one ridge regression a figure on the shift vector in mV, its penalty chosen by 5-fold cross-validation with a fixed shuffle |
 | gate | `rudas aged-gate`, `rudas unseen-gate` | the aged table against every direct run of the gate vectors |
-| tables | `rudas aged-tables CELL` | fresh table plus predicted shift; pulse width, capacitance and leakage as measured |
+| tables | `rudas aged-tables CELL` | fresh table plus predicted shift; pulse width, non-sequential constraints, capacitance and leakage as measured |
+| shifts | `rudas aged-shifts CELLS` | the smallest and largest mission shift of each cell and arc kind (reports/aged_shifts_tt.md) |
 | monotonicity | `rudas aged-monotone CELL` | predicted delay along 0 to 1.5 times the mission, and the direct runs on it |
 
 The aged table is the fresh table on its full grid plus the shift predicted at the mission vector.
@@ -173,8 +177,8 @@ The unseen-vector gate is an accuracy gate. At the 4 check vectors and the missi
 compares the aged table, as OpenSTA interpolates it, with direct runs at every subgrid point, at
 four full-grid points off the subgrid (for constraints 40 and 80 ps on each slew) and at two cell
 centres per table. The worst error must be within 5 % or 2 ps, whichever is larger, for delay and
-slew, and 3 ps for setup and hold. A timing group that misses is left out of the aged Liberty and
-`rudas unseen-gate` exits 1, which fails `make sample-aged` and CI. reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md
+slew, and 3 ps for setup, hold, recovery and removal. A timing group that misses is left out of the aged Liberty and
+`rudas unseen-gate` exits 1, which fails `make sample-aged` and CI. reports/unseen_CELL_tt.md
 has the worst error per kind. A mission vector with a shift outside the sampled box is printed as
 model extrapolation by `rudas aged-tables`. A delay that falls along the ray fails
 `rudas aged-monotone` unless `signoff/pending` lists it as `monotone/CASE/TABLE`.
