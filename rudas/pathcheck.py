@@ -10,8 +10,16 @@ from pathlib import Path
 from rudas import paths, stages
 from rudas.cellmodels import read_library
 from rudas.counter import WIDTH, CounterError
-from rudas.counterspice import Counter
+from rudas.counterspice import Counter, Stimulus, random_enables
 from rudas.measure.common import side_by_side
+
+# One seeded run serves the paths and the activity: 40 rising clock edges, each enabled with a
+# chance of 0.75 (31 of them with seed 1, so the count runs through all sixteen transitions once
+# and on to 14)
+CYCLES = 40
+ENABLE_SHARE = 0.75
+SEED = 1
+COUNTER_RUN = Stimulus(start=0, enables=random_enables(CYCLES, ENABLE_SHARE, SEED), title="paths and activity")
 
 SDF_TCL = paths.TCL.parent / "sdf.tcl"
 # the totals under each table of OpenSTA's annotation reports
@@ -97,7 +105,7 @@ def check(liberty, netlist_path, sdc, build, corner="tt", jobs=1):
     text = paths.run_sta(liberty, netlist_path, sdc)
     (build / "paths.txt").write_text(text)
     found = paths.parse_report(text)
-    deck, waves = counter.run(paths.COUNTER_RUN, build / "run")
+    deck, waves = counter.run(COUNTER_RUN, build / "run")
     rows = paths.compare(found, counter.netlist, waves, deck, counter.constraints.period,
                          paths.expected_ends(counter.netlist, library))
 
@@ -118,7 +126,7 @@ def report_lines(result, command, commit, liberty):
     misses = paths.gate(rows)
     stage_top = stages.worst(result.stages)
     stage_misses = stages.misses(result.stages)
-    run = paths.COUNTER_RUN
+    run = COUNTER_RUN
     lines = [
         "# Timed paths of the counter at tt: OpenSTA against ngspice",
         "",
@@ -127,7 +135,7 @@ def report_lines(result, command, commit, liberty):
         "edge and max or min, its paths worst first. Each row is the worst of them that the",
         "transistor-level run of the mapped counter drives (rudas/counterspice.py: the kit's subcircuits,",
         f"{run.edges} rising clock edges from count {run.start}, each let through the clock gate with a chance",
-        f"of {paths.ENABLE_SHARE} (seed {paths.SEED}; {sum(run.enables)} were, so every one of the sixteen",
+        f"of {ENABLE_SHARE} (seed {SEED}; {sum(run.enables)} were, so every one of the sixteen",
         "counts is left once or more), with every pin making its edge in one enabled cycle. The ngspice",
         "arrival is the latest over the cycles that drive the path (earliest for min), from the clock's",
         "50 % crossing at its port to the endpoint's. The error is OpenSTA's arrival less ngspice's, over",
@@ -232,7 +240,7 @@ def main(argv=None):
     if args.activity:
         Path(args.activity).parent.mkdir(parents=True, exist_ok=True)
         Path(args.activity).write_text(activity_text(result.activity, result.window, counter.netlist, command,
-                                                     paths.COUNTER_RUN))
+                                                     COUNTER_RUN))
     print("\n".join(lines))
     failed = 0
     for row in paths.gate(result.rows):

@@ -8,18 +8,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from rudas.counter import CounterError, pin_net
-from rudas.counterspice import CLOCK, Stimulus, random_enables
+from rudas.counterspice import CLOCK
 
 TCL = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
 BOUND = 0.10                  # the specification's bound over whole timed paths
 TARGET = 0.03                 # the design target of the timed paths
-# One seeded run serves the paths and the activity: 40 rising clock edges, each enabled with a
-# chance of 0.75 (31 of them with seed 1, so the count runs through all sixteen transitions once
-# and on to 14)
-CYCLES = 40
-ENABLE_SHARE = 0.75
-SEED = 1
-COUNTER_RUN = Stimulus(start=0, enables=random_enables(CYCLES, ENABLE_SHARE, SEED), title="paths and activity")
 # the window of a rising clock edge, as shares of a period before and after it
 WINDOW = (0.2, 0.45)
 # the settings of the sta/ scripts that name files to be read
@@ -29,6 +22,11 @@ TIME_SLACK = 0.01             # ps by which a later pin of a path may read earli
 
 class PathError(CounterError):
     pass
+
+
+def window(at, period):
+    """The start and stop of the cycle of the rising clock edge at `at`."""
+    return at - WINDOW[0] * period, at + WINDOW[1] * period
 
 
 @dataclass
@@ -203,7 +201,7 @@ def matches(path, netlist, waves, deck, period):
     for cycle, at in enumerate(clock_edges(waves, deck)):
         if not deck.enabled[cycle]:
             continue
-        start, stop = at - WINDOW[0] * period, at + WINDOW[1] * period
+        start, stop = window(at, period)
         arrivals = []
         for point, net in zip(path.points, nets):
             moved = transition(waves[net], start, stop)
@@ -324,7 +322,7 @@ def clock_arrivals(paths, netlist, library, waves, deck, period):
         wave = waves[pin_net(pin, netlist)]
         runs = []
         for at, enabled in zip(edges, deck.enabled):
-            moved = transition(wave, at - WINDOW[0] * period, at + WINDOW[1] * period) if enabled else None
+            moved = transition(wave, *window(at, period)) if enabled else None
             if moved and moved[1] > 0:
                 runs.append(moved[0] - at)
         if not runs:
