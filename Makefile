@@ -122,7 +122,7 @@ $(BUILD)/netlist/$(AGED_CORNER)/$(1).sp: $(SOURCES) config/mission_profile.toml
 .PHONY: aged-check-$(1)
 aged-check-$(1): $(AGED_LIB_DIR)/$(1).lib $(BUILD)/netlist/$(AGED_CORNER)/$(1).sp $(call aged_dir,$(1))/gate.json \
         $(call aged_chunks,$(1)) $(call aged_ray,$(1))
-	$$(RUDAS) unseen-gate $(call aged_dir,$(1))/gate.json
+	$$(RUDAS) unseen-gate $(call aged_dir,$(1))/gate.json --pending signoff/pending
 	$$(RUDAS) aged-pulse-check $(1) $(AGED_LIB_DIR)/$(1).lib --corner $(CORNER) --jobs $$(JOBS)
 	$$(RUDAS) aged-monotone $(1) --corner $(CORNER) --model $(call aged_dir,$(1))/model.json \
 	    $(call aged_chunks,$(1)) $(call aged_ray,$(1))

@@ -227,9 +227,34 @@ def report_lines(gate, commit):
     return lines
 
 
-def main_verdict(gate_path, report=None, commit="unknown"):
+def pending_key(cell_name, group):
+    """The signoff/pending key of a timing group left out of the aged Liberty:
+    aged-arc/CELL/RELATED-PIN/TIMING_TYPE, and @WHEN where it has one, without spaces."""
+    text = group.replace(" -> ", "-").replace(" when ", "@").replace(" ", "/", 1).replace(" ", "")
+    return f"aged-arc/{cell_name}/{text}"
+
+
+def listed_rows(pending_path, cell_name):
+    """The aged-arc keys of one cell on the pending list."""
+    path = Path(pending_path)
+    if not path.is_file():
+        raise AgedTableError(f"{path} does not exist")
+    prefix = f"aged-arc/{cell_name}/"
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#") and line.split()[0].startswith(prefix)}
+
+
+def pending_verdict(cell_name, missed, listed):
+    """(unlisted misses, listed rows that no longer miss): a group that misses must be listed by
+    name, and a listed group must still miss."""
+    keys = {pending_key(cell_name, group): group for group in missed}
+    return sorted(group for key, group in keys.items() if key not in listed), sorted(set(listed) - set(keys))
+
+
+def main_verdict(gate_path, report=None, commit="unknown", pending_path=None):
     """The gate's verdict from its file: 1 when a group misses, and an error when the file is
-    missing or garbled."""
+    missing or garbled. With a pending list, a group that misses passes when the list names it
+    (it is left out of the aged Liberty), and a listed group that no longer misses fails."""
     gate = read_json(gate_path, "the unseen-vector gate has not run")
     try:
         rows = gate["rows"]
@@ -251,9 +276,20 @@ def main_verdict(gate_path, report=None, commit="unknown"):
         row = worst[group]
         print(f"unseen gate MISS {gate['cell']} {group}: {row['table']} error {row['error']:.2f} ps against "
               f"{row['bound']:.2f} ps; left out of the aged Liberty")
-    print(f"unseen gate {gate['cell']}: {'FAIL' if missed else 'PASS'} ({len(worst) - len(missed)} of "
-          f"{len(worst)} groups, {len(rows)} points)")
-    return 1 if missed else 0
+    unlisted, stale = list(missed), []
+    if pending_path is not None:
+        unlisted, stale = pending_verdict(gate["cell"], missed, listed_rows(pending_path, gate["cell"]))
+        for group in missed:
+            if group not in unlisted:
+                print(f"unseen gate {gate['cell']} {group}: listed in {pending_path} as "
+                      f"{pending_key(gate['cell'], group)}")
+        for key in stale:
+            print(f"unseen gate {gate['cell']}: {key} is listed in {pending_path} but its group no longer misses")
+    failed = bool(unlisted or stale)
+    print(f"unseen gate {gate['cell']}: {'FAIL' if failed else 'PASS'} ({len(worst) - len(missed)} of "
+          f"{len(worst)} groups within their bound, {len(missed) - len(unlisted)} left out and listed, "
+          f"{len(rows)} points)")
+    return 1 if failed else 0
 
 
 def main_monotone(cell_name, corner_name, model_path, runs, pending_path):

@@ -205,7 +205,7 @@ def command_aged_gate(args):
 
 def command_unseen_gate(args):
     from . import agedgate
-    return agedgate.main_verdict(args.gate, args.report, args.commit)
+    return agedgate.main_verdict(args.gate, args.report, args.commit, args.pending)
 
 
 def command_aged_tables(args):
@@ -342,6 +342,7 @@ def parser():
                 "commit")
     p.add_argument("gate")
     p.add_argument("--report", help="also write the short report of the gate here")
+    p.add_argument("--pending", help="a pending list whose aged-arc rows name the groups left out")
 
     p = command("aged-tables", "the mission-aged tables of one cell for rudas liberty", command_aged_tables,
                 "cell", "corner", "model", "out")

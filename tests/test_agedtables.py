@@ -557,3 +557,39 @@ def test_report_lists_the_release_kinds_it_has_and_refuses_an_unknown_one():
     assert not any(line.startswith("| removal |") for line in lines)
     with pytest.raises(AgedTableError, match="unknown kind"):
         agedgate.report_lines({"cell": "X", "corner": "tt", "rows": [row("non_seq", 1.0)]}, "abc1234")
+
+
+# Groups left out and listed
+
+def test_pending_key_of_a_group():
+    assert agedgate.pending_key("X", "CLK -> D hold_rising when (!SE)") == "aged-arc/X/CLK-D/hold_rising@(!SE)"
+    assert agedgate.pending_key("X", "CLK -> RESETN recovery_rising") == "aged-arc/X/CLK-RESETN/recovery_rising"
+
+
+@pytest.mark.parametrize("missed", [["CLK -> D hold_rising", "CLK -> D setup_rising"],
+                                    ["CLK -> D setup_rising", "CLK -> D hold_rising"]])
+def test_a_missed_group_passes_only_when_listed_and_a_listed_one_must_still_miss(missed):
+    listed = {"aged-arc/X/CLK-D/hold_rising"}
+    assert agedgate.pending_verdict("X", missed, listed) == (["CLK -> D setup_rising"], [])
+    assert agedgate.pending_verdict("X", ["CLK -> D hold_rising"], listed) == ([], [])
+    assert agedgate.pending_verdict("X", [], listed) == ([], ["aged-arc/X/CLK-D/hold_rising"])
+
+
+def test_verdict_with_a_pending_list(tmp_path, capsys):
+    def row(group, error):
+        return {"group": group, "table": "rise_constraint", "kind": "hold", "vector": "check0",
+                "point": [5.0, 5.0], "direct": 1.0, "table_value": 1.0 + error, "error": error, "bound": 3.0,
+                "on_subgrid": True}
+
+    gate = tmp_path / "gate.json"
+    gate.write_text(json.dumps({"cell": "X", "corner": "tt", "rows": [row("CLK -> D hold_rising", 3.01),
+                                                                       row("CLK -> D setup_rising", 2.99)]}))
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n")
+    assert agedgate.main_verdict(gate, pending_path=pending) == 1
+    pending.write_text("aged-arc/X/CLK-D/hold_rising  3.01 ps against 3 ps at 5, 5\n")
+    assert agedgate.main_verdict(gate, pending_path=pending) == 0
+    assert "listed in" in capsys.readouterr().out
+    assert agedgate.main_verdict(gate) == 1
+    with pytest.raises(AgedTableError, match="does not exist"):
+        agedgate.main_verdict(gate, pending_path=tmp_path / "none")
