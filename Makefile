@@ -118,6 +118,13 @@ $(AGED_LIB_DIR)/$(1).lib: $(call aged_tables,$(1))
 $(BUILD)/netlist/$(AGED_CORNER)/$(1).sp: $(SOURCES) config/mission_profile.toml
 	$$(RUDAS) aged-netlist $(1) --corner $(CORNER)
 
+# the unseen-vector gate judged again on the runs already made (a planted fault's command in signoff)
+.PHONY: unseen-gate-$(1)
+unseen-gate-$(1):
+	$$(RUDAS) aged-gate $(1) --corner $(CORNER) --model $(call aged_dir,$(1))/model.json \
+	    --out $(call aged_dir,$(1))/gate.json $(call aged_chunks,$(1)) $(call aged_gate_points,$(1))
+	$$(RUDAS) unseen-gate $(call aged_dir,$(1))/gate.json --pending signoff/pending
+
 # the checks of one aged cell: the unseen-vector gate, the pulse widths replayed, monotonicity
 .PHONY: aged-check-$(1)
 aged-check-$(1): $(AGED_LIB_DIR)/$(1).lib $(BUILD)/netlist/$(AGED_CORNER)/$(1).sp $(call aged_dir,$(1))/gate.json \
@@ -143,7 +150,7 @@ $(AGED_FULL_LIBRARY): $(foreach cell,$(AGED_CELLS),$(AGED_LIB_DIR)/$(cell).lib)
 	$(RUDAS) merge $^ --library rudas_$(AGED_CORNER) --out $@
 
 library-aged: $(AGED_FULL_LIBRARY) $(foreach cell,$(AGED_CELLS),aged-check-$(cell))
-	$(RUDAS) arcs --liberty $(AGED_FULL_LIBRARY) --corner $(CORNER) \
+	$(RUDAS) arcs --liberty $(AGED_FULL_LIBRARY) --corner $(CORNER) --pending signoff/pending \
 	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)_library.txt
 
 signoff-aged: library-aged

@@ -240,7 +240,14 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        ``constraint_edge_swap`` (data edge swapped in the decks, sample rebuilt in the copy).
        The aged setup and hold of the committed aged sample are replayed the same way on a
        netlist aged by the test's own device-line edit
-       (``tests/test_second_aged.py::test_aged_constraint_replay``).
+       (``tests/test_second_aged.py::test_aged_constraint_replay``). DFFASRHQNx1's RESETN
+       recovery under ``D * SETN`` at RESETN 20 ps and CLK 80 ps is replayed, fresh and aged, in
+       ``tests/cases/second/recovery.sp``, which presets the flop by a full cycle before the
+       release (``tests/test_second_recovery.py::test_recovery_replay``). Fresh, the written
+       -37.79 ps fails at minus 1 ps as it must but also at plus 1 ps, a listed miss (strict
+       xfail): the deck's limit lies 1.1 ps later. Our probes start from the write-cycle
+       snapshot with ``uic``, and the first time step moves two floating stack nodes (N_17 from
+       0.454 to 0.239 V), after which the flop recovers sooner than after a real preset cycle.
        The replay found hold fall 1.5 ps short and cell_fall 2.7 % fast at the lightest load,
        both from the ``.ic`` start; fixed by the state snapshot (R4).
    * - R15. Pulse width, non-sequential and leakage not aged

@@ -183,6 +183,18 @@ def compare_cell(description, corner="tt"):
     return compare(description["arcs"], kit_arcs(group), inputs)
 
 
+def leave_out_listed(cell, result, listed):
+    """The result with each missing kit arc that signoff/pending lists as left out of an aged
+    Liberty (an aged-arc/CELL/RELATED-PIN/TIMING_TYPE row, any when) moved from missing to left
+    out; those do not fail the comparison."""
+    prefixes = {"/".join(row.split("/")[:4]).split("@")[0] for row in listed if row.startswith(f"aged-arc/{cell}/")}
+    missing, left_out = [], []
+    for item in result["missing"]:
+        pin, related, timing_type, _ = item["key"]
+        (left_out if f"aged-arc/{cell}/{related}-{pin}/{timing_type}" in prefixes else missing).append(item)
+    return dict(result, missing=missing, left_out=left_out, passed=not missing and not result["mismatched"])
+
+
 def format_report(cell, result):
     def show(arc_key):
         pin, related, kind, sense = arc_key
@@ -195,6 +207,8 @@ def format_report(cell, result):
         lines.append(f"  found     {show(item['key'])} when {item['when'] or 'default (no when)'}")
     for item in result["missing"]:
         lines.append(f"  missing   {show(item['key'])} when {item['when']}")
+    for item in result.get("left_out", []):
+        lines.append(f"  left out  {show(item['key'])} when {item['when']}: listed in signoff/pending")
     for item in result["mismatched"]:
         lines.append(f"  mismatch  {show(item['key'])} kit when {item['when']} against ours {item['ours']}")
     for item in result["extra"]:

@@ -85,6 +85,10 @@ def command_arcs(args):
     if args.liberty:
         for path in args.liberty:
             for name, result in arccheck.compare_liberty(path, args.corner):
+                if args.pending:
+                    rows = Path(args.pending).read_text().splitlines()
+                    result = arccheck.leave_out_listed(name, result, [row.split()[0] for row in rows
+                                                                      if row.strip() and not row.startswith("#")])
                 failed += not result["passed"]
                 lines.append(f"{path}: " + arccheck.format_report(name, result))
     if args.cells or not args.liberty:
@@ -276,6 +280,7 @@ def parser():
     p = command("arcs", "compare discovered arcs with the shipped Liberty", command_arcs, "cells", "corner")
     p.add_argument("--report")
     p.add_argument("--liberty", nargs="+", help="also compare every cell of these written Liberty files")
+    p.add_argument("--pending", help="a pending list whose aged-arc rows name the groups left out of an aged Liberty")
 
     p = command("characterise", "measure one cell's tables at one corner", command_characterise,
                 "cell", "corner", "out", "jobs")

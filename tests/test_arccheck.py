@@ -196,3 +196,17 @@ def test_written_groups_without_a_default_miss_the_kit_default():
 def test_flavours_meet_their_own_kit_liberty(flavour):
     cell = f"SDFHx2_ASAP7_75t_{flavour}"
     assert arccheck.compare_cell(discover.describe(cell))["passed"]
+
+
+def test_a_missing_arc_listed_as_left_out_does_not_fail():
+    result = {"missing": [{"key": ("D", "CLK", "setup_rising", None), "when": [None]},
+                          {"key": ("RESETN", "CLK", "removal_rising", None), "when": ["(D * SETN)"]}],
+              "mismatched": [], "matched": [], "extra": [], "passed": False}
+    listed = ["aged-arc/X/CLK-D/setup_rising@(RESETN*SETN)", "aged-arc/Y/CLK-RESETN/removal_rising"]
+    found = arccheck.leave_out_listed("X", result, listed)
+    assert [item["key"][2] for item in found["left_out"]] == ["setup_rising"]
+    assert [item["key"][2] for item in found["missing"]] == ["removal_rising"] and not found["passed"]
+    listed.append("aged-arc/X/CLK-RESETN/removal_rising")
+    found = arccheck.leave_out_listed("X", result, listed)
+    assert found["passed"] and not found["missing"] and len(found["left_out"]) == 2
+    assert "left out  CLK -> RESETN removal_rising" in arccheck.format_report("X", found)
