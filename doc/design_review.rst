@@ -187,13 +187,24 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        0.79 ps on delay, 0.48 ps on slew and 0.84 ps on constraints, inside the 3 % or 1.2 ps
        target; with interpolation the worst is 2.86 ps of the 3 ps on hold fall at D 80 ps,
        CLK 5 ps, where the shift bends along the data slew edge that the five-point surface
-       takes as straight.
+       takes as straight. The other cells of the first set (``make library-aged``,
+       reports/unseen_CELL_tt.md) pass on every group written: the worst constraint errors are
+       1.45 ps (DLLx1), 1.73 ps (DHLx1), 1.82 ps (ICGx1), 2.48 ps (SDFHx2) and 2.60 ps
+       (DFFASRHQNx1 recovery). Six groups of DFFASRHQNx1 miss and are left out of the aged
+       Liberty, listed in ``signoff/pending`` by name: D setup and hold and RESETN removal, by
+       3.12 to 4.06 ps at subgrid corners of the mission or a check vector. There the shifts
+       over the fitting vectors span -22 to +23 ps, and a model linear in the shifts does not
+       follow them to 3 ps.
      - ``tests/test_grids.py::test_study_points``, ``::test_miss_just_past_floor``,
        ``::test_no_miss_just_inside_floor``; ``make grids``, committed as
        ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``tests/test_agedtables.py::test_gate_bounds_just_inside_and_past``;
        ``make sample-aged`` in CI (reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md); planted fault
        ``aged_shift_sign`` in ``signoff/sample_aged.toml`` (the shift subtracted), caught by
-       ``make unseen-gate``
+       ``make unseen-gate``; ``make library-aged`` for the first set, with planted fault
+       ``aged_release_fresh`` in ``signoff/rudas_tt_aged.toml`` (recovery and removal written
+       fresh), caught by ``make unseen-gate-DFFASRHQNx1_ASAP7_75t_R``;
+       ``tests/test_agedtables.py::test_recovery_shift_off_the_subgrid_by_hand``,
+       ``::test_verdict_with_a_pending_list``
    * - R12. Per-arc bounds and the path
      - Counter stage floors and slew errors use 9.7 % of the 10 % path bound before any pin
        capacitance error.
@@ -265,7 +276,11 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        written deck within 5 % in the four CLK-high states, and lists the CLK-low state at 7 % as
        a strict xfail. The aged Liberty of DFFHQNx2 carries these widths, with pin capacitance and
        the leakage of every state measured on the same netlist (``agedtables.aged_cell``). The
-       other cells are not built.
+       whole first set at tt is built the same way (``make library-aged``), and DFFASRHQNx1's
+       non-sequential setup and hold tables are measured whole on its mission-aged netlist and
+       written as measured. Every pulse-width table of the six cells captures at the aged width
+       plus 1 ps and fails at minus 1 ps; the aged widths move by -1.75 ps (DFFASRHQNx1's RESETN
+       pulse at 320 ps) to +8.19 ps (DHLx1's CLK pulse at 320 ps) (reports/aged_shifts_tt.md).
      - ``rudas aged-pulse-check`` in ``make sample-aged``: the written aged widths replayed on the
        mission-aged netlist at plus and minus 1 ps. Planted fault ``aged_pulse_fresh`` in
        ``signoff/sample_aged.toml`` (fresh widths written into the aged Liberty), caught by that
@@ -330,7 +345,8 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        cells or constraint groups, never by samples or checks, until CI ends within 50 minutes.
      - Measured CI time in ``reports/budget.md``. The aged sample of DFFHQNx2 runs whole in CI
        (delay, slew, setup and hold), after its constraint points were bisected together and no
-       longer one ngspice process a probe each.
+       longer one ngspice process a probe each. The other five aged cells are not in CI: they
+       cost about 14 core-hours, under two hours on eight cores (``make library-aged``).
    * - R21. No input probabilities for the counter's gates
      - INVx1, NAND2xp5, NOR2xp33 and XOR2xp5 have pins the profile does not name, so stress
        stops.
@@ -362,9 +378,10 @@ Second review (issue 6)
 2. Cross-check repeating the measurement (R14): fixed; the replay deck of
    ``tests/test_second_simulation.py`` reads the written Liberty and must pass at the value plus
    1 ps and fail at minus 1 ps, and the planted ``constraint_edge_swap`` fault is caught by it.
-3. Pulse width, non-sequential constraints and leakage not aged (R15): DFFHQNx2's pulse width
-   and leakage are measured on its mission-aged netlist at tt, the width replayed at plus and
-   minus 1 ps, and written in its aged Liberty; the other cells stay on ``aged/direct-figures``.
+3. Pulse width, non-sequential constraints and leakage not aged (R15): at tt they are measured on
+   each cell's mission-aged netlist, the widths replayed at plus and minus 1 ps, and written in
+   the aged Liberty; the aged corners ff and ss and the second simulations of the aged
+   non-sequential constraints and leakage stay on ``aged/direct-figures``.
 4. Log interpolation of constraint shifts (R16): fixed; shifts are interpolated linearly in slew
    and load, and the gate judges it at points off the subgrid.
 5. Derates near zero delay (R17): not built yet, ``derate/sdc``; the rule is in the table.

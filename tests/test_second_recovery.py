@@ -33,7 +33,6 @@ DECK = Path(__file__).parent / "cases" / "second" / "recovery.sp"
 # (name, written Liberty, aged netlist, library name)
 VARIANTS = [
     pytest.param(("fresh", ROOT / "samples" / "tt" / f"{CELL}.lib", False, "rudas_tt"), id="fresh"),
-    # skipped while the file is not committed
     pytest.param(("aged", ROOT / "samples" / "tt_aged" / f"{CELL}.lib", True, "rudas_tt_aged"), id="aged"),
 ]
 
@@ -234,7 +233,7 @@ class Bench:
 def variant(request):
     _, path, _, _ = request.param
     if not path.is_file():
-        pytest.skip(f"{path} is not written yet")
+        pytest.fail(f"{path} does not exist")
     return request.param
 
 
@@ -297,12 +296,12 @@ def test_recovery_point_shows_a_swapped_axis(written):
 # Replay
 
 FRESH_MISS = (
-    "the written -37.793 ps at RESETN 20 ps, CLK 80 ps is 1.1 ps short for this deck: at -36.793 ps QN "
-    "ends at 0 V but its delay is 83.44 ps against 1.1 x 75.52 ps relaxed, and the deck's limit lies "
-    "between -36.7 and -36.6 ps. The characteriser's probes start from the write-cycle snapshot with "
-    "uic, whose first step moves the floating stack nodes N_17 from 0.454 to 0.239 V and N_22 from "
-    "0.141 to 0.052 V; after the preset cycle here they are at 0.446 and 0.141 V, as in the snapshot, "
-    "and the flop recovers later. Its own probe at -37.793 ps gives 82.90 ps, this deck 86.17 ps")
+    "the written -37.793 ps at RESETN 20 ps, CLK 80 ps is short for this deck: at -36.793 ps QN ends at "
+    "0 V but its delay is 83.39 ps against 1.1 x 75.45 ps relaxed. Traced on this deck before its 1 Gohm "
+    "shunt (then 83.44 against 1.1 x 75.52 ps, the limit between -36.7 and -36.6 ps): the characteriser's "
+    "probes start from the write-cycle snapshot with uic, whose first step moves the floating stack nodes "
+    "N_17 from 0.454 to 0.239 V and N_22 from 0.141 to 0.052 V; after the preset cycle here they are at "
+    "0.446 and 0.141 V, as in the snapshot, and the flop recovers later")
 
 # (variant, side): why the replay misses
 MISSES = {("fresh", 1): FRESH_MISS}

@@ -2,9 +2,10 @@
 .include "<<MODEL>>"
 .include "<<NETLIST>>"
 .temp <<TEMP>>
-* No rshunt: the operating point converges with RESETN low, and a shunt would drain the floating
-* nodes below.
-.option method=gear reltol=1e-4
+* The operating point of the mission-aged netlist with RESETN low fails to converge without a shunt
+* on every node. At 1 Gohm the floating nodes below would take about 0.1 us to drain, far beyond
+* the few nanoseconds of this deck.
+.option method=gear reltol=1e-4 rshunt=1e9
 
 * supplies
 vvdd VDD 0 <<VDD>>

@@ -178,8 +178,12 @@ compares the aged table, as OpenSTA interpolates it, with direct runs at every s
 four full-grid points off the subgrid (for constraints 40 and 80 ps on each slew) and at two cell
 centres per table. The worst error must be within 5 % or 2 ps, whichever is larger, for delay and
 slew, and 3 ps for setup, hold, recovery and removal. A timing group that misses is left out of the aged Liberty and
-`rudas unseen-gate` exits 1, which fails `make sample-aged` and CI. reports/unseen_CELL_tt.md
-has the worst error per kind. A mission vector with a shift outside the sampled box is printed as
+`rudas unseen-gate` exits 1, which fails `make sample-aged` and CI. In `make library-aged` such
+a group passes only when `signoff/pending` names it as `aged-arc/CELL/RELATED-PIN/TIMING_TYPE`
+(with `@WHEN` for a conditional group) with its error, and the written-arc comparison then
+accepts its absence; a listed group that no longer misses fails. reports/unseen_CELL_tt.md
+has the worst error per kind, and reports/aged_shifts_tt.md the smallest and largest mission
+shift of each cell and kind. A mission vector with a shift outside the sampled box is printed as
 model extrapolation by `rudas aged-tables`. A delay that falls along the ray fails
 `rudas aged-monotone` unless `signoff/pending` lists it as `monotone/CASE/TABLE`.
 

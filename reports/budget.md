@@ -148,6 +148,45 @@ same to the bit (reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md did not move). `make 
 sample-aged` on all eight cores after `make sample`, with the delay and pulse decks already in the
 cache, took 6 min 37 s and 48.5 core-minutes at those sources.
 
+## The aged first set at tt
+
+Transients per cell of `make -k -j40 JOBS=8 library-aged` at commit abee2eb, counted by `rudas aged`
+and `rudas aged-points` (each counts the transients its vectors take, cached or not). The regression
+runs are the zero, 40 fitting, 4 check and mission vectors at the subgrid (delay and slew at 4 x 4,
+every setup, hold, recovery and removal table at its corners and 160 ps); the gate runs are the
+check and mission vectors off the subgrid, the ray runs 0.5 and 1.5 times the mission at one point.
+`rudas aged-pulse` then measures pulse width, the non-sequential constraints, pin capacitance and
+leakage on the mission-aged netlist with the fresh tasks; it records no count, so the last column
+gives the same tasks' fresh count from the fresh tables' parts.
+
+| cell | regression | gate | ray | all direct runs | mission-netlist tasks (fresh count) |
+|---|---|---|---|---|---|
+| DFFHQNx2 | 11636 | 1352 | 8 | 12996 | 1416 |
+| DLLx1 | 12690 | 1352 | 16 | 14058 | 716 |
+| DHLx1 | 12705 | 1352 | 16 | 14073 | 716 |
+| ICGx1 | 24114 | 2614 | 28 | 26756 | 2926 |
+| SDFHx2 | 66504 | 7952 | 32 | 74488 | 5728 |
+| DFFASRHQNx1 | 34651 | 3169 | 68 | 37888 | 12504 |
+
+SDFHx2 costs most, with six minterms of setup and hold on each of D, SI and SE. DFFASRHQNx1's
+mission-netlist tasks include its non-sequential tables (8236 transients fresh), whose step checks
+run down to 0.25 ps.
+
+The whole build ran from 01:43 to 03:32 on all eight cores: 108 min 59 s of wall time and 835
+core-minutes (813 user, 22.5 system). It is not a build from an empty cache: DFFHQNx2's runs were
+in the cache from earlier builds, and two starts stopped within the first 14 minutes (one to
+queue the spice slots behind a gate file, one to measure the non-sequential constraints on the
+mission-aged netlist instead of regressing them) left their finished runs in the cache. The
+last 10 minutes ran DFFASRHQNx1's non-sequential tables alone on two or three cores. Shared by
+transients, the 835 core-minutes come to about 0.26 core-seconds a transient, or roughly 65
+core-minutes for DLLx1 and DHLx1 each, 130 for ICGx1, 355 for SDFHx2 and 220 for DFFASRHQNx1;
+this is a share by count, not a measurement per cell. A full aged tt library on eight cores is
+therefore a little under two hours, about 14 core-hours.
+
+Before the slot gate, every thread that waited for a spice slot looked at all eight slot files
+every 20 ms; with 40 `rudas` processes under make that took about a fifth of the machine in
+system time. Waiters now queue on one gate file and only the first looks for a free slot.
+
 ## The aged sample in CI
 
 CI builds the aged sample whole: DFFHQNx2's delay, slew, setup and hold regressed, and its pulse
