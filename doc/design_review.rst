@@ -259,6 +259,9 @@ that keeps it open. Where a part is not built, the row states the rule the findi
        xfail): the deck's limit lies 1.1 ps later. Our probes start from the write-cycle
        snapshot with ``uic``, and the first time step moves two floating stack nodes (N_17 from
        0.454 to 0.239 V), after which the flop recovers sooner than after a real preset cycle.
+       Aged (the committed aged sample on the netlist aged by the test's own edit), the written
+       -38.27 ps passes at plus 1 ps (QN in 85.45 ps against 1.1 times 78.80 ps relaxed) and fails
+       at minus 1 ps (90.20 ps).
        The replay found hold fall 1.5 ps short and cell_fall 2.7 % fast at the lightest load,
        both from the ``.ic`` start; fixed by the state snapshot (R4).
    * - R15. Pulse width, non-sequential and leakage not aged
