@@ -174,7 +174,7 @@ signoff-sample-aged: sample-aged
 	signoff run signoff/sample_aged.toml
 
 reports/unseen_%_$(CORNER).md: $(BUILD)/ageing/%/$(CORNER)/gate.json
-	$(RUDAS) unseen-gate $< --report $@ --commit $$(git rev-parse --short HEAD)
+	$(RUDAS) unseen-gate $< --pending signoff/pending --report $@ --commit $$(git rev-parse --short HEAD)
 
 reports/aged_$(SAMPLE)_$(CORNER).md: $(CHUNK_FILES) $(AGED)/pulse_mission.json
 	$(RUDAS) aged-report $^ --out $@ --commit $$(git rev-parse --short HEAD)

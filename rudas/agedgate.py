@@ -196,7 +196,9 @@ def report_kinds(rows):
     return [kind for kind in GATE_KINDS if kind in GATE_KINDS[:4] or kind in present]
 
 
-def report_lines(gate, commit):
+def report_lines(gate, commit, listed=None):
+    """The report of the gate; with the aged-arc rows of the pending list, the groups that miss
+    and are listed are named as left out rather than failing."""
     rows = gate["rows"]
     worst, missed = gate_verdict(rows)
     lines = [f"# Unseen-vector gate of {gate['cell']} at {gate['corner']}_aged", "",
@@ -222,8 +224,18 @@ def report_lines(gate, commit):
     lines += ["", "The worst error is the one nearest its bound. On the subgrid the table holds the prediction "
                   "itself, so the last column is the model's own error; off the subgrid it adds the "
                   "interpolation of the shift and of the fresh table.", ""]
-    lines.append(f"Verdict: {'FAIL, ' + ', '.join(missed) + ' left out of the aged Liberty' if missed else 'PASS'} "
-                 f"({len(worst) - len(missed)} of {len(worst)} timing groups, {len(rows)} points).")
+    unlisted, stale = (missed, []) if listed is None else pending_verdict(gate["cell"], missed, listed)
+    verdict = "FAIL" if unlisted or stale else "PASS"
+    lines.append(f"Verdict: {verdict} ({len(worst) - len(missed)} of {len(worst)} timing groups within their bound, "
+                 f"{len(rows)} points).")
+    if missed:
+        lines += ["", "Left out of the aged Liberty, each with its worst error:", ""]
+        lines += [f"- {group}: {worst[group]['table']} {worst[group]['error']:.2f} ps against "
+                  f"{worst[group]['bound']:.2f} ps at {worst[group]['point'][0]:g}, {worst[group]['point'][1]:g} of "
+                  f"{worst[group]['vector']}, " + ("not listed in signoff/pending" if group in unlisted
+                                                   else f"listed in signoff/pending as {pending_key(gate['cell'], group)}")
+                  for group in missed]
+    lines += [f"- {key} is listed in signoff/pending but no longer misses" for key in stale]
     return lines
 
 
@@ -264,7 +276,8 @@ def main_verdict(gate_path, report=None, commit="unknown", pending_path=None):
     if not rows:
         raise AgedTableError(f"{gate_path} holds no gate rows")
     if report:
-        Path(report).write_text("\n".join(report_lines(gate, commit)) + "\n")
+        listed = None if pending_path is None else listed_rows(pending_path, gate["cell"])
+        Path(report).write_text("\n".join(report_lines(gate, commit, listed)) + "\n")
     for kind in report_kinds(rows):
         found = [row for row in rows if row["kind"] == kind]
         if found:

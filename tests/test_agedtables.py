@@ -588,8 +588,13 @@ def test_verdict_with_a_pending_list(tmp_path, capsys):
     pending.write_text("# rows\n")
     assert agedgate.main_verdict(gate, pending_path=pending) == 1
     pending.write_text("aged-arc/X/CLK-D/hold_rising  3.01 ps against 3 ps at 5, 5\n")
-    assert agedgate.main_verdict(gate, pending_path=pending) == 0
+    report = tmp_path / "report.md"
+    assert agedgate.main_verdict(gate, report=report, pending_path=pending) == 0
     assert "listed in" in capsys.readouterr().out
+    text = report.read_text()
+    assert "Verdict: PASS (1 of 2 timing groups within their bound" in text
+    assert "- CLK -> D hold_rising: rise_constraint 3.01 ps against 3.00 ps" in text
+    assert "listed in signoff/pending as aged-arc/X/CLK-D/hold_rising" in text
     assert agedgate.main_verdict(gate) == 1
     with pytest.raises(AgedTableError, match="does not exist"):
         agedgate.main_verdict(gate, pending_path=tmp_path / "none")
