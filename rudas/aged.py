@@ -5,10 +5,13 @@ Each vector gets its own aged copy of the netlist (Bench with shifts). On it:
 - delay and slew of every delay case at the 4 x 4 subgrid: the slews 5, 20, 80 and 320 ps, named
   by value, and the loads of the delay grid at positions 0, 2, 4 and 6, each arc at the time step
   its fresh step check chose;
-- every regressed constraint table (setup and hold, recovery and removal) at its four corners and at 160 ps on both slews, bisected together at 0.5 ps from the fresh value
-  widened by MARGIN_BASE plus MARGIN_PER_MV times the vector's largest shift in mV (R6), at the
-  fresh table's step; a release table measured from several stored states takes the greatest of
-  them at each point, as the fresh table does.
+- every regressed constraint table (setup and hold, recovery and removal) at its four corners and
+  at 160 ps on both slews, bisected together at 0.5 ps from the fresh value widened by MARGIN_BASE
+  plus MARGIN_PER_MV times the vector's largest shift in mV (R6), at the fresh table's step; a
+  release table measured from several stored states takes the greatest of them at each point, as
+  the fresh table does.
+Pulse width, the non-sequential constraints, pin capacitance and leakage are not regressed: they
+are measured on the mission-aged netlist (main_pulse).
 The vector of zeros runs the same way, so that a shift is aged minus fresh by one method.
 """
 
@@ -114,12 +117,8 @@ def constraint_calls(bench, parts, points, width, runs, kinds):
     found = []
     for arc in constraint_arcs(bench.analysis):
         timing_type = arc["timing_type"]
-        if timing_type == "min_pulse_width":
-            continue
         task = next((kind for kind in kinds if timing_type.startswith(kind + "_")), None)
         if task not in KINDS:
-            continue
-        if task is None:
             continue
         part = parts[task]
         if task in ("setup", "hold"):
