@@ -244,5 +244,7 @@ has just built with the committed ICGx1 sample, `make sample-aged` and `signoff 
 reference check against the kit's fresh tables is not applicable. The committed samples
 `samples/tt/DFFHQNx2_ASAP7_75t_R.lib`, those of the eight combinational cells and
 `samples/tt_aged/DFFHQNx2_ASAP7_75t_R.lib` are made by
-`make sample` and `make sample-aged` and are compared with the builds by signoff's `rebuilt` check. The review of the plan and what covers each finding is in
+`make sample` and `make sample-aged` and are compared with the builds by signoff's `rebuilt` check.
+The other aged samples under `samples/tt_aged` are made by `make library-aged`, which CI does not
+run (about 14 core-hours, reports/budget.md); `tests/test_second_recovery.py` replays one of them. The review of the plan and what covers each finding is in
 `doc/design_review.rst`, and the run costs are in `reports/budget.md`.
