@@ -90,8 +90,9 @@ RAY_FILES = $(call aged_ray,$(SAMPLE))
 
 # One cell's rules: the direct aged runs on the sampled delta-VT vectors (a target a chunk of 10),
 # the runs off the subgrid at the check and mission vectors and on the monotonicity ray, pulse
-# width, pin capacitance and leakage on the mission-aged netlist, the ridge models, the unseen-vector
-# gate, the aged tables and Liberty, and the netlist signoff simulates for the aged corner.
+# width, non-sequential constraints, pin capacitance and leakage on the mission-aged netlist, the
+# ridge models, the unseen-vector gate, the aged tables and Liberty, and the netlist signoff
+# simulates for the aged corner.
 define aged_rules
 $(call aged_dir,$(1))/chunk%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(1).json
 	$$(RUDAS) aged $(1) --corner $(CORNER) --chunk $$* --jobs $$(JOBS) --out $$@

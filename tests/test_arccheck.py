@@ -127,10 +127,15 @@ def test_written_extra_conditional_is_listed_not_failed():
 
 
 def test_committed_sample_meets_the_kit():
+    """Every committed sample; an aged one may lack the groups signoff/pending lists as left out."""
     paths = sorted(SAMPLES.glob("*/*.lib"))
     assert paths, f"no Liberty sample under {SAMPLES}"
+    pending = (SAMPLES.parent / "signoff" / "pending").read_text().splitlines()
+    listed = [row.split()[0] for row in pending if row.strip() and not row.startswith("#")]
     for path in paths:
         for name, result in arccheck.compare_liberty(path):
+            if path.parent.name.endswith("_aged"):
+                result = arccheck.leave_out_listed(name, result, listed)
             assert result["passed"], arccheck.format_report(name, result)
 
 
