@@ -23,7 +23,7 @@ import pytest
 from conftest import WrittenError, table_variables, text, written_table
 from rudas import kit, netlist, spice, stress
 from test_second_aged import aged_text
-from test_second_simulation import Written
+from test_second_simulation import PROBE_MARGIN, PUSH_OUT, RAIL, Written, probe_passes
 
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
 CORNER = "tt"
@@ -38,11 +38,6 @@ VARIANTS = [
 
 PS = 1e-12
 FF = 1e-15
-
-# pass rule of a recovery probe
-RAIL = 0.10
-PUSH_OUT = 1.10
-PROBE_MARGIN = 1.0
 
 # the constraint
 PIN = "RESETN"
@@ -90,9 +85,7 @@ def recovery_passes(vdd, expected, final, delay, reference):
         raise ReplayError(f"the relaxed delay is {reference!r}")
     if delay is not None and not finite(delay):
         raise ReplayError(f"QN's delay is {delay!r}")
-    if abs(final - vdd * expected) > RAIL * vdd:
-        return False
-    return delay is not None and delay <= PUSH_OUT * reference
+    return probe_passes(vdd, expected, final, delay, reference)
 
 
 # Written Liberty
@@ -248,20 +241,7 @@ def bench(tmp_path_factory, variant, written):
     return Bench(tmp_path_factory.mktemp(f"recovery_{name}"), written, aged, library_name)
 
 
-# Pass rule at its limits
-
-@pytest.mark.parametrize("expected, final, delay, passes", [
-    (0, 0.07 * 0.99, 50.0, True),
-    (0, 0.07 * 1.01, 50.0, False),
-    (1, 0.7 - 0.07 * 0.99, 50.0, True),
-    (1, 0.7 - 0.07 * 1.01, 50.0, False),
-    (0, 0.0, 110.0 - 1e-6, True),
-    (0, 0.0, 110.0 + 1e-6, False),
-    (0, 0.0, None, False),
-])
-def test_recovery_pass_rule_limits(expected, final, delay, passes):
-    assert recovery_passes(0.7, expected, final, delay, 100.0) is passes
-
+# Pass rule: its limits are test_second_simulation's; here the garbled figures
 
 @pytest.mark.parametrize("final, delay, reference", [
     (None, 50.0, 100.0),
