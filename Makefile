@@ -68,21 +68,34 @@ reports/arcs_$(CORNER).md: $(SOURCES)
 	grep -q ': PASS\|: FAIL' $@.partial && mv $@.partial $@
 
 # The ageing model, its unseen-vector gate and the mission-aged Liberty of each cell of the first
-# set; the sample cell's alone in CI
+# set; the sample cell's alone in CI.
+# AGED_CUT=ci is CI's cut by constraint group (design review R20): the aged runs make setup and
+# not hold, so hold is left out of that Liberty, whose files sit apart under names ending in _ci.
+AGED_CUT ?=
+ALL_AGED_KINDS = setup hold recovery removal
+ifeq ($(AGED_CUT),ci)
+AGED_KINDS = setup
+AGED_TAG = _ci
+else ifeq ($(AGED_CUT),)
+AGED_KINDS = $(ALL_AGED_KINDS)
+AGED_TAG =
+else
+$(error AGED_CUT is "$(AGED_CUT)"; it is empty, or ci for CI's cut)
+endif
 AGED_CORNER = $(CORNER)_aged
-AGED_LIB_DIR = $(BUILD)/lib/aged/$(AGED_CORNER)
+AGED_LIB_DIR = $(BUILD)/lib/aged/$(AGED_CORNER)$(AGED_TAG)
 AGED_CHUNKS = 0 1 2 3 4
 AGED_CELLS ?= $(FIRST_SET)
-AGED_FULL_LIBRARY = $(BUILD)/lib/$(AGED_CORNER)/rudas_$(AGED_CORNER).lib
-aged_dir = $(BUILD)/ageing/$(1)/$(CORNER)
+AGED_FULL_LIBRARY = $(BUILD)/lib/$(AGED_CORNER)$(AGED_TAG)/rudas_$(AGED_CORNER).lib
+aged_dir = $(BUILD)/ageing/$(1)/$(CORNER)$(AGED_TAG)
 aged_chunks = $(foreach chunk,$(AGED_CHUNKS),$(call aged_dir,$(1))/chunk$(chunk).json)
 aged_gate_points = $(foreach vector,check0 check1 check2 check3 mission,$(call aged_dir,$(1))/points_$(vector).json)
 aged_ray = $(foreach vector,ray_half ray_high,$(call aged_dir,$(1))/points_$(vector).json)
-aged_tables = $(BUILD)/tables/$(AGED_CORNER)/$(1).json
+aged_tables = $(BUILD)/tables/$(AGED_CORNER)$(AGED_TAG)/$(1).json
 
 # the sample cell's files, as the sample's targets and signoff's planted faults name them
 AGED = $(call aged_dir,$(SAMPLE))
-AGED_LIBRARY = $(BUILD)/lib/sample/$(AGED_CORNER)/rudas_$(AGED_CORNER).lib
+AGED_LIBRARY = $(BUILD)/lib/sample/$(AGED_CORNER)$(AGED_TAG)/rudas_$(AGED_CORNER).lib
 AGED_TABLES = $(call aged_tables,$(SAMPLE))
 CHUNK_FILES = $(call aged_chunks,$(SAMPLE))
 GATE_FILES = $(call aged_gate_points,$(SAMPLE))
@@ -95,10 +108,10 @@ RAY_FILES = $(call aged_ray,$(SAMPLE))
 # simulates for the aged corner.
 define aged_rules
 $(call aged_dir,$(1))/chunk%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(1).json
-	$$(RUDAS) aged $(1) --corner $(CORNER) --chunk $$* --jobs $$(JOBS) --out $$@
+	$$(RUDAS) aged $(1) --corner $(CORNER) --chunk $$* --kinds $(AGED_KINDS) --jobs $$(JOBS) --out $$@
 
 $(call aged_dir,$(1))/points_%.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(1).json
-	$$(RUDAS) aged-points $(1) --corner $(CORNER) --vector $$* --jobs $$(JOBS) --out $$@
+	$$(RUDAS) aged-points $(1) --corner $(CORNER) --vector $$* --kinds $(AGED_KINDS) --jobs $$(JOBS) --out $$@
 
 $(call aged_dir,$(1))/pulse_mission.json: $(SOURCES) config/ageing.toml config/mission_profile.toml $(TABLES)/$(1).json
 	$$(RUDAS) aged-pulse $(1) --corner $(CORNER) --jobs $$(JOBS) --out $$@
@@ -144,15 +157,27 @@ $(AGED_LIBRARY): $(AGED_LIB_DIR)/$(SAMPLE).lib
 
 sample-aged: $(AGED_LIBRARY) aged-check-$(SAMPLE)
 	$(RUDAS) arcs --liberty $(AGED_LIBRARY) --corner $(CORNER) \
-	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER).txt
+	    --unbuilt-kinds $(filter-out $(AGED_KINDS),$(ALL_AGED_KINDS)) \
+	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)$(AGED_TAG).txt
 
-# the mission-aged library of every cell of AGED_CELLS, each checked, and its signoff
-$(AGED_FULL_LIBRARY): $(foreach cell,$(AGED_CELLS),$(AGED_LIB_DIR)/$(cell).lib)
+# The counter's combinational cells aged from the counter's own activity (design review R21): each
+# instance's transistor shifts from its input nets' share of time high in the fresh counter run
+# (make counter-paths writes it), and each cell characterised whole on its aged copy at the
+# greatest shift of each transistor over its instances (rudas/counterage.py).
+COUNTER_COMBINATIONAL = INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
+                        XNOR2xp5_ASAP7_75t_R
+COUNTER_STRESS = $(BUILD)/stress/counter_aged.json
+COUNTER_AGED_LIBS = $(foreach cell,$(COUNTER_COMBINATIONAL),$(BUILD)/lib/aged/$(AGED_CORNER)/$(cell).lib)
+
+# the mission-aged library of every cell of AGED_CELLS, each checked, and the counter's aged
+# combinational cells, and its signoff
+$(AGED_FULL_LIBRARY): $(foreach cell,$(AGED_CELLS),$(AGED_LIB_DIR)/$(cell).lib) $(COUNTER_AGED_LIBS)
 	$(RUDAS) merge $^ --library rudas_$(AGED_CORNER) --out $@
 
 library-aged: $(AGED_FULL_LIBRARY) $(foreach cell,$(AGED_CELLS),aged-check-$(cell))
 	$(RUDAS) arcs --liberty $(AGED_FULL_LIBRARY) --corner $(CORNER) --pending signoff/pending \
-	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)_library.txt
+	    --unbuilt-kinds $(filter-out $(AGED_KINDS),$(ALL_AGED_KINDS)) \
+	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)$(AGED_TAG)_library.txt
 
 signoff-aged: library-aged
 	signoff run signoff/rudas_$(AGED_CORNER).toml
@@ -171,7 +196,9 @@ unseen-gate:
 	    $(CHUNK_FILES) $(GATE_FILES)
 	$(RUDAS) unseen-gate $(AGED)/gate.json
 
-signoff-sample-aged: sample-aged
+# CI's aged sample, by CI's cut (signoff/sample_aged.toml names its files)
+signoff-sample-aged:
+	$(MAKE) AGED_CUT=ci sample-aged
 	signoff run signoff/sample_aged.toml
 
 reports/unseen_%_$(CORNER).md: $(BUILD)/ageing/%/$(CORNER)/gate.json
@@ -257,3 +284,51 @@ counter-paths: $(COUNTER)/cells.lib
 
 reports/paths_$(CORNER).md: counter-paths
 	cp $(BUILD)/reports/paths_$(CORNER).md $@
+
+# The counter's aged combinational cells, from its activity (see COUNTER_COMBINATIONAL above)
+$(BUILD)/stress/counter_activity.toml:
+	@echo "$@ is written by make counter-paths (the fresh counter's run), which comes first" >&2; exit 1
+
+$(COUNTER_STRESS): $(BUILD)/stress/counter_activity.toml config/mission_profile.toml $(SOURCES)
+	$(RUDAS) counter-stress --activity $< --out $@
+
+define counter_aged_rules
+$(BUILD)/tables/$(AGED_CORNER)/parts/$(1).%.json: $(COUNTER_STRESS) $(SOURCES)
+	$$(RUDAS) characterise $(1) --corner $(CORNER) --task $$* --counter-stress $(COUNTER_STRESS) --jobs $$(JOBS) \
+	    --out $$@
+
+$(BUILD)/tables/$(AGED_CORNER)/$(1).json: $(foreach task,$(TASKS),$(BUILD)/tables/$(AGED_CORNER)/parts/$(1).$(task).json)
+	$$(RUDAS) assemble $(1) --corner $(AGED_CORNER) --out $$@ $$^
+
+$(BUILD)/lib/aged/$(AGED_CORNER)/$(1).lib: $(BUILD)/tables/$(AGED_CORNER)/$(1).json
+	$$(RUDAS) liberty $$< --corner $(AGED_CORNER) --out $$@
+endef
+$(foreach cell,$(COUNTER_COMBINATIONAL),$(eval $(call counter_aged_rules,$(cell))))
+
+# The aged counter (rudas/agedpaths.py): OpenSTA with the aged library against the counter at
+# transistor level with every transistor's own delta-VT, under the 10 % gate, and the fresh library
+# with the derate SDC against the same run. LIBERTY is the fresh counter's; AGED_LIBERTY names the
+# aged flop and clock gate, and the aged combinational cells are added here.
+AGED_LIBERTY ?= $(AGED_LIB_DIR)/DFFHQNx2_ASAP7_75t_R.lib $(AGED_LIB_DIR)/ICGx1_ASAP7_75t_R.lib
+AGED_COUNTER_LIB = $(BUILD)/counter/$(AGED_CORNER)/cells.lib
+DERATE_SDC = $(BUILD)/sdc/rudas_$(AGED_CORNER)_derate.sdc
+
+$(AGED_COUNTER_LIB): $(COUNTER_AGED_LIBS) FORCE
+	@mkdir -p $(dir $@)
+	$(RUDAS) merge $(AGED_LIBERTY) $(COUNTER_AGED_LIBS) --library rudas_$(AGED_CORNER) --out $@
+
+.PHONY: counter-aged derate-sdc
+counter-aged: $(COUNTER)/cells.lib $(AGED_COUNTER_LIB)
+	@mkdir -p $(BUILD)/reports
+	$(RUDAS) derate --fresh $(COUNTER)/cells.lib --aged $(AGED_COUNTER_LIB) --out $(DERATE_SDC) \
+	    --report $(BUILD)/reports/derate_counter_$(CORNER).md --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m rudas.agedpaths --aged-liberty $(AGED_COUNTER_LIB) --fresh-liberty $(COUNTER)/cells.lib \
+	    --derate-sdc $(DERATE_SDC) --stress $(COUNTER_STRESS) --corner $(CORNER) --jobs $(JOBS) \
+	    --build $(BUILD)/counter/$(AGED_CORNER) --report $(BUILD)/reports/paths_aged_$(CORNER).md \
+	    --commit $$(git rev-parse --short HEAD)
+
+# the derate SDC of the whole library: every cell of the fresh library that the aged one holds
+derate-sdc: $(LIBRARY) $(AGED_FULL_LIBRARY)
+	@mkdir -p $(BUILD)/reports
+	$(RUDAS) derate --fresh $(LIBRARY) --aged $(AGED_FULL_LIBRARY) --out $(DERATE_SDC) \
+	    --report $(BUILD)/reports/derate_$(CORNER).md --commit $$(git rev-parse --short HEAD)

@@ -238,6 +238,7 @@ def main_points(cell_name, corner_name, vector, out, kinds=KINDS, jobs=1):
     every = dict(vectors(cell_name, corner_name))
     build = kit.ROOT / "build"
     if vector in RAY_FACTORS:
+        kinds = ()
         shifts = {device: RAY_FACTORS[vector] * value for device, value in every["mission"].items()}
         figures, spent = run_points(cell_name, corner_name, shifts, vector, lambda slews, loads: [
             subgrid(slews, loads)[-1]], lambda data, clock: [], (), jobs, build, "points")
@@ -250,7 +251,7 @@ def main_points(cell_name, corner_name, vector, out, kinds=KINDS, jobs=1):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "transients": spent,
-                               "vectors": {vector: {"largest_shift_mv": 1000.0 * max(shifts.values()),
+                               "kinds": list(kinds), "vectors": {vector: {"largest_shift_mv": 1000.0 * max(shifts.values()),
                                                     "figures": figures}}}, indent=1) + "\n")
     print(f"{cell_name} {corner_name} points of {vector}: {len(figures)} figures, {spent} transients -> {out}",
           flush=True)
@@ -289,11 +290,20 @@ def main_chunk(cell_name, corner_name, chunk, out, jobs=1, kinds=KINDS):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "transients": transients,
-                               "vectors": results}, indent=1) + "\n")
+                               "kinds": list(kinds), "vectors": results}, indent=1) + "\n")
+
+
+def check_kinds(kinds):
+    """The constraint kinds of an aged run, in KINDS order; an unknown one raises."""
+    unknown = [kind for kind in kinds if kind not in KINDS]
+    if unknown:
+        raise AgedError(f"{unknown[0]} is no aged constraint kind; the kinds are {', '.join(KINDS)}")
+    return tuple(kind for kind in KINDS if kind in kinds)
 
 
 def read_chunks(paths):
-    """{vector: {figure: value}} over the chunk files, which must share a cell and a corner."""
+    """{vector: {figure: value}} over the chunk files, which must share a cell, a corner and the
+    constraint kinds run."""
     merged, cells = {}, set()
     for path in paths:
         path = Path(path)
@@ -301,7 +311,7 @@ def read_chunks(paths):
             raise AgedError(f"{path} does not exist")
         try:
             data = json.loads(path.read_text())
-            cells.add((data["cell"], data["corner"]))
+            cells.add((data["cell"], data["corner"], tuple(data["kinds"])))
             for name, entry in data["vectors"].items():
                 if name in merged:
                     raise AgedError(f"{path}: vector {name} is in two chunks")
@@ -312,8 +322,8 @@ def read_chunks(paths):
         except (ValueError, KeyError, TypeError) as error:
             raise AgedError(f"{path} is garbled: {error}") from error
     if len(cells) != 1:
-        raise AgedError(f"the chunks are of {sorted(cells)}, not of one cell and corner")
-    return next(iter(cells)), merged
+        raise AgedError(f"the chunks are of {sorted(cells)}, not of one cell, corner and set of kinds")
+    return next(iter(cells))[:2], merged
 
 
 def shift_rows(merged):

@@ -195,6 +195,24 @@ def leave_out_listed(cell, result, listed):
     return dict(result, missing=missing, left_out=left_out, passed=not missing and not result["mismatched"])
 
 
+def leave_out_kinds(result, kinds):
+    """The result with each missing kit arc whose timing type is of one of the constraint kinds
+    given (setup, hold, recovery, removal: a kind this build's aged runs did not run) moved from
+    missing to left out; an unknown kind raises."""
+    known = ("setup", "hold", "recovery", "removal")
+    unknown = [kind for kind in kinds if kind not in known]
+    if unknown:
+        raise ArcCheckError(f"{unknown[0]} is no constraint kind; the kinds are {', '.join(known)}")
+    missing, left_out = [], list(result.get("left_out", []))
+    for item in result["missing"]:
+        kind = item["key"][2].split("_")[0]
+        if kind in kinds:
+            left_out.append(dict(item, reason=f"{kind} is not in this build's aged runs"))
+        else:
+            missing.append(item)
+    return dict(result, missing=missing, left_out=left_out, passed=not missing and not result["mismatched"])
+
+
 def format_report(cell, result):
     def show(arc_key):
         pin, related, kind, sense = arc_key
@@ -208,7 +226,8 @@ def format_report(cell, result):
     for item in result["missing"]:
         lines.append(f"  missing   {show(item['key'])} when {item['when']}")
     for item in result.get("left_out", []):
-        lines.append(f"  left out  {show(item['key'])} when {item['when']}: listed in signoff/pending")
+        lines.append(f"  left out  {show(item['key'])} when {item['when']}: "
+                     f"{item.get('reason', 'listed in signoff/pending')}")
     for item in result["mismatched"]:
         lines.append(f"  mismatch  {show(item['key'])} kit when {item['when']} against ours {item['ours']}")
     for item in result["extra"]:

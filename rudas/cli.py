@@ -89,6 +89,8 @@ def command_arcs(args):
                     rows = Path(args.pending).read_text().splitlines()
                     result = arccheck.leave_out_listed(name, result, [row.split()[0] for row in rows
                                                                       if row.strip() and not row.startswith("#")])
+                if args.unbuilt_kinds:
+                    result = arccheck.leave_out_kinds(result, args.unbuilt_kinds)
                 failed += not result["passed"]
                 lines.append(f"{path}: " + arccheck.format_report(name, result))
     if args.cells or not args.liberty:
@@ -107,7 +109,18 @@ def command_arcs(args):
 
 def command_characterise(args):
     from .measure import tasks
-    tasks.main(args.cell, args.corner, args.out, jobs=args.jobs, task=args.task)
+    shifts = None
+    if args.counter_stress:
+        from . import counterage
+        shifts = counterage.cell_shifts(args.counter_stress, args.cell)
+    tasks.main(args.cell, args.corner, args.out, jobs=args.jobs, task=args.task, shifts=shifts,
+               variant="counter" if shifts is not None else None)
+    return 0
+
+
+def command_counter_stress(args):
+    from . import counterage
+    counterage.main(args.activity, args.profile, args.out)
     return 0
 
 
@@ -168,7 +181,7 @@ def command_aged_netlist(args):
 
 def command_aged(args):
     from . import aged
-    aged.main_chunk(args.cell, args.corner, args.chunk, args.out, args.jobs)
+    aged.main_chunk(args.cell, args.corner, args.chunk, args.out, args.jobs, kinds=aged.check_kinds(args.kinds))
     return 0
 
 
@@ -191,7 +204,8 @@ def command_aged_report(args):
 
 def command_aged_points(args):
     from . import aged
-    aged.main_points(args.cell, args.corner, args.vector, args.out, jobs=args.jobs)
+    aged.main_points(args.cell, args.corner, args.vector, args.out, kinds=aged.check_kinds(args.kinds),
+                     jobs=args.jobs)
     return 0
 
 
@@ -281,11 +295,20 @@ def parser():
     p.add_argument("--report")
     p.add_argument("--liberty", nargs="+", help="also compare every cell of these written Liberty files")
     p.add_argument("--pending", help="a pending list whose aged-arc rows name the groups left out of an aged Liberty")
+    p.add_argument("--unbuilt-kinds", nargs="*", default=[],
+                   help="constraint kinds this build's aged runs did not run (CI's cut, design review R20)")
 
     p = command("characterise", "measure one cell's tables at one corner", command_characterise,
                 "cell", "corner", "out", "jobs")
     p.add_argument("--task", required=True, choices=["delay", "setup", "hold", "pulse", "capacitance",
                                                          "recovery", "removal", "non_seq", "leakage"])
+    p.add_argument("--counter-stress", help="measure on the cell's aged copy at the shifts this counter stress "
+                                             "file gives it (rudas counter-stress); the part is of CORNER_aged")
+
+    p = command("counter-stress", "each counter instance's transistor shifts from the counter activity, and each "
+                "combinational cell's aged model", command_counter_stress, "profile")
+    p.add_argument("--activity", default="build/stress/counter_activity.toml")
+    p.add_argument("--out", default="build/stress/counter_aged.json")
 
     p = command("assemble", "gather one cell's task results into its tables", command_assemble, "cell", "corner", "out")
     p.add_argument("parts", nargs="+")
@@ -318,6 +341,8 @@ def parser():
     p = command("aged", "direct aged runs of one chunk of the sampled delta-VT vectors", command_aged,
                 "cell", "corner", "jobs", "out")
     p.add_argument("--chunk", type=int, required=True)
+    p.add_argument("--kinds", nargs="*", default=["setup", "hold", "recovery", "removal"],
+                   help="the constraint kinds run (default all; CI's cut runs fewer, design review R20)")
 
     p = command("aged-pulse", "pulse width on the mission-aged netlist, replayed at plus and minus 1 ps",
                 command_aged_pulse, "cell", "corner", "jobs")
@@ -334,6 +359,8 @@ def parser():
     p = command("aged-points", "direct aged runs of one gate or ray vector off the subgrid", command_aged_points,
                 "cell", "corner", "jobs", "out")
     p.add_argument("--vector", required=True, help="check0 to check3, mission, ray_half or ray_high")
+    p.add_argument("--kinds", nargs="*", default=["setup", "hold", "recovery", "removal"],
+                   help="the constraint kinds run (default all; CI's cut runs fewer, design review R20)")
 
     p = command("aged-fit", "fit the ridge model of every aged shift on the fitting vectors", command_aged_fit,
                 "cell", "corner", "out")

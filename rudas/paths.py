@@ -81,9 +81,10 @@ def run_tcl(tcl, environment, executable="sta"):
 
 
 def run_sta(liberty, netlist, sdc, tcl=TCL, executable="sta"):
-    """OpenSTA's text of the timed paths (sta/paths.tcl)."""
+    """OpenSTA's text of the timed paths (sta/paths.tcl); sdc is one file or a list read in order."""
+    sdc = [sdc] if isinstance(sdc, (str, Path)) else list(sdc)
     return run_tcl(tcl, {"RUDAS_LIBERTY": " ".join(map(str, liberty)), "RUDAS_NETLIST": netlist,
-                         "RUDAS_SDC": sdc}, executable)
+                         "RUDAS_SDC": " ".join(map(str, sdc))}, executable)
 
 
 _BLOCK = re.compile(r"^rudas path (max|min) (rise|fall) (\S+)$")

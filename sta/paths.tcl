@@ -1,6 +1,7 @@
 # Timed paths of the mapped counter (architecture: Paths), run by rudas/paths.py:
 #   sta -no_init -exit sta/paths.tcl
-# with RUDAS_LIBERTY (Liberty files, space-separated), RUDAS_NETLIST and RUDAS_SDC in the
+# with RUDAS_LIBERTY (Liberty files, space-separated), RUDAS_NETLIST and RUDAS_SDC (SDC files,
+# space-separated, read in order: the counter's constraints, then a derate file if any) in the
 # environment. For each flop's D pin, each edge and each of max and min, its paths are reported
 # worst first (up to 100), each with every pin's edge, slew, load and arrival, the clock path
 # through the clock gate expanded. Each report sits between a "rudas path DELAY EDGE PIN" line and a "rudas end" line.
@@ -9,7 +10,9 @@ foreach liberty $::env(RUDAS_LIBERTY) {
 }
 read_verilog $::env(RUDAS_NETLIST)
 link_design counter
-read_sdc $::env(RUDAS_SDC)
+foreach sdc $::env(RUDAS_SDC) {
+    read_sdc $sdc
+}
 
 set endpoints {}
 foreach pin [all_registers -data_pins] {

@@ -38,9 +38,9 @@ def figures(delay, setup):
     return {"delay|CLK -> QN rising_edge|c|cell_rise|5|0.72": delay, "setup|D|1|rise_constraint|5|5": setup}
 
 
-def chunk(tmp_path, name, vectors, cell="DFFHQNx2_ASAP7_75t_R"):
+def chunk(tmp_path, name, vectors, cell="DFFHQNx2_ASAP7_75t_R", kinds=aged.KINDS):
     path = tmp_path / name
-    path.write_text(json.dumps({"cell": cell, "corner": "tt", "transients": 1,
+    path.write_text(json.dumps({"cell": cell, "corner": "tt", "transients": 1, "kinds": list(kinds),
                                 "vectors": {vector: {"largest_shift_mv": 1.0, "figures": found}
                                             for vector, found in vectors.items()}}))
     return path
@@ -77,6 +77,24 @@ def test_missing_or_garbled_chunks_fail(tmp_path):
     other = chunk(tmp_path, "other.json", {"mission": figures(1.0, 1.0)}, cell="DLLx1_ASAP7_75t_R")
     with pytest.raises(AgedError, match="not of one cell"):
         aged.read_chunks([one, other])
+    setup_only = chunk(tmp_path, "setup.json", {"mission": figures(1.0, 1.0)}, kinds=("setup",))
+    with pytest.raises(AgedError, match="set of kinds"):
+        aged.read_chunks([one, setup_only])
+    no_kinds = tmp_path / "no_kinds.json"
+    no_kinds.write_text(json.dumps({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "vectors": {}}))
+    with pytest.raises(AgedError, match="garbled"):
+        aged.read_chunks([no_kinds])
+
+
+@pytest.mark.parametrize("given, kept", [(["hold", "setup"], ("setup", "hold")), (["setup"], ("setup",)),
+                                         ([], ())])
+def test_kinds_keep_their_order(given, kept):
+    assert aged.check_kinds(given) == kept
+
+
+def test_an_unknown_kind_fails():
+    with pytest.raises(AgedError, match="no aged constraint kind"):
+        aged.check_kinds(["setup", "holds"])
 
 
 def test_shift_rows_need_their_vectors_and_figures():

@@ -239,7 +239,7 @@ def test_missing_or_garbled_model_file_fails(tmp_path):
 def chunk_file(tmp_path, name, vectors):
     path = tmp_path / name
     path.write_text(json.dumps({"cell": "DFFHQNx2_ASAP7_75t_R", "corner": "tt", "transients": 1,
-                                "vectors": {vector_name: {"largest_shift_mv": 1.0, "figures": figures}
+                                "kinds": ["setup", "hold"], "vectors": {vector_name: {"largest_shift_mv": 1.0, "figures": figures}
                                             for vector_name, figures in vectors.items()}}))
     return path
 

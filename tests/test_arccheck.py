@@ -215,3 +215,21 @@ def test_a_missing_arc_listed_as_left_out_does_not_fail():
     found = arccheck.leave_out_listed("X", result, listed)
     assert found["passed"] and not found["missing"] and len(found["left_out"]) == 2
     assert "left out  CLK -> RESETN removal_rising" in arccheck.format_report("X", found)
+
+
+def test_a_missing_arc_of_an_unbuilt_kind_does_not_fail():
+    result = {"missing": [{"key": ("D", "CLK", "hold_rising", None), "when": [None]},
+                          {"key": ("D", "CLK", "setup_rising", None), "when": [None]}],
+              "mismatched": [], "matched": [], "extra": [], "passed": False}
+    found = arccheck.leave_out_kinds(result, ["hold"])
+    assert [item["key"][2] for item in found["left_out"]] == ["hold_rising"]
+    assert [item["key"][2] for item in found["missing"]] == ["setup_rising"] and not found["passed"]
+    found = arccheck.leave_out_kinds(result, ["setup", "hold"])
+    assert found["passed"] and len(found["left_out"]) == 2
+    assert "hold_rising when [None]: hold is not in this build's aged runs" in arccheck.format_report("X", found)
+    assert not arccheck.leave_out_kinds(result, [])["passed"]
+
+
+def test_an_unknown_unbuilt_kind_fails():
+    with pytest.raises(arccheck.ArcCheckError, match="no constraint kind"):
+        arccheck.leave_out_kinds({"missing": [], "mismatched": []}, ["holds"])
