@@ -93,6 +93,15 @@ aged_gate_points = $(foreach vector,check0 check1 check2 check3 mission,$(call a
 aged_ray = $(foreach vector,ray_half ray_high,$(call aged_dir,$(1))/points_$(vector).json)
 aged_tables = $(BUILD)/tables/$(AGED_CORNER)$(AGED_TAG)/$(1).json
 
+# The counter's combinational cells aged from the counter's own activity (design review R21): each
+# instance's transistor shifts from its input nets' share of time high in the fresh counter run
+# (make counter-paths writes it), and each cell characterised whole on its aged copy at the
+# greatest shift of each transistor over its instances (rudas/counterage.py).
+COUNTER_COMBINATIONAL = INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
+                        XNOR2xp5_ASAP7_75t_R
+COUNTER_STRESS = $(BUILD)/stress/counter_aged.json
+COUNTER_AGED_LIBS = $(foreach cell,$(COUNTER_COMBINATIONAL),$(BUILD)/lib/aged/$(AGED_CORNER)/$(cell).lib)
+
 # the sample cell's files, as the sample's targets and signoff's planted faults name them
 AGED = $(call aged_dir,$(SAMPLE))
 AGED_LIBRARY = $(BUILD)/lib/sample/$(AGED_CORNER)$(AGED_TAG)/rudas_$(AGED_CORNER).lib
@@ -152,22 +161,15 @@ $(foreach cell,$(FIRST_SET),$(eval $(call aged_rules,$(cell))))
 
 aged-runs: $(CHUNK_FILES)
 
-$(AGED_LIBRARY): $(AGED_LIB_DIR)/$(SAMPLE).lib
+# the sample's aged library holds the counter's aged combinational cells too (make counter-paths first)
+$(AGED_LIBRARY): $(AGED_LIB_DIR)/$(SAMPLE).lib $(COUNTER_AGED_LIBS)
 	$(RUDAS) merge $^ --library rudas_$(AGED_CORNER) --out $@
 
-sample-aged: $(AGED_LIBRARY) aged-check-$(SAMPLE)
+sample-aged: $(AGED_LIBRARY) aged-check-$(SAMPLE) counter-aged-cells
 	$(RUDAS) arcs --liberty $(AGED_LIBRARY) --corner $(CORNER) \
 	    --unbuilt-kinds $(filter-out $(AGED_KINDS),$(ALL_AGED_KINDS)) \
 	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)$(AGED_TAG).txt
 
-# The counter's combinational cells aged from the counter's own activity (design review R21): each
-# instance's transistor shifts from its input nets' share of time high in the fresh counter run
-# (make counter-paths writes it), and each cell characterised whole on its aged copy at the
-# greatest shift of each transistor over its instances (rudas/counterage.py).
-COUNTER_COMBINATIONAL = INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R \
-                        XNOR2xp5_ASAP7_75t_R
-COUNTER_STRESS = $(BUILD)/stress/counter_aged.json
-COUNTER_AGED_LIBS = $(foreach cell,$(COUNTER_COMBINATIONAL),$(BUILD)/lib/aged/$(AGED_CORNER)/$(cell).lib)
 
 # the mission-aged library of every cell of AGED_CELLS, each checked, and the counter's aged
 # combinational cells, and its signoff
@@ -188,7 +190,7 @@ liberty-aged:
 	$(RUDAS) aged-tables $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json --gate $(AGED)/gate.json \
 	    --direct $(AGED)/pulse_mission.json --out $(AGED_TABLES)
 	$(RUDAS) liberty $(AGED_TABLES) --corner $(AGED_CORNER) --out $(AGED_LIB_DIR)/$(SAMPLE).lib
-	$(RUDAS) merge $(AGED_LIB_DIR)/$(SAMPLE).lib --library rudas_$(AGED_CORNER) --out $(AGED_LIBRARY)
+	$(RUDAS) merge $(AGED_LIB_DIR)/$(SAMPLE).lib $(COUNTER_AGED_LIBS) --library rudas_$(AGED_CORNER) --out $(AGED_LIBRARY)
 
 # the unseen-vector gate judged again on the runs already made (a planted fault's command in signoff)
 unseen-gate:
@@ -302,6 +304,10 @@ $(BUILD)/tables/$(AGED_CORNER)/$(1).json: $(foreach task,$(TASKS),$(BUILD)/table
 
 $(BUILD)/lib/aged/$(AGED_CORNER)/$(1).lib: $(BUILD)/tables/$(AGED_CORNER)/$(1).json
 	$$(RUDAS) liberty $$< --corner $(AGED_CORNER) --out $$@
+
+# the netlist signoff simulates for the aged corner
+$(BUILD)/netlist/$(AGED_CORNER)/$(1).sp: $(COUNTER_STRESS) $(SOURCES)
+	$$(RUDAS) aged-netlist $(1) --corner $(CORNER) --counter-stress $(COUNTER_STRESS)
 endef
 $(foreach cell,$(COUNTER_COMBINATIONAL),$(eval $(call counter_aged_rules,$(cell))))
 
@@ -317,7 +323,9 @@ $(AGED_COUNTER_LIB): $(COUNTER_AGED_LIBS) FORCE
 	@mkdir -p $(dir $@)
 	$(RUDAS) merge $(AGED_LIBERTY) $(COUNTER_AGED_LIBS) --library rudas_$(AGED_CORNER) --out $@
 
-.PHONY: counter-aged derate-sdc
+.PHONY: counter-aged counter-aged-cells derate-sdc
+counter-aged-cells: $(COUNTER_AGED_LIBS) $(foreach cell,$(COUNTER_COMBINATIONAL),$(BUILD)/netlist/$(AGED_CORNER)/$(cell).sp)
+
 counter-aged: $(COUNTER)/cells.lib $(AGED_COUNTER_LIB)
 	@mkdir -p $(BUILD)/reports
 	$(RUDAS) derate --fresh $(COUNTER)/cells.lib --aged $(AGED_COUNTER_LIB) --out $(DERATE_SDC) \

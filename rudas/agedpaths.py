@@ -7,10 +7,13 @@ loads) with each instance its own aged copy of its cell: a combinational instanc
 its own activity, a flop and the clock gate at the mission profile's vector (rudas/counterage.py).
 Both OpenSTA reports are matched to it path by path as the fresh counter's is (rudas/paths.py).
 
-Gates: each aged path within 10 % of the run (the fresh counter's gate), and each path of the
-fresh library with the derate SDC within 10 % of the run and on the pessimistic side of it: at or
-above the run's arrival on a max path (the late derates), at or below it on a min path (the early
-derates, as a min analysis needs its earliest arrival).
+Gates: each aged path within 10 % of the run (the fresh counter's gate), and each stage of those
+paths within 2 % or 0.5 ps of its cell's aged model run alone (design review R12). The derate
+check: each path of the fresh library with the derate SDC within 10 % of the run and on the
+pessimistic side of it, at or above the run's arrival on a max path (the late derates) and at or
+below it on a min path (the early derates, as a min analysis needs its earliest arrival). Where it
+misses, the derate SDC is not released: signoff/pending must hold its derate/sdc row, and a row
+left there once the check passes fails too.
 """
 
 import argparse
@@ -21,13 +24,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rudas import ageing, kit, netlist, paths
+from rudas import ageing, kit, netlist, paths, stages
 from rudas.cellmodels import read_library
 from rudas.counter import CounterError
 from rudas.counterspice import Counter, instance_name
+from rudas.measure.bench import Bench
+from rudas.measure.common import side_by_side
 from rudas.pathcheck import COUNTER_RUN, ENABLE_SHARE, SEED
 
 COPIES = "aged_instances.sp"
+DERATE_ROW = "derate/sdc"
 
 
 class AgedPathError(CounterError):
@@ -102,6 +108,34 @@ def derate_misses(bounds, bound=paths.BOUND):
     return [item for item in bounds if not item.pessimistic or abs(item.row.error) > bound]
 
 
+def derate_listed(pending_path):
+    """Whether signoff/pending holds the derate/sdc row; a missing list raises."""
+    pending_path = Path(pending_path)
+    if not pending_path.is_file():
+        raise AgedPathError(f"{pending_path} does not exist")
+    return any(line.split()[0] == DERATE_ROW for line in pending_path.read_text().splitlines()
+               if line.strip() and not line.startswith("#"))
+
+
+def derate_verdict(misses, listed):
+    """(fails, message): a miss not listed fails, and so does a listed row once nothing misses."""
+    if misses and not listed:
+        return True, f"the derate check misses on {len(misses)} paths and signoff/pending has no {DERATE_ROW} row"
+    if misses:
+        return False, f"the derate check misses on {len(misses)} paths; {DERATE_ROW} is listed in signoff/pending"
+    if listed:
+        return True, f"the derate check passes but signoff/pending still lists {DERATE_ROW}"
+    return False, "the derate check passes"
+
+
+def stage_bench(cell, entry, corner, jobs):
+    """The bench of a stage's cell at the shifts of its aged model: a combinational cell's envelope
+    over its instances, a storage cell's mission vector."""
+    if entry["source"] == "counter activity":
+        return Bench(cell, corner, jobs=jobs, shifts=entry["model_shifts"], variant="counter")
+    return Bench(cell, corner, jobs=jobs, shifts=entry["shifts"], variant="mission")
+
+
 def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sdc, build, corner="tt", jobs=1):
     stress_path = Path(stress_path)
     if not stress_path.is_file():
@@ -123,12 +157,24 @@ def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sd
     period = counter.constraints.period
     aged_rows = paths.compare(paths.parse_report(aged_text), counter.netlist, waves, deck, period, expected)
     derated_rows = paths.compare(paths.parse_report(derated_text), counter.netlist, waves, deck, period, expected)
-    return aged_rows, [Bound(row) for row in derated_rows], stress_result
+
+    listed = stages.stages(aged_rows, counter.netlist, library, waves)
+    benches = {}
+    for stage in listed:
+        if stage.cell not in benches:
+            entry = dict(stress_result["instances"][stage.instance])
+            if entry["source"] == "counter activity":
+                entry["model_shifts"] = stress_result["cells"][stage.cell]["shifts"]
+            benches[stage.cell] = stage_bench(stage.cell, entry, corner, jobs)
+    side_by_side(jobs, [lambda stage=stage, number=number: stages.run_direct(
+        stage, benches[stage.cell], build / "stages" / str(number)) for number, stage in enumerate(listed)])
+    return aged_rows, [Bound(row) for row in derated_rows], listed, stress_result
 
 
 # Report
 
-def report_lines(aged_rows, bounds, stress_result, command, commit, aged_liberty, fresh_liberty, derate_sdc):
+def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged_liberty, fresh_liberty,
+                 derate_sdc, verdict):
     from rudas import counterage
     run = COUNTER_RUN
     by_key = {item.row.path.key: item for item in bounds}
@@ -173,9 +219,30 @@ def report_lines(aged_rows, bounds, stress_result, command, commit, aged_liberty
         f"{top_bound.path.endpoint} {top_bound.path.edge}); {len(bound_misses)} of {len(bounds)} paths optimistic "
         f"or outside {paths.BOUND:.0%}.",
         "",
+        f"Derate check: {verdict}.",
+        "",
         "The derated path of a row can be another of OpenSTA's paths to the same end: each report's worst path",
         "that the run drives is taken. A row's aged ngspice figure is the run's latest arrival over the",
         "cycles that drive the aged report's path (earliest for min).",
+        "",
+        "## Each aged stage against its cell alone",
+        "",
+        "Each distinct stage of the aged paths (OpenSTA's input slew and output load, the run's side levels)",
+        "run again on its cell alone at the shifts of the cell's aged model, with the delay task's deck at a",
+        f"1 ps step, against OpenSTA's increment; the bound is {stages.SHARE:.0%} or {stages.FLOOR} ps, whichever "
+        "is larger.",
+        "",
+        "| stage | slew ps | load fF | OpenSTA ps | direct ps | difference | bound |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for stage in sorted(listed, key=lambda stage: stage.label()):
+        lines.append(f"| {stage.label()} | {stage.slew:.2f} | {stage.load:.3f} | {stage.sta:.2f} | "
+                     f"{stage.direct:.2f} | {stage.error:+.2f} | {stage.bound:.2f} |")
+    stage_top = stages.worst(listed)
+    lines += [
+        "",
+        f"Largest difference over its bound: {stage_top.label()}, {stage_top.error:+.2f} ps against "
+        f"{stage_top.bound:.2f}; {len(stages.misses(listed))} of {len(listed)} stages outside.",
         "",
         "## Ageing of the combinational cells",
         "",
@@ -200,15 +267,19 @@ def main(argv=None):
     top.add_argument("--build", required=True)
     top.add_argument("--corner", default="tt")
     top.add_argument("--jobs", type=int, default=os.cpu_count())
+    top.add_argument("--pending", default="signoff/pending", help="the list that holds the derate/sdc row while the "
+                     "derate check misses")
     top.add_argument("--report")
     top.add_argument("--commit", default="(uncommitted)")
     args = top.parse_args(argv)
     command = "python -m rudas.agedpaths " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
-        aged_rows, bounds, stress_result = check(args.aged_liberty, args.fresh_liberty, args.derate_sdc, args.stress,
-                                                 args.netlist, args.sdc, args.build, args.corner, args.jobs)
-        lines = report_lines(aged_rows, bounds, stress_result, command, args.commit, args.aged_liberty,
-                             args.fresh_liberty, args.derate_sdc)
+        aged_rows, bounds, listed, stress_result = check(args.aged_liberty, args.fresh_liberty, args.derate_sdc,
+                                                         args.stress, args.netlist, args.sdc, args.build,
+                                                         args.corner, args.jobs)
+        derate_fails, verdict = derate_verdict(derate_misses(bounds), derate_listed(args.pending))
+        lines = report_lines(aged_rows, bounds, listed, stress_result, command, args.commit, args.aged_liberty,
+                             args.fresh_liberty, args.derate_sdc, verdict)
     except CounterError as error:
         print(f"agedpaths: {error}", file=sys.stderr)
         return 1
@@ -221,13 +292,17 @@ def main(argv=None):
         print(f"agedpaths: aged {row.path.delay} to {row.path.endpoint} {row.path.edge} misses by {row.error:+.2%}, "
               f"outside {paths.BOUND:.0%}", file=sys.stderr)
         failed = 1
+    for stage in stages.misses(listed):
+        print(f"agedpaths: aged stage {stage.label()} at {stage.slew:.2f} ps and {stage.load:.3f} fF misses its "
+              f"direct run by {stage.error:+.2f} ps, outside {stage.bound:.2f}", file=sys.stderr)
+        failed = 1
     for item in derate_misses(bounds):
         row = item.row
         print(f"agedpaths: derated {row.path.delay} to {row.path.endpoint} {row.path.edge} at {row.sta:.2f} ps against "
               f"{row.spice:.2f} ({row.error:+.2%}): "
               f"{'outside ' + format(paths.BOUND, '.0%') if item.pessimistic else 'optimistic'}", file=sys.stderr)
-        failed = 1
-    return failed
+    print(f"agedpaths: {verdict}", file=sys.stderr)
+    return 1 if failed or derate_fails else 0
 
 
 if __name__ == "__main__":

@@ -109,8 +109,14 @@ def mission_netlist(cell_name, corner_name, stress_result, build=None):
     build = Path(build) if build else kit.ROOT / "build"
     if stress_result["cell"] != cell_name:
         raise AgeingError(f"the stress result is of {stress_result['cell']}, not {cell_name}")
-    text = netlist.simulation_netlist(cell_name, kit.netlist_path())
     shifts = {device["device"]: device["dvt"] for device in stress_result["devices"]}
+    return write_aged_netlist(cell_name, corner_name, shifts, build)
+
+
+def write_aged_netlist(cell_name, corner_name, shifts, build=None):
+    """build/netlist/CORNER_aged/CELL.sp at the shifts given."""
+    build = Path(build) if build else kit.ROOT / "build"
+    text = netlist.simulation_netlist(cell_name, kit.netlist_path())
     out = build / "netlist" / f"{corner_name}_aged" / f"{cell_name}.sp"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(aged_netlist(text, shifts))

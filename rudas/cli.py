@@ -173,6 +173,11 @@ def command_sample(args):
 def command_aged_netlist(args):
     from . import ageing, kit, stress
     kit.check_cells([args.cell])
+    if args.counter_stress:
+        from . import counterage
+        out = ageing.write_aged_netlist(args.cell, args.corner, counterage.cell_shifts(args.counter_stress, args.cell))
+        print(f"{args.cell}: aged netlist at {args.corner} from the counter's activity ({ageing.ROUTE}) -> {out}")
+        return 0
     result = stress.stress(args.cell, stress.read_profile(args.profile))
     out = ageing.mission_netlist(args.cell, args.corner, result)
     print(f"{args.cell}: mission-aged netlist at {args.corner} ({ageing.ROUTE}) -> {out}")
@@ -241,6 +246,14 @@ def command_aged_shifts(args):
 def command_aged_monotone(args):
     from . import agedgate
     return agedgate.main_monotone(args.cell, args.corner, args.model, args.runs, args.pending)
+
+
+def command_derate(args):
+    from . import derate
+    results = derate.main(args.fresh, args.aged, args.out, args.report, args.commit, args.cells)
+    for line in derate.summary_lines(results):
+        print(line)
+    return 0
 
 
 def command_medians(args):
@@ -335,8 +348,10 @@ def parser():
     p = command("sample", "the seeded Latin-hypercube sample of delta-VT vectors of one cell", command_sample, "cell")
     p.add_argument("--out", help="default: build/ageing/CELL/vectors.json")
 
-    command("aged-netlist", "the mission-aged simulation netlist of one cell", command_aged_netlist,
-            "cell", "corner", "profile")
+    p = command("aged-netlist", "the mission-aged simulation netlist of one cell", command_aged_netlist,
+                "cell", "corner", "profile")
+    p.add_argument("--counter-stress", help="a combinational cell of the counter: at the shifts this counter stress "
+                                             "file gives its aged model, not the profile's")
 
     p = command("aged", "direct aged runs of one chunk of the sampled delta-VT vectors", command_aged,
                 "cell", "corner", "jobs", "out")
@@ -388,6 +403,13 @@ def parser():
                 command_aged_monotone, "cell", "corner", "model")
     p.add_argument("runs", nargs="+", help="chunk files with the zero and mission vectors, and the ray point files")
     p.add_argument("--pending", default="signoff/pending")
+
+    p = command("derate", "cell-delay derates of an aged Liberty against its fresh one, as an OpenSTA SDC",
+                command_derate, "out", "commit")
+    p.add_argument("--fresh", nargs="+", required=True, help="the fresh Liberty files")
+    p.add_argument("--aged", nargs="+", required=True, help="the aged Liberty files")
+    p.add_argument("--report", help="also write the derate report here")
+    p.add_argument("--cells", nargs="*", help="only these cells (default: every cell on both sides)")
 
     p = command("medians", "median error against the kit per cell, from signoff's reference table", command_medians)
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")

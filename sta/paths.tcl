@@ -18,13 +18,15 @@ set endpoints {}
 foreach pin [all_registers -data_pins] {
     lappend endpoints [get_full_name $pin]
 }
+# -unconstrained: a D pin whose library has no hold check (CI's aged cut leaves hold out) still
+# reports its min arrival, as an unconstrained path
 foreach delay {max min} {
     foreach endpoint [lsort $endpoints] {
         foreach edge {rise fall} {
             puts "rudas path $delay $edge $endpoint"
             report_checks -path_delay $delay -${edge}_to [get_pins $endpoint] -format full_clock_expanded \
                 -group_path_count 100 -endpoint_path_count 100 \
-                -fields {slew cap input_pins} -digits 3 -no_line_splits
+                -fields {slew cap input_pins} -digits 3 -no_line_splits -unconstrained
             puts "rudas end"
         }
     }

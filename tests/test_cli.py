@@ -38,6 +38,8 @@ COMMANDS = {
     "aged-tables": ("cell corner model out", [CELL],
                     ["--model", "m.json", "--gate", "g.json", "--direct", "d.json", "--out", "x.json"]),
     "aged-monotone": ("cell corner model", [CELL, "chunk0.json"], ["--model", "m.json"]),
+    "counter-stress": ("profile", [], []),
+    "derate": ("out commit", [], ["--fresh", "f.lib", "--aged", "a.lib", "--out", "x.json"]),
 }
 
 

@@ -1,0 +1,101 @@
+"""The aged counter's checks (rudas/agedpaths.py): the pessimistic side of a derated path on max and
+min, the 10 % band just past each limit, the derate/sdc row of signoff/pending, and the aged
+copies of the counter's instances."""
+
+import pytest
+
+from rudas import agedpaths, paths
+from rudas.agedpaths import AgedPathError, Bound
+
+
+def bound(delay, error, spice=100.0):
+    path = paths.TimedPath(delay, "rise", "x/D", 0, "x", [paths.Point("x/D", "c", 1, spice * (1 + error), 10.0)])
+    return Bound(paths.Row(path, paths.Match(0, 0, 0.0, [spice]), []))
+
+
+@pytest.mark.parametrize("delay, above, below", [("max", True, False), ("min", False, True)])
+def test_pessimistic_side_of_max_and_min(delay, above, below):
+    assert bound(delay, 0.02).pessimistic is above
+    assert bound(delay, -0.02).pessimistic is below
+    assert bound(delay, 0.0).pessimistic
+
+
+def test_derate_band_just_past_10_percent():
+    inside = [bound("max", 0.0999), bound("min", -0.0999)]
+    assert agedpaths.derate_misses(inside) == []
+    outside = [bound("max", 0.1001), bound("min", -0.1001)]
+    assert agedpaths.derate_misses(outside) == outside
+
+
+def test_an_optimistic_path_misses_inside_the_band():
+    optimistic = [bound("max", -0.001), bound("min", 0.001)]
+    assert agedpaths.derate_misses(optimistic) == optimistic
+
+
+@pytest.mark.parametrize("misses, listed, fails, says", [
+    (["a"], False, True, "has no derate/sdc row"),
+    (["a"], True, False, "is listed"),
+    ([], True, True, "still lists"),
+    ([], False, False, "passes"),
+])
+def test_derate_verdict(misses, listed, fails, says):
+    failed, message = agedpaths.derate_verdict(misses, listed)
+    assert failed is fails and says in message
+
+
+def test_derate_row_is_read_from_the_pending_list(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# derate/sdc in a comment does not count\ncorner/ff    not built\n")
+    assert not agedpaths.derate_listed(pending)
+    pending.write_text("corner/ff    not built\nderate/sdc   misses\n")
+    assert agedpaths.derate_listed(pending)
+    pending.write_text("derate/sdc/extra   another key\n")
+    assert not agedpaths.derate_listed(pending)
+    with pytest.raises(AgedPathError, match="does not exist"):
+        agedpaths.derate_listed(tmp_path / "none")
+
+
+def test_missing_or_garbled_stress_file_fails(tmp_path):
+    with pytest.raises(AgedPathError, match="does not exist"):
+        agedpaths.check([], [], "x.sdc", tmp_path / "none.json", "n.v", "c.sdc", tmp_path)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"instances\": ")
+    with pytest.raises(AgedPathError, match="garbled"):
+        agedpaths.check([], [], "x.sdc", garbled, "n.v", "c.sdc", tmp_path)
+
+
+class Instance:
+    def __init__(self, name, cell):
+        self.name, self.cell = name, cell
+
+
+class Netlist:
+    def __init__(self, instances):
+        self.instances = instances
+
+
+class Counter:
+    def __init__(self, instances):
+        self.netlist = Netlist(instances)
+
+
+def test_each_instance_gets_its_own_copy():
+    counter = Counter([Instance("_1_", "INVx1_ASAP7_75t_R"), Instance("_2_", "INVx1_ASAP7_75t_R")])
+    stress = {"instances": {
+        "_1_": {"cell": "INVx1_ASAP7_75t_R", "source": "counter activity", "shifts": {"M0": 0.010, "M1": 0.020}},
+        "_2_": {"cell": "INVx1_ASAP7_75t_R", "source": "counter activity", "shifts": {"M0": 0.030, "M1": 0.040}}}}
+    text, names = agedpaths.copies(counter, stress)
+    assert names == {"_1_": "INVx1_ASAP7_75t_R__x_1_", "_2_": "INVx1_ASAP7_75t_R__x_2_"}
+    first, second = text.split(".subckt INVx1_ASAP7_75t_R__x_2_")
+    assert "delvtrand=-0.01" in first and "delvtrand=-0.02" in first and "delvtrand=-0.03" not in first
+    assert "delvtrand=-0.03" in second and "delvtrand=-0.04" in second
+    assert ".subckt PM_" not in text
+
+
+def test_an_instance_without_shifts_fails():
+    counter = Counter([Instance("_1_", "INVx1_ASAP7_75t_R")])
+    with pytest.raises(AgedPathError, match="no shifts of instance _1_"):
+        agedpaths.copies(counter, {"instances": {}})
+    with pytest.raises(AgedPathError, match="not INVx1"):
+        agedpaths.copies(counter, {"instances": {"_1_": {"cell": "BUFx2_ASAP7_75t_R", "source": "x",
+                                                        "shifts": {}}}})
