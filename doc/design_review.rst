@@ -2,10 +2,11 @@ Design review table
 ===================
 
 This table follows the findings of the design review of the plan: R1 to R12 from the first
-review, R13 to R18 from the second (also issue 6, cases 1 to 6) and R19 to R22 from the review of
-the amended plan. Each row gives the failing case, the severity as the review gave it, the fix as
-the project has it now, and what covers it now: a test, a run, or the row of ``signoff/pending``
-that keeps it open. Where a part is not built, the row states the rule the finding fixes for it.
+review, R13 to R18 from the second (also issue 6, cases 1 to 6), R19 to R22 from the review of
+the amended plan, and R23 from the aged counter's run. Each row gives the failing case, the
+severity as the review gave it (as the run showed it, for R23), the fix as the project has it
+now, and what covers it now: a test, a run, or the row of ``signoff/pending`` that keeps it open.
+Where a part is not built, the row states the rule the finding fixes for it.
 
 .. list-table::
    :header-rows: 1
@@ -50,11 +51,14 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - DFFHQNx2 setup entries of 0.0 and 0.055 ps give a ratio of 19 or infinity for a 1 ps
        shift; a hold tightening gives an early factor below 1.
      - high
-     - The SDC is not built yet. Rule: it carries ``-cell_delay`` derates only. Constraint ageing
-       is an additive shift, and the aged library carries it as such: the aged setup and hold
-       tables are the fresh tables plus the predicted shift (``agedtables.aged_timing``), never a
-       ratio.
-     - ``derate/sdc``; ``tests/test_agedtables.py::test_aged_default_constraint_is_the_worst_of_its_minterms``
+     - The SDC carries ``-cell_delay`` derates only (``rudas/derate.py``), and its header says
+       that constraint ageing is an additive shift per arc, listed in the derate report and
+       carried by the aged library: the aged setup and hold tables are the fresh tables plus the
+       predicted shift (``agedtables.aged_timing``), never a ratio.
+     - ``tests/test_derate.py::test_sdc_has_derate_lines_only_and_report_names_its_source``,
+       ``tests/test_agedtables.py::test_aged_default_constraint_is_the_worst_of_its_minterms``;
+       the counter timed with the fresh library and the derates against the aged ngspice run
+       (``make counter-aged`` in CI, ``reports/paths_aged_tt.md``), which misses (R23)
    * - R4. ``.ic`` on one alias
      - DFFHQNx2 slave net set on one alias falls from 0.7 to 0.15 V and QN moves before any
        clock edge.
@@ -306,10 +310,15 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - A NOR2xp33 delay from -2 to +1 ps gives an early derate of -0.5; 0.5 to 3 ps gives a late
        derate of 6.
      - medium
-     - Not built yet. Rule: ratios only where the fresh delay is at least 5 ps, other points
-       listed with their additive shifts, ``-late`` at least 1.0, ``-early`` at most 1.0, and a
-       non-positive derate stops the writer.
-     - ``derate/sdc``
+     - Ratios only where the fresh delay is at least 5 ps, other points listed with their
+       additive shifts in the report, ``-late`` at least 1.0 and rounded up, ``-early`` at most
+       1.0 and rounded down, and a non-positive derate stops the writer (``rudas/derate.py``).
+       OpenSTA picks a cell-delay derate by the edge at the arc's input, so each line gathers the
+       tables its input edge drives (a negative-unate arc's ``cell_fall`` under ``-rise``).
+     - ``tests/test_derate.py::test_ratio_of_099_is_written_one_late_and_101_one_early``,
+       ``::test_fresh_delay_of_49_is_left_out_and_50_is_used``,
+       ``::test_non_positive_derate_stops_the_writer``, ``::test_opensta_derates_by_the_input_edge``;
+       planted faults ``derate_late_below_one`` and ``derate_output_edge``
    * - R18. Arcs merged by value
      - ICGx1 CLK to GCLK arcs that agree within 0.5 ps at tt were merged, dropping a kit arc at
        other corners.
@@ -346,21 +355,29 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - high
      - The CI sample is sized from a timed ``make sample`` on two cores; the aged part is cut by
        cells or constraint groups, never by samples or checks, until CI ends within 50 minutes.
-     - Measured CI time in ``reports/budget.md``. The aged sample of DFFHQNx2 runs whole in CI
-       (delay, slew, setup and hold), after its constraint points were bisected together and no
-       longer one ngspice process a probe each. The other five aged cells are not in CI: they
-       cost about 14 core-hours, under two hours on eight cores (``make library-aged``).
+       CI builds the aged DFFHQNx2 with ``AGED_CUT=ci``: delay, slew and setup are aged on every
+       vector and point, hold is not run and is left out of that Liberty
+       (samples/tt_aged_ci holds it; samples/tt_aged the whole cell). The other five aged
+       cells are not in CI: they cost about 14 core-hours, under two hours on eight cores
+       (``make library-aged``).
+     - Measured CI time in ``reports/budget.md``;
+       ``tests/test_arccheck.py::test_a_missing_arc_of_an_unbuilt_kind_does_not_fail``,
+       ``tests/test_aged.py::test_missing_or_garbled_chunks_fail`` (chunks of unlike kinds)
    * - R21. No input probabilities for the counter's gates
      - INVx1, NAND2xp5, NOR2xp33 and XOR2xp5 have pins the profile does not name, so stress
        stops.
      - high
      - Each net's share of time above VDD/2 in the fresh ngspice run of the mapped counter (40
        seeded edges, the same run as the timed paths) is written to
-       ``build/stress/counter_activity.toml``, with each instance's pins (``rudas/pathcheck.py``).
-       The stress stage does not read it yet: ``rudas stress`` stops on such a pin with a message
-       naming it (``tests/test_stress.py::test_a_cell_pin_the_profile_lacks``).
-     - ``tests/test_paths.py::test_activity_against_a_hand_count``; ``counter/stage`` (the ageing
-       of the combinational cells)
+       ``build/stress/counter_activity.toml`` (``rudas/pathcheck.py``). ``rudas counter-stress``
+       takes those shares as the probabilities of each combinational instance's inputs, drawn
+       independently, and each cell's aged model is made at the greatest shift of each
+       transistor over its instances (``rudas/counterage.py``); the flops and the clock gate keep
+       the mission profile's vector. ``rudas stress`` still stops on a pin the profile lacks.
+     - ``tests/test_paths.py::test_activity_against_a_hand_count``,
+       ``tests/test_counterage.py::test_inverter_by_hand``,
+       ``::test_greatest_shift_of_each_transistor_in_both_orders`` (planted fault
+       ``envelope_least``); the aged counter in CI, every path within 10 %
    * - R22. Subgrid named by index
      - A point added below 160 ps moves 320 ps out of "indices 0, 2, 4, 6", so its shift is
        extrapolated.
@@ -370,6 +387,22 @@ that keeps it open. Where a part is not built, the row states the rule the findi
      - ``tests/test_aged.py::test_subgrid_by_value`` (a grid refined below 160 ps keeps 320 ps),
        ``::test_subgrid_needs_its_slews_and_loads``, ``::test_delay_gate_points_lie_off_the_subgrid``;
        the unseen-vector gate at off-subgrid points in CI
+   * - R23. Derates bound the counter too loosely
+     - Found by the aged counter at tt (``make counter-aged``, ``reports/paths_aged_tt.md``). The
+       late derates are 1.05 to 1.17, each the largest ratio over its cell's whole grid, at 320 ps
+       of input slew, while the counter's stages run at 12 to 52 ps. On top of the fresh
+       library's own error on those paths (+5.4 to +6.5 %), 4 of 8 max paths lie 10.28 to 13.26 %
+       above the aged run. The early derates are all 1.0, and 4 of 8 min paths lie 0.73 to
+       3.61 % above the aged run, on the optimistic side, because the fresh library's error
+       there (+4.3 to +7.4 %) exceeds their ageing (3.6 to 3.8 %).
+     - high
+     - None yet. A derate that holds for any design must hold at the grid point that ages most,
+       so a tighter one needs either a per-design derate (OpenSTA takes one per instance) or a
+       fresh library closer to the run on whole paths; the stage checks put each table within
+       0.5 ps of its cell alone, so the fresh error comes from the cells' surroundings in the
+       counter, not from the tables.
+     - ``derate/sdc`` in ``signoff/pending``: the derate check runs in CI and fails when it misses
+       and the row is gone, or passes while the row stays (``tests/test_agedpaths.py``)
 
 Second review (issue 6)
 -----------------------
@@ -387,6 +420,8 @@ Second review (issue 6)
    non-sequential constraints and leakage stay on ``aged/direct-figures``.
 4. Log interpolation of constraint shifts (R16): fixed; shifts are interpolated linearly in slew
    and load, and the gate judges it at points off the subgrid.
-5. Derates near zero delay (R17): not built yet, ``derate/sdc``; the rule is in the table.
+5. Derates near zero delay (R17): built, with the floor, the bounds at 1.0 and the stop on a
+   non-positive derate tested just past each limit; the derate check on the counter misses
+   (R23) and keeps ``derate/sdc`` open.
 6. Arcs merged by value (R18): fixed; the writer never merges by value, and the shipped-arc
    comparison runs on written Liberty files in ``make sample``.

@@ -15,9 +15,11 @@ both for the first set. A threshold shift goes on each device line as the BSIM-C
 parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS. `make library-aged`
 writes the mission-aged Liberty of the first set at tt (library `rudas_tt_aged`,
 build/lib/tt_aged/rudas_tt_aged.lib) from a ridge model of the aged shifts, held to the
-unseen-vector gate (see Ageing below), and `make sample-aged` the same for DFFHQNx2 alone, as CI
-does. The aged combinational cells, the other corners and the derate files are on the pending
-list (`signoff/pending`).
+unseen-vector gate (see Ageing below), with the counter's combinational cells aged from the
+counter's own activity, and `make derate-sdc` the cell-delay derates of that library against the
+fresh one (build/sdc/rudas_tt_aged_derate.sdc). `make sample-aged AGED_CUT=ci` builds what CI
+ages. The other corners, and the derate file's release, are on the pending list
+(`signoff/pending`).
 
 On a fresh machine:
 
@@ -26,8 +28,8 @@ On a fresh machine:
 
 `make sample` builds what CI builds fresh, DFFHQNx2 and the eight combinational cells, into
 build/lib/sample/tt/rudas_tt.lib, and
-`make signoff-sample` judges it with `signoff/sample.toml`; `make sample-aged` and `make
-signoff-sample-aged` do the same for its mission-aged Liberty with `signoff/sample_aged.toml`. `make signoff` builds the first set and
+`make signoff-sample` judges it with `signoff/sample.toml`; `make sample-aged AGED_CUT=ci` and `make
+signoff-sample-aged` do the same for its aged Liberty with `signoff/sample_aged.toml`. `make signoff` builds the first set and
 the combinational cells and runs `signoff run signoff/rudas_tt.toml` on it (reports/signoff_tt.md has the last verdict),
 and `make signoff-aged` builds the aged first set and runs `signoff run signoff/rudas_tt_aged.toml`
 (reports/signoff_tt_aged.md).
@@ -234,17 +236,64 @@ arc beside their two conditional groups of opposite sense, and OpenSTA, which ta
 beside the groups, put 31.2 ps on an XNOR2xp5 B-rise-to-Y-fall stage that ngspice ran in 16.1 ps
 (+16.5 % on that path). Such arcs are now written without a default, as the kit writes them.
 
+## Aged counter and derates
+
+The counter's combinational cells are aged by the counter itself (design review R21). `rudas
+counter-stress` reads `build/stress/counter_activity.toml` and takes the share of time each input
+net of a combinational instance spends above half of VDD as that pin's probability, the inputs drawn
+independently as the stress stage draws a cell without a clock, so each transistor gets its alpha
+and delta-VT from the mission profile's BTI constants and stress time
+(`build/stress/counter_aged.json`). The flops and the clock gate keep the mission profile's vector,
+the one their aged Liberty is made for. Where one cell has several instances, its aged model takes
+the greatest shift of each transistor over them, so no instance is stressed more than the model;
+the report names the instance behind each transistor, and says where one instance holds them all.
+Each cell is then characterised whole on that aged copy by the fresh tasks (`rudas characterise
+CELL --counter-stress FILE`) into `build/lib/aged/tt_aged/CELL.lib`, which joins `rudas_tt_aged`.
+AND2x2, OR2x2 and XOR2xp5 are not in the counter, so no activity ages them.
+
+`make counter-aged` times the counter with the aged library (the aged flop and clock gate named by
+`AGED_LIBERTY`, the aged combinational cells added) against the same ngspice run as the fresh
+counter, with every instance its own aged copy of its cell (`rudas/agedpaths.py`), under the same
+10 % gate and the same stage check against each cell alone at the shifts of its aged model. It
+also writes the derate SDC (`rudas derate`, `rudas/derate.py`) from the fresh and the aged Liberty:
+`set_timing_derate -cell_delay` lines only, a `-late` and an `-early` line per library cell and
+edge, late the largest aged-to-fresh ratio over the delay tables and grid points behind it and
+never below 1.0, early the smallest and never above 1.0, ratios only where the fresh delay is at
+least 5 ps, rounded outward to four places, and the arcs behind each line named in the comment above
+it. OpenSTA picks a cell-delay derate by the edge at the arc's input, not its output, so a
+negative-unate arc's `cell_fall` sits under the `-rise` line; a clock edge's arcs sit under that
+edge. Constraint ageing is an additive shift per arc in the derate report, and the SDC says so. The
+fresh library with the SDC is then timed against the aged run: a max path must lie at or above it
+and a min path at or below it (the early derates bound the earliest arrival), each within 10 %.
+
+The last run (reports/paths_aged_tt.md, CI's build at tt) puts every aged path within 10 % of the
+aged run (worst +7.98 %) and every aged stage within its bound of its cell alone. The derate check
+misses: the late derates (1.05 to 1.17) are each a cell's worst grid point, at 320 ps of input slew,
+and on top of the fresh library's own +5.4 to +6.5 % they put 4 of 8 max paths 10.28 to 13.26 %
+above the aged run; the early derates are 1.0, and 4 of 8 min paths lie 0.73 to 3.61 % above the
+aged run, where the fresh library's error exceeds the ageing (design review R23). The derate file
+is therefore not released: `derate/sdc` stays in `signoff/pending`, and the check fails CI if it
+misses with that row gone, or passes with the row still there. reports/derate_counter_tt.md has
+the derates and the ratios of every arc.
+
 ## Sign-off and CI
 
 `.ci/run` builds the environment, runs `make test`, `make sample`, `signoff run
 signoff/sample.toml` and beside it `make counter-check` and `make counter-paths` on the cells it
-has just built with the committed ICGx1 sample, `make sample-aged` and `signoff run signoff/sample_aged.toml`, and prints
-`signoff/pending`. The aged configuration reads the mission-aged netlist
-(`netlist = "build/netlist/{corner}/{cell}.sp"`) and names the corner `unlike_kit`, so its
-reference check against the kit's fresh tables is not applicable. The committed samples
+has just built with the committed ICGx1 sample, `make sample-aged AGED_CUT=ci` and `signoff run
+signoff/sample_aged.toml` and beside it `make counter-aged` (the committed aged ICGx1 with the aged
+cells just built), and prints `signoff/pending`. CI's aged build is cut by constraint group (design
+review R20): `AGED_CUT=ci` ages delay, slew and setup of DFFHQNx2 on every vector and point and
+does not run hold, which is left out of that Liberty and named as such by the arc comparison
+(`--unbuilt-kinds`); its files end in `_ci`, and `samples/tt_aged_ci` holds that cut. The aged
+configuration reads each cell's aged netlist (`netlist = "build/netlist/{corner}/{cell}.sp"`, the
+mission-aged one of a flop, the counter-aged one of a combinational cell) and names the corner
+`unlike_kit`, so its reference check against the kit's fresh tables is not applicable. The committed samples
 `samples/tt/DFFHQNx2_ASAP7_75t_R.lib`, those of the eight combinational cells and
-`samples/tt_aged/DFFHQNx2_ASAP7_75t_R.lib` are made by
-`make sample` and `make sample-aged` and are compared with the builds by signoff's `rebuilt` check.
-The other aged samples under `samples/tt_aged` are made by `make library-aged`, which CI does not
-run (about 14 core-hours, reports/budget.md); `tests/test_second_recovery.py` replays one of them. The review of the plan and what covers each finding is in
+`samples/tt_aged_ci/DFFHQNx2_ASAP7_75t_R.lib` and the five aged combinational cells under
+`samples/tt_aged` are made by `make sample` and `make sample-aged AGED_CUT=ci` and are compared
+with the builds by signoff's `rebuilt` check.
+The six aged first-set samples under `samples/tt_aged` are made by `make library-aged`, which CI
+does not run (about 14 core-hours, reports/budget.md); `tests/test_second_recovery.py` and
+`tests/test_second_aged.py` replay them. The review of the plan and what covers each finding is in
 `doc/design_review.rst`, and the run costs are in `reports/budget.md`.
