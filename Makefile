@@ -333,7 +333,10 @@ counter-aged: $(COUNTER)/cells.lib $(AGED_COUNTER_LIB)
 	$(PYTHON) -m rudas.agedpaths --aged-liberty $(AGED_COUNTER_LIB) --fresh-liberty $(COUNTER)/cells.lib \
 	    --derate-sdc $(DERATE_SDC) --stress $(COUNTER_STRESS) --corner $(CORNER) --jobs $(JOBS) \
 	    --build $(BUILD)/counter/$(AGED_CORNER) --report $(BUILD)/reports/paths_aged_$(CORNER).md \
-	    --commit $$(git rev-parse --short HEAD)
+	    --aged-from $(AGED_LIBERTY) $(COUNTER_AGED_LIBS) --fresh-from $(LIBERTY) --commit $$(git rev-parse --short HEAD)
+
+reports/paths_aged_$(CORNER).md reports/derate_counter_$(CORNER).md: counter-aged
+	cp $(BUILD)/reports/$(notdir $@) $@
 
 # the derate SDC of the whole library: every cell of the fresh library that the aged one holds
 derate-sdc: $(LIBRARY) $(AGED_FULL_LIBRARY)

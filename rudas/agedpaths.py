@@ -270,6 +270,8 @@ def main(argv=None):
     top.add_argument("--pending", default="signoff/pending", help="the list that holds the derate/sdc row while the "
                      "derate check misses")
     top.add_argument("--report")
+    top.add_argument("--aged-from", nargs="*", default=[], help="the files the aged Liberty was merged from")
+    top.add_argument("--fresh-from", nargs="*", default=[], help="the files the fresh Liberty was merged from")
     top.add_argument("--commit", default="(uncommitted)")
     args = top.parse_args(argv)
     command = "python -m rudas.agedpaths " + " ".join(sys.argv[1:] if argv is None else argv)
@@ -278,8 +280,10 @@ def main(argv=None):
                                                          args.stress, args.netlist, args.sdc, args.build,
                                                          args.corner, args.jobs)
         derate_fails, verdict = derate_verdict(derate_misses(bounds), derate_listed(args.pending))
-        lines = report_lines(aged_rows, bounds, listed, stress_result, command, args.commit, args.aged_liberty,
-                             args.fresh_liberty, args.derate_sdc, verdict)
+        aged_named = args.aged_liberty + ([f"(merged from {' '.join(args.aged_from)})"] if args.aged_from else [])
+        fresh_named = args.fresh_liberty + ([f"(merged from {' '.join(args.fresh_from)})"] if args.fresh_from else [])
+        lines = report_lines(aged_rows, bounds, listed, stress_result, command, args.commit, aged_named,
+                             fresh_named, args.derate_sdc, verdict)
     except CounterError as error:
         print(f"agedpaths: {error}", file=sys.stderr)
         return 1
