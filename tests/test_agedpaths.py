@@ -2,9 +2,12 @@
 min, the 10 % band just past each limit, the derate/sdc row of signoff/pending, and the aged
 copies of the counter's instances."""
 
+import re
+from pathlib import Path
+
 import pytest
 
-from rudas import agedpaths, paths
+from rudas import agedpaths, liberty, paths
 from rudas.agedpaths import AgedPathError, Bound
 
 
@@ -99,3 +102,34 @@ def test_an_instance_without_shifts_fails():
     with pytest.raises(AgedPathError, match="not INVx1"):
         agedpaths.copies(counter, {"instances": {"_1_": {"cell": "BUFx2_ASAP7_75t_R", "source": "x",
                                                         "shifts": {}}}})
+
+
+def test_one_derated_arrival_by_hand(tmp_path):
+    """OpenSTA's arrival at _22_/D rising with the committed derates against each stage of the
+    underated path scaled by hand by its cell's late derate for the edge at the stage's input."""
+    root = Path(__file__).resolve().parent.parent
+    merged = tmp_path / "samples.lib"
+    merged.write_text(liberty.merge(sorted((root / "samples" / "tt").glob("*.lib")), "rudas_tt"))
+    netlist, sdc = root / "sta" / "counter_mapped.v", root / "sta" / "counter.sdc"
+    derates = root / "samples" / "sdc" / "rudas_tt_aged_derate.sdc"
+    late = {(cell, edge): float(value) for edge, value, cell in re.findall(
+        r"^set_timing_derate -cell_delay -late -(rise|fall) (\S+) \[get_lib_cells \*/(\S+)\]$",
+        derates.read_text(), re.MULTILINE)}
+
+    def path(sdc_files):
+        found = paths.parse_report(paths.run_sta([merged], netlist, sdc_files))
+        return next(p for p in found if p.key == ("max", "rise", "_22_/D"))
+
+    plain, derated = path([sdc]), path([sdc, derates])
+    assert [point.pin for point in plain.points] == [point.pin for point in derated.points]
+    by_hand, previous = 0.0, None
+    for point in plain.points:
+        if previous is not None and point.load is not None:
+            edge = "rise" if previous.edge > 0 else "fall"
+            by_hand += (point.arrival - previous.arrival) * late[(point.cell, edge)]
+        elif previous is not None:
+            by_hand += point.arrival - previous.arrival
+        previous = point
+    assert late[("NOR2xp33_ASAP7_75t_R", "fall")] == pytest.approx(1.1521)
+    assert derated.arrival == pytest.approx(by_hand, abs=0.01)
+    assert derated.arrival > plain.arrival * 1.05
