@@ -153,3 +153,8 @@ def test_top_subckt_is_renamed_and_keeps_its_devices():
     assert "PM_INVx1" not in lines[0] and not any(line.startswith(".subckt PM_") for line in lines)
     with pytest.raises(agedpaths.AgedPathError, match="0 subcircuits"):
         agedpaths.top_subckt(text, "NAND2xp5_ASAP7_75t_R", "x")
+
+
+def test_equal_shifts_name_the_first_instance():
+    shifts, holder, whole = counterage.envelope({"u2": {"M0": 0.02}, "u1": {"M0": 0.02}})
+    assert shifts == {"M0": 0.02} and holder == {"M0": "u1"} and whole == "u1"

@@ -189,10 +189,20 @@ system time. Waiters now queue on one gate file and only the first looks for a f
 
 ## The aged sample in CI
 
-CI builds the aged sample whole: DFFHQNx2's delay, slew, setup and hold regressed, and its pulse
-width, pin capacitance and leakage on the mission-aged netlist. Nothing of it is cut by constraint
-group. The gate adds 5 vectors at 6 delay points and 6 constraint points a table (280 transients a
-check vector), the ray 2 vectors at one point (4 transients each).
+CI builds the aged sample by its cut (`make sample-aged AGED_CUT=ci`, design review R20):
+DFFHQNx2's delay, slew and setup regressed on every vector and gate point, and its pulse width,
+pin capacitance and leakage on the mission-aged netlist; hold is not run and is left out of that
+Liberty. The gate adds 5 vectors at 6 delay points and 6 constraint points a table, the ray 2
+vectors at one point (4 transients each). With hold cut, a fitting vector costs 146 transients.
+`make -j8 JOBS=6 sample-aged AGED_CUT=ci` at commit 08f9a26, from the fresh sample's cache with the
+counter's aged combinational cells building beside it on three more jobs: 6 min 11 s of wall time,
+1650 s of user and 61 s of system time. The whole cell, hold included, took 28.4 to 32 minutes of
+wall time on two cores in the CI runs below.
+
+The counter's five combinational cells aged from its activity (`make counter-aged-cells`) took
+4 min 40 s of wall time on three jobs beside it (the five cells' nine tasks each, on their aged
+copies), and `make counter-aged` (the aged counter run of one ngspice process, 24 aged stages,
+two OpenSTA reports and the derates) 1 min 34 s on four jobs.
 
 ## The counter's timed paths at tt
 
