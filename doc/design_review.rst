@@ -294,7 +294,8 @@ Where a part is not built, the row states the rule the finding fixes for it.
        replay (two of four tables fail at plus 1 ps); signoff's arcs check does not catch it,
        because it probes 2 ps past the table, where the fresh widths still work;
        ``tests/test_agedtables.py::test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group``;
-       ``aged/direct-figures``
+       ``tests/test_second_aged_direct.py`` (an aged non-sequential setup and an aged leakage
+       state against a second simulation); ``aged/direct-figures`` (ff and ss)
    * - R16. Log interpolation of shifts
      - An ICGx1 ENA setup shift proportional to slew reads 29 ps at 160 ps against 20.5 ps.
      - high
@@ -416,8 +417,10 @@ Second review (issue 6)
    1 ps and fail at minus 1 ps, and the planted ``constraint_edge_swap`` fault is caught by it.
 3. Pulse width, non-sequential constraints and leakage not aged (R15): at tt they are measured on
    each cell's mission-aged netlist, the widths replayed at plus and minus 1 ps, and written in
-   the aged Liberty; the aged corners ff and ss and the second simulations of the aged
-   non-sequential constraints and leakage stay on ``aged/direct-figures``.
+   the aged Liberty. One aged non-sequential setup and one aged leakage state are held to a
+   second simulation (``tests/test_second_aged_direct.py``: 0.14 ps from a bisection at 0.05 ps,
+   and 2.1 % from the DC operating point, where the fresh figures lie 1.7 ps and 22 % off). The
+   aged corners ff and ss stay on ``aged/direct-figures``.
 4. Log interpolation of constraint shifts (R16): fixed; shifts are interpolated linearly in slew
    and load, and the gate judges it at points off the subgrid.
 5. Derates near zero delay (R17): built, with the floor, the bounds at 1.0 and the stop on a
