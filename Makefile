@@ -332,7 +332,8 @@ counter-aged: $(COUNTER)/cells.lib $(AGED_COUNTER_LIB)
 	    --report $(BUILD)/reports/derate_counter_$(CORNER).md --commit $$(git rev-parse --short HEAD)
 	$(PYTHON) -m rudas.agedpaths --aged-liberty $(AGED_COUNTER_LIB) --fresh-liberty $(COUNTER)/cells.lib \
 	    --derate-sdc $(DERATE_SDC) --stress $(COUNTER_STRESS) --corner $(CORNER) --jobs $(JOBS) \
-	    --build $(BUILD)/counter/$(AGED_CORNER) --report $(BUILD)/reports/paths_aged_$(CORNER).md \
+	    --build $(BUILD)/counter/$(AGED_CORNER) --fresh-run $(BUILD)/counter/$(CORNER)/run \
+	    --report $(BUILD)/reports/paths_aged_$(CORNER).md \
 	    --aged-from $(AGED_LIBERTY) $(COUNTER_AGED_LIBS) --fresh-from $(LIBERTY) --commit $$(git rev-parse --short HEAD)
 
 reports/paths_aged_$(CORNER).md reports/derate_counter_$(CORNER).md: counter-aged

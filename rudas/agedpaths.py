@@ -136,7 +136,23 @@ def stage_bench(cell, entry, corner, jobs):
     return Bench(cell, corner, jobs=jobs, shifts=entry["shifts"], variant="mission")
 
 
-def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sdc, build, corner="tt", jobs=1):
+def fresh_arrivals(rows, counter, folder):
+    """{path key: the fresh run's arrival through each aged row's path}, latest for max and earliest
+    for min over the cycles that drive it; the fresh counter's own run, so from the cache after
+    `make counter-paths` when folder is its run folder."""
+    deck, waves = counter.run(COUNTER_RUN, folder)
+    found = {}
+    for row in rows:
+        matched = paths.matches(row.path, counter.netlist, waves, deck, counter.constraints.period)
+        if not matched:
+            raise AgedPathError(f"{' '.join(row.path.key)}: the fresh run drives no cycle of the aged path")
+        pick = max if row.path.delay == "max" else min
+        found[row.path.key] = pick(match.arrivals[-1] for match in matched)
+    return found
+
+
+def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sdc, build, corner="tt", jobs=1,
+          fresh_run=None):
     stress_path = Path(stress_path)
     if not stress_path.is_file():
         raise AgedPathError(f"{stress_path} does not exist: `rudas counter-stress` writes it")
@@ -168,13 +184,14 @@ def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sd
             benches[stage.cell] = stage_bench(stage.cell, entry, corner, jobs)
     side_by_side(jobs, [lambda stage=stage, number=number: stages.run_direct(
         stage, benches[stage.cell], build / "stages" / str(number)) for number, stage in enumerate(listed)])
-    return aged_rows, [Bound(row) for row in derated_rows], listed, stress_result
+    fresh = fresh_arrivals(aged_rows, counter, Path(fresh_run) if fresh_run else build / "fresh_run")
+    return aged_rows, [Bound(row) for row in derated_rows], listed, stress_result, fresh
 
 
 # Report
 
 def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged_liberty, fresh_liberty,
-                 derate_sdc, verdict):
+                 derate_sdc, verdict, fresh):
     from rudas import counterage
     run = COUNTER_RUN
     by_key = {item.row.path.key: item for item in bounds}
@@ -200,17 +217,20 @@ def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged
         f"{paths.BOUND:.0%} and on the pessimistic side (at or above the",
         "run on a max path, at or below it on a min path).",
         "",
-        "| path | aged OpenSTA ps | aged ngspice ps | error | fresh with derates ps | error | side |",
-        "|---|---|---|---|---|---|---|",
+        "| path | aged OpenSTA ps | aged ngspice ps | error | fresh with derates ps | error | side | "
+        "fresh ngspice ps | ageing |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in aged_rows:
         item = by_key.get(row.path.key)
         path = row.path
         if item is None:
             raise AgedPathError(f"{' '.join(path.key)}: no path of the derated report")
+        before = fresh[path.key]
         lines.append(f"| {path.delay} {path.startpoint} to {path.endpoint} {path.edge} | {row.sta:.2f} | "
                      f"{row.spice:.2f} | {row.error:+.2%} | {item.row.sta:.2f} | {item.row.error:+.2%} | "
-                     f"{'pessimistic' if item.pessimistic else 'OPTIMISTIC'} |")
+                     f"{'pessimistic' if item.pessimistic else 'OPTIMISTIC'} | {before:.2f} | "
+                     f"{row.spice / before - 1:+.2%} |")
     lines += [
         "",
         f"Aged library: worst error {top.error:+.2%} ({top.path.delay} to {top.path.endpoint} {top.path.edge}); "
@@ -221,7 +241,9 @@ def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged
         "",
         f"Derate check: {verdict}.",
         "",
-        "The derated path of a row can be another of OpenSTA's paths to the same end: each report's worst path",
+        "The last two columns give the fresh ngspice run's arrival through the aged row's path and the",
+        "ageing of the run, aged over fresh. The derated path of a row can be another of OpenSTA's paths to",
+        "the same end: each report's worst path",
         "that the run drives is taken. A row's aged ngspice figure is the run's latest arrival over the",
         "cycles that drive the aged report's path (earliest for min).",
         "",
@@ -267,6 +289,8 @@ def main(argv=None):
     top.add_argument("--build", required=True)
     top.add_argument("--corner", default="tt")
     top.add_argument("--jobs", type=int, default=os.cpu_count())
+    top.add_argument("--fresh-run", help="the fresh counter's run folder (make counter-paths), so its run comes "
+                     "from the cache")
     top.add_argument("--pending", default="signoff/pending", help="the list that holds the derate/sdc row while the "
                      "derate check misses")
     top.add_argument("--report")
@@ -276,14 +300,14 @@ def main(argv=None):
     args = top.parse_args(argv)
     command = "python -m rudas.agedpaths " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
-        aged_rows, bounds, listed, stress_result = check(args.aged_liberty, args.fresh_liberty, args.derate_sdc,
-                                                         args.stress, args.netlist, args.sdc, args.build,
-                                                         args.corner, args.jobs)
+        aged_rows, bounds, listed, stress_result, fresh = check(
+            args.aged_liberty, args.fresh_liberty, args.derate_sdc, args.stress, args.netlist, args.sdc, args.build,
+            args.corner, args.jobs, args.fresh_run)
         derate_fails, verdict = derate_verdict(derate_misses(bounds), derate_listed(args.pending))
         aged_named = args.aged_liberty + ([f"(merged from {' '.join(args.aged_from)})"] if args.aged_from else [])
         fresh_named = args.fresh_liberty + ([f"(merged from {' '.join(args.fresh_from)})"] if args.fresh_from else [])
         lines = report_lines(aged_rows, bounds, listed, stress_result, command, args.commit, aged_named,
-                             fresh_named, args.derate_sdc, verdict)
+                             fresh_named, args.derate_sdc, verdict, fresh)
     except CounterError as error:
         print(f"agedpaths: {error}", file=sys.stderr)
         return 1
