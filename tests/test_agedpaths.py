@@ -133,3 +133,26 @@ def test_one_derated_arrival_by_hand(tmp_path):
     assert late[("NOR2xp33_ASAP7_75t_R", "fall")] == pytest.approx(1.1521)
     assert derated.arrival == pytest.approx(by_hand, abs=0.01)
     assert derated.arrival > plain.arrival * 1.05
+
+
+class RunCounter(Counter):
+    class constraints:
+        period = 500.0
+
+    def run(self, stimulus, folder):
+        return None, None
+
+
+@pytest.mark.parametrize("order", [(130.0, 125.0), (125.0, 130.0)])
+def test_fresh_arrival_is_latest_for_max_and_earliest_for_min(monkeypatch, order):
+    rows = [bound("max", 0.0).row, bound("min", 0.0).row]
+    monkeypatch.setattr(agedpaths.paths, "matches", lambda path, *rest: [
+        paths.Match(cycle, 0, 0.0, [arrival]) for cycle, arrival in enumerate(order)])
+    found = agedpaths.fresh_arrivals(rows, RunCounter([]), "run")
+    assert found == {("max", "rise", "x/D"): 130.0, ("min", "rise", "x/D"): 125.0}
+
+
+def test_an_aged_path_the_fresh_run_never_drives_fails(monkeypatch):
+    monkeypatch.setattr(agedpaths.paths, "matches", lambda path, *rest: [])
+    with pytest.raises(AgedPathError, match="drives no cycle"):
+        agedpaths.fresh_arrivals([bound("max", 0.0).row], RunCounter([]), "run")
