@@ -266,8 +266,9 @@ edge. Constraint ageing is an additive shift per arc in the derate report, and t
 fresh library with the SDC is then timed against the aged run: a max path must lie at or above it
 and a min path at or below it (the early derates bound the earliest arrival), each within 10 %.
 
-The last run (reports/paths_aged_tt.md, CI's build at tt) puts every aged path within 10 % of the
-aged run (worst +7.98 %) and every aged stage within its bound of its cell alone. The derate check
+The last run (reports/paths_aged_tt.md, CI's build at tt) ages the 16 paths by 3.6 to 4.2 % in
+ngspice, and puts every aged path within 10 % of the aged run (worst +7.98 %) and every aged stage
+within its bound of its cell alone (worst +0.49 ps against 0.50, BUFx2's falling output). The derate check
 misses: the late derates (1.05 to 1.17) are each a cell's worst grid point, at 320 ps of input slew,
 and on top of the fresh library's own +5.4 to +6.5 % they put 4 of 8 max paths 10.28 to 13.26 %
 above the aged run; the early derates are 1.0, and 4 of 8 min paths lie 0.73 to 3.61 % above the
