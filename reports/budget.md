@@ -215,6 +215,24 @@ after the library build. In CI it runs on one job beside `signoff run signoff/sa
 
 ## CI
 
+`git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
+d221c0d, which cuts the aged sample by constraint group (`AGED_CUT=ci`, hold not run) and adds the
+counter's aged combinational cells, their signoff and the aged counter with the derate check. Work
+on other cores of the machine went on beside it. The times `.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample` (nine cells), with `make test` beside it (982 tests, 5 strict xfails, 672 s in pytest) | 978 s | 16 min 18 s |
+| `signoff run signoff/sample.toml` (seven faults in 151 s), with `make counter-check` and `make counter-paths JOBS=1` beside it | 1140 s | 2 min 42 s |
+| `make -j2 sample-aged AGED_CUT=ci` (DFFHQNx2 without hold, and the five aged combinational cells) | 2038 s | 14 min 58 s |
+| `signoff run signoff/sample_aged.toml` (six cells, six faults), with `make counter-aged JOBS=1` beside it | 2119 s | 1 min 21 s |
+
+It ended with exit 0 in 35 min 19 s, inside the 60 minutes of CI and the 50 the architecture aims
+at. The cut took the aged part from 31.5 minutes (d4c7996) to 15 minutes while adding the five aged
+combinational cells to it. The aged counter cost no wall time of its own.
+
+Earlier:
+
 `git clone . /tmp/ci7 && cd /tmp/ci7 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
 d4c7996, which adds the counter's timed paths beside the sample's signoff and 40 tests. The times
 `.ci/run` prints:
