@@ -170,7 +170,6 @@ sample-aged: $(AGED_LIBRARY) aged-check-$(SAMPLE) counter-aged-cells
 	    --unbuilt-kinds $(filter-out $(AGED_KINDS),$(ALL_AGED_KINDS)) \
 	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)$(AGED_TAG).txt
 
-
 # the mission-aged library of every cell of AGED_CELLS, each checked, and the counter's aged
 # combinational cells, and its signoff
 $(AGED_FULL_LIBRARY): $(foreach cell,$(AGED_CELLS),$(AGED_LIB_DIR)/$(cell).lib) $(COUNTER_AGED_LIBS)
