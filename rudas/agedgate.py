@@ -246,14 +246,18 @@ def pending_key(cell_name, group):
     return f"aged-arc/{cell_name}/{text}"
 
 
-def listed_rows(pending_path, cell_name):
-    """The aged-arc keys of one cell on the pending list."""
+def pending_keys(pending_path):
+    """The key of every row of the pending list; a missing list raises."""
     path = Path(pending_path)
     if not path.is_file():
         raise AgedTableError(f"{path} does not exist")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+def listed_rows(pending_path, cell_name):
+    """The aged-arc keys of one cell on the pending list."""
     prefix = f"aged-arc/{cell_name}/"
-    return {line.split()[0] for line in path.read_text().splitlines()
-            if line.strip() and not line.startswith("#") and line.split()[0].startswith(prefix)}
+    return {key for key in pending_keys(pending_path) if key.startswith(prefix)}
 
 
 def pending_verdict(cell_name, missed, listed):

@@ -24,7 +24,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rudas import ageing, kit, netlist, paths, stages
+from rudas import ageing, agedgate, kit, netlist, paths, stages
+from rudas.agedtables import AgedTableError
 from rudas.cellmodels import read_library
 from rudas.counter import CounterError
 from rudas.counterspice import Counter, instance_name
@@ -110,11 +111,10 @@ def derate_misses(bounds, bound=paths.BOUND):
 
 def derate_listed(pending_path):
     """Whether signoff/pending holds the derate/sdc row; a missing list raises."""
-    pending_path = Path(pending_path)
-    if not pending_path.is_file():
-        raise AgedPathError(f"{pending_path} does not exist")
-    return any(line.split()[0] == DERATE_ROW for line in pending_path.read_text().splitlines()
-               if line.strip() and not line.startswith("#"))
+    try:
+        return DERATE_ROW in agedgate.pending_keys(pending_path)
+    except AgedTableError as error:
+        raise AgedPathError(str(error)) from error
 
 
 def derate_verdict(misses, listed):

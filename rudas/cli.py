@@ -86,9 +86,8 @@ def command_arcs(args):
         for path in args.liberty:
             for name, result in arccheck.compare_liberty(path, args.corner):
                 if args.pending:
-                    rows = Path(args.pending).read_text().splitlines()
-                    result = arccheck.leave_out_listed(name, result, [row.split()[0] for row in rows
-                                                                      if row.strip() and not row.startswith("#")])
+                    from .agedgate import pending_keys
+                    result = arccheck.leave_out_listed(name, result, sorted(pending_keys(args.pending)))
                 if args.unbuilt_kinds:
                     result = arccheck.leave_out_kinds(result, args.unbuilt_kinds)
                 failed += not result["passed"]

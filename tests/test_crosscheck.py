@@ -62,21 +62,27 @@ def test_release_against_finer_bisection(async_bench, tmp_path, kind):
 
 # A non-sequential setup at one point against a second bisection at 0.05 ps
 
-def test_non_seq_against_finer_bisection(async_bench, tmp_path):
-    (arc,) = [arc for arc in constraint_arcs(async_bench.analysis)
+def non_seq_bisected(bench, folder):
+    """(arc, table name, [the non-sequential setup of the pin against SETN under !CLK at 20 ps and
+    80 ps, bisected at 0.05 ps from each stored state])."""
+    (arc,) = [arc for arc in constraint_arcs(bench.analysis)
               if arc["timing_type"] == "non_seq_setup_rising" and arc["related_pin"] == "SETN"]
     (minterm,) = [minterm for minterm in arc["minterms"] if minterm["when"] == "!CLK"]
     (name,) = arc["tables"]
+    found = []
+    for state in release_states(bench, "non_seq_setup", arc, minterm):
+        case = release_case(bench, "non_seq_setup", arc["pin"], state)
+        table, _ = measure_release(bench, case, [20.0], [80.0], folder / f"s{len(found)}", resolution=0.05)
+        found.append(table[0][0])
+    assert found
+    return arc, name, found
+
+
+def test_non_seq_against_finer_bisection(async_bench, tmp_path):
+    arc, name, found = non_seq_bisected(async_bench, tmp_path)
     pin_slews, related_slews, values = written_table(ASYNC_SAMPLE, ASYNC, arc["pin"], "non_seq_setup_rising",
                                                      name, "!CLK")
     i, j = pin_slews.index(20.0), related_slews.index(80.0)
-    found = []
-    for state in release_states(async_bench, "non_seq_setup", arc, minterm):
-        case = release_case(async_bench, "non_seq_setup", arc["pin"], state)
-        table, _ = measure_release(async_bench, case, [20.0], [80.0], tmp_path / f"s{len(found)}",
-                                                resolution=0.05)
-        found.append(table[0][0])
-    assert found
     print(f"non_seq_setup_rising {arc['pin']} against SETN under !CLK: written {values[i][j]}, bisected {found}")
     assert abs(max(found) - values[i][j]) <= 1.0, (
         f"non_seq_setup_rising of {arc['pin']} against SETN under !CLK at 20 ps, 80 ps: written {values[i][j]}, "

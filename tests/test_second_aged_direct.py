@@ -1,7 +1,7 @@
 """The figures the aged Liberty takes from the mission-aged netlist rather than the regression,
 against a second simulation at one point each: DFFHQNx2's leakage of one state against the DC
 operating point of the separately written deck, and DFFASRHQNx1's non-sequential setup against a
-finer bisection."""
+finer bisection, as tests/test_crosscheck.py holds the fresh one."""
 
 from pathlib import Path
 
@@ -9,9 +9,8 @@ import pytest
 
 from conftest import cell_group, only, read_library, text, written_table
 from rudas import aged
-from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
-from rudas.measure.release import measure_release, release_case, release_states
+from test_crosscheck import non_seq_bisected
 from test_leakage import AGREEMENT, operating_point
 
 pytestmark = pytest.mark.spice
@@ -50,20 +49,10 @@ def test_aged_leakage_against_the_operating_point(tmp_path):
 
 
 def test_aged_non_seq_against_finer_bisection(tmp_path):
-    bench = mission_bench(ASYNC, tmp_path / "build")
-    (arc,) = [arc for arc in constraint_arcs(bench.analysis)
-              if arc["timing_type"] == "non_seq_setup_rising" and arc["related_pin"] == "SETN"]
-    (minterm,) = [minterm for minterm in arc["minterms"] if minterm["when"] == "!CLK"]
-    (name,) = arc["tables"]
+    arc, name, found = non_seq_bisected(mission_bench(ASYNC, tmp_path / "build"), tmp_path)
     pin_slews, related_slews, values = written_table(ASYNC_WRITTEN, ASYNC, arc["pin"], "non_seq_setup_rising",
                                                      name, "!CLK")
     i, j = pin_slews.index(20.0), related_slews.index(80.0)
-    found = []
-    for state in release_states(bench, "non_seq_setup", arc, minterm):
-        case = release_case(bench, "non_seq_setup", arc["pin"], state)
-        table, _ = measure_release(bench, case, [20.0], [80.0], tmp_path / f"s{len(found)}", resolution=0.05)
-        found.append(table[0][0])
-    assert found
     print(f"aged non_seq_setup_rising {arc['pin']} against SETN under !CLK: written {values[i][j]}, "
           f"bisected {found}")
     assert abs(max(found) - values[i][j]) <= 1.0, (
