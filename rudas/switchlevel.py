@@ -208,6 +208,15 @@ class State:
     vector: dict          # input pin values
     values: dict          # every net's value
 
+    @property
+    def levels(self):
+        return pin_levels(self.vector)
+
+
+def pin_levels(vector):
+    """Input levels as a deck title writes them (CLK=0 D=1)."""
+    return " ".join(f"{pin}={value}" for pin, value in vector.items())
+
 
 class Analysis:
     """Discovery of one cell from its switch-level machine."""
@@ -229,7 +238,7 @@ class Analysis:
         for state in self.states:
             for output in self.outputs:
                 if state.values[output] == X:
-                    raise SwitchLevelError(f"{cell.name}: {output} is X in a stable state {state.vector}")
+                    raise SwitchLevelError(f"{cell.name}: {output} is X in a stable state {state.levels}")
         self.direct = self._input_functions()
         self._transitions = {}
 
@@ -395,7 +404,7 @@ class Analysis:
             elif self.kind == "ff" and not active:
                 after = self.transition(state, self.clock, self.clock_active)[self.state_net]
                 if after == X:
-                    raise SwitchLevelError(f"{self.cell.name}: clock edge leaves the state X from {state.vector}")
+                    raise SwitchLevelError(f"{self.cell.name}: clock edge leaves the state X from {state.levels}")
                 value = 1 - after if self.polarity_inverted else after
             else:
                 continue

@@ -44,7 +44,7 @@ def operating_point(bench, index, folder):
     for net in nets:
         seen = found[f"v({bench.node(net).lower()})"]
         assert abs(seen - bench.vdd * state.values[net]) <= 0.1 * bench.vdd, (
-            f"the operating point left state {state.vector}: {net} at {seen:.3f} V")
+            f"the operating point left state {state.levels}: {net} at {seen:.3f} V")
     return -found["i(vvdd)"] * bench.vdd * 1e9
 
 

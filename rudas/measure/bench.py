@@ -175,7 +175,7 @@ class Bench:
             values = self.analysis.machine.transition(values, pin, value, self.analysis.direct)
         for out in self.outputs:
             if values[out] not in (0, 1):
-                raise CharacteriseError(f"{self.cell_name}: {out} is X after {moves} from {state.vector}")
+                raise CharacteriseError(f"{self.cell_name}: {out} is X after {moves} from {state.levels}")
         return values
 
     def ramp(self, slew):

@@ -34,7 +34,7 @@ def measure_leakage(bench, folder):
             "PORTS": " ".join(bench.cell.ports), "CELL": bench.cell_name,
             "INITIAL": "\n".join(bench.initial_lines(state)), "STEP": number(LEAK_STEP * PS),
             "STOP": number(LEAK_STOP * PS), "MEASURES": "\n".join(meas.line() for meas in measures)})
-        where = f"{bench.cell_name} leakage of {state.vector}"
+        where = f"{bench.cell_name} leakage of {state.levels}"
         values = bench.spice.run(deck, folder_of_state, expect=[meas.name for meas in measures], name="leakage")
         for net, meas in held.items():
             seen = meas.read(values, where)

@@ -32,7 +32,7 @@ def pulse_case(bench, pin, state_index):
     expected = bench.after(state, [(pin, 1 - start), (pin, start)])[out]
     if expected == state.values[out]:
         if first == expected:
-            raise NotBuiltError(f"{bench.cell_name}: a {pin} pulse from {state.vector} moves the stored value "
+            raise NotBuiltError(f"{bench.cell_name}: a {pin} pulse from {state.levels} moves the stored value "
                                 f"but never {out}, so no output shows whether it was wide enough")
         return PulseCase(pin, state, start, expected, out, 0, through=True)
     return PulseCase(pin, state, start, expected, out, 0 if first != state.values[out] else 1)
@@ -183,7 +183,7 @@ def pulse_moves(analysis, state, pin, values):
         if any(current[o] != state.values[o] for o in analysis.outputs):
             moved = True
     if current[analysis.state_net] == switchlevel.X or any(current[n] == switchlevel.X for n in analysis.machine.gate_nets):
-        raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: a pulse on {pin} leaves X from {state.vector}")
+        raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: a pulse on {pin} leaves X from {state.levels}")
     return moved or current[analysis.state_net] != state.values[analysis.state_net]
 
 

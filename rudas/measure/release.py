@@ -40,7 +40,7 @@ def release_case(bench, kind, pin, state):
         related_rises = analysis.clock_active == 1
         pin_first = kind == "recovery"
         if state.vector[related] == analysis.clock_active:
-            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} starts with "
+            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.levels} starts with "
                                     f"{related} already active")
     elif kind in ("non_seq_setup", "non_seq_hold"):
         others = [p for p in levels if p != pin]
@@ -51,12 +51,12 @@ def release_case(bench, kind, pin, state):
         related_rises = levels[related] == 0
         pin_first = kind == "non_seq_setup"
         if state.vector[related] != levels[related]:
-            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} with {related} "
+            raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.levels} with {related} "
                                     "released")
     else:
         raise CharacteriseError(f"unknown release constraint {kind}")
     if state.vector[pin] != levels[pin]:
-        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} with {pin} released")
+        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.levels} with {pin} released")
 
     out = bench.outputs[0]
     edges = {"pin": (pin, 1 - levels[pin]), "related": (related, int(related_rises))}
@@ -66,11 +66,11 @@ def release_case(bench, kind, pin, state):
         values.append(bench.after(state, [edges[k] for k in order[:order.index(name) + 1]])[out])
     moves = [name for name, before, after in zip(order, values, values[1:]) if before != after]
     if len(moves) > 1:
-        raise NotBuiltError(f"{bench.cell_name}: {kind} of {pin} from {state.vector} moves {out} on both "
+        raise NotBuiltError(f"{bench.cell_name}: {kind} of {pin} from {state.levels} moves {out} on both "
                             "edges; a pass rule for a pulse on the output is not built yet")
     reversed_end = bench.after(state, [edges[k] for k in order[::-1]])[out]
     if reversed_end == values[-1]:
-        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.vector}: {out} ends at "
+        raise CharacteriseError(f"{bench.cell_name}: {kind} of {pin} from {state.levels}: {out} ends at "
                                 f"{values[-1]} in either order, so no probe can fail")
     return ReleaseCase(kind, pin, related, state, levels[pin] == 0, related_rises, pin_first, out,
                        values[0], values[-1], moves[0] if moves else None)
@@ -123,7 +123,7 @@ def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLU
     """Release constraint at a list of (pin slew, related slew) points, bisected together; brackets,
     one (low, high) a point, replaces the fresh starting bracket (an aged sample's, R6)."""
     load = constraint_load(bench)
-    where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.vector}"
+    where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.levels}"
 
     # relaxed probes
     made = [release_transient(bench, case, pin_slew, related_slew, relaxed_offset(bench, pin_slew, related_slew),
@@ -273,7 +273,7 @@ def release_race(analysis, state, pin, related):
             values = analysis.machine.transition(values, name, 1 - analysis.async_level[name], analysis.direct)
         if any(values[net] == switchlevel.X for net in nets):
             raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: releasing {' then '.join(order)} from "
-                                   f"{state.vector} leaves X")
+                                   f"{state.levels} leaves X")
         ends.append(values)
     return frozenset((net, ends[0][net], ends[1][net]) for net in nets if ends[0][net] != ends[1][net])
 
@@ -297,7 +297,7 @@ def non_sequential_arcs(analysis):
             race = release_race(analysis, state, pin, related)
             if races.setdefault(key, (race, []))[0] != race:
                 raise switchlevel.SwitchLevelError(f"{analysis.cell.name}: the {pin}/{related} release order decides "
-                                       f"different nets in stored states of {dict(zip(side_pins, key))}")
+                                       f"different nets in stored states of {switchlevel.pin_levels(dict(zip(side_pins, key)))}")
             races[key][1].append(index)
         if not any(race for race, _ in races.values()):
             continue

@@ -36,7 +36,7 @@ def write_cycle(bench, state):
                     following.append((after, path, flipped))
         queue = following
     raise CharacteriseError(f"{bench.cell_name}: no write cycle of up to {CYCLE_MOVES} moves "
-                            f"returns to {state.vector} with every storage net toggled")
+                            f"returns to {state.levels} with every storage net toggled")
 
 
 def settled_voltages(bench, state):
@@ -59,7 +59,7 @@ def settled_voltages(bench, state):
     def deck(step):
         runs = [f"tran {number(CYCLE_STEP * PS)} {number(stop * PS)} 0 {number(step * PS)} uic"]
         runs += [meas.line() for meas in measures.values()]
-        return bench.render(f"write cycle into {state.vector}", folder,
+        return bench.render(f"write cycle into {state.levels}", folder,
                             [f".param cl={number(constraint_load(bench) * FF)}"], sources,
                             [f"cload_{out.lower()} {out} 0 {{cl}}" for out in bench.outputs],
                             bench.switch_level_lines(state), runs)
@@ -71,7 +71,7 @@ def settled_voltages(bench, state):
                                      spice=bench.spice, name="cycle")
     bench.count(1)
 
-    volts = {node: meas.read(found, f"write cycle into {state.vector}") for node, meas in measures.items()}
+    volts = {node: meas.read(found, f"write cycle into {state.levels}") for node, meas in measures.items()}
     for net in bench.storage_nets(state) + list(bench.outputs):
         for node in bench.net_nodes(net):
             wanted = bench.vdd * state.values[net]
