@@ -1,6 +1,7 @@
 # Rudas job control: characterise, write and merge Liberty, run the tests and signoff.
 
-PYTHON ?= .venv/bin/python
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 RUDAS = $(PYTHON) -m rudas
 JOBS ?= $(shell nproc)
 CORNER ?= tt
@@ -27,6 +28,17 @@ SOURCES = $(wildcard rudas/*.py rudas/measure/*.py rudas/decks/*.sp) config/cell
 .SECONDARY:
 
 all: library
+
+# The environment: make reads this stamp as a makefile, so a missing or stale one is made first,
+# whatever the target, and a fresh clone needs no other command.
+$(VENV)/make.stamp: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e .
+	echo "# $(VENV) installed from pyproject.toml" > $@
+include $(VENV)/make.stamp
+
+.PHONY: venv
+venv: $(VENV)/make.stamp
 
 sample:
 	$(MAKE) CELLS="$(SAMPLE_CELLS)" LIBRARY=$(SAMPLE_LIBRARY) $(SAMPLE_LIBRARY) arcs written-arcs
@@ -136,7 +148,7 @@ $(call aged_tables,$(1)): $(call aged_dir,$(1))/model.json $(call aged_dir,$(1))
 	    --gate $(call aged_dir,$(1))/gate.json --direct $(call aged_dir,$(1))/pulse_mission.json --out $$@
 
 $(AGED_LIB_DIR)/$(1).lib: $(call aged_tables,$(1))
-	$$(RUDAS) liberty $$< --corner $(AGED_CORNER) --out $$@
+	$$(RUDAS) liberty $$< --corner $(AGED_CORNER) --tag "$(AGED_TAG)" --out $$@
 
 $(BUILD)/netlist/$(AGED_CORNER)/$(1).sp: $(SOURCES) config/mission_profile.toml
 	$$(RUDAS) aged-netlist $(1) --corner $(CORNER)
@@ -188,7 +200,7 @@ signoff-aged: library-aged
 liberty-aged:
 	$(RUDAS) aged-tables $(SAMPLE) --corner $(CORNER) --model $(AGED)/model.json --gate $(AGED)/gate.json \
 	    --direct $(AGED)/pulse_mission.json --out $(AGED_TABLES)
-	$(RUDAS) liberty $(AGED_TABLES) --corner $(AGED_CORNER) --out $(AGED_LIB_DIR)/$(SAMPLE).lib
+	$(RUDAS) liberty $(AGED_TABLES) --corner $(AGED_CORNER) --tag "$(AGED_TAG)" --out $(AGED_LIB_DIR)/$(SAMPLE).lib
 	$(RUDAS) merge $(AGED_LIB_DIR)/$(SAMPLE).lib $(COUNTER_AGED_LIBS) --library rudas_$(AGED_CORNER) --out $(AGED_LIBRARY)
 
 # the unseen-vector gate judged again on the runs already made (a planted fault's command in signoff)

@@ -131,7 +131,7 @@ def command_assemble(args):
 
 def command_liberty(args):
     from . import liberty
-    liberty.main_write(args.tables, args.corner, args.out)
+    liberty.main_write(args.tables, args.corner, args.out, args.tag)
     return 0
 
 
@@ -327,6 +327,7 @@ def parser():
 
     p = command("liberty", "write one cell's Liberty from its tables", command_liberty, "corner", "out")
     p.add_argument("tables")
+    p.add_argument("--tag", default="", help="added to the corner in the library name (_ci for CI's aged cut)")
 
     p = command("merge", "merge single-cell Liberty files of one corner", command_merge, "out")
     p.add_argument("files", nargs="+")

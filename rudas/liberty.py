@@ -300,7 +300,13 @@ def _write_text(path, text):
     return path
 
 
-def main_write(tables_json_path, corner, out_path):
+def cell_library_name(corner, cell_name, tag=""):
+    """The library name of one cell's file, unique to it, so that the files of a corner (and of
+    its aged cuts) can be read side by side; a merge names its own library."""
+    return f"rudas_{corner}{tag}_{cell_name}"
+
+
+def main_write(tables_json_path, corner, out_path, tag=""):
     with open(tables_json_path) as handle:
         try:
             cell = json.load(handle)
@@ -311,7 +317,7 @@ def main_write(tables_json_path, corner, out_path):
         raise LibertyError(f"{tables_json_path} holds corner {cell['corner']}, not {corner}")
     # an aged corner takes the header of the corner it was aged at
     header = kit.read_header(kit.liberty_path(corner.removesuffix("_aged")))
-    return _write_text(out_path, write_cell(header, cell, f"rudas_{corner}"))
+    return _write_text(out_path, write_cell(header, cell, cell_library_name(corner, cell["cell"], tag)))
 
 
 def main_merge(out_path, paths, library_name):

@@ -229,8 +229,11 @@ def test_merge_template_conflict_and_foreign_file(tmp_path, header):
 
 def test_main_write_and_merge(tmp_path):
     out = liberty.main_write(CASES / "dff.json", "tt", tmp_path / "out" / "dff.lib")
-    assert parse_liberty(out.read_text()).args[0] == "rudas_tt"
+    assert parse_liberty(out.read_text()).args[0] == "rudas_tt_DFFHQNx2_ASAP7_75t_R"
+    tagged = liberty.main_write(CASES / "dff.json", "tt", tmp_path / "out" / "dff_ci.lib", "_ci")
+    assert parse_liberty(tagged.read_text()).args[0] == "rudas_tt_ci_DFFHQNx2_ASAP7_75t_R"
     merged = liberty.main_merge(tmp_path / "all.lib", [out], "rudas_tt")
+    assert parse_liberty(merged.read_text()).args[0] == "rudas_tt"
     assert "cell (DFFHQNx2_ASAP7_75t_R)" in merged.read_text()
     with pytest.raises(LibertyError, match="corner tt"):
         liberty.main_write(CASES / "dff.json", "ss", tmp_path / "ss.lib")

@@ -64,7 +64,7 @@ def second_aged(tmp_path_factory, written_aged):
 
 
 def test_the_aged_library_is_the_aged_corner(written_aged):
-    assert _library_name(WRITTEN_AGED) == "rudas_tt_aged"
+    assert _library_name(WRITTEN_AGED) == f"rudas_tt_aged_{CELL}"
 
 
 def _library_name(path):

@@ -32,8 +32,8 @@ DECK = Path(__file__).parent / "cases" / "second" / "recovery.sp"
 
 # (name, written Liberty, aged netlist, library name)
 VARIANTS = [
-    pytest.param(("fresh", ROOT / "samples" / "tt" / f"{CELL}.lib", False, "rudas_tt"), id="fresh"),
-    pytest.param(("aged", ROOT / "samples" / "tt_aged" / f"{CELL}.lib", True, "rudas_tt_aged"), id="aged"),
+    pytest.param(("fresh", ROOT / "samples" / "tt" / f"{CELL}.lib", False, f"rudas_tt_{CELL}"), id="fresh"),
+    pytest.param(("aged", ROOT / "samples" / "tt_aged" / f"{CELL}.lib", True, f"rudas_tt_aged_{CELL}"), id="aged"),
 ]
 
 PS = 1e-12
