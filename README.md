@@ -1,30 +1,32 @@
 # Rudas
 
-Rudas characterises the sequential cells of the ASAP7 kit, and the combinational cells a small counter
-needs, from their transistor netlists. It reads a
-cell's `.sp` netlist, finds its pins, functions, storage and timing arcs at switch level, measures every
-arc with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Today it builds the fresh
-library at the tt corner of the six cells of the first set: DFFHQNx2, the latches DLLx1 and DHLx1,
-the clock gate ICGx1, the scan flop SDFHx2 and DFFASRHQNx1 (all `_ASAP7_75t_R`; DFFASRHQNx1 stands
-in for ASYNC_DFFHx1, which this kit lacks), and the combinational cells INVx1, BUFx2, NAND2xp5,
-NOR2xp33, AND2x2, OR2x2, XOR2xp5 and XNOR2xp5 of the counter's logic. `rudas stress CELL` gives each transistor's stress
-duty alpha and its BTI threshold shift under the mission profile (`config/mission_profile.toml`,
-whose values are assumed examples, not calibrated ones), and `rudas alphacheck CELL` compares alpha
-with a seeded ngspice run of 400 clock cycles of random inputs; `make reports/stress.md` writes
-both for the first set. A threshold shift goes on each device line as the BSIM-CMG instance
-parameter `delvtrand = -dVT`; `rudas idvg` proves it on one nMOS and one pMOS. `make library-aged`
-writes the mission-aged Liberty of the first set at tt (library `rudas_tt_aged`,
-build/lib/tt_aged/rudas_tt_aged.lib) from a ridge model of the aged shifts, held to the
-unseen-vector gate (see Ageing below), with the counter's combinational cells aged from the
-counter's own activity, and `make derate-sdc` the cell-delay derates of that library against the
-fresh one (build/sdc/rudas_tt_aged_derate.sdc). `make sample-aged AGED_CUT=ci` builds what CI
-ages. The other corners, and the derate file's release, are on the pending list
-(`signoff/pending`).
-
-On a fresh machine:
+Rudas characterises the flops, latches and clock gates of the ASAP7 kit, and the combinational cells
+a small counter needs, from their transistor netlists, and writes fresh and mission-aged NLDM
+Liberty and a derate SDC that OpenSTA and Yosys read. On a fresh clone two commands do all the
+set-up (each creates the Python environment `.venv` from `pyproject.toml` when it is missing):
 
     make            # characterise the first set and the combinational cells into build/lib/tt/rudas_tt.lib
     make test       # the unit and deck tests
+
+Rudas reads a cell's `.sp` netlist, finds its pins, functions, storage and timing arcs at switch
+level, measures every arc with ngspice and writes the Liberty. Today it builds the fresh library at
+the tt corner of the six cells of the first set: DFFHQNx2, the latches DLLx1 and DHLx1, the clock
+gate ICGx1, the scan flop SDFHx2 and DFFASRHQNx1 (all `_ASAP7_75t_R`; DFFASRHQNx1 stands in for
+ASYNC_DFFHx1, which this kit lacks), and the combinational cells INVx1, BUFx2, NAND2xp5, NOR2xp33,
+AND2x2, OR2x2, XOR2xp5 and XNOR2xp5 of the counter's logic. `rudas stress CELL` gives each
+transistor's stress duty alpha and its BTI threshold shift under the mission profile
+(`config/mission_profile.toml`, whose values are assumed examples, not calibrated ones), and
+`rudas alphacheck CELL` compares alpha with a seeded ngspice run of 400 clock cycles of random
+inputs; `make reports/stress.md` writes both for the first set. A threshold shift goes on each
+device line as the BSIM-CMG instance parameter `delvtrand = -dVT`; `rudas idvg` proves it on one
+nMOS and one pMOS. `make library-aged` writes the mission-aged Liberty of the first set at tt
+(library `rudas_tt_aged`, build/lib/tt_aged/rudas_tt_aged.lib) from a ridge model of the aged
+shifts, held to the unseen-vector gate (see Ageing below), with the counter's combinational cells
+aged from the counter's own activity, and `make derate-sdc` the cell-delay derates of that library
+against the fresh one (build/sdc/rudas_tt_aged_derate.sdc). The other corners, and the derate
+file's release, are on the pending list (`signoff/pending`). Measured results of the runs, each
+with the run and commit that made it, are in `reports/` (`reports/results.md` gathers those the
+sections below rely on).
 
 `make sample` builds what CI builds fresh, DFFHQNx2 and the eight combinational cells, into
 build/lib/sample/tt/rudas_tt.lib, and
@@ -40,8 +42,8 @@ runs already made), and `make reports/arcs_tt.md` writes the shipped-arc report.
 kit per cell, as in reports/signoff_tt.md. `doc/studies/` holds the scripts of the studies that the
 documents quote; each says what it runs and where its runs go.
 
-`make` creates nothing outside `build/`. Set up the Python environment first with
-`python3 -m venv .venv && .venv/bin/pip install -e .`, as `.ci/run` does.
+`make` creates nothing outside `build/` and `.venv/`; `make venv` makes the environment alone, as
+`.ci/run` does before it starts the tests and the build side by side.
 
 ## Tools
 
@@ -55,8 +57,8 @@ documents quote; each says what it runs and where its runs go.
 
 `signoff` is a tool the project needs: `signoff run signoff/sample.toml` re-simulates the written
 library against the kit's netlist and compares it with the kit's tables. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. All the Python packages named in the specification are served by
-PyPI here, liberty-parser included.
+and only SIGNOFF PASS is signed off. Every Python package in the table is served by PyPI here,
+liberty-parser included.
 
 The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shipped Liberty and LEF).
 `config/cells.toml` names the cells and `config/corners.toml` the corners.
@@ -102,10 +104,8 @@ parameters, so one ngspice process runs many transients with `alterparam`, `rese
 the switch-level values on every alias and inner parasitic node, one 1 ps transient runs the shortest
 cycle of input moves that toggles every storage net and returns to the state (six moves for
 DFFHQNx2), and every node's voltage at its end becomes the `.ic` of the measuring decks. This gives
-floating stack nodes the charge a real capture leaves on them. Without it, the CLK to QN fall delay at
-20 ps and 0.72 fF read 59.6 ps in the sample built at bd8c4da, against 61.2 ps from the separately
-written deck of `tests/test_second_simulation.py`, which clocks the state in; with it the deck reads
-60.5 ps. Every storage-loop and clock net is checked against its
+floating stack nodes the charge a real capture leaves on them (reports/results.md, the write
+cycle, gives the delay it moved). Every storage-loop and clock net is checked against its
 rail 2 ps before the first input moves. Input ramps are straight, 0 to 100 % over the slew index
 divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50 %, slews at 10 and
 90 %, both at the last crossing.
@@ -125,9 +125,8 @@ A combinational cell (no storage loop) is measured the same way, with no clock, 
 slew, capacitance and leakage tasks find arcs. Its delay grid starts from the cell's own grid in
 the kit's Liberty of its family (`config/cells.toml`, `[families]`), whose loads follow the drive
 (NAND2xp5 from 0.36 to 23.04 fF), and the grid study refines it like the others'. A weak output
-that has not reached its rail at the end of a run (in the first grid study of NAND2xp5, A to Y
-rise at 5 ps and 23.04 fF ended at 0.628 V, 334 ps after the ramp, short of the 0.63 V rail band) is
-run again with twice and then four times the settling time, the points that settled
+that has not reached its rail at the end of a run (one NAND2xp5 point of its first grid study,
+reports/results.md) is run again with twice and then four times the settling time, the points that settled
 keeping their first run. Each conditional group of a combinational arc carries its own
 `timing_sense`, as the kit writes XOR2xp5 A to Y: `positive_unate` under `!B`, `negative_unate`
 under `B`, and no default, since one over both would be `non_unate` (see Counter). Every timing
@@ -136,19 +135,18 @@ every input pin a `max_transition`, the greatest input transition of its cell's 
 
 A deck started with `uic` leaves the internal drain and source nodes of every BSIM-CMG instance,
 which `.ic` cannot name, at 0 V, and at the first time point they take charge from any floating stack
-node. Where the stimulus drives that node again this does not matter, but a clock pulse may leave it undriven:
-SDFHx2's net 16 fell from 0.74 to 0.49 V in the first 45 ps, and its CLK low pulse under
-`D * !SE * !SI` measured 25.35 ps at 5 ps of slew where the cell fails up to 29 ps. The pulse-width
-decks therefore start from the operating point with every `.ic` node held (`tran` without `uic`),
-which costs about 15 % more a transient (0.31 against 0.27 s on one SDFHx2 pulse deck) and writes 33.37 ps there; the other decks keep `uic`, and
-their second simulations (tests/test_second_*.py), which start from an operating point, agree with them.
+node. Where the stimulus drives that node again this does not matter, but a clock pulse may leave it
+undriven, and a pulse too narrow for the cell then passes (SDFHx2's CLK low pulse,
+reports/results.md). The pulse-width decks therefore start from the operating point with every
+`.ic` node held (`tran` without `uic`), which costs about 15 % more a transient; the other decks
+keep `uic`, and their second simulations (tests/test_second_*.py), which start from an operating
+point, agree with them.
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
 and pulse-width table (the middle slews, at the lightest load) runs at 5, 2 and 1 ps, and the table
 takes the first step within 0.2 ps of the 1 ps run; where neither is, 1 ps is taken if it is within 0.2 ps
 of a 0.5 ps run. For a bisected figure these runs bisect to
-0.05 ps. In `make sample` of DFFHQNx2 the setup and hold tables keep 5 ps and three of the four pulse
-tables need 2 ps. A run that aborts on the time step is
+0.05 ps. A run that aborts on the time step is
 tried once at half the step and then raises. Every bisection probes both ends first, widens at most six
 times and raises if they never straddle.
 
@@ -214,31 +212,25 @@ write-cycle voltages for its state, read from the same Liberty functions that gi
 40 rising clock edges come at the SDC's period and ramp, each enabled with a chance of 0.75 (seed
 1; 31 are, so every count is left once or more). For each reported end the worst OpenSTA path that
 a cycle of the run drives, every pin making its edge no earlier than the pin before it, is held to
-the specification's 10 % over the whole path (`rudas/paths.py`), from the clock's 50 % point at its
+10 % over the whole path (`rudas/paths.py`), from the clock's 50 % point at its
 port to the endpoint's; an end no cycle drives, or that either side lacks, fails. Each stage of
 those paths is then run on its cell alone with the delay task's deck at OpenSTA's input slew and
 output load and the side levels the run had (`rudas/stages.py`), against OpenSTA's increment, to 2 %
-or 0.5 ps (design review R12). OpenSTA writes the counter's SDF (`sta/sdf.tcl`, conditional arcs
+or 0.5 ps. OpenSTA writes the counter's SDF (`sta/sdf.tcl`, conditional arcs
 under `COND` from the Liberty's `sdf_cond`), and a fresh session reads it back, with no warning and
 every arc annotated. The run also gives each net's share of time above half of VDD, written to
 `build/stress/counter_activity.toml` with each instance's pins, for the ageing of the combinational
-cells (R21). The last run's tables are in `reports/paths_tt.md` (`make counter-paths` on the full tt
-library): the worst of the 16 ends is +7.41 % (OpenSTA late), 14 of them past the 3 % design target,
-and every one of the 22 stages lies within its bound of its cell alone. OpenSTA is late on the whole
-because a pin capacitance (the charge over the swing, as the kit's) is more load than a driver sees
-by its 50 % point: the clock gate's stage alone, at four flop clock pins, is 22.11 ps in OpenSTA
-and 19.87 ps in the counter (+11.3 %), while the cell alone at OpenSTA's 1.862 fF gives 22.14 ps.
-The gate is held on the whole paths, from the clock's port to each D pin, as Paths in the
-architecture has it; that clock arrival is reported beside them and not gated apart.
+cells. The last run's tables are in `reports/paths_tt.md`, and reports/results.md says where
+OpenSTA lies late and why. The gate is held on the whole paths, from the clock's port to each D
+pin; the clock arrival is reported beside them and not gated apart.
 
-The timed paths showed one library choice wrong: XOR2xp5 and XNOR2xp5 carried a `non_unate` default
-arc beside their two conditional groups of opposite sense, and OpenSTA, which takes the default
-beside the groups, put 31.2 ps on an XNOR2xp5 B-rise-to-Y-fall stage that ngspice ran in 16.1 ps
-(+16.5 % on that path). Such arcs are now written without a default, as the kit writes them.
+An XOR2xp5 or XNOR2xp5 arc is written as two conditional groups of opposite sense with no default,
+as the kit writes them: OpenSTA takes a `non_unate` default beside the groups, and an early run with
+one put twice the delay on an XNOR2xp5 stage (reports/results.md).
 
 ## Aged counter and derates
 
-The counter's combinational cells are aged by the counter itself (design review R21). `rudas
+The counter's combinational cells are aged by the counter itself. `rudas
 counter-stress` reads `build/stress/counter_activity.toml` and takes the share of time each input
 net of a combinational instance spends above half of VDD as that pin's probability, the inputs drawn
 independently as the stress stage draws a cell without a clock, so each transistor gets its alpha
@@ -266,15 +258,11 @@ edge. Constraint ageing is an additive shift per arc in the derate report, and t
 fresh library with the SDC is then timed against the aged run: a max path must lie at or above it
 and a min path at or below it (the early derates bound the earliest arrival), each within 10 %.
 
-The last run (reports/paths_aged_tt.md, CI's build at tt) ages the 16 paths by 3.6 to 4.2 % in
-ngspice, and puts every aged path within 10 % of the aged run (worst +7.98 %) and every aged stage
-within its bound of its cell alone (worst +0.49 ps against 0.50, BUFx2's falling output). The derate check
-misses: the late derates (1.05 to 1.17) are each a cell's worst grid point, at 320 ps of input slew,
-and on top of the fresh library's own +5.4 to +6.5 % they put 4 of 8 max paths 10.28 to 13.26 %
-above the aged run; the early derates are 1.0, and 4 of 8 min paths lie 0.73 to 3.61 % above the
-aged run, where the fresh library's error exceeds the ageing (design review R23). The derate file
-is therefore not released: `derate/sdc` stays in `signoff/pending`, and the check fails CI if it
-misses with that row gone, or passes with the row still there. reports/derate_counter_tt.md has
+The last run's figures are in reports/paths_aged_tt.md and summed up in reports/results.md. The
+aged paths meet the 10 % gate and the derate check misses, because each late derate is a cell's
+worst grid point and comes on top of the fresh library's own error. The derate file is therefore
+not released: `derate/sdc` stays in `signoff/pending`, and the check fails CI if it misses with
+that row gone, or passes with the row still there. reports/derate_counter_tt.md has
 the derates and the ratios of every arc.
 
 ## Sign-off and CI
@@ -283,8 +271,8 @@ the derates and the ratios of every arc.
 signoff/sample.toml` and beside it `make counter-check` and `make counter-paths` on the cells it
 has just built with the committed ICGx1 sample, `make sample-aged AGED_CUT=ci` and `signoff run
 signoff/sample_aged.toml` and beside it `make counter-aged` (the committed aged ICGx1 with the aged
-cells just built), and prints `signoff/pending`. CI's aged build is cut by constraint group (design
-review R20): `AGED_CUT=ci` ages delay, slew and setup of DFFHQNx2 on every vector and point and
+cells just built), and prints `signoff/pending`. CI's aged build is cut by constraint group, to keep CI within an hour on
+two cores: `AGED_CUT=ci` ages delay, slew and setup of DFFHQNx2 on every vector and point and
 does not run hold, which is left out of that Liberty and named as such by the arc comparison
 (`--unbuilt-kinds`); its files end in `_ci`, and `samples/tt_aged_ci` holds that cut. The aged
 configuration reads each cell's aged netlist (`netlist = "build/netlist/{corner}/{cell}.sp"`, the
