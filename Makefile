@@ -81,7 +81,7 @@ reports/arcs_$(CORNER).md: $(SOURCES)
 
 # The ageing model, its unseen-vector gate and the mission-aged Liberty of each cell of the first
 # set; the sample cell's alone in CI.
-# AGED_CUT=ci is CI's cut by constraint group (design review R20): the aged runs make setup and
+# AGED_CUT=ci is CI's cut by constraint group, to hold CI to an hour on two cores: the aged runs make setup and
 # not hold, so hold is left out of that Liberty, whose files sit apart under names ending in _ci.
 AGED_CUT ?=
 ALL_AGED_KINDS = setup hold recovery removal
@@ -105,7 +105,7 @@ aged_gate_points = $(foreach vector,check0 check1 check2 check3 mission,$(call a
 aged_ray = $(foreach vector,ray_half ray_high,$(call aged_dir,$(1))/points_$(vector).json)
 aged_tables = $(BUILD)/tables/$(AGED_CORNER)$(AGED_TAG)/$(1).json
 
-# The counter's combinational cells aged from the counter's own activity (design review R21): each
+# The counter's combinational cells aged from the counter's own activity: each
 # instance's transistor shifts from its input nets' share of time high in the fresh counter run
 # (make counter-paths writes it), and each cell characterised whole on its aged copy at the
 # greatest shift of each transistor over its instances (rudas/counterage.py).

@@ -1,7 +1,7 @@
 """The second simulation of the stress stage: a seeded ngspice run of a cell with random inputs at
 the mission profile's probabilities gives each gate net's share of time above half of VDD, and
 every transistor's alpha from it must agree with the Markov alpha of rudas/stress.py within
-AGREEMENT (architecture: Stress and delta-VT).
+AGREEMENT.
 
 The inputs follow the chain's own timing: each half cycle the clock moves first, and every other
 input takes a fresh draw INPUT_DELAY after it. The first WARM_UP cycles are not counted.

@@ -1,4 +1,4 @@
-"""Aged tables from the ageing model (architecture: Ageing model; review findings R15 and R16)."""
+"""Aged tables: the fresh table on its full grid plus the shift the ageing model predicts."""
 
 import copy
 import json
@@ -63,7 +63,7 @@ def delay_shift(points, slew, load):
 
 def constraint_shift(points, data_slew, clock_slew):
     """Shift at any point of a constraint table: the bilinear surface through the four corners plus
-    a correction that vanishes on the edges and meets the centre point (R16)."""
+    a correction that vanishes on the edges and meets the centre point."""
     low, high = CONSTRAINT_CORNERS
     wanted = [(a, b) for a in (low, high) for b in (low, high)] + [CONSTRAINT_CENTRE]
     missing = [point for point in wanted if point not in points]

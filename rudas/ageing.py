@@ -1,4 +1,4 @@
-"""Threshold shifts in ngspice (architecture: Applying delta-VT; Ageing model).
+"""Threshold shifts in ngspice.
 
 The route: the compiled BSIM-CMG takes DELVTRAND as an instance parameter, and in this build a
 positive value lowers |VT| of both nMOS and pMOS, so a BTI shift dVT goes on its device line as

@@ -1,4 +1,4 @@
-"""The counter's cells aged (design review R21; architecture: Paths).
+"""The counter's combinational cells aged by the counter's own activity.
 
 Each combinational instance of the mapped counter is stressed by its own input nets: the share of
 time each spends above half of VDD in the fresh ngspice run of the counter

@@ -167,7 +167,7 @@ def report_lines(result, command, commit, liberty):
     lines += ["## Clock arrivals", "",
               "The rising clock at each flop's clock pin, the first stages of every path above: OpenSTA's",
               "latest arrival there against the run's latest over its enabled cycles. The gate is held on",
-              "the whole paths, from the clock's port to each D pin (architecture: Paths); these arrivals",
+              "the whole paths, from the clock's port to each D pin; these arrivals",
               "are not gated apart, and one outside the 10 % of a whole path is named below.", "",
               "| pin | OpenSTA ps | ngspice ps | error |", "|---|---|---|---|"]
     lines += [f"| {clock.pin} | {clock.sta:.2f} | {clock.spice:.2f} | {clock.error:+.2%} |" for clock in result.clocks]
@@ -196,8 +196,7 @@ def report_lines(result, command, commit, liberty):
               "Each distinct stage (cell, input, output edge, OpenSTA's input slew and output load, and the",
               "side levels when its input crossed 50 % in the run) run again on the cell alone with",
               "the delay task's own deck at a 1 ps step, against OpenSTA's increment, which is our table",
-              f"as OpenSTA interpolates it; the bound is {stages.SHARE:.0%} or {stages.FLOOR} ps, whichever is larger",
-              "(design review R12).", "",
+              f"as OpenSTA interpolates it; the bound is {stages.SHARE:.0%} or {stages.FLOOR} ps, whichever is larger.", "",
               "| stage | slew ps | load fF | OpenSTA ps | direct ps | difference | bound |",
               "|---|---|---|---|---|---|---|"]
     for stage in sorted(result.stages, key=lambda stage: stage.label()):

@@ -11,7 +11,7 @@ from rudas.counter import CounterError, pin_net
 from rudas.counterspice import CLOCK
 
 TCL = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
-BOUND = 0.10                  # the specification's bound over whole timed paths
+BOUND = 0.10                  # bound over whole timed paths, clock port to endpoint
 TARGET = 0.03                 # the design target of the timed paths
 # the window of a rising clock edge, as shares of a period before and after it
 WINDOW = (0.2, 0.45)

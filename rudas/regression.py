@@ -1,5 +1,5 @@
 """The ageing model: one ridge regression per figure of the direct aged runs, on the per-transistor
-delta-VT vector (architecture: Ageing model)."""
+delta-VT vector."""
 
 import json
 from pathlib import Path

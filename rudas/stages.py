@@ -1,4 +1,4 @@
-"""Counter stages against direct runs of their cells alone (design review R12)."""
+"""Counter stages against direct runs of their cells alone."""
 
 from dataclasses import dataclass
 

@@ -1,5 +1,5 @@
 """Stress extraction: per-transistor duty alpha from the discovered states and the mission profile,
-and the BTI threshold shift (architecture: Mission profile; Stress and delta-VT).
+and the BTI threshold shift.
 
 Time runs in half cycles. At the start of each half cycle the clock (the input CLK, where the cell
 has one) moves to its other level first, and then every other input takes a fresh value, drawn

@@ -1,4 +1,4 @@
-# Timed paths of the mapped counter (architecture: Paths), run by rudas/paths.py:
+# Timed paths of the mapped counter, run by rudas/paths.py:
 #   sta -no_init -exit sta/paths.tcl
 # with RUDAS_LIBERTY (Liberty files, space-separated), RUDAS_NETLIST and RUDAS_SDC (SDC files,
 # space-separated, read in order: the counter's constraints, then a derate file if any) in the

@@ -1,4 +1,4 @@
-# The counter's SDF (architecture: Paths), run by rudas/pathcheck.py in two OpenSTA sessions:
+# The counter's SDF, run by rudas/pathcheck.py in two OpenSTA sessions:
 #   sta -no_init -exit sta/sdf.tcl
 # with RUDAS_LIBERTY, RUDAS_NETLIST, RUDAS_SDC and RUDAS_SDF in the environment. With
 # RUDAS_SDF_STEP=write the session times the counter and writes RUDAS_SDF; with read a fresh

@@ -85,7 +85,7 @@ class Bench:
         return nodes
 
     def switch_level_lines(self, state):
-        """.ic at the rail on every node of every net whose switch-level value is known (R4)."""
+        """.ic at the rail on every node of every net whose switch-level value is known."""
         lines = []
         for net, value in sorted(state.values.items()):
             if value not in (0, 1) or net in self.inputs or net in ("VDD", "VSS"):
@@ -99,7 +99,7 @@ class Bench:
         return [f".ic v({node})={spice.format_value(volts)}" for node, volts in self.snapshot(state).items()]
 
     def storage_nets(self, state):
-        """Loop and clock-inverter nets with a definite value in the state (R4)."""
+        """Loop and clock-inverter nets with a definite value in the state."""
         nets = {net for loop in self.analysis.loops for net in loop} | set(self.analysis.direct)
         return sorted(net for net in nets if state.values.get(net) in (0, 1))
 

@@ -18,7 +18,7 @@ def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RES
                               brackets=None):
     """Constraint values at a list of (data slew, clock slew) points, bisected together by the rule
     of the case: the latch's closing edge or the flop's capture; brackets, one (low, high) a point,
-    replaces the fresh starting bracket (an aged sample's, R6)."""
+    replaces the fresh starting bracket (an aged sample's)."""
     if isinstance(case, latch.LatchConstraintCase):
         return latch.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
     return flop.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)

@@ -83,7 +83,7 @@ def step_points(slews, loads):
 
 
 def step_check(bench, case, points, folder, jobs=1):
-    """R10: the step an arc's decks use, from its check points run at 5, 2 and 1 ps, and at 0.5 and
+    """The step an arc's decks use, from its check points run at 5, 2 and 1 ps, and at 0.5 and
     0.25 ps if need be. A step is taken only where it holds at every point."""
     measure = once_a_step(stepped(jobs, lambda step: measure_points(bench, case, points, folder / f"step{step:g}",
                                                                    step=step)))

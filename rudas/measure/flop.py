@@ -18,7 +18,7 @@ class ConstraintCase:
     initial: int
     output: str
     active: int
-    holds: bool = False          # the correct capture leaves the output where it is (R13)
+    holds: bool = False          # the correct capture leaves the output where it is
 
 
 def constraint_case(bench, kind, pin, side, data_rises):

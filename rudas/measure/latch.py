@@ -1,4 +1,4 @@
-"""Setup and hold against the closing edge of a latch (R2)."""
+"""Setup and hold against the closing edge of a latch."""
 
 import dataclasses
 import math
@@ -129,7 +129,7 @@ def settles(vdd, measured, expected, initial):
 
 
 def probe_passes(vdd, measured, expected, initial, cause_at=None, reference=None):
-    """R2 pass rule. With a reference the delay from the moving edge, at the last 50 % crossing,
+    """The latch pass rule. With a reference the delay from the moving edge, at the last 50 % crossing,
     may also be no more than PUSH_OUT times the reference."""
     if not settles(vdd, measured, expected, initial):
         return False
@@ -148,7 +148,7 @@ def needs_reference(case):
 def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
                               brackets=None):
     """Constraint values at a list of (data slew, clock slew) points, bisected together; brackets,
-    one (low, high) a point, replaces the fresh starting bracket (an aged sample's, R6)."""
+    one (low, high) a point, replaces the fresh starting bracket (an aged sample's)."""
     load = constraint_load(bench)
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'} at {case.output}"
     relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]

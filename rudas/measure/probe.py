@@ -49,7 +49,7 @@ def constraint_transient(bench, case, data_slew, clock_slew, offset, load):
 
 
 def output_holds(bench, result, out, held):
-    """R13: a held output passes only when it stays within RAIL of VDD of its rail through the
+    """A held output passes only when it stays within RAIL of VDD of its rail through the
     whole window, so a runt pulse fails."""
     if result.extremes is None:
         raise CharacteriseError(f"{bench.cell_name}: {out} was not watched over a window")

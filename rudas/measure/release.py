@@ -121,7 +121,7 @@ def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resol
 
 def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP, brackets=None):
     """Release constraint at a list of (pin slew, related slew) points, bisected together; brackets,
-    one (low, high) a point, replaces the fresh starting bracket (an aged sample's, R6)."""
+    one (low, high) a point, replaces the fresh starting bracket (an aged sample's)."""
     load = constraint_load(bench)
     where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.levels}"
 

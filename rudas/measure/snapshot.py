@@ -1,4 +1,4 @@
-"""The stored state at time zero: the voltage of every node after a write cycle into it (R4)."""
+"""The stored state at time zero: the voltage of every node after a write cycle into it."""
 
 from rudas import spice
 from rudas.measure.common import FF, FIRST_EDGE, PS, RAIL, CharacteriseError, constraint_load

@@ -1,4 +1,4 @@
-"""Time-step checks (R10): the coarsest step that agrees with a finer run at every check point."""
+"""Time-step checks: the coarsest step that agrees with a finer run at every check point."""
 
 from rudas.measure.common import (CHECK_RESOLUTION, FALLBACK_STEPS, FINE_STEP, STEPS, STEP_TOLERANCE,
                                   CharacteriseError, side_by_side)
@@ -36,7 +36,7 @@ def step_difference(figures, fine, points):
 
 
 def bisected_step_check(measure, where, points, jobs=1):
-    """R10 for a bisected figure: measure(step) gives its values at the check points, at 5 and 2 ps
+    """The step check of a bisected figure: measure(step) gives its values at the check points, at 5 and 2 ps
     against a 1 ps run, and if neither agrees at every point, at 1 ps against a 0.5 ps run and at
     0.5 ps against a 0.25 ps run, all bisected at 0.05 ps. A step is taken only where it holds at
     every point."""
@@ -87,7 +87,7 @@ def checked_table(measure_table, rows, columns, folder, step):
 
 
 def table_step_check(measure, bench, case, rows, columns, folder, jobs=1):
-    """R10 for a bisected two-axis table (measure is measure_constraint or measure_release): its
+    """The step check of a bisected two-axis table (measure is measure_constraint or measure_release): its
     centre and four corners, bisected at CHECK_RESOLUTION at each step."""
     def measure_table(these_rows, these_columns, where, step):
         table, _ = measure(bench, case, these_rows, these_columns, where, resolution=CHECK_RESOLUTION, step=step)
