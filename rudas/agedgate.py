@@ -4,7 +4,7 @@ review findings R11 and R22)."""
 import json
 from pathlib import Path
 
-from rudas import aged, interpolate, liberty, regression
+from rudas import aged, interpolate, liberty, pending, regression
 from rudas.measure.bench import Bench
 from rudas.measure.common import grid
 from rudas.agedtables import AgedTableError, aged_timing, by_table, constraint_kind, constraint_minterms, group_id, group_name, inputs, parse_key, read_json
@@ -246,18 +246,10 @@ def pending_key(cell_name, group):
     return f"aged-arc/{cell_name}/{text}"
 
 
-def pending_keys(pending_path):
-    """The key of every row of the pending list; a missing list raises."""
-    path = Path(pending_path)
-    if not path.is_file():
-        raise AgedTableError(f"{path} does not exist")
-    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
-
-
 def listed_rows(pending_path, cell_name):
     """The aged-arc keys of one cell on the pending list."""
     prefix = f"aged-arc/{cell_name}/"
-    return {key for key in pending_keys(pending_path) if key.startswith(prefix)}
+    return {key for key in pending.keys(pending_path) if key.startswith(prefix)}
 
 
 def pending_verdict(cell_name, missed, listed):
@@ -279,8 +271,8 @@ def main_verdict(gate_path, report=None, commit="unknown", pending_path=None):
         raise AgedTableError(f"{gate_path} is garbled: {error}") from error
     if not rows:
         raise AgedTableError(f"{gate_path} holds no gate rows")
+    listed = None if pending_path is None else listed_rows(pending_path, gate["cell"])
     if report:
-        listed = None if pending_path is None else listed_rows(pending_path, gate["cell"])
         Path(report).write_text("\n".join(report_lines(gate, commit, listed)) + "\n")
     for kind in report_kinds(rows):
         found = [row for row in rows if row["kind"] == kind]
@@ -294,8 +286,8 @@ def main_verdict(gate_path, report=None, commit="unknown", pending_path=None):
         print(f"unseen gate MISS {gate['cell']} {group}: {row['table']} error {row['error']:.2f} ps against "
               f"{row['bound']:.2f} ps; left out of the aged Liberty")
     unlisted, stale = list(missed), []
-    if pending_path is not None:
-        unlisted, stale = pending_verdict(gate["cell"], missed, listed_rows(pending_path, gate["cell"]))
+    if listed is not None:
+        unlisted, stale = pending_verdict(gate["cell"], missed, listed)
         for group in missed:
             if group not in unlisted:
                 print(f"unseen gate {gate['cell']} {group}: listed in {pending_path} as "
@@ -311,7 +303,9 @@ def main_verdict(gate_path, report=None, commit="unknown", pending_path=None):
 
 def main_monotone(cell_name, corner_name, model_path, runs, pending_path):
     """Monotonicity of the predicted delay along the ray, with the direct runs on it; 1 when an
-    arc falls and signoff/pending does not list it as monotone/CASE/TABLE."""
+    arc falls and signoff/pending does not list it as monotone/CASE/TABLE; a missing or garbled
+    list raises."""
+    listed = set(pending.keys(pending_path))
     model_set = regression.load(model_path)
     (run_cell, _), direct = read_runs(runs)
     if run_cell != cell_name:
@@ -320,10 +314,6 @@ def main_monotone(cell_name, corner_name, model_path, runs, pending_path):
     bench_grid = grid(Bench(cell_name, corner_name), "delay")
     point = aged.subgrid(*bench_grid)[-1]
     rows = monotone_rows(model_set, mission, direct, point)
-    listed = set()
-    if Path(pending_path).is_file():
-        listed = {line.split()[0] for line in Path(pending_path).read_text().splitlines()
-                  if line.strip() and not line.startswith("#")}
     unlisted = 0
     for row in rows:
         name = f"monotone/{row['case'].replace(' ', '')}/{row['table']}"

@@ -24,8 +24,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rudas import ageing, agedgate, kit, netlist, paths, stages
-from rudas.agedtables import AgedTableError
+from rudas import ageing, kit, netlist, paths, pending, stages
 from rudas.cellmodels import read_library
 from rudas.counter import CounterError
 from rudas.counterspice import Counter, instance_name
@@ -110,10 +109,10 @@ def derate_misses(bounds, bound=paths.BOUND):
 
 
 def derate_listed(pending_path):
-    """Whether signoff/pending holds the derate/sdc row; a missing list raises."""
+    """Whether signoff/pending holds the derate/sdc row; a missing or garbled list raises."""
     try:
-        return DERATE_ROW in agedgate.pending_keys(pending_path)
-    except AgedTableError as error:
+        return DERATE_ROW in pending.keys(pending_path)
+    except pending.PendingError as error:
         raise AgedPathError(str(error)) from error
 
 

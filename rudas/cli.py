@@ -79,15 +79,15 @@ def command_discover(args):
 
 
 def command_arcs(args):
-    from . import arccheck, discover, kit
+    from . import arccheck, discover, kit, pending
     lines = []
     failed = 0
+    listed = pending.keys(args.pending) if args.pending else None
     if args.liberty:
         for path in args.liberty:
             for name, result in arccheck.compare_liberty(path, args.corner):
-                if args.pending:
-                    from .agedgate import pending_keys
-                    result = arccheck.leave_out_listed(name, result, sorted(pending_keys(args.pending)))
+                if listed is not None:
+                    result = arccheck.leave_out_listed(name, result, listed)
                 if args.unbuilt_kinds:
                     result = arccheck.leave_out_kinds(result, args.unbuilt_kinds)
                 failed += not result["passed"]

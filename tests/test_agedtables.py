@@ -8,6 +8,7 @@ import pytest
 
 from rudas import agedgate, agedtables, regression, stress
 from rudas.agedtables import AgedTableError
+from rudas.pending import PendingError
 from rudas.regression import RegressionError
 
 LABEL = "CLK -> QN rising_edge"
@@ -596,5 +597,5 @@ def test_verdict_with_a_pending_list(tmp_path, capsys):
     assert "- CLK -> D hold_rising: rise_constraint 3.01 ps against 3.00 ps" in text
     assert "listed in signoff/pending as aged-arc/X/CLK-D/hold_rising" in text
     assert agedgate.main_verdict(gate) == 1
-    with pytest.raises(AgedTableError, match="does not exist"):
+    with pytest.raises(PendingError, match="does not exist"):
         agedgate.main_verdict(gate, pending_path=tmp_path / "none")

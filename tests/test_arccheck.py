@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rudas import arccheck, discover, kit
+from rudas import arccheck, discover, kit, pending
 from rudas.boolean import minterm_text
 
 INPUTS = ["CLK", "D", "SE", "SI"]
@@ -131,8 +131,7 @@ def test_committed_sample_meets_the_kit():
     and CI's cut (samples/tt_aged_ci) its hold, which that build does not run."""
     paths = sorted(SAMPLES.glob("*/*.lib"))
     assert paths, f"no Liberty sample under {SAMPLES}"
-    pending = (SAMPLES.parent / "signoff" / "pending").read_text().splitlines()
-    listed = [row.split()[0] for row in pending if row.strip() and not row.startswith("#")]
+    listed = pending.keys(SAMPLES.parent / "signoff" / "pending")
     for path in paths:
         for name, result in arccheck.compare_liberty(path):
             if path.parent.name.endswith("_aged"):

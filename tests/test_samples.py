@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rudas import agedgate
+from rudas import pending
 
 ROOT = Path(__file__).resolve().parent.parent
 SETS = {"fresh": "tt", "aged": "tt_aged", "aged_ci": "tt_aged_ci"}
@@ -54,7 +54,7 @@ def left_out():
     """(set, cell, related pin, pin, role) of every group an aged sample leaves out and the pending
     list names."""
     groups = set(CUT_OUT)
-    for key in agedgate.pending_keys(ROOT / "signoff" / "pending"):
+    for key in pending.keys(ROOT / "signoff" / "pending"):
         if not key.startswith("aged-arc/"):
             continue
         _, cell, pins, timing_type = key.split("@")[0].split("/")
