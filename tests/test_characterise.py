@@ -210,6 +210,14 @@ def test_check_time_all_constant():
     assert deck.check_time(Transient(waves, 1.0, 400.0)) == pytest.approx(398.0)
 
 
+# Wave parameters of a deck
+
+def test_wave_values_are_in_seconds_and_volts():
+    values = deck.wave_values(Wave(10.0, 20.0, 30.0, 40.0, 0.0, 0.7, 0.35))
+    assert values == pytest.approx({"t1": 10e-12, "t2": 20e-12, "t3": 30e-12, "t4": 40e-12,
+                                    "v0": 0.0, "v1": 0.7, "v2": 0.35}, rel=1e-12, abs=0)
+
+
 # Step check of a bisected figure
 
 ONE_POINT = [(20.0, 80.0)]

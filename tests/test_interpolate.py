@@ -33,6 +33,20 @@ def test_bilinear_transposed_table_differs():
     assert bilinear(INDEX_1, INDEX_2, VALUES, 3.1, 5.5) != pytest.approx(plane(5.5, 3.1))
 
 
+@pytest.mark.parametrize("x, y, expected", [
+    (1.0, 1.5, 3.5),
+    (5.0, 1.5, 3.5),     # past the one row
+    (1.0, 3.0, 5.0),     # past the last column
+])
+def test_bilinear_one_row(x, y, expected):
+    assert bilinear([1.0], [1.0, 2.0], [[3.0, 4.0]], x, y) == expected
+
+
+def test_bilinear_one_column():
+    assert bilinear([1.0, 2.0], [1.0], [[3.0], [4.0]], 1.5, 1.0) == 3.5
+    assert bilinear([1.0, 2.0], [1.0], [[3.0], [4.0]], 1.5, 9.0) == 3.5
+
+
 def test_linear():
     index = [5, 10, 20, 40, 80, 160, 320]
     values = [1.0 + 0.02 * x for x in index]

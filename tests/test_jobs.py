@@ -96,6 +96,22 @@ def test_side_by_side_raises_the_error_of_a_failed_call():
         side_by_side(2, [lambda: 1, broken])
 
 
+def test_side_by_side_of_no_calls():
+    assert side_by_side(2, []) == []
+    assert side_by_side(1, []) == []
+
+
+def test_one_job_runs_no_call_after_a_failed_one():
+    ran = []
+
+    def broken():
+        raise CharacteriseError("deck 1 failed")
+
+    with pytest.raises(CharacteriseError, match="deck 1 failed"):
+        side_by_side(1, [broken, lambda: ran.append("deck 2")])
+    assert ran == []
+
+
 def test_decks_hold_a_fixed_number_of_transients():
     """The split of a round into decks is the same for every number of jobs."""
     assert TRANSIENTS_PER_DECK == 10

@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 from pathlib import Path
@@ -88,6 +89,56 @@ def test_parse_garbled_or_missing_expected(text):
 def test_parse_nan_and_conflict(line):
     with pytest.raises(SpiceError):
         spice.parse_values(line)
+
+
+# Error lines of a run, from printed output with no ngspice process
+
+FAILED_OUTPUT = """
+Error: measure  m_out_0  when(WHEN) : out of interval
+ meas tran m_out_0 when v(out)=2 cross=last failed!
+Error: measure  l_out_0  when(WHEN) : out of interval
+ meas tran l_out_0 when v(out)=3 cross=last failed!
+f_out_0             =  9.996634e-01
+"""
+
+
+class Printed(Ngspice):
+    def __init__(self, cache, output):
+        super().__init__(cache=cache)
+        self.output = output
+
+    def key(self, deck, folder):
+        return "printed", ""
+
+    def _execute(self, deck, folder, name, spiceinit):
+        self.runs += 1
+
+        def fail(problem, kind=SpiceError):
+            return kind(f"{problem}; deck {name}")
+
+        return self.output, self.output, fail
+
+
+@pytest.mark.parametrize("optional, left", [([], "m_out_0"), (["m_out_0"], "l_out_0"), (["l_out_0"], "m_out_0")])
+def test_an_error_line_of_a_measure_not_optional_raises(tmp_path, optional, left):
+    with pytest.raises(SpiceError, match=f"ngspice reported Error: measure  {left} .*; deck deck$"):
+        Printed(tmp_path / "cache", FAILED_OUTPUT).run("* deck", tmp_path / "run", ["f_out_0"], optional=optional)
+    assert cached(tmp_path) == []
+
+
+def test_error_lines_of_optional_measures_are_tolerated(tmp_path):
+    printed = Printed(tmp_path / "cache", FAILED_OUTPUT)
+    for _ in range(2):
+        values = printed.run("* deck", tmp_path / "run", ["f_out_0"], optional=["M_OUT_0", "l_out_0"])
+        assert values == {"f_out_0": 0.9996634} and printed.runs == 1
+    (entry,) = cached(tmp_path)
+    assert json.loads(entry.read_text())["failed"] == ["l_out_0", "m_out_0"]
+
+
+def test_error_lines_tolerated_but_an_expected_value_missing_raises(tmp_path):
+    printed = Printed(tmp_path / "cache", FAILED_OUTPUT.replace("f_out_0 ", "g_out_0 "))
+    with pytest.raises(SpiceError, match="f_out_0 was not printed; deck deck$"):
+        printed.run("* deck", tmp_path / "run", ["f_out_0"], optional=["m_out_0", "l_out_0"])
 
 
 # Runs
