@@ -1,5 +1,4 @@
-"""The unseen-vector gate and the monotonicity check of the aged tables (architecture: Ageing model;
-review findings R11 and R22)."""
+"""The unseen-vector gate and the monotonicity check of the aged tables."""
 
 import json
 from pathlib import Path

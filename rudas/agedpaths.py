@@ -1,6 +1,6 @@
 """The aged counter at tt: OpenSTA with the mission-aged library against the counter at transistor
 level with every transistor's own delta-VT, and the fresh library with the derate SDC against the
-same run (architecture: Paths; design review R3, R17, R21).
+same run.
 
 The run is the fresh counter's (pathcheck.COUNTER_RUN: the same seeded enables, edges, ramp and
 loads) with each instance its own aged copy of its cell: a combinational instance at the shifts of
@@ -8,7 +8,7 @@ its own activity, a flop and the clock gate at the mission profile's vector (rud
 Both OpenSTA reports are matched to it path by path as the fresh counter's is (rudas/paths.py).
 
 Gates: each aged path within 10 % of the run (the fresh counter's gate), and each stage of those
-paths within 2 % or 0.5 ps of its cell's aged model run alone (design review R12). The derate
+paths within 2 % or 0.5 ps of its cell's aged model run alone. The derate
 check: each path of the fresh library with the derate SDC within 10 % of the run and on the
 pessimistic side of it, at or above the run's arrival on a max path (the late derates) and at or
 below it on a min path (the early derates, as a min analysis needs its earliest arrival). Where it

@@ -308,7 +308,7 @@ def parser():
     p.add_argument("--liberty", nargs="+", help="also compare every cell of these written Liberty files")
     p.add_argument("--pending", help="a pending list whose aged-arc rows name the groups left out of an aged Liberty")
     p.add_argument("--unbuilt-kinds", nargs="*", default=[],
-                   help="constraint kinds this build's aged runs did not run (CI's cut, design review R20)")
+                   help="constraint kinds this build's aged runs did not run (CI's cut leaves out hold)")
 
     p = command("characterise", "measure one cell's tables at one corner", command_characterise,
                 "cell", "corner", "out", "jobs")
@@ -357,7 +357,7 @@ def parser():
                 "cell", "corner", "jobs", "out")
     p.add_argument("--chunk", type=int, required=True)
     p.add_argument("--kinds", nargs="*", default=["setup", "hold", "recovery", "removal"],
-                   help="the constraint kinds run (default all; CI's cut runs fewer, design review R20)")
+                   help="the constraint kinds run (default all; CI's cut runs setup alone)")
 
     p = command("aged-pulse", "pulse width on the mission-aged netlist, replayed at plus and minus 1 ps",
                 command_aged_pulse, "cell", "corner", "jobs")
@@ -375,7 +375,7 @@ def parser():
                 "cell", "corner", "jobs", "out")
     p.add_argument("--vector", required=True, help="check0 to check3, mission, ray_half or ray_high")
     p.add_argument("--kinds", nargs="*", default=["setup", "hold", "recovery", "removal"],
-                   help="the constraint kinds run (default all; CI's cut runs fewer, design review R20)")
+                   help="the constraint kinds run (default all; CI's cut runs setup alone)")
 
     p = command("aged-fit", "fit the ridge model of every aged shift on the fitting vectors", command_aged_fit,
                 "cell", "corner", "out")
