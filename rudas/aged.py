@@ -1,5 +1,4 @@
-"""Direct aged runs of one cell at one corner on the sampled delta-VT vectors (architecture: Ageing
-model; review findings R6 and R22).
+"""Direct aged runs of one cell at one corner on the sampled delta-VT vectors.
 
 Each vector gets its own aged copy of the netlist (Bench with shifts). On it:
 - delay and slew of every delay case at the 4 x 4 subgrid: the slews 5, 20, 80 and 320 ps, named
@@ -7,11 +6,11 @@ Each vector gets its own aged copy of the netlist (Bench with shifts). On it:
   its fresh step check chose;
 - every regressed constraint table (setup and hold, recovery and removal) at its four corners and
   at 160 ps on both slews, bisected together at 0.5 ps from the fresh value widened by MARGIN_BASE
-  plus MARGIN_PER_MV times the vector's largest shift in mV (R6), at the fresh table's step; a
+  plus MARGIN_PER_MV times the vector's largest shift in mV, at the fresh table's step; a
   release table measured from several stored states takes the greatest of them at each point, as
   the fresh table does.
 Pulse width, the non-sequential constraints, pin capacitance and leakage are not regressed: they
-are measured on the mission-aged netlist (main_pulse).
+are measured on the mission-aged netlist (agedpulse.main_pulse).
 The vector of zeros runs the same way, so that a shift is aged minus fresh by one method.
 """
 
@@ -21,15 +20,10 @@ from pathlib import Path
 from rudas import ageing, interpolate, kit, stress
 from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
-from rudas.measure.capacitance import task_capacitance
-from rudas.measure.common import grid, pulse_loads, side_by_side
+from rudas.measure.common import grid, side_by_side
 from rudas.measure.constraint import constraint_case, measure_constraint_points
 from rudas.measure.delay import arc_label, case_name, delay_arcs, measure_points
-from rudas.measure.leakage import LEAK_FROM, LEAK_STOP, measure_leakage
-from rudas.measure.probe import edge_figures, probe_passes, run_chunks
-from rudas.measure.release import RELEASE_KINDS, measure_release_points, release_case, release_states, task_release
-from rudas.measure.pulse import (pulse_case, pulse_through, pulse_transient, relaxed_width, task_pulse,
-                                 through_delay)
+from rudas.measure.release import RELEASE_KINDS, measure_release_points, release_case, release_states
 
 SUBGRID_SLEWS = (5.0, 20.0, 80.0, 320.0)
 SUBGRID_LOAD_POSITIONS = (0, 2, 4, 6)
@@ -56,7 +50,7 @@ def subgrid(slews, loads):
 
 
 def margin(shifts):
-    """Half width in ps of an aged sample's starting bracket around the fresh value (R6)."""
+    """Half width in ps of an aged sample's starting bracket around the fresh value."""
     return MARGIN_BASE + MARGIN_PER_MV * 1000.0 * max(shifts.values(), default=0.0)
 
 
@@ -324,200 +318,3 @@ def read_chunks(paths):
     if len(cells) != 1:
         raise AgedError(f"the chunks are of {sorted(cells)}, not of one cell, corner and set of kinds")
     return next(iter(cells))[:2], merged
-
-
-def shift_rows(merged):
-    """Per figure: (key, fresh, mission shift, least and greatest shift over the sample, the
-    largest |shift| in % of |fresh|); the sample is every fit and check vector."""
-    for needed in ("zero", "mission"):
-        if needed not in merged:
-            raise AgedError(f"the runs have no {needed} vector")
-    sampled = sorted(name for name in merged if name.startswith(("fit", "check")))
-    if not sampled:
-        raise AgedError("the runs have no sampled vector")
-    keys = list(merged["zero"])
-    for name in sampled + ["mission"]:
-        if set(merged[name]) != set(keys):
-            raise AgedError(f"vector {name} has other figures than the zero vector")
-    rows = []
-    for key in keys:
-        fresh = merged["zero"][key]
-        shifts = [merged[name][key] - fresh for name in sampled]
-        largest = max(shifts, key=abs)
-        percent = 100.0 * abs(largest) / abs(fresh) if fresh else float("inf")
-        rows.append((key, fresh, merged["mission"][key] - fresh, min(shifts), max(shifts), percent))
-    return rows, len(sampled)
-
-
-def pulse_lines(path):
-    """The mission-aged pulse widths against fresh, with their replay, from rudas aged-pulse."""
-    path = Path(path)
-    if not path.is_file():
-        raise AgedError(f"{path} does not exist")
-    try:
-        rows = json.loads(path.read_text())["replay"]
-        lines = ["", f"Minimum pulse width measured on the mission-aged netlist (`rudas aged-pulse`, R15) against "
-                     f"fresh at {REPLAY_SLEW:g} ps of slew, and the aged width replayed at plus and minus "
-                     f"{REPLAY_MARGIN:g} ps at every state and load of its table:", "",
-                 "| table | when | fresh ps | mission-aged ps | shift ps | plus side | minus side |",
-                 "|---|---|---|---|---|---|---|"]
-        for row in rows:
-            lines.append(f"| {row['pin']} {row['table']} | {row['when']} | {row['fresh']:.2f} | {row['aged']:.2f} | "
-                         f"{row['aged'] - row['fresh']:+.2f} | {'captures' if row['plus_captures'] else 'fails'} | "
-                         f"{'fails' if row['minus_fails'] else 'captures'} |")
-        leaks = json.loads(path.read_text())["leakage"]
-        lines += ["", f"Leakage power of every stable state (`measure_leakage`: VDD times the supply current averaged "
-                      f"from {LEAK_FROM / 1e6:g} to {LEAK_STOP / 1e6:g} us, at ngspice's default current tolerance):",
-                  "", "| state | fresh nW | mission-aged nW | change % |", "|---|---|---|---|"]
-        for leak in leaks:
-            state = " ".join(f"{pin}={value}" for pin, value in leak["state"].items())
-            lines.append(f"| {state} | {leak['fresh_nw']:.4f} | {leak['aged_nw']:.4f} | "
-                         f"{100 * (leak['aged_nw'] / leak['fresh_nw'] - 1):+.1f} |")
-    except (ValueError, KeyError, TypeError) as error:
-        raise AgedError(f"{path} is garbled: {error}") from error
-    return lines
-
-
-def main_report(paths, out, commit="unknown"):
-    pulse = [path for path in paths if Path(path).name.startswith("pulse_")]
-    paths = [path for path in paths if path not in pulse]
-    (cell, corner), merged = read_chunks(paths)
-    rows, count = shift_rows(merged)
-    lines = [f"# Direct aged runs of {cell} at {corner}", "",
-             f"Generated by `rudas aged-report` (`make reports/aged_{cell}_{corner}.md`, rudas/aged.py) at commit "
-             f"{commit} from the runs of `make aged-runs`. Every figure is run on the zero vector (fresh), the {count} sampled "
-             f"vectors (40 fitting and 4 check vectors of config/ageing.toml, 0 to 50 mV per transistor) and the "
-             f"mission vector of `rudas stress`; a shift is the aged value less the zero vector's, in ps. Delay "
-             f"and slew are at the 4 x 4 subgrid (slew ps, load fF); setup and hold at the corners and at 160 ps "
-             f"(data slew ps, clock slew ps), bisected at {AGED_RESOLUTION} ps.", "",
-             "| figure | at | fresh ps | mission shift ps | sample shift ps | largest % |", "|---|---|---|---|---|---|"]
-    for key, fresh, mission, least, greatest, percent in rows:
-        parts = key.split("|")
-        what = " ".join(parts[:-2]).replace("delay ", "")
-        lines.append(f"| {what} | {parts[-2]}, {parts[-1]} | {fresh:.2f} | {mission:+.2f} | "
-                     f"{least:+.2f} to {greatest:+.2f} | {percent:.1f} |")
-    for path in pulse:
-        lines += pulse_lines(path)
-    Path(out).write_text("\n".join(lines) + "\n")
-    print(f"{cell} {corner}: {len(rows)} figures over {count} sampled vectors -> {out}")
-
-
-# Pulse width on the mission-aged netlist, and its replay (issue: direct figures, R15)
-
-REPLAY_SLEW = 20.0               # ps
-REPLAY_MARGIN = 1.0              # ps either side of the aged width
-
-
-def pulse_passes(bench, case, slew, width, load, folder):
-    """Whether a pulse of this width passes the pulse-width rule, against a relaxed pulse."""
-    made = [pulse_transient(bench, case, slew, relaxed_width(bench, slew), load),
-            pulse_transient(bench, case, slew, width, load)]
-    relaxed, tried = run_chunks(bench, case.state, [m[0] for m in made], folder, "pulse replay", 1)
-    if case.through:
-        reference = through_delay(bench, relaxed, case, made[0][1], "pulse replay relaxed")
-        return pulse_through(bench, tried, case, made[1][1], reference)
-    reference = edge_figures(bench, relaxed, case.output, case.expected, made[0][1],
-                                          "pulse replay relaxed")[0]
-    return probe_passes(bench, tried, case.output, case.expected, made[1][1], reference)
-
-
-def replay_widths(bench, timings):
-    """Each min_pulse_width table of the timing groups replayed at REPLAY_SLEW at its width plus and
-    minus REPLAY_MARGIN, at every state and load it was measured at: one row a table."""
-    arcs = [arc for arc in constraint_arcs(bench.analysis) if arc["timing_type"] == "min_pulse_width"]
-    rows = []
-    for timing in timings:
-        (arc,) = [arc for arc in arcs if arc["pin"] == timing["pin"]]
-        (minterm,) = [m for m in arc["minterms"] if (None if m["when"] == "1" else m["when"]) == timing.get("when")]
-        for name, table in timing["tables"].items():
-            index = table["index_1"].index(REPLAY_SLEW)
-            width = table["values"][index]
-            plus, minus = [], []
-            for case_entry in minterm["cases"]:
-                if case_entry["table"] != name:
-                    continue
-                case = pulse_case(bench, arc["pin"], case_entry["state"])
-                for load in pulse_loads(bench, case):
-                    folder = bench.runs / "pulse_replay" / f"{name}_s{case_entry['state']}_{load:g}fF"
-                    plus.append(pulse_passes(bench, case, REPLAY_SLEW, width + REPLAY_MARGIN, load, folder / "plus"))
-                    minus.append(pulse_passes(bench, case, REPLAY_SLEW, width - REPLAY_MARGIN, load, folder / "minus"))
-            rows.append({"pin": timing["pin"], "when": timing.get("when"), "table": name, "slew": REPLAY_SLEW,
-                         "index": index, "aged": width, "plus_captures": all(plus), "minus_fails": not all(minus)})
-    return rows
-
-
-def main_pulse_check(cell_name, corner_name, liberty_path, jobs=1):
-    """The min_pulse_width tables of a written aged Liberty replayed on the mission-aged netlist at
-    their width plus and minus REPLAY_MARGIN; 1 when one does not capture at the plus side or
-    still captures at the minus side."""
-    from liberty.parser import parse_liberty
-    path = Path(liberty_path)
-    if not path.is_file():
-        raise AgedError(f"{path} does not exist")
-    try:
-        library = parse_liberty(path.read_text())
-        (cell,) = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell_name]
-        timings = []
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if str(timing.get("timing_type")).strip('"') != "min_pulse_width":
-                    continue
-                when = timing.get("when")
-                tables = {}
-                for name in ("rise_constraint", "fall_constraint"):
-                    for group in timing.get_groups(name):
-                        index = [float(v) for v in str(group.get("index_1")[0]).strip('"').split(",")]
-                        tables[name] = {"index_1": index, "values": group.get_array("values").tolist()[0]}
-                timings.append({"pin": str(pin.args[0]).strip('"'), "tables": tables,
-                                "when": None if when is None else str(when).strip('"')})
-    except (ValueError, TypeError, AttributeError, IndexError) as error:
-        raise AgedError(f"{path}: cannot read the pulse widths of {cell_name}: {error}") from error
-    if not timings:
-        raise AgedError(f"{path}: {cell_name} has no min_pulse_width group")
-    mission = dict(vectors(cell_name, corner_name))["mission"]
-    bench = Bench(cell_name, corner_name, jobs=jobs, shifts=mission, variant="mission")
-    rows = replay_widths(bench, timings)
-    for row in rows:
-        print(f"{cell_name} written aged {row['pin']} min_pulse_width {row['table']} when {row['when']} at "
-              f"{row['slew']:g} ps: {row['aged']:.3f} ps; +{REPLAY_MARGIN:g} ps "
-              f"{'captures' if row['plus_captures'] else 'FAILS'}, -{REPLAY_MARGIN:g} ps "
-              f"{'fails' if row['minus_fails'] else 'STILL CAPTURES'}")
-    return 0 if all(row["plus_captures"] and row["minus_fails"] for row in rows) else 1
-
-
-def main_pulse(cell_name, corner_name, out, jobs=1):
-    """The figures measured on the mission-aged netlist rather than regressed: min_pulse_width
-    against fresh, each table replayed at REPLAY_SLEW and the aged width plus and minus
-    REPLAY_MARGIN (every state and load passes at the plus side, and at least one fails at the
-    minus side), the non-sequential constraints, pin capacitance and leakage."""
-    build = kit.ROOT / "build"
-    mission = dict(vectors(cell_name, corner_name))["mission"]
-    bench = Bench(cell_name, corner_name, build=build, jobs=jobs, shifts=mission, variant="mission")
-    found = task_pulse(bench, jobs)
-    fresh_path = build / "tables" / corner_name / "parts" / f"{cell_name}.pulse.json"
-    if not fresh_path.is_file():
-        raise AgedError(f"{fresh_path} does not exist: the fresh tables come first")
-    fresh = {(t["pin"], t.get("when")): t["tables"] for t in json.loads(fresh_path.read_text())["timing"]}
-    rows = replay_widths(bench, found["timing"])
-    for row in rows:
-        row["fresh"] = fresh[(row["pin"], row["when"])][row["table"]]["values"][row["index"]]
-    non_sequential = task_release(bench, "non_seq", jobs)["timing"]
-    capacitance = task_capacitance(bench, jobs)["pins"]
-    fresh_bench = Bench(cell_name, corner_name, build=build, jobs=jobs)
-    leaks = [{"state": vector, "fresh_nw": before, "aged_nw": after}
-             for (vector, before), (_, after) in zip(measure_leakage(fresh_bench, fresh_bench.runs / "leakage"),
-                                                     measure_leakage(bench, bench.runs / "leakage"))]
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "timing": found["timing"],
-                               "replay": rows, "leakage": leaks, "capacitance": capacitance,
-                               "non_seq": non_sequential}, indent=1) + "\n")
-    for leak in leaks:
-        print(f"{cell_name} leakage in {leak['state']}: fresh {leak['fresh_nw']:.4f} nW, "
-              f"mission-aged {leak['aged_nw']:.4f} nW")
-    for row in rows:
-        print(f"{cell_name} {row['pin']} min_pulse_width {row['table']} when {row['when']} at {row['slew']:g} ps: "
-              f"fresh {row['fresh']:.3f}, mission-aged {row['aged']:.3f} ps; +{REPLAY_MARGIN:g} ps "
-              f"{'captures' if row['plus_captures'] else 'FAILS'}, -{REPLAY_MARGIN:g} ps "
-              f"{'fails' if row['minus_fails'] else 'STILL CAPTURES'}")
-    return 0 if all(row["plus_captures"] and row["minus_fails"] for row in rows) else 1

@@ -1,32 +1,28 @@
 """Every arc of the shipped Liberty against the discovered ones, by truth table."""
 
-from . import boolean, kit
+from . import boolean, kit, libread
 
 
 class ArcCheckError(Exception):
     pass
 
 
-def _text(value):
-    return None if value is None else str(value).strip('"')
-
-
-def kit_arcs(cell_group):
-    """(pin, related_pin, timing_type, timing_sense, when, tables) for every kit timing group."""
+def kit_arcs(cell):
+    """(pin, related_pin, timing_type, timing_sense, when, tables) for every timing group of a
+    Liberty cell."""
     arcs = []
-    for pin in cell_group.get_groups("pin"):
-        name = _text(pin.args[0])
-        for timing in pin.get_groups("timing"):
-            related = _text(timing.get("related_pin"))
+    for pin in cell.pins:
+        for timing in pin.timings:
+            related = timing.get("related_pin")
             if related is None:
-                raise ArcCheckError(f"timing group of {name} has no related_pin")
+                raise ArcCheckError(f"{timing.where}: timing group of {pin.name} has no related_pin")
             arcs.append({
-                "pin": name,
+                "pin": pin.name,
                 "related_pin": related,
-                "timing_type": _text(timing.get("timing_type")) or "combinational",
-                "timing_sense": _text(timing.get("timing_sense")),
-                "when": _text(timing.get("when")),
-                "tables": [group.group_name for group in timing.groups],
+                "timing_type": timing.get("timing_type") or "combinational",
+                "timing_sense": timing.get("timing_sense"),
+                "when": timing.get("when"),
+                "tables": [group.kind for group in timing.groups],
             })
     return arcs
 
@@ -155,12 +151,10 @@ def compare_written(written, shipped, inputs):
 
 def written_cells(path):
     """(cell name, input pins, timing groups) of every cell of a written Liberty file."""
-    library = kit.read_library(path)
     cells = []
-    for group in library.get_groups("cell"):
-        inputs = [_text(pin.args[0]) for pin in group.get_groups("pin")
-                  if _text(pin.get("direction")) == "input"]
-        cells.append((_text(group.args[0]), inputs, kit_arcs(group)))
+    for cell in libread.read(path).cells:
+        inputs = [pin.name for pin in cell.pins if pin.get("direction") == "input"]
+        cells.append((cell.name, inputs, kit_arcs(cell)))
     if not cells:
         raise ArcCheckError(f"{path} holds no cell")
     return cells
@@ -171,16 +165,16 @@ def compare_liberty(path, corner="tt"):
     Liberty of the cell's flavour."""
     found = []
     for name, inputs, arcs in written_cells(path):
-        library = kit.read_library(kit.liberty_path(corner, cell=name), [name])
-        found.append((name, compare_written(arcs, kit_arcs(kit.find_cell(library, name)), inputs)))
+        shipped = libread.read(kit.liberty_path(corner, cell=name), [name]).cell(name)
+        found.append((name, compare_written(arcs, kit_arcs(shipped), inputs)))
     return found
 
 
 def compare_cell(description, corner="tt"):
-    library = kit.read_library(kit.liberty_path(corner, cell=description["cell"]), [description["cell"]])
-    group = kit.find_cell(library, description["cell"])
+    name = description["cell"]
+    shipped = libread.read(kit.liberty_path(corner, cell=name), [name]).cell(name)
     inputs = [p["name"] for p in description["pins"] if p["direction"] == "input"]
-    return compare(description["arcs"], kit_arcs(group), inputs)
+    return compare(description["arcs"], kit_arcs(shipped), inputs)
 
 
 def leave_out_listed(cell, result, listed):

@@ -14,7 +14,7 @@ _TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]\.]*)|(?P<const>[01
 def _tokens(text):
     position = 0
     tokens = []
-    text = text.strip().strip('"')
+    text = text.strip()
     while position < len(text):
         if text[position:].strip() == "":
             break

@@ -1,11 +1,10 @@
 """Verilog models of our Liberty cells, written from their functions and storage groups, for a
 logic simulation of a netlist mapped onto them."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from rudas import boolean
+from rudas import boolean, libread
 
 
 class ModelError(Exception):
@@ -21,47 +20,32 @@ class Cell:
     registers: list
 
 
-def _text(value):
-    return None if value is None else re.sub(r"\\\s*\n", " ", str(value)).strip().strip('"')
-
-
-def _cell(group, where):
-    name = _text(group.args[0])
-    where = f"{where}: cell {name}"
+def _cell(group):
+    where = f"{group.where}: cell {group.name}"
     inputs, outputs = [], {}
-    for pin in group.get_groups("pin"):
-        pin_name = _text(pin.args[0])
-        direction = _text(pin.get("direction"))
+    for pin in group.pins:
+        direction = pin.get("direction")
         if direction == "input":
-            inputs.append(pin_name)
+            inputs.append(pin.name)
         elif direction == "output":
-            outputs[pin_name] = _text(pin.get("function") or pin.get("state_function"))
+            outputs[pin.name] = pin.get("function") or pin.get("state_function")
         elif direction != "internal":
-            raise ModelError(f"{where}: pin {pin_name} has direction {direction}")
+            raise ModelError(f"{where}: pin {pin.name} has direction {direction}")
     for kind in ("bus", "bundle"):
-        if group.get_groups(kind):
+        if group.all(kind):
             raise ModelError(f"{where}: {kind} groups are not modelled")
-    storage = [(item.group_name, [_text(argument) for argument in item.args],
-                {attribute.name: _text(attribute.value) for attribute in item.attributes})
-               for item in group.groups if item.group_name in ("ff", "latch", "statetable")]
+    storage = [(item.kind, list(item.names), dict(item.attributes))
+               for item in group.groups if item.kind in ("ff", "latch", "statetable")]
     registers = [arguments[0] for kind, arguments, _ in storage if kind == "ff"]
-    return Cell(name, inputs, outputs, storage, registers)
+    return Cell(group.name, inputs, outputs, storage, registers)
 
 
 def read_library(paths):
     """Cells by name of one or more Liberty files; a cell named twice raises."""
-    from liberty.parser import parse_liberty
-
     cells = {}
     for path in map(Path, paths):
-        if not path.is_file():
-            raise ModelError(f"Liberty {path} does not exist")
-        try:
-            library = parse_liberty(path.read_text())
-        except Exception as error:
-            raise ModelError(f"cannot parse Liberty {path}: {error}") from error
-        for group in library.get_groups("cell"):
-            cell = _cell(group, path)
+        for group in libread.read(path).cells:
+            cell = _cell(group)
             if cell.name in cells:
                 raise ModelError(f"{path}: cell {cell.name} is already read")
             cells[cell.name] = cell

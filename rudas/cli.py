@@ -190,19 +190,19 @@ def command_aged(args):
 
 
 def command_aged_pulse(args):
-    from . import aged
-    return aged.main_pulse(args.cell, args.corner, args.out or f"build/ageing/{args.cell}/{args.corner}/pulse_mission.json",
-                           args.jobs)
+    from . import agedpulse
+    return agedpulse.main_pulse(args.cell, args.corner,
+                                args.out or f"build/ageing/{args.cell}/{args.corner}/pulse_mission.json", args.jobs)
 
 
 def command_aged_pulse_check(args):
-    from . import aged
-    return aged.main_pulse_check(args.cell, args.corner, args.liberty, args.jobs)
+    from . import agedpulse
+    return agedpulse.main_pulse_check(args.cell, args.corner, args.liberty, args.jobs)
 
 
 def command_aged_report(args):
-    from . import aged
-    aged.main_report(args.chunks, args.out, args.commit)
+    from . import agedreport
+    agedreport.main_report(args.chunks, args.out, args.commit)
     return 0
 
 

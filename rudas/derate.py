@@ -1,336 +1,10 @@
-"""Cell-delay derates of an aged library against its fresh one, as an OpenSTA SDC, and their report."""
+"""The derate SDC of an aged library against its fresh one for OpenSTA, its report and its summary."""
 
-import math
 from pathlib import Path
-from typing import NamedTuple
 
-from rudas.libcheck import LibertyError, timing_kind
+from rudas.derateratios import EDGES, FLOOR_PS, PLACES, derates, place, points
 
-FLOOR_PS = 5.0
-PLACES = 4
-EDGES = ("rise", "fall")
-OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
-DELAY_TABLES = ("cell_rise", "cell_fall")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-
-
-class DerateError(Exception):
-    pass
-
-
-class Table(NamedTuple):
-    index_1: list
-    index_2: list                # empty for a table of one axis
-    values: list                 # rows along index_1
-
-
-class Timing(NamedTuple):
-    timing_type: str
-    sense: str                   # None when the group gives no timing_sense
-    tables: dict                 # {table name: Table}
-
-
-class Cell(NamedTuple):
-    name: str
-    path: Path
-    delays: dict                 # {(related_pin, pin, timing_type, when): Timing}
-    constraints: dict            # keyed as delays
-
-
-class Arc(NamedTuple):
-    """One table of a group found on both sides."""
-    group: str
-    table: str
-    edges: tuple                 # input edges whose OpenSTA derate scales it
-    fresh: Table
-    aged: Table
-
-
-class Point(NamedTuple):
-    group: str
-    table: str
-    at: tuple                    # (index_1, index_2): input slew ps and load fF for a delay
-    fresh: float
-    aged: float
-
-    @property
-    def ratio(self):
-        return self.aged / self.fresh
-
-    @property
-    def shift(self):
-        return self.aged - self.fresh
-
-
-class Derate(NamedTuple):
-    cell: str
-    edge: str
-    arcs: list                   # "group table" of every table behind the line
-    used: int
-    left_out: list               # [Point] under FLOOR_PS
-    largest: Point
-    smallest: Point
-    late: float                  # as written
-    early: float
-
-
-class CellDerates(NamedTuple):
-    cell: str
-    derates: dict                # {edge: Derate, or None when no arc starts on that edge}
-    arcs: list                   # delay Arcs
-    not_aged: list               # fresh delay groups the aged library lacks
-    shifts: list                 # [(constraint Arc, smallest Point, largest Point)]
-    constraints_not_aged: list
-
-
-# Reading Liberty
-
-def text(value):
-    return None if value is None else str(value).strip().strip('"')
-
-
-def group_name(key):
-    related_pin, pin, timing_type, when = key
-    return f"{related_pin} to {pin} {timing_type}" + (f" when {when}" if when is not None else "")
-
-
-def numbers(source, name, where):
-    """Rows of floats of an attribute such as values ("1, 2", "3, 4")."""
-    try:
-        rows = [[float(item) for item in text(row).replace(",", " ").split()] for row in source.get(name)]
-    except (AttributeError, TypeError, ValueError) as error:
-        raise DerateError(f"{where}: {name} is not a list of numbers ({error})") from error
-    for row in rows:
-        for value in row:
-            if not math.isfinite(value):
-                raise DerateError(f"{where}: {name} holds {value}, not a finite number")
-    return rows
-
-
-def read_table(group, templates, where):
-    template = templates.get(text(group.args[0])) if group.args else None
-    axes = []
-    for name in ("index_1", "index_2"):
-        source = group if group.get(name) is not None else template
-        found = numbers(source, name, where) if source is not None and source.get(name) is not None else []
-        axes.append(found[0] if found else [])
-    index_1, index_2 = axes
-    if not index_1:
-        raise DerateError(f"{where}: no index_1")
-
-    values = numbers(group, "values", where) if group.get("values") is not None else []
-    rows, columns = (len(index_1), len(index_2)) if index_2 else (1, len(index_1))
-    if len(values) != rows or any(len(row) != columns for row in values):
-        raise DerateError(f"{where}: the values do not fill the {rows} x {columns} index")
-    return Table(index_1, index_2, values)
-
-
-def read_file(path):
-    """[Cell] of one Liberty file."""
-    from liberty.parser import parse_liberty
-    path = Path(path)
-    if not path.is_file():
-        raise DerateError(f"{path} does not exist")
-
-    # The parser raises several unrelated types on a bad file
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise DerateError(f"{path}: the Liberty parser cannot read it: {error}") from error
-    unit = text(library.get("time_unit"))
-    if unit not in (None, "1ps"):
-        raise DerateError(f"{path}: time_unit is {unit}, not 1ps")
-    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template")}
-
-    cells = []
-    for cell in library.get_groups("cell"):
-        name = text(cell.args[0])
-        found = Cell(name, path, {}, {})
-        for pin in cell.get_groups("pin"):
-            for pin_name in map(text, pin.args):
-                for timing in pin.get_groups("timing"):
-                    read_timing(found, pin_name, timing, templates)
-        cells.append(found)
-    return cells
-
-
-def read_timing(cell, pin_name, timing, templates):
-    timing_type = text(timing.get("timing_type")) or "combinational"
-    key = (text(timing.get("related_pin")), pin_name, timing_type, text(timing.get("when")))
-    where = f"{cell.path}: {cell.name} {group_name(key)}"
-    if key[0] is None:
-        raise DerateError(f"{where}: no related_pin")
-    try:
-        kind = timing_kind(timing_type, where)
-    except LibertyError as error:
-        raise DerateError(str(error)) from error
-    if kind == "pulse":
-        return
-    groups, table_names = (cell.delays, DELAY_TABLES) if kind == "delay" else (cell.constraints, CONSTRAINT_TABLES)
-    if key in groups:
-        raise DerateError(f"{where}: the group is written twice")
-
-    tables = {}
-    for table_name in table_names:
-        found = timing.get_groups(table_name)
-        if len(found) > 1:
-            raise DerateError(f"{where}: {table_name} is written {len(found)} times")
-        if found:
-            tables[table_name] = read_table(found[0], templates, f"{where} {table_name}")
-    groups[key] = Timing(timing_type, text(timing.get("timing_sense")), tables)
-
-
-def read_cells(paths, side):
-    """{cell name: Cell} over the Liberty files of one side, fresh or aged."""
-    cells = {}
-    for path in paths:
-        for cell in read_file(path):
-            if cell.name in cells:
-                raise DerateError(f"{cell.name} is in both {cells[cell.name].path} and {path} of the {side} side")
-            cells[cell.name] = cell
-    return cells
-
-
-# Edges
-#
-# OpenSTA (checked on 3.1.0) picks a -cell_delay derate by the edge at the arc's input, the related
-# pin, not by the output edge: Search::timingDerate takes the arc's from edge. With -rise 1.2 on
-# INVx1 its falling output slows by 1.2 and its rising output is unchanged, and on DFFHQNx2 -rise
-# scales both CLK to QN edges while -fall scales none. So each line gathers the tables its input
-# edge drives, which keeps every cell_rise and cell_fall under the line OpenSTA applies to it. The
-# object form [get_lib_cells */CELL] matches the cell in every library read, with no warning unless
-# no library holds it.
-
-def input_edges(timing, table_name):
-    output = "rise" if table_name == "cell_rise" else "fall"
-    if timing.timing_type == "rising_edge":
-        return ("rise",)
-    if timing.timing_type == "falling_edge":
-        return ("fall",)
-    if timing.sense == "positive_unate":
-        return (output,)
-    if timing.sense == "negative_unate":
-        return (OTHER_EDGE[output],)
-
-    # Non-unate, or no timing_sense: either input edge can drive it
-    return EDGES
-
-
-# Derates
-
-def grid(table):
-    """[(at, value)] of a table, at being (index_1 value, index_2 value or None)."""
-    if table.index_2:
-        return [((first, second), value) for first, row in zip(table.index_1, table.values)
-                for second, value in zip(table.index_2, row)]
-    return [((first, None), value) for first, value in zip(table.index_1, table.values[0])]
-
-
-def place(at, delay=True):
-    first, second = at
-    if second is None:
-        return f"{first:g} ps"
-    return f"{first:g} ps, {second:g} fF" if delay else f"{first:g}, {second:g} ps"
-
-
-def pair_groups(cell_name, fresh, aged, table_names):
-    """([Arc], [fresh group names not in the aged library]) of one kind of group."""
-    for key in aged:
-        if key not in fresh:
-            raise DerateError(f"{cell_name}: the aged {group_name(key)} has no fresh group")
-    arcs, missing = [], []
-    for key, timing in fresh.items():
-        name = group_name(key)
-        if key not in aged:
-            missing.append(name)
-            continue
-        aged_timing = aged[key]
-        if set(aged_timing.tables) != set(timing.tables):
-            raise DerateError(f"{cell_name}: {name} has tables {sorted(timing.tables)} fresh and "
-                              f"{sorted(aged_timing.tables)} aged")
-        if aged_timing.sense != timing.sense:
-            raise DerateError(f"{cell_name}: {name} is {timing.sense} fresh and {aged_timing.sense} aged")
-        for table_name in table_names:
-            if table_name not in timing.tables:
-                continue
-            fresh_table, aged_table = timing.tables[table_name], aged_timing.tables[table_name]
-            if (fresh_table.index_1, fresh_table.index_2) != (aged_table.index_1, aged_table.index_2):
-                raise DerateError(f"{cell_name}: {name} {table_name}: the aged table is not on the fresh index")
-            arcs.append(Arc(name, table_name, input_edges(timing, table_name), fresh_table, aged_table))
-    return arcs, missing
-
-
-def points(arc):
-    return [Point(arc.group, arc.table, at, fresh, aged)
-            for (at, fresh), (_, aged) in zip(grid(arc.fresh), grid(arc.aged))]
-
-
-def round_late(ratio):
-    # Drop the noise of the division first, or 16.5 / 15 = 1.1 would be written 1.1001
-    return math.ceil(round(ratio * 10 ** PLACES, 6)) / 10 ** PLACES
-
-
-def round_early(ratio):
-    return math.floor(round(ratio * 10 ** PLACES, 6)) / 10 ** PLACES
-
-
-def edge_derate(cell_name, arcs, edge):
-    """The Derate of one cell and input edge, or None when no arc starts on that edge."""
-    behind = [arc for arc in arcs if edge in arc.edges]
-    if not behind:
-        return None
-    used, left_out = [], []
-    for arc in behind:
-        for point in points(arc):
-            if point.fresh < FLOOR_PS:
-                left_out.append(point)
-            elif point.aged <= 0:
-                raise DerateError(f"{cell_name}: {arc.group} {arc.table} at {place(point.at)}: an aged delay of "
-                                  f"{point.aged:g} ps against {point.fresh:g} ps fresh is a non-positive derate")
-            else:
-                used.append(point)
-    if not used:
-        raise DerateError(f"{cell_name}: no fresh delay behind the {edge} line is at least {FLOOR_PS:g} ps")
-
-    largest = max(used, key=lambda point: point.ratio)
-    smallest = min(used, key=lambda point: point.ratio)
-    late = max(1.0, round_late(largest.ratio))
-    early = min(1.0, round_early(smallest.ratio))
-    if early <= 0:
-        raise DerateError(f"{cell_name}: the early {edge} derate rounds to {early:.{PLACES}f}")
-    return Derate(cell_name, edge, [f"{arc.group} {arc.table}" for arc in behind], len(used), left_out,
-                  largest, smallest, late, early)
-
-
-def cell_derates(fresh, aged):
-    """CellDerates of one cell from its fresh and aged Cell."""
-    arcs, not_aged = pair_groups(fresh.name, fresh.delays, aged.delays, DELAY_TABLES)
-    by_edge = {edge: edge_derate(fresh.name, arcs, edge) for edge in EDGES}
-    constraints, constraints_not_aged = pair_groups(fresh.name, fresh.constraints, aged.constraints,
-                                                    CONSTRAINT_TABLES)
-    shifts = []
-    for arc in constraints:
-        found = points(arc)
-        shifts.append((arc, min(found, key=lambda point: point.shift), max(found, key=lambda point: point.shift)))
-    return CellDerates(fresh.name, by_edge, arcs, not_aged, shifts, constraints_not_aged)
-
-
-def derates(fresh_paths, aged_paths, cells=None):
-    """([CellDerates] sorted by cell, {side: cells found on that side alone}); with cells given, only
-    those, each of which must be on both sides."""
-    fresh = read_cells(fresh_paths, "fresh")
-    aged = read_cells(aged_paths, "aged")
-    if cells:
-        for name in cells:
-            for side, found in (("fresh", fresh), ("aged", aged)):
-                if name not in found:
-                    raise DerateError(f"{name} is in no {side} Liberty file")
-        names, alone = sorted(set(cells)), {"fresh": [], "aged": []}
-    else:
-        names = sorted(set(fresh) & set(aged))
-        alone = {"fresh": sorted(set(fresh) - set(aged)), "aged": sorted(set(aged) - set(fresh))}
-    return [cell_derates(fresh[name], aged[name]) for name in names], alone
 
 
 # SDC
@@ -390,6 +64,21 @@ def _cell_text(value):
     return str(value).replace("|", "\\|")
 
 
+def arc_table(head, rows, figure, delay=True):
+    """A report table of one row an arc: its cell, group and table, the cells given with it, then
+    the smallest and the largest figure with their points, left empty when it has none. rows:
+    (cell, Arc, [cell text], smallest Point or None, largest Point)."""
+    lines = [f"| cell | arc | table | {' | '.join(head)} |", "|" + "---|" * (3 + len(head))]
+    for cell, arc, given, smallest, largest in rows:
+        row = f"| {' | '.join([cell, _cell_text(arc.group), arc.table, *given])} |"
+        if smallest is None:
+            lines.append(row + " |" * 4)
+            continue
+        lines.append(row + f" {figure(smallest)} | {place(smallest.at, delay)} | {figure(largest)} | "
+                           f"{place(largest.at, delay)} |")
+    return lines
+
+
 def report_text(results, alone, fresh_paths, aged_paths, commit="unknown", sdc_path=None):
     def files(paths):
         return ", ".join(f"`{path}`" for path in paths)
@@ -422,19 +111,15 @@ def report_text(results, alone, fresh_paths, aged_paths, commit="unknown", sdc_p
                          f"{derate.used} | {len(derate.left_out)} |")
 
     lines += ["", "## Ratios per arc", "",
-              "OpenSTA has no derate per arc, so the ratios of each table are given here.", "",
-              "| cell | arc | table | points | smallest ratio | at | largest ratio | at |",
-              "|---|---|---|---|---|---|---|---|"]
+              "OpenSTA has no derate per arc, so the ratios of each table are given here.", ""]
+    rows = []
     for result in results:
         for arc in result.arcs:
             used = [point for point in points(arc) if point.fresh >= FLOOR_PS]
-            if not used:
-                lines.append(f"| {result.cell} | {_cell_text(arc.group)} | {arc.table} | 0 | | | | |")
-                continue
-            smallest = min(used, key=lambda point: point.ratio)
-            largest = max(used, key=lambda point: point.ratio)
-            lines.append(f"| {result.cell} | {_cell_text(arc.group)} | {arc.table} | {len(used)} | "
-                         f"{smallest.ratio:.5f} | {place(smallest.at)} | {largest.ratio:.5f} | {place(largest.at)} |")
+            rows.append((result.cell, arc, [str(len(used))], min(used, key=lambda point: point.ratio, default=None),
+                         max(used, key=lambda point: point.ratio, default=None)))
+    lines += arc_table(["points", "smallest ratio", "at", "largest ratio", "at"], rows,
+                       lambda point: f"{point.ratio:.5f}")
 
     left_out = {(result.cell, point) for result in results for derate in result.derates.values() if derate
                 for point in derate.left_out}
@@ -470,16 +155,13 @@ def report_text(results, alone, fresh_paths, aged_paths, commit="unknown", sdc_p
               "Constraints can cross zero, where a ratio means nothing, so their ageing is an additive shift "
               "per arc, aged less fresh in ps, and the SDC carries no constraint derate. The point is the table's "
               "index_1 and index_2 in ps.", ""]
-    shifts = [(result.cell, *entry) for result in results for entry in result.shifts]
+    shifts = [(result.cell, arc, [], smallest, largest) for result in results
+              for arc, smallest, largest in result.shifts]
     if not shifts:
         lines.append("These cells have no constraint group on both sides.")
     else:
-        lines += ["| cell | arc | table | smallest shift ps | at | largest shift ps | at |",
-                  "|---|---|---|---|---|---|---|"]
-        for cell, arc, smallest, largest in shifts:
-            lines.append(f"| {cell} | {_cell_text(arc.group)} | {arc.table} | {smallest.shift:+.4f} | "
-                         f"{place(smallest.at, delay=False)} | {largest.shift:+.4f} | "
-                         f"{place(largest.at, delay=False)} |")
+        lines += arc_table(["smallest shift ps", "at", "largest shift ps", "at"], shifts,
+                           lambda point: f"{point.shift:+.4f}", delay=False)
     return "\n".join(lines) + "\n"
 
 

@@ -1,11 +1,12 @@
 """Kit paths, the cell list, and the facts read from the shipped Liberty header."""
 
-import gzip
 import os
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from rudas import libread
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config"
@@ -214,85 +215,14 @@ class Header:
         raise KitError(f"no template {name} in the header of {self.library}")
 
 
-def _value(attribute):
-    value = attribute.value
-    text = str(value)
-    return text.strip('"')
-
-
-def _floats(text, where="index"):
-    try:
-        return [float(item) for item in str(text).strip('"').replace(",", " ").split()]
-    except ValueError as error:
-        raise KitError(f"{where}: {text} is not a list of numbers") from error
-
-
-def _parse(text, source):
-    from liberty.parser import parse_liberty
-
-    try:
-        return parse_liberty(text)
-    except Exception as error:
-        raise KitError(f"cannot parse Liberty {source}: {error}") from error
-
-
-def liberty_text(path):
-    """A shipped Liberty file's text; the kit gzips its combinational families."""
-    path = Path(path)
-    if path.suffix == ".gz":
-        with gzip.open(path, "rt") as handle:
-            return handle.read()
-    return path.read_text()
-
-
-CELL_START = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
-
-
-def _header_text(path, cells=()):
-    """The library text up to its first cell, with the named cells' groups, closed, so the
-    parse stays quick on a family of dozens of cells."""
-    text = liberty_text(path)
-    starts = list(CELL_START.finditer(text))
-    if not starts:
-        return text
-    kept = [text[: starts[0].start()]]
-    for match in starts:
-        if match.group(1) in cells:
-            kept.append(text[match.start():_group_end(text, match.end(), path)])
-    return "".join(kept) + "\n}\n"
-
-
-def _group_end(text, start, path):
-    depth = 1
-    for position in range(start, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return position + 1
-    raise KitError(f"{path}: a cell group is never closed")
-
-
 def read_header(path):
     path = Path(path)
-    if not path.is_file():
-        raise KitError(f"Liberty {path} does not exist")
-    library = _parse(_header_text(path), path)
-    if library.group_name != "library":
-        raise KitError(f"{path} is not a Liberty library")
-
-    attributes = {}
-    voltage_map = []
+    library = libread.read(path, cells=())
+    attributes = {name: value for name, value in library.attributes.items() if name in HEADER_ATTRIBUTES}
+    voltage_map = [tuple(names) for names in library.complex.get("voltage_map", [])]
     load_unit = None
-    for attribute in library.attributes:
-        if attribute.name == "voltage_map":
-            voltage_map.append(tuple(str(item).strip('"') for item in attribute.value))
-        elif attribute.name == "capacitive_load_unit":
-            number, unit = attribute.value
-            load_unit = (float(number), str(unit).strip('"'))
-        elif attribute.name in HEADER_ATTRIBUTES:
-            attributes[attribute.name] = _value(attribute)
+    for number, unit in library.complex.get("capacitive_load_unit", []):
+        load_unit = (float(number), unit)
     missing = [name for name in REQUIRED if name not in attributes]
     if load_unit is None:
         missing.append("capacitive_load_unit")
@@ -304,31 +234,31 @@ def read_header(path):
     input_voltage = {}
     output_voltage = {}
     for group in library.groups:
-        name = str(group.args[0]).strip('"') if group.args else ""
-        if group.group_name == "operating_conditions":
-            conditions[name] = {a.name: float(_value(a)) for a in group.attributes}
-        elif group.group_name in ("lu_table_template", "power_lut_template"):
-            variables = []
-            indices = []
+        if group.kind == "operating_conditions":
+            conditions[group.name] = {name: float(value) for name, value in group.attributes.items()}
+        elif group.kind in ("lu_table_template", "power_lut_template"):
+            variables, indices = [], []
             for number in (1, 2, 3):
                 variable = group.get(f"variable_{number}")
                 if variable is None:
                     break
-                variables.append(str(variable))
-                index = group.get(f"index_{number}")
-                indices.append(_floats(index[0] if isinstance(index, list) else index,
-                                       f"{path}: template {name} index_{number}"))
-            templates.append(Template(group.group_name, name, variables, indices))
-        elif group.group_name == "input_voltage":
-            input_voltage[name] = {a.name: _value(a) for a in group.attributes}
-        elif group.group_name == "output_voltage":
-            output_voltage[name] = {a.name: _value(a) for a in group.attributes}
+                found = libread.index(group, f"index_{number}")
+                if found is None:
+                    raise KitError(f"{group.where}: template {group.name} has variable_{number} but no "
+                                   f"index_{number}")
+                variables.append(variable)
+                indices.append(found)
+            templates.append(Template(group.kind, group.name, variables, indices))
+        elif group.kind == "input_voltage":
+            input_voltage[group.name] = dict(group.attributes)
+        elif group.kind == "output_voltage":
+            output_voltage[group.name] = dict(group.attributes)
 
     default = attributes["default_operating_conditions"]
     if default not in conditions:
         raise KitError(f"{path}: default operating conditions {default} are not defined")
-    return Header(str(library.args[0]).strip('"'), attributes, load_unit, voltage_map,
-                  conditions, templates, input_voltage, output_voltage)
+    return Header(library.name, attributes, load_unit, voltage_map, conditions, templates, input_voltage,
+                  output_voltage)
 
 
 def check_corner_header(header, corner_entry):
@@ -343,38 +273,16 @@ def check_corner_header(header, corner_entry):
                        + "; ".join(problems))
 
 
-def read_library(path, cells=None):
-    """The shipped library, or its header and the named cells, for arcs and grids; never for
-    its values."""
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"Liberty {path} does not exist")
-    text = liberty_text(path) if cells is None else _header_text(path, set(cells))
-    return _parse(text, path)
-
-
-def find_cell(library, cell):
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') == cell:
-            return group
-    raise KitError(f"{cell} is not in library {library.args[0]}")
-
-
 def shipped_delay_grid(corner_name, cell, config=None):
     """[slews, loads] of the first cell_rise table of a cell in its shipped Liberty: its indices,
     else its template's. Only the grid is read, never a value."""
-    library = read_library(liberty_path(corner_name, config, cell), [cell])
-    templates = {str(group.args[0]).strip('"'): group for group in library.get_groups("lu_table_template")}
-    for pin in find_cell(library, cell).get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            for table in timing.get_groups("cell_rise"):
-                template = templates.get(str(table.args[0]).strip('"'))
-                axes = []
-                for name in ("index_1", "index_2"):
-                    index = table.get(name) or (template.get(name) if template else None)
-                    if index is None:
-                        raise KitError(f"{cell}: its cell_rise table and template give no {name}")
-                    axes.append(_floats(index[0] if isinstance(index, list) else index, f"{cell} {name}"))
-                return axes
-    raise KitError(f"{cell} has no cell_rise table in its shipped Liberty")
-
+    path = liberty_path(corner_name, config, cell)
+    for pin in libread.read(path, [cell]).cell(cell).pins:
+        for timing in pin.timings:
+            table = timing.tables.get("cell_rise")
+            if table is None:
+                continue
+            if not table.index_2:
+                raise KitError(f"{table.where}: the cell_rise table of {cell} has no index_2")
+            return [table.index_1, table.index_2]
+    raise KitError(f"{cell} has no cell_rise table in {path}")

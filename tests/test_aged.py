@@ -1,12 +1,13 @@
-"""Direct aged runs (rudas/aged.py): the subgrid, the bracket margin, the chunk files and the
-shift report, on hand-made figures."""
+"""Direct aged runs (rudas/aged.py, agedreport.py, agedpulse.py): the subgrid, the bracket margin,
+the chunk files and the shift report, on hand-made figures."""
 
 import json
 
 import pytest
 
-from rudas import aged, spice
+from rudas import aged, agedpulse, agedreport, spice
 from rudas.aged import AgedError
+from rudas.libread import LibertyReadError
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
 LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
@@ -53,7 +54,7 @@ def test_shift_rows_by_hand_in_both_orders(tmp_path, order):
     first = chunk(tmp_path, "a.json", {name: vectors[name] for name in ("zero", order[0])})
     second = chunk(tmp_path, "b.json", {name: vectors[name] for name in ("mission", order[1])})
     _, merged = aged.read_chunks([first, second])
-    rows, count = aged.shift_rows(merged)
+    rows, count = agedreport.shift_rows(merged)
     assert count == 2
     (delay,) = [row for row in rows if row[0].startswith("delay")]
     (setup,) = [row for row in rows if row[0].startswith("setup")]
@@ -99,12 +100,12 @@ def test_an_unknown_kind_fails():
 
 def test_shift_rows_need_their_vectors_and_figures():
     with pytest.raises(AgedError, match="no mission vector"):
-        aged.shift_rows({"zero": figures(1.0, 1.0), "fit00": figures(1.0, 1.0)})
+        agedreport.shift_rows({"zero": figures(1.0, 1.0), "fit00": figures(1.0, 1.0)})
     with pytest.raises(AgedError, match="no sampled vector"):
-        aged.shift_rows({"zero": figures(1.0, 1.0), "mission": figures(1.0, 1.0)})
+        agedreport.shift_rows({"zero": figures(1.0, 1.0), "mission": figures(1.0, 1.0)})
     short = {"delay|CLK -> QN rising_edge|c|cell_rise|5|0.72": 1.0}
     with pytest.raises(AgedError, match="fit00 has other figures"):
-        aged.shift_rows({"zero": figures(1.0, 1.0), "mission": figures(1.0, 1.0), "fit00": short})
+        agedreport.shift_rows({"zero": figures(1.0, 1.0), "mission": figures(1.0, 1.0), "fit00": short})
 
 
 def test_a_failed_aged_run_raises_and_writes_nothing(tmp_path, monkeypatch):
@@ -146,17 +147,29 @@ def test_constraint_gate_points_hold_40_and_80_ps_on_each_slew():
 
 
 def test_pulse_check_of_a_missing_or_garbled_liberty_fails(tmp_path):
-    with pytest.raises(AgedError, match="does not exist"):
-        aged.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", tmp_path / "none.lib")
+    with pytest.raises(LibertyReadError, match="none.lib does not exist"):
+        agedpulse.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", tmp_path / "none.lib")
     garbled = tmp_path / "garbled.lib"
-    garbled.write_text("library (x) { cell (DFFHQNx2_ASAP7_75t_R) { pin (CLK) { timing () { "
+    garbled.write_text("library (x) {\n lu_table_template (t) { index_1 (\"5, 20\"); }\n"
+                       "cell (DFFHQNx2_ASAP7_75t_R) { pin (CLK) { timing () {\n"
                        "timing_type : min_pulse_width; rise_constraint (t) { values (\"a, b\"); } } } } }\n")
-    with pytest.raises(AgedError, match="cannot read"):
-        aged.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", garbled)
+    with pytest.raises(LibertyReadError, match="garbled.lib:4: values of rise_constraint holds 'a, b'"):
+        agedpulse.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", garbled)
     empty = tmp_path / "empty.lib"
     empty.write_text("library (x) { cell (DFFHQNx2_ASAP7_75t_R) { area : 1; } }\n")
     with pytest.raises(AgedError, match="no min_pulse_width"):
-        aged.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", empty)
+        agedpulse.main_pulse_check("DFFHQNx2_ASAP7_75t_R", "tt", empty)
+
+
+def test_pulse_widths_read_from_a_one_axis_table(tmp_path):
+    path = tmp_path / "aged.lib"
+    path.write_text("library (x) {\n  lu_table_template (mpw_3) {\n    index_1 (\"5, 20, 80\");\n  }\n"
+                    "  cell (DFFHQNx2_ASAP7_75t_R) {\n    pin (CLK) {\n      timing () {\n"
+                    "        timing_type : min_pulse_width;\n        when : \"D\";\n"
+                    "        rise_constraint (mpw_3) { values (\"30, 31.5, 40\"); }\n      }\n    }\n  }\n}\n")
+    assert agedpulse.written_widths(path, "DFFHQNx2_ASAP7_75t_R") == [
+        {"pin": "CLK", "when": "D", "tables": {"rise_constraint": {"index_1": [5.0, 20.0, 80.0],
+                                                                   "values": [30.0, 31.5, 40.0]}}}]
 
 
 def test_step_of_a_table_under_two_minterms_is_told_apart_by_its_when():
@@ -168,3 +181,27 @@ def test_step_of_a_table_under_two_minterms_is_told_apart_by_its_when():
         aged._step(part, "CLK -> SE setup_rising rise_constraint")
     with pytest.raises(aged.AgedError, match="0 entries"):
         aged._step(part, "CLK -> SE setup_rising rise_constraint", "D&SI")
+
+
+def test_aged_report_against_hand_figures(tmp_path):
+    vectors = {"zero": figures(50.0, 10.0), "mission": figures(51.0, 10.5),
+               "fit00": figures(52.0, 9.0), "fit01": figures(49.5, 12.0)}
+    for vector in vectors.values():
+        vector["recovery|SETN|1|rise_constraint|5|5"] = 20.0
+    runs = chunk(tmp_path, "chunk0.json", vectors)
+    pulse = tmp_path / "pulse_mission.json"
+    pulse.write_text(json.dumps({
+        "replay": [{"pin": "CLK", "table": "rise_constraint", "when": None, "fresh": 30.0, "aged": 31.5,
+                    "plus_captures": True, "minus_fails": True}],
+        "leakage": [{"state": {"CLK": 0, "D": 1}, "fresh_nw": 200.0, "aged_nw": 210.0}]}))
+    out = tmp_path / "aged.md"
+    agedreport.main_report([runs, pulse], out, "abc1234")
+    lines = out.read_text().splitlines()
+    assert "setup and recovery at the corners" in lines[2] and "hold" not in lines[2]
+
+    # shifts 1.0 at the mission vector, -0.5 and 2.0 over the sample, 2 ps of 50 ps is 4 %
+    assert "| CLK -> QN rising_edge c cell_rise | 5, 0.72 | 50.00 | +1.00 | -0.50 to +2.00 | 4.0 |" in lines
+
+    # 31.5 less 30 ps, and 210 nW against 200 nW is +5 %
+    assert "| CLK rise_constraint | None | 30.00 | 31.50 | +1.50 | captures | fails |" in lines
+    assert "| CLK=0 D=1 | 200.0000 | 210.0000 | +5.0 |" in lines

@@ -5,6 +5,7 @@ import pytest
 
 from rudas import arccheck, discover, kit
 from rudas.boolean import minterm_text
+from rudas.libread import LibertyReadError
 
 INPUTS = ["CLK", "D", "SE", "SI"]
 DFF = "DFFHQNx2_ASAP7_75t_R"
@@ -155,7 +156,7 @@ def test_sample_with_a_kit_group_dropped_fails(tmp_path):
 def test_garbled_written_liberty_fails(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text("library (x) { cell (y) { pin (A) { direction : input; }\n")
-    with pytest.raises(Exception):
+    with pytest.raises(LibertyReadError, match=r"garbled.lib:1: the file ends inside cell \(y\)"):
         arccheck.compare_liberty(path)
     empty = tmp_path / "empty.lib"
     empty.write_text("library (x) { }\n")

@@ -5,6 +5,7 @@ import pytest
 from rudas import cellmodels, counter, kit
 from rudas.cellmodels import ModelError
 from rudas.counter import CounterError
+from rudas.libread import LibertyReadError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "counter"
@@ -158,7 +159,7 @@ def test_unmodelled_storage_fails(name, cell, message):
 
 
 def test_missing_or_repeated_liberty_fails():
-    with pytest.raises(ModelError, match="does not exist"):
+    with pytest.raises(LibertyReadError, match="missing.lib does not exist"):
         cellmodels.read_library([CASES / "missing.lib"])
     with pytest.raises(ModelError, match="cell INVx1_ASAP7_75t_R is already read"):
         cellmodels.read_library([CASES / "cells.lib", CASES / "cells.lib"])

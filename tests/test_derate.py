@@ -1,4 +1,5 @@
-"""The derate SDC writer (rudas/derate.py) on the hand-made libraries of tests/cases/derate."""
+"""The derate SDC writer (rudas/derate.py, rudas/derateratios.py) on the hand-made libraries of
+tests/cases/derate."""
 
 import re
 import shutil
@@ -7,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from rudas import derate
-from rudas.derate import Arc, DerateError, Point, Table
+from rudas import derate, derateratios
+from rudas.derateratios import Arc, DerateError, Point
+from rudas.libread import LibertyReadError, Table
 
 CASES = Path(__file__).parent / "cases" / "derate"
 FRESH = CASES / "fresh.lib"
@@ -34,7 +36,7 @@ endmodule
 
 def edges(aged=AGED, cells=None):
     """{(cell, input edge): Derate}"""
-    results, _ = derate.derates([FRESH], [aged], cells)
+    results, _ = derateratios.derates([FRESH], [aged], cells)
     return {(result.cell, edge): found for result in results for edge, found in result.derates.items()}
 
 
@@ -76,7 +78,7 @@ def test_no_delay_over_the_floor_raises():
     table = Table([5.0, 320.0], [0.72, 46.08], [[4.9, 3.0], [-2.0, 1.5]])
     aged = Table([5.0, 320.0], [0.72, 46.08], [[5.1, 3.2], [1.0, 1.75]])
     with pytest.raises(DerateError, match="at least 5 ps"):
-        derate.edge_derate("NOR2xp33_ASAP7_75t_R", [Arc("A to Y combinational", "cell_rise", ("rise",), table, aged)],
+        derateratios.edge_derate("NOR2xp33_ASAP7_75t_R", [Arc("A to Y combinational", "cell_rise", ("rise",), table, aged)],
                            "rise")
 
 
@@ -117,12 +119,12 @@ def test_non_positive_derate_stops_the_writer(tmp_path, aged):
 # Files and groups
 
 @pytest.mark.parametrize("aged, message", [
-    ("missing.lib", "does not exist"),
-    ("garbled.lib", "parser cannot read it"),
-    ("short_row.lib", "A to Y combinational cell_rise: the values do not fill the 2 x 2 index"),
+    ("missing.lib", "missing.lib does not exist"),
+    ("garbled.lib", r"garbled.lib:76: the file ends inside cell_rise \(delay_template_2x2\) of line 72"),
+    ("short_row.lib", r"short_row.lib:75: the values of cell_rise are \[2, 1\] numbers a row, not 2 rows of 2"),
 ])
 def test_unreadable_liberty_raises(aged, message):
-    with pytest.raises(DerateError, match=message):
+    with pytest.raises(LibertyReadError, match=message):
         edges(aged=CASES / aged)
 
 
@@ -138,7 +140,7 @@ def test_fresh_group_not_aged_is_listed_and_aged_group_not_fresh_raises(tmp_path
 
 def test_cell_twice_on_one_side_or_missing_raises():
     with pytest.raises(DerateError, match="of the aged side"):
-        derate.derates([FRESH], [AGED, AGED])
+        derateratios.derates([FRESH], [AGED, AGED])
     with pytest.raises(DerateError, match="in no aged Liberty"):
         edges(aged=CASES / "aged_zero.lib", cells=[INV])
 
@@ -220,3 +222,40 @@ def test_opensta_derates_by_the_input_edge(tmp_path):
     factors = {("y", "rise"): 1.05, ("y", "fall"): 1.0182, ("z", "rise"): 1.0, ("z", "fall"): 1.01}
     assert arrivals(tmp_path, tmp_path / "derate.sdc") == pytest.approx(
         {key: factors[key] * underated[key] for key in underated})
+
+
+# One-axis tables
+
+ONE_AXIS = """library (rudas_tt) {
+  time_unit : "1ps";
+  lu_table_template (constraint_template_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 40, 320");
+  }
+  cell (DLLx1_ASAP7_75t_R) {
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3) {
+          values ("VALUES");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def test_one_axis_constraint_table_gives_its_shifts(tmp_path):
+    fresh, aged = tmp_path / "fresh.lib", tmp_path / "aged.lib"
+    fresh.write_text(ONE_AXIS.replace("VALUES", "10, 12, 15"))
+    aged.write_text(ONE_AXIS.replace("VALUES", "10.5, 13, 15.25"))
+    ((result,), _) = derateratios.derates([fresh], [aged])
+    ((arc, smallest, largest),) = result.shifts
+    assert (arc.fresh.index_1, arc.fresh.index_2) == ([5.0, 40.0, 320.0], [])
+
+    # aged less fresh: 0.5, 1.0 and 0.25 ps at 5, 40 and 320 ps
+    assert (smallest.at, smallest.shift) == ((320.0, None), pytest.approx(0.25))
+    assert (largest.at, largest.shift) == ((40.0, None), pytest.approx(1.0))

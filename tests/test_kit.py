@@ -4,6 +4,7 @@ import pytest
 
 from rudas import kit
 from rudas.kit import KitError
+from rudas.libread import LibertyReadError
 
 CASES = Path(__file__).parent / "cases" / "kit"
 DFF = "DFFHQNx2_ASAP7_75t_R"
@@ -34,14 +35,14 @@ def test_good_header():
     assert template.indices == [[5, 40, 320], [0.72, 46.08]]
 
 
-@pytest.mark.parametrize("name", [
-    "unclosed",
-    "bad_index",
-    "no_voltage",
+@pytest.mark.parametrize("name, error, line", [
+    ("unclosed", LibertyReadError, ":31: the file ends inside library"),
+    ("bad_index", LibertyReadError, ":29: index_1 of lu_table_template holds '5, fast, 320'"),
+    ("no_voltage", KitError, " header lacks nom_voltage"),
 ])
-def test_garbled_header(name):
+def test_garbled_header(name, error, line):
     path = CASES / f"{name}.lib"
-    with pytest.raises(KitError, match=name):
+    with pytest.raises(error, match=f"{name}.lib{line}"):
         kit.read_header(path)
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rudas import kit, libcheck, libfunction, netlist
+from rudas import kit, libcheck, libfunction, libread, netlist
 from rudas.libcheck import LibertyError
 from rudas.switchlevel import Analysis, State, SwitchLevelError
 
@@ -64,8 +64,8 @@ def test_inverter_function():
 # Clock gate
 
 def kit_statetable(cell_name):
-    group = kit.find_cell(kit.read_library(kit.liberty_path("tt")), cell_name).get_groups("statetable")[0]
-    return [str(argument).strip('"') for argument in group.args], str(group.get("table")).strip('"')
+    (group,) = libread.read(kit.liberty_path("tt"), [cell_name]).cell(cell_name).all("statetable")
+    return group.names, group.get("table")
 
 
 def statetable_truth(table):

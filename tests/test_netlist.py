@@ -80,7 +80,7 @@ def test_parse():
 
 def test_truth_set_and_equivalence():
     assert boolean.truth_set("A+B", ["A", "B"]) == {(0, 1), (1, 0), (1, 1)}
-    assert boolean.truth_set('"!(A*B)"', ["A", "B"]) == {(0, 0), (0, 1), (1, 0)}
+    assert boolean.truth_set("!(A*B)", ["A", "B"]) == {(0, 0), (0, 1), (1, 0)}
     assert boolean.equivalent("D*!SE", "!SE*D", ["D", "SE"])
     assert boolean.equivalent("A^B", "(A*!B)+(!A*B)", ["A", "B"])
     assert not boolean.equivalent("A+B", "A*B", ["A", "B"])

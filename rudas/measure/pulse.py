@@ -83,17 +83,27 @@ def relaxed_width(bench, slew):
     return bench.ramp(slew) + 200.0
 
 
+def pulse_reference(bench, case, result, at, where):
+    """The delay of a relaxed pulse, against which a narrower one is judged."""
+    if case.through:
+        return through_delay(bench, result, case, at, where)
+    return edge_figures(bench, result, case.output, case.expected, at, where)[0]
+
+
+def pulse_passes(bench, case, result, at, reference):
+    """The pulse-width rule: the capture rule, or on an output that follows the pulse, pulse_through."""
+    if case.through:
+        return pulse_through(bench, result, case, at, reference)
+    return probe_passes(bench, result, case.output, case.expected, at, reference)
+
+
 def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, load=None, step=MAX_STEP):
     load = constraint_load(bench) if load is None else load
     where = f"{bench.cell_name} pulse {case.pin} from {case.start} at {load} fF"
     made = [pulse_transient(bench, case, slew, relaxed_width(bench, slew), load) for slew in slews]
     results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
                          step)
-    if case.through:
-        references = [through_delay(bench, r, case, at, f"{where} relaxed") for (_, at), r in zip(made, results)]
-    else:
-        references = [edge_figures(bench, r, case.output, case.expected, at, f"{where} relaxed")[0]
-                      for (_, at), r in zip(made, results)]
+    references = [pulse_reference(bench, case, r, at, f"{where} relaxed") for (_, at), r in zip(made, results)]
     rounds = [0]
 
     def probe(asked):
@@ -101,10 +111,7 @@ def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, loa
         built = [pulse_transient(bench, case, slews[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
-        if case.through:
-            return [pulse_through(bench, r, case, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
-        return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
-                for (k, _), b, r in zip(asked, built, found)]
+        return [pulse_passes(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
 
     brackets = [(1.0, relaxed_width(bench, slew)) for slew in slews]
     values, probes = bisect.bisect_many(probe, brackets, resolution, pass_above=True,
