@@ -273,7 +273,7 @@ Where a part is not built, the row states the rule the finding fixes for it.
        carries the fresh width.
      - high
      - These figures are measured on the mission-aged netlist of each aged corner and written as
-       measured. Built for DFFHQNx2's pulse width at tt (``rudas aged-pulse``, ``aged.main_pulse``),
+       measured. Built for DFFHQNx2's pulse width at tt (``rudas aged-pulse``, ``agedpulse.main_pulse``),
        which has no non-sequential arcs: each table is replayed at 20 ps and the aged width plus
        and minus 1 ps at every state and load. All four tables capture at the plus side and fail
        at the minus side; the widths grew by 0.77 to 2.19 ps
@@ -313,7 +313,7 @@ Where a part is not built, the row states the rule the finding fixes for it.
      - medium
      - Ratios only where the fresh delay is at least 5 ps, other points listed with their
        additive shifts in the report, ``-late`` at least 1.0 and rounded up, ``-early`` at most
-       1.0 and rounded down, and a non-positive derate stops the writer (``rudas/derate.py``).
+       1.0 and rounded down, and a non-positive derate stops the writer (``rudas/derateratios.py``).
        OpenSTA picks a cell-delay derate by the edge at the arc's input, so each line gathers the
        tables its input edge drives (a negative-unate arc's ``cell_fall`` under ``-rise``).
      - ``tests/test_derate.py::test_ratio_of_099_is_written_one_late_and_101_one_early``,

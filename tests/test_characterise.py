@@ -12,7 +12,8 @@ from rudas.measure.constraint import constraint_case
 from rudas.measure.delay import composed_default, delay_transient, measure_delay, step_check, step_points
 from rudas.measure.flop import held_case
 from rudas.measure.probe import constraint_transient, edge_figures, output_holds, probe_passes
-from rudas.measure.pulse import pulse_case, pulse_check_slews, pulse_through, pulse_transient, through_delay
+from rudas.measure.pulse import (pulse_case, pulse_check_slews, pulse_passes, pulse_through, pulse_transient,
+                                 through_delay)
 from rudas.measure.steps import bisected_step_check, checked_table, table_check_points
 from rudas.measure.tasks import TASKS
 from rudas.measure.waves import Result, Transient, Wave, constant, edge, pulse
@@ -375,6 +376,13 @@ def test_pulse_through_must_come_back(start):
 
 def test_pulse_through_never_crossed():
     assert not through(0, None, 0.0, 0.95 * VDD, 0.0)
+
+
+def test_pulse_rule_is_the_one_of_its_case():
+    # GCLK pulses and returns to 0 V: a followed pulse passes, a capture that never crossed fails
+    result = Result({"GCLK": 0.0}, {"GCLK": None}, extremes={"GCLK": (0.0, VDD)}, first={"GCLK": 80.0})
+    assert pulse_passes(BENCH, SimpleNamespace(output="GCLK", expected=0, through=True), result, 64.0, 20.0)
+    assert not pulse_passes(BENCH, SimpleNamespace(output="GCLK", expected=0, through=False), result, 64.0, 20.0)
 
 
 def test_relaxed_pulse_that_is_not_followed_raises():
