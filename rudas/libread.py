@@ -222,6 +222,8 @@ class Parser:
                 self.fail(mark[2], f"{value} is followed by {mark[1]!r}, not ':' or '(' in {inside}")
 
     def library(self):
+        if self.peek() is None:
+            self.fail(1, "the file holds no library group")
         kind, value, line = self.take("the file")
         if kind != "word" or value != "library":
             self.fail(line, f"the file starts with {value!r}, not a library group")
@@ -239,7 +241,7 @@ class Parser:
 
 def _kept_text(text, cells):
     """The text with every cell not named blanked to its newlines, so lines keep their numbers."""
-    starts = [match for match in CELL_START.finditer(text)]
+    starts = list(CELL_START.finditer(text))
     if not starts:
         return text
     kept = [text[:starts[0].start()]]

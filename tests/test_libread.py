@@ -76,9 +76,13 @@ def test_string_continuation_is_a_space(tmp_path):
 
 # Broken files
 
-def test_missing_file_fails(tmp_path):
+def test_missing_or_empty_file_fails(tmp_path):
     with pytest.raises(LibertyReadError, match="none.lib does not exist"):
         libread.read(tmp_path / "none.lib")
+    empty = tmp_path / "empty.lib"
+    empty.write_text("/* nothing */\n")
+    with pytest.raises(LibertyReadError, match="empty.lib:1: the file holds no library group"):
+        libread.read(empty)
 
 
 def test_truncated_copy_fails_with_its_last_line(tmp_path):
