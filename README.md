@@ -76,6 +76,11 @@ The kit is found through `$PDK_ROOT` (netlists, models) and `$FLOW_HOME` (shippe
 | Liberty | `rudas liberty`, `rudas merge` | `liberty`, `libfunction` (ff, latch and statetable groups, functions), `libcheck` | `build/lib/fresh/CORNER/CELL.lib`, `build/lib/CORNER/rudas_CORNER.lib` |
 | grid study | `make grids` | `grids` | `config/grids/CELL.toml` |
 
+Every Liberty file, the kit's and ours, is read by `rudas/libread.py`, which gives cells, pins and
+timing groups with their tables under Liberty's own names, and stops a truncated or garbled file
+at its file and line. `rudas/pending.py` reads `signoff/pending` for every check that consults it;
+a missing list, or a row with no reason, stops the check.
+
 The measurement package `rudas/measure/` holds a module a family: `delay` (delay and slew, and the
 delay arcs), `constraint` with `flop` and `latch` (setup and hold by the flop or the latch rule, and
 their arcs), `release` (recovery, removal and non-sequential checks, and their arcs), `pulse`
