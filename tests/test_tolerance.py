@@ -32,28 +32,31 @@ def both_tolerances(bench, folder, points):
 
 
 @pytest.fixture(scope="module")
-def nine_points(bench, tmp_path_factory):
+def eight_points(bench, tmp_path_factory):
     """Both tolerances at the corners, edge middles and centre of the grid, run once for both
-    tests, as each run at 1 pA takes seconds on this cell."""
+    tests, as each run at 1 pA takes seconds on this cell. The corner of the slowest ramp and the
+    heaviest load is left out: at 1 pA its one transient ran for 300 s, 25 times the other eight
+    together, and it moved by 0.008 ps, inside both bounds."""
     slews, loads = grid(bench, "delay")
-    points = [(slew, load) for slew in (slews[0], slews[3], slews[-1]) for load in (loads[0], loads[3], loads[-1])]
+    points = [(slew, load) for slew in (slews[0], slews[3], slews[-1]) for load in (loads[0], loads[3], loads[-1])
+              if (slew, load) != (slews[-1], loads[-1])]
     return both_tolerances(bench, tmp_path_factory.mktemp("tolerance"), points)
 
 
-def test_tolerance_within_the_step_tolerance(nine_points):
-    assert len(nine_points) == 9
-    for point, (difference, these, those) in nine_points.items():
+def test_tolerance_within_the_step_tolerance(eight_points):
+    assert len(eight_points) == 8
+    for point, (difference, these, those) in eight_points.items():
         assert difference <= STEP_TOLERANCE, (point, these, those)
 
 
-TOLERANCE_MISS = ("at 320 ps and 46.08 fF the 100 pA tolerance moves the CLK to QN transition by 0.0202 ps "
-                  "(215.3751 against 215.3597 ps at 1 pA); over nine points the worst move is 0.089 ps, as "
-                  "large at 10 pA, so it comes from the time points ngspice picks and not from Newton's stop")
+TOLERANCE_MISS = ("at 5 ps and 0.72 fF the 100 pA tolerance moves the CLK to QN rise transition by 0.087 ps "
+                  "(18.0650 against 18.1517 ps at 1 pA); over the eight points the worst move is 0.157 ps, the "
+                  "transition at 5 ps and 5.76 fF (42.9772 against 43.1341 ps), and 10 pA moves them as much")
 
 
 @pytest.mark.xfail(strict=True, reason=TOLERANCE_MISS)
-def test_tolerance_within_a_tenth_of_the_step_tolerance(bench, nine_points):
+def test_tolerance_within_a_tenth_of_the_step_tolerance(bench, eight_points):
     slews, loads = grid(bench, "delay")
-    for point in [(slews[0], loads[0]), (slews[-1], loads[-1])]:
-        difference, these, those = nine_points[point]
+    for point in [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0])]:
+        difference, these, those = eight_points[point]
         assert difference <= CLOSE, (point, these, those)
