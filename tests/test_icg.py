@@ -48,6 +48,24 @@ def bench(tmp_path_factory):
     return Bench(CELL, "tt", build=tmp_path_factory.mktemp("build"))
 
 
+@pytest.fixture(scope="module")
+def arc_step(bench, tmp_path_factory):
+    """The step check of a CLK to GCLK arc by its timing type, run once for the module on the
+    arc's first case over the whole grid, as the characteriser chooses the step of every case of
+    the arc."""
+    checks = {}
+
+    def check(timing_type):
+        if timing_type not in checks:
+            arc = next(arc for arc in delay_arcs(bench.analysis) if arc["timing_type"] == timing_type)
+            case = dict(arc["minterms"][0]["cases"][0], output="GCLK")
+            slews, loads = grid(bench, "delay")
+            checks[timing_type] = step_check(bench, case, step_points(slews, loads),
+                                             tmp_path_factory.mktemp(f"step_{timing_type}"))
+        return checks[timing_type]
+    return check
+
+
 def delay_agrees(measured, characterised):
     return abs(measured - characterised) <= max(DELAY_SHARE * abs(characterised), DELAY_FLOOR)
 
@@ -99,12 +117,12 @@ def second_edge(bench, folder, edge, slew, load):
 
 @pytest.mark.parametrize("edge, timing_type, side", [("rise", "combinational_rise", "(ENA * !SE)"),
                                                      ("fall", "combinational_fall", "(!ENA * !SE)")])
-def test_clock_edge_against_a_second_deck(bench, tmp_path, edge, timing_type, side):
+def test_clock_edge_against_a_second_deck(bench, arc_step, tmp_path, edge, timing_type, side):
     arc = next(arc for arc in delay_arcs(bench.analysis) if arc["timing_type"] == timing_type)
     minterm = next(minterm for minterm in arc["minterms"] if minterm["when"] == side)
     case = dict(minterm["cases"][0], output="GCLK")
     slews, loads = grid(bench, "delay")
-    check = step_check(bench, case, step_points(slews, loads), tmp_path / "step")
+    check = arc_step(timing_type)
     slew, load = slews[SLEW_POSITION], loads[LOAD_POSITION]
     characterised = measure_points(bench, case, [(slew, load)], tmp_path / "point",
                                                 step=check["step"])[0][0]
@@ -165,11 +183,11 @@ def test_followed_pulse_at_a_finer_resolution(bench, tmp_path):
 
 # 4. The step of the CLK to GCLK rise away from the points that chose it (R10)
 
-def test_rise_step_holds_at_the_slowest_ramp(bench, tmp_path):
+def test_rise_step_holds_at_the_slowest_ramp(bench, arc_step, tmp_path):
     arc = next(arc for arc in delay_arcs(bench.analysis) if arc["timing_type"] == "combinational_rise")
     case = dict(arc["minterms"][0]["cases"][0], output="GCLK")
     slews, loads = grid(bench, "delay")
-    check = step_check(bench, case, step_points(slews, loads), tmp_path / "step")
+    check = arc_step("combinational_rise")
     point = [(slews[-1], loads[2])]
     chosen = measure_points(bench, case, point, tmp_path / "chosen", step=check["step"])[0]
     fine = measure_points(bench, case, point, tmp_path / "fine", step=FINE_STEP)[0]
