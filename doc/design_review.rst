@@ -173,8 +173,9 @@ Where a part is not built, the row states the rule the finding fixes for it.
        table is checked; with five check points (centre and corners) the ICGx1 CLK to GCLK fall
        still kept 2 ps while 7 of its 49 points missed the 1 ps run (worst 0.33 ps at 160 ps,
        1.44 fF). ``tests/test_tolerance.py`` compares the 100 pA tolerance with 1 pA on SDFHx2 at
-       nine points: within the 0.2 ps step tolerance (worst 0.089 ps, the same at 10 pA), and a
-       strict xfail at a tenth of it. Checked at the centre only, DFFHQNx2's tables kept 5 ps
+       eight points (the slowest ramp at the heaviest load is left out, as its 1 pA transient ran
+       300 s): within the 0.2 ps step tolerance (worst 0.157 ps, the transition at 5 ps and
+       5.76 fF, and 10 pA moves it as much), and a strict xfail at a tenth of it. Checked at the centre only, DFFHQNx2's tables kept 5 ps
        where the corners missed the 1 ps run: hold fall_constraint by 2.05 ps and setup
        fall_constraint by 0.48 ps at 320 ps on both slews, hold rise_constraint by 0.45 ps
        (``doc/studies/constraint_step.py``). The 45 inner points of a constraint table are not

@@ -33,7 +33,8 @@ RESOLUTION = 0.2
 TRANSIENTS_PER_DECK = 10    # fixed, so that the decks and their results do not depend on --jobs
 # Current tolerance of every deck (A). At ngspice's default of 1 pA, Newton takes about 21
 # iterations a time point on SDFHx2 (an SDFHx2 hold transient ran 5.2 s); at 100 pA it takes 2.6
-# (0.25 s) and the output crossings move by less than 0.01 ps (tests/test_tolerance.py).
+# (0.25 s), and SDFHx2's CLK to QN delay and transition move by at most 0.157 ps, inside the
+# step check's 0.2 ps (tests/test_tolerance.py).
 ABSTOL = 1e-10
 
 
