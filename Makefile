@@ -236,8 +236,9 @@ reports/stress.md: $(SOURCES) config/mission_profile.toml
 written-arcs: $(LIBRARY)
 	$(RUDAS) arcs --liberty $(LIBRARY) --corner $(CORNER) --report $(BUILD)/reports/written_arcs_$(CORNER).txt
 
+# the ten slowest tests are listed for the CI budget (reports/budget.md)
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=10
 
 signoff: library
 	signoff run signoff/rudas_$(CORNER).toml
