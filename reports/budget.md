@@ -216,6 +216,24 @@ after the library build. In CI it runs on one job beside `signoff run signoff/sa
 ## CI
 
 `git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
+4542abc on two pinned cores of this machine (AMD EPYC, KVM, 8 cores in all), with the same script
+on a second clone on the other six cores (`taskset -c 2-7`) for its first 22 minutes. The times
+`.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample` (nine cells), with `make test` beside it (1070 tests, 6 strict xfails, 655 s in pytest) | 1293 s | 21 min 33 s |
+| `signoff run signoff/sample.toml` (seven faults in 208 s), with `make counter-check` and `make counter-paths JOBS=1` beside it | 1515 s | 3 min 42 s |
+| `make -j2 sample-aged AGED_CUT=ci` (DFFHQNx2 without hold, and the five aged combinational cells) | 2862 s | 22 min 27 s |
+| `signoff run signoff/sample_aged.toml`, with `make counter-aged JOBS=1` beside it | 2983 s | 2 min 1 s |
+
+It ended with exit 0 in 49 min 42 s (93.1 core-minutes of user time, 4.6 of system time). The run
+on six cores beside it ended with exit 0 in 21 min 38 s. The fresh sample, not the tests, now sets
+the first step: pytest ended about 10 minutes before the sample build did.
+
+Earlier:
+
+`git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
 d221c0d, which cuts the aged sample by constraint group (`AGED_CUT=ci`, hold not run) and adds the
 counter's aged combinational cells, their signoff and the aged counter with the derate check. Work
 on other cores of the machine went on beside it. The times `.ci/run` prints:
@@ -305,3 +323,38 @@ took 13 min 14 s on two cores: the venv, `make test` (438 tests in 188 s), `make
 the sample in signoff's copy, almost wholly from the ngspice cache; the two faults of the
 specification run only the shipped-arc comparison. At commit 25c67ea, before the decks named the
 netlist by a relative path, the copy missed the cache, and CI took 27 min 22 s.
+
+## The slowest tests
+
+`make test` lists its ten slowest tests (`pytest --durations=10`). In the two-core CI run above,
+beside the sample build:
+
+| test | phase | s |
+|---|---|---|
+| `tests/test_icg.py::test_clock_edge_against_a_second_deck[fall-combinational_fall-(!ENA * !SE)]` | call | 76.76 |
+| `tests/test_activity.py::test_dffhqnx2_alpha_against_ngspice` | call | 67.12 |
+| `tests/test_icg.py::test_clock_edge_against_a_second_deck[rise-combinational_rise-(ENA * !SE)]` | call | 64.89 |
+| `tests/test_jobs.py::test_one_constraint_table_is_the_same_with_one_and_three_jobs` | call | 38.91 |
+| `tests/test_paths.py::test_activity_against_a_hand_count` | call | 33.41 |
+| `tests/test_leakage.py::test_leakage_with_clk_high_against_the_operating_point[4]` | setup | 25.97 |
+| `tests/test_tolerance.py::test_tolerance_within_the_step_tolerance` | setup | 22.25 |
+| `tests/test_second_aged_direct.py::test_aged_non_seq_against_finer_bisection` | call | 19.35 |
+| `tests/test_second_recovery.py::test_recovery_replay[aged-past]` | call | 18.25 |
+| `tests/test_crosscheck.py::test_non_seq_against_finer_bisection` | call | 16.14 |
+
+At commit 32e5ae3 four of them were made smaller where the figure does not depend on the size. On
+one core with the machine otherwise loaded by a build, before and after:
+
+| test | before s | after s | change |
+|---|---|---|---|
+| `tests/test_tolerance.py` (its fixture) | 293 | 15 | eight points of SDFHx2's grid, not nine: the slowest ramp at the heaviest load is left out, as at 1 pA its one transient ran 300 s and moved by 0.008 ps |
+| `tests/test_icg.py`, the three step-checked tests | 40 + 41 + 42 | 47 + 48 + 0.7 | one step check per CLK to GCLK arc, shared by the module and run on the arc's first case, as the characteriser picks the step |
+| `tests/test_jobs.py::test_one_constraint_table_is_the_same_with_one_and_three_jobs` | 31.5 | 25.1 | the bisection stops at 10 ps instead of 2 ps, 7 rounds instead of 9, still two decks a round |
+
+The alpha test of `tests/test_activity.py` is statistical (the error of D's share over 800 draws
+of 400 cycles is about 0.016 against the 0.05 bound) and the activity hand count of
+`tests/test_paths.py` needs six edges for every counted pulse to start and end in the window, so
+both keep their size. In the two-core CI run of commit 4542abc pytest took 655 s beside the sample,
+against 1124 s in a two-core CI run of commit b063777, before the change (that run stopped at the
+sample's signoff, whose planted faults read pytest's output and found the test names that a
+`--durations` option in pytest's own settings printed; `make test` passes the option now).
