@@ -362,7 +362,7 @@ Where a part is not built, the row states the rule the finding fixes for it.
        (samples/tt_aged_ci holds it; samples/tt_aged the whole cell). The other five aged
        cells are not in CI: they cost about 14 core-hours, under two hours on eight cores
        (``make library-aged``).
-     - Measured CI time in ``reports/budget.md`` (35 min 19 s on two cores at d221c0d);
+     - Measured CI time in ``reports/budget.md`` (49 min 42 s on two cores at 4542abc);
        ``tests/test_arccheck.py::test_a_missing_arc_of_an_unbuilt_kind_does_not_fail``,
        ``tests/test_aged.py::test_missing_or_garbled_chunks_fail`` (chunks of unlike kinds)
    * - R21. No input probabilities for the counter's gates
