@@ -231,6 +231,21 @@ It ended with exit 0 in 49 min 42 s (93.1 core-minutes of user time, 4.6 of syst
 on six cores beside it ended with exit 0 in 21 min 38 s. The fresh sample, not the tests, now sets
 the first step: pytest ended about 10 minutes before the sample build did.
 
+The aged step took 22 min 27 s, where the run of d221c0d below took 14 min 58 s. To tell the
+machine from the change, the same script ran again on two clones side by side, d221c0d on cores
+2 and 3 and 4542abc on cores 4 and 5, with nothing else running:
+
+| step | d221c0d | 4542abc |
+|---|---|---|
+| fresh sample with `make test` beside it | 1540 s | 1312 s |
+| sample signoff with the counter beside it | 237 s | 211 s |
+| aged sample | 1484 s | 1447 s |
+| whole run, exit 0 | 56 min 57 s | 52 min 22 s |
+
+So on this day d221c0d's own steps took 1.57 and 1.65 times what they took when it was recorded,
+and the aged step costs the same at both commits; the machine, not the change, made the
+difference. The smaller tests took about 4 minutes off the first step.
+
 Earlier:
 
 `git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
