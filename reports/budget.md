@@ -244,7 +244,7 @@ machine from the change, the same script ran again on two clones side by side, d
 
 So on this day d221c0d's own steps took 1.57 and 1.65 times what they took when it was recorded,
 and the aged step costs the same at both commits; the machine, not the change, made the
-difference. The smaller tests took about 4 minutes off the first step.
+difference. The first step is 228 s shorter at 4542abc, with 88 more tests.
 
 Earlier:
 
