@@ -5,6 +5,7 @@ import json
 from pathlib import Path
 
 from rudas import aged, interpolate, kit, liberty, netlist, regression, switchlevel
+from rudas.measure.capacitance import written
 from rudas.measure.common import NotBuiltError, worst
 from rudas.measure.delay import arc_label, case_name, delay_arcs
 from rudas.measure.leakage import leakage_groups
@@ -285,9 +286,7 @@ def aged_cell(cell, tables_of, direct, missed, corner_name):
     aged_record["left_out"] = left_out
     for pin in aged_record["pins"]:
         if pin["direction"] == "input":
-            measured = direct["capacitance"][pin["name"]]
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                pin[key] = round(measured[key], 6)
+            pin.update(written(direct["capacitance"][pin["name"]], f"{cell['cell']} aged pin {pin['name']}"))
     if not direct["leakage"]:
         raise AgedTableError(f"{cell['cell']}: no leakage measured on the mission-aged netlist")
     aged_record["leakage"], aged_record["cell_leakage_power"] = leakage_groups(

@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from rudas import kit, libfunction, netlist, switchlevel
+from rudas.measure.capacitance import written
 from rudas.measure.common import CharacteriseError
 from rudas.measure.leakage import leakage_groups
 from rudas.measure.release import RELEASE_KINDS
@@ -38,9 +39,7 @@ def assemble(cell_name, corner_name, parts):
         if port == analysis.clock:
             entry["clock"] = True
         if direction == "input":
-            measured = capacitance[port]
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                entry[key] = round(measured[key], 6)
+            entry.update(written(capacitance[port], f"{cell_name} pin {port}"))
             if not transitions:
                 raise CharacteriseError(f"{cell_name}: no delay table gives the input pins a max_transition")
             entry["max_transition"] = max(transitions)

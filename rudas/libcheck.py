@@ -36,6 +36,7 @@ KINDS = {
 
 DIRECTIONS = {"output": 0, "inout": 1, "input": 2, "internal": 3}
 PIN_KEYS = {"name", "direction", "clock", "capacitance", "rise_capacitance", "fall_capacitance",
+            "rise_capacitance_range", "fall_capacitance_range",
             "function", "state_function", "internal_node", "max_capacitance", "max_transition"}
 TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "tables"}
 STORAGE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in"),
@@ -57,6 +58,21 @@ def number(value, where="value"):
         raise LibertyError(f"{where}: {value} is not finite")
     text = f"{float(value):.8g}"
     return "0" if text == "-0" else text
+
+
+def check_range(pin, direction, where):
+    """A capacitance range is two numbers, least first, whose upper end is the pin's capacitance of
+    that direction (both are the greatest over the same states and slews)."""
+    key = f"{direction}_capacitance_range"
+    value = pin[key]
+    if not isinstance(value, (list, tuple)) or len(value) != 2:
+        raise LibertyError(f"{where} {key}: {value!r} is not two numbers")
+    low, high = (float(number(end, f"{where} {key}")) for end in value)
+    if low > high:
+        raise LibertyError(f"{where} {key}: its lower end {low} exceeds its upper end {high}")
+    if f"{direction}_capacitance" not in pin or high != pin[f"{direction}_capacitance"]:
+        raise LibertyError(f"{where} {key}: its upper end {high} is not the pin's {direction}_capacitance "
+                           f"{pin.get(f'{direction}_capacitance')}")
 
 
 def string(value, where):
@@ -156,6 +172,9 @@ def check_cell(cell):
         for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition"):
             if key in pin:
                 number(pin[key], f"{where} {key}")
+        for direction in ("rise", "fall"):
+            if f"{direction}_capacitance_range" in pin:
+                check_range(pin, direction, where)
         pins[pin["name"]] = pin
 
     for position, timing in enumerate(cell["timing"]):

@@ -142,6 +142,10 @@ def _pin_lines(pin, timings, extra, templates):
                 "internal_node", "max_capacitance", "max_transition"):
         if pin.get(key) is not None:
             lines.append("      " + attribute(key, pin[key], where))
+    for key in ("rise_capacitance_range", "fall_capacitance_range"):
+        if pin.get(key) is not None:
+            low, high = (number(end, f"{where} {key}") for end in pin[key])
+            lines.append(f"      {key} ({low}, {high});")
     if pin["direction"] != "internal":
         lines.append("      related_power_pin : VDD;")
         lines.append("      related_ground_pin : VSS;")
