@@ -249,9 +249,17 @@ def command_aged_monotone(args):
 
 def command_derate(args):
     from . import derate
-    results = derate.main(args.fresh, args.aged, args.out, args.report, args.commit, args.cells)
+    if bool(args.design) != bool(args.design_out):
+        print("rudas derate: --design and --design-out go together", file=sys.stderr)
+        return 2
+    design = (args.design, args.design_sdc, args.design_out) if args.design else None
+    results, design_lines = derate.main(args.fresh, args.aged, args.out, args.report, args.commit, args.cells, design)
     for line in derate.summary_lines(results):
         print(line)
+    for line in design_lines or []:
+        derate_text = "none" if line.derate is None else f"{line.derate:.4f}"
+        print(f"{line.instance} ({line.cell}) {line.edge} {line.side}: {derate_text}, {len(line.used)} ratios, "
+              f"{len(line.left_out)} left out")
     return 0
 
 
@@ -410,6 +418,10 @@ def parser():
     p.add_argument("--aged", nargs="+", required=True, help="the aged Liberty files")
     p.add_argument("--report", help="also write the derate report here")
     p.add_argument("--cells", nargs="*", help="only these cells (default: every cell on both sides)")
+    p.add_argument("--design", help="also write the derates of this mapped netlist's instances, at the slews and "
+                   "loads of its fresh OpenSTA run")
+    p.add_argument("--design-sdc", nargs="+", default=["sta/counter.sdc"], help="the design's constraints")
+    p.add_argument("--design-out", help="the design's derate SDC")
 
     p = command("medians", "median error against the kit per cell, from signoff's reference table", command_medians)
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")

@@ -182,11 +182,24 @@ def summary_lines(results):
     return lines
 
 
-def main(fresh_paths, aged_paths, out, report=None, commit="unknown", cells=None):
-    """[CellDerates]; the SDC and the report are written only once every cell has its derates."""
+def main(fresh_paths, aged_paths, out, report=None, commit="unknown", cells=None, design=None):
+    """([CellDerates], [derateinstances.Line] or None); the SDC files and the report are written only
+    once every cell, and every instance of design if given, has its derates. design: (mapped
+    netlist, [its SDC files], the design file's path)."""
+    from rudas import derateinstances
     results, alone = derates(fresh_paths, aged_paths, cells)
     sdc = sdc_text(results, fresh_paths, aged_paths)
     report_body = report_text(results, alone, fresh_paths, aged_paths, commit, out) if report else None
+    design_lines = None
+    if design is not None:
+        netlist_path, design_sdc, design_out = design
+        design_lines, _ = derateinstances.design_derates(fresh_paths, aged_paths, netlist_path, design_sdc)
+        design_text = derateinstances.sdc_text(design_lines, fresh_paths, aged_paths, netlist_path, design_sdc)
+        if report:
+            report_body += "\n" + "\n".join(derateinstances.report_lines(design_lines, netlist_path, design_out)) + "\n"
+        design_out = Path(design_out)
+        design_out.parent.mkdir(parents=True, exist_ok=True)
+        design_out.write_text(design_text)
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -195,4 +208,4 @@ def main(fresh_paths, aged_paths, out, report=None, commit="unknown", cells=None
         report = Path(report)
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text(report_body)
-    return results
+    return results, design_lines
