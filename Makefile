@@ -330,6 +330,8 @@ $(foreach cell,$(COUNTER_COMBINATIONAL),$(eval $(call counter_aged_rules,$(cell)
 AGED_LIBERTY ?= $(AGED_LIB_DIR)/DFFHQNx2_ASAP7_75t_R.lib $(AGED_LIB_DIR)/ICGx1_ASAP7_75t_R.lib
 AGED_COUNTER_LIB = $(BUILD)/counter/$(AGED_CORNER)/cells.lib
 DERATE_SDC = $(BUILD)/sdc/rudas_$(AGED_CORNER)_derate.sdc
+# the counter's own derate file, an instance and input edge a line (rudas derate --design)
+DESIGN_DERATE_SDC = $(BUILD)/sdc/counter_$(AGED_CORNER)_derate.sdc
 
 $(AGED_COUNTER_LIB): $(COUNTER_AGED_LIBS) FORCE
 	@mkdir -p $(dir $@)
@@ -341,9 +343,10 @@ counter-aged-cells: $(COUNTER_AGED_LIBS) $(foreach cell,$(COUNTER_COMBINATIONAL)
 counter-aged: $(COUNTER)/cells.lib $(AGED_COUNTER_LIB)
 	@mkdir -p $(BUILD)/reports
 	$(RUDAS) derate --fresh $(COUNTER)/cells.lib --aged $(AGED_COUNTER_LIB) --out $(DERATE_SDC) \
+	    --design sta/counter_mapped.v --design-sdc sta/counter.sdc --design-out $(DESIGN_DERATE_SDC) \
 	    --report $(BUILD)/reports/derate_counter_$(CORNER).md --commit $$(git rev-parse --short HEAD)
 	$(PYTHON) -m rudas.agedpaths --aged-liberty $(AGED_COUNTER_LIB) --fresh-liberty $(COUNTER)/cells.lib \
-	    --derate-sdc $(DERATE_SDC) --stress $(COUNTER_STRESS) --corner $(CORNER) --jobs $(JOBS) \
+	    --derate-sdc $(DESIGN_DERATE_SDC) --library-derate-sdc $(DERATE_SDC) --stress $(COUNTER_STRESS) --corner $(CORNER) --jobs $(JOBS) \
 	    --build $(BUILD)/counter/$(AGED_CORNER) --fresh-run $(BUILD)/counter/$(CORNER)/run \
 	    --report $(BUILD)/reports/paths_aged_$(CORNER).md \
 	    --aged-from $(AGED_LIBERTY) $(COUNTER_AGED_LIBS) --fresh-from $(LIBERTY) --commit $$(git rev-parse --short HEAD)

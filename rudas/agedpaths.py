@@ -8,12 +8,15 @@ its own activity, a flop and the clock gate at the mission profile's vector (rud
 Both OpenSTA reports are matched to it path by path as the fresh counter's is (rudas/paths.py).
 
 Gates: each aged path within 10 % of the run (the fresh counter's gate), and each stage of those
-paths within 2 % or 0.5 ps of its cell's aged model run alone. The derate
-check: each path of the fresh library with the derate SDC within 10 % of the run and on the
-pessimistic side of it, at or above the run's arrival on a max path (the late derates) and at or
-below it on a min path (the early derates, as a min analysis needs its earliest arrival). Where it
-misses, the derate SDC is not released: signoff/pending must hold its derate/sdc row, and a row
-left there once the check passes fails too.
+paths within 2 % or 0.5 ps of its cell's aged model run alone. The derate check (architecture:
+Writers and reports; design review R23): each path of the fresh library with the design's derate
+file (rudas/derateinstances.py, a line per instance and input edge) within 10 % of the run and on
+the pessimistic side of it, at or above the run's arrival on a max path (the late derates) and at
+or below it on a min path (the early derates, as a min analysis needs its earliest arrival); the
+library's derate file (a line per library cell, its whole grid) on the same sides, with no bound on
+its distance, as it bounds every grid point and not this design. Where it misses, the derate SDC
+is not released: signoff/pending must hold its derate/sdc row, and a row left there once the check
+passes fails too.
 """
 
 import argparse
@@ -108,6 +111,11 @@ def derate_misses(bounds, bound=paths.BOUND):
     return [item for item in bounds if not item.pessimistic or abs(item.row.error) > bound]
 
 
+def library_misses(bounds):
+    """The paths of the library's derate file on the optimistic side; its distance is not bounded."""
+    return [item for item in bounds if not item.pessimistic]
+
+
 def derate_listed(pending_path):
     """Whether signoff/pending holds the derate/sdc row; a missing or garbled list raises."""
     try:
@@ -151,7 +159,9 @@ def fresh_arrivals(rows, counter, folder):
 
 
 def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sdc, build, corner="tt", jobs=1,
-          fresh_run=None):
+          fresh_run=None, library_sdc=None):
+    """(aged rows, [Bound] of the design file, [Bound] of the library file or [], stages, the stress
+    file's content, the fresh run's arrivals)."""
     stress_path = Path(stress_path)
     if not stress_path.is_file():
         raise AgedPathError(f"{stress_path} does not exist: `rudas counter-stress` writes it")
@@ -167,11 +177,17 @@ def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sd
     (build / "paths_aged.txt").write_text(aged_text)
     derated_text = paths.run_sta(fresh_liberty, netlist_path, [sdc, derate_sdc])
     (build / "paths_derated.txt").write_text(derated_text)
+    library_text = None
+    if library_sdc:
+        library_text = paths.run_sta(fresh_liberty, netlist_path, [sdc, library_sdc])
+        (build / "paths_library_derated.txt").write_text(library_text)
     deck, waves = run_aged(counter, stress_result, build / "run")
     expected = paths.expected_ends(counter.netlist, library)
     period = counter.constraints.period
     aged_rows = paths.compare(paths.parse_report(aged_text), counter.netlist, waves, deck, period, expected)
     derated_rows = paths.compare(paths.parse_report(derated_text), counter.netlist, waves, deck, period, expected)
+    library_rows = (paths.compare(paths.parse_report(library_text), counter.netlist, waves, deck, period, expected)
+                    if library_text else [])
 
     listed = stages.stages(aged_rows, counter.netlist, library, waves)
     benches = {}
@@ -184,16 +200,18 @@ def check(aged_liberty, fresh_liberty, derate_sdc, stress_path, netlist_path, sd
     side_by_side(jobs, [lambda stage=stage, number=number: stages.run_direct(
         stage, benches[stage.cell], build / "stages" / str(number)) for number, stage in enumerate(listed)])
     fresh = fresh_arrivals(aged_rows, counter, Path(fresh_run) if fresh_run else build / "fresh_run")
-    return aged_rows, [Bound(row) for row in derated_rows], listed, stress_result, fresh
+    return (aged_rows, [Bound(row) for row in derated_rows], [Bound(row) for row in library_rows], listed,
+            stress_result, fresh)
 
 
 # Report
 
 def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged_liberty, fresh_liberty,
-                 derate_sdc, verdict, fresh):
+                 derate_sdc, verdict, fresh, library=(), library_sdc=None):
     from rudas import counterage
     run = COUNTER_RUN
     by_key = {item.row.path.key: item for item in bounds}
+    library_by_key = {item.row.path.key: item for item in library}
     top = paths.worst(aged_rows)
     top_bound = paths.worst([item.row for item in bounds])
     misses, bound_misses = paths.gate(aged_rows), derate_misses(bounds)
@@ -202,7 +220,8 @@ def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged
         "",
         f"Generated by `{command}` at commit {commit} (rudas/agedpaths.py), from sta/counter_mapped.v and",
         f"sta/counter.sdc. Aged library: {' '.join(aged_liberty)}. Fresh library: {' '.join(fresh_liberty)},",
-        f"with the derate SDC {derate_sdc}.",
+        f"with the design's derate SDC {derate_sdc}"
+        + (f" and, apart, with the library's derate SDC {library_sdc}." if library_sdc else "."),
         "",
         "The ngspice run is the fresh counter's (the kit's subcircuits, "
         f"{run.edges} rising clock edges from count {run.start},",
@@ -212,13 +231,14 @@ def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged
         "at the mission profile's. Each OpenSTA path is matched to the run as the fresh counter's is; the",
         "error is OpenSTA's arrival less the run's, over the run's. Gates: an aged path within "
         f"{paths.BOUND:.0%};",
-        "a path of the fresh library with the derates within "
+        "a path of the fresh library with the design's derates within "
         f"{paths.BOUND:.0%} and on the pessimistic side (at or above the",
-        "run on a max path, at or below it on a min path).",
+        "run on a max path, at or below it on a min path); with the library's derates on the same side, its",
+        "distance not bounded.",
         "",
-        "| path | aged OpenSTA ps | aged ngspice ps | error | fresh with derates ps | error | side | "
-        "fresh ngspice ps | ageing |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| path | aged OpenSTA ps | aged ngspice ps | error | fresh with design derates ps | error | side | "
+        "fresh with library derates ps | error | side | fresh ngspice ps | ageing |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in aged_rows:
         item = by_key.get(row.path.key)
@@ -226,17 +246,26 @@ def report_lines(aged_rows, bounds, listed, stress_result, command, commit, aged
         if item is None:
             raise AgedPathError(f"{' '.join(path.key)}: no path of the derated report")
         before = fresh[path.key]
+        whole = library_by_key.get(path.key)
+        if library and whole is None:
+            raise AgedPathError(f"{' '.join(path.key)}: no path of the library-derated report")
+        whole_text = (f"{whole.row.sta:.2f} | {whole.row.error:+.2%} | "
+                      f"{'pessimistic' if whole.pessimistic else 'OPTIMISTIC'}" if whole else "not run | | ")
         lines.append(f"| {path.delay} {path.startpoint} to {path.endpoint} {path.edge} | {row.sta:.2f} | "
                      f"{row.spice:.2f} | {row.error:+.2%} | {item.row.sta:.2f} | {item.row.error:+.2%} | "
-                     f"{'pessimistic' if item.pessimistic else 'OPTIMISTIC'} | {before:.2f} | "
+                     f"{'pessimistic' if item.pessimistic else 'OPTIMISTIC'} | {whole_text} | {before:.2f} | "
                      f"{row.spice / before - 1:+.2%} |")
     lines += [
         "",
         f"Aged library: worst error {top.error:+.2%} ({top.path.delay} to {top.path.endpoint} {top.path.edge}); "
         f"{len(misses)} of {len(aged_rows)} paths outside {paths.BOUND:.0%}.",
-        f"Fresh library with derates: worst error {top_bound.error:+.2%} ({top_bound.path.delay} to "
+        f"Fresh library with the design's derates: worst error {top_bound.error:+.2%} ({top_bound.path.delay} to "
         f"{top_bound.path.endpoint} {top_bound.path.edge}); {len(bound_misses)} of {len(bounds)} paths optimistic "
         f"or outside {paths.BOUND:.0%}.",
+        (f"Fresh library with the library's derates: {len(library_misses(library))} of {len(library)} paths "
+         f"optimistic; errors {min(item.row.error for item in library):+.2%} to "
+         f"{max(item.row.error for item in library):+.2%}." if library else
+         "The library's derate file was not run."),
         "",
         f"Derate check: {verdict}.",
         "",
@@ -281,7 +310,8 @@ def main(argv=None):
     top = argparse.ArgumentParser(prog="python -m rudas.agedpaths", description=__doc__)
     top.add_argument("--aged-liberty", nargs="+", required=True)
     top.add_argument("--fresh-liberty", nargs="+", required=True)
-    top.add_argument("--derate-sdc", required=True)
+    top.add_argument("--derate-sdc", required=True, help="the design's derate SDC (rudas derate --design)")
+    top.add_argument("--library-derate-sdc", help="the library's derate SDC, judged on its sides alone")
     top.add_argument("--stress", default="build/stress/counter_aged.json")
     top.add_argument("--netlist", default="sta/counter_mapped.v")
     top.add_argument("--sdc", default="sta/counter.sdc")
@@ -299,14 +329,15 @@ def main(argv=None):
     args = top.parse_args(argv)
     command = "python -m rudas.agedpaths " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
-        aged_rows, bounds, listed, stress_result, fresh = check(
+        aged_rows, bounds, library, listed, stress_result, fresh = check(
             args.aged_liberty, args.fresh_liberty, args.derate_sdc, args.stress, args.netlist, args.sdc, args.build,
-            args.corner, args.jobs, args.fresh_run)
-        derate_fails, verdict = derate_verdict(derate_misses(bounds), derate_listed(args.pending))
+            args.corner, args.jobs, args.fresh_run, args.library_derate_sdc)
+        derate_fails, verdict = derate_verdict(derate_misses(bounds) + library_misses(library),
+                                               derate_listed(args.pending))
         aged_named = args.aged_liberty + ([f"(merged from {' '.join(args.aged_from)})"] if args.aged_from else [])
         fresh_named = args.fresh_liberty + ([f"(merged from {' '.join(args.fresh_from)})"] if args.fresh_from else [])
         lines = report_lines(aged_rows, bounds, listed, stress_result, command, args.commit, aged_named,
-                             fresh_named, args.derate_sdc, verdict, fresh)
+                             fresh_named, args.derate_sdc, verdict, fresh, library, args.library_derate_sdc)
     except CounterError as error:
         print(f"agedpaths: {error}", file=sys.stderr)
         return 1
@@ -323,9 +354,13 @@ def main(argv=None):
         print(f"agedpaths: aged stage {stage.label()} at {stage.slew:.2f} ps and {stage.load:.3f} fF misses its "
               f"direct run by {stage.error:+.2f} ps, outside {stage.bound:.2f}", file=sys.stderr)
         failed = 1
+    for item in library_misses(library):
+        row = item.row
+        print(f"agedpaths: library-derated {row.path.delay} to {row.path.endpoint} {row.path.edge} at {row.sta:.2f} ps "
+              f"against {row.spice:.2f} ({row.error:+.2%}): optimistic", file=sys.stderr)
     for item in derate_misses(bounds):
         row = item.row
-        print(f"agedpaths: derated {row.path.delay} to {row.path.endpoint} {row.path.edge} at {row.sta:.2f} ps against "
+        print(f"agedpaths: design-derated {row.path.delay} to {row.path.endpoint} {row.path.edge} at {row.sta:.2f} ps against "
               f"{row.spice:.2f} ({row.error:+.2%}): "
               f"{'outside ' + format(paths.BOUND, '.0%') if item.pessimistic else 'optimistic'}", file=sys.stderr)
     print(f"agedpaths: {verdict}", file=sys.stderr)

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rudas import paths, stages
+from rudas import paths, pending, stages
 from rudas.cellmodels import read_library
 from rudas.counter import WIDTH, CounterError
 from rudas.counterspice import Counter, Stimulus, random_enables
@@ -120,7 +120,12 @@ def check(liberty, netlist_path, sdc, build, corner="tt", jobs=1):
 
 # Report
 
-def report_lines(result, command, commit, liberty):
+def side_row(corner):
+    """The pending row that lists the counter's fresh paths on the optimistic side at a corner."""
+    return f"side/counter-{corner}"
+
+
+def report_lines(result, command, commit, liberty, side_message=None):
     rows = result.rows
     top = paths.worst(rows)
     misses = paths.gate(rows)
@@ -139,19 +144,27 @@ def report_lines(result, command, commit, liberty):
         "counts is left once or more), with every pin making its edge in one enabled cycle. The ngspice",
         "arrival is the latest over the cycles that drive the path (earliest for min), from the clock's",
         "50 % crossing at its port to the endpoint's. The error is OpenSTA's arrival less ngspice's, over",
-        f"ngspice's; the gate is {paths.BOUND:.0%} and the design target {paths.TARGET:.0%}.",
+        f"ngspice's; the gate is {paths.BOUND:.0%} and the design target {paths.TARGET:.0%}. A max path must",
+        "also lie at or above the run and a min path at or below it (architecture: Writers and reports);",
+        "a path on the other side is listed in signoff/pending with its figure.",
         "",
-        "| path | edges | cycle | OpenSTA ps | ngspice ps | error |",
-        "|---|---|---|---|---|---|",
+        "| path | edges | cycle | OpenSTA ps | ngspice ps | error | side |",
+        "|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         path = row.path
         lines.append(f"| {path.delay} {path.startpoint} to {path.endpoint} {path.edge} | {path.label()} | "
                      f"{row.match.before} to {(row.match.before + 1) % 2 ** WIDTH} | {row.sta:.2f} | {row.spice:.2f} | "
-                     f"{row.error:+.2%} |")
+                     f"{row.error:+.2%} | {'pessimistic' if paths.pessimistic(row) else 'OPTIMISTIC'} |")
+    wrong = paths.wrong_side(rows)
     lines += ["", f"Worst error {top.error:+.2%} ({top.path.delay} to {top.path.endpoint} {top.path.edge}); "
               f"{len(misses)} of {len(rows)} paths outside {paths.BOUND:.0%}, "
-              f"{sum(abs(row.error) > paths.TARGET for row in rows)} outside the {paths.TARGET:.0%} target.", ""]
+              f"{sum(abs(row.error) > paths.TARGET for row in rows)} outside the {paths.TARGET:.0%} target; "
+              f"{len(wrong)} of {len(rows)} on the optimistic side"
+              + (f" ({', '.join(f'{row.path.delay} to {row.path.endpoint} {row.path.edge} {row.error:+.2%}' for row in wrong)})"
+                 if wrong else "") + ".", ""]
+    if side_message:
+        lines += [f"Side check: {side_message}.", ""]
     skipped = {}
     for row in rows:
         for path in row.skipped:
@@ -224,6 +237,8 @@ def main(argv=None):
     top.add_argument("--report", help="write the tables here")
     top.add_argument("--activity", help="write each net's share of time high here (TOML)")
     top.add_argument("--merged-from", nargs="*", default=[], help="the files the Liberty was merged from, for the report")
+    top.add_argument("--pending", default="signoff/pending", help="the list that holds the side row while a path "
+                     "lies on the optimistic side")
     top.add_argument("--commit", default="(uncommitted)")
     args = top.parse_args(argv)
     command = "python -m rudas.pathcheck " + " ".join(sys.argv[1:] if argv is None else argv)
@@ -233,7 +248,14 @@ def main(argv=None):
         print(f"pathcheck: {error}", file=sys.stderr)
         return 1
     named = args.liberty + ([f"(merged from {' '.join(args.merged_from)})"] if args.merged_from else [])
-    lines = report_lines(result, command, args.commit, named)
+    row_key = side_row(args.corner)
+    try:
+        listed = row_key in pending.keys(args.pending)
+    except pending.PendingError as error:
+        print(f"pathcheck: {error}", file=sys.stderr)
+        return 1
+    side_fails, side_message = paths.side_verdict(paths.wrong_side(result.rows), listed, row_key)
+    lines = report_lines(result, command, args.commit, named, side_message)
     if args.report:
         Path(args.report).write_text("\n".join(lines) + "\n")
     if args.activity:
@@ -250,7 +272,11 @@ def main(argv=None):
         print(f"pathcheck: stage {stage.label()} at {stage.slew:.2f} ps and {stage.load:.3f} fF misses its direct "
               f"run by {stage.error:+.2f} ps, outside {stage.bound:.2f}", file=sys.stderr)
         failed = 1
-    return failed
+    for row in paths.wrong_side(result.rows):
+        print(f"pathcheck: {row.path.delay} to {row.path.endpoint} {row.path.edge} at {row.sta:.2f} ps against "
+              f"{row.spice:.2f} ({row.error:+.2%}) lies on the optimistic side", file=sys.stderr)
+    print(f"pathcheck: side check: {side_message}", file=sys.stderr)
+    return 1 if failed or side_fails else failed
 
 
 if __name__ == "__main__":

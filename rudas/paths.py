@@ -292,6 +292,30 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row.error))
 
 
+def pessimistic(row):
+    """At or above the run on a max path, at or below it on a min path: the side a check needs."""
+    if row.path.delay == "max":
+        return row.sta >= row.spice
+    return row.sta <= row.spice
+
+
+def wrong_side(rows):
+    """The rows on the optimistic side of the run: a max path below it, a min path above it."""
+    return [row for row in rows if not pessimistic(row)]
+
+
+def side_verdict(misses, listed, row_key):
+    """(fails, message) of the side check: a path on the wrong side that signoff/pending does not
+    list under row_key fails, and so does a listed row once no path is on the wrong side."""
+    if misses and not listed:
+        return True, f"{len(misses)} paths lie on the optimistic side and signoff/pending has no {row_key} row"
+    if misses:
+        return False, f"{len(misses)} paths lie on the optimistic side; {row_key} is listed in signoff/pending"
+    if listed:
+        return True, f"every path lies on the pessimistic side but signoff/pending still lists {row_key}"
+    return False, "every path lies on the pessimistic side"
+
+
 def gate(rows, bound=BOUND):
     """The rows whose endpoint arrival misses the run's by more than the bound of its path delay."""
     return [row for row in rows if abs(row.error) > bound]

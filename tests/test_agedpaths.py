@@ -35,6 +35,13 @@ def test_an_optimistic_path_misses_inside_the_band():
     assert agedpaths.derate_misses(optimistic) == optimistic
 
 
+def test_library_file_is_held_to_its_side_alone():
+    far = [bound("max", 0.25), bound("min", -0.25)]
+    assert agedpaths.library_misses(far) == []
+    optimistic = [bound("max", -0.001), bound("min", 0.001)]
+    assert agedpaths.library_misses(optimistic) == optimistic
+
+
 @pytest.mark.parametrize("misses, listed, fails, says", [
     (["a"], False, True, "has no derate/sdc row"),
     (["a"], True, False, "is listed"),

@@ -155,6 +155,26 @@ def test_the_gate_holds_10_percent_either_way():
     assert paths.gate(outside) == outside
 
 
+def sided(delay, sta, spice=100.0):
+    path = paths.TimedPath(delay, "rise", "x/D", 0, "x", [paths.Point("x/D", "c", 1, sta, 10.0)])
+    return paths.Row(path, paths.Match(0, 0, 0.0, [spice]), [])
+
+
+def test_max_below_and_min_above_the_run_are_on_the_wrong_side():
+    # just past the run either way, and exactly at it
+    below, above = sided("max", 99.99), sided("min", 100.01)
+    assert paths.wrong_side([sided("max", 100.0), below, sided("min", 100.0), above]) == [below, above]
+    assert paths.wrong_side([sided("max", 100.01), sided("min", 99.99)]) == []
+
+
+def test_a_wrong_side_path_must_be_listed_and_a_listed_row_must_miss():
+    misses = [sided("min", 103.0)]
+    assert paths.side_verdict(misses, False, "side/counter-tt")[0] is True
+    assert paths.side_verdict(misses, True, "side/counter-tt")[0] is False
+    assert paths.side_verdict([], True, "side/counter-tt")[0] is True
+    assert paths.side_verdict([], False, "side/counter-tt") == (False, "every path lies on the pessimistic side")
+
+
 @pytest.mark.parametrize("errors", [(0.02, -0.07), (-0.07, 0.02)])
 def test_worst_path_is_the_largest_error_in_either_order(errors):
     rows = [row(error) for error in errors]
