@@ -9,6 +9,12 @@ from rudas.measure.delay import delay_cases, measure_delay, measure_points
 PERCENT = 2.0
 FLOOR = 0.8
 ROUNDS = 4
+# The least first load of the kit's own delay grids (the NAND2xp5 family's). One input pin of the
+# library can load a cell less than 0.72 fF, and a min analysis takes the lower end of its
+# capacitance range (0.44 fF on DFFHQNx2's D), so a grid that starts above this is extended down:
+# BUFx2's kit grid started at 1.44 fF, and OpenSTA's extrapolation to 0.456 fF on the counter's
+# _19_ missed a direct run by 0.56 ps.
+LEAST_LOAD = 0.36
 
 
 class GridError(Exception):
@@ -106,12 +112,25 @@ def write(path, bench, slews, loads, history, command):
     path.write_text("\n".join(lines))
 
 
+def reach_down(loads, least=LEAST_LOAD):
+    """The loads with the first halved until it is at or below least, each half put in front."""
+    loads = list(loads)
+    if not loads or loads[0] <= 0:
+        raise GridError(f"a load index of {loads} cannot be extended down")
+    while loads[0] > least:
+        loads.insert(0, round(loads[0] / 2, 6))
+    return loads
+
+
 def start_grid(bench):
     """The study starts from the kit's grid: a combinational family's cells carry their own loads
-    for their drive (NAND2xp5 from 0.36 fF), the sequential cells the library's template."""
+    for their drive (NAND2xp5 from 0.36 fF), the sequential cells the library's template; loads are
+    extended down to LEAST_LOAD."""
     if kit.family(bench.cell_name):
-        return kit.shipped_delay_grid(bench.corner_name, bench.cell_name)
-    return [list(axis) for axis in bench.header.template("delay_template_7x7").indices]
+        slews, loads = kit.shipped_delay_grid(bench.corner_name, bench.cell_name)
+    else:
+        slews, loads = [list(axis) for axis in bench.header.template("delay_template_7x7").indices]
+    return [list(slews), reach_down(loads)]
 
 
 def main(cell_name, corner_name, out, jobs=1):

@@ -100,3 +100,14 @@ def test_the_study_bench_takes_the_number_of_jobs(monkeypatch, tmp_path):
     with pytest.raises(Stop):
         grids.main("DLLx1_ASAP7_75t_R", "tt", tmp_path / "grid.toml", jobs=6)
     assert made == {"jobs": 6}
+
+
+def test_loads_reach_down_to_the_least_first_load():
+    assert grids.reach_down([1.44, 2.88]) == [0.36, 0.72, 1.44, 2.88]
+    # at the limit nothing is added, and just past it one half is
+    assert grids.reach_down([0.36, 0.72]) == [0.36, 0.72]
+    assert grids.reach_down([0.3601, 0.72]) == [0.18005, 0.3601, 0.72]
+    with pytest.raises(grids.GridError):
+        grids.reach_down([0.0, 1.0])
+    with pytest.raises(grids.GridError):
+        grids.reach_down([])
