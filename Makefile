@@ -299,6 +299,23 @@ counter-paths: $(COUNTER)/cells.lib
 reports/paths_$(CORNER).md: counter-paths
 	cp $(BUILD)/reports/paths_$(CORNER).md $@
 
+# The two-stage check (rudas/twostage.py): the clock gate driving four flops, OpenSTA's min and max
+# arrivals at GCLK and QN against ngspice. LIBERTY as for the counter, merged into one library.
+TWO_STAGE = $(BUILD)/twostage/$(CORNER)
+
+.PHONY: two-stage
+$(TWO_STAGE)/cells.lib: FORCE
+	@mkdir -p $(dir $@)
+	$(if $(word 2,$(LIBERTY)),$(RUDAS) merge $(LIBERTY) --library rudas_$(CORNER) --out $@,cp $(LIBERTY) $@)
+
+two-stage: $(TWO_STAGE)/cells.lib
+	@mkdir -p $(BUILD)/reports
+	$(PYTHON) -m rudas.twostage --liberty $< --corner $(CORNER) --jobs $(JOBS) --build $(TWO_STAGE) \
+	    --report $(BUILD)/reports/two_stage_$(CORNER).md --commit $$(git rev-parse --short HEAD) --merged-from $(LIBERTY)
+
+reports/two_stage_$(CORNER).md: two-stage
+	cp $(BUILD)/reports/two_stage_$(CORNER).md $@
+
 # The counter's aged combinational cells, from its activity (see COUNTER_COMBINATIONAL above)
 $(BUILD)/stress/counter_activity.toml:
 	@echo "$@ is written by make counter-paths (the fresh counter's run), which comes first" >&2; exit 1
