@@ -233,6 +233,29 @@ An XOR2xp5 or XNOR2xp5 arc is written as two conditional groups of opposite sens
 as the kit writes them: OpenSTA takes a `non_unate` default beside the groups, and an early run with
 one put twice the delay on an XNOR2xp5 stage (reports/results.md).
 
+## Two-stage check
+
+Pin capacitance is written with `rise_capacitance_range` and `fall_capacitance_range`, and OpenSTA
+3.1.0 takes the lower end for min analysis and the upper end for max. `make two-stage`
+(`rudas/twostage.py`) checks on a small design whether that brackets a transistor-level run. In
+`sta/twostage.v` the clock gate ICGx1 drives the clock pins of four DFFHQNx2, each with its own D
+and a 1 fF load on QN, and `sta/twostage.sdc` gives a 500 ps clock with a 20 ps input transition,
+ENA held high and SE low. OpenSTA (`sta/twostage.tcl`) prints the min and max arrival of GCLK
+rising and of each QN rising and falling. The ngspice run (`rudas/decks/twostage.sp`) wires the
+kit's subcircuits as the netlist does and clocks them three times. The first edge sets the flops
+and each later edge flips them, two each way, so every QN rises once and falls once. The run starts
+from `.ic` on every node, because the DC operating point comes out as NaN. Every min arrival must
+lie at or below the run and within 10 %, and every max arrival at or above it and within 10 %. A
+miss is held against the `range/two-stage` row of `signoff/pending` in the same way as the derate
+check. LIBERTY is given as for the counter, for example `make two-stage
+LIBERTY="build/lib/fresh/tt/DFFHQNx2_ASAP7_75t_R.lib samples/tt/ICGx1_ASAP7_75t_R.lib"`, and the
+report is written to `build/reports/two_stage_tt.md`.
+
+In the last run (a fresh DFFHQNx2 at tt, whose CLK has a rise range of 0.4646 to 0.4834 fF, and the
+committed ICGx1 sample) GCLK rose 19.85 ps after the clock in ngspice, against 22.10 ps for min and
+22.41 ps for max in OpenSTA. GCLK therefore misses on both sides, and every QN min lies 0.03 to
+1.07 % above the run, while every QN max passes.
+
 ## Aged counter and derates
 
 The counter's combinational cells are aged by the counter itself. `rudas
