@@ -73,7 +73,7 @@ def test_a_repeated_or_unexpected_arrival_fails(design):
         twostage.parse_arrivals(text + "rudas arrival f4/QN rise max 80.0\n", design.expected())
 
 
-def test_opensta_prints_every_arrival(design, tmp_path):
+def test_opensta_prints_every_arrival(design):
     """The committed samples carry no capacitance range, so min and max agree."""
     text = twostage.run_sta(SAMPLES, twostage.NETLIST, twostage.SDC)
     found = twostage.parse_arrivals(text, design.expected())
