@@ -3,7 +3,7 @@ Design review table
 
 This table follows the findings of the design review of the plan: R1 to R12 from the first
 review, R13 to R18 from the second (also issue 6, cases 1 to 6), R19 to R22 from the review of
-the amended plan, and R23 from the aged counter's run. Each row gives the failing case, the
+the amended plan, R23 from the aged counter's run and R24 from the review of its amendments. Each row gives the failing case, the
 severity as the review gave it (as the run showed it, for R23), the fix as the project has it
 now, and what covers it now: a test, a run, or the row of ``signoff/pending`` that keeps it open.
 Where a part is not built, the row states the rule the finding fixes for it.
@@ -398,13 +398,38 @@ Where a part is not built, the row states the rule the finding fixes for it.
        3.61 % above the aged run, on the optimistic side, because the fresh library's error
        there (+4.3 to +7.4 %) exceeds their ageing (3.6 to 3.8 %).
      - high
-     - None yet. A derate that holds for any design must hold at the grid point that ages most,
-       so a tighter one needs either a per-design derate (OpenSTA takes one per instance) or a
-       fresh library closer to the run on whole paths; the stage checks put each table within
-       0.5 ps of its cell alone, so the fresh error comes from the cells' surroundings in the
-       counter, not from the tables.
-     - ``derate/sdc`` in ``signoff/pending``: the derate check runs in CI and fails when it misses
-       and the row is gone, or passes while the row stays (``tests/test_agedpaths.py``)
+     - Two derate files (``rudas derate``): the library's, a line per library cell and input
+       edge over its whole grid, kept as a bound and held to the pessimistic side only; and the
+       design's (``rudas derate --design``, ``rudas/derateinstances.py``), a late and an early
+       line per instance and input edge at the slew and load that the fresh OpenSTA run's
+       ``report_dcalc`` gives each arc, the largest ratio for late and the smallest for early,
+       with the same floors. Each of our lookups must equal OpenSTA's own table value there to
+       0.001 ps, which catches a swapped axis or edge. Min paths are moved towards the safe side
+       by the capacitance ranges (R24).
+     - ``tests/test_derate_design.py::test_inverter_line_against_a_hand_interpolation_of_both_tables``,
+       ``::test_written_line_reads_the_derate_of_the_hand_figure`` (which the planted
+       ``design_derate_library_ratio`` fault fails on a value), ``::test_ratio_of_099_is_written_one_late``,
+       ``::test_fresh_delay_of_49_is_left_out_and_listed``, ``::test_non_positive_aged_delay_stops_the_writer``;
+       ``tests/test_agedpaths.py::test_library_file_is_held_to_its_side_alone``; the derate check
+       of ``make counter-aged`` in CI on the design file, with ``derate/sdc`` in
+       ``signoff/pending`` while it misses (DERATE_RESULT)
+   * - R24. A delay-fitted lower capacitance overcorrects min paths
+     - With every pin of the counter's cells at 0.714 of its capacitance (the lumped load that
+       matches ICGx1's GCLK delay into four DFFHQNx2), OpenSTA also takes the smaller slew, the
+       error compounds down the path, and min to ``_23_/D`` falls 9.0 % below the fresh run.
+     - high
+     - The range's ends are the least and greatest charge capacitance over the pin's stable
+       states and the delay grid's input slews (``measure/capacitance.summary``), written as
+       ``rise_capacitance_range`` and ``fall_capacitance_range`` in the fresh and the aged
+       Liberty; nothing is fitted to a delay. The ranges are narrow (DFFHQNx2 CLK rise 0.4646 to
+       0.4834 fF, 0.96 of the upper end), and judged on whole paths. They put the counter's
+       loads below the kit's grid of BUFx2 (from 1.44 fF), so grids now reach down to 0.36 fF
+       (``grids.reach_down``).
+     - ``tests/test_capacitance.py`` (least and greatest in both orders, a missing state's charge
+       fails), ``tests/test_liberty.py::test_range_lower_end_above_upper_fails``; the two-stage
+       run (``make two-stage`` in CI, ``range/two-stage`` in ``signoff/pending``: TWO_STAGE_RESULT)
+       and the counter's min and max paths (``make counter-paths`` in CI, side rows:
+       SIDE_RESULT)
 
 Second review (issue 6)
 -----------------------

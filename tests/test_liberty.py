@@ -344,3 +344,46 @@ def test_non_seq_takes_no_sense(header):
         "positive_unate"
     with pytest.raises(LibertyError, match="takes no timing_sense"):
         liberty.write_cell(header, cell, "rudas_tt")
+
+
+# Capacitance ranges
+
+def with_ranges(cell, rise=(0.452, 0.471234), fall=(0.455, 0.462345)):
+    cell = copy.deepcopy(cell)
+    clock = next(pin for pin in cell["pins"] if pin["name"] == "CLK")
+    clock["rise_capacitance_range"], clock["fall_capacitance_range"] = list(rise), list(fall)
+    return cell
+
+
+def test_ranges_are_written_and_read_back_by_opensta_and_the_parser(tmp_path, header):
+    path = write(tmp_path, header, with_ranges(load("dff")), "ranged")
+    text = path.read_text()
+    assert "rise_capacitance_range (0.452, 0.471234);" in text
+    assert "fall_capacitance_range (0.455, 0.462345);" in text
+    check_opensta(tmp_path, path, ["DFFHQNx2_ASAP7_75t_R"])
+    library = parse_liberty(text)
+    pin = [p for p in library.get_groups("cell")[0].get_groups("pin") if p.args[0] == "CLK"][0]
+    assert [float(v) for v in pin["rise_capacitance_range"]] == [0.452, 0.471234]
+
+
+def test_range_lower_end_above_upper_fails(header):
+    with pytest.raises(LibertyError, match="lower end 0.48 exceeds its upper end 0.471234"):
+        liberty.write_cell(header, with_ranges(load("dff"), rise=(0.48, 0.471234)), "rudas_tt")
+
+
+def test_range_of_equal_ends_is_written(header):
+    text = liberty.write_cell(header, with_ranges(load("dff"), rise=(0.471234, 0.471234)), "rudas_tt")
+    assert "rise_capacitance_range (0.471234, 0.471234);" in text
+
+
+def test_range_whose_upper_end_is_not_the_pin_capacitance_fails(header):
+    with pytest.raises(LibertyError, match="is not the pin's rise_capacitance"):
+        liberty.write_cell(header, with_ranges(load("dff"), rise=(0.45, 0.47)), "rudas_tt")
+
+
+@pytest.mark.parametrize("value", [[0.45], "0.45, 0.47", [0.45, "x"]])
+def test_garbled_range_fails(header, value):
+    cell = with_ranges(load("dff"))
+    cell["pins"][0]["rise_capacitance_range"] = value
+    with pytest.raises(LibertyError):
+        liberty.write_cell(header, cell, "rudas_tt")

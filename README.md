@@ -123,13 +123,17 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load (the lightest alone where the output only follows the pulse); where the output follows the pulse and returns (ICGx1's GCLK while the latch holds 1), pass when its first 50 % crossing comes no later than 1.1 times the relaxed delay, it comes within 10 % of VDD of the far rail and it ends on its starting rail. These decks start from the operating point with every `.ic` node held, not from `uic` (see below) |
 | recovery, removal | the same bisection on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
 | non-sequential setup and hold | the same bisection between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
-| pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, greatest over stable states |
+| pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, in every stable state of the other pins and at every input slew of the delay grid; the greatest is `capacitance`, `rise_capacitance` and `fall_capacitance`, and the least and greatest of each edge are `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA reads as the min and max analysis's load |
 | leakage | VDD times the supply current averaged from 1.8 to 2 us of a transient that holds each stable state from its write-cycle voltages, at ngspice's default current tolerance; one `leakage_power` group a state, its `when` over the inputs and outputs, and `cell_leakage_power` the mean |
 
 A combinational cell (no storage loop) is measured the same way, with no clock, so only its delay,
 slew, capacitance and leakage tasks find arcs. Its delay grid starts from the cell's own grid in
 the kit's Liberty of its family (`config/cells.toml`, `[families]`), whose loads follow the drive
-(NAND2xp5 from 0.36 to 23.04 fF), and the grid study refines it like the others'. A weak output
+(NAND2xp5 from 0.36 to 23.04 fF), and the grid study refines it like the others'. A grid that
+starts above 0.36 fF, the least first load of the kit's grids, is extended down by halving its
+first load (`grids.reach_down`): a min analysis loads a cell with the lower end of each pin's
+range, 0.44 fF on one DFFHQNx2 D pin, and BUFx2's kit grid from 1.44 fF missed the counter's stage
+check there. A weak output
 that has not reached its rail at the end of a run (one NAND2xp5 point of its first grid study,
 reports/results.md) is run again with twice and then four times the settling time, the points that settled
 keeping their first run. Each conditional group of a combinational arc carries its own
