@@ -404,8 +404,8 @@ def report_lines(result, ranges, command, commit, liberty, message, corner="tt")
         f"the SDC's {constraints.transition:g} ps transition. The first edge sets every flop and each later "
         "one flips it, so each QN",
         "rises at one measured edge and falls at another, and GCLK always drives flops holding both values.",
-        "An arrival runs from the clock's 50 % crossing to the pin's. We take the latest over the measured",
-        "edges for max and the earliest for min.",
+        "An arrival runs from the clock's 50 % crossing to the pin's; max takes the latest over the measured",
+        "edges and min the earliest.",
         "",
         "The error is OpenSTA's arrival less ngspice's, over ngspice's. A min arrival must lie at or below",
         f"the run and within {BOUND:.0%}, and a max arrival at or above it and within {BOUND:.0%}.",

@@ -255,8 +255,8 @@ check. LIBERTY is given as for the counter, for example `make two-stage
 LIBERTY="build/lib/fresh/tt/DFFHQNx2_ASAP7_75t_R.lib samples/tt/ICGx1_ASAP7_75t_R.lib"`, and the
 report is written to `build/reports/two_stage_tt.md`.
 
-In the last run (a fresh DFFHQNx2 at tt, whose CLK has a rise range of 0.4646 to 0.4834 fF, and the
-committed ICGx1 sample) GCLK rose 19.85 ps after the clock in ngspice, against 22.10 ps for min and
+In the run of reports/two_stage_tt.md (`make reports/two_stage_tt.md` at commit 6d05968, on the fresh
+sample, whose DFFHQNx2 CLK has a rise range of 0.4646 to 0.4834 fF, and the committed ICGx1 sample) GCLK rose 19.85 ps after the clock in ngspice, against 22.10 ps for min and
 22.41 ps for max in OpenSTA. GCLK therefore misses on both sides, and every QN min lies 0.03 to
 1.07 % above the run, while every QN max passes.
 
@@ -279,23 +279,33 @@ AND2x2, OR2x2 and XOR2xp5 are not in the counter, so no activity ages them.
 `AGED_LIBERTY`, the aged combinational cells added) against the same ngspice run as the fresh
 counter, with every instance its own aged copy of its cell (`rudas/agedpaths.py`), under the same
 10 % gate and the same stage check against each cell alone at the shifts of its aged model. It
-also writes the derate SDC (`rudas derate`, `rudas/derate.py`) from the fresh and the aged Liberty:
-`set_timing_derate -cell_delay` lines only, a `-late` and an `-early` line per library cell and
-edge, late the largest aged-to-fresh ratio over the delay tables and grid points behind it and
-never below 1.0, early the smallest and never above 1.0, ratios only where the fresh delay is at
-least 5 ps, rounded outward to four places, and the arcs behind each line named in the comment above
-it. OpenSTA picks a cell-delay derate by the edge at the arc's input, not its output, so a
-negative-unate arc's `cell_fall` sits under the `-rise` line; a clock edge's arcs sit under that
-edge. Constraint ageing is an additive shift per arc in the derate report, and the SDC says so. The
-fresh library with the SDC is then timed against the aged run: a max path must lie at or above it
-and a min path at or below it (the early derates bound the earliest arrival), each within 10 %.
+also writes two derate files with `rudas derate` from the fresh and the aged Liberty, both
+`set_timing_derate -cell_delay` lines only, with a late and an early line per input edge. OpenSTA
+picks a cell-delay derate by the edge at the arc's input, not its output, so a negative-unate arc's
+`cell_fall` sits under the `-rise` line, and a clock edge's arcs sit under that edge.
 
-The last run's figures are in reports/paths_aged_tt.md and summed up in reports/results.md. The
-aged paths meet the 10 % gate and the derate check misses, because each late derate is a cell's
-worst grid point and comes on top of the fresh library's own error. The derate file is therefore
-not released: `derate/sdc` stays in `signoff/pending`, and the check fails CI if it misses with
-that row gone, or passes with the row still there. reports/derate_counter_tt.md has
-the derates and the ratios of every arc.
+- **The library file** (`rudas/derate.py`, `build/sdc/rudas_tt_aged_derate.sdc`) has a line per
+  library cell and edge. Late is the largest aged-to-fresh ratio over the delay tables and grid
+  points behind it, never below 1.0. Early is the smallest, never above 1.0. Ratios are taken only
+  where the fresh delay is at least 5 ps and are rounded outward to four places; the arcs behind
+  each line are named in the comment above it. It bounds every grid point, so it is loose where a
+  design runs.
+- **The design file** (`rudas derate --design sta/counter_mapped.v --design-out F`,
+  `rudas/derateinstances.py`, `build/sdc/counter_tt_aged_derate.sdc`) has a line per instance and
+  edge (`[get_cells {NAME}]`). Each arc's ratio is taken at the input slew and output load that the
+  fresh OpenSTA run gives it (`report_dcalc` in `sta/dcalc.tcl`, max analysis for late and min for
+  early), interpolated as OpenSTA interpolates; the writer stops unless each of its fresh lookups
+  equals OpenSTA's own table value to 0.001 ps. Late is the largest ratio over the instance's arcs
+  of that edge and early the smallest, with the library file's floors.
+
+Constraint ageing is an additive shift per arc in the derate report, and the library file says so.
+The fresh library is then timed with each file against the aged run. With the design file, a max
+path must lie at or above the run and a min path at or below it (the early derates bound the
+earliest arrival), each within 10 %. With the library file the paths must lie on the same sides,
+at any distance.
+
+The last run's figures are in reports/paths_aged_tt.md and reports/derate_counter_tt.md (both
+derate files, the ratio behind every line), and summed up in reports/results.md. DERATE_README
 
 ## Sign-off and CI
 
