@@ -441,7 +441,9 @@ def test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group():
     tables = agedtables.aged_timing(cell, cases, groups, small_prediction(1.0, 1.0, 0.5, 0.5))
     pulse = {"rise_constraint": {"index_1": GRID, "values": [21.0, 22.0, 23.0, 24.0]}}
     direct = {"timing": [{"pin": "CLK", "when": None, "tables": pulse}],
-              "capacitance": {"CLK": {"capacitance": 0.6, "rise_capacitance": 0.6, "fall_capacitance": 0.55}},
+              "capacitance": {"CLK": {"capacitance": 0.6, "rise_capacitance": 0.6, "fall_capacitance": 0.55,
+                                      "rise_capacitance_range": [0.57, 0.6],
+                                      "fall_capacitance_range": [0.52, 0.55]}},
               "leakage": [{"state": {"CLK": 0, "QN": 1}, "aged_nw": 0.15},
                           {"state": {"CLK": 1, "QN": 0}, "aged_nw": 0.25}], "non_seq": []}
     record = agedtables.aged_cell(cell, tables, direct, {"CLK -> D hold_rising when !A"}, "tt_aged")
@@ -450,6 +452,7 @@ def test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group():
     assert record["left_out"] == ["CLK -> D hold_rising when !A: missed the unseen-vector gate"]
     (width,) = [t for t in record["timing"] if t["timing_type"] == "min_pulse_width"]
     assert width["tables"] == pulse and record["pins"][0]["fall_capacitance"] == 0.55
+    assert record["pins"][0]["fall_capacitance_range"] == [0.52, 0.55]
     # by hand: 0.15 nW is 150 pW, and the cell's leakage is the mean of its states, 200 pW
     assert record["leakage"] == [{"value": 150.0, "when": "!CLK * QN"}, {"value": 250.0, "when": "CLK * !QN"}]
     assert record["cell_leakage_power"] == 200.0
@@ -478,7 +481,9 @@ def test_aged_cell_writes_the_non_sequential_tables_as_measured_and_needs_them()
     aged = dict(release, values=[[-18.5, -19.0], [-20.5, -21.5]])
     direct = {"timing": [{"pin": "CLK", "when": None, "tables": {"rise_constraint": {"index_1": GRID,
                                                                                       "values": [1, 2, 3, 4]}}}],
-              "capacitance": {"CLK": {"capacitance": 0.6, "rise_capacitance": 0.6, "fall_capacitance": 0.55}},
+              "capacitance": {"CLK": {"capacitance": 0.6, "rise_capacitance": 0.6, "fall_capacitance": 0.55,
+                                      "rise_capacitance_range": [0.57, 0.6],
+                                      "fall_capacitance_range": [0.52, 0.55]}},
               "leakage": [{"state": {"CLK": 0, "QN": 1}, "aged_nw": 0.15}],
               "non_seq": [{"pin": "SETN", "related_pin": "RESETN", "timing_type": "non_seq_setup_rising",
                            "when": None, "tables": {"rise_constraint": aged}}]}

@@ -37,6 +37,16 @@ capacitance (the charge over the swing, as the kit's) is more load than a driver
 point: the clock gate's stage alone, at four flop clock pins, is 22.11 ps in OpenSTA and 19.87 ps in
 the counter (+11.3 %), while the cell alone at OpenSTA's 1.862 fF gives 22.14 ps.
 
+With capacitance ranges (`make reports/paths_tt.md` on CI's fresh sample and the committed ICGx1,
+commit 6d05968): max paths lie 3.03 to 7.72 % above the run, all on the pessimistic side; min paths
+lie from 2.41 % below to 2.42 % above it, 5 of 8 still above (signoff/pending, side/counter-tt),
+where they lay 2.80 to 7.41 % above without ranges. Every one of 30 stages lies within its bound of
+its cell alone; BUFx2 does so only since its grid reaches 0.36 fF, as OpenSTA's extrapolation from
+1.44 fF to the min analysis's 0.456 fF missed a direct run by 0.56 ps against 0.50 (the same sample
+before BUFx2's grid was studied again). The clock gate's stage is 22.10 ps in the min analysis and
+22.41 ps in the max against 19.85 ps in the run; the two-stage run gives the same figures
+(reports/two_stage_tt.md).
+
 Before commit ed5aede (the run recorded with it), XOR2xp5 and XNOR2xp5 carried a `non_unate` default arc beside their two
 conditional groups of opposite sense, and OpenSTA, which takes the default beside the groups, put
 31.2 ps on an XNOR2xp5 B-rise-to-Y-fall stage that ngspice ran in 16.1 ps (+16.5 % on that path).
