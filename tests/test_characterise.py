@@ -536,7 +536,9 @@ def test_assemble_writes_the_clock_gate_form():
                          "tables": {name: table for name in ("cell_rise", "rise_transition", "cell_fall",
                                                              "fall_transition")}}],
              "max_capacitance": loads[-1]}
-    pins = {pin: {"capacitance": 0.5, "rise_capacitance": 0.5, "fall_capacitance": 0.4} for pin in ("ENA", "SE", "CLK")}
+    pins = {pin: {"capacitance": 0.5, "rise_capacitance": 0.5, "fall_capacitance": 0.4,
+                  "rise_capacitance_range": [0.45, 0.5], "fall_capacitance_range": [0.38, 0.4]}
+            for pin in ("ENA", "SE", "CLK")}
     made = [{"cell": ICG, "corner": CORNER, "task": task, "timing": []} for task in TASKS]
     made[TASKS.index("delay")].update(delay)
     made[TASKS.index("capacitance")] = {"cell": ICG, "corner": CORNER, "task": "capacitance", "pins": pins}

@@ -74,11 +74,13 @@ def test_a_repeated_or_unexpected_arrival_fails(design):
 
 
 def test_opensta_prints_every_arrival(design):
-    """The committed samples carry no capacitance range, so min and max agree."""
+    """The committed DFFHQNx2 sample carries capacitance ranges, so GCLK's min arrival, at the lower
+    end of the four CLK pins' ranges, lies below its max."""
     text = twostage.run_sta(SAMPLES, twostage.NETLIST, twostage.SDC)
     found = twostage.parse_arrivals(text, design.expected())
     for pin, edge in design.expected():
-        assert found[(pin, edge, "min")] == found[(pin, edge, "max")] > 0
+        assert 0 < found[(pin, edge, "min")] <= found[(pin, edge, "max")]
+    assert found[("gate/GCLK", "rise", "min")] < found[("gate/GCLK", "rise", "max")]
 
 
 # The verdict
