@@ -411,8 +411,10 @@ Where a part is not built, the row states the rule the finding fixes for it.
        ``design_derate_library_ratio`` fault fails on a value), ``::test_ratio_of_099_is_written_one_late``,
        ``::test_fresh_delay_of_49_is_left_out_and_listed``, ``::test_non_positive_aged_delay_stops_the_writer``;
        ``tests/test_agedpaths.py::test_library_file_is_held_to_its_side_alone``; the derate check
-       of ``make counter-aged`` in CI on the design file, with ``derate/sdc`` in
-       ``signoff/pending`` while it misses (DERATE_RESULT)
+       of ``make counter-aged`` in CI on the design file, which passes in CI's run at f3346d0
+       (reports/paths_aged_tt.md: every max path 3.17 to 9.27 % above the aged run, every min
+       path 1.68 to 5.80 % below it; the library file on the same sides, -5.80 to +14.58 %),
+       so ``derate/sdc`` has left ``signoff/pending``
    * - R24. A delay-fitted lower capacitance overcorrects min paths
      - With every pin of the counter's cells at 0.714 of its capacitance (the lumped load that
        matches ICGx1's GCLK delay into four DFFHQNx2), OpenSTA also takes the smaller slew, the
@@ -427,9 +429,12 @@ Where a part is not built, the row states the rule the finding fixes for it.
        (``grids.reach_down``).
      - ``tests/test_capacitance.py`` (least and greatest in both orders, a missing state's charge
        fails), ``tests/test_liberty.py::test_range_lower_end_above_upper_fails``; the two-stage
-       run (``make two-stage`` in CI, ``range/two-stage`` in ``signoff/pending``: TWO_STAGE_RESULT)
-       and the counter's min and max paths (``make counter-paths`` in CI, side rows:
-       SIDE_RESULT)
+       run (``make two-stage`` in CI, ``range/two-stage`` in ``signoff/pending``: 10 of 18
+       arrivals miss in the run at f3346d0, GCLK rise 22.10 ps in min analysis against 19.85 ps,
+       +11.31 %, and 22.41 ps in max, +12.89 %; each QN min +0.03 to +1.07 % above the run)
+       and the counter's min and max paths (``make counter-paths`` in CI, ``side/counter-tt``:
+       every max path +3.03 to +7.72 % above the run; 5 of 8 min paths +0.59 to +2.42 % above
+       it, against +2.80 to +7.41 % before the ranges, reports/paths_tt.md from the run at 6d05968)
 
 Second review (issue 6)
 -----------------------
@@ -450,7 +455,8 @@ Second review (issue 6)
 4. Log interpolation of constraint shifts (R16): fixed; shifts are interpolated linearly in slew
    and load, and the gate judges it at points off the subgrid.
 5. Derates near zero delay (R17): built, with the floor, the bounds at 1.0 and the stop on a
-   non-positive derate tested just past each limit; the derate check on the counter misses
-   (R23) and keeps ``derate/sdc`` open.
+   non-positive derate tested just past each limit. The derate check on the counter missed
+   with the library's file (R23); with the design's file (``rudas derate --design``) it passes,
+   and ``derate/sdc`` is closed.
 6. Arcs merged by value (R18): fixed; the writer never merges by value, and the shipped-arc
    comparison runs on written Liberty files in ``make sample``.

@@ -255,7 +255,7 @@ check. LIBERTY is given as for the counter, for example `make two-stage
 LIBERTY="build/lib/fresh/tt/DFFHQNx2_ASAP7_75t_R.lib samples/tt/ICGx1_ASAP7_75t_R.lib"`, and the
 report is written to `build/reports/two_stage_tt.md`.
 
-In the run of reports/two_stage_tt.md (`make reports/two_stage_tt.md` at commit 6d05968, on the fresh
+In the run of reports/two_stage_tt.md (CI's `make two-stage` at commit f3346d0, on the fresh
 sample, whose DFFHQNx2 CLK has a rise range of 0.4646 to 0.4834 fF, and the committed ICGx1 sample) GCLK rose 19.85 ps after the clock in ngspice, against 22.10 ps for min and
 22.41 ps for max in OpenSTA. GCLK therefore misses on both sides, and every QN min lies 0.03 to
 1.07 % above the run, while every QN max passes.
@@ -305,7 +305,9 @@ earliest arrival), each within 10 %. With the library file the paths must lie on
 at any distance.
 
 The last run's figures are in reports/paths_aged_tt.md and reports/derate_counter_tt.md (both
-derate files, the ratio behind every line), and summed up in reports/results.md. DERATE_README
+derate files, the ratio behind every line), and summed up in reports/results.md. In CI's run the design file passes: every max path lies 3.17 to
+9.27 % above the aged run and every min path 1.68 to 5.80 % below it, so the derate SDC is released
+(`derate/sdc` is closed). The library file lies on the same sides, from -5.80 to +14.58 %.
 
 ## Sign-off and CI
 
