@@ -66,6 +66,6 @@ With the design's derate file (`rudas derate --design`, CI's build at commit f33
 reports): the late derates are 1.02 to 1.08, each the ratio at the slew and load that the fresh
 OpenSTA run gives the instance, and every max path lies 3.17 to 9.27 % above the aged run, within
 10 % and on the pessimistic side. The early derates are 1.0 (ageing only slows the counter's arcs,
-by 1.2 to 5.5 % at their points), and every min path lies 1.68 to 5.80 % below the aged run. The
+by 2.2 to 8.3 % at their points), and every min path lies 1.68 to 5.80 % below the aged run. The
 check passes and `derate/sdc` is closed. The library's file stays pessimistic on every path, from
 -5.80 to +14.58 %.
