@@ -411,8 +411,8 @@ Where a part is not built, the row states the rule the finding fixes for it.
        ``design_derate_library_ratio`` fault fails on a value), ``::test_ratio_of_099_is_written_one_late``,
        ``::test_fresh_delay_of_49_is_left_out_and_listed``, ``::test_non_positive_aged_delay_stops_the_writer``;
        ``tests/test_agedpaths.py::test_library_file_is_held_to_its_side_alone``; the derate check
-       of ``make counter-aged`` in CI on the design file, which passes (CI's build at f3346d0, the check run again at 192db02)
-       (reports/paths_aged_tt.md: every max path 3.17 to 9.27 % above the aged run, every min
+       of ``make counter-aged`` in CI on the design file, which passes (CI's build at f3346d0,
+       the check run again at 192db02; reports/paths_aged_tt.md: every max path 3.17 to 9.27 % above the aged run, every min
        path 1.68 to 5.80 % below it; the library file on the same sides, -5.80 to +14.58 %),
        so ``derate/sdc`` has left ``signoff/pending``
    * - R24. A delay-fitted lower capacitance overcorrects min paths

@@ -62,8 +62,8 @@ library's own +5.4 to +6.5 % they put 4 of 8 max paths 10.28 to 13.26 % above th
 derates are 1.0, and 4 of 8 min paths lie 0.73 to 3.61 % above the aged run, where the fresh
 library's error exceeds the ageing.
 
-With the design's derate file (`rudas derate --design`, CI's build at commit f3346d0, the check run again at 192db02; the same
-reports): the late derates are 1.02 to 1.08, each the ratio at the slew and load that the fresh
+With the design's derate file (`rudas derate --design`, CI's build at commit f3346d0, the check
+run again at 192db02; the same reports): the late derates are 1.02 to 1.08, each the ratio at the slew and load that the fresh
 OpenSTA run gives the instance, and every max path lies 3.17 to 9.27 % above the aged run, within
 10 % and on the pessimistic side. The early derates are 1.0 (ageing only slows the counter's arcs,
 by 2.2 to 8.3 % at their points), and every min path lies 1.68 to 5.80 % below the aged run. The
