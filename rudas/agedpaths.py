@@ -8,13 +8,12 @@ its own activity, a flop and the clock gate at the mission profile's vector (rud
 Both OpenSTA reports are matched to it path by path as the fresh counter's is (rudas/paths.py).
 
 Gates: each aged path within 10 % of the run (the fresh counter's gate), and each stage of those
-paths within 2 % or 0.5 ps of its cell's aged model run alone. The derate check (architecture:
-Writers and reports; design review R23): each path of the fresh library with the design's derate
-file (rudas/derateinstances.py, a line per instance and input edge) within 10 % of the run and on
-the pessimistic side of it, at or above the run's arrival on a max path (the late derates) and at
-or below it on a min path (the early derates, as a min analysis needs its earliest arrival); the
-library's derate file (a line per library cell, its whole grid) on the same sides, with no bound on
-its distance, as it bounds every grid point and not this design. Where it misses, the derate SDC
+paths within 2 % or 0.5 ps of its cell's aged model run alone. The derate check: each path of the
+fresh library with the design's derate file (rudas/derateinstances.py, a line per instance and input
+edge) within 10 % of the run and on the pessimistic side of it, at or above the run's arrival on a
+max path (the late derates) and at or below it on a min path (the early derates, as a min analysis
+needs its earliest arrival); the library's derate file (a line per library cell, its whole grid) on
+the same sides, with no bound on its distance, as it bounds every grid point and not this design. Where it misses, the derate SDC
 is not released: signoff/pending must hold its derate/sdc row, and a row left there once the check
 passes fails too.
 """
@@ -119,20 +118,15 @@ def library_misses(bounds):
 def derate_listed(pending_path):
     """Whether signoff/pending holds the derate/sdc row; a missing or garbled list raises."""
     try:
-        return DERATE_ROW in pending.keys(pending_path)
+        return pending.listed(pending_path, DERATE_ROW)
     except pending.PendingError as error:
         raise AgedPathError(str(error)) from error
 
 
 def derate_verdict(misses, listed):
     """(fails, message): a miss not listed fails, and so does a listed row once nothing misses."""
-    if misses and not listed:
-        return True, f"the derate check misses on {len(misses)} paths and signoff/pending has no {DERATE_ROW} row"
-    if misses:
-        return False, f"the derate check misses on {len(misses)} paths; {DERATE_ROW} is listed in signoff/pending"
-    if listed:
-        return True, f"the derate check passes but signoff/pending still lists {DERATE_ROW}"
-    return False, "the derate check passes"
+    return pending.verdict(misses, listed, DERATE_ROW, f"the derate check misses on {len(misses)} paths",
+                           "the derate check passes")
 
 
 def stage_bench(cell, entry, corner, jobs):

@@ -1,5 +1,4 @@
-"""Cell-delay derates of one mapped design, an instance and input edge at a time (architecture:
-Writers and reports; design review R23).
+"""Cell-delay derates of one mapped design, an instance and input edge at a time.
 
 The library's derate file bounds every grid point of a cell, so it is loose where a design runs.
 Here each instance gets one -late and one -early line per input edge: the ratio of the aged to the

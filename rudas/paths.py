@@ -7,6 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rudas import pending
 from rudas.counter import CounterError, pin_net
 from rudas.counterspice import CLOCK
 
@@ -307,13 +308,8 @@ def wrong_side(rows):
 def side_verdict(misses, listed, row_key):
     """(fails, message) of the side check: a path on the wrong side that signoff/pending does not
     list under row_key fails, and so does a listed row once no path is on the wrong side."""
-    if misses and not listed:
-        return True, f"{len(misses)} paths lie on the optimistic side and signoff/pending has no {row_key} row"
-    if misses:
-        return False, f"{len(misses)} paths lie on the optimistic side; {row_key} is listed in signoff/pending"
-    if listed:
-        return True, f"every path lies on the pessimistic side but signoff/pending still lists {row_key}"
-    return False, "every path lies on the pessimistic side"
+    return pending.verdict(misses, listed, row_key, f"{len(misses)} paths lie on the optimistic side",
+                           "every path lies on the pessimistic side")
 
 
 def gate(rows, bound=BOUND):

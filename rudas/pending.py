@@ -55,3 +55,21 @@ def read(path):
 def keys(path):
     """The key of every row, in file order."""
     return [row.key for row in read(path)]
+
+
+def listed(path, key):
+    """Whether the list holds the row key; a missing or garbled list raises PendingError."""
+    return key in keys(path)
+
+
+def verdict(misses, is_listed, key, missing, passing):
+    """(fails, message) of a check whose misses stand in the list under key while they last: a miss
+    not listed fails, and so does a listed row once nothing misses. missing says what misses
+    ("3 arrivals miss"), passing what holds when nothing does."""
+    if misses and not is_listed:
+        return True, f"{missing} and signoff/pending has no {key} row"
+    if misses:
+        return False, f"{missing}; {key} is listed in signoff/pending"
+    if is_listed:
+        return True, f"{passing} but signoff/pending still lists {key}"
+    return False, passing

@@ -322,20 +322,14 @@ def compare(sta, measured):
 def row_listed(pending_path):
     """Whether signoff/pending holds the range/two-stage row; a missing or garbled list raises."""
     try:
-        return ROW in pending.keys(pending_path)
+        return pending.listed(pending_path, ROW)
     except pending.PendingError as error:
         raise TwoStageError(str(error)) from error
 
 
 def verdict(misses, listed):
     """(fails, message): a miss not listed fails, and so does a listed row once nothing misses."""
-    if misses and not listed:
-        return True, f"{len(misses)} arrivals miss and signoff/pending has no {ROW} row"
-    if misses:
-        return False, f"{len(misses)} arrivals miss; {ROW} is listed in signoff/pending"
-    if listed:
-        return True, f"every arrival passes but signoff/pending still lists {ROW}"
-    return False, "every arrival passes"
+    return pending.verdict(misses, listed, ROW, f"{len(misses)} arrivals miss", "every arrival passes")
 
 
 def capacitance_ranges(liberty):

@@ -63,3 +63,20 @@ def test_monotone_check_with_a_missing_list_fails(tmp_path):
 def test_arcs_with_a_missing_list_fails(tmp_path, capsys):
     assert cli.main(["arcs", "--liberty", str(tmp_path / "x.lib"), "--pending", str(tmp_path / "none")]) == 2
     assert f"{tmp_path / 'none'} does not exist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("misses, listed, fails, message", [
+    (["a"], False, True, "1 ends miss and signoff/pending has no side/x row"),
+    (["a"], True, False, "1 ends miss; side/x is listed in signoff/pending"),
+    ([], True, True, "every end passes but signoff/pending still lists side/x"),
+    ([], False, False, "every end passes"),
+])
+def test_verdict_of_a_listed_check(misses, listed, fails, message):
+    assert pending.verdict(misses, listed, "side/x", f"{len(misses)} ends miss", "every end passes") == (fails, message)
+
+
+def test_listed_reads_the_keys_not_the_reasons(tmp_path):
+    path = written(tmp_path, "corner/ff   side/x is named only here\n")
+    assert pending.listed(path, "corner/ff") and not pending.listed(path, "side/x")
+    with pytest.raises(PendingError, match="does not exist"):
+        pending.listed(tmp_path / "none", "corner/ff")

@@ -1,5 +1,5 @@
 """Input pin capacitance from the charge drawn through an edge, in every stable state of the other
-pins and at every input slew of the delay grid (architecture: Decks and measurement)."""
+pins and at every input slew of the delay grid."""
 
 from rudas.measure.common import (FF, FIRST_EDGE, CharacteriseError, constraint_load, grid, settle,
                                   side_by_side)
