@@ -73,6 +73,22 @@ def node_names(nets):
     return nodes
 
 
+def state_voltages(bench, instance, wanted, node_of, vdd, error):
+    """{node: volts} of one instance in the one stable state whose pins hold the levels wanted: each
+    node at the voltage its write cycle leaves, and the inner nodes of its input nets at their rails.
+    node_of names a node of the cell's bench in the whole circuit; no such state, or more than one,
+    raises error."""
+    states = [state for state in bench.analysis.states
+              if all(state.values.get(pin) == level for pin, level in wanted.items())]
+    if len(states) != 1:
+        raise error(f"{instance.cell} {instance.name}: {len(states)} stable states with {wanted}, not one")
+    voltages = {node_of(node): volts for node, volts in bench.snapshot(states[0]).items()}
+    for pin in bench.inputs:
+        for node in bench.net_nodes(pin):
+            voltages[node_of(node)] = vdd * wanted[pin]
+    return voltages
+
+
 def instance_name(instance):
     return "x" + re.sub(r"[^A-Za-z0-9_]", "_", instance.name.lstrip("\\"))
 
@@ -231,23 +247,14 @@ class Counter:
         for instance in self.netlist.instances:
             bench = self.benches[instance.cell]
             wanted = {pin: values[net] for pin, net in instance.pins.items() if net in values}
-            states = [state for state in bench.analysis.states
-                      if all(state.values.get(pin) == level for pin, level in wanted.items())]
-            if len(states) != 1:
-                raise CounterError(f"{instance.cell} {instance.name}: {len(states)} stable states with "
-                                   f"{wanted}, not one")
             prefix = instance_name(instance)
 
-            def node_of(node):
+            def node_of(node, prefix=prefix, instance=instance):
                 if node.startswith("xdut."):
                     return f"{prefix}.{node.removeprefix('xdut.')}"
                 return self.nodes[instance.pins[node]]
 
-            for node, volts in bench.snapshot(states[0]).items():
-                lines[node_of(node)] = volts
-            for pin in bench.inputs:
-                for node in bench.net_nodes(pin):
-                    lines[node_of(node)] = self.vdd * wanted[pin]
+            lines.update(state_voltages(bench, instance, wanted, node_of, self.vdd, CounterError))
         return [f".ic v({node})={spice.format_value(volts)}" for node, volts in lines.items()]
 
     def instance_lines(self, netlists=None):

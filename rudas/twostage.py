@@ -11,7 +11,7 @@ from pathlib import Path
 from rudas import libread, paths, pending, spice
 from rudas.cellmodels import ModelError
 from rudas.counter import CounterError, read_netlist
-from rudas.counterspice import FIRST_EDGE, Wave, read_crossings, read_sdc
+from rudas.counterspice import FIRST_EDGE, Wave, read_crossings, read_sdc, state_voltages
 from rudas.kit import KitError
 from rudas.measure.bench import Bench
 from rudas.measure.common import ABSTOL, CharacteriseError
@@ -175,21 +175,13 @@ def initial_lines(design, benches):
     for instance in [design.gate] + design.flops:
         bench = benches[instance.cell]
         wanted = {pin: values[net] for pin, net in instance.pins.items()}
-        states = [state for state in bench.analysis.states
-                  if all(state.values.get(pin) == level for pin, level in wanted.items())]
-        if len(states) != 1:
-            raise TwoStageError(f"{instance.cell} {instance.name}: {len(states)} stable states with {wanted}, not one")
 
-        def node_of(node):
+        def node_of(node, instance=instance):
             if node.startswith("xdut."):
                 return f"x{instance.name}.{node.removeprefix('xdut.')}"
             return instance.pins[node]
 
-        for node, volts in bench.snapshot(states[0]).items():
-            lines[node_of(node)] = volts
-        for pin in bench.inputs:
-            for node in bench.net_nodes(pin):
-                lines[node_of(node)] = bench.vdd * wanted[pin]
+        lines.update(state_voltages(bench, instance, wanted, node_of, bench.vdd, TwoStageError))
     return [f".ic v({node})={spice.format_value(volts)}" for node, volts in lines.items()]
 
 
