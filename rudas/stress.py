@@ -141,6 +141,54 @@ def delta_vt(alpha, profile):
             "dvt": clamp(slow) + clamp(fast)}
 
 
+def worst_case(profile):
+    """(alpha, delta-VT in V) of the greatest clamped delta-VT over alpha from 0 to 1.
+
+    With a = alpha + kA and b = 1 - alpha + kA, the unclamped sum has the slope
+    [kS log(t) (a + b) + F (b - a)] / (a b ln 10), F = kC + kF log(TS), which is zero only at
+    alpha* = (1 + kS log(t) (1 + 2 kA) / F) / 2. The clamped sum is the greatest of its pieces, so
+    its maximum over [0, 1] lies at an end, at alpha*, at 0.5 (the fast term's own peak, where the
+    slow term is zero) or where the fast term crosses zero (a b = 1); each is evaluated and the
+    greatest kept, the smaller alpha on a tie."""
+    candidates = {0.0, 0.5, 1.0}
+    slope_f = profile.kC + profile.kF * math.log10(profile.TS)
+    if slope_f != 0.0:
+        candidates.add((1.0 + profile.kS * math.log10(profile.seconds) * (1.0 + 2.0 * profile.kA) / slope_f) / 2.0)
+    # a b = 1: alpha^2 - alpha + (1 - kA - kA^2) = 0
+    discriminant = 1.0 - 4.0 * (1.0 - profile.kA - profile.kA ** 2)
+    if discriminant >= 0.0:
+        candidates |= {(1.0 - math.sqrt(discriminant)) / 2.0, (1.0 + math.sqrt(discriminant)) / 2.0}
+    inside = sorted(alpha for alpha in candidates if 0.0 <= alpha <= 1.0)
+    return max(((alpha, delta_vt(alpha, profile)["dvt"]) for alpha in inside), key=lambda item: item[1])
+
+
+def worst_case_stress(cell_name, profile):
+    """The stress result of a cell that no design of ours drives: every transistor at the greatest
+    delta-VT that the profile's constants give over alpha from 0 to 1. Aged delay rises with every
+    shift (the monotonicity check), so this vector bounds the cell under any input activity."""
+    cell = netlist.read_cell(cell_name, kit.netlist_path())
+    alpha, _ = worst_case(profile)
+    devices = []
+    for device in cell.devices:
+        found = {"device": device.name, "type": device.kind, "gate": device.gate, "nfin": device.nfin,
+                 "alpha": alpha, "x_share": 0.0}
+        found.update(delta_vt(alpha, profile))
+        devices.append(found)
+    return {
+        "cell": cell_name,
+        "profile": profile.path,
+        "temperature_c": profile.temperature_c,
+        "extrapolation": profile.extrapolated,
+        "handling": HANDLING,
+        "worst_case": True,
+        "states": 0,
+        "devices": devices,
+        "clamped": [{"device": d["device"], "term": term, "raw": d[f"{term}_raw"]}
+                    for d in devices for term in ("slow", "fast") if d[f"{term}_raw"] < 0],
+        "x_gates": [],
+    }
+
+
 # The Markov chain of the stored values
 
 def _key(values):
@@ -257,7 +305,12 @@ def stress(cell_name, profile):
 
 
 def report_lines(result):
-    lines = [f"{result['cell']}: {result['states']} recurrent states, profile {result['profile']}"]
+    if result.get("worst_case"):
+        alphas = sorted({round(d["alpha"], 4) for d in result["devices"]})
+        lines = [f"{result['cell']}: driven by no design, aged at its worst-case vector, profile {result['profile']}: "
+                 f"every transistor peaks at alpha {', '.join(f'{alpha:.4f}' for alpha in alphas)}"]
+    else:
+        lines = [f"{result['cell']}: {result['states']} recurrent states, profile {result['profile']}"]
     if result["extrapolation"]:
         lines.append(f"model extrapolation: the profile's {result['temperature_c']:g} C lies outside "
                      f"{TEMPERATURE_RANGE[0]:g} to {TEMPERATURE_RANGE[1]:g} C")

@@ -153,3 +153,58 @@ def test_a_clock_share_weights_the_half_cycles(profile):
     found = {d["device"]: d["alpha"] for d in stress.device_alphas(cell, shares)}
     assert found["M0"] == pytest.approx(0.8) and found["M13"] == pytest.approx(0.2)
     assert found["M19"] == pytest.approx(0.3)
+
+
+# The worst-case vector of a cell that no design drives
+
+def test_worst_case_by_hand(profile):
+    # With a = alpha + kA and b = 1 - alpha + kA the slope of slow + fast is zero where
+    # kS log t (a + b) + F (b - a) = 0, a + b = 1 + 2 kA, b - a = 1 - 2 alpha, F = kC + kF log TS:
+    # log t = 8.499104, F = 0.12 + 0.002 * (-9.301030) = 0.1013979,
+    # alpha* = (1 + 0.004 * 8.499104 * 2.24 / 0.1013979) / 2 = (1 + 0.751020) / 2 = 0.875510;
+    # slow = 0.0339964 * (log10 1.495510 - log10 0.744490) = 0.0102986 V,
+    # fast = 0.1013979 * (log10 1.495510 + log10 0.744490) = 0.0047300 V, in all 15.0286 mV.
+    alpha, dvt = stress.worst_case(profile)
+    assert alpha == pytest.approx(0.875510, abs=1e-5)
+    assert dvt == pytest.approx(0.0150286, rel=1e-4)
+    # 0.5, the activity the library assumed before, gives the fast term alone: 9.98 mV
+    assert stress.delta_vt(0.5, profile)["dvt"] == pytest.approx(0.0099812, rel=1e-4)
+
+
+def test_worst_case_at_alpha_one(profile):
+    # no fast term: the slow term rises with alpha, to 14.1808 mV at 1 (test_terms_by_hand)
+    profile.kC = profile.kF = 0.0
+    assert stress.worst_case(profile) == (1.0, pytest.approx(0.0141808, rel=1e-4))
+
+
+def test_worst_case_at_alpha_zero(profile):
+    # a stress time under one second makes log t negative, so the slow term favours alpha 0:
+    # 1e-9 years = 0.0315576 s, log t = -1.500896; at 0: 0.004 * 1.500896 * 0.417125 = 2.50423 mV
+    profile.kC = profile.kF = 0.0
+    profile.years = 1e-9
+    assert stress.worst_case(profile) == (0.0, pytest.approx(0.00250423, rel=1e-4))
+
+
+def test_worst_case_tie_takes_the_smaller_alpha(profile):
+    # no slow term and F < 0 with a b < 1 at the ends: the fast term is equal at 0 and 1
+    profile.kS = 0.0
+    profile.kC, profile.kA = 0.0, 0.3
+    alpha, dvt = stress.worst_case(profile)
+    assert alpha == 0.0 and dvt == pytest.approx(stress.delta_vt(1.0, profile)["dvt"]) and dvt > 0
+
+
+@pytest.mark.parametrize("kS, kA, kC, kF, years", [
+    (0.004, 0.62, 0.12, 0.002, 10), (0.004, 0.3, 0.02, 0.002, 10), (0.01, 0.1, 0.05, 0.001, 1),
+    (0.002, 1.5, 0.2, 0.01, 30), (0.004, 0.62, 0.0, 0.002, 10)])
+def test_worst_case_against_a_dense_scan(profile, kS, kA, kC, kF, years):
+    profile.kS, profile.kA, profile.kC, profile.kF, profile.years = kS, kA, kC, kF, years
+    scan = max(stress.delta_vt(step / 20000, profile)["dvt"] for step in range(20001))
+    alpha, dvt = stress.worst_case(profile)
+    assert scan - 1e-9 <= dvt and dvt == pytest.approx(stress.delta_vt(alpha, profile)["dvt"])
+
+
+def test_worst_case_stress_ages_every_transistor_alike(profile):
+    result = stress.worst_case_stress("AND2x2_ASAP7_75t_R", profile)
+    assert result["worst_case"] and len(result["devices"]) == 8     # the kit netlist: M0 to M7
+    assert {round(device["dvt"], 9) for device in result["devices"]} == {round(stress.worst_case(profile)[1], 9)}
+    assert "peaks at alpha 0.8755" in stress.report_lines(result)[0]
