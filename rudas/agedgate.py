@@ -6,7 +6,8 @@ from pathlib import Path
 from rudas import aged, interpolate, liberty, pending, regression
 from rudas.measure.bench import Bench
 from rudas.measure.common import grid
-from rudas.agedtables import AgedTableError, aged_timing, by_table, constraint_kind, constraint_minterms, group_id, group_name, inputs, parse_key, read_json
+from rudas.agedtables import (AgedTableError, aged_timing, by_table, constraint_kind, constraint_minterms, group_id,
+                              group_name, inputs, parse_key, pending_key, read_json)
 
 DELAY_SHARE = 0.05               # of the direct value
 DELAY_FLOOR = 2.0                # ps
@@ -236,13 +237,6 @@ def report_lines(gate, commit, listed=None):
                   for group in missed]
     lines += [f"- {key} is listed in signoff/pending but no longer misses" for key in stale]
     return lines
-
-
-def pending_key(cell_name, group):
-    """The signoff/pending key of a timing group left out of the aged Liberty:
-    aged-arc/CELL/RELATED-PIN/TIMING_TYPE, and @WHEN where it has one, without spaces."""
-    text = group.replace(" -> ", "-").replace(" when ", "@").replace(" ", "/", 1).replace(" ", "")
-    return f"aged-arc/{cell_name}/{text}"
 
 
 def listed_rows(pending_path, cell_name):

@@ -251,6 +251,13 @@ def main_fit(cell_name, corner_name, chunks, out):
           f"vectors, penalties {alphas[0]:g} to {alphas[-1]:g} -> {out}")
 
 
+def pending_key(cell_name, group):
+    """The signoff/pending key of a timing group left out of the aged Liberty:
+    aged-arc/CELL/RELATED-PIN/TIMING_TYPE, and @WHEN where it has one, without spaces."""
+    text = group.replace(" -> ", "-").replace(" when ", "@").replace(" ", "/", 1).replace(" ", "")
+    return f"aged-arc/{cell_name}/{text}"
+
+
 def aged_cell(cell, tables_of, direct, missed, corner_name):
     """The aged cell record for the Liberty writer: regressed tables, pulse width, the
     non-sequential constraints, capacitance and leakage as measured on the mission-aged netlist,
@@ -261,7 +268,9 @@ def aged_cell(cell, tables_of, direct, missed, corner_name):
     if "non_seq" not in direct:
         raise AgedTableError(f"{cell['cell']}: the mission-aged figures have no non-sequential entry")
     non_sequential = {group_id(timing): timing["tables"] for timing in direct["non_seq"]}
-    timing, left_out = [], [f"{name}: missed the unseen-vector gate" for name in sorted(missed)]
+    timing = []
+    left_out = [f"{name}: missed the unseen-vector gate (signoff/pending {pending_key(cell['cell'], name)})"
+                for name in sorted(missed)]
     for group in aged_record["timing"]:
         if group_name(group) in missed:
             continue

@@ -173,6 +173,11 @@ def cell_lines(cell, templates):
     pins = check_cell(cell)
     name = cell["cell"]
     lines = [f"  cell ({name}) {{", f"    area : {number(cell['area'])};"]
+    # an aged cell names each timing group it leaves out, and why
+    for left_out in cell.get("left_out") or []:
+        if "*/" in left_out:
+            raise LibertyError(f"{name}: the left-out line {left_out!r} would end its comment")
+        lines.append(f"    /* left out: {left_out} */")
     for key, value in (cell.get("cell_attributes") or {}).items():
         lines.append("    " + attribute(key, value, name))
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):

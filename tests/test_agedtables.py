@@ -449,7 +449,8 @@ def test_aged_cell_takes_the_mission_figures_and_leaves_out_a_missed_group():
     record = agedtables.aged_cell(cell, tables, direct, {"CLK -> D hold_rising when !A"}, "tt_aged")
     names = [agedtables.group_name(timing) for timing in record["timing"]]
     assert "CLK -> D hold_rising when !A" not in names and len(names) == 4
-    assert record["left_out"] == ["CLK -> D hold_rising when !A: missed the unseen-vector gate"]
+    assert record["left_out"] == ["CLK -> D hold_rising when !A: missed the unseen-vector gate "
+                                  f"(signoff/pending aged-arc/{cell['cell']}/CLK-D/hold_rising@!A)"]
     (width,) = [t for t in record["timing"] if t["timing_type"] == "min_pulse_width"]
     assert width["tables"] == pulse and record["pins"][0]["fall_capacitance"] == 0.55
     assert record["pins"][0]["fall_capacitance_range"] == [0.52, 0.55]

@@ -387,3 +387,26 @@ def test_garbled_range_fails(header, value):
     cell["pins"][0]["rise_capacitance_range"] = value
     with pytest.raises(LibertyError):
         liberty.write_cell(header, cell, "rudas_tt")
+
+
+def test_left_out_groups_are_named_in_comments_that_tools_read_past(tmp_path, header):
+    cell = load("dff")
+    cell["left_out"] = ["CLK -> D hold_rising: missed the unseen-vector gate "
+                        "(signoff/pending aged-arc/DFFHQNx2_ASAP7_75t_R/CLK-D/hold_rising)"]
+    path = write(tmp_path, header, cell, "aged")
+    text = path.read_text()
+    assert ("    /* left out: CLK -> D hold_rising: missed the unseen-vector gate "
+            "(signoff/pending aged-arc/DFFHQNx2_ASAP7_75t_R/CLK-D/hold_rising) */") in text
+    merged = tmp_path / "merged.lib"
+    merged.write_text(liberty.merge([path], "rudas_tt"))
+    assert "/* left out: CLK -> D hold_rising" in merged.read_text()
+    check_opensta(tmp_path, merged, ["DFFHQNx2_ASAP7_75t_R"])
+    check_yosys(merged)
+    assert parse_liberty(text).get_groups("cell")[0].args[0] == "DFFHQNx2_ASAP7_75t_R"
+
+
+def test_left_out_line_that_would_close_its_comment_fails(header):
+    cell = load("dff")
+    cell["left_out"] = ["CLK -> D hold_rising: a reason with */ in it"]
+    with pytest.raises(LibertyError, match="would end its comment"):
+        liberty.write_cell(header, cell, "rudas_tt")
