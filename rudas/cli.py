@@ -108,13 +108,25 @@ def command_arcs(args):
 
 def command_characterise(args):
     from .measure import tasks
-    shifts = None
+    shifts, variant = None, None
+    if args.counter_stress and args.worst_case:
+        raise SystemExit("rudas characterise: --counter-stress and --worst-case are two different ageings; give one")
     if args.counter_stress:
         from . import counterage
-        shifts = counterage.cell_shifts(args.counter_stress, args.cell)
-    tasks.main(args.cell, args.corner, args.out, jobs=args.jobs, task=args.task, shifts=shifts,
-               variant="counter" if shifts is not None else None)
+        shifts, variant = counterage.cell_shifts(args.counter_stress, args.cell), "counter"
+    elif args.worst_case:
+        from . import stress
+        shifts, variant = worst_shifts(args.cell, args.profile), "worst"
+    tasks.main(args.cell, args.corner, args.out, jobs=args.jobs, task=args.task, shifts=shifts, variant=variant)
     return 0
+
+
+def worst_shifts(cell_name, profile_path):
+    """{device: V} of a cell that no design drives, at the profile's worst-case delta-VT."""
+    from . import kit, stress
+    kit.check_cells([cell_name])
+    result = stress.worst_case_stress(cell_name, stress.read_profile(profile_path))
+    return {device["device"]: device["dvt"] for device in result["devices"]}
 
 
 def command_counter_stress(args):
@@ -149,7 +161,7 @@ def command_grids(args):
 
 def command_stress(args):
     from . import stress
-    stress.main(args.cell, args.profile, args.out or f"build/stress/{args.cell}.json")
+    stress.main(args.cell, args.profile, args.out or f"build/stress/{args.cell}.json", worst=args.worst_case)
     return 0
 
 
@@ -176,6 +188,10 @@ def command_aged_netlist(args):
         from . import counterage
         out = ageing.write_aged_netlist(args.cell, args.corner, counterage.cell_shifts(args.counter_stress, args.cell))
         print(f"{args.cell}: aged netlist at {args.corner} from the counter's activity ({ageing.ROUTE}) -> {out}")
+        return 0
+    if args.worst_case:
+        out = ageing.write_aged_netlist(args.cell, args.corner, worst_shifts(args.cell, args.profile))
+        print(f"{args.cell}: aged netlist at {args.corner} at the profile's worst-case delta-VT ({ageing.ROUTE}) -> {out}")
         return 0
     result = stress.stress(args.cell, stress.read_profile(args.profile))
     out = ageing.mission_netlist(args.cell, args.corner, result)
@@ -324,6 +340,9 @@ def parser():
                                                          "recovery", "removal", "non_seq", "leakage"])
     p.add_argument("--counter-stress", help="measure on the cell's aged copy at the shifts this counter stress "
                                              "file gives it (rudas counter-stress); the part is of CORNER_aged")
+    p.add_argument("--worst-case", action="store_true", help="measure on the cell's aged copy at the profile's "
+                                                             "worst-case delta-VT (a cell no design drives)")
+    p.add_argument("--profile", default="config/mission_profile.toml", help="the mission profile of --worst-case")
 
     p = command("counter-stress", "each counter instance's transistor shifts from the counter activity, and each "
                 "combinational cell's aged model", command_counter_stress, "profile")
@@ -346,6 +365,8 @@ def parser():
     p = command("stress", "per-transistor alpha and delta-VT of one cell under the mission profile", command_stress,
                 "cell", "profile")
     p.add_argument("--out", help="default: build/stress/CELL.json")
+    p.add_argument("--worst-case", action="store_true", help="a cell that no design drives: every transistor at "
+                                                             "the profile's greatest delta-VT over alpha")
 
     command("alphacheck", "Markov alpha against a seeded ngspice run with random inputs", command_alphacheck,
             "cell", "profile", "corner")
@@ -360,6 +381,8 @@ def parser():
                 "cell", "corner", "profile")
     p.add_argument("--counter-stress", help="a combinational cell of the counter: at the shifts this counter stress "
                                              "file gives its aged model, not the profile's")
+    p.add_argument("--worst-case", action="store_true", help="a cell that no design drives: every transistor at the "
+                                                             "profile's greatest delta-VT over alpha")
 
     p = command("aged", "direct aged runs of one chunk of the sampled delta-VT vectors", command_aged,
                 "cell", "corner", "jobs", "out")

@@ -167,6 +167,8 @@ def worst_case_stress(cell_name, profile):
     delta-VT that the profile's constants give over alpha from 0 to 1. Aged delay rises with every
     shift (the monotonicity check), so this vector bounds the cell under any input activity."""
     cell = netlist.read_cell(cell_name, kit.netlist_path())
+    if cell.name in kit.load_cells_config()["first_set"]:
+        raise StressError(f"{cell_name} is a cell of the first set, which the mission profile ages")
     alpha, _ = worst_case(profile)
     devices = []
     for device in cell.devices:
@@ -325,10 +327,10 @@ def report_lines(result):
     return lines
 
 
-def main(cell_name, profile_path, out):
+def main(cell_name, profile_path, out, worst=False):
     profile = read_profile(profile_path)
     kit.check_cells([cell_name])
-    result = stress(cell_name, profile)
+    result = worst_case_stress(cell_name, profile) if worst else stress(cell_name, profile)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")

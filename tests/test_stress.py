@@ -208,3 +208,18 @@ def test_worst_case_stress_ages_every_transistor_alike(profile):
     assert result["worst_case"] and len(result["devices"]) == 8     # the kit netlist: M0 to M7
     assert {round(device["dvt"], 9) for device in result["devices"]} == {round(stress.worst_case(profile)[1], 9)}
     assert "peaks at alpha 0.8755" in stress.report_lines(result)[0]
+
+
+def test_worst_shifts_of_a_cell_and_the_first_set_refused(profile):
+    from rudas import cli
+    shifts = cli.worst_shifts("XOR2xp5_ASAP7_75t_R", PROFILE)
+    assert shifts and all(value == pytest.approx(0.0150286, rel=1e-4) for value in shifts.values())
+    with pytest.raises(StressError, match="first set"):
+        stress.worst_case_stress("DFFHQNx2_ASAP7_75t_R", profile)
+
+
+def test_characterise_takes_one_ageing_at_a_time(tmp_path):
+    from rudas import cli
+    with pytest.raises(SystemExit, match="give one"):
+        cli.main(["characterise", "AND2x2_ASAP7_75t_R", "--task", "leakage", "--worst-case",
+                  "--counter-stress", str(tmp_path / "counter.json"), "--out", str(tmp_path / "x.json")])
