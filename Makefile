@@ -191,7 +191,13 @@ sample-aged: $(AGED_LIBRARY) aged-check-$(SAMPLE) counter-aged-cells
 $(AGED_FULL_LIBRARY): $(foreach cell,$(AGED_CELLS),$(AGED_LIB_DIR)/$(cell).lib) $(COUNTER_AGED_LIBS) $(WORST_CASE_LIBS)
 	$(RUDAS) merge $^ --library rudas_$(AGED_CORNER) --out $@
 
-library-aged: $(AGED_FULL_LIBRARY) $(foreach cell,$(AGED_CELLS),aged-check-$(cell))
+# the worst-case aged cells' check: delay at 0, 0.5, 1 and 1.5 times the worst-case vector may not fall
+.PHONY: $(foreach cell,$(WORST_CASE_CELLS),worst-check-$(cell))
+$(foreach cell,$(WORST_CASE_CELLS),worst-check-$(cell)): worst-check-%: $(BUILD)/lib/aged/$(AGED_CORNER)/%.lib
+	$(RUDAS) worst-monotone $* --corner $(CORNER) --jobs $(JOBS)
+
+library-aged: $(AGED_FULL_LIBRARY) $(foreach cell,$(AGED_CELLS),aged-check-$(cell)) \
+        $(foreach cell,$(WORST_CASE_CELLS),worst-check-$(cell))
 	$(RUDAS) arcs --liberty $(AGED_FULL_LIBRARY) --corner $(CORNER) --pending signoff/pending \
 	    --unbuilt-kinds $(filter-out $(AGED_KINDS),$(ALL_AGED_KINDS)) \
 	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)$(AGED_TAG)_library.txt

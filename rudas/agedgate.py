@@ -318,3 +318,53 @@ def main_monotone(cell_name, corner_name, model_path, runs, pending_path):
               f"{state}")
         unlisted += not row["monotone"] and name not in listed
     return 1 if unlisted else 0
+
+
+# Monotonicity of a cell aged whole at the worst-case vector (no model): direct runs on its ray
+
+WORST_RAY = (0.0, 0.5, 1.0, RAY_END)
+
+
+def worst_rows(direct_by_factor):
+    """One row per delay case and table of the direct runs at each factor of WORST_RAY times the
+    worst-case vector, {factor: {key: ps}}; a factor or a key missing from one run raises."""
+    missing = [factor for factor in WORST_RAY if factor not in direct_by_factor]
+    if missing:
+        raise AgedTableError(f"no direct run at {missing[0]:g} x the worst-case vector")
+    keys = sorted(key for key in direct_by_factor[0.0] if parse_key(key)[0][2].startswith("cell_"))
+    if not keys:
+        raise AgedTableError("the direct runs hold no delay")
+    rows = []
+    for key in keys:
+        try:
+            values = [direct_by_factor[factor][key] for factor in WORST_RAY]
+        except KeyError:
+            raise AgedTableError(f"{key}: missing from a direct run on the ray") from None
+        table, point = parse_key(key)
+        rows.append({"case": table[1], "table": table[2], "point": point, "direct": values,
+                     "monotone": not falls(values)})
+    return rows
+
+
+def main_worst_monotone(cell_name, corner_name, profile_path, pending_path, jobs=1):
+    """Direct runs of a worst-case aged cell at 0, 0.5, 1 and RAY_END times its vector at the last
+    subgrid point; 1 when a delay falls and signoff/pending does not list it as monotone/CASE/TABLE."""
+    from rudas import stress
+    listed = set(pending.keys(pending_path))
+    result = stress.worst_case_stress(cell_name, stress.read_profile(profile_path))
+    worst = {device["device"]: device["dvt"] for device in result["devices"]}
+    direct = {}
+    for factor in WORST_RAY:
+        shifts = {device: factor * value for device, value in worst.items()}
+        direct[factor], _ = aged.run_points(cell_name, corner_name, shifts, f"worst_ray{factor:g}",
+                                            lambda slews, loads: [aged.subgrid(slews, loads)[-1]],
+                                            lambda data, clock: [], (), jobs, folder="points")
+    unlisted = 0
+    for row in worst_rows(direct):
+        name = f"monotone/{row['case'].replace(' ', '')}/{row['table']}"
+        state = "monotone" if row["monotone"] else ("NOT MONOTONE, listed" if name in listed else "NOT MONOTONE")
+        print(f"{cell_name} {row['case']} {row['table']}: direct at {row['point'][0]:g} ps, {row['point'][1]:g} fF "
+              f"for {', '.join(f'{factor:g}' for factor in WORST_RAY)} x the worst-case vector: "
+              f"{', '.join(f'{value:.2f}' for value in row['direct'])} ps  {state}")
+        unlisted += not row["monotone"] and name not in listed
+    return 1 if unlisted else 0

@@ -263,6 +263,11 @@ def command_aged_monotone(args):
     return agedgate.main_monotone(args.cell, args.corner, args.model, args.runs, args.pending)
 
 
+def command_worst_monotone(args):
+    from . import agedgate
+    return agedgate.main_worst_monotone(args.cell, args.corner, args.profile, args.pending, args.jobs)
+
+
 def command_derate(args):
     from . import derate
     if bool(args.design) != bool(args.design_out):
@@ -433,6 +438,10 @@ def parser():
     p = command("aged-monotone", "predicted and direct delay along the ray to 1.5 times the mission",
                 command_aged_monotone, "cell", "corner", "model")
     p.add_argument("runs", nargs="+", help="chunk files with the zero and mission vectors, and the ray point files")
+    p.add_argument("--pending", default="signoff/pending")
+
+    p = command("worst-monotone", "direct delay of a worst-case aged cell at 0, 0.5, 1 and 1.5 times its vector",
+                command_worst_monotone, "cell", "corner", "profile", "jobs")
     p.add_argument("--pending", default="signoff/pending")
 
     p = command("derate", "cell-delay derates of an aged Liberty against its fresh one, as an OpenSTA SDC",

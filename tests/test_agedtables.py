@@ -605,3 +605,39 @@ def test_verdict_with_a_pending_list(tmp_path, capsys):
     assert agedgate.main_verdict(gate) == 1
     with pytest.raises(PendingError, match="does not exist"):
         agedgate.main_verdict(gate, pending_path=tmp_path / "none")
+
+
+# The worst-case aged cells: direct runs on the ray, no model
+
+RISE = "delay|A to Y|A rise|cell_rise|320|11.52"
+FALL = "delay|A to Y|A fall|cell_fall|320|11.52"
+SLEW = "delay|A to Y|A rise|rise_transition|320|11.52"
+
+
+def worst_runs(rise, fall):
+    return {factor: {RISE: r, FALL: f, SLEW: 1.0} for factor, r, f in zip(agedgate.WORST_RAY, rise, fall)}
+
+
+@pytest.mark.parametrize("rise, fall, falling", [
+    ([10.0, 10.2, 10.4, 10.6], [11.0, 11.1, 11.2, 11.3], []),
+    ([10.0, 10.2, 10.19, 10.6], [11.0, 11.1, 11.2, 11.3], ["cell_rise"]),       # falls by 0.01 ps
+    ([10.0, 10.2, 10.4, 10.6], [11.0, 11.1, 11.2, 11.19], ["cell_fall"]),       # the other table, last step
+    ([10.0, 10.0, 10.0, 10.0], [11.0, 11.0, 11.0, 11.0], []),                   # flat does not fall
+])
+def test_worst_rows_find_a_falling_delay(rise, fall, falling):
+    rows = agedgate.worst_rows(worst_runs(rise, fall))
+    assert [row["table"] for row in rows] == ["cell_fall", "cell_rise"]    # delays only, no transition
+    assert sorted(row["table"] for row in rows if not row["monotone"]) == falling
+
+
+def test_worst_rows_need_every_factor_and_key():
+    runs = worst_runs([1, 2, 3, 4], [1, 2, 3, 4])
+    del runs[agedgate.RAY_END]
+    with pytest.raises(agedtables.AgedTableError, match="no direct run at 1.5"):
+        agedgate.worst_rows(runs)
+    runs = worst_runs([1, 2, 3, 4], [1, 2, 3, 4])
+    del runs[0.5][FALL]
+    with pytest.raises(agedtables.AgedTableError, match="missing from a direct run"):
+        agedgate.worst_rows(runs)
+    with pytest.raises(agedtables.AgedTableError, match="no delay"):
+        agedgate.worst_rows({factor: {SLEW: 1.0} for factor in agedgate.WORST_RAY})
