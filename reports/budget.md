@@ -216,6 +216,24 @@ after the library build. In CI it runs on one job beside `signoff run signoff/sa
 ## CI
 
 `git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
+6f7e77b, which adds the capacitance ranges, the two-stage check beside the sample's signoff and the
+design derate file to the aged counter, on two pinned cores, with `make library JOBS=6` and the
+ICGx1 probe runs of the ageing model (issue 27) on the other six cores. The times `.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample` (nine cells), with `make test` beside it (1163 tests, 6 strict xfails, 698 s in pytest) | 1367 s | 22 min 47 s |
+| `signoff run signoff/sample.toml` (seven faults in 238 s), with `make counter-check`, `make counter-paths JOBS=1` and `make two-stage JOBS=1` beside it | 1618 s | 4 min 11 s |
+| `make -j2 sample-aged AGED_CUT=ci` (DFFHQNx2 without hold, and the five aged combinational cells) | 3106 s | 24 min 48 s |
+| `signoff run signoff/sample_aged.toml` (seven faults in 180 s), with `make counter-aged JOBS=1` beside it | 3293 s | 3 min 7 s |
+
+It ended with exit 0 in 54 min 54 s (101.7 core-minutes of user time, 5.6 of system time), inside
+the 60 minutes of CI and 4 min 54 s past the 50 the architecture aims at. The run below, at 4542abc
+with a second CI run beside it, took 49 min 42 s.
+
+The run before it:
+
+`git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
 4542abc on two pinned cores of this machine (AMD EPYC, KVM, 8 cores in all), with the same script
 on a second clone on the other six cores (`taskset -c 2-7`) for its first 22 minutes. The times
 `.ci/run` prints:
