@@ -227,6 +227,18 @@ signoff-sample-aged:
 reports/unseen_%_$(CORNER).md: $(BUILD)/ageing/%/$(CORNER)/gate.json
 	$(RUDAS) unseen-gate $< --pending signoff/pending --report $@ --commit $$(git rev-parse --short HEAD)
 
+# The ageing model's study of one cell (delay alone): the plane fitted on two boxes against direct
+# runs at the mission vector, its multiples and each transistor alone (make ageing-study CELL=...)
+$(BUILD)/study/%_$(CORNER).json: $(TABLES)/parts/%.delay.json config/ageing.toml config/mission_profile.toml
+	$(RUDAS) ageing-study $* --corner $(CORNER) --jobs $(JOBS) --out $@
+
+reports/ageing_study_%_$(CORNER).md: $(BUILD)/study/%_$(CORNER).json
+	$(RUDAS) ageing-study-report $< --out $@ --commit $$(git rev-parse --short HEAD)
+
+CELL ?= ICGx1_ASAP7_75t_R
+.PHONY: ageing-study
+ageing-study: reports/ageing_study_$(CELL)_$(CORNER).md
+
 reports/aged_$(SAMPLE)_$(CORNER).md: $(CHUNK_FILES) $(AGED)/pulse_mission.json
 	$(RUDAS) aged-report $^ --out $@ --commit $$(git rev-parse --short HEAD)
 

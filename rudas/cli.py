@@ -222,6 +222,18 @@ def command_aged_report(args):
     return 0
 
 
+def command_ageing_study(args):
+    from . import ageingstudy
+    ageingstudy.run(args.cell, args.corner, args.out, jobs=args.jobs)
+    return 0
+
+
+def command_ageing_study_report(args):
+    from . import ageingstudy
+    ageingstudy.main_report(args.runs, args.out, args.commit)
+    return 0
+
+
 def command_aged_points(args):
     from . import aged
     aged.main_points(args.cell, args.corner, args.vector, args.out, kinds=aged.check_kinds(args.kinds),
@@ -406,6 +418,13 @@ def parser():
     p = command("aged-report", "report of the direct aged runs: the range of each shift", command_aged_report,
                 "out", "commit")
     p.add_argument("chunks", nargs="+")
+
+    command("ageing-study", "direct delay runs of one cell on two boxes, the mission ray and single transistors",
+            command_ageing_study, "cell", "corner", "jobs", "out")
+    p = command("ageing-study-report", "the ageing model study's report from its runs", command_ageing_study_report,
+                "out")
+    p.add_argument("runs")
+    p.add_argument("--commit", required=True)
 
     p = command("aged-points", "direct aged runs of one gate or ray vector off the subgrid", command_aged_points,
                 "cell", "corner", "jobs", "out")

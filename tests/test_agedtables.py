@@ -6,7 +6,7 @@ import json
 import numpy
 import pytest
 
-from rudas import agedgate, agedtables, regression, stress
+from rudas import agedgate, agedtables, ageing, regression, stress
 from rudas.agedtables import AgedTableError
 from rudas.pending import PendingError
 from rudas.regression import RegressionError
@@ -192,6 +192,36 @@ def test_ridge_recovers_a_linear_shift_at_an_unseen_vector():
     assert model_set["fitted_on"][0] == "fit00" and len(model_set["fitted_on"]) == 40
 
 
+# ICGx1's CLK to GCLK rise at 320 ps and 0.72 fF, each transistor alone at 10 and 25 mV
+# (reports/ageing_study_ICGx1_ASAP7_75t_R_tt.md): two fingers at 0.211 ps per mV, two at -0.069,
+# one at 0.024; the others about nothing
+HAND = {"M9": 0.211, "M10": 0.211, "M22": -0.069, "M23": -0.069, "M25": 0.024}
+
+
+def hand_linear_runs(box_mv):
+    devices = [f"M{number}" for number in range(26)]
+    sample = ageing.latin_hypercube(devices, 40, 4711, box_mv)
+    named = [("zero", {device: 0.0 for device in devices})]
+    merged = {"zero": {"delay|L|C|cell_rise|320|0.72": 39.05}}
+    for number, shifts in enumerate(sample):
+        named.append((f"fit{number:02d}", shifts))
+        merged[f"fit{number:02d}"] = {"delay|L|C|cell_rise|320|0.72": 39.05 + sum(
+            slope * 1000.0 * shifts[device] for device, slope in HAND.items())}
+    return merged, named, devices
+
+
+@pytest.mark.parametrize("device", ["M10", "M22", "M25"])
+def test_one_transistor_alone_against_a_hand_built_linear_case(device):
+    """A shrunken coefficient fails: the shift of one transistor alone at 10 mV is its slope times
+    10 within 1 %, on the configured box, 26 devices and 40 fitting vectors."""
+    merged, named, devices = hand_linear_runs(ageing.load_sample_config()["box_mv"])
+    model_set = regression.fit(merged, named, seed=2718)
+    alone = {other: (0.010 if other == device else 0.0) for other in devices}
+    predicted = regression.predict(model_set, alone)["delay|L|C|cell_rise|320|0.72"]
+    # by hand: M10 0.211 x 10 = 2.11 ps, M22 -0.69 ps, M25 0.24 ps
+    assert predicted == pytest.approx(HAND[device] * 10.0, rel=0.01, abs=0.002)
+
+
 def test_ridge_is_repeatable_with_its_seed():
     merged, named = linear_runs()
     assert regression.fit(merged, named, seed=7) == regression.fit(merged, named, seed=7)
@@ -332,9 +362,10 @@ def test_a_hot_profile_leaves_the_box(tmp_path):
     path.write_text(text)
     result = stress.stress("DFFHQNx2_ASAP7_75t_R", stress.read_profile(path))
     mission = {device["device"]: device["dvt"] for device in result["devices"]}
-    assert regression.outside_box(mission, 50.0)
+    box = ageing.load_sample_config()["box_mv"]
+    assert regression.outside_box(mission, box)
     example = stress.stress("DFFHQNx2_ASAP7_75t_R", stress.read_profile(stress.kit.ROOT / "config" / "mission_profile.toml"))
-    assert regression.outside_box({d["device"]: d["dvt"] for d in example["devices"]}, 50.0) == []
+    assert regression.outside_box({d["device"]: d["dvt"] for d in example["devices"]}, box) == []
 
 
 def test_report_gives_the_worst_of_each_kind_and_the_model_on_the_subgrid():

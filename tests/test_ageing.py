@@ -140,3 +140,16 @@ def test_sample_config_needs_two_seeds(tmp_path):
     path.write_text("box_mv = 50.0\nfit_vectors = 40\nfit_seed = 1\ncheck_vectors = 4\ncheck_seed = 2\n")
     with pytest.raises(AgeingError, match="model_seed is missing"):
         ageing.load_sample_config(path)
+
+
+def test_box_holds_the_ray_at_the_profiles_worst_case():
+    """The sampled box reaches 1.5 times the greatest delta-VT of the mission profile (the
+    monotonicity ray's end), so the model is fitted over where it is used and no further than
+    needed; by hand, 1.5 x 15.03 mV = 22.5 mV, inside 25."""
+    from rudas import aged, stress
+    profile = stress.read_profile(kit.ROOT / "config" / "mission_profile.toml")
+    _, worst = stress.worst_case(profile)
+    reach = aged.RAY_FACTORS["ray_high"] * 1000.0 * worst
+    assert reach == pytest.approx(22.54, abs=0.01)
+    box = ageing.load_sample_config()["box_mv"]
+    assert reach <= box < 2.0 * reach
