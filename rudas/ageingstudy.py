@@ -139,6 +139,11 @@ def single_sum(runs):
     return total
 
 
+def label(key):
+    """A figure's name for a table cell: its case and table (and point), without the arc."""
+    return " ".join(key.split("|")[2:])
+
+
 def point_key(key):
     """(figure without its point, slew, load) of 'delay|ARC|CASE|TABLE|SLEW|LOAD'."""
     parts = key.split("|")
@@ -220,7 +225,7 @@ def report(path, seed=None):
         for slew, load in POINTS:
             key = f"{figure}|{slew:g}|{load:g}"
             cells = [f"{table_shift(predicted[box], figure, slew, load, slews, loads):.3f}" for box in BOXES_MV]
-            lines.append(f"| {figure.split('|', 2)[2]} | {slew:g} | {load:g} | {mission[key]:.3f} | "
+            lines.append(f"| {label(figure)} | {slew:g} | {load:g} | {mission[key]:.3f} | "
                          f"{summed[key]:.3f} | " + " | ".join(cells) + " |")
     lines += ["", "## Each model's worst error against the design target", "",
               "Over every delay and slew figure of the subgrid; the target is the smaller of "
@@ -233,14 +238,14 @@ def report(path, seed=None):
                         and name[len(box_name(box_mv, "check")):].isdigit())
         for name, row in judge(runs, model, names + checks, slews, loads).items():
             lines.append(f"| box {box_mv:g} mV | {name} | {row['ratio']:.2f} | {row['error']:+.3f} | "
-                         f"{row['direct']:.3f} | {row['figure'].split('|', 2)[2]} |")
+                         f"{row['direct']:.3f} | {label(row['figure'])} |")
     lines += ["", "## The fitted planes at the mission vector's corner", "",
               "| model | figure | penalty | intercept ps |", "|---|---|---|---|"]
     for box_mv, model in models.items():
         for figure in figures:
             key = f"{figure}|{POINTS[-1][0]:g}|{POINTS[-1][1]:g}"
             fitted = model["models"][key]
-            lines.append(f"| box {box_mv:g} mV | {figure.split('|', 2)[2]} at {POINTS[-1][0]:g} ps, "
+            lines.append(f"| box {box_mv:g} mV | {label(figure)} at {POINTS[-1][0]:g} ps, "
                          f"{POINTS[-1][1]:g} fF | {fitted['alpha']:g} | {fitted['intercept']:+.3f} |")
     return lines
 
