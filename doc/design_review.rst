@@ -3,8 +3,9 @@ Design review table
 
 This table follows the findings of the design review of the plan: R1 to R12 from the first
 review, R13 to R18 from the second (also issue 6, cases 1 to 6), R19 to R22 from the review of
-the amended plan, R23 from the aged counter's run and R24 from the review of its amendments. Each row gives the failing case, the
-severity as the review gave it (as the run showed it, for R23), the fix as the project has it
+the amended plan, R23 from the aged counter's run, R24 and R26 from the review of its amendments, and one row for the
+ageing model's plane, found by a run (issue 27). Each row gives the failing case, the
+severity as the review gave it (as the run showed it, for R23 and the ageing model's plane), the fix as the project has it
 now, and what covers it now: a test, a run, or the row of ``signoff/pending`` that keeps it open.
 Where a part is not built, the row states the rule the finding fixes for it.
 
@@ -435,6 +436,43 @@ Where a part is not built, the row states the rule the finding fixes for it.
        and the counter's min and max paths (``make counter-paths`` in CI, ``side/counter-tt``:
        every max path +3.03 to +7.72 % above the run; 5 of 8 min paths +0.59 to +2.42 % above
        it, against +2.80 to +7.41 % before the ranges, reports/paths_tt.md from the run at 6d05968)
+   * - R26. Probability 0.5 did not bound the cells that no design exercises
+     - With the example profile, delta-VT is 9.98 mV at alpha 0.5 and 15.03 mV at alpha 0.876,
+       so an AND2x2 input high 88 % of the time ages one device about 50 % more than a 0.5
+       library assumes.
+     - medium
+     - AND2x2, OR2x2 and XOR2xp5 are aged at their worst-case vector, every transistor at the
+       greatest delta-VT over alpha from 0 to 1 (``stress.worst_case``, ``rudas stress
+       --worst-case``, ``make`` rules in ``library-aged``), and their aged delay is checked
+       monotone by direct runs at 0, 0.5, 1 and 1.5 times that vector (``rudas worst-monotone``).
+       ``reports/stress.md`` names the cells and the alpha at which each transistor peaks.
+     - ``tests/test_stress.py::test_worst_case_by_hand`` (the peak alpha and its value against a
+       hand maximisation), ``::test_worst_case_at_alpha_one``, ``::test_worst_case_at_alpha_zero``,
+       ``::test_worst_case_against_a_dense_scan``; the full aged library with these cells has not
+       run, so ``aged/off-counter-cells`` stays in ``signoff/pending``
+   * - The ageing model's plane (issue 27)
+     - ICGx1's aged table understated the rising output's mission shift by 12 to 37 % (CLK to
+       GCLK at 320 ps, 0.72 fF: 2.00 ps against 3.19 ps in ngspice). The cause is not shrinkage:
+       cross-validation chose the smallest penalty there (0.001), so ridge and least squares
+       agree. Over the sampled box of 0 to 50 mV the shift is no plane: each transistor alone is
+       linear (M10 0.211 ps per mV at 10 and at 25 mV) and the single-transistor shifts add up to
+       the mission shift (3.04 against 3.19 ps), but a transistor's sensitivity moves with the
+       other transistors' shifts, so the plane fitted over the box takes the slopes of the box's
+       centre (M10 0.241) and an intercept of -2.46 ps, and the mission vector (4 to 15 mV every
+       transistor) lies in the box's low corner, where that intercept dominates.
+     - high
+     - The box is the profile's reach: 1.5 times the greatest delta-VT the profile gives (the
+       monotonicity ray's end), rounded up to 25 mV (``config/ageing.toml``). On the same
+       fitting vectors scaled to that box the intercept is -0.57 ps and the mission shift at
+       320 ps, 0.72 fF is 3.13 ps against 3.19; every shift of the four points of the finding lies
+       within 4 % of ngspice (``reports/ageing_study_ICGx1_ASAP7_75t_R_tt.md``). The
+       figures the model still misses by its design target (falling slew at 320 ps, shifts
+       of 0.2 to 1.1 ps, 0.20 to 0.56 ps off) are listed in that report.
+     - ``tests/test_agedtables.py::test_one_transistor_alone_against_a_hand_built_linear_case``
+       (26 transistors, 40 vectors; the planted ``ridge_fixed_penalty`` fault fails it),
+       ``tests/test_ageing.py::test_box_holds_the_ray_at_the_profiles_worst_case``,
+       ``tests/test_ageingstudy.py``; the study's runs (``make ageing-study
+       CELL=ICGx1_ASAP7_75t_R``); the unseen-vector gate of every aged cell on the new box
 
 Second review (issue 6)
 -----------------------

@@ -166,7 +166,7 @@ mission profile alone, so that the gate can judge the model at vectors it never 
 
 | stage | command | output |
 |---|---|---|
-| sample | `rudas sample CELL` | 40 fitting and 4 check vectors, one shift a transistor, Latin hypercube on 0 to 50 mV (config/ageing.toml) |
+| sample | `rudas sample CELL` | 40 fitting and 4 check vectors, one shift a transistor, Latin hypercube on 0 to 25 mV, the profile's reach (config/ageing.toml) |
 | direct runs | `rudas aged CELL --chunk N` | every delay case at the 4 x 4 subgrid (5, 20, 80, 320 ps by the loads at positions 0, 2, 4, 6), setup, hold, recovery and removal at the table corners and 160 ps, bisected together at 0.5 ps, on the zero, sampled and mission vectors |
 | gate and ray runs | `rudas aged-points CELL --vector V` | the check and mission vectors off the subgrid; 0.5 and 1.5 times the mission at the last subgrid point |
 | mission netlist | `rudas aged-pulse CELL`, `rudas aged-netlist CELL` | pulse width (replayed at plus and minus 1 ps), the non-sequential constraints, pin capacitance and leakage of every state on the mission-aged netlist |
