@@ -175,6 +175,13 @@ mission profile alone, so that the gate can judge the model at vectors it never 
 | tables | `rudas aged-tables CELL` | fresh table plus predicted shift; pulse width, non-sequential constraints, capacitance and leakage as measured |
 | shifts | `rudas aged-shifts CELLS` | the smallest and largest mission shift of each cell and arc kind (reports/aged_shifts_tt.md) |
 | monotonicity | `rudas aged-monotone CELL` | predicted delay along 0 to 1.5 times the mission, and the direct runs on it |
+| study | `make ageing-study CELL=...` (`rudas ageing-study`, `rudas ageing-study-report`) | delay runs of one cell on the 50 and 25 mV boxes, the mission vector's multiples and each transistor alone, against the plane fitted on each box (reports/ageing_study_ICGx1_ASAP7_75t_R_tt.md) |
+
+The box is the reach of the mission profile: 1.5 times the greatest delta-VT the profile's constants
+give, the end of the monotonicity ray, rounded up to 25 mV. Over 0 to 50 mV the shift is no plane
+(a transistor's sensitivity moves with the other transistors' shifts), and a plane fitted there put
+ICGx1's rising mission shift at 2.00 ps against 3.19 ps in ngspice; on the 25 mV box the plane gives
+3.13 ps (the study's report).
 
 The aged table is the fresh table on its full grid plus the shift predicted at the mission vector.
 Between subgrid points a delay or slew shift is interpolated linearly in slew and load (not in log
