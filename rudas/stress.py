@@ -176,18 +176,23 @@ def worst_case_stress(cell_name, profile):
                  "alpha": alpha, "x_share": 0.0}
         found.update(delta_vt(alpha, profile))
         devices.append(found)
+    return dict(stress_result(cell_name, profile, 0, devices), worst_case=True)
+
+
+def stress_result(cell_name, profile, states, devices):
+    """The stress result of a cell: its devices with their alpha and delta-VT, and the clamped and
+    X-gated transistors among them."""
     return {
         "cell": cell_name,
         "profile": profile.path,
         "temperature_c": profile.temperature_c,
         "extrapolation": profile.extrapolated,
         "handling": HANDLING,
-        "worst_case": True,
-        "states": 0,
+        "states": states,
         "devices": devices,
         "clamped": [{"device": d["device"], "term": term, "raw": d[f"{term}_raw"]}
                     for d in devices for term in ("slow", "fast") if d[f"{term}_raw"] < 0],
-        "x_gates": [],
+        "x_gates": [d["device"] for d in devices if d["x_share"] > 0],
     }
 
 
@@ -292,18 +297,7 @@ def stress(cell_name, profile):
     devices = device_alphas(cell, shares)
     for device in devices:
         device.update(delta_vt(device["alpha"], profile))
-    return {
-        "cell": cell_name,
-        "profile": profile.path,
-        "temperature_c": profile.temperature_c,
-        "extrapolation": profile.extrapolated,
-        "handling": HANDLING,
-        "states": len(shares),
-        "devices": devices,
-        "clamped": [{"device": d["device"], "term": term, "raw": d[f"{term}_raw"]}
-                    for d in devices for term in ("slow", "fast") if d[f"{term}_raw"] < 0],
-        "x_gates": [d["device"] for d in devices if d["x_share"] > 0],
-    }
+    return stress_result(cell_name, profile, len(shares), devices)
 
 
 def report_lines(result):
