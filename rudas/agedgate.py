@@ -12,6 +12,10 @@ from rudas.agedtables import (AgedTableError, aged_timing, by_table, constraint_
 DELAY_SHARE = 0.05               # of the direct value
 DELAY_FLOOR = 2.0                # ps
 CONSTRAINT_BOUND = 3.0           # ps
+# the model's design target inside the gate (issue 27): the smaller of 3 % or 1.2 ps of the aged
+# value and 10 % or 0.2 ps of the direct shift, each the larger of its two
+TARGET_AGED = (0.03, 1.2)
+TARGET_SHIFT = (0.10, 0.2)
 RAY_STEPS = 16
 # the arc kinds of the gate rows; the first four are listed in every report, the others where the
 # cell has them
@@ -25,6 +29,13 @@ def bound(kind, direct):
     if kind == "delay":
         return max(DELAY_SHARE * abs(direct), DELAY_FLOOR)
     return CONSTRAINT_BOUND
+
+
+def design_target(direct, fresh):
+    """The model's design target in ps at one point: direct is the aged run, fresh the zero
+    vector's run by the same method."""
+    return min(max(TARGET_AGED[0] * abs(direct), TARGET_AGED[1]),
+               max(TARGET_SHIFT[0] * abs(direct - fresh), TARGET_SHIFT[1]))
 
 
 def worst_row(rows):
@@ -60,6 +71,7 @@ def gate_rows(cell, cases, case_groups, model_set, gate_vectors, direct_runs):
     for key in model_set["models"]:
         table, point = parse_key(key)
         fitted.setdefault(table[0], set()).add(point)
+    zero = direct_runs.get("zero")
     for vector, shifts in gate_vectors:
         if vector not in direct_runs:
             raise AgedTableError(f"no direct runs of gate vector {vector}")
@@ -71,14 +83,42 @@ def gate_rows(cell, cases, case_groups, model_set, gate_vectors, direct_runs):
                 continue
             kind = liberty.timing_kind(timing["timing_type"])
             for name, table in tables.items():
+                fresh = None
                 for point, direct in group_direct(cell, timing, case_groups, direct_runs[vector], name).items():
                     value = interpolate.bilinear(table["index_1"], table["index_2"], table["values"], *point)
-                    rows.append({"group": group_name(timing), "table": name, "kind": kind_of(timing, name),
-                                 "vector": vector, "point": list(point), "direct": direct, "table_value": value,
-                                 "error": abs(value - direct), "bound": bound(kind, direct),
-                                 "on_subgrid": point in fitted.get("delay" if kind == "delay"
-                                                                   else constraint_kind(timing["timing_type"]), set())})
+                    row = {"group": group_name(timing), "table": name, "kind": kind_of(timing, name),
+                           "vector": vector, "point": list(point), "direct": direct, "table_value": value,
+                           "error": abs(value - direct), "bound": bound(kind, direct),
+                           "on_subgrid": point in fitted.get("delay" if kind == "delay"
+                                                             else constraint_kind(timing["timing_type"]), set())}
+                    if row["on_subgrid"]:
+                        # the zero vector's run of the same point, for the model's design target
+                        if zero is None:
+                            raise AgedTableError("no direct runs of the zero vector")
+                        if fresh is None:
+                            fresh = group_direct(cell, timing, case_groups, zero, name)
+                        if point not in fresh:
+                            raise AgedTableError(f"{group_name(timing)} {name}: the zero vector has no run at {point}")
+                        row["fresh"] = fresh[point]
+                    rows.append(row)
     return rows
+
+
+def target_misses(rows):
+    """{group: worst row} of the groups whose model misses its design target on the subgrid, where
+    the table holds the prediction itself; each row gains its target. A subgrid row without the
+    zero vector's run is an error."""
+    worst = {}
+    for row in rows:
+        if not row["on_subgrid"]:
+            continue
+        if "fresh" not in row:
+            raise AgedTableError(f"{row['group']} {row['table']}: a subgrid row has no zero-vector run")
+        row = dict(row, target=design_target(row["direct"], row["fresh"]))
+        known = worst.get(row["group"])
+        if known is None or row["error"] / row["target"] > known["error"] / known["target"]:
+            worst[row["group"]] = row
+    return {group: row for group, row in sorted(worst.items()) if row["error"] > row["target"]}
 
 
 def kind_of(timing, name):
@@ -224,6 +264,18 @@ def report_lines(gate, commit, listed=None):
     lines += ["", "The worst error is the one nearest its bound. On the subgrid the table holds the prediction "
                   "itself, so the last column is the model's own error; off the subgrid it adds the "
                   "interpolation of the shift and of the fresh table.", ""]
+    misses = target_misses(rows)
+    judged = len({row["group"] for row in rows if row["on_subgrid"]})
+    lines += [f"Design target of the model: {judged - len(misses)} of {judged} timing groups within it on the "
+              f"subgrid (the smaller of {TARGET_AGED[0]:.0%} or {TARGET_AGED[1]:g} ps of the aged value and "
+              f"{TARGET_SHIFT[0]:.0%} or {TARGET_SHIFT[1]:g} ps of the direct shift against the zero vector's run). "
+              "A group that misses it and passes the gate stays in the aged Liberty.", ""]
+    if misses:
+        lines += ["| group | table | at | vector | direct shift ps | error ps | target ps |", "|---|---|---|---|---|---|---|"]
+        lines += [f"| {group} | {row['table']} | {row['point'][0]:g}, {row['point'][1]:g} | {row['vector']} | "
+                  f"{row['direct'] - row['fresh']:+.2f} | {row['error']:.2f} | {row['target']:.2f} |"
+                  for group, row in misses.items()]
+        lines.append("")
     unlisted, stale = (missed, []) if listed is None else pending_verdict(gate["cell"], missed, listed)
     verdict = "FAIL" if unlisted or stale else "PASS"
     lines.append(f"Verdict: {verdict} ({len(worst) - len(missed)} of {len(worst)} timing groups within their bound, "

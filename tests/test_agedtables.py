@@ -123,7 +123,8 @@ def test_gate_bounds_just_inside_and_past(kind, direct, table_value, passes):
 
 def row(group, error, bound, vector="check0"):
     return {"group": group, "table": "cell_rise", "kind": "delay", "vector": vector, "point": [5.0, 0.72],
-            "direct": 50.0, "table_value": 50.0 + error, "error": error, "bound": bound, "on_subgrid": False}
+            "direct": 50.0, "table_value": 50.0 + error, "error": error, "bound": bound, "on_subgrid": False,
+            "fresh": 47.0}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -588,7 +589,7 @@ def test_report_lists_the_release_kinds_it_has_and_refuses_an_unknown_one():
     def row(kind, error):
         return {"group": "CLK -> RESETN", "table": "rise_constraint", "kind": kind, "vector": "check0",
                 "point": [5.0, 5.0], "direct": 30.0, "table_value": 30.0 + error, "error": error, "bound": 3.0,
-                "on_subgrid": True}
+                "on_subgrid": True, "fresh": 28.0}
 
     lines = agedgate.report_lines({"cell": "X", "corner": "tt", "rows": [row("recovery", 1.0)]}, "abc1234")
     assert any(line.startswith("| recovery | 1 | 1.00 |") for line in lines)
@@ -613,11 +614,59 @@ def test_a_missed_group_passes_only_when_listed_and_a_listed_one_must_still_miss
     assert agedgate.pending_verdict("X", [], listed) == ([], ["aged-arc/X/CLK-D/hold_rising"])
 
 
+# The model's design target
+
+@pytest.mark.parametrize("direct, fresh, target", [
+    (50.0, 47.0, 0.3),         # 10 % of a 3 ps shift, below 1.5 ps (3 % of 50)
+    (50.0, 49.0, 0.2),         # the 0.2 ps floor of the shift
+    (50.0, 20.0, 1.5),         # 3 % of 50 ps, below 10 % of 30 ps
+    (30.0, 10.0, 1.2),         # the 1.2 ps floor of the aged value
+    (-40.0, -30.0, 1.0),       # by magnitude: 10 % of -10 ps, below 1.2 ps
+])
+def test_design_target_is_the_smaller_bound(direct, fresh, target):
+    assert agedgate.design_target(direct, fresh) == pytest.approx(target)
+
+
+def subgrid_row(group, error, fresh=47.0):
+    return dict(row(group, error, 2.0), on_subgrid=True, fresh=fresh)
+
+
+def test_design_target_just_past_its_limit():
+    # a 3 ps shift at 50 ps: target 0.3 ps; 0.29 meets it, 0.31 misses
+    assert agedgate.target_misses([subgrid_row("a", 0.29)]) == {}
+    (missed,) = agedgate.target_misses([subgrid_row("a", 0.31)]).values()
+    assert missed["target"] == pytest.approx(0.3) and missed["error"] == 0.31
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_design_target_worst_in_both_orders(order):
+    # 0.5 ps of a 0.3 ps target (shift 3 ps) is further past it than 0.9 ps of a 1.5 ps one (shift 30 ps)
+    rows = [subgrid_row("a", 0.5), subgrid_row("a", 0.9, fresh=20.0), subgrid_row("b", 0.1)]
+    found = agedgate.target_misses(rows[::order])
+    assert list(found) == ["a"] and found["a"]["error"] == 0.5
+
+
+def test_design_target_off_the_subgrid_is_not_judged_and_a_missing_zero_run_fails():
+    assert agedgate.target_misses([dict(row("a", 5.0, 2.0), fresh=47.0)]) == {}
+    bare = subgrid_row("a", 0.1)
+    del bare["fresh"]
+    with pytest.raises(AgedTableError, match="no zero-vector run"):
+        agedgate.target_misses([bare])
+
+
+def test_report_lists_a_group_past_the_design_target_inside_the_gate():
+    rows = [subgrid_row("CLK -> GCLK combinational_rise", 1.19), subgrid_row("CLK -> GCLK combinational_fall", 0.1)]
+    lines = agedgate.report_lines({"cell": "ICGx1_ASAP7_75t_R", "corner": "tt", "rows": rows}, "abc1234")
+    assert any(line.startswith("Design target of the model: 1 of 2 timing groups within it") for line in lines)
+    assert "| CLK -> GCLK combinational_rise | cell_rise | 5, 0.72 | check0 | +3.00 | 1.19 | 0.30 |" in lines
+    assert any(line.startswith("Verdict: PASS (2 of 2") for line in lines)
+
+
 def test_verdict_with_a_pending_list(tmp_path, capsys):
     def row(group, error):
         return {"group": group, "table": "rise_constraint", "kind": "hold", "vector": "check0",
                 "point": [5.0, 5.0], "direct": 1.0, "table_value": 1.0 + error, "error": error, "bound": 3.0,
-                "on_subgrid": True}
+                "on_subgrid": True, "fresh": 0.5}
 
     gate = tmp_path / "gate.json"
     gate.write_text(json.dumps({"cell": "X", "corner": "tt", "rows": [row("CLK -> D hold_rising", 3.01),
