@@ -403,3 +403,11 @@ derate-sdc: $(LIBRARY) $(AGED_FULL_LIBRARY)
 	@mkdir -p $(BUILD)/reports
 	$(RUDAS) derate --fresh $(LIBRARY) --aged $(AGED_FULL_LIBRARY) --out $(DERATE_SDC) \
 	    --report $(BUILD)/reports/derate_$(CORNER).md --commit $$(git rev-parse --short HEAD)
+
+# The constraint search benchmark of one cell (make bench-search CELL=...): bisection and root
+# finding on the same tables, fresh and aged, each in a build folder of its own (rudas/benchsearch.py)
+reports/bench_search_%_$(CORNER).md: $(foreach task,delay setup hold recovery removal,$(TABLES)/parts/%.$(task).json)
+	$(RUDAS) bench-search $* --corner $(CORNER) --jobs $(JOBS) --out $@ --commit $$(git rev-parse --short HEAD)
+
+.PHONY: bench-search
+bench-search: reports/bench_search_$(CELL)_$(CORNER).md

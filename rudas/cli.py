@@ -228,6 +228,15 @@ def command_ageing_study(args):
     return 0
 
 
+def command_bench_search(args):
+    from . import benchsearch
+    command_line = f"rudas bench-search {args.cell} --corner {args.corner} --jobs {args.jobs}" + \
+        ("" if args.aged else " --no-aged")
+    benchsearch.main(args.cell, args.corner, args.out, args.commit, command_line, jobs=args.jobs,
+                     with_aged=args.aged)
+    return 0
+
+
 def command_ageing_study_report(args):
     from . import ageingstudy
     ageingstudy.main_report(args.runs, args.out, args.commit)
@@ -421,6 +430,11 @@ def parser():
 
     command("ageing-study", "direct delay runs of one cell on two boxes, the mission ray and single transistors",
             command_ageing_study, "cell", "corner", "jobs", "out")
+    p = command("bench-search", "constraint tables by bisection and by root finding, side by side (a benchmark)",
+                command_bench_search, "cell", "corner", "jobs", "out")
+    p.add_argument("--commit", required=True)
+    p.add_argument("--no-aged", dest="aged", action="store_false", help="the fresh tables alone")
+
     p = command("ageing-study-report", "the ageing model study's report from its runs", command_ageing_study_report,
                 "out")
     p.add_argument("runs")

@@ -11,7 +11,7 @@ from rudas.measure.common import CharacteriseError, transpose
 from rudas.measure.constraint import constraint_case, constraint_groups
 from rudas.measure.delay import task_delay
 from rudas.measure.probe import holds
-from rudas.measure.release import (ReleaseCase, release_case, release_experiment, release_passes, release_states,
+from rudas.measure.release import (ReleaseCase, release_case, release_experiment, release_margin, release_states,
                                    release_transient, task_release)
 from rudas.measure.waves import Result, Transient
 
@@ -74,15 +74,15 @@ def moving_case(moving):
 def test_push_out_from_the_moving_edge(moving, other):
     times = {moving: 100.0, other: 40.0}
     # 1.10 x 20 ps after 100 ps
-    assert release_passes(BENCH, moving_case(moving), Result({"QN": VDD}, {"QN": (122.0, 110.0, 130.0)}),
-                                       times, 20.0)
-    assert not release_passes(BENCH, moving_case(moving),
-                                           Result({"QN": VDD}, {"QN": (122.01, 110.0, 130.0)}), times, 20.0)
+    assert release_margin(BENCH, moving_case(moving), Result({"QN": VDD}, {"QN": (122.0, 110.0, 130.0)}),
+                          times, 20.0) >= 0
+    assert release_margin(BENCH, moving_case(moving),
+                          Result({"QN": VDD}, {"QN": (122.01, 110.0, 130.0)}), times, 20.0) < 0
 
 
 def test_moving_output_that_never_crossed_fails():
-    assert not release_passes(BENCH, moving_case("related"), Result({"QN": VDD}, {"QN": None}),
-                                           {"pin": 40.0, "related": 100.0}, 20.0)
+    assert release_margin(BENCH, moving_case("related"), Result({"QN": VDD}, {"QN": None}),
+                          {"pin": 40.0, "related": 100.0}, 20.0) is None
 
 
 # Cases from the switch-level machine

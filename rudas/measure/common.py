@@ -30,6 +30,16 @@ CHECK_RESOLUTION = 0.05
 PUSH_OUT = 1.10
 RAIL = 0.10
 RESOLUTION = 0.2
+# constraint search: "root" (safeguarded root finding on the rule's margin) or "bisect"
+SEARCH = "root"
+
+
+def search_method(search=None):
+    """The search asked for, else the module's SEARCH as it stands when the search starts."""
+    method = search or SEARCH
+    if method not in ("bisect", "root"):
+        raise CharacteriseError(f"no search named {method!r}; the searches are bisect and root")
+    return method
 TRANSIENTS_PER_DECK = 10    # fixed, so that the decks and their results do not depend on --jobs
 # Current tolerance of every deck (A). At ngspice's default of 1 pA, Newton takes about 21
 # iterations a time point on SDFHx2 (an SDFHx2 hold transient ran 5.2 s); at 100 pA it takes 2.6

@@ -15,20 +15,23 @@ def constraint_case(bench, kind, pin, side, data_rises):
 
 
 def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
-                              brackets=None):
-    """Constraint values at a list of (data slew, clock slew) points, bisected together by the rule
+                              brackets=None, shape=None, search=None):
+    """Constraint values at a list of (data slew, clock slew) points, searched together by the rule
     of the case: the latch's closing edge or the flop's capture; brackets, one (low, high) a point,
     replaces the fresh starting bracket (an aged sample's)."""
     if isinstance(case, latch.LatchConstraintCase):
-        return latch.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
-    return flop.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
+        return latch.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets, shape,
+                                               search)
+    return flop.measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets, shape,
+                                          search)
 
 
 def measure_constraint(bench, case, data_slews, clock_slews, folder, jobs=1, resolution=RESOLUTION,
-                       step=MAX_STEP, brackets=None):
-    """Constraint value at every (data slew, clock slew) by bisection on the offset, in row order."""
+                       step=MAX_STEP, brackets=None, search=None):
+    """Constraint value at every (data slew, clock slew) by a search on the offset, in row order."""
     pairs = [(data_slew, clock_slew) for data_slew in data_slews for clock_slew in clock_slews]
-    values, record = measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
+    values, record = measure_constraint_points(bench, case, pairs, folder, jobs, resolution, step, brackets,
+                                               (len(data_slews), len(clock_slews)), search)
     table = [values[row * len(clock_slews):(row + 1) * len(clock_slews)] for row in range(len(data_slews))]
     return table, record
 

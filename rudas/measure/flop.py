@@ -2,9 +2,10 @@
 
 from dataclasses import dataclass
 
-from rudas.measure.common import MAX_STEP, RESOLUTION, CharacteriseError, NotBuiltError, constraint_load, states_at
-from rudas.measure.probe import (bisect_points, constraint_transient, edge_figures, output_holds, probe_passes,
-                                 relaxed_offset, run_chunks)
+from rudas.measure.common import (MAX_STEP, RESOLUTION, CharacteriseError, NotBuiltError, constraint_load,
+                                  search_method, states_at)
+from rudas.measure.probe import (constraint_transient, edge_figures, glitch_margin, output_holds, push_out_margin,
+                                 relaxed_offset, run_chunks, search_points)
 
 
 @dataclass
@@ -64,8 +65,9 @@ def held_case(bench, kind, pin, side, data_rises):
 
 
 def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
-                              brackets=None):
-    """Constraint values at a list of (data slew, clock slew) points, bisected together."""
+                              brackets=None, shape=None, search=None):
+    """Constraint values at a list of (data slew, clock slew) points, searched together on the
+    push-out of the output or, where the capture holds it, its glitch."""
     load = constraint_load(bench)
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'}"
 
@@ -95,10 +97,11 @@ def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RES
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
         if case.holds:
-            return [output_holds(bench, r, case.output, case.expected) for r in found]
-        return [probe_passes(bench, r, case.output, case.expected, b[1], references[k])
+            return [glitch_margin(bench, r, case.output, case.expected) for r in found]
+        return [push_out_margin(bench, r, case.output, case.expected, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
     relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]
-    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
-    return values, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+    values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search)
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "relaxed_delay": references,
+                    "search": search_method(search)}

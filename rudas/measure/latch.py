@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from rudas import spice
 from rudas.measure.common import (MAX_STEP, PS, PUSH_OUT, RAIL, RESOLUTION, CharacteriseError, NotBuiltError,
-                                  constraint_load, states_at)
-from rudas.measure.probe import bisect_points, constraint_transient, relaxed_offset, run_chunks
+                                  constraint_load, search_method, states_at)
+from rudas.measure.probe import constraint_transient, excess_margin, relaxed_offset, run_chunks, search_points
 
 # a single entry into the band reads the same time at its first and its last crossing
 SAME_CROSSING = 1e-3            # ps
@@ -135,10 +135,24 @@ def probe_passes(vdd, measured, expected, initial, cause_at=None, reference=None
         return False
     if reference is None:
         return True
+    margin = push_out_margin(vdd, measured, cause_at, reference)
+    return margin is not None and margin >= 0
+
+
+def push_out_margin(vdd, measured, cause_at, reference):
+    """The D-to-Q push-out at the last 50 % crossing past the relaxed delay, against (PUSH_OUT - 1)
+    times that delay; None where the net never crosses."""
     middle = observed(measured, vdd)["middle"]
     if middle is None:
-        return False
-    return middle - cause_at <= PUSH_OUT * reference
+        return None
+    return excess_margin(middle - cause_at - reference, (PUSH_OUT - 1) * reference, "latch push-out")
+
+
+def probe_margin(vdd, measured, expected, initial, cause_at, reference):
+    """The latch rule's margin where it has a reference delay; None where the net does not settle."""
+    if not settles(vdd, measured, expected, initial):
+        return None
+    return push_out_margin(vdd, measured, cause_at, reference)
 
 
 def needs_reference(case):
@@ -146,9 +160,11 @@ def needs_reference(case):
 
 
 def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
-                              brackets=None):
-    """Constraint values at a list of (data slew, clock slew) points, bisected together; brackets,
-    one (low, high) a point, replaces the fresh starting bracket (an aged sample's)."""
+                              brackets=None, shape=None, search=None):
+    """Constraint values at a list of (data slew, clock slew) points, searched together; brackets,
+    one (low, high) a point, replaces the fresh starting bracket (an aged sample's). The rule
+    without a reference delay (the net settles and stays) has no continuous measure and is
+    bisected."""
     load = constraint_load(bench)
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'} at {case.output}"
     relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]
@@ -174,8 +190,12 @@ def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RES
         built = [closing_transient(bench, case, *pairs[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
-        return [probe_passes(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
+        if not needs_reference(case):
+            return [probe_passes(bench.vdd, r.measured, case.expected, case.initial) for r in found]
+        return [probe_margin(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
-    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
-    return values, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+    values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search,
+                                   continuous=needs_reference(case))
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "relaxed_delay": references,
+                    "search": search_method(search) if needs_reference(case) else "bisect"}

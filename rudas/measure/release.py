@@ -5,9 +5,11 @@ from dataclasses import dataclass
 
 from rudas import boolean, switchlevel
 from rudas.measure.common import (FIRST_EDGE, MAX_STEP, RESOLUTION, CharacteriseError, NotBuiltError,
-                                  constraint_load, grid, settle, side_by_side, states_at, transpose, worst)
+                                  constraint_load, grid, search_method, settle, side_by_side, states_at, transpose,
+                                  worst)
 from rudas.measure.constraint import capture_suffix, constraint_groups
-from rudas.measure.probe import bisect_points, edge_figures, holds, probe_passes, relaxed_offset, run_chunks
+from rudas.measure.probe import (edge_figures, glitch_margin, holds, push_out_margin, relaxed_offset, run_chunks,
+                                 search_points)
 from rudas.measure.steps import table_step_check
 from rudas.measure.waves import Transient, constant, edge
 
@@ -105,21 +107,24 @@ def release_transient(bench, case, pin_slew, related_slew, offset, load):
     return Transient(waves, load, stop, window=(start, stop - 1.0)), {"pin": pin_at, "related": related_at}
 
 
-def release_passes(bench, case, result, times, reference):
+def release_margin(bench, case, result, times, reference):
+    """Recovery's push-out or removal's glitch, as the case's rule has it."""
     if case.moving is None:
-        return holds(bench, result, case.output, case.expected)
-    return probe_passes(bench, result, case.output, case.expected, times[case.moving], reference)
+        return glitch_margin(bench, result, case.output, case.expected)
+    return push_out_margin(bench, result, case.output, case.expected, times[case.moving], reference)
 
 
 def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
-                    brackets=None):
+                    brackets=None, search=None):
     """Release constraint at every (pin slew, related slew) by bisection on the offset, in row order."""
     pairs = [(pin_slew, related_slew) for pin_slew in pin_slews for related_slew in related_slews]
-    values, record = measure_release_points(bench, case, pairs, folder, jobs, resolution, step, brackets)
+    values, record = measure_release_points(bench, case, pairs, folder, jobs, resolution, step, brackets,
+                                            (len(pin_slews), len(related_slews)), search)
     return [values[row * len(related_slews):(row + 1) * len(related_slews)] for row in range(len(pin_slews))], record
 
 
-def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP, brackets=None):
+def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP, brackets=None,
+                           shape=None, search=None):
     """Release constraint at a list of (pin slew, related slew) points, bisected together; brackets,
     one (low, high) a point, replaces the fresh starting bracket (an aged sample's)."""
     load = constraint_load(bench)
@@ -150,11 +155,12 @@ def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLU
         built = [release_transient(bench, case, *pairs[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
-        return [release_passes(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
+        return [release_margin(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
 
     relaxed = [relaxed_offset(bench, pin_slew, related_slew) for pin_slew, related_slew in pairs]
-    values, probes = bisect_points(probe, relaxed, pairs, resolution, where, brackets)
-    return values, {"rounds": rounds[0], "probes": probes, "relaxed_delay": references}
+    values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search)
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "relaxed_delay": references,
+                    "search": search_method(search)}
 
 
 def release_step_check(bench, case, pin_slews, related_slews, folder, jobs=1):
