@@ -119,9 +119,11 @@ def test_decks_hold_a_fixed_number_of_transients():
 
 
 @pytest.mark.spice
-def test_one_constraint_table_is_the_same_with_one_and_three_jobs(tmp_path):
-    """Setup rise of DFFHQNx2 on 3 x 4 slews (two decks a round), each from an empty cache. It is
-    bisected to 10 ps only, as the comparison needs rounds of two decks, not a fine table."""
+@pytest.mark.parametrize("search", ["bisect", "root"])
+def test_one_constraint_table_is_the_same_with_one_and_three_jobs(tmp_path, search):
+    """Setup rise of DFFHQNx2 on 3 x 4 slews, each from an empty cache, searched to 10 ps only. A
+    bisection round holds all 12 points (two decks); root finding's rounds follow the table's
+    anti-diagonals, one deck each."""
     data_slews, clock_slews = [5.0, 10.0, 20.0], [5.0, 10.0, 20.0, 40.0]
     tables = {}
     for jobs in (1, 3):
@@ -129,8 +131,11 @@ def test_one_constraint_table_is_the_same_with_one_and_three_jobs(tmp_path):
         arc = next(a for a in constraint_arcs(bench.analysis) if a["timing_type"] == "setup_rising")
         case = constraint_case(bench, "setup", arc["pin"], arc["minterms"][0]["side"], True)
         values, record = measure_constraint(bench, case, data_slews, clock_slews,
-                                                         bench.runs / "setup", jobs, resolution=10.0, step=5.0)
-        assert bench.spice.runs > 2 * record["rounds"]
+                                                         bench.runs / "setup", jobs, resolution=10.0, step=5.0,
+                                                         search=search)
+        assert record["search"] == search
+        if search == "bisect":
+            assert bench.spice.runs > 2 * record["rounds"]
         tables[jobs] = values
     assert tables[1] == tables[3]
 

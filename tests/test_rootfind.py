@@ -207,3 +207,11 @@ def test_search_points_dispatch():
         search_points(probe, [200.0] * 3, pairs, RESOLUTION, "test", search="golden")
     with pytest.raises(CharacteriseError, match="a 2 x 2 table of 3 points"):
         search_points(probe, [200.0] * 3, pairs, RESOLUTION, "test", shape=(2, 2), search="root")
+
+
+def test_the_rules_comparison_decides_a_margin_on_the_limit():
+    # 1.5 ps of excess against a limit computed as 1.4999999999999998: the rule's own comparison
+    # (passes) wins over the rounding of the logs
+    assert excess_margin(1.5, 1.5 - 2e-16, "test", passes=True) == 0.0
+    assert excess_margin(1.5, 1.5, "test", passes=False) < 0
+    assert excess_margin(1.0, 2.0, "test", passes=True) == pytest.approx(math.log(2.0))

@@ -145,7 +145,8 @@ def push_out_margin(vdd, measured, cause_at, reference):
     middle = observed(measured, vdd)["middle"]
     if middle is None:
         return None
-    return excess_margin(middle - cause_at - reference, (PUSH_OUT - 1) * reference, "latch push-out")
+    return excess_margin(middle - cause_at - reference, (PUSH_OUT - 1) * reference, "latch push-out",
+                         middle - cause_at <= PUSH_OUT * reference)
 
 
 def probe_margin(vdd, measured, expected, initial, cause_at, reference):

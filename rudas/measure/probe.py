@@ -82,13 +82,18 @@ def probe_passes(bench, result, out, expected, reference_at, reference):
     return margin is not None and margin >= 0
 
 
-def excess_margin(excess, limit, where):
-    """log(limit / excess): zero or more where the excess is within its limit."""
+def excess_margin(excess, limit, where, passes=None):
+    """log(limit / excess): zero or more where the excess is within its limit. Where the rule's
+    own comparison is given (passes), it decides the sign, so that a value on the limit passes or
+    fails exactly as the pass rule has it."""
     if not (isinstance(limit, (int, float)) and math.isfinite(limit) and limit > 0):
         raise CharacteriseError(f"{where}: limit {limit!r} is not a positive number")
     if isinstance(excess, bool) or not isinstance(excess, (int, float)) or not math.isfinite(excess):
         raise CharacteriseError(f"{where}: measured excess {excess!r} is not a number")
-    return math.log(limit) - math.log(max(excess, EXCESS_FLOOR * limit))
+    margin = math.log(limit) - math.log(max(excess, EXCESS_FLOOR * limit))
+    if passes is None:
+        return margin
+    return max(margin, 0.0) if passes else min(margin, -1e-12)
 
 
 def push_out_margin(bench, result, out, expected, reference_at, reference):
@@ -103,8 +108,8 @@ def push_out_margin(bench, result, out, expected, reference_at, reference):
     crossing = result.crossing[out]
     if crossing is None or crossing[0] is None:
         return None
-    return excess_margin(crossing[0] - reference_at - reference, (PUSH_OUT - 1) * reference,
-                         f"{out} push-out")
+    return excess_margin(crossing[0] - reference_at - reference, (PUSH_OUT - 1) * reference, f"{out} push-out",
+                         crossing[0] - reference_at <= PUSH_OUT * reference)
 
 
 def glitch_margin(bench, result, out, level):

@@ -86,7 +86,7 @@ delay arcs), `constraint` with `flop` and `latch` (setup and hold by the flop or
 their arcs), `release` (recovery, removal and non-sequential checks, and their arcs), `pulse`
 (minimum pulse width and its arcs), `capacitance` and `leakage`. They share `bench` (the cell under
 test), `deck` (the transient deck and the `.meas` lines it reads back, each name spelled once),
-`snapshot` (the write cycle into a stored state), `probe` (pass rules and bisection rounds), `steps`
+`snapshot` (the write cycle into a stored state), `probe` (pass rules, their margins and search rounds), `steps`
 (time-step checks), `waves` and `common`. Deck numbers are written as by hand, to twelve significant
 figures (`57.25p`, `0.07`).
 
@@ -156,8 +156,27 @@ and pulse-width table (the middle slews, at the lightest load) runs at 5, 2 and 
 takes the first step within 0.2 ps of the 1 ps run; where neither is, 1 ps is taken if it is within 0.2 ps
 of a 0.5 ps run. For a bisected figure these runs bisect to
 0.05 ps. A run that aborts on the time step is
-tried once at half the step and then raises. Every bisection probes both ends first, widens at most six
+tried once at half the step and then raises. Every search probes both ends first, widens at most six
 times and raises if they never straddle.
+
+Constraint tables (setup, hold, recovery, removal and the non-sequential checks) are searched by
+root finding on the pass rule's margin (`rudas/rootfind.py`). The margin is log(limit / excess):
+the excess is the output's push-out past its relaxed delay, against 0.1 times that delay, or,
+where the output is held, its greatest distance from its rail, against 10 % of VDD. The log makes
+the margin nearly linear in the offset where the push-out or the glitch grows exponentially toward
+failure. A probe whose output never reaches the captured value has no margin and counts as a fail.
+Inside the bracket the next offset is the Illinois false-position point, kept 0.45 of the
+resolution from either end. A bisection step comes instead after two steps running that did not
+halve the bracket, when the bracket is wider than bisection would have left it, or when the fail
+end has no margin. Each search ends as bisection does, at the passing end of a bracket no wider
+than the resolution, so the two methods agree within it. A table is searched along its
+anti-diagonals. The first point starts from the wide bracket, and each later one from a bracket
+around the value its measured neighbours predict: the plane through three of them (plus or minus
+1 ps), the line through two along an edge (4 ps) or one neighbour (10 ps). Each round is still one
+deck across the points of a wave. The latch's rule without a reference delay has no margin and is
+bisected, as are the minimum pulse widths. `SEARCH` in `rudas/measure/common.py` names the search,
+and `make bench-search CELL=...` runs both on the same tables, each in its own cache, and writes
+`reports/bench_search_CELL_CORNER.md`.
 
 ## Ageing
 
