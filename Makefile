@@ -197,7 +197,8 @@ $(foreach cell,$(WORST_CASE_CELLS),worst-check-$(cell)): worst-check-%: $(BUILD)
 	$(RUDAS) worst-monotone $* --corner $(CORNER) --jobs $(JOBS)
 
 library-aged: $(AGED_FULL_LIBRARY) $(foreach cell,$(AGED_CELLS),aged-check-$(cell)) \
-        $(foreach cell,$(WORST_CASE_CELLS),worst-check-$(cell))
+        $(foreach cell,$(WORST_CASE_CELLS),worst-check-$(cell)) \
+        $(foreach cell,$(COUNTER_COMBINATIONAL) $(WORST_CASE_CELLS),$(BUILD)/netlist/$(AGED_CORNER)/$(cell).sp)
 	$(RUDAS) arcs --liberty $(AGED_FULL_LIBRARY) --corner $(CORNER) --pending signoff/pending \
 	    --unbuilt-kinds $(filter-out $(AGED_KINDS),$(ALL_AGED_KINDS)) \
 	    --report $(BUILD)/reports/written_arcs_$(AGED_CORNER)$(AGED_TAG)_library.txt
