@@ -44,12 +44,16 @@ def _tables(body):
 
 
 def _point_probes(body):
-    """Every measured table's probes a point, from the task's records (step checks not counted)."""
-    counts = []
-    for record in body.get("spent", {}).values():
-        for entry in record if isinstance(record, list) else [record]:
-            counts += entry.get("point_probes", [])
-    return counts
+    """(table, point, probes) of every measured point, from the task's records (a transposed table
+    is measured once, and the step checks are not counted)."""
+    found = []
+    for label, record in body.get("spent", {}).items():
+        if record.get("transposed"):
+            continue
+        if "point_probes" not in record or len(record["point_probes"]) != len(record.get("points", [])):
+            raise BenchError(f"{label}: the record gives no probes a point")
+        found += [(label, tuple(point), count) for point, count in zip(record["points"], record["point_probes"])]
+    return found
 
 
 def fresh_run(cell_name, corner_name, method, build, jobs):
@@ -136,20 +140,29 @@ def report(cell_name, corner_name, fresh, aged_runs, commit, command):
              "| kind | method | transients | points | transients a point | core-seconds | wall s |",
              "|---|---|---|---|---|---|---|"]
     for kind in fresh[METHODS[0]]:
-        points = sum(len(values) * len(values[0]) for values in fresh[METHODS[0]][kind]["tables"].values())
+        points = len(fresh[METHODS[0]][kind]["probes"])
         for method in METHODS:
             entry = fresh[method][kind]
             lines.append(f"| {kind} | {method} | {entry['transients']} | {points} | "
                          f"{entry['transients'] / points:.2f} | {entry['seconds']:.0f} | {entry['wall']:.0f} |")
-    lines += ["", "Probes a point of the measured tables (the relaxed run and the step checks aside):", "",
+    lines += ["", "A point is one measured point of a table; the conditional tables' defaults are the worst of "
+              "them and are not measured. Transients a point include the relaxed run and the step checks. "
+              "Probes a point of the measured tables, the relaxed run and the step checks aside:", "",
               "| kind | method | mean | most | points over " + str(MANY_PROBES) + " |", "|---|---|---|---|---|"]
+    many = []
     for kind in fresh[METHODS[0]]:
         for method in METHODS:
-            probes = fresh[method][kind]["probes"]
-            if not probes:
+            found = fresh[method][kind]["probes"]
+            if not found:
                 raise BenchError(f"{method} {kind}: no probe counts were recorded")
-            over = sum(count > MANY_PROBES for count in probes)
-            lines.append(f"| {kind} | {method} | {sum(probes) / len(probes):.2f} | {max(probes)} | {over} |")
+            probes = [count for *_, count in found]
+            over = [(label, point, count) for label, point, count in found if count > MANY_PROBES]
+            if method == "root":
+                many += [(kind, *entry) for entry in over]
+            lines.append(f"| {kind} | {method} | {sum(probes) / len(probes):.2f} | {max(probes)} | {len(over)} |")
+    if many:
+        lines += ["", f"Points that root finding took more than {MANY_PROBES} probes to find:", ""]
+        lines += [f"- {kind} {label} at {point[0]:g}, {point[1]:g} ps: {count} probes" for kind, label, point, count in many]
     lines += ["", "Greatest difference between the methods per table:", "",
               "| kind | pin | related | timing type | when | table | points | worst ps |",
               "|---|---|---|---|---|---|---|---|"]

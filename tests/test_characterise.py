@@ -309,13 +309,17 @@ def test_table_check_points_and_their_two_runs():
     assert table_check_points(rows, columns) == TABLE_POINTS
     asked = []
 
-    def measure_table(these_rows, these_columns, folder, step):
-        asked.append((these_rows, these_columns))
+    def measure_table(these_rows, these_columns, folder, step, near):
+        asked.append((these_rows, these_columns, near))
         return [[row * 1000 + column for column in these_columns] for row in these_rows]
 
     values = checked_table(measure_table, rows, columns, Path("unused"), 5.0)
     assert values == [row * 1000 + column for row, column in TABLE_POINTS]
-    assert asked == [([40.0], [40.0]), ([5.0, 320.0], [5.0, 320.0])]
+    assert asked == [([40.0], [40.0], [None]), ([5.0, 320.0], [5.0, 320.0], [None] * 4)]
+    # another step's values centre the brackets, the centre's first and the corners' in row order
+    asked.clear()
+    checked_table(measure_table, rows, columns, Path("unused"), 2.0, [1.0, 2.0, 3.0, 4.0, 5.0])
+    assert [near for *_, near in asked] == [[1.0], [2.0, 3.0, 4.0, 5.0]]
 
 
 def test_pulse_check_slews_are_the_centre_and_both_ends():

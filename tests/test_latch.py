@@ -134,7 +134,12 @@ def test_transient_offset_and_closing_edge(benches, kind):
     assert cause_at == pytest.approx(data_at)
     assert (clock_at - data_at if kind == "setup" else data_at - clock_at) == pytest.approx(7.5)
     names = [name for name, _ in transient.measures]
-    assert names == list(latch.OBSERVED)
+    # a held net is also watched for its least and greatest voltage, from the first input move
+    held = [] if case.moves else ["least", "greatest"]
+    assert names == list(latch.OBSERVED) + held
+    for name, text in transient.measures[len(latch.OBSERVED):]:
+        assert text.endswith(f"from={spice.format_value(min(clock.t1, data.t1) * 1e-12)} "
+                             f"to={spice.format_value((transient.stop - 1.0) * 1e-12)}")
     band = spice.format_value(band_level(VDD, case.expected))
     assert dict(transient.measures)["enter"] == f"when v(Q)={band} cross=1"
 

@@ -215,3 +215,28 @@ def test_the_rules_comparison_decides_a_margin_on_the_limit():
     assert excess_margin(1.5, 1.5 - 2e-16, "test", passes=True) == 0.0
     assert excess_margin(1.5, 1.5, "test", passes=False) < 0
     assert excess_margin(1.0, 2.0, "test", passes=True) == pytest.approx(math.log(2.0))
+
+
+# The latch's held net
+
+def held(final, least, greatest, enter=None):
+    return {"final": final, "middle": None, "enter": enter, "leave": enter, "least": least, "greatest": greatest}
+
+
+def test_held_margin_by_hand_and_by_the_band_rule():
+    from rudas.measure.latch import held_margin, settles
+    # 35 mV off the low rail against 70 mV: log 2, and the band never entered
+    found = held(0.001, -0.002, 0.035)
+    assert held_margin(0.7, found, 0, 0) == pytest.approx(math.log(0.07 / 0.035))
+    # a glitch that entered the band: negative, as settles has it
+    glitched = held(0.001, -0.002, 0.2, enter=1.5e-10)
+    assert not settles(0.7, glitched, 0, 0) and held_margin(0.7, glitched, 0, 0) < 0
+
+
+def test_held_margin_of_a_net_that_flips_is_none_and_a_garbled_extreme_fails():
+    from rudas.measure.latch import held_margin
+    assert held_margin(0.7, held(0.69, 0.0, 0.7, enter=1.5e-10), 0, 0) is None
+    with pytest.raises(CharacteriseError, match="extremes read"):
+        held_margin(0.7, held(0.0, None, 0.01), 0, 0)
+    with pytest.raises(CharacteriseError, match="held net only"):
+        held_margin(0.7, held(0.0, 0.0, 0.01), 1, 0)

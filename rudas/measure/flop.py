@@ -103,5 +103,5 @@ def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RES
 
     relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]
     values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search)
-    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "relaxed_delay": references,
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "points": [list(pair) for pair in pairs], "relaxed_delay": references,
                     "search": search_method(search)}

@@ -73,14 +73,21 @@ def band_level(vdd, expected):
     return vdd * (expected + (1 - 2 * expected) * RAIL)
 
 
-def observed_measures(bench, case, stop):
+def observed_measures(bench, case, stop, start=None):
+    """The observed net's final voltage and crossings; on a held net also its least and greatest
+    voltage from the first input move (start) to the end."""
     node = f"v({bench.node(case.output)})"
     band = spice.format_value(band_level(bench.vdd, case.expected))
-    texts = (f"find {node} at={spice.format_value((stop - 1.0) * PS)}",
+    end = spice.format_value((stop - 1.0) * PS)
+    texts = (f"find {node} at={end}",
              f"when {node}={spice.format_value(bench.vdd / 2)} cross=LAST",
              f"when {node}={band} cross=1",
              f"when {node}={band} cross=LAST")
-    return tuple(zip(OBSERVED, texts))
+    found = tuple(zip(OBSERVED, texts))
+    if not case.moves:
+        span = f"from={spice.format_value(start * PS)} to={end}"
+        found += (("least", f"min {node} {span}"), ("greatest", f"max {node} {span}"))
+    return found
 
 
 def closing_transient(bench, case, data_slew, clock_slew, offset, load):
@@ -88,7 +95,8 @@ def closing_transient(bench, case, data_slew, clock_slew, offset, load):
     transient, clock_at = constraint_transient(bench, case, data_slew, clock_slew, offset, load)
     wave = transient.waves[case.pin]
     data_at = (wave.t1 + wave.t2) / 2
-    transient = dataclasses.replace(transient, measures=observed_measures(bench, case, transient.stop))
+    start = min(wave.t1, transient.waves[case.clock].t1)
+    transient = dataclasses.replace(transient, measures=observed_measures(bench, case, transient.stop, start))
     return transient, data_at if case.cause == "data" else clock_at
 
 
@@ -156,6 +164,23 @@ def probe_margin(vdd, measured, expected, initial, cause_at, reference):
     return push_out_margin(vdd, measured, cause_at, reference)
 
 
+def held_margin(vdd, measured, expected, initial):
+    """The held net's glitch: its greatest distance from its rail against RAIL of VDD, the sign
+    by the band rule (settles); None where the net ends away from its rail."""
+    if expected != initial:
+        raise CharacteriseError("a glitch margin is taken on a held net only")
+    figures = observed(measured, vdd)
+    rail = vdd * expected
+    if abs(figures["final"] - rail) > RAIL * vdd:
+        return None
+    extremes = [measured.get(name) for name in ("least", "greatest")]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in extremes):
+        raise CharacteriseError(f"the held net's extremes read {extremes!r}")
+    deviation = max(abs(value - rail) for value in [*extremes, figures["final"]])
+    return excess_margin(deviation, RAIL * vdd, "latch glitch", settles(vdd, measured, expected, initial))
+
+
 def needs_reference(case):
     return case.kind == "setup" and case.moves
 
@@ -163,9 +188,9 @@ def needs_reference(case):
 def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
                               brackets=None, shape=None, search=None):
     """Constraint values at a list of (data slew, clock slew) points, searched together; brackets,
-    one (low, high) a point, replaces the fresh starting bracket (an aged sample's). The rule
-    without a reference delay (the net settles and stays) has no continuous measure and is
-    bisected."""
+    one (low, high) a point, replaces the fresh starting bracket (an aged sample's). A moving net
+    is searched on its push-out where the rule has a reference delay, a held net on its glitch; the
+    hold rule of a moving net (it settles and stays) has no continuous measure and is bisected."""
     load = constraint_load(bench)
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'} at {case.output}"
     relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]
@@ -191,12 +216,15 @@ def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RES
         built = [closing_transient(bench, case, *pairs[k], value, load) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
+        if not case.moves:
+            return [held_margin(bench.vdd, r.measured, case.expected, case.initial) for r in found]
         if not needs_reference(case):
             return [probe_passes(bench.vdd, r.measured, case.expected, case.initial) for r in found]
         return [probe_margin(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
+    continuous = needs_reference(case) or not case.moves
     values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search,
-                                   continuous=needs_reference(case))
-    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "relaxed_delay": references,
-                    "search": search_method(search) if needs_reference(case) else "bisect"}
+                                   continuous=continuous)
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "points": [list(pair) for pair in pairs], "relaxed_delay": references,
+                    "search": search_method(search) if continuous else "bisect"}

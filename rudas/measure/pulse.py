@@ -98,6 +98,8 @@ def pulse_passes(bench, case, result, at, reference):
 
 
 def measure_pulse(bench, case, slews, folder, jobs=1, resolution=RESOLUTION, load=None, step=MAX_STEP):
+    """The minimum pulse width at each slew, bisected together: the pulse rules' margins are not
+    given to the root finder yet."""
     load = constraint_load(bench) if load is None else load
     where = f"{bench.cell_name} pulse {case.pin} from {case.start} at {load} fF"
     made = [pulse_transient(bench, case, slew, relaxed_width(bench, slew), load) for slew in slews]

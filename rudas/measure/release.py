@@ -159,7 +159,7 @@ def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLU
 
     relaxed = [relaxed_offset(bench, pin_slew, related_slew) for pin_slew, related_slew in pairs]
     values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search)
-    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "relaxed_delay": references,
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "points": [list(pair) for pair in pairs], "relaxed_delay": references,
                     "search": search_method(search)}
 
 

@@ -1,7 +1,10 @@
 """Time-step checks: the coarsest step that agrees with a finer run at every check point."""
 
 from rudas.measure.common import (CHECK_RESOLUTION, FALLBACK_STEPS, FINE_STEP, STEPS, STEP_TOLERANCE,
-                                  CharacteriseError, side_by_side)
+                                  CharacteriseError, search_method, side_by_side)
+
+# half-width, ps, of a step check's bracket around the 1 ps run's value at the same point
+STEP_SEED_HALF = 1.0
 
 
 def once_a_step(measure):
@@ -17,12 +20,13 @@ def once_a_step(measure):
 
 def stepped(jobs, measure):
     """measure(step) for the step checks. With one job each step runs when it is asked for;
-    with more, the 1 ps run and every candidate step run at once, side by side, and the
-    0.5 ps run when it is asked for."""
+    with more, the 1 ps run first and then every candidate step at once, side by side, and the
+    0.5 ps run when it is asked for. The 1 ps run comes first either way, as a root-found table's
+    check starts the other steps from its values."""
     if jobs <= 1:
         return measure
-    steps = (FINE_STEP,) + STEPS
-    found = dict(zip(steps, side_by_side(jobs, [lambda step=step: measure(step) for step in steps])))
+    found = {FINE_STEP: measure(FINE_STEP)}
+    found.update(zip(STEPS, side_by_side(jobs, [lambda step=step: measure(step) for step in STEPS])))
     return lambda step: found[step] if step in found else measure(step)
 
 
@@ -78,21 +82,38 @@ def table_check_points(rows, columns):
         [(row, column) for row in (rows[0], rows[-1]) for column in (columns[0], columns[-1])]
 
 
-def checked_table(measure_table, rows, columns, folder, step):
-    """The figure at table_check_points(rows, columns) from two bisected runs of measure_table:
-    the centre alone, then the four corners as a 2 x 2 table."""
-    centre = measure_table([rows[len(rows) // 2]], [columns[len(columns) // 2]], folder / f"step{step:g}", step)
-    corners = measure_table([rows[0], rows[-1]], [columns[0], columns[-1]], folder / f"step{step:g}_corners", step)
+def checked_table(measure_table, rows, columns, folder, step, near=None):
+    """The figure at table_check_points(rows, columns) from two searched runs of measure_table:
+    the centre alone, then the four corners as a 2 x 2 table; near, the values of another step at
+    those points, centres their brackets."""
+    near = near or [None] * 5
+    centre = measure_table([rows[len(rows) // 2]], [columns[len(columns) // 2]], folder / f"step{step:g}", step,
+                           near[:1])
+    corners = measure_table([rows[0], rows[-1]], [columns[0], columns[-1]], folder / f"step{step:g}_corners", step,
+                            near[1:])
     return [centre[0][0]] + [value for row in corners for value in row]
 
 
 def table_step_check(measure, bench, case, rows, columns, folder, jobs=1):
-    """The step check of a bisected two-axis table (measure is measure_constraint or measure_release): its
-    centre and four corners, bisected at CHECK_RESOLUTION at each step."""
-    def measure_table(these_rows, these_columns, where, step):
-        table, _ = measure(bench, case, these_rows, these_columns, where, resolution=CHECK_RESOLUTION, step=step)
+    """The step check of a searched two-axis table (measure is measure_constraint or measure_release): its
+    centre and four corners, searched to CHECK_RESOLUTION at each step. By root finding, every step
+    after the 1 ps run starts from brackets of STEP_SEED_HALF around its values."""
+    fine = {}
+
+    def measure_table(these_rows, these_columns, where, step, near):
+        brackets = None
+        if None not in near:
+            brackets = [(value - STEP_SEED_HALF, value + STEP_SEED_HALF) for value in near]
+        table, _ = measure(bench, case, these_rows, these_columns, where, resolution=CHECK_RESOLUTION, step=step,
+                           brackets=brackets)
         return table
 
+    def at_step(step):
+        seeded = step != FINE_STEP and search_method() == "root"
+        found = checked_table(measure_table, rows, columns, folder, step, fine[FINE_STEP] if seeded else None)
+        if step == FINE_STEP:
+            fine[step] = found
+        return found
+
     points = table_check_points(rows, columns)
-    return bisected_step_check(lambda step: checked_table(measure_table, rows, columns, folder, step),
-                               f"{bench.cell_name} {case.kind} {case.pin}", points, jobs)
+    return bisected_step_check(at_step, f"{bench.cell_name} {case.kind} {case.pin}", points, jobs)
