@@ -3,8 +3,8 @@ Design review table
 
 This table follows the findings of the design review of the plan: R1 to R12 from the first
 review, R13 to R18 from the second (also issue 6, cases 1 to 6), R19 to R22 from the review of
-the amended plan, R23 from the aged counter's run, R24 and R26 from the review of its amendments, and one row for the
-ageing model's plane, found by a run (issue 27). Each row gives the failing case, the
+the amended plan, R23 from the aged counter's run, R24 and R26 from the review of its amendments, one row for the
+ageing model's plane, found by a run (issue 27), and R27 from the budget. Each row gives the failing case, the
 severity as the review gave it (as the run showed it, for R23 and the ageing model's plane), the fix as the project has it
 now, and what covers it now: a test, a run, or the row of ``signoff/pending`` that keeps it open.
 Where a part is not built, the row states the rule the finding fixes for it.
@@ -473,6 +473,24 @@ Where a part is not built, the row states the rule the finding fixes for it.
        ``tests/test_ageing.py::test_box_holds_the_ray_at_the_profiles_worst_case``,
        ``tests/test_ageingstudy.py``; the study's runs (``make ageing-study
        CELL=ICGx1_ASAP7_75t_R``); the unseen-vector gate of every aged cell on the new box
+   * - R27. Seeded brackets hardly moved the corner budget
+     - Fresh constraints are 58,606 of 86,889 fresh transients at tt, and a bisection point costs
+       1 + 13.6 transients; seeding the bisection alone would take it to 1 + 9.4 and leave the aged
+       runs as they are.
+     - medium
+     - Root finding on the pass rule's margin, log(limit / excess) of the push-out or the held
+       net's glitch (``rudas/rootfind.py``, ``measure/probe.search_points``): Illinois false
+       position, a bisection step when two steps running did not halve the bracket or the search
+       falls behind bisection, a fail without a margin bisected. A table is searched along its
+       anti-diagonals, each point after the first from a bracket around its neighbours'
+       prediction, and the step checks after the 1 ps run from brackets around its values. The
+       latch's hold rule on a moving net and the minimum pulse widths are still bisected.
+     - ``tests/test_rootfind.py`` (a smooth margin within the resolution in at most 8 probes, a
+       step margin no worse than bisection plus 2, an outright fail inside the bracket, six
+       doublings then a raise, a garbled margin, each margin against its pass rule at the limit);
+       the bench runs ``make bench-search CELL=...`` (reports/bench_search_*_tt.md). The whole tt
+       library has not been rebuilt with it yet, so its wall time and core-hours against
+       bisection are not measured
 
 Second review (issue 6)
 -----------------------

@@ -118,11 +118,11 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | figure | method |
 |---|---|
 | delay, slew | one transient per grid point and side state; the table holds the slowest state |
-| setup, hold | bisection on the data-to-clock offset, 0.2 ps, at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay; where the correct capture leaves the output where it is and the other order of the two edges moves it, pass when the output stays within 10 % of VDD of its rail from the first input move to the end, so a runt fails |
-| latch setup, hold | the same bisection (`rudas/measure/latch.py`) against the closing edge, from a state with the latch open; setup passes when the output's data-to-output delay is no more than 1.1 times its relaxed value and the output, once within 10 % of VDD of its new rail, stays there to the end of the window; hold passes when the output never leaves its held rail by 10 % of VDD |
+| setup, hold | a search on the data-to-clock offset to 0.2 ps (root finding, below), at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay; where the correct capture leaves the output where it is and the other order of the two edges moves it, pass when the output stays within 10 % of VDD of its rail from the first input move to the end, so a runt fails |
+| latch setup, hold | the same search (`rudas/measure/latch.py`) against the closing edge, from a state with the latch open; setup passes when the output's data-to-output delay is no more than 1.1 times its relaxed value and the output, once within 10 % of VDD of its new rail, stays there to the end of the window; hold passes when the output never leaves its held rail by 10 % of VDD |
 | minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load (the lightest alone where the output only follows the pulse); where the output follows the pulse and returns (ICGx1's GCLK while the latch holds 1), pass when its first 50 % crossing comes no later than 1.1 times the relaxed delay, it comes within 10 % of VDD of the far rail and it ends on its starting rail. These decks start from the operating point with every `.ic` node held, not from `uic` (see below) |
-| recovery, removal | the same bisection on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
-| non-sequential setup and hold | the same bisection between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
+| recovery, removal | the same search on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
+| non-sequential setup and hold | the same search between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, in every stable state of the other pins and at every input slew of the delay grid; the greatest is `capacitance`, `rise_capacitance` and `fall_capacitance`, and the least and greatest of each edge are `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA reads as the min and max analysis's load |
 | leakage | VDD times the supply current averaged from 1.8 to 2 us of a transient that holds each stable state from its write-cycle voltages, at ngspice's default current tolerance; one `leakage_power` group a state, its `when` over the inputs and outputs, and `cell_leakage_power` the mean |
 
