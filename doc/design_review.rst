@@ -481,7 +481,8 @@ Where a part is not built, the row states the rule the finding fixes for it.
      - Root finding on the pass rule's margin, log(limit / excess) of the push-out or the held
        net's glitch (``rudas/rootfind.py``, ``measure/probe.search_points``): Illinois false
        position, a bisection step when two steps running did not halve the bracket or the search
-       falls behind bisection, a fail without a margin bisected. A table is searched along its
+       falls behind bisection, and past a fail without a margin the secant through the last two
+       passing probes. A table is searched along its
        anti-diagonals, each point after the first from a bracket around its neighbours'
        prediction, and the step checks after the 1 ps run from brackets around its values. The
        latch's hold rule on a moving net and the minimum pulse widths are still bisected.

@@ -3,8 +3,10 @@
 A probe answers with the rule's margin (zero or more passes, less fails) or None where the cell
 fails outright and there is nothing to measure. Inside a straddling bracket the next probe is the
 Illinois false-position point; two steps running that do not halve the bracket are followed by a
-bisection step, and a fail end without a margin bisects too. Each search ends as a bisection does: at the passing end of a
-bracket no wider than the resolution.
+bisection step. A fail end without a margin lies beyond the limit: the next point is the secant
+through the last two pass points where it falls in the bracket's pass half, else the middle.
+Each search ends as a bisection does: at the passing end of a bracket no wider than the
+resolution.
 """
 
 import math
@@ -42,6 +44,7 @@ class _Search:
         self.probes = 0
         self.widths = []
         self.moved = None         # the end the last interior step replaced
+        self.last_pass = None     # the pass end before the present one
 
     @property
     def low(self):
@@ -92,11 +95,29 @@ class _Search:
         steps = len(self.widths) - 1
         slow = steps >= 2 and self.widths[-1] > self.widths[-3] / 2
         behind = steps >= 2 and self.widths[-1] > self.widths[0] / 2 ** (steps - 1)
-        if slow or behind or fail_margin is None:
+        if slow or behind:
             return (low + high) / 2
+        if fail_margin is None:
+            return self.extrapolated(resolution)
         point = pass_value - pass_margin * (pass_value - fail_value) / (pass_margin - fail_margin)
         guard = GUARD * resolution
         return min(max(point, low + guard), high - guard)
+
+    def extrapolated(self, resolution):
+        """With no margin at the fail end: the secant through the last two pass points, where it
+        falls between the bracket's middle and its pass end, else the middle."""
+        middle = (self.low + self.high) / 2
+        if self.last_pass is None:
+            return middle
+        pass_value, pass_margin = self.ends[self.pass_end()]
+        last_value, last_margin = self.last_pass
+        if last_margin is None or last_margin <= pass_margin:
+            return middle
+        point = pass_value - pass_margin * (last_value - pass_value) / (last_margin - pass_margin)
+        guard = GUARD * resolution
+        if not min(middle, pass_value) <= point <= max(middle, pass_value):
+            return middle
+        return min(max(point, self.low + guard), self.high - guard)
 
     def take(self, point, margin):
         self.probes += 1
@@ -108,6 +129,8 @@ class _Search:
         # Illinois: an end kept twice running keeps half its margin
         if moved == self.moved and self.ends[kept][1] is not None:
             self.ends[kept][1] /= 2
+        if moved == self.pass_end():
+            self.last_pass = tuple(self.ends[moved])
         self.ends[moved] = [point, margin]
         self.moved = moved
         self.widths.append(self.high - self.low)

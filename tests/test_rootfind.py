@@ -56,6 +56,14 @@ def test_fail_probe_inside_the_bracket_lies_beyond_the_limit():
     assert 9.5 <= value <= 9.5 + RESOLUTION
 
 
+def test_fail_end_without_a_margin_takes_the_secant_through_two_pass_points():
+    # the cell fails outright below 8 ps: the ends' pass margin alone says nothing, and after one
+    # bisection step the secant through the two pass points lands on the root
+    value, probes = solve(lambda x: (x - 9.5) * 0.5 if x >= 8.0 else None, -12.0, 32.0, 0.5)
+    _, bisected = bisect(lambda x: x >= 9.5, -12.0, 32.0, 0.5)
+    assert 9.5 <= value <= 10.0 and probes == 5 and bisected == 9
+
+
 def test_fail_probe_at_the_end_that_should_pass_raises():
     with pytest.raises(RootError, match="passes at the end that should fail"):
         solve_many(lambda points: [1.0 if value < 0 else None for _, value in points], [(-1.0, 1.0)], RESOLUTION)

@@ -167,8 +167,9 @@ the margin nearly linear in the offset where the push-out or the glitch grows ex
 failure. A probe whose output never reaches the captured value has no margin and counts as a fail.
 Inside the bracket the next offset is the Illinois false-position point, kept 0.45 of the
 resolution from either end. A bisection step comes instead after two steps running that did not
-halve the bracket, when the bracket is wider than bisection would have left it, or when the fail
-end has no margin. Each search ends as bisection does, at the passing end of a bracket no wider
+halve the bracket, or when the bracket is wider than bisection would have left it. Where the fail
+end has no margin, the next offset is the secant through the last two passing probes if it falls
+in the pass half of the bracket, and the middle otherwise. Each search ends as bisection does, at the passing end of a bracket no wider
 than the resolution, so the two methods agree within it. A table is searched along its
 anti-diagonals. The first point starts from the wide bracket, and each later one from a bracket
 around the value its measured neighbours predict: the plane through three of them (plus or minus
