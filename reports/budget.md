@@ -94,6 +94,30 @@ default 1 pA current tolerance, because Newton needed about 21 iterations a time
 0.006 ps apart. On a DFFHQNx2 setup transient the same change took 4.5 iterations a time point to 3.0
 and 0.20 s to 0.15 s.
 
+## The whole tt library from an empty cache
+
+`make -j12 JOBS=8 library` at commit 8dd1589 (bisection), the 14 cells of `rudas_tt` with the
+shipped-arc comparisons, from an empty cache on all eight cores at `nice 10`, beside the
+root-finding work of issue 28 (its benchmarks and one CI run on two pinned cores): 86 min 29 s of
+wall time and 8.12 core-hours of user and system time (29,242 s, read from the process times of
+the make that ran it). The parts give 89,428 transients in 18,031 ngspice runs:
+
+| task | transients |
+|---|---|
+| delay | 12,860 |
+| setup | 23,243 |
+| hold | 23,175 |
+| recovery | 2,018 |
+| removal | 1,934 |
+| non_seq | 8,236 |
+| pulse | 15,318 |
+| capacitance | 2,532 |
+| leakage | 112 |
+
+The five constraint tasks hold 58,606 of them, and capacitance grew with the ranges (every
+stable state at every input slew of the delay grid). The last 20 minutes ran DFFASRHQNx1's
+non-sequential tables on a few cores, as before.
+
 ## The combinational cells at tt
 
 Transients per cell of the delay, capacitance and leakage tasks at the sources of bde5328 (the

@@ -1,29 +1,29 @@
 # Fresh library at tt against signoff
 
-`signoff run signoff/rudas_tt.toml` at commit ed5aede, on the library that `make library` wrote from
-the same sources: the first set (DFFHQNx2, DLLx1, DHLx1, ICGx1, SDFHx2 and DFFASRHQNx1) and the
-counter's combinational cells (INVx1, BUFx2, NAND2xp5, NOR2xp33, AND2x2, OR2x2, XOR2xp5 and
-XNOR2xp5), all `_ASAP7_75t_R`, the same Liberty files as the samples under samples/tt. Since the run
-at 00bec1d the timing groups carry `sdf_cond` and the input pins `max_transition`, and XOR2xp5 and
-XNOR2xp5 have no `non_unate` default beside their conditional groups (the counter's timed paths,
-reports/paths_tt.md): 562 arcs against 594, and 12,886 delay and slew entries against 14,398, the
-difference being those defaults' tables; no other table moved. Its output:
+`signoff run signoff/rudas_tt.toml` at commit 8dd1589, on the library that `make library` wrote
+from an empty cache at the same sources (reports/budget.md): the first set (DFFHQNx2, DLLx1, DHLx1,
+ICGx1, SDFHx2 and DFFASRHQNx1) and the counter's combinational cells (INVx1, BUFx2, NAND2xp5,
+NOR2xp33, AND2x2, OR2x2, XOR2xp5 and XNOR2xp5), all `_ASAP7_75t_R`, the same Liberty files as the
+samples under samples/tt. Every input pin now carries `rise_capacitance_range` and
+`fall_capacitance_range`, its charge capacitance over every stable state of the other pins and
+every input slew of the delay grid, with the greatest as its `capacitance`. The median errors below are those of the
+run at ed5aede to the last digit. Its output:
 
 ```
 signoff 1.6c: rudas_tt (models, asap7); logs in build/signoff/rudas_tt
 N/A   spec         the configuration has no [[spec]] row or [[bench]]
 PASS  lock         2 of 2 items passed, 0 s
 N/A   rebuilt      no [[rebuilt]] view is listed
-PASS  liberty      46 of 46 items passed, 1 s
-PASS  reference    1 of 1 items passed, 5 s
+PASS  liberty      46 of 46 items passed, 4 s
+PASS  reference    1 of 1 items passed, 14 s
         note: corner tt: constraints, whose definitions vary, are 16% from the kit's at the median and are not judged here
-PASS  logic        14 of 14 items passed, 13 s
-PASS  arcs         562 of 562 items passed, 41 s
+PASS  logic        14 of 14 items passed, 80 s
+PASS  arcs         562 of 562 items passed, 123 s
         note: not simulated, since no allowed input sequence shows them: ICGx1_ASAP7_75t_R pulse/CLK-CLK@(!ENA&SE)/rise, ICGx1_ASAP7_75t_R pulse/CLK-CLK@(ENA&!SE)/rise, ICGx1_ASAP7_75t_R pulse/CLK-CLK@(ENA&SE)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(!CLK&!D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(!CLK&D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(CLK&!D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN@(CLK&D&!RESETN)/rise, DFFASRHQNx1_ASAP7_75t_R SETN-QN/rise and 4 more
         note: entry types that are not simulated: non_seq_setup, non_seq_hold
         note: compared only roughly, so a tighter bound is the project's to prove: setup, hold, recovery, removal, pulse, capacitance, leakage
 N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 819 s
+PASS  faults       1 of 1 items passed, 1262 s
 SIGNOFF PASS rudas_tt: 6 passed; not applicable: spec, rebuilt, goals
 ```
 
