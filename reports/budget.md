@@ -118,6 +118,28 @@ The five constraint tasks hold 58,606 of them, and capacitance grew with the ran
 stable state at every input slew of the delay grid). The last 20 minutes ran DFFASRHQNx1's
 non-sequential tables on a few cores, as before.
 
+## Constraint search: bisection against root finding
+
+`make bench-search CELL=...` (rudas/benchsearch.py) measures one cell's setup and hold tables,
+with their step checks, by both searches from empty caches of their own, and its aged setup and
+hold at the corners and 160 ps at the mission vector and two fitting vectors, on the fresh parts
+of the full build at 8dd1589. Root finding is the commit's default search, so these are the figures
+of `make library` from that commit on. DFFHQNx2 at commit 51d655d, two jobs, beside the aged
+library build (reports/bench_search_DFFHQNx2_ASAP7_75t_R_tt.md):
+
+| tables | bisection | root finding |
+|---|---|---|
+| fresh setup, 2 tables of 49 points: transients, core-seconds | 1934, 423 | 914, 229 |
+| fresh hold, 2 tables: transients, core-seconds | 2018, 609 | 938, 295 |
+| fresh probes a point (step checks and relaxed run aside), mean and most | 13.57, 15 | 5.26 to 5.32, 11 |
+| aged setup and hold, 20 figures a vector: transients a figure | 9.20 to 10.20 | 7.50 to 8.20 |
+| greatest difference, fresh and aged | | 0.174 ps, 0.289 ps |
+
+Fresh, the transients and core-seconds halve. The step checks are now about a third of what is
+left (5 points at 3 steps a table, searched to 0.05 ps). Aged, the brackets around the fresh value
+(plus or minus 2 ps and 0.8 ps a mV of the vector's largest shift) are searched from an outright
+fail at their low end, and a probe near the limit runs longer, so the core-seconds hardly move.
+
 ## The combinational cells at tt
 
 Transients per cell of the delay, capacitance and leakage tasks at the sources of bde5328 (the
