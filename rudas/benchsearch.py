@@ -52,8 +52,30 @@ def _point_probes(body):
             continue
         if "point_probes" not in record or len(record["point_probes"]) != len(record.get("points", [])):
             raise BenchError(f"{label}: the record gives no probes a point")
-        found += [(label, tuple(point), count) for point, count in zip(record["points"], record["point_probes"])]
+        search = record.get("search", "bisect")
+        found += [(label, tuple(point), count, search)
+                  for point, count in zip(record["points"], record["point_probes"])]
     return found
+
+
+def _steps(body):
+    """{(arc label, when): time step} of a task's step checks."""
+    return {(check["arc"], check.get("when", "")): check["step"] for check in body.get("step_checks", [])}
+
+
+def table_step(steps, key):
+    """The steps a measured table ran at, from its step checks (a release table has one a stored
+    state), as text; "-" for a conditional arc's default, which is composed and not measured."""
+    pin, related, timing_type, when, name = key
+    label = f"{related} -> {pin} {timing_type} {name}"
+    def measures(arc, check_when):
+        # a release check is named by its stored state, not by its minterm
+        if arc.startswith(label + " state "):
+            return True
+        return arc == label and check_when == (when or "1")
+
+    found = sorted({step for (arc, check_when), step in steps.items() if measures(arc, check_when)})
+    return "/".join(f"{step:g}" for step in found) or "-"
 
 
 def fresh_run(cell_name, corner_name, method, build, jobs):
@@ -71,7 +93,7 @@ def fresh_run(cell_name, corner_name, method, build, jobs):
             continue
         found[kind] = {"tables": _tables(body), "transients": bench.transients - before_transients,
                        "seconds": _children_seconds() - before_seconds, "wall": time.time() - started,
-                       "probes": _point_probes(body)}
+                       "probes": _point_probes(body), "steps": _steps(body)}
     return found
 
 
@@ -113,7 +135,8 @@ def compare_fresh(runs):
             other_flat = [value for row in other for value in row]
             if len(flat) != len(other_flat):
                 raise BenchError(f"{kind} table {key}: {len(flat)} points against {len(other_flat)}")
-            rows.append((kind, key, len(flat), max(abs(a - b) for a, b in zip(flat, other_flat))))
+            steps = tuple(table_step(runs[method][kind].get("steps", {}), key) for method in METHODS)
+            rows.append((kind, key, len(flat), max(abs(a - b) for a, b in zip(flat, other_flat)), steps))
     return rows
 
 
@@ -147,7 +170,8 @@ def report(cell_name, corner_name, fresh, aged_runs, commit, command):
                          f"{entry['transients'] / points:.2f} | {entry['seconds']:.0f} | {entry['wall']:.0f} |")
     lines += ["", "A point is one measured point of a table; the conditional tables' defaults are the worst of "
               "them and are not measured. Transients a point include the relaxed run and the step checks. "
-              "Probes a point of the measured tables, the relaxed run and the step checks aside:", "",
+              "Probes a point of the measured tables, the relaxed run and the step checks aside (a rule with "
+              "no continuous measure is bisected in the root-finding run too, and is counted apart):", "",
               "| kind | method | mean | most | points over " + str(MANY_PROBES) + " |", "|---|---|---|---|---|"]
     many = []
     for kind in fresh[METHODS[0]]:
@@ -155,24 +179,38 @@ def report(cell_name, corner_name, fresh, aged_runs, commit, command):
             found = fresh[method][kind]["probes"]
             if not found:
                 raise BenchError(f"{method} {kind}: no probe counts were recorded")
-            probes = [count for *_, count in found]
-            over = [(label, point, count) for label, point, count in found if count > MANY_PROBES]
-            if method == "root":
-                many += [(kind, *entry) for entry in over]
-            lines.append(f"| {kind} | {method} | {sum(probes) / len(probes):.2f} | {max(probes)} | {len(over)} |")
+            for search in METHODS:
+                taken = [(label, point, count) for label, point, count, used in found if used == search]
+                if not taken:
+                    continue
+                probes = [count for *_, count in taken]
+                over = [entry for entry in taken if entry[2] > MANY_PROBES]
+                if search == "root":
+                    many += [(kind, *entry) for entry in over]
+                name = method if search == method else f"{method}, rule bisected"
+                lines.append(f"| {kind} | {name} | {sum(probes) / len(probes):.2f} | {max(probes)} | {len(over)} |")
     if many:
         lines += ["", f"Points that root finding took more than {MANY_PROBES} probes to find:", ""]
         lines += [f"- {kind} {label} at {point[0]:g}, {point[1]:g} ps: {count} probes" for kind, label, point, count in many]
-    lines += ["", "Greatest difference between the methods per table:", "",
-              "| kind | pin | related | timing type | when | table | points | worst ps |",
-              "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "Greatest difference between the methods per table, with the time step (ps) that each "
+              "method's step check chose for it (a default is the worst of its minterms' tables):", "",
+              "| kind | pin | related | timing type | when | table | points | steps, bisection / root | worst ps |",
+              "|---|---|---|---|---|---|---|---|---|"]
     rows = compare_fresh(fresh)
-    for kind, key, points, worst in rows:
+    for kind, key, points, worst, steps in rows:
         pin, related, timing_type, when, table = key
         lines.append(f"| {kind} | {pin} | {related} | {timing_type} | {when or '-'} | {table} | {points} | "
-                     f"{worst:.3f} |")
-    worst_fresh = max(worst for *_, worst in rows)
-    lines += ["", f"Worst fresh difference: {worst_fresh:.3f} ps.", ""]
+                     f"{steps[0]} / {steps[1]} | {worst:.3f} |")
+    same = [worst for *_, worst, steps in rows if steps[0] == steps[1] and steps[0] != "-"]
+    apart = [(kind, key, worst, steps) for kind, key, _, worst, steps in rows if steps[0] != steps[1]]
+    lines += ["", f"Worst fresh difference: {max(worst for *_, worst, _ in rows):.3f} ps; "
+              f"{max(same):.3f} ps over the measured tables whose step checks chose the same step." if same else
+              f"Worst fresh difference: {max(worst for *_, worst, _ in rows):.3f} ps."]
+    for kind, key, worst, steps in apart:
+        lines.append(f"The step checks of {kind} {key[0]} {key[4]} {key[3] or ''} chose {steps[0]} ps by bisection "
+                     f"and {steps[1]} ps by root finding, each within the check's 0.2 ps of the 1 ps run at its "
+                     f"check points, and the tables differ by up to {worst:.3f} ps.")
+    lines.append("")
     if aged_runs:
         lines += ["## Aged constraints (setup and hold at the corners and 160 ps)", "",
                   "| vector | method | figures | transients | transients a figure | core-seconds |",
