@@ -239,7 +239,8 @@ def main(cell_name, corner_name, out, commit, command, jobs=1, build=None, fresh
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     (build / "runs.json").write_text(json.dumps({
-        "fresh": {method: {kind: dict(entry, tables={" / ".join(key): values for key, values in entry["tables"].items()})
+        "fresh": {method: {kind: dict(entry, tables={" / ".join(key): values for key, values in entry["tables"].items()},
+                                      steps={" / ".join(key): step for key, step in entry["steps"].items()})
                            for kind, entry in runs.items()} for method, runs in fresh.items()},
         "aged": aged_runs}, indent=1) + "\n")
     print(text)
