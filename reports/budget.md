@@ -135,6 +135,15 @@ library build (reports/bench_search_DFFHQNx2_ASAP7_75t_R_tt.md):
 | aged setup and hold, 20 figures a vector: transients a figure | 9.20 to 10.20 | 7.50 to 8.20 |
 | greatest difference, fresh and aged | | 0.174 ps, 0.289 ps |
 
+ICGx1 at the same commit (reports/bench_search_ICGx1_ASAP7_75t_R_tt.md): fresh setup 3739
+transients and 723 core-seconds by bisection against 1824 and 350, hold 3608 and 709 against 2566
+and 444. Root finding took 5.89 probes a point on setup and 6.44 on the hold tables it searched;
+ENA's hold fall table, whose rule (the moving GCLK settles and stays) has no continuous measure,
+is bisected in both runs at 13.57. The greatest fresh difference is 0.354 ps, in SE's setup rise
+under !ENA, whose step checks chose 2 ps by bisection and 5 ps by root finding (both within the
+check's 0.2 ps of the 1 ps run, read back from the same runs' cache at commit bd0db23); over the
+tables that ran at the same step it is 0.162 ps. Aged, the greatest difference is 0.395 ps.
+
 Fresh, the transients and core-seconds halve. The step checks are now about a third of what is
 left (5 points at 3 steps a table, searched to 0.05 ps). Aged, the brackets around the fresh value
 (plus or minus 2 ps and 0.8 ps a mV of the vector's largest shift) are searched from an outright
