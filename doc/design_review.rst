@@ -489,9 +489,13 @@ Where a part is not built, the row states the rule the finding fixes for it.
      - ``tests/test_rootfind.py`` (a smooth margin within the resolution in at most 8 probes, a
        step margin no worse than bisection plus 2, an outright fail inside the bracket, six
        doublings then a raise, a garbled margin, each margin against its pass rule at the limit);
-       the bench runs ``make bench-search CELL=...`` (reports/bench_search_*_tt.md). The whole tt
-       library has not been rebuilt with it yet, so its wall time and core-hours against
-       bisection are not measured
+       the bench runs ``make bench-search CELL=...`` at 51d655d (reports/bench_search_*_tt.md):
+       DFFHQNx2 fresh 5.26 to 5.32 probes a point against 13.57, 1852 transients against 3952,
+       every point within 0.174 ps of bisection and the aged ones within 0.289 ps; ICGx1 fresh
+       setup 5.89 and hold 6.44 probes a point where searched, its ENA hold fall tables bisected,
+       within 0.162 ps where both step checks chose one step and 0.354 ps where they chose 2 and
+       5 ps, the aged ones within 0.395 ps. The whole tt library has not been rebuilt with it
+       yet, so its wall time and core-hours against bisection are not measured
 
 Second review (issue 6)
 -----------------------
