@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -148,19 +149,27 @@ def test_transient_offset_and_closing_edge(benches, kind):
 
 def run_wave(tmp_path, points, expected, stop=300.0):
     fake = SimpleNamespace(node=lambda net: net, vdd=VDD)
-    case = SimpleNamespace(output="Q", expected=expected)
-    runs = [f"meas tran {name} {text}" for name, text in latch.observed_measures(fake, case, stop)]
+    # a net that ends where it started is held, and is also watched for its extremes from 50 ps on
+    case = SimpleNamespace(output="Q", expected=expected, moves=points[0][1] != VDD * expected)
+    measures = latch.observed_measures(fake, case, stop, 50.0)
+    runs = [f"meas tran {name} {text}" for name, text in measures]
+    names = [name for name, _ in measures]
     deck = spice.render((CASES / "observed.sp").read_text(), {
         "WAVE": " ".join(f"{t * PS!r} {v!r}" for t, v in points), "STOP": stop * PS, "RUNS": "\n".join(runs)})
-    values = spice.Ngspice(cache=tmp_path / "cache").run(deck, tmp_path / "run", optional=latch.OBSERVED)
-    return {name: values.get(name) for name in latch.OBSERVED}
+    values = spice.Ngspice(cache=tmp_path / "cache").run(deck, tmp_path / "run", optional=names)
+    return {name: values.get(name) for name in names}
 
 
 @pytest.mark.spice
 @pytest.mark.parametrize("height, passes", [(0.099, True), (0.101, False)])
 def test_glitch_in_ngspice(tmp_path, height, passes):
     wave = [(0, 0.0), (100, 0.0), (110, height * VDD), (120, 0.0)]
-    assert probe_passes(VDD, run_wave(tmp_path, wave, 0), 0, 0) is passes
+    found = run_wave(tmp_path, wave, 0)
+    assert probe_passes(VDD, found, 0, 0) is passes
+    # the root finder's margin of the same run: log(70 mV / the glitch's height), its sign the rule's
+    assert found["greatest"] == pytest.approx(height * VDD, abs=1e-4)
+    margin = latch.held_margin(VDD, found, 0, 0)
+    assert (margin >= 0) is passes and margin == pytest.approx(math.log(0.1 / height), abs=2e-3)
 
 
 @pytest.mark.spice
