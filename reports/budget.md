@@ -270,6 +270,24 @@ after the library build. In CI it runs on one job beside `signoff run signoff/sa
 
 ## CI
 
+`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
+91484dc, the first with constraint search by root finding, on two pinned cores, beside the full
+aged library build of commit 8dd1589 on all eight cores at `nice 10`. The times `.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample`, with `make test` beside it (1247 tests, 6 strict xfails) | 1049 s | 17 min 29 s |
+| `signoff run signoff/sample.toml`, with the counter and the two-stage check beside it | 1353 s | 5 min 4 s |
+| `make -j2 sample-aged AGED_CUT=ci` | 3033 s | 28 min 0 s |
+| `signoff run signoff/sample_aged.toml`, with `make counter-aged JOBS=1` beside it | 3260 s | 3 min 47 s |
+
+It ended with exit 0 in 54 min 20 s. Against the run at 6f7e77b below, the fresh sample and the
+tests end 5 min 18 s sooner; the aged sample, whose runs are mostly delay and whose setup searches
+gain little, took 3 min 12 s longer beside the aged build. The run at 61a461d, with root finding
+on flop rules alone and beside the fresh library build, ended with exit 0 in 55 min 7 s.
+
+The run before it:
+
 `git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
 6f7e77b, which adds the capacitance ranges, the two-stage check beside the sample's signoff and the
 design derate file to the aged counter, on two pinned cores, with `make library JOBS=6` and the
