@@ -113,6 +113,21 @@ def test_case_from_the_machine(benches, cell, kind, rises):
     assert case.cause == "data" and case.output == "Q"
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("rises", [True, False])
+def test_reference_delay_on_every_moving_net(tmp_path, kind, rises):
+    # ICGx1 with SE low: GCLK rises with CLK after the latch closes on ENA at 1, so ENA's falling hold
+    # moves GCLK (caused by the clock) and is timed against its relaxed delay as setup is; a net that
+    # is held has no reference delay
+    bench = Bench("ICGx1_ASAP7_75t_R", "tt", build=tmp_path)
+    case = latch.constraint_case(bench, kind, "ENA", {"SE": 0}, rises)
+    moving = (kind == "setup") == rises
+    assert case.moves == moving
+    assert latch.needs_reference(case) == moving
+    if kind == "hold" and moving:
+        assert (case.initial, case.expected, case.cause) == (0, 1, "clock")
+
+
 def test_case_under_a_side_state_no_state_has(benches):
     with pytest.raises(NotBuiltError):
         latch.constraint_case(benches["DLLx1_ASAP7_75t_R"], "setup", "D", {"CLK": 1}, True)

@@ -137,8 +137,9 @@ def settles(vdd, measured, expected, initial):
 
 
 def probe_passes(vdd, measured, expected, initial, cause_at=None, reference=None):
-    """The latch pass rule. With a reference the delay from the moving edge, at the last 50 % crossing,
-    may also be no more than PUSH_OUT times the reference."""
+    """The latch pass rule. With a reference (every moving net's, setup and hold) the delay from the
+    edge that moves the net, at the last 50 % crossing, may also be no more than PUSH_OUT times the
+    reference."""
     if not settles(vdd, measured, expected, initial):
         return False
     if reference is None:
@@ -182,15 +183,16 @@ def held_margin(vdd, measured, expected, initial):
 
 
 def needs_reference(case):
-    return case.kind == "setup" and case.moves
+    """A moving net is timed against its relaxed delay from the edge that moves it, in setup and in
+    hold (ICGx1's GCLK rising with CLK after the latch closed on ENA or SE at 1)."""
+    return case.moves
 
 
 def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
                               brackets=None, shape=None, search=None):
     """Constraint values at a list of (data slew, clock slew) points, searched together; brackets,
     one (low, high) a point, replaces the fresh starting bracket (an aged sample's). A moving net
-    is searched on its push-out where the rule has a reference delay, a held net on its glitch; the
-    hold rule of a moving net (it settles and stays) has no continuous measure and is bisected."""
+    is searched on its push-out past its relaxed delay, a held net on its glitch."""
     load = constraint_load(bench)
     where = f"{bench.cell_name} {case.kind} {case.pin} {'rise' if case.data_rises else 'fall'} at {case.output}"
     relaxed = [relaxed_offset(bench, data_slew, clock_slew) for data_slew, clock_slew in pairs]
@@ -218,13 +220,10 @@ def measure_constraint_points(bench, case, pairs, folder, jobs=1, resolution=RES
                            f"{where} round {rounds[0]}", jobs, step)
         if not case.moves:
             return [held_margin(bench.vdd, r.measured, case.expected, case.initial) for r in found]
-        if not needs_reference(case):
-            return [probe_passes(bench.vdd, r.measured, case.expected, case.initial) for r in found]
         return [probe_margin(bench.vdd, r.measured, case.expected, case.initial, b[1], references[k])
                 for (k, _), b, r in zip(asked, built, found)]
 
-    continuous = needs_reference(case) or not case.moves
-    values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search,
-                                   continuous=continuous)
-    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "points": [list(pair) for pair in pairs], "relaxed_delay": references,
-                    "search": search_method(search) if continuous else "bisect"}
+    values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search)
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes,
+                    "points": [list(pair) for pair in pairs], "relaxed_delay": references,
+                    "search": search_method(search)}
