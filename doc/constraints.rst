@@ -197,3 +197,45 @@ the rule as the architecture gives it and do not move it towards the kit's numbe
 a weakness of an output-only rule: at -30 ps a small shift of the threshold voltage could tip the
 latch the other way, so the aged hold of ICGx1 has to be measured on the aged netlist rather than
 taken from the fresh margin.
+
+ICGx1 hold of a falling enable
+------------------------------
+
+When ENA (under ``!SE``) or SE (under ``!ENA``) falls after the rising CLK, the latch has closed on 1
+and GCLK rises with CLK: the observed net moves, and its cause is the clock edge. The hold rule is
+then the one of latch setup and of the flop: GCLK settles within 10 % of VDD of VDD and its last
+50 % crossing comes no later than 1.1 times the CLK to GCLK delay at the relaxed offset. Where the
+enable falls too early, the latch is still open and GCLK either never rises or rises late.
+
+``tests/test_second_icg_hold.py`` replays the written fall_constraint of samples/tt/ICGx1 in a
+separately written deck that starts from the operating point, and again 1 ps earlier. Its figures
+on the sample built at commit 91cdc7f (0.72 fF on GCLK; the limit is 1.1 times the relaxed delay):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table, pin / CLK slew
+     - Written
+     - Relaxed CLK to GCLK
+     - GCLK delay at the written hold
+     - GCLK delay 1 ps earlier
+   * - ENA ``!SE``, 10 / 20 ps
+     - -22.37 ps
+     - 17.19 ps (limit 18.91)
+     - 18.56 ps
+     - 19.56 ps
+   * - ENA ``!SE``, 160 / 40 ps
+     - -50.08 ps
+     - 20.61 ps (limit 22.67)
+     - 22.27 ps
+     - 23.32 ps
+   * - SE ``!ENA``, 10 / 20 ps
+     - -22.75 ps
+     - 17.19 ps (limit 18.91)
+     - 18.40 ps
+     - 19.27 ps
+   * - SE ``!ENA``, 160 / 40 ps
+     - -45.46 ps
+     - 20.61 ps (limit 22.67)
+     - 22.06 ps
+     - 22.97 ps

@@ -119,7 +119,7 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 |---|---|
 | delay, slew | one transient per grid point and side state; the table holds the slowest state |
 | setup, hold | a search on the data-to-clock offset to 0.2 ps (root finding, below), at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay; where the correct capture leaves the output where it is and the other order of the two edges moves it, pass when the output stays within 10 % of VDD of its rail from the first input move to the end, so a runt fails |
-| latch setup, hold | the same search (`rudas/measure/latch.py`) against the closing edge, from a state with the latch open; setup passes when the output's data-to-output delay is no more than 1.1 times its relaxed value and the output, once within 10 % of VDD of its new rail, stays there to the end of the window; hold passes when the output never leaves its held rail by 10 % of VDD |
+| latch setup, hold | the same search (`rudas/measure/latch.py`) against the closing edge, from a state with the latch open; an output that moves (setup, and ICGx1's hold of a falling ENA or SE, where GCLK rises with CLK after the latch closed at 1) passes when its delay from the edge that moves it, data or clock, is no more than 1.1 times its relaxed value and, once within 10 % of VDD of its new rail, it stays there to the end of the window; a held output passes when it never leaves its rail by 10 % of VDD |
 | minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load (the lightest alone where the output only follows the pulse); where the output follows the pulse and returns (ICGx1's GCLK while the latch holds 1), pass when its first 50 % crossing comes no later than 1.1 times the relaxed delay, it comes within 10 % of VDD of the far rail and it ends on its starting rail. These decks start from the operating point with every `.ic` node held, not from `uic` (see below) |
 | recovery, removal | the same search on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
 | non-sequential setup and hold | the same search between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
@@ -174,8 +174,7 @@ than the resolution, so the two methods agree within it. A table is searched alo
 anti-diagonals. The first point starts from the wide bracket, and each later one from a bracket
 around the value its measured neighbours predict: the plane through three of them (plus or minus
 1 ps), the line through two along an edge (4 ps) or one neighbour (10 ps). Each round is still one
-deck across the points of a wave. The latch's rule without a reference delay has no margin and is
-bisected, as are the minimum pulse widths. `SEARCH` in `rudas/measure/common.py` names the search,
+deck across the points of a wave. The minimum pulse widths are bisected. `SEARCH` in `rudas/measure/common.py` names the search,
 and `make bench-search CELL=...` runs both on the same tables, each in its own cache, and writes
 `reports/bench_search_CELL_CORNER.md`.
 
