@@ -29,16 +29,19 @@ def transient(bench):
     return measure_leakage(bench, bench.runs / "leakage")
 
 
-def operating_point(bench, index, folder):
+def operating_point(bench, index, folder, guided=True):
+    """The state's leakage in nW at the DC operating point; guided, with .nodeset on every node of
+    its known nets (a cell with no storage needs none, and BUFx2's operating point with A low fails
+    to converge with it)."""
     state = bench.analysis.states[index]
     nets = bench.storage_nets(state) + list(bench.outputs)
     nodeset = [f".nodeset v({node})={bench.vdd * value}" for net, value in sorted(state.values.items())
-               if value in (0, 1) and net not in bench.inputs and net not in ("VDD", "VSS")
+               if guided and value in (0, 1) and net not in bench.inputs and net not in ("VDD", "VSS")
                for node in bench.net_nodes(net)]
     deck = spice.render(DECK.read_text(), {
         "MODEL": bench.corner["model"], "NETLIST": bench.netlist_file, "TEMP": bench.corner["temp"],
         "VDD": bench.vdd, "SOURCES": "\n".join(f"v{pin} {pin} 0 {bench.vdd * state.vector[pin]}" for pin in bench.inputs),
-        "PORTS": " ".join(bench.cell.ports), "CELL": CELL, "NODESET": "\n".join(nodeset),
+        "PORTS": " ".join(bench.cell.ports), "CELL": bench.cell_name, "NODESET": "\n".join(nodeset),
         "PRINTS": "\n".join(f"print v({bench.node(net)})" for net in nets)})
     found = spice.Ngspice(cache=folder / "cache").run(deck, folder, expect=["i(vvdd)"])
     for net in nets:
@@ -99,3 +102,35 @@ def test_written_leakage_against_the_supply_current(bench, tmp_path):
     hand_pw = 1000.0 * operating_point(bench, index, tmp_path)
     written_pw = written_leakage("CLK * !D * QN")
     assert abs(written_pw - hand_pw) <= AGREEMENT * hand_pw, (written_pw, hand_pw)
+
+
+# The combinational cells: the transient's average against the operating point, state by state
+
+COMBINATIONAL = ["BUFx2_ASAP7_75t_R", "AND2x2_ASAP7_75t_R"]
+# (cell, inputs of the state): the run of this test at commit 8bee6dc, transient against operating point
+COMBINATIONAL_MISSES = {
+    ("BUFx2_ASAP7_75t_R", (("A", 0),)): "A low: the transient reads 97.40 pW, the operating point 109.50 pW (-11.1 %)",
+    ("AND2x2_ASAP7_75t_R", (("A", 1), ("B", 0))): "A high, B low: 108.39 against 122.55 pW (-11.6 %)",
+    ("AND2x2_ASAP7_75t_R", (("A", 0), ("B", 0))): "A and B low: 102.64 against 95.18 pW (+7.8 %)",
+    ("AND2x2_ASAP7_75t_R", (("A", 0), ("B", 1))): "A low, B high: 108.67 against 101.54 pW (+7.0 %)",
+}
+
+
+@pytest.fixture(scope="module")
+def combinational(tmp_path_factory):
+    benches = {cell: Bench(cell, "tt", build=tmp_path_factory.mktemp("build")) for cell in COMBINATIONAL}
+    return {cell: (bench, measure_leakage(bench, bench.runs / "leakage")) for cell, bench in benches.items()}
+
+
+@pytest.mark.parametrize("cell, index", [(cell, index) for cell, count in (("BUFx2_ASAP7_75t_R", 2),
+                                                                         ("AND2x2_ASAP7_75t_R", 4))
+                                         for index in range(count)])
+def test_combinational_leakage_against_the_operating_point(request, combinational, tmp_path, cell, index):
+    bench, transient = combinational[cell]
+    vector, power = transient[index]
+    inputs = tuple(sorted((pin, vector[pin]) for pin in bench.inputs))
+    if (cell, inputs) in COMBINATIONAL_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                              reason=f"listed miss: {cell} {COMBINATIONAL_MISSES[cell, inputs]}"))
+    second = operating_point(bench, index, tmp_path, guided=False)
+    assert abs(power - second) <= AGREEMENT * second, (cell, vector, power, second)

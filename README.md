@@ -124,7 +124,7 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | recovery, removal | the same search on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
 | non-sequential setup and hold | the same search between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, in every stable state of the other pins and at every input slew of the delay grid; the greatest is `capacitance`, `rise_capacitance` and `fall_capacitance`, and the least and greatest of each edge are `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA reads as the min and max analysis's load |
-| leakage | VDD times the supply current averaged from 1.8 to 2 us of a transient that holds each stable state from its write-cycle voltages, at ngspice's default current tolerance; one `leakage_power` group a state, its `when` over the inputs and outputs, and `cell_leakage_power` the mean |
+| leakage | VDD times the supply current averaged from 1.8 to 2 us of a transient that holds each stable state from its write-cycle voltages, at ngspice's default current tolerance; one `leakage_power` group a state, its `when` over the inputs and outputs, and `cell_leakage_power` the mean. The written value is this average of a trapezoidal transient (ngspice's default integration, 1 ns greatest step), which rings, not the DC operating-point current: in some states of the combinational cells it lies below that current (BUFx2 with A low 97.40 against 109.50 pW, AND2x2 with A high and B low 108.39 against 122.55 pW) and in others above it (AND2x2 with A low, 7.0 and 7.8 % above), in the run of tests/test_leakage.py at commit 8bee6dc, which lists these four states as misses of its 5 % agreement |
 
 A combinational cell (no storage loop) is measured the same way, with no clock, so only its delay,
 slew, capacitance and leakage tasks find arcs. Its delay grid starts from the cell's own grid in
