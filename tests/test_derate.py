@@ -259,3 +259,23 @@ def test_one_axis_constraint_table_gives_its_shifts(tmp_path):
     # aged less fresh: 0.5, 1.0 and 0.25 ps at 5, 40 and 320 ps
     assert (smallest.at, smallest.shift) == ((320.0, None), pytest.approx(0.25))
     assert (largest.at, largest.shift) == ((40.0, None), pytest.approx(1.0))
+
+
+# The committed derate SDC against a rewrite from the committed samples
+
+ROOT = Path(__file__).resolve().parent.parent
+SHIPPED = Path("samples/sdc/rudas_tt_aged_derate.sdc")
+
+
+def test_committed_sdc_is_the_committed_samples_rewritten(monkeypatch):
+    # the paths as the file's header names them: relative to the project's root, in name order
+    monkeypatch.chdir(ROOT)
+    fresh = sorted(str(path) for path in Path("samples/tt").glob("*.lib"))
+    aged = sorted(str(path) for path in Path("samples/tt_aged").glob("*.lib"))
+    results, _ = derate.derates(fresh, aged, None)
+    rewritten = derate.sdc_text(results, fresh, aged).splitlines()
+    shipped = SHIPPED.read_text().splitlines()
+    differ = [(number, old, new) for number, (old, new) in enumerate(zip(shipped, rewritten), 1) if old != new]
+    assert not differ and len(shipped) == len(rewritten), (
+        f"{SHIPPED} has {len(shipped)} lines, the rewrite {len(rewritten)}; "
+        + "; ".join(f"line {number}: {old!r} against {new!r}" for number, old, new in differ[:4]))
