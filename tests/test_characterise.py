@@ -662,3 +662,44 @@ def test_pulse_decks_start_from_the_held_operating_point(tmp_path):
     pulse_deck = deck.transient_deck(bench, case.state, [narrow], 5.0, "pulse", tmp_path)
     delay_deck = deck.transient_deck(bench, state, [delay], 5.0, "delay", tmp_path)
     assert " uic" in delay_deck and " uic" not in pulse_deck
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_constraint_decks_start_from_the_held_operating_point(tmp_path, kind):
+    # the write cycle's voltages held through the operating point: .ic on every node, no uic
+    bench = Bench(CELL, "tt", build=tmp_path / "build")
+    case = constraint_case(bench, kind, "D", {}, False)
+    transient, _ = constraint_transient(bench, case, 320.0, 320.0, 40.0, 0.72)
+    bench.snapshots[id(case.state)] = {"xdut.N1": 0.45}
+    text = deck.transient_deck(bench, case.state, [transient], 5.0, kind, tmp_path)
+    assert transient.start == "held"
+    assert ".ic v(xdut.N1)=0.45" in text and " uic" not in text and ".nodeset" not in text
+
+
+def test_settled_start_sets_nodes_and_leaves_floating_nets_free(tmp_path):
+    # the state's own operating point: .nodeset at the rail on each net the switch-level model knows,
+    # nothing on a net it leaves floating, no .ic and no uic
+    bench = Bench(CELL, "tt", build=tmp_path / "build")
+    state = bench.analysis.states[0]
+    delay, _ = delay_transient(bench, state, "CLK", 20.0, 0.72, "x")
+    settled = Transient(delay.waves, delay.load, delay.stop, start="settled")
+    text = deck.transient_deck(bench, state, [settled], 5.0, "settled", tmp_path)
+    known = [net for net, value in state.values.items()
+             if value in (0, 1) and net not in bench.inputs and net not in ("VDD", "VSS")]
+    assert known and ".ic " not in text and " uic" not in text
+    for net in known:
+        for node in bench.net_nodes(net):
+            assert f".nodeset v({node})={state.values[net] * bench.vdd:g}" in text
+
+
+def test_one_deck_has_one_start(tmp_path):
+    bench = Bench(CELL, "tt", build=tmp_path / "build")
+    state = bench.analysis.states[0]
+    bench.snapshots[id(state)] = {}
+    delay, _ = delay_transient(bench, state, "CLK", 20.0, 0.72, "x")
+    held = Transient(delay.waves, delay.load, delay.stop, start="held")
+    with pytest.raises(CharacteriseError, match="start from"):
+        deck.transient_deck(bench, state, [delay, held], 5.0, "mixed", tmp_path)
+    with pytest.raises(CharacteriseError, match="start from"):
+        deck.transient_deck(bench, state, [Transient(delay.waves, delay.load, delay.stop, start="cold")], 5.0,
+                            "unknown", tmp_path)

@@ -1,10 +1,11 @@
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 
-from rudas.measure import deck
+from rudas.measure import deck, release
 from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
 from rudas.measure.common import CharacteriseError, transpose
@@ -186,6 +187,25 @@ def test_window_measured_only_where_asked(bench, monkeypatch, tmp_path):
     assert stop_at < transient.stop
     plain = Transient(transient.waves, transient.load, transient.stop)
     assert "min v(" not in deck.transient_deck(bench, start, [plain], 5.0, "plain", tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_keeps_the_greater_start_at_each_point(monkeypatch, order):
+    # two points, each start worse at one: the table keeps 49.48 ps of one and -30.36 ps of the other,
+    # whichever start gives which
+    figures = dict(zip(release.RELEASE_STARTS[::order], ([43.66, -30.36], [49.48, -35.60])))
+    monkeypatch.setattr(release, "_release_search", lambda bench, case, pairs, folder, *rest: (
+        figures[rest[-1]], {"rounds": 2, "probes": 6, "point_probes": [3, 3], "relaxed_delay": [None, None]}))
+    values, record = release.measure_release_points(None, None, [(160.0, 40.0), (240.0, 240.0)], Path("unused"))
+    assert values == [49.48, -30.36]
+    assert record["point_probes"] == [6, 6] and set(record["starts"]) == set(release.RELEASE_STARTS)
+
+
+def test_release_transient_carries_its_start(bench):
+    case = release_case(bench, "removal", "RESETN", state(bench, CLK=0, D=1, RESETN=0, SETN=1))
+    for start in release.RELEASE_STARTS:
+        transient, _ = release_transient(bench, case, 20.0, 80.0, 30.0, 0.72, start)
+        assert transient.start == start
 
 
 def test_removal_order_and_offset(bench):

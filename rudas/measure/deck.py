@@ -7,6 +7,9 @@ from rudas.measure.common import FF, FINE_STEP, PS, RAIL, CharacteriseError
 from rudas.measure.waves import Result
 
 
+STARTS = ("uic", "held", "settled")
+
+
 @dataclass(frozen=True)
 class Meas:
     """One .meas; its name is spelled here alone, for the deck line and for the read-back."""
@@ -99,6 +102,10 @@ def transient_deck(bench, state, transients, step, title, folder):
     params.append(f".param cl={number(first.load * FF)}")
     loads = [f"cload_{out.lower()} {out} 0 {{cl}}" for out in bench.outputs]
 
+    starts = {transient.start for transient in transients}
+    if len(starts) != 1 or not starts <= set(STARTS):
+        raise CharacteriseError(f"{title}: the transients of one deck start from {sorted(starts)}, not one of {STARTS}")
+    (start_from,) = starts
     runs = []
     for index, transient in enumerate(transients):
         for pin in bench.inputs:
@@ -107,11 +114,12 @@ def transient_deck(bench, state, transients, step, title, folder):
                      for name, value in wave_values(transient.waves[pin]).items()]
         runs.append(f"alterparam cl={number(transient.load * FF)}")
         runs.append("reset")
-        start = "" if transient.held_start else " uic"
+        start = " uic" if start_from == "uic" else ""
         runs.append(f"tran {number(FINE_STEP * PS)} {number(transient.stop * PS)} 0 {number(step * PS)}{start}")
         runs += [meas.line() for meas in transient_measures(bench, state, transient, index).values()]
         runs.append("destroy all")
-    return bench.render(title, folder, params, sources, loads, bench.initial_lines(state), runs)
+    initial = bench.settled_lines(state) if start_from == "settled" else bench.initial_lines(state)
+    return bench.render(title, folder, params, sources, loads, initial, runs)
 
 
 def optional_names(bench, state, transients):

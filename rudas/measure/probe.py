@@ -53,7 +53,7 @@ def constraint_transient(bench, case, data_slew, clock_slew, offset, load):
     waves[case.clock] = edge(case.active == 1, clock_at, clock_ramp, bench.vdd)
     stop = max(data_at + data_ramp / 2, clock_at + clock_ramp / 2) + settle(load)
     window = (min(data_at - data_ramp / 2, clock_at - clock_ramp / 2), stop) if getattr(case, "holds", False) else None
-    return Transient(waves, load, stop, window=window), clock_at
+    return Transient(waves, load, stop, window=window, start="held"), clock_at
 
 
 def output_holds(bench, result, out, held):

@@ -49,7 +49,7 @@ def pulse_transient(bench, case, slew, width, load):
     # take charge from the floating stack nodes that no pulse edge drives again (SDFHx2's net 16 fell
     # from 0.74 to 0.49 V in 45 ps, and the CLK low pulse under D * !SE * !SI read 25.35 ps against
     # 30 ps); the operating point with every .ic node held starts them consistent.
-    return Transient(waves, load, stop, window=window, held_start=True), (first_at, first_at + width)[case.edge_index]
+    return Transient(waves, load, stop, window=window, start="held"), (first_at, first_at + width)[case.edge_index]
 
 
 def through_delay(bench, result, case, at, where):

@@ -14,6 +14,10 @@ from rudas.measure.steps import table_step_check
 from rudas.measure.waves import Transient, constant, edge
 
 RELEASE_KINDS = {"recovery": ("recovery",), "removal": ("removal",), "non_seq": ("non_seq_setup", "non_seq_hold")}
+# A release is searched from the write cycle's voltages held through the operating point and from the
+# stored state's own operating point (the asynchronous pin held long enough for its floating stack
+# nets to settle); the table keeps the greater, the worse for every release constraint.
+RELEASE_STARTS = ("held", "settled")
 
 
 @dataclass
@@ -91,8 +95,9 @@ def release_states(bench, kind, arc, minterm):
     return found
 
 
-def release_transient(bench, case, pin_slew, related_slew, offset, load):
-    """The two edges offset apart in the order of the case; the window covers both and the settling."""
+def release_transient(bench, case, pin_slew, related_slew, offset, load, start="held"):
+    """The two edges offset apart in the order of the case; the window covers both and the settling;
+    start is the deck's (waves.Transient)."""
     pin_ramp = bench.ramp(pin_slew)
     related_ramp = bench.ramp(related_slew)
     pin_at, related_at = (0.0, offset) if case.pin_first else (offset, 0.0)
@@ -103,8 +108,9 @@ def release_transient(bench, case, pin_slew, related_slew, offset, load):
     waves[case.pin] = edge(case.pin_rises, pin_at, pin_ramp, bench.vdd)
     waves[case.related] = edge(case.related_rises, related_at, related_ramp, bench.vdd)
     stop = max(pin_at + pin_ramp / 2, related_at + related_ramp / 2) + settle(load)
-    start = min(pin_at - pin_ramp / 2, related_at - related_ramp / 2)
-    return Transient(waves, load, stop, window=(start, stop - 1.0)), {"pin": pin_at, "related": related_at}
+    first = min(pin_at - pin_ramp / 2, related_at - related_ramp / 2)
+    return (Transient(waves, load, stop, window=(first, stop - 1.0), start=start),
+            {"pin": pin_at, "related": related_at})
 
 
 def release_margin(bench, case, result, times, reference):
@@ -116,7 +122,7 @@ def release_margin(bench, case, result, times, reference):
 
 def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP,
                     brackets=None, search=None):
-    """Release constraint at every (pin slew, related slew) by bisection on the offset, in row order."""
+    """Release constraint at every (pin slew, related slew), in row order."""
     pairs = [(pin_slew, related_slew) for pin_slew in pin_slews for related_slew in related_slews]
     values, record = measure_release_points(bench, case, pairs, folder, jobs, resolution, step, brackets,
                                             (len(pin_slews), len(related_slews)), search)
@@ -125,14 +131,32 @@ def measure_release(bench, case, pin_slews, related_slews, folder, jobs=1, resol
 
 def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLUTION, step=MAX_STEP, brackets=None,
                            shape=None, search=None):
-    """Release constraint at a list of (pin slew, related slew) points, bisected together; brackets,
-    one (low, high) a point, replaces the fresh starting bracket (an aged sample's)."""
+    """Release constraint at a list of (pin slew, related slew) points, searched together from each
+    of RELEASE_STARTS, the greater of the two at each point; brackets, one (low, high) a point,
+    replaces the fresh starting bracket (an aged sample's)."""
+    searches = side_by_side(min(jobs, len(RELEASE_STARTS)), [
+        lambda start=start: _release_search(bench, case, pairs, folder / start, jobs, resolution, step, brackets,
+                                            shape, search, start)
+        for start in RELEASE_STARTS])
+    found = dict(zip(RELEASE_STARTS, searches))
+    values = [max(found[start][0][k] for start in RELEASE_STARTS) for k in range(len(pairs))]
+    records = {start: record for start, (_, record) in found.items()}
+    return values, {"rounds": sum(record["rounds"] for record in records.values()),
+                    "probes": sum(record["probes"] for record in records.values()),
+                    "point_probes": [sum(record["point_probes"][k] for record in records.values())
+                                     for k in range(len(pairs))],
+                    "points": [list(pair) for pair in pairs], "search": search_method(search),
+                    "starts": {start: dict(record, values=found[start][0]) for start, record in records.items()}}
+
+
+def _release_search(bench, case, pairs, folder, jobs, resolution, step, brackets, shape, search, start):
+    """The release constraint at each point from one start."""
     load = constraint_load(bench)
-    where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.levels}"
+    where = f"{bench.cell_name} {case.kind} {case.pin} to {case.related} from {case.state.levels} ({start} start)"
 
     # relaxed probes
     made = [release_transient(bench, case, pin_slew, related_slew, relaxed_offset(bench, pin_slew, related_slew),
-                              load) for pin_slew, related_slew in pairs]
+                              load, start) for pin_slew, related_slew in pairs]
     results = run_chunks(bench, case.state, [m[0] for m in made], folder / "relaxed", f"{where} relaxed", jobs,
                          step)
     references = []
@@ -152,15 +176,14 @@ def measure_release_points(bench, case, pairs, folder, jobs=1, resolution=RESOLU
 
     def probe(asked):
         rounds[0] += 1
-        built = [release_transient(bench, case, *pairs[k], value, load) for k, value in asked]
+        built = [release_transient(bench, case, *pairs[k], value, load, start) for k, value in asked]
         found = run_chunks(bench, case.state, [b[0] for b in built], folder / f"round{rounds[0]}",
                            f"{where} round {rounds[0]}", jobs, step)
         return [release_margin(bench, case, r, b[1], references[k]) for (k, _), b, r in zip(asked, built, found)]
 
     relaxed = [relaxed_offset(bench, pin_slew, related_slew) for pin_slew, related_slew in pairs]
     values, probes = search_points(probe, relaxed, pairs, resolution, where, brackets, shape, search)
-    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "points": [list(pair) for pair in pairs], "relaxed_delay": references,
-                    "search": search_method(search)}
+    return values, {"rounds": rounds[0], "probes": sum(probes), "point_probes": probes, "relaxed_delay": references}
 
 
 def release_step_check(bench, case, pin_slews, related_slews, folder, jobs=1):

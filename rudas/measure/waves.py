@@ -65,7 +65,9 @@ class Transient:
     label: str = ""
     window: tuple = None         # (from ps, to ps): each output's extremes and first 50 % crossing
     measures: tuple = ()         # (name, meas text after the name); a measure that fails reads None
-    held_start: bool = False     # start from the operating point with every .ic node held, not uic
+    start: str = "uic"           # uic: from the write cycle's voltages (.ic) under uic; held: from the
+                                 # operating point with every .ic node held at them; settled: from the
+                                 # stored state's own operating point (.nodeset on its known nets)
 
 
 @dataclass
