@@ -676,9 +676,9 @@ def test_constraint_decks_start_from_the_held_operating_point(tmp_path, kind):
     assert ".ic v(xdut.N1)=0.45" in text and " uic" not in text and ".nodeset" not in text
 
 
-def test_settled_start_sets_nodes_and_leaves_floating_nets_free(tmp_path):
+def test_settled_start_guides_known_nets_and_leaves_floating_nets_free(tmp_path):
     # the state's own operating point: .nodeset at the rail on each net the switch-level model knows,
-    # nothing on a net it leaves floating, no .ic and no uic
+    # nothing on a net it leaves floating, no .ic and no uic, and the raised DC iteration limit
     bench = Bench(CELL, "tt", build=tmp_path / "build")
     state = bench.analysis.states[0]
     delay, _ = delay_transient(bench, state, "CLK", 20.0, 0.72, "x")
@@ -686,7 +686,9 @@ def test_settled_start_sets_nodes_and_leaves_floating_nets_free(tmp_path):
     text = deck.transient_deck(bench, state, [settled], 5.0, "settled", tmp_path)
     known = [net for net, value in state.values.items()
              if value in (0, 1) and net not in bench.inputs and net not in ("VDD", "VSS")]
-    assert known and ".ic " not in text and " uic" not in text
+    assert known and ".ic " not in text and " uic" not in text and deck.SETTLED_OPTION in text.splitlines()
+    guided = {line.split("=")[0] for line in text.splitlines() if line.startswith(".nodeset ")}
+    assert guided == {f".nodeset v({node})" for net in known for node in bench.net_nodes(net)}
     for net in known:
         for node in bench.net_nodes(net):
             assert f".nodeset v({node})={state.values[net] * bench.vdd:g}" in text

@@ -94,12 +94,6 @@ class Bench:
             lines += [f".ic v({node})={volts}" for node in self.net_nodes(net)]
         return lines
 
-    def settled_lines(self, state):
-        """.nodeset at the rail on every node of every net whose switch-level value is known: the
-        operating point of the state as it settles when held, the floating nets at their own
-        DC voltages."""
-        return [line.replace(".ic ", ".nodeset ", 1) for line in self.switch_level_lines(state)]
-
     def initial_lines(self, state):
         """.ic on every node at the voltage it settles to after a write cycle into the state."""
         return [f".ic v({node})={spice.format_value(volts)}" for node, volts in self.snapshot(state).items()]

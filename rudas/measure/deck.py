@@ -8,6 +8,7 @@ from rudas.measure.waves import Result
 
 
 STARTS = ("uic", "held", "settled")
+SETTLED_OPTION = ".option itl1=1000"
 
 
 @dataclass(frozen=True)
@@ -118,8 +119,18 @@ def transient_deck(bench, state, transients, step, title, folder):
         runs.append(f"tran {number(FINE_STEP * PS)} {number(transient.stop * PS)} 0 {number(step * PS)}{start}")
         runs += [meas.line() for meas in transient_measures(bench, state, transient, index).values()]
         runs.append("destroy all")
-    initial = bench.settled_lines(state) if start_from == "settled" else bench.initial_lines(state)
+    initial = settled_lines(bench, state) if start_from == "settled" else bench.initial_lines(state)
     return bench.render(title, folder, params, sources, loads, initial, runs)
+
+
+def settled_lines(bench, state):
+    """The stored state's own operating point: .nodeset at the rail on every node of each net the
+    switch-level model knows, which guides the operating point into the state and then lets every
+    node find its DC voltage (a net the model calls 1 may sit well below VDD; holding it there with
+    .ic moved DFFASRHQNx1's removal by 1.5 ps), and the floating nets free. With the DC iteration
+    limit at its default of 100 the operating point of some states (DFFASRHQNx1 with RESETN and
+    SETN both low) does not converge."""
+    return [SETTLED_OPTION] + [line.replace(".ic ", ".nodeset ", 1) for line in bench.switch_level_lines(state)]
 
 
 def optional_names(bench, state, transients):

@@ -16,7 +16,8 @@ from rudas.measure.waves import Transient, constant, edge
 RELEASE_KINDS = {"recovery": ("recovery",), "removal": ("removal",), "non_seq": ("non_seq_setup", "non_seq_hold")}
 # A release is searched from the write cycle's voltages held through the operating point and from the
 # stored state's own operating point (the asynchronous pin held long enough for its floating stack
-# nets to settle); the table keeps the greater, the worse for every release constraint.
+# nets to settle at their DC voltages); the table keeps the greater, the worse for every release
+# constraint.
 RELEASE_STARTS = ("held", "settled")
 
 

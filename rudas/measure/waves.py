@@ -67,7 +67,8 @@ class Transient:
     measures: tuple = ()         # (name, meas text after the name); a measure that fails reads None
     start: str = "uic"           # uic: from the write cycle's voltages (.ic) under uic; held: from the
                                  # operating point with every .ic node held at them; settled: from the
-                                 # stored state's own operating point (.nodeset on its known nets)
+                                 # stored state's own operating point, guided by .nodeset on its
+                                 # known nets, every node at its DC voltage
 
 
 @dataclass

@@ -118,11 +118,11 @@ divided by 0.8 (the 10 to 90 % thresholds of the header). Delays are taken at 50
 | figure | method |
 |---|---|
 | delay, slew | one transient per grid point and side state; the table holds the slowest state |
-| setup, hold | a search on the data-to-clock offset to 0.2 ps (root finding, below), at the lightest load of the delay grid, pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay; where the correct capture leaves the output where it is and the other order of the two edges moves it, pass when the output stays within 10 % of VDD of its rail from the first input move to the end, so a runt fails |
+| setup, hold | a search on the data-to-clock offset to 0.2 ps (root finding, below), at the lightest load of the delay grid, from the operating point with the write cycle's voltages held (below), pass when the output settles at the captured value no later than 1.1 times the relaxed clock-to-output delay; where the correct capture leaves the output where it is and the other order of the two edges moves it, pass when the output stays within 10 % of VDD of its rail from the first input move to the end, so a runt fails |
 | latch setup, hold | the same search (`rudas/measure/latch.py`) against the closing edge, from a state with the latch open; an output that moves (setup, and ICGx1's hold of a falling ENA or SE, where GCLK rises with CLK after the latch closed at 1) passes when its delay from the edge that moves it, data or clock, is no more than 1.1 times its relaxed value and, once within 10 % of VDD of its new rail, it stays there to the end of the window; a held output passes when it never leaves its rail by 10 % of VDD |
 | minimum pulse width | bisection on the 50 % width (narrow pulses are triangles), same pass rule, at the lightest load and a middle load (the lightest alone where the output only follows the pulse); where the output follows the pulse and returns (ICGx1's GCLK while the latch holds 1), pass when its first 50 % crossing comes no later than 1.1 times the relaxed delay, it comes within 10 % of VDD of the far rail and it ends on its starting rail. These decks start from the operating point with every `.ic` node held, not from `uic` (see below) |
-| recovery, removal | the same search on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin). Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
-| non-sequential setup and hold | the same search between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
+| recovery, removal | the same search on the release of RESETN or SETN against the clock edge, on the release edge only (`rise_constraint` for an active-low pin), searched twice: from the write cycle's voltages held at the operating point, and from the stored state's own operating point, the reset held until its floating stack nets settle; the table keeps the greater at each point. Recovery passes by the setup rule. Removal passes when the output stays within 10 % of VDD of its reset rail from the first edge to the end of the run |
+| non-sequential setup and hold | the same search, from the same two starts, between the releases of RESETN and SETN, under CLK and !CLK, each table the greater over both levels of D. Where the order of the releases leaves the output where it was, it must stay within 10 % of VDD of that rail, and where the output moves, its delay is taken from the release that moves it |
 | pin capacitance | charge drawn through the source over the ramp and 20 ps after it, over the swing, in every stable state of the other pins and at every input slew of the delay grid; the greatest is `capacitance`, `rise_capacitance` and `fall_capacitance`, and the least and greatest of each edge are `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA reads as the min and max analysis's load |
 | leakage | VDD times the supply current averaged from 1.8 to 2 us of a transient that holds each stable state from its write-cycle voltages, at ngspice's default current tolerance; one `leakage_power` group a state, its `when` over the inputs and outputs, and `cell_leakage_power` the mean. The written value is this average of a trapezoidal transient (ngspice's default integration, 1 ns greatest step), which rings, not the DC operating-point current: in some states of the combinational cells it lies below that current (BUFx2 with A low 97.40 against 109.50 pW, AND2x2 with A high and B low 108.39 against 122.55 pW) and in others above it (AND2x2 with A low, 7.0 and 7.8 % above), in the run of tests/test_leakage.py at commit 8bee6dc, which lists these four states as misses of its 5 % agreement |
 
@@ -146,10 +146,19 @@ A deck started with `uic` leaves the internal drain and source nodes of every BS
 which `.ic` cannot name, at 0 V, and at the first time point they take charge from any floating stack
 node. Where the stimulus drives that node again this does not matter, but a clock pulse may leave it
 undriven, and a pulse too narrow for the cell then passes (SDFHx2's CLK low pulse,
-reports/results.md). The pulse-width decks therefore start from the operating point with every
-`.ic` node held (`tran` without `uic`), which costs about 15 % more a transient; the other decks
-keep `uic`, and their second simulations (tests/test_second_*.py), which start from an operating
-point, agree with them.
+reports/results.md); the charge also moves a capture late in a slow ramp. The pulse-width and
+constraint decks therefore start from the operating point with every `.ic` node held at the write
+cycle's voltage (`tran` without `uic`, start `held` in `rudas/measure/waves.py`): DFFHQNx2's D
+falling hold at 320 / 320 ps, searched at a 1 ps step, is 41.32 ps under `uic` and 43.92 ps held.
+A held write cycle is not every state a chip can start a release from: while RESETN of
+DFFASRHQNx1 is low the stack nets between N4, N5 and N6 float, the write cycle leaves them near
+0.45 V and a reset held longer lets them leak to about 1 mV. Each release table is therefore
+searched again from the stored state's own operating point (start `settled`: `.nodeset` at the
+rail on the nets the switch-level model knows, the floating nets at their DC voltages), and keeps
+the greater. At 160 / 40 ps under (D * SETN), at a 5 ps step, RESETN removal is 39.40 ps held and
+49.12 ps settled, and recovery -25.72 and -35.45 ps; the table keeps 49.12 and -25.72 ps. The
+delay, capacitance and leakage decks keep `uic`, and their second simulations
+(tests/test_second_*.py), which start from an operating point, agree with them.
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
 and pulse-width table (the middle slews, at the lightest load) runs at 5, 2 and 1 ps, and the table
