@@ -8,7 +8,7 @@ from rudas.measure.waves import Result
 
 
 STARTS = ("uic", "held", "settled")
-SETTLED_OPTION = ".option itl1=1000"
+SETTLED_OPTION = ".option itl1=10000"
 
 
 @dataclass(frozen=True)
@@ -127,9 +127,9 @@ def settled_lines(bench, state):
     """The stored state's own operating point: .nodeset at the rail on every node of each net the
     switch-level model knows, which guides the operating point into the state and then lets every
     node find its DC voltage (a net the model calls 1 may sit well below VDD; holding it there with
-    .ic moved DFFASRHQNx1's removal by 1.5 ps), and the floating nets free. With the DC iteration
-    limit at its default of 100 the operating point of some states (DFFASRHQNx1 with RESETN and
-    SETN both low) does not converge."""
+    .ic moved DFFASRHQNx1's removal by 1.5 ps), and the floating nets free. The DC iteration limit
+    is raised from 100 to 10000: at 100 the operating point of DFFASRHQNx1 with RESETN and SETN
+    both low does not converge, and at 1000 that with SETN low alone does not."""
     return [SETTLED_OPTION] + [line.replace(".ic ", ".nodeset ", 1) for line in bench.switch_level_lines(state)]
 
 
