@@ -146,18 +146,22 @@ A deck started with `uic` leaves the internal drain and source nodes of every BS
 which `.ic` cannot name, at 0 V, and at the first time point they take charge from any floating stack
 node. Where the stimulus drives that node again this does not matter, but a clock pulse may leave it
 undriven, and a pulse too narrow for the cell then passes (SDFHx2's CLK low pulse,
-reports/results.md); the charge also moves a capture late in a slow ramp. The pulse-width and
+reports/results.md); at slow ramps the charge also moves a constraint's boundary. The pulse-width and
 constraint decks therefore start from the operating point with every `.ic` node held at the write
 cycle's voltage (`tran` without `uic`, start `held` in `rudas/measure/waves.py`): DFFHQNx2's D
-falling hold at 320 / 320 ps, searched at a 1 ps step, is 41.32 ps under `uic` and 43.92 ps held.
+falling hold at 320 / 320 ps was 41.29 ps in the sample written under `uic` and is 43.96 ps held.
 A held write cycle is not every state a chip can start a release from: while RESETN of
 DFFASRHQNx1 is low the stack nets between N4, N5 and N6 float, the write cycle leaves them near
-0.45 V and a reset held longer lets them leak to about 1 mV. Each release table is therefore
-searched again from the stored state's own operating point (start `settled`: `.nodeset` at the
-rail on the nets the switch-level model knows, the floating nets at their DC voltages), and keeps
-the greater. At 160 / 40 ps under (D * SETN), at a 5 ps step, RESETN removal is 39.40 ps held and
-49.12 ps settled, and recovery -25.72 and -35.45 ps; the table keeps 49.12 and -25.72 ps. The
-delay, capacitance and leakage decks keep `uic`, and their second simulations
+0.45 V and a reset held longer lets them leak to about 1 mV. Each release table is therefore searched
+again from the stored state's own operating point (start `settled`: `.nodeset` at the rail on
+the nets the switch-level model knows, with ngspice's DC iteration limit raised to 10000, every
+node at its DC voltage), and keeps the greater. Holding those nets at their rails with `.ic`
+instead is not that state: net 22, which the model calls 1, sits at 0.027 V. In the records of
+`make library` at e2cf401 (build/tables/tt/parts/DFFASRHQNx1_ASAP7_75t_R.removal.json and
+.recovery.json), RESETN removal under (D * SETN) at 160 / 40 ps is 39.68 ps held and 49.52 ps
+settled, and recovery -25.77 and -35.66 ps; the table keeps 49.52 and -25.77 ps. For SETN the
+two starts lie within 0.7 ps of each other (tests/test_second_release_start.py replays both
+figures). The delay, capacitance and leakage decks keep `uic`, and their second simulations
 (tests/test_second_*.py), which start from an operating point, agree with them.
 
 Gear integration with a 5 ps maximum step is used. One point of every delay arc, constraint table
