@@ -3,9 +3,10 @@ Design review table
 
 This table follows the findings of the design review of the plan: R1 to R12 from the first
 review, R13 to R18 from the second (also issue 6, cases 1 to 6), R19 to R22 from the review of
-the amended plan, R23 from the aged counter's run, R24 and R26 from the review of its amendments, one row for the
-ageing model's plane, found by a run (issue 27), and R27 from the budget. Each row gives the failing case, the
-severity as the review gave it (as the run showed it, for R23 and the ageing model's plane), the fix as the project has it
+the amended plan, R23 from the aged counter's run, R24 to R26 from the review of its amendments, one row for the
+ageing model's plane, found by a run (issue 27), R27 and R28 from the budget, and one row each for ICGx1's
+falling-enable hold and the constraint decks' start, found by runs (issues 37 and 38). Each row gives the failing
+case, the severity as the review gave it (as the run showed it, for R23 and the rows found by runs), the fix as the project has it
 now, and what covers it now: a test, a run, or the row of ``signoff/pending`` that keeps it open.
 Where a part is not built, the row states the rule the finding fixes for it.
 
@@ -436,6 +437,17 @@ Where a part is not built, the row states the rule the finding fixes for it.
        and the counter's min and max paths (``make counter-paths`` in CI, ``side/counter-tt``:
        every max path +3.03 to +7.72 % above the run; 5 of 8 min paths +0.59 to +2.42 % above
        it, against +2.80 to +7.41 % before the ranges, reports/paths_tt.md from the run at 6d05968)
+   * - R25. CI would have judged ff and ss from committed figures
+     - tt alone took 35 min 19 s of CI on two cores and the tt aged cut 14 min 58 s, so a corner
+       judged by its committed report would have been the normal case.
+     - high
+     - CI builds and signs off, in each landing, every corner that is built: tt alone, whose fixed
+       sample is the fresh DFFHQNx2 and the eight combinational cells and the aged DFFHQNx2 by
+       CI's cut (``AGED_CUT=ci``). ff and ss are not built (``corner/ff``, ``corner/ss``,
+       ``aged/ff_aged``, ``aged/ss_aged`` in ``signoff/pending``), so no committed figure of theirs
+       stands in CI.
+     - ``.ci/run``; CI on two pinned cores in ``reports/budget.md`` (54 min 20 s at 91484dc), over
+       the review's 50 minutes and within the 60 of the rules; the 50 is not met
    * - R26. Probability 0.5 did not bound the cells that no design exercises
      - With the example profile, delta-VT is 9.98 mV at alpha 0.5 and 15.03 mV at alpha 0.876,
        so an AND2x2 input high 88 % of the time ages one device about 50 % more than a 0.5
@@ -485,7 +497,7 @@ Where a part is not built, the row states the rule the finding fixes for it.
        passing probes. A table is searched along its
        anti-diagonals, each point after the first from a bracket around its neighbours'
        prediction, and the step checks after the 1 ps run from brackets around its values. The
-       latch's hold rule on a moving net and the minimum pulse widths are still bisected.
+       minimum pulse widths are still bisected.
      - ``tests/test_rootfind.py`` (a smooth margin within the resolution in at most 8 probes, a
        step margin no worse than bisection plus 2, an outright fail inside the bracket, six
        doublings then a raise, a garbled margin, each margin against its pass rule at the limit);
@@ -496,6 +508,24 @@ Where a part is not built, the row states the rule the finding fixes for it.
        within 0.162 ps where both step checks chose one step and 0.354 ps where they chose 2 and
        5 ps, the aged ones within 0.395 ps. The whole tt library has not been rebuilt with it
        yet, so its wall time and core-hours against bisection are not measured
+   * - R28. The path budget was worked on a path the mapping does not have
+     - The plan put XOR2xp5 on a 142 ps longest path; the mapped counter has none, and its longest
+       path is 162.78 ps through NOR2xp33, NAND2xp5 and two XNOR2xp5.
+     - low
+     - The plan names the mapped path.
+     - The path report (``reports/paths_tt.md``), which lists the stages of every path
+   * - ICGx1's falling-enable hold (issue 37)
+     - ENA's falling hold under ``!SE`` passed a GCLK 35 ps late: a latch hold whose net moves had
+       no relaxed delay.
+     - high
+     - Every moving latch net carries the 1.1 push-out bound (``latch.needs_reference``).
+     - ``tests/test_second_icg_hold.py``, ``tests/test_latch.py::test_reference_delay_on_every_moving_net``
+   * - The constraint decks' start (issue 38)
+     - ``uic`` and a write-cycle start left DFFASRHQNx1's removal 5.8 ps short of a held reset and
+       DFFHQNx2's hold 2.6 ps short at 320 ps.
+     - high
+     - Constraint decks start held at the operating point; each release also from its settled state.
+     - ``tests/test_second_release_start.py``, ``tests/test_release.py::test_release_keeps_the_greater_start_at_each_point``
 
 Second review (issue 6)
 -----------------------
