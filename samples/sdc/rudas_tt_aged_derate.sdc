@@ -16,18 +16,18 @@
 
 # BUFx2_ASAP7_75t_R, rising input (-rise):
 #   A to Y combinational cell_rise
-#   largest ratio 1.07144 (69.4007 / 64.7734 ps) at A to Y combinational cell_rise, 320 ps, 1.44 fF
+#   largest ratio 1.07461 (64.3008 / 59.8366 ps) at A to Y combinational cell_rise, 320 ps, 0.36 fF
 #   smallest ratio 1.03031 (214.124 / 207.825 ps) at A to Y combinational cell_rise, 20 ps, 92.16 fF
-#   49 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -rise 1.0715 [get_lib_cells */BUFx2_ASAP7_75t_R]
+#   63 points used, 0 left out under 5 ps
+set_timing_derate -cell_delay -late -rise 1.0747 [get_lib_cells */BUFx2_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */BUFx2_ASAP7_75t_R]
 
 # BUFx2_ASAP7_75t_R, falling input (-fall):
 #   A to Y combinational cell_fall
-#   largest ratio 1.06510 (75.6304 / 71.0076 ps) at A to Y combinational cell_fall, 320 ps, 1.44 fF
+#   largest ratio 1.06700 (70.6964 / 66.2574 ps) at A to Y combinational cell_fall, 320 ps, 0.36 fF
 #   smallest ratio 1.03079 (185.721 / 180.173 ps) at A to Y combinational cell_fall, 20 ps, 92.16 fF
-#   49 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -fall 1.0652 [get_lib_cells */BUFx2_ASAP7_75t_R]
+#   63 points used, 0 left out under 5 ps
+set_timing_derate -cell_delay -late -fall 1.0670 [get_lib_cells */BUFx2_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */BUFx2_ASAP7_75t_R]
 
 # DFFASRHQNx1_ASAP7_75t_R, rising input (-rise):
@@ -123,10 +123,10 @@ set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */DLLx1_ASAP7_7
 #   CLK to GCLK combinational_rise when (ENA * !SE) cell_rise
 #   CLK to GCLK combinational_rise when (ENA * SE) cell_rise
 #   CLK to GCLK combinational cell_rise
-#   largest ratio 1.05121 (41.0426 / 39.0431 ps) at CLK to GCLK combinational_rise when (!ENA * SE) cell_rise, 320 ps, 0.72 fF
-#   smallest ratio 1.01221 (199.747 / 197.338 ps) at CLK to GCLK combinational_rise when (ENA * SE) cell_rise, 5 ps, 46.08 fF
+#   largest ratio 1.08026 (42.1766 / 39.0431 ps) at CLK to GCLK combinational_rise when (ENA * !SE) cell_rise, 320 ps, 0.72 fF
+#   smallest ratio 1.01577 (200.451 / 197.338 ps) at CLK to GCLK combinational_rise when (ENA * SE) cell_rise, 5 ps, 46.08 fF
 #   196 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -rise 1.0513 [get_lib_cells */ICGx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -rise 1.0803 [get_lib_cells */ICGx1_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */ICGx1_ASAP7_75t_R]
 
 # ICGx1_ASAP7_75t_R, falling input (-fall):
@@ -135,10 +135,10 @@ set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */ICGx1_ASAP7_7
 #   CLK to GCLK combinational_fall when (ENA * !SE) cell_fall
 #   CLK to GCLK combinational_fall when (ENA * SE) cell_fall
 #   CLK to GCLK combinational cell_fall
-#   largest ratio 1.07292 (51.9979 / 48.464 ps) at CLK to GCLK combinational_fall when (ENA * !SE) cell_fall, 320 ps, 0.72 fF
-#   smallest ratio 1.03771 (61.2709 / 59.0446 ps) at CLK to GCLK combinational_fall when (!ENA * !SE) cell_fall, 320 ps, 2.88 fF
+#   largest ratio 1.06456 (52.594 / 49.4046 ps) at CLK to GCLK combinational_fall when (!ENA * !SE) cell_fall, 320 ps, 0.72 fF
+#   smallest ratio 1.03994 (17.8507 / 17.1651 ps) at CLK to GCLK combinational_fall when (!ENA * !SE) cell_fall, 20 ps, 0.72 fF
 #   245 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -fall 1.0730 [get_lib_cells */ICGx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -fall 1.0646 [get_lib_cells */ICGx1_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */ICGx1_ASAP7_75t_R]
 
 # INVx1_ASAP7_75t_R, rising input (-rise):

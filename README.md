@@ -315,7 +315,9 @@ picks a cell-delay derate by the edge at the arc's input, not its output, so a n
   points behind it, never below 1.0. Early is the smallest, never above 1.0. Ratios are taken only
   where the fresh delay is at least 5 ps and are rounded outward to four places; the arcs behind
   each line are named in the comment above it. It bounds every grid point, so it is loose where a
-  design runs.
+  design runs. The committed `samples/sdc/rudas_tt_aged_derate.sdc` and `reports/derate_tt.md` are
+  written by `rudas derate` from the committed samples/tt and samples/tt_aged, and
+  `tests/test_derate.py` checks that the SDC equals a rewrite from them line for line.
 - **The design file** (`rudas derate --design sta/counter_mapped.v --design-out F`,
   `rudas/derateinstances.py`, `build/sdc/counter_tt_aged_derate.sdc`) has a line per instance and
   edge (`[get_cells {NAME}]`). Each arc's ratio is taken at the input slew and output load that the
