@@ -209,7 +209,7 @@ enable falls too early, the latch is still open and GCLK either never rises or r
 
 ``tests/test_second_icg_hold.py`` replays the written fall_constraint of samples/tt/ICGx1 in a
 separately written deck that starts from the operating point, and again 1 ps earlier. Its figures
-on the sample built at commit 91cdc7f (0.72 fF on GCLK; the limit is 1.1 times the relaxed delay):
+on the sample built at commit e2cf401 (0.72 fF on GCLK; the limit is 1.1 times the relaxed delay):
 
 .. list-table::
    :header-rows: 1
@@ -220,22 +220,26 @@ on the sample built at commit 91cdc7f (0.72 fF on GCLK; the limit is 1.1 times t
      - GCLK delay at the written hold
      - GCLK delay 1 ps earlier
    * - ENA ``!SE``, 10 / 20 ps
-     - -22.37 ps
+     - -22.74 ps
      - 17.19 ps (limit 18.91)
-     - 18.56 ps
-     - 19.56 ps
+     - 18.86 ps
+     - 20.11 ps
    * - ENA ``!SE``, 160 / 40 ps
-     - -50.08 ps
+     - -50.48 ps
      - 20.61 ps (limit 22.67)
-     - 22.27 ps
-     - 23.32 ps
+     - 22.62 ps
+     - 23.93 ps
    * - SE ``!ENA``, 10 / 20 ps
-     - -22.75 ps
+     - -23.24 ps
      - 17.19 ps (limit 18.91)
-     - 18.40 ps
-     - 19.27 ps
+     - 18.77 ps
+     - 19.94 ps
    * - SE ``!ENA``, 160 / 40 ps
-     - -45.46 ps
+     - -46.14 ps
      - 20.61 ps (limit 22.67)
-     - 22.06 ps
-     - 22.97 ps
+     - 22.62 ps
+     - 23.96 ps
+
+The characteriser's decks start from the write cycle's voltages held through the operating point
+and the replay's from the operating point alone; at the written hold GCLK's delay lies 0.05 to
+0.14 ps inside the replay's limit at these points.
