@@ -275,16 +275,9 @@ def test_recovery_point_shows_a_swapped_axis(written):
 
 # Replay
 
-FRESH_MISS = (
-    "the written -37.793 ps at RESETN 20 ps, CLK 80 ps is short for this deck: at -36.793 ps QN ends at "
-    "0 V but its delay is 83.39 ps against 1.1 x 75.45 ps relaxed. Traced on this deck before its 1 Gohm "
-    "shunt (then 83.44 against 1.1 x 75.52 ps, the limit between -36.7 and -36.6 ps): the characteriser's "
-    "probes start from the write-cycle snapshot with uic, whose first step moves the floating stack nodes "
-    "N_17 from 0.454 to 0.239 V and N_22 from 0.141 to 0.052 V; after the preset cycle here they are at "
-    "0.446 and 0.141 V, as in the snapshot, and the flop recovers later")
-
-# (variant, side): why the replay misses
-MISSES = {("fresh", 1): FRESH_MISS}
+# (variant, side): why the replay misses; none is listed now that the constraint decks start from
+# the write cycle's voltages held at the operating point
+MISSES = {}
 
 
 @pytest.mark.spice
