@@ -144,15 +144,18 @@ lower half of the swing.
 ICGx1 hold against the kit
 --------------------------
 
-ICGx1's constraints are 28.3 % from the kit's at the median (``make signoff`` at commit 57e8b06,
-reports/signoff_tt.md). Setup is close: 4.0 to 7.5 % per table, 1.7 to 4.3 ps at the median. The
-hold tables carry the difference: 45 to 76 % per table, and ours are 13 to 24 ps more negative at
-the median (ENA rise under ``!SE``: -30.49 ps at 5 ps on both slews, where the kit has -9.92 ps).
-Our setup and hold together leave a window of 6.4 ps at that point; the kit's leave 23.8 ps.
+ICGx1's constraints are 12.3 % from the kit's at the median (``signoff run signoff/rudas_tt.toml``
+at commit e2cf401, reports/signoff_tt.md). Setup is close: 3.6 to 7.9 % per table, within 4.4 ps
+at the median. The falling ENA and SE hold (GCLK rising with CLK, under the push-out rule below)
+are 13.3 and 21.0 % off, ours 5.6 and 6.3 ps more negative at the median (ENA under ``!SE`` at
+10 / 20 ps: -22.74 ps, where the kit has -16.24 ps). The rising ENA and SE hold (GCLK held low)
+carry the rest: 76.2 and 74.7 % per table, ours 22.9 and 24.5 ps more negative at the median
+(ENA under ``!SE``: -30.62 ps at 5 ps on both slews, where the kit has -9.92 ps).
 
 ``doc/studies/icg_hold.py`` runs the ENA-rising hold transient at 5 ps slews for data offsets from
 -40 to 0 ps (the data edge before the clock edge is negative) and prints GCLK's peak after the
-clock edge and the least, greatest and final voltage of each latch net. Its output at this commit:
+clock edge and the least, greatest and final voltage of each latch net. Its output at commit
+e2cf401, whose decks start from the write cycle's voltages held at the operating point:
 
 .. list-table::
    :header-rows: 1
@@ -168,19 +171,19 @@ clock edge and the least, greatest and final voltage of each latch net. Its outp
      - 0.698 V
      - 0.698 V
    * - -30 ps
-     - 0.016 V
+     - 0.012 V
      - pass
-     - 0.533 V
+     - 0.528 V
      - 0.001 V
    * - -20 ps
      - 0.006 V
      - pass
-     - 0.327 V
+     - 0.330 V
      - 0.000 V
    * - -10 ps
      - 0.005 V
      - pass
-     - 0.109 V
+     - 0.108 V
      - 0.000 V
    * - -4 ps
      - 0.004 V
@@ -190,8 +193,8 @@ clock edge and the least, greatest and final voltage of each latch net. Its outp
 
 The output goes from a full GCLK pulse to a clean low within 2 ps of offset, so our hold value is
 where the cell stops capturing, as the held-output rule of the architecture (Decks and measurement)
-defines it. At that offset the latch's stored net still swings to 0.533 V, past half of VDD, before
-it falls back; the swing shrinks to 0.109 V at -10 ps, which is where the kit's value lies. The
+defines it. At that offset the latch's stored net still swings to 0.528 V, past half of VDD, before
+it falls back; the swing shrinks to 0.108 V at -10 ps, which is where the kit's value lies. The
 kit's hold thus keeps the stored net near its rail, and ours keeps only the output clean. We keep
 the rule as the architecture gives it and do not move it towards the kit's numbers. The swing is
 a weakness of an output-only rule: at -30 ps a small shift of the threshold voltage could tip the
