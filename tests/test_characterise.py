@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from rudas import assemble, kit, liberty, netlist
+from rudas import assemble, kit, liberty, netlist, spice
 from rudas.measure import deck
 from rudas.measure.arcs import constraint_arcs
 from rudas.measure.bench import Bench
@@ -686,7 +686,8 @@ def test_settled_start_guides_known_nets_and_leaves_floating_nets_free(tmp_path)
     text = deck.transient_deck(bench, state, [settled], 5.0, "settled", tmp_path)
     known = [net for net, value in state.values.items()
              if value in (0, 1) and net not in bench.inputs and net not in ("VDD", "VSS")]
-    assert known and ".ic " not in text and " uic" not in text and deck.SETTLED_OPTION in text.splitlines()
+    assert known and ".ic " not in text and " uic" not in text
+    assert f".option itl1={deck.SETTLED_ITERATIONS}" in text.splitlines()
     guided = {line.split("=")[0] for line in text.splitlines() if line.startswith(".nodeset ")}
     assert guided == {f".nodeset v({node})" for net in known for node in bench.net_nodes(net)}
     for net in known:
@@ -705,3 +706,35 @@ def test_one_deck_has_one_start(tmp_path):
     with pytest.raises(CharacteriseError, match="start from"):
         deck.transient_deck(bench, state, [Transient(delay.waves, delay.load, delay.stop, start="cold")], 5.0,
                             "unknown", tmp_path)
+
+
+@pytest.mark.parametrize("start, failures, outcome", [
+    ("settled", 0, [10000]),                   # converges at the first limit
+    ("settled", 1, [10000, 100000]),           # one more try at the higher limit
+    ("settled", 2, "raises"),                  # a second failure raises
+    ("held", 1, "raises"),                     # no other start is tried again
+])
+def test_settled_operating_point_gets_one_more_try(tmp_path, monkeypatch, start, failures, outcome):
+    bench = Bench(CELL, "tt", build=tmp_path / "build")
+    state = bench.analysis.states[0]
+    bench.snapshots[id(state)] = {}
+    delay, _ = delay_transient(bench, state, "CLK", 20.0, 0.72, "x")
+    transient = Transient(delay.waves, delay.load, delay.stop, start=start)
+    limits = []
+
+    def fake_run(render_step, step, folder, **kwargs):
+        text = render_step(step)
+        limits.append(next((int(line.split("=")[1]) for line in text.splitlines()
+                            if line.startswith(".option itl1=")), None))
+        if len(limits) <= failures:
+            raise spice.TimestepError("timestep too small")
+        return {}
+
+    monkeypatch.setattr(spice, "run_with_retry", fake_run)
+    monkeypatch.setattr(deck, "read_results", lambda *args: ["read"])
+    if outcome == "raises":
+        with pytest.raises(spice.TimestepError):
+            bench.simulate(state, [transient], tmp_path / "runs", "retry")
+    else:
+        assert bench.simulate(state, [transient], tmp_path / "runs", "retry") == ["read"]
+        assert limits == outcome

@@ -8,7 +8,10 @@ from rudas.measure.waves import Result
 
 
 STARTS = ("uic", "held", "settled")
-SETTLED_OPTION = ".option itl1=10000"
+# ngspice's DC iteration limit for the settled start's operating point, and the limit of the one
+# further try where that does not converge (its default is 100)
+SETTLED_ITERATIONS = 10000
+SETTLED_RETRY_ITERATIONS = 100000
 
 
 @dataclass(frozen=True)
@@ -86,7 +89,7 @@ def transient_measures(bench, state, transient, index):
     return measures
 
 
-def transient_deck(bench, state, transients, step, title, folder):
+def transient_deck(bench, state, transients, step, title, folder, iterations=SETTLED_ITERATIONS):
     """One deck that runs the transients one after another from the stored state, each
     with its own waves and load set by alterparam."""
     number = spice.format_value
@@ -119,18 +122,20 @@ def transient_deck(bench, state, transients, step, title, folder):
         runs.append(f"tran {number(FINE_STEP * PS)} {number(transient.stop * PS)} 0 {number(step * PS)}{start}")
         runs += [meas.line() for meas in transient_measures(bench, state, transient, index).values()]
         runs.append("destroy all")
-    initial = settled_lines(bench, state) if start_from == "settled" else bench.initial_lines(state)
+    initial = settled_lines(bench, state, iterations) if start_from == "settled" else bench.initial_lines(state)
     return bench.render(title, folder, params, sources, loads, initial, runs)
 
 
-def settled_lines(bench, state):
+def settled_lines(bench, state, iterations=SETTLED_ITERATIONS):
     """The stored state's own operating point: .nodeset at the rail on every node of each net the
     switch-level model knows, which guides the operating point into the state and then lets every
     node find its DC voltage (a net the model calls 1 may sit well below VDD; holding it there with
     .ic moved DFFASRHQNx1's removal by 1.5 ps), and the floating nets free. The DC iteration limit
-    is raised from 100 to 10000: at 100 the operating point of DFFASRHQNx1 with RESETN and SETN
-    both low does not converge, and at 1000 that with SETN low alone does not."""
-    return [SETTLED_OPTION] + [line.replace(".ic ", ".nodeset ", 1) for line in bench.switch_level_lines(state)]
+    is raised from 100: at 100 the operating point of DFFASRHQNx1 with RESETN and SETN both low does
+    not converge, at 1000 that with SETN low alone does not, and at 10000 that of two of its aged
+    netlists with SETN low does not (Bench.simulate then tries SETTLED_RETRY_ITERATIONS)."""
+    return [f".option itl1={iterations}"] + [line.replace(".ic ", ".nodeset ", 1)
+                                             for line in bench.switch_level_lines(state)]
 
 
 def optional_names(bench, state, transients):
