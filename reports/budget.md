@@ -270,6 +270,28 @@ after the library build. In CI it runs on one job beside `signoff run signoff/sa
 
 ## CI
 
+`.ci/run` at commit f36b88f, the first with the constraint decks started from the operating point
+(the held and the settled start) and ICGx1's falling-enable hold under the push-out rule, in a
+clean clone with an empty HOME on two pinned cores, with its test and aged-signoff exits ignored
+(one test and the aged sample's `rebuilt` check failed on the aged samples not yet rebuilt), beside
+`make library-aged` and signoff's fresh tt run on the other six cores. The times `.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample`, with `make test` beside it (1295 tests, 1519 s in pytest) | 1793 s | 29 min 53 s |
+| `signoff run signoff/sample.toml` (seven faults in 292 s), with the counter and the two-stage check beside it | 2102 s | 5 min 9 s |
+| `make -j2 sample-aged AGED_CUT=ci` | 3426 s | 22 min 4 s |
+| `signoff run signoff/sample_aged.toml` (eight faults in 176 s), with `make counter-aged JOBS=1` beside it | 3613 s | 3 min 7 s |
+
+It took 60 min 13 s, past the 60 minutes of the rules, under more load than the runs below: the
+run at 5bb3507 beside the fresh library build alone ended its first step at 1368 s (tests 1164 s
+in pytest) and stopped there on three failing tests. The slowest tests of the run at f36b88f are
+the aged non-sequential bisection (252.68 s, now searched from both release starts), ICGx1's two
+clock-edge decks (115.79 and 107.26 s) and DFFHQNx2's hold replays from the operating point
+(103.79 and 76.30 s). No run on two otherwise idle cores was made.
+
+The run before it:
+
 `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
 91484dc, the first with constraint search by root finding, on two pinned cores, beside the full
 aged library build of commit 8dd1589 on all eight cores at `nice 10`. The times `.ci/run` prints:
