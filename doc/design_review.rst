@@ -460,8 +460,10 @@ Where a part is not built, the row states the rule the finding fixes for it.
        ``reports/stress.md`` names the cells and the alpha at which each transistor peaks.
      - ``tests/test_stress.py::test_worst_case_by_hand`` (the peak alpha and its value against a
        hand maximisation), ``::test_worst_case_at_alpha_one``, ``::test_worst_case_at_alpha_zero``,
-       ``::test_worst_case_against_a_dense_scan``; the full aged library with these cells has not
-       run, so ``aged/off-counter-cells`` stays in ``signoff/pending``
+       ``::test_worst_case_against_a_dense_scan``; ``make worst-check-CELL`` at f36b88f (their
+       delay rises at 0, 0.5, 1 and 1.5 times the vector on every arc checked); the signoff of
+       the full aged library with them has not run, so ``aged/off-counter-cells`` stays in
+       ``signoff/pending``
    * - The ageing model's plane (issue 27)
      - ICGx1's aged table understated the rising output's mission shift by 12 to 37 % (CLK to
        GCLK at 320 ps, 0.72 fF: 2.00 ps against 3.19 ps in ngspice). The cause is not shrinkage:
