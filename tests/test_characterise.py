@@ -709,12 +709,12 @@ def test_one_deck_has_one_start(tmp_path):
 
 
 @pytest.mark.parametrize("start, failures, outcome", [
-    ("settled", 0, [10000]),                   # converges at the first limit
-    ("settled", 1, [10000, 100000]),           # one more try at the higher limit
-    ("settled", 2, "raises"),                  # a second failure raises
-    ("held", 1, "raises"),                     # no other start is tried again
+    ("settled", 0, [100000]),                  # one run, at the raised limit
+    ("settled", 1, "raises"),                  # no second run at another limit
+    ("held", 0, [None]),                       # the held start keeps ngspice's own limit
+    ("held", 1, "raises"),
 ])
-def test_settled_operating_point_gets_one_more_try(tmp_path, monkeypatch, start, failures, outcome):
+def test_settled_operating_point_runs_once_at_the_raised_limit(tmp_path, monkeypatch, start, failures, outcome):
     bench = Bench(CELL, "tt", build=tmp_path / "build")
     state = bench.analysis.states[0]
     bench.snapshots[id(state)] = {}
@@ -735,6 +735,7 @@ def test_settled_operating_point_gets_one_more_try(tmp_path, monkeypatch, start,
     if outcome == "raises":
         with pytest.raises(spice.TimestepError):
             bench.simulate(state, [transient], tmp_path / "runs", "retry")
+        assert len(limits) == 1
     else:
         assert bench.simulate(state, [transient], tmp_path / "runs", "retry") == ["read"]
         assert limits == outcome

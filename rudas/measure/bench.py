@@ -156,19 +156,9 @@ class Bench:
                                         f"inputs are {self.inputs}")
             if deck.check_time(transient) <= 0:
                 raise CharacteriseError(f"{title}: an input moves before the state is checked")
-        def run(iterations, name):
-            return spice.run_with_retry(
-                lambda size: deck.transient_deck(self, state, transients, size, title, folder, iterations),
-                step, folder, spice=self.spice, name=name, optional=deck.optional_names(self, state, transients))
-
-        try:
-            values = run(deck.SETTLED_ITERATIONS, "deck")
-        except spice.TimestepError:
-            # a settled start whose operating point does not converge gets one try at a higher DC
-            # iteration limit; any other start, or a second failure, raises
-            if transients[0].start != "settled":
-                raise
-            values = run(deck.SETTLED_RETRY_ITERATIONS, "deck_more_iterations")
+        values = spice.run_with_retry(
+            lambda size: deck.transient_deck(self, state, transients, size, title, folder),
+            step, folder, spice=self.spice, name="deck", optional=deck.optional_names(self, state, transients))
         self.count(len(transients))
         return deck.read_results(self, state, transients, values, title, folder)
 

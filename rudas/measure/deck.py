@@ -10,8 +10,7 @@ from rudas.measure.waves import Result
 STARTS = ("uic", "held", "settled")
 # ngspice's DC iteration limit for the settled start's operating point, and the limit of the one
 # further try where that does not converge (its default is 100)
-SETTLED_ITERATIONS = 10000
-SETTLED_RETRY_ITERATIONS = 100000
+SETTLED_ITERATIONS = 100000
 
 
 @dataclass(frozen=True)
@@ -131,9 +130,12 @@ def settled_lines(bench, state, iterations=SETTLED_ITERATIONS):
     switch-level model knows, which guides the operating point into the state and then lets every
     node find its DC voltage (a net the model calls 1 may sit well below VDD; holding it there with
     .ic moved DFFASRHQNx1's removal by 1.5 ps), and the floating nets free. The DC iteration limit
-    is raised from 100: at 100 the operating point of DFFASRHQNx1 with RESETN and SETN both low does
-    not converge, at 1000 that with SETN low alone does not, and at 10000 that of two of its aged
-    netlists with SETN low does not (Bench.simulate then tries SETTLED_RETRY_ITERATIONS)."""
+    is raised from 100 to SETTLED_ITERATIONS: at 100 the operating point of DFFASRHQNx1 with RESETN
+    and SETN both low does not converge, at 1000 that with SETN low alone does not, and at 10000
+    that of two of its aged netlists with SETN low does not. An operating point that converges
+    within a lower limit converges to the same voltages under this one; one that fails at 10000
+    spent about 60 s in gmin and source stepping before the timestep error, where 100000 Newton
+    iterations converge in about 8 s (an aged DFFASRHQNx1 non-sequential deck)."""
     return [f".option itl1={iterations}"] + [line.replace(".ic ", ".nodeset ", 1)
                                              for line in bench.switch_level_lines(state)]
 

@@ -154,7 +154,7 @@ A held write cycle is not every state a chip can start a release from: while RES
 DFFASRHQNx1 is low the stack nets between N4, N5 and N6 float, the write cycle leaves them near
 0.45 V and a reset held longer lets them leak to about 1 mV. Each release table is therefore searched
 again from the stored state's own operating point (start `settled`: `.nodeset` at the rail on
-the nets the switch-level model knows, with ngspice's DC iteration limit raised to 10000, every
+the nets the switch-level model knows, with ngspice's DC iteration limit raised to 100000, every
 node at its DC voltage), and keeps the greater. Holding those nets at their rails with `.ic`
 instead is not that state: net 22, which the model calls 1, sits at 0.027 V. In the records of
 `make library` at e2cf401 (build/tables/tt/parts/DFFASRHQNx1_ASAP7_75t_R.removal.json and
