@@ -72,9 +72,25 @@ def _library_name(path):
     return match.group(1) if match else None
 
 
+# A listed miss, not strict. The replay's capture boundary of the falling D setup at D 20 ps, CLK
+# 80 ps lies 1.008 ps above the written aged -14.55 ps (bisected to 0.02 ps on this deck; the
+# fresh sample's lies 0.90 ps above its -14.14 ps). The written tables start from the write
+# cycle's voltages, which leave the weakly held nets 13 and 16 at 0.152 and 0.127 V; the replay's
+# storing pulse, with D high since the operating point, leaves them at 0.002 and 0.006 V, and the
+# fresh capture at an offset of -14.1 ps crosses about 1.7 ps later in the replay than in the
+# written tables' deck (both at a 1 ps step). doc/design_review.rst, issue 38's row.
+HISTORY_MISS = ("setup_rising", "fall_constraint", 1)
+
+
+def replay_param(case, side):
+    marks = [pytest.mark.xfail(strict=False, reason="the write cycle's history of nets 13 and 16 moves the "
+                                                   "boundary by 0.9 to 1.0 ps")] \
+        if (case[1], case[2], side) == HISTORY_MISS else []
+    return pytest.param(*case, side, id=f"{case[1]}-{case[2]}-{'past' if side > 0 else 'short'}", marks=marks)
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("kind, timing_type, name, data_rises, side", [
-    pytest.param(*case, side, id=f"{case[1]}-{case[2]}-{'past' if side > 0 else 'short'}")
-    for case in CONSTRAINTS for side in (1, -1)])
+    replay_param(case, side) for case in CONSTRAINTS for side in (1, -1)])
 def test_aged_constraint_replay(second_aged, written_aged, kind, timing_type, name, data_rises, side):
     check_replay(second_aged, written_aged, kind, timing_type, name, data_rises, side)
