@@ -528,18 +528,12 @@ Where a part is not built, the row states the rule the finding fixes for it.
      - high
      - Constraint decks start held at the operating point; each release also from its settled state.
      - ``tests/test_second_release_start.py``, ``tests/test_release.py::test_release_keeps_the_greater_start_at_each_point``
-   * - The write cycle's history of weakly held nets (found by CI at d931665)
-     - DFFHQNx2's falling D setup at D 20 ps, CLK 80 ps: the replay of R14, whose storing pulse
-       has D high since the operating point, leaves nets 13 and 16 at 0.002 and 0.006 V; the
-       write cycle (D rising 200 ps before the storing CLK pulse) leaves them at 0.152 and
-       0.127 V, and the capture at -14.1 ps crosses about 1.7 ps later in the replay. The replay's
-       boundary lies 0.90 ps above the fresh value and 1.008 ps above the aged one, which misses
-       the 1 ps of R14.
+   * - The write cycle's history of weakly held nets
+     - It leaves DFFHQNx2's nets 13 and 16 at 0.15 V; the R14 replay leaves them near 0 V, and
+       its falling D setup boundary lies 1.008 ps above the aged value.
      - medium
-     - Not fixed: a write cycle with another history changes every held deck's start, so every
-       constraint table of every cell, fresh and aged, would be measured again.
-     - ``tests/test_second_aged.py::test_aged_constraint_replay[setup_rising-fall_constraint-past]``,
-       a listed miss (xfail, not strict)
+     - Not fixed; every held start would move.
+     - ``tests/test_second_aged.py``, a listed miss
 
 Second review (issue 6)
 -----------------------
