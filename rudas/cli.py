@@ -311,6 +311,11 @@ def command_medians(args):
     return 0
 
 
+def command_errors(args):
+    from . import errors
+    return errors.main(args.reference, args.gate, args.pending, args.out, args.commit, args.runs, args.png)
+
+
 SHARED = {
     "cell": (("cell",), {"help": "a cell of the kit, such as DFFHQNx2_ASAP7_75t_R"}),
     "cells": (("cells",), {"nargs": "*", "help": "cells of the kit, or first_set or sample"}),
@@ -491,6 +496,14 @@ def parser():
     p = command("medians", "median error against the kit per cell, from signoff's reference table", command_medians)
     p.add_argument("reference", help="build/signoff/NAME/models/reference.CORNER.csv")
     p.add_argument("cells", nargs="*", help="cells in the order to print (default: every cell, sorted)")
+
+    p = command("errors", "the error report: fresh and aged error histograms and the list of misses",
+                command_errors, "out", "commit")
+    p.add_argument("--reference", nargs="+", required=True, help="signoff's reference.CORNER.csv files")
+    p.add_argument("--gate", nargs="+", required=True, help="gate.json files written by rudas aged-gate")
+    p.add_argument("--pending", default="signoff/pending")
+    p.add_argument("--runs", default="the runs named", help="the runs that made the inputs, for the report's header")
+    p.add_argument("--png", help="also draw each histogram into this folder")
 
     return top
 

@@ -25,8 +25,9 @@ def entry_error(own, kit):
     return abs(own - kit) / abs(kit) if kit else math.inf
 
 
-def read_entries(path):
-    """(cell, kind, error) per entry, kind 'plain' or 'constraint'; any odd row raises."""
+def read_records(path):
+    """One dict a table entry, in file order: the columns of the file, own and kit as floats, its
+    kind ('plain' or 'constraint') and its error; any odd row raises."""
     path = Path(path)
     if not path.is_file():
         raise MediansError(f"{path} does not exist")
@@ -35,7 +36,7 @@ def read_entries(path):
         header = next(reader, None)
         if header is None or tuple(header) != COLUMNS:
             raise MediansError(f"{path}: the header is {header}, not {','.join(COLUMNS)}")
-        entries = []
+        records = []
         for number, row in enumerate(reader, start=2):
             if len(row) != len(COLUMNS):
                 raise MediansError(f"{path} line {number}: {len(row)} fields, not {len(COLUMNS)}")
@@ -52,10 +53,15 @@ def read_entries(path):
                 raise MediansError(f"{path} line {number}: {error}") from error
             if not (math.isfinite(own) and math.isfinite(kit)):
                 raise MediansError(f"{path} line {number}: a value is not finite")
-            entries.append((record["cell"], kind, entry_error(own, kit)))
-    if not entries:
+            records.append(dict(record, own=own, kit=kit, kind=kind, error=entry_error(own, kit), line=number))
+    if not records:
         raise MediansError(f"{path} has no entries")
-    return entries
+    return records
+
+
+def read_entries(path):
+    """(cell, kind, error) per entry, kind 'plain' or 'constraint'; any odd row raises."""
+    return [(record["cell"], record["kind"], record["error"]) for record in read_records(path)]
 
 
 def medians(entries):
