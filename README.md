@@ -39,8 +39,18 @@ and `make signoff-aged` builds the aged first set and runs `signoff run signoff/
 a planted fault (`make liberty-aged` and `make unseen-gate` do the same for the aged sample from the
 runs already made), and `make reports/arcs_tt.md` writes the shipped-arc report. After a signoff run,
 `rudas medians build/signoff/rudas_tt/models/reference.tt.csv` prints the median error against the
-kit per cell, as in reports/signoff_tt.md. `doc/studies/` holds the scripts of the studies that the
-documents quote; each says what it runs and where its runs go.
+kit per cell, as in reports/signoff_tt.md.
+
+`make report` writes the error report, reports/errors.md. For each corner it gives every cell's
+fresh error against the kit from signoff's reference table (entries, median and worst entry, and
+bin counts of |ours - kit| / |kit| from 0-1 % to over 100 %, delay and slew apart from
+constraints), the aged error at the unseen vectors from each cell's gate file (points, the worst
+against its bound, and bin counts of error over bound from 0-0.1 to over 1), and then every row of
+signoff/pending, which it also prints. It reads the reference table of `make signoff` and the gate
+files of `make aged-check-CELL`, and draws one PNG a histogram with matplotlib into build/report/.
+
+`doc/studies/` holds the scripts of the studies that the documents quote; each says what it runs and
+where its runs go.
 
 `make` creates nothing outside `build/` and `.venv/`; `make venv` makes the environment alone, as
 `.ci/run` does before it starts the tests and the build side by side.
