@@ -169,3 +169,9 @@ def test_report_and_printed_misses(tmp_path, capsys):
     assert sorted(path.name for path in (tmp_path / "png").iterdir()) == [
         "aged_tt_A_delay.png", "aged_tt_A_setup.png", "fresh_tt_A_constraint.png", "fresh_tt_A_plain.png",
         "fresh_tt_all_constraint.png", "fresh_tt_all_plain.png"]
+
+
+def test_pipe_in_a_name_is_escaped():
+    record = {"arc": "CLK-D@(A|B)", "timing_type": "setup_rising", "table": "rise_constraint", "index": "0 0",
+              "own": 2.0, "kit": 1.0}
+    assert errors.entry_text(record) == "CLK-D@(A\\|B) setup_rising rise_constraint [0 0]: 2 against 1 ps"
