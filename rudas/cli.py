@@ -502,7 +502,7 @@ def parser():
     p.add_argument("--reference", nargs="+", required=True, help="signoff's reference.CORNER.csv files")
     p.add_argument("--gate", nargs="+", required=True, help="gate.json files written by rudas aged-gate")
     p.add_argument("--pending", default="signoff/pending")
-    p.add_argument("--runs", default="the runs named", help="the runs that made the inputs, for the report's header")
+    p.add_argument("--runs", help="the runs that made the inputs, for the report's header")
     p.add_argument("--png", help="also draw each histogram into this folder")
 
     return top
