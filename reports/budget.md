@@ -270,6 +270,26 @@ after the library build. In CI it runs on one job beside `signoff run signoff/sa
 
 ## CI
 
+`git clone . /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit
+e9cb8b0, the first with the settled start run once at a DC iteration limit of 100000, beside
+`make aged-check-CELL` of DFFASRHQNx1, DLLx1, DHLx1 and SDFHx2 with three ngspice processes on the
+other six cores, ended with exit 0 in 46 min 40 s (86 core-minutes of user time). The times
+`.ci/run` prints:
+
+| step | ends at | takes |
+|---|---|---|
+| venv, `rudas idvg` and `make -j2 sample`, with `make test` beside it (1291 passed, 10 xfailed, 1 xpassed, 1077 s in pytest) | 1230 s | 20 min 30 s |
+| `signoff run signoff/sample.toml` (seven faults in 216 s), with the counter and the two-stage check beside it | 1459 s | 3 min 49 s |
+| `make -j2 sample-aged AGED_CUT=ci` | 2620 s | 19 min 21 s |
+| `signoff run signoff/sample_aged.toml` (eight faults in 171 s), with `make counter-aged JOBS=1` beside it | 2800 s | 3 min |
+
+The aged non-sequential bisection of `tests/test_second_aged_direct.py` took 2000 s in the CI of
+commit d931665: on two aged DFFASRHQNx1 states the settled operating point failed at a limit of
+10000 after about 60 s of gmin and source stepping, failed again at half the time step, and then
+converged at 100000 in about 8 s, in every bisection round. Run alone at e9cb8b0 it took 176 s.
+
+The run before it:
+
 `.ci/run` at commit f36b88f, the first with the constraint decks started from the operating point
 (the held and the settled start) and ICGx1's falling-enable hold under the push-out rule, in a
 clean clone with an empty HOME on two pinned cores, with its test and aged-signoff exits ignored
