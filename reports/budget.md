@@ -286,7 +286,8 @@ other six cores, ended with exit 0 in 46 min 40 s (86 core-minutes of user time)
 The aged non-sequential bisection of `tests/test_second_aged_direct.py` took 2000 s in the CI of
 commit d931665: on two aged DFFASRHQNx1 states the settled operating point failed at a limit of
 10000 after about 60 s of gmin and source stepping, failed again at half the time step, and then
-converged at 100000 in about 8 s, in every bisection round. Run alone at e9cb8b0 it took 176 s.
+converged at 100000 in about 8 s, in every bisection round. Run alone on two cores at 393e1af it
+took 176 s.
 
 The run before it:
 
