@@ -113,17 +113,18 @@ Where a part is not built, the row states the rule the finding fixes for it.
        which names exactly what ``make sample`` builds (DFFHQNx2 at tt), and the project's own
        faults (``ic_one_alias``, ``written_when_skipped``, ``constraint_edge_swap``) with two of the
        specification's (``sdfh_when_se`` and ``dffasr_reset_sense``, each caught by ``rudas arcs``
-       on its cell). The arc comparison runs on all six cells in ``make test``.
-       ``signoff/rudas_tt.toml`` names exactly what ``make library`` writes (five cells; SDFHx2's
-       tables are built, but it is out while signoff's arcs check fails one of its pulse widths,
-       see ``signoff/pending``) and plants ``dffasr_reset_sense`` against signoff's liberty check,
-       built by ``make liberty``. ``sdfh_when_se`` planted there was caught by neither of
-       signoff's checks (its arcs check passes D under ``SI``), so the shipped-arc comparison of
-       ``signoff/sample.toml`` stands in (pending row ``fault/sdfh-when-se-signoff``). The
-       specification's alpha fault (``master_alpha_swap``, M19 of DFFHQNx2) is in
-       ``signoff/sample.toml`` against ``rudas alphacheck``, which then reports M19 at 0.70
-       against 0.31 in ngspice. ``sample_aged.toml`` is not built yet.
-     - ``.ci/run``; ``make signoff``; ``aged/tt_aged``, ``fault/sdfh-when-se-signoff``
+       on its cell), and the path fault ``path_error_over_sta``. The arc comparison runs on all
+       six cells in ``make test``. ``signoff/rudas_tt.toml`` names exactly what ``make library``
+       writes (the six cells of the first set and the eight combinational cells) and plants
+       ``dffasr_reset_sense`` against signoff's liberty check, built by ``make liberty``.
+       ``sdfh_when_se`` planted there was caught by neither of signoff's checks (its arcs check
+       passes D under ``SI``), so the shipped-arc comparison of ``signoff/sample.toml`` stands in
+       (pending row ``fault/sdfh-when-se-signoff``). The specification's alpha fault
+       (``master_alpha_swap``, M19 of DFFHQNx2) is in ``signoff/sample.toml`` against
+       ``rudas alphacheck``, which then reports M19 at 0.70 against 0.31 in ngspice.
+       ``signoff/sample_aged.toml`` names what ``make sample-aged AGED_CUT=ci`` builds, and
+       ``signoff/rudas_tt_aged.toml`` what ``make library-aged`` builds.
+     - ``.ci/run``; ``make signoff``; ``make signoff-aged``; ``fault/sdfh-when-se-signoff``
    * - R8. Cache key
      - Changing a ``meas`` level or an included netlist left the key unchanged, so old numbers
        came back.
@@ -139,10 +140,11 @@ Where a part is not built, the row states the rule the finding fixes for it.
      - Make targets per cell, corner and task (``parts/CELL.TASK.json``). Within a task the
        tables, step-check runs and the decks of each bisection round (10 transients a deck) run
        side by side, and ``JOBS`` lock files under ``build/slots`` bound the ngspice processes
-       over every task (``spice.Slots``, ``measure.common.side_by_side``). Chunks of 10 samples:
-       not built yet, with the ageing stages.
+       over every task (``spice.Slots``, ``measure.common.side_by_side``). The aged runs are
+       targets of 10 sampled vectors each (``chunkN.json``), and the gate and ray vectors one
+       target each (``points_VECTOR.json``).
      - ``tests/test_jobs.py`` (slots, order, one table equal with 1 and 3 jobs); the speed-ups
-       in ``reports/budget.md`` (1.82 times on two cores, 5.92 on eight); ``ageing/regression``
+       in ``reports/budget.md`` (1.82 times on two cores, 5.92 on eight)
    * - R10. Time step left to ngspice
      - ICGx1 aborts on "timestep too small" at a 5 ps trapezoidal step, and a 20 ps step moves a
        delay by 2.8 ps.
@@ -223,10 +225,11 @@ Where a part is not built, the row states the rule the finding fixes for it.
        second measurement is the RC-delay case of ``tests/test_second_simulation.py`` (the 50 %
        time gives less than the charge, a listed miss); the counter shows the same: the stages
        match their cells alone, and the paths run slower in OpenSTA than in the counter by the
-       load the charge capacitance adds. Aged stages are not built.
+       load the charge capacitance adds. Aged, the counter's stages are held the same way against
+       each cell alone at the shifts of its aged model (``rudas/agedpaths.py``).
      - ``tests/test_paths.py::test_a_stage_holds_2_percent_or_half_a_picosecond``,
        ``::test_one_arrival_is_the_sum_of_our_tables``; ``make counter-paths`` in CI;
-       ``counter/stage`` (aged), ``report/errors``
+       ``make counter-aged`` in CI (the aged counter's stages against their aged cells alone)
    * - R13. Constraint with no output edge
      - ICGx1 ENA falling setup: GCLK correctly stays low, so there is no delay and a runt pulse
        would pass.
