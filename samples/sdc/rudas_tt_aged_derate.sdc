@@ -105,19 +105,19 @@ set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */DFFHQNx2_ASAP
 #   CLK to Q rising_edge cell_fall
 #   D to Q combinational when CLK cell_rise
 #   D to Q combinational cell_rise
-#   largest ratio 1.06489 (88.7147 / 83.3084 ps) at CLK to Q rising_edge cell_fall, 320 ps, 0.72 fF
-#   smallest ratio 1.02766 (213.736 / 207.984 ps) at D to Q combinational when CLK cell_rise, 5 ps, 46.08 fF
+#   largest ratio 1.06816 (88.9864 / 83.3084 ps) at CLK to Q rising_edge cell_fall, 320 ps, 0.72 fF
+#   smallest ratio 1.02688 (213.573 / 207.984 ps) at D to Q combinational when CLK cell_rise, 5 ps, 46.08 fF
 #   196 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -rise 1.0649 [get_lib_cells */DHLx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -rise 1.0682 [get_lib_cells */DHLx1_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */DHLx1_ASAP7_75t_R]
 
 # DHLx1_ASAP7_75t_R, falling input (-fall):
 #   D to Q combinational when CLK cell_fall
 #   D to Q combinational cell_fall
-#   largest ratio 1.09397 (73.9132 / 67.5641 ps) at D to Q combinational when CLK cell_fall, 320 ps, 0.72 fF
-#   smallest ratio 1.03892 (190.621 / 183.479 ps) at D to Q combinational when CLK cell_fall, 5 ps, 46.08 fF
+#   largest ratio 1.09682 (74.1059 / 67.5641 ps) at D to Q combinational when CLK cell_fall, 320 ps, 0.72 fF
+#   smallest ratio 1.04223 (191.227 / 183.479 ps) at D to Q combinational when CLK cell_fall, 5 ps, 46.08 fF
 #   98 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -fall 1.0940 [get_lib_cells */DHLx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -fall 1.0969 [get_lib_cells */DHLx1_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */DHLx1_ASAP7_75t_R]
 
 # DLLx1_ASAP7_75t_R, rising input (-rise):
