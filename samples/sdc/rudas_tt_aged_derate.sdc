@@ -123,10 +123,10 @@ set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */DHLx1_ASAP7_7
 # DLLx1_ASAP7_75t_R, rising input (-rise):
 #   D to Q combinational when !CLK cell_rise
 #   D to Q combinational cell_rise
-#   largest ratio 1.05917 (62.739 / 59.2342 ps) at D to Q combinational when !CLK cell_rise, 320 ps, 0.72 fF
-#   smallest ratio 1.02767 (213.83 / 208.073 ps) at D to Q combinational when !CLK cell_rise, 5 ps, 46.08 fF
+#   largest ratio 1.06080 (62.8357 / 59.2342 ps) at D to Q combinational when !CLK cell_rise, 320 ps, 0.72 fF
+#   smallest ratio 1.02693 (213.676 / 208.073 ps) at D to Q combinational when !CLK cell_rise, 5 ps, 46.08 fF
 #   98 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -rise 1.0592 [get_lib_cells */DLLx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -rise 1.0609 [get_lib_cells */DLLx1_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */DLLx1_ASAP7_75t_R]
 
 # DLLx1_ASAP7_75t_R, falling input (-fall):
@@ -134,10 +134,10 @@ set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */DLLx1_ASAP7_7
 #   D to Q combinational cell_fall
 #   CLK to Q falling_edge cell_rise
 #   CLK to Q falling_edge cell_fall
-#   largest ratio 1.09393 (74.0396 / 67.6822 ps) at D to Q combinational when !CLK cell_fall, 320 ps, 0.72 fF
-#   smallest ratio 1.02830 (226.206 / 219.979 ps) at CLK to Q falling_edge cell_rise, 20 ps, 46.08 fF
+#   largest ratio 1.09681 (74.2348 / 67.6822 ps) at D to Q combinational when !CLK cell_fall, 320 ps, 0.72 fF
+#   smallest ratio 1.02758 (226.047 / 219.979 ps) at CLK to Q falling_edge cell_rise, 20 ps, 46.08 fF
 #   196 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -fall 1.0940 [get_lib_cells */DLLx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -fall 1.0969 [get_lib_cells */DLLx1_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */DLLx1_ASAP7_75t_R]
 
 # ICGx1_ASAP7_75t_R, rising input (-rise):
