@@ -192,18 +192,19 @@ Where a part is not built, the row states the rule the finding fixes for it.
        indices (``rudas/grids.py``). The unseen-vector gate compares the aged table as OpenSTA
        interpolates it with direct runs at the check and mission vectors, on and off the
        subgrid and at two cell centres per table (``agedgate.gate_rows``), and fails CI when a
-       timing group misses. On DFFHQNx2 at tt the model alone (the subgrid points) is within
-       0.79 ps on delay, 0.48 ps on slew and 0.84 ps on constraints, inside the 3 % or 1.2 ps
-       target; with interpolation the worst is 2.86 ps of the 3 ps on hold fall at D 80 ps,
-       CLK 5 ps, where the shift bends along the data slew edge that the five-point surface
-       takes as straight. The other cells of the first set (``make library-aged``,
-       reports/unseen_CELL_tt.md) pass on every group written: the worst constraint errors are
-       1.45 ps (DLLx1), 1.73 ps (DHLx1), 1.82 ps (ICGx1), 2.48 ps (SDFHx2) and 2.60 ps
-       (DFFASRHQNx1 recovery). Six groups of DFFASRHQNx1 miss and are left out of the aged
-       Liberty, listed in ``signoff/pending`` by name: D setup and hold and RESETN removal, by
-       3.12 to 4.06 ps at subgrid corners of the mission or a check vector. There the shifts
-       over the fitting vectors span -22 to +23 ps, and a model linear in the shifts does not
-       follow them to 3 ps.
+       timing group misses. On DFFHQNx2 at tt (reports/unseen_DFFHQNx2_ASAP7_75t_R_tt.md, the
+       runs at f36b88f) the model alone (the subgrid points) is within 0.20 ps on delay, 0.12 ps
+       on slew and 0.59 ps on constraints; with interpolation the worst is 1.67 ps of the 3 ps on
+       hold fall at D 80 ps, CLK 5 ps, where the shift bends along the data slew edge that the
+       five-point surface takes as straight. The other cells of the first set
+       (reports/unseen_CELL_tt.md) pass on every group written: the worst constraint errors are
+       1.26 ps (DLLx1) and 1.36 ps (DHLx1) from the runs at 2750588, 1.51 ps (ICGx1) from those
+       at 92d0b2c, and 2.48 ps (SDFHx2) and 2.60 ps (DFFASRHQNx1 recovery) from those at 708b485,
+       before the constraint decks' held start. Six groups of DFFASRHQNx1 miss there and are left
+       out of the aged Liberty, listed in ``signoff/pending`` by name: D setup and hold and RESETN
+       removal, by 3.12 to 4.06 ps at subgrid corners of the mission or a check vector. There the
+       shifts over the fitting vectors span -22 to +23 ps, and a model linear in the shifts does
+       not follow them to 3 ps.
      - ``tests/test_grids.py::test_study_points``, ``::test_miss_just_past_floor``,
        ``::test_no_miss_just_inside_floor``; ``make grids``, committed as
        ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``tests/test_agedtables.py::test_gate_bounds_just_inside_and_past``;

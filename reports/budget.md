@@ -242,6 +242,36 @@ Before the slot gate, every thread that waited for a spice slot looked at all ei
 every 20 ms; with 40 `rudas` processes under make that took about a fifth of the machine in
 system time. Waiters now queue on one gate file and only the first looks for a free slot.
 
+## Four aged first-set cells from an empty build folder
+
+`make -k -j24 JOBS=8 aged-check-DFFASRHQNx1_ASAP7_75t_R aged-check-DLLx1_ASAP7_75t_R
+aged-check-DHLx1_ASAP7_75t_R` at commit 2750588 in one build folder, from 22:59, with
+`nice -n 19 make -k JOBS=6 aged-check-SDFHx2_ASAP7_75t_R` (later JOBS=8) in a second folder beside
+it. Each target builds the cell's fresh tables first. File times of the build:
+
+| part | done at |
+|---|---|
+| fresh tables: DHLx1, DLLx1, DFFASRHQNx1 | 23:27, 23:31, 23:46 |
+| DHLx1 aged Liberty and gate | 23:58 |
+| DLLx1 aged Liberty and gate | 00:23 |
+| SDFHx2 fresh tables (second folder) | 00:40 |
+| DFFASRHQNx1 aged vectors | 27 of 46 at 01:52 |
+
+Every make was stopped once at 00:03 and started again at 00:04 (finished decks came from the
+cache), and from 00:51 to 01:30 a CI run took two of the eight cores (`.ci/run` at e165539 on a
+clean clone, pinned to cores 0 and 1: `make test` 1318 passed, 10 xfailed and 1 xpassed in 1871 s,
+and signoff of the fresh sample passed its first five checks before the run was stopped to give
+its cores back to the build). The fresh tables of the
+four cells wrote Liberty equal byte for byte to samples/tt. DFFASRHQNx1's aged vectors ran beside
+its `rudas aged-pulse` (the non-sequential tables on the mission-aged netlist), at about a
+quarter of a vector a minute on eight cores; DLLx1 and DHLx1 took about an hour each from an
+empty folder on a shared machine.
+
+`nice` alone did not hold the second folder back: each make was started under `setsid`, and the
+kernel's autogroup scheduler shares the cores between sessions before it reads nice values, so
+SDFHx2's nice-19 runs took about half the cores until its session's autogroup was set to 19
+(`echo 19 > /proc/PID/autogroup`).
+
 ## The aged sample in CI
 
 CI builds the aged sample by its cut (`make sample-aged AGED_CUT=ci`, design review R20):
