@@ -255,7 +255,7 @@ it. Each target builds the cell's fresh tables first. File times of the build:
 | DHLx1 aged Liberty and gate | 23:58 |
 | DLLx1 aged Liberty and gate | 00:23 |
 | SDFHx2 fresh tables (second folder) | 00:40 |
-| DFFASRHQNx1 aged vectors | 27 of 46 at 01:52 |
+| DFFASRHQNx1 aged vectors | 27 of 46 at 01:47 |
 
 Every make was stopped once at 00:03 and started again at 00:04 (finished decks came from the
 cache), and from 00:51 to 01:30 a CI run took two of the eight cores (`.ci/run` at e165539 on a
