@@ -255,7 +255,7 @@ it. Each target builds the cell's fresh tables first. File times of the build:
 | DHLx1 aged Liberty and gate | 23:58 |
 | DLLx1 aged Liberty and gate | 00:23 |
 | SDFHx2 fresh tables (second folder) | 00:40 |
-| DFFASRHQNx1 aged vectors | 27 of 46 at 01:47 |
+| DFFASRHQNx1 aged vectors | 27 of 46 at 01:47, 35 of 46 at 02:35, when the build was stopped |
 
 Every make was stopped once at 00:03 and started again at 00:04 (finished decks came from the
 cache), and from 00:51 to 01:30 a CI run took two of the eight cores (`.ci/run` at e165539 on a
@@ -264,8 +264,15 @@ and signoff of the fresh sample passed its first five checks before the run was 
 its cores back to the build). The fresh tables of the
 four cells wrote Liberty equal byte for byte to samples/tt. DFFASRHQNx1's aged vectors ran beside
 its `rudas aged-pulse` (the non-sequential tables on the mission-aged netlist), at about a
-quarter of a vector a minute on eight cores; DLLx1 and DHLx1 took about an hour each from an
-empty folder on a shared machine.
+quarter of a vector a minute on eight cores; DHLx1 took 59 minutes and DLLx1 84 minutes (with the
+stop at 00:03) from an empty folder on a shared machine.
+
+`.ci/run` at 250eaa3 on a clean clone with an empty HOME, pinned to cores 0 and 1, with this build on
+cores 2 to 7 until 02:35, ended with exit 0 in 4907 s (82 minutes, over CI's hour): tests done at
+2100 s (1318 passed, 10 xfailed, 1 xpassed, 1900 s in pytest), the fresh sample signed off at 2508 s,
+the aged sample built at 4632 s and signed off at 4907 s. This host was slower than the one of the
+e9cb8b0 run: alone on one core, the two cases of `tests/test_icg.py::test_clock_edge_against_a_second_deck`
+took 148 s, against 42 and 48 s each in that CI beside `make sample`.
 
 `nice` alone did not hold the second folder back: each make was started under `setsid`, and the
 kernel's autogroup scheduler shares the cores between sessions before it reads nice values, so
