@@ -48,10 +48,6 @@ def test_aged_leakage_against_the_operating_point(tmp_path):
     assert abs(leakage_of(FRESH, "CLK * !D * QN") - second_pw) > AGREEMENT * second_pw
 
 
-# not strict: the committed aged DFFASRHQNx1 predates the release tables' two starts, and the
-# bisection here searches from both (aged/constraint-starts in signoff/pending)
-@pytest.mark.xfail(strict=False, reason="listed miss until the aged DFFASRHQNx1 is rebuilt with the release tables' "
-                                        "held and settled starts (aged/constraint-starts)")
 def test_aged_non_seq_against_finer_bisection(tmp_path):
     arc, name, found = non_seq_bisected(mission_bench(ASYNC, tmp_path / "build"), tmp_path)
     pin_slews, related_slews, values = written_table(ASYNC_WRITTEN, ASYNC, arc["pin"], "non_seq_setup_rising",

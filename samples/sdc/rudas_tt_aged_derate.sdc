@@ -62,10 +62,10 @@ set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */BUFx2_ASAP7_7
 #   CLK to QN rising_edge when (RESETN * SETN) cell_fall
 #   CLK to QN rising_edge cell_rise
 #   CLK to QN rising_edge cell_fall
-#   largest ratio 1.10902 (79.8693 / 72.018 ps) at SETN to QN preset when (!CLK * !D * !RESETN) cell_rise, 320 ps, 0.72 fF
-#   smallest ratio 1.02590 (232.825 / 226.947 ps) at CLK to QN rising_edge when (RESETN * SETN) cell_fall, 5 ps, 46.08 fF
+#   largest ratio 1.11599 (81.2356 / 72.7926 ps) at SETN to QN preset when (!CLK * D * !RESETN) cell_rise, 320 ps, 0.72 fF
+#   smallest ratio 1.03001 (233.758 / 226.947 ps) at CLK to QN rising_edge when (RESETN * SETN) cell_fall, 5 ps, 46.08 fF
 #   441 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -rise 1.1091 [get_lib_cells */DFFASRHQNx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -rise 1.1160 [get_lib_cells */DFFASRHQNx1_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */DFFASRHQNx1_ASAP7_75t_R]
 
 # DFFASRHQNx1_ASAP7_75t_R, falling input (-fall):
@@ -83,11 +83,11 @@ set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */DFFASRHQNx1_A
 #   RESETN to QN preset when (CLK * !D * SETN) cell_rise
 #   RESETN to QN preset when (CLK * D * SETN) cell_rise
 #   RESETN to QN preset cell_rise
-#   largest ratio 1.04952 (66.7358 / 63.5869 ps) at RESETN to QN preset when (CLK * D * SETN) cell_rise, 5 ps, 0.72 fF
-#   smallest ratio 0.99906 (104.411 / 104.509 ps) at RESETN to QN preset when (!CLK * !D * SETN) cell_rise, 320 ps, 0.72 fF
+#   largest ratio 1.04765 (66.633 / 63.6026 ps) at RESETN to QN preset when (CLK * !D * SETN) cell_rise, 5 ps, 0.72 fF
+#   smallest ratio 1.01105 (94.5817 / 93.5477 ps) at SETN to QN clear when (CLK * D * !RESETN) cell_fall, 320 ps, 0.72 fF
 #   686 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -fall 1.0496 [get_lib_cells */DFFASRHQNx1_ASAP7_75t_R]
-set_timing_derate -cell_delay -early -fall 0.9990 [get_lib_cells */DFFASRHQNx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -fall 1.0477 [get_lib_cells */DFFASRHQNx1_ASAP7_75t_R]
+set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */DFFASRHQNx1_ASAP7_75t_R]
 
 # DFFHQNx2_ASAP7_75t_R, rising input (-rise):
 #   CLK to QN rising_edge cell_rise
