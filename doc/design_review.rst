@@ -199,12 +199,8 @@ Where a part is not built, the row states the rule the finding fixes for it.
        five-point surface takes as straight. The other cells of the first set
        (reports/unseen_CELL_tt.md) pass on every group written: the worst constraint errors are
        1.26 ps (DLLx1) and 1.36 ps (DHLx1) from the runs at 2750588, 1.51 ps (ICGx1) from those
-       at 92d0b2c, and 2.48 ps (SDFHx2) and 2.60 ps (DFFASRHQNx1 recovery) from those at 708b485,
-       before the constraint decks' held start. Six groups of DFFASRHQNx1 miss there and are left
-       out of the aged Liberty, listed in ``signoff/pending`` by name: D setup and hold and RESETN
-       removal, by 3.12 to 4.06 ps at subgrid corners of the mission or a check vector. There the
-       shifts over the fitting vectors span -22 to +23 ps, and a model linear in the shifts does
-       not follow them to 3 ps.
+       at 92d0b2c, 2.05 ps (DFFASRHQNx1, D hold fall) from those at 62cb7a0, and 2.48 ps (SDFHx2)
+       from those at 708b485, before the constraint decks' held start.
      - ``tests/test_grids.py::test_study_points``, ``::test_miss_just_past_floor``,
        ``::test_no_miss_just_inside_floor``; ``make grids``, committed as
        ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``tests/test_agedtables.py::test_gate_bounds_just_inside_and_past``;
@@ -265,14 +261,11 @@ Where a part is not built, the row states the rule the finding fixes for it.
        (``tests/test_second_aged.py::test_aged_constraint_replay``). DFFASRHQNx1's RESETN
        recovery under ``D * SETN`` at RESETN 20 ps and CLK 80 ps is replayed, fresh and aged, in
        ``tests/cases/second/recovery.sp``, which presets the flop by a full cycle before the
-       release (``tests/test_second_recovery.py::test_recovery_replay``). Fresh, the written
-       -37.79 ps fails at minus 1 ps as it must but also at plus 1 ps, a listed miss (strict
-       xfail): the deck's limit lies 1.1 ps later. Our probes start from the write-cycle
-       snapshot with ``uic``, and the first time step moves two floating stack nodes (N_17 from
-       0.454 to 0.239 V), after which the flop recovers sooner than after a real preset cycle.
-       Aged (the committed aged sample on the netlist aged by the test's own edit), the written
-       -38.27 ps passes at plus 1 ps (QN in 85.45 ps against 1.1 times 78.80 ps relaxed) and fails
-       at minus 1 ps (90.20 ps).
+       release (``tests/test_second_recovery.py::test_recovery_replay``). At c94cecf, fresh, the
+       written -36.61 ps passes at plus 1 ps (QN in 81.34 ps against 1.1 times 75.45 ps relaxed)
+       and fails at minus 1 ps (85.48 ps); aged (the committed aged sample on the netlist aged by
+       the test's own edit), the written -37.69 ps passes at plus 1 ps (84.59 ps against 1.1
+       times 78.80 ps) and fails at minus 1 ps (88.41 ps).
        The replay found hold fall 1.5 ps short and cell_fall 2.7 % fast at the lightest load,
        both from the ``.ic`` start; fixed by the state snapshot (R4).
    * - R15. Pulse width, non-sequential and leakage not aged

@@ -95,8 +95,8 @@ def test_opensta_reads_every_sample_in_one_session_with_no_warning_but_the_left_
     assert seen == left_out(), f"listed as left out but present: {left_out() - seen}"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the aged samples leave out the groups that miss the "
-                   "unseen-vector gate (the aged-arc rows of signoff/pending) and CI's cut leaves out hold, "
+@pytest.mark.xfail(strict=True, reason="listed miss: CI's cut leaves DFFHQNx2's hold out of samples/tt_aged_ci "
+                   "(as an aged sample leaves out any group that an aged-arc row of signoff/pending names), "
                    "and OpenSTA warns (1111) of each group a corner's cell lacks")
 def test_opensta_reads_every_sample_in_one_session_with_no_warning(tmp_path):
     output, _, _ = read_in_opensta(tmp_path)
