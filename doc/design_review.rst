@@ -199,8 +199,8 @@ Where a part is not built, the row states the rule the finding fixes for it.
        five-point surface takes as straight. The other cells of the first set
        (reports/unseen_CELL_tt.md) pass on every group written: the worst constraint errors are
        1.26 ps (DLLx1) and 1.36 ps (DHLx1) from the runs at 2750588, 1.51 ps (ICGx1) from those
-       at 92d0b2c, 2.05 ps (DFFASRHQNx1, D hold fall) from those at 62cb7a0, and 2.48 ps (SDFHx2)
-       from those at 708b485, before the constraint decks' held start.
+       at 92d0b2c, and 2.05 ps (DFFASRHQNx1, D hold fall) and 1.82 ps (SDFHx2, D setup fall under
+       ``!SE * SI``) from those at 62cb7a0.
      - ``tests/test_grids.py::test_study_points``, ``::test_miss_just_past_floor``,
        ``::test_no_miss_just_inside_floor``; ``make grids``, committed as
        ``config/grids/DFFHQNx2_ASAP7_75t_R.toml`` (tt); ``tests/test_agedtables.py::test_gate_bounds_just_inside_and_past``;

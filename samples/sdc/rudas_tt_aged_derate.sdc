@@ -248,10 +248,10 @@ set_timing_derate -cell_delay -early -fall 1.0000 [get_lib_cells */OR2x2_ASAP7_7
 # SDFHx2_ASAP7_75t_R, rising input (-rise):
 #   CLK to QN rising_edge cell_rise
 #   CLK to QN rising_edge cell_fall
-#   largest ratio 1.05995 (108.991 / 102.826 ps) at CLK to QN rising_edge cell_rise, 320 ps, 0.72 fF
-#   smallest ratio 1.02776 (158.907 / 154.615 ps) at CLK to QN rising_edge cell_fall, 5 ps, 46.08 fF
+#   largest ratio 1.06399 (109.407 / 102.826 ps) at CLK to QN rising_edge cell_rise, 320 ps, 0.72 fF
+#   smallest ratio 1.03143 (159.474 / 154.615 ps) at CLK to QN rising_edge cell_fall, 5 ps, 46.08 fF
 #   98 points used, 0 left out under 5 ps
-set_timing_derate -cell_delay -late -rise 1.0600 [get_lib_cells */SDFHx2_ASAP7_75t_R]
+set_timing_derate -cell_delay -late -rise 1.0640 [get_lib_cells */SDFHx2_ASAP7_75t_R]
 set_timing_derate -cell_delay -early -rise 1.0000 [get_lib_cells */SDFHx2_ASAP7_75t_R]
 
 # SDFHx2_ASAP7_75t_R, falling input (-fall): no delay arc starts on this edge, so no line
