@@ -279,6 +279,30 @@ kernel's autogroup scheduler shares the cores between sessions before it reads n
 SDFHx2's nice-19 runs took about half the cores until its session's autogroup was set to 19
 (`echo 19 > /proc/PID/autogroup`).
 
+## SDFHx2 and DFFASRHQNx1 finished from the stopped folders
+
+Both build folders of the section above were still on disk, with their ngspice caches, on
+2026-12-26. `make -k -j24 JOBS=8 aged-check-DFFASRHQNx1_ASAP7_75t_R` at commit 62cb7a0 (whose
+rudas sources are those of 2750588) started at 04:26 and read the decks already run from the
+cache; `make -k -j24 JOBS=8 aged-check-SDFHx2_ASAP7_75t_R` started at 04:27 in the second
+folder, its session's autogroup at 19 until 06:05 and at 0 after. File times:
+
+| part | done at |
+|---|---|
+| DFFASRHQNx1 aged vectors (the chunks) | 04:48 to 04:59 |
+| DFFASRHQNx1 model and gate (33 of 33 groups pass) | 05:02 |
+| DFFASRHQNx1 `rudas aged-pulse` (its last non-sequential bisections ran one deck at a time) | 06:13 |
+| DFFASRHQNx1 aged Liberty, pulse widths replayed, monotone along the ray | 06:14 |
+| SDFHx2 aged vectors (the chunks) and `rudas aged-pulse` | 06:39, 06:40 |
+| SDFHx2 model, gate (19 of 19 groups pass) and aged Liberty | 06:44 |
+
+DFFASRHQNx1 took 108 minutes from the stopped folder, 60 of them with one to four decks running
+while its last non-sequential tables bisected; SDFHx2's aged runs took 137 minutes beside it, at
+autogroup 19 until 06:05. Starved at autogroup 19, SDFHx2's
+`rudas aged-points` for check3 stopped when `ngspice -v` did not answer within 60 s
+(rudas/spice.py), and make went on with `-k`; the target was made alone at 06:04 from the cache, and
+`make aged-check-SDFHx2_ASAP7_75t_R` was run again at 06:45 for the gate and the checks.
+
 ## The aged sample in CI
 
 CI builds the aged sample by its cut (`make sample-aged AGED_CUT=ci`, design review R20):
