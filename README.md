@@ -379,5 +379,6 @@ mission-aged one of a flop, the counter-aged one of a combinational cell) and na
 with the builds by signoff's `rebuilt` check.
 The six aged first-set samples and the aged AND2x2, OR2x2 and XOR2xp5 under `samples/tt_aged`
 are made by `make library-aged`, which CI does not run (about 14 core-hours, reports/budget.md);
-`tests/test_second_recovery.py` and `tests/test_second_aged.py` replay them. The review of the plan and what covers each finding is in
-`doc/design_review.rst`, and the run costs are in `reports/budget.md`.
+`tests/test_second_recovery.py` and `tests/test_second_aged.py` replay them. The review of the
+plan and what covers each finding is in `doc/design_review.rst`, and the run costs are in
+`reports/budget.md`.
